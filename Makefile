@@ -1,0 +1,37 @@
+# odcondwidth: per-cell libraries -> one library per corner, verification, sign-off.
+#   make all        characterise, merge, verify every built corner, then sign off (the main job)
+#   make char       odcw char for each corner of CORNERS (cached: a warm run simulates nothing)
+#   make lib        merge build/lib/<corner>/*.lib into build/lib/odcw__<corner>.lib
+#   make verify     the R12 gate: odcw verify for each corner, reports/verify-<corner>.md
+#   make signoff    signoff run signoff/odcw.toml (only a last line SIGNOFF PASS is signed off)
+#   make bench      counts and CPU seconds of the last char and verify runs
+CORNERS ?= tt_025C_1v80 hot_low_supply
+JOBS ?= $(shell nproc)
+ODCW ?= odcw
+
+.PHONY: all char lib verify signoff bench test clean
+all: char lib verify signoff
+
+char:
+	@for c in $(CORNERS); do $(ODCW) char --corner $$c -j $(JOBS) || exit 1; done
+
+lib:
+	@for c in $(CORNERS); do \
+	  ls build/lib/$$c/*.lib >/dev/null 2>&1 || { echo "make lib: no per-cell library in build/lib/$$c (run make char)"; exit 1; }; \
+	  $(ODCW) merge build/lib/odcw__$$c.lib build/lib/$$c/*.lib --library odcw__$$c || exit 1; \
+	  echo "build/lib/odcw__$$c.lib"; done
+
+verify:
+	@for c in $(CORNERS); do $(ODCW) verify --corner $$c -j $(JOBS) --report reports/verify-$$c.md || exit 1; done
+
+signoff:
+	signoff run signoff/odcw.toml
+
+bench:
+	$(ODCW) bench $(foreach c,$(CORNERS),--corner $(c))
+
+test:
+	python3 -m pytest -q
+
+clean:
+	rm -rf build/lib build/run build/signoff

@@ -1,0 +1,39 @@
+// odcw_dfsr_1: positive-edge D flip-flop with active-low asynchronous set and reset.
+// Verilog model of cells/odcw_dfsr_1.spice (own netlist). Both SET_B and RESET_B low: Q = 0, Q_N = 0
+// (Liberty: clear_preset_var1 L, clear_preset_var2 L); the pin released first decides the state.
+// The specify block names each timing check's condition by a wire equal to its Liberty `when`;
+// the wire's name is the group's `sdf_cond`, so an SDF COND names the same wire.
+`timescale 1ns / 1ps
+`celldefine
+module odcw_dfsr_1 (CLK, D, RESET_B, SET_B, Q, Q_N);
+  input CLK, D, RESET_B, SET_B;
+  output Q, Q_N;
+  reg iq;
+  reg notifier;
+
+  // named conditions: sdf_cond of the Liberty groups
+  wire sr_idle = SET_B & RESET_B;   // CLK min_pulse_width, when "SET_B&RESET_B"
+  wire rst_d1 = SET_B & D;          // RESET_B recovery/removal, when "SET_B&D"
+  wire set_d0 = RESET_B & !D;       // SET_B recovery/removal, when "RESET_B&!D"
+
+  always @(posedge CLK)
+    if (RESET_B && SET_B) iq <= D;
+  always @(RESET_B or SET_B)
+    if (!RESET_B) iq = 1'b0;
+    else if (!SET_B) iq = 1'b1;
+
+  assign Q = (!RESET_B && !SET_B) ? 1'b0 : iq;
+  assign Q_N = (!RESET_B && !SET_B) ? 1'b0 : !iq;
+
+  specify
+    $width(posedge CLK &&& sr_idle, 0, 0, notifier);
+    $width(negedge CLK &&& sr_idle, 0, 0, notifier);
+    $width(negedge SET_B, 0, 0, notifier);
+    $width(negedge RESET_B, 0, 0, notifier);
+    $recovery(posedge RESET_B &&& rst_d1, posedge CLK, 0, notifier);
+    $removal(posedge RESET_B &&& rst_d1, posedge CLK, 0, notifier);
+    $recovery(posedge SET_B &&& set_d0, posedge CLK, 0, notifier);
+    $removal(posedge SET_B &&& set_d0, posedge CLK, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,58 @@
+"""`odcw bench`: per cell-corner counts of the last `odcw char` and `odcw verify` runs.
+
+Reads build/lib/<corner>/<cell>.stats.json and <cell>.verify.stats.json and prints entries, rounds,
+transient runs (simulated and from cache), decks, model loads, CPU seconds of the ngspice processes
+and the share of that CPU inside `tran` (from ngspice's `rusage trantime`). Fails (exit 1) when a
+cell-corner's transient runs, cached ones included, exceed the `run_limit` of cellset.yaml, or when a
+stats file is missing. A benchmark, not a timed test: no limit here is in seconds.
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from .config import Cell, Corner
+
+COLUMNS = ("entries", "rounds", "transient_runs", "transient_runs_cached", "decks", "model_loads",
+           "cpu_seconds", "tran_seconds")
+
+
+def combine(char: dict, verify: dict) -> dict:
+    """Sum of the char and verify counts; rounds and entries are the search's."""
+    out = {key: char.get(key, 0) + verify.get(key, 0) for key in COLUMNS}
+    out["rounds"] = char["rounds"]
+    out["entries"] = char["entries"]
+    out["runs_needed"] = out["transient_runs"] + out["transient_runs_cached"]
+    out["tran_share"] = out["tran_seconds"] / out["cpu_seconds"] if out["cpu_seconds"] > 0 else None
+    return out
+
+
+def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: bool = False) -> int:
+    rows, status = [], 0
+    for corner in corners:
+        for name, cell in cells.items():
+            folder = build / "lib" / corner.name
+            paths = folder / f"{name}.stats.json", folder / f"{name}.verify.stats.json"
+            missing = [str(p) for p in paths if not p.is_file()]
+            if missing:
+                print(f"odcw bench: error: {name} at {corner.name}: missing {', '.join(missing)}", file=sys.stderr)
+                status = 1
+                continue
+            row = combine(*(json.loads(p.read_text()) for p in paths))
+            row |= {"cell": name, "corner": corner.name, "run_limit": cell.run_limit}
+            row["over_limit"] = row["runs_needed"] > cell.run_limit
+            status |= int(row["over_limit"])
+            rows.append(row)
+    if as_json:
+        print(json.dumps(rows, indent=1))
+    else:
+        print("| cell | corner | entries | rounds | transient runs (simulated + cached) / limit | decks | model loads | CPU-s | share in tran |")
+        print("|---|---|---|---|---|---|---|---|---|")
+        for r in rows:
+            share = "n/a (all cached)" if r["tran_share"] is None else f"{100 * r['tran_share']:.0f}%"
+            flag = " **over**" if r["over_limit"] else ""
+            print(f"| {r['cell']} | {r['corner']} | {r['entries']} | {r['rounds']} | {r['transient_runs']} + "
+                  f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {r['decks']} | {r['model_loads']} | "
+                  f"{r['cpu_seconds']:.1f} | {share} |")
+    return status

@@ -1,0 +1,127 @@
+"""odcw command line: char, verify, bench, merge.
+
+Commands of the specification not built yet (corners, lint-lib, sdf, audit-sdf, calib) stand in
+signoff/pending; calling one says so and exits 2.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import config
+from .cache import Cache
+from .errors import OdcwError
+
+NOT_BUILT = ("corners", "lint-lib", "sdf", "audit-sdf", "calib")
+
+
+def _cmd_char(args) -> int:
+    from .char import characterise
+    corner = config.corner(Path(args.corners), args.corner)
+    cells = config.load_cells(Path(args.cells))
+    names = args.cell or list(cells)
+    unknown = [n for n in names if n not in cells]
+    if unknown:
+        raise config.ConfigError(f"{args.cells}: unknown cell {', '.join(unknown)}")
+    cache = None if args.no_cache else Cache(Path(args.build) / "cache")
+    failed = []
+    for name in names:
+        try:
+            out = characterise(cells[name], corner, Path(args.build) / "lib" / corner.name,
+                               Path(args.build) / "run", args.jobs, cache)
+        except OdcwError as exc:
+            print(f"odcw char: error: {exc}", file=sys.stderr)
+            failed.append(name)
+            continue
+        s = out["stats"]
+        print(f"{out['lib']}: {s['entries']} entries, {s['rounds']} rounds, {s['transient_runs']} transient runs "
+              f"({s['transient_runs_cached']} from cache), {s['decks']} decks, {s['cpu_seconds']:.1f} CPU-s")
+    if failed:
+        print(f"odcw char: no Liberty written for {', '.join(failed)} at {corner.name}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _cmd_verify(args) -> int:
+    from .verify import verify_corner
+    corner = config.corner(Path(args.corners), args.corner)
+    cells = config.load_cells(Path(args.cells))
+    cache = None if args.no_cache else Cache(Path(args.build) / "cache")
+    ok = verify_corner(cells, corner, Path(args.build), args.jobs, cache, Path(args.report) if args.report else None)
+    return 0 if ok else 1
+
+
+def _cmd_bench(args) -> int:
+    from .bench import bench
+    cells = config.load_cells(Path(args.cells))
+    corners = config.load_corners(Path(args.corners))
+    names = args.corner or list(corners)
+    return bench(cells, [corners[n] for n in names if n in corners], Path(args.build), args.json)
+
+
+def _cmd_merge(args) -> int:
+    from .merge import merge
+    merge([Path(p) for p in args.inputs], Path(args.out), args.library)
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="odcw", description=__doc__.splitlines()[0])
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    def common(p, jobs=True):
+        p.add_argument("--cells", default="cellset.yaml")
+        p.add_argument("--corners", default="corners.yaml")
+        if jobs:
+            p.add_argument("-j", "--jobs", type=int, default=1, help="ngspice processes at once")
+            p.add_argument("--no-cache", action="store_true", help="run every deck even where build/cache holds it")
+
+    p = sub.add_parser("char", help="characterise constraints: build/lib/<corner>/<cell>.lib")
+    common(p)
+    p.add_argument("--corner", required=True)
+    p.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    p.set_defaults(func=_cmd_char)
+
+    p = sub.add_parser("verify", help="R12 gate: fresh runs at V +- (res + 5 ps) of every entry")
+    common(p)
+    p.add_argument("--corner", required=True)
+    p.add_argument("--report", help="write a markdown report here (reports/verify-<corner>.md)")
+    p.set_defaults(func=_cmd_verify)
+
+    p = sub.add_parser("bench", help="per cell-corner counts of the last char and verify runs")
+    common(p, jobs=False)
+    p.add_argument("--corner", action="append")
+    p.add_argument("--json", action="store_true")
+    p.set_defaults(func=_cmd_bench)
+
+    p = sub.add_parser("merge", help="per-cell libraries of one corner -> one library")
+    p.add_argument("out")
+    p.add_argument("inputs", nargs="+")
+    p.add_argument("--library", required=True)
+    p.set_defaults(func=_cmd_merge)
+
+    for name in NOT_BUILT:
+        p = sub.add_parser(name, help="not built yet (signoff/pending)")
+        p.add_argument("rest", nargs=argparse.REMAINDER)
+        p.set_defaults(func=lambda args, name=name: _not_built(name))
+
+    args = parser.parse_args(argv)
+    if getattr(args, "jobs", 1) is not None and getattr(args, "jobs", 1) < 1:
+        parser.error("-j must be at least 1")
+    try:
+        return args.func(args)
+    except OdcwError as exc:
+        print(f"odcw {args.command}: error: {exc}", file=sys.stderr)
+        return 2
+
+
+def _not_built(name: str) -> int:
+    print(f"odcw {name}: not built yet; it stands in signoff/pending", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

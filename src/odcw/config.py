@@ -1,0 +1,223 @@
+"""Reads corners.yaml and cellset.yaml into plain dataclasses.
+
+Every field is checked here; a missing or garbled one raises ConfigError naming the file and the field.
+Nothing gets a default that the file should state, except the documented `defaults:` block of cellset.yaml.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from .errors import ConfigError
+
+ARC_CLASSES = ("clock_pulse", "async_pulse", "recovery", "removal")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    def as_dict(self) -> dict:
+        return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp}
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One constraint to characterise: a class, its pin, the related pin and its index grids (ns)."""
+    cls: str
+    pin: str
+    related: str
+    slews: tuple[float, ...]                 # related_pin_transition (pulse: the pulsed pin's own)
+    constrained_slews: tuple[float, ...] = ()  # constrained_pin_transition (recovery, removal)
+    when: str | None = None
+    sdf_cond: str | None = None
+    sense: str | None = None                 # clock_pulse: "high" or "low"
+
+    @property
+    def timing_type(self) -> str:
+        return {"clock_pulse": "min_pulse_width", "async_pulse": "min_pulse_width",
+                "recovery": "recovery_rising", "removal": "removal_rising"}[self.cls]
+
+    @property
+    def name(self) -> str:
+        sense = f"_{self.sense}" if self.sense else ""
+        return f"{self.cls}{sense}/{self.pin}"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    netlist: Path
+    verilog: Path
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: dict                     # output pin -> Liberty function
+    clock: str
+    data: str
+    set_pin: str                      # active low
+    reset_pin: str                    # active low
+    state_node: str                   # inner node holding IQ_N (`sa` -> v(xdut.sa))
+    ff: dict
+    both_active: dict                 # outputs when set and reset are both active
+    area: float
+    load_pf: float
+    settle_ns: float
+    resolution_ps: dict
+    max_rounds: int
+    widenings: int
+    run_limit: int
+    arcs: tuple[Arc, ...]
+    bracket_ns: dict = field(default_factory=dict)
+
+
+def _load_yaml(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: file not found")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as exc:
+        raise ConfigError(f"{path}: not YAML: {exc}") from exc
+    if not isinstance(data, dict):
+        raise ConfigError(f"{path}: expected a mapping at the top level")
+    return data
+
+
+def _get(mapping: dict, key: str, kind, where: str):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise ConfigError(f"{where}: missing field `{key}`")
+    value = mapping[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ConfigError(f"{where}: field `{key}` must be a number, got {value!r}")
+        return float(value)
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise ConfigError(f"{where}: field `{key}` must be a positive whole number, got {value!r}")
+        return value
+    if not isinstance(value, kind):
+        raise ConfigError(f"{where}: field `{key}` must be {kind.__name__}, got {value!r}")
+    return value
+
+
+def load_corners(path: Path) -> dict[str, Corner]:
+    data = _load_yaml(path)
+    rows = _get(data, "corners", list, str(path))
+    corners = {}
+    for i, row in enumerate(rows):
+        where = f"{path}: corners[{i}]"
+        corner = Corner(name=_get(row, "name", str, where), process=_get(row, "process", str, where),
+                        vdd=_get(row, "vdd", float, where), temp=_get(row, "temp", float, where))
+        if corner.vdd <= 0:
+            raise ConfigError(f"{where}: field `vdd` must be above 0 V, got {corner.vdd}")
+        if corner.name in corners:
+            raise ConfigError(f"{where}: corner {corner.name} stands twice")
+        corners[corner.name] = corner
+    if not corners:
+        raise ConfigError(f"{path}: no corner")
+    return corners
+
+
+def corner(path: Path, name: str) -> Corner:
+    corners = load_corners(path)
+    if name not in corners:
+        raise ConfigError(f"{path}: unknown corner {name!r} (known: {', '.join(corners)})")
+    return corners[name]
+
+
+def _grid(row: dict, key: str, where: str) -> tuple[float, ...]:
+    values = _get(row, key, list, where)
+    if not values:
+        raise ConfigError(f"{where}: field `{key}` is empty")
+    out = []
+    for v in values:
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise ConfigError(f"{where}: field `{key}` holds {v!r}; transitions are positive numbers in ns")
+        out.append(float(v))
+    if any(b <= a for a, b in zip(out, out[1:])):
+        raise ConfigError(f"{where}: field `{key}` must rise strictly: {out}")
+    return tuple(out)
+
+
+def _arc(row: dict, where: str, pins: set[str]) -> Arc:
+    cls = _get(row, "class", str, where)
+    if cls not in ARC_CLASSES:
+        raise ConfigError(f"{where}: unknown class {cls!r} (known: {', '.join(ARC_CLASSES)})")
+    pin = _get(row, "pin", str, where)
+    if pin not in pins:
+        raise ConfigError(f"{where}: pin {pin!r} is not an input of the cell")
+    related = row.get("related", pin)
+    if related not in pins:
+        raise ConfigError(f"{where}: related pin {related!r} is not an input of the cell")
+    sense = row.get("sense")
+    if cls == "clock_pulse" and sense not in ("high", "low"):
+        raise ConfigError(f"{where}: clock_pulse needs `sense: high` or `sense: low`")
+    when, sdf_cond = row.get("when"), row.get("sdf_cond")
+    if (when is None) != (sdf_cond is None):
+        raise ConfigError(f"{where}: `when` and `sdf_cond` go together")
+    constrained = _grid(row, "constrained_slews", where) if cls in ("recovery", "removal") else ()
+    return Arc(cls=cls, pin=pin, related=related, slews=_grid(row, "slews", where),
+               constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense)
+
+
+def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
+    path = Path(path)
+    root = Path(root) if root else path.parent
+    data = _load_yaml(path)
+    defaults = data.get("defaults", {})
+    if not isinstance(defaults, dict):
+        raise ConfigError(f"{path}: `defaults` must be a mapping")
+    cells = {}
+    rows = _get(data, "cells", dict, str(path))
+    for name, row in rows.items():
+        where = f"{path}: cells.{name}"
+        row = {**defaults, **(row or {})}
+        netlist = root / _get(row, "netlist", str, where)
+        if not netlist.is_file():
+            raise ConfigError(f"{where}: netlist {netlist} not found")
+        text = netlist.read_text()
+        ports = tuple(_get(row, "ports", list, where))
+        header = next((line.split() for line in text.splitlines()
+                       if line.lower().startswith(".subckt") and len(line.split()) > 1
+                       and line.split()[1] == name), None)
+        if header is None:
+            raise ConfigError(f"{where}: {netlist} has no `.subckt {name}`")
+        if tuple(header[2:]) != ports:
+            raise ConfigError(f"{where}: {netlist} orders the ports {' '.join(header[2:])}, cellset.yaml {' '.join(ports)}")
+        inputs = tuple(_get(row, "inputs", list, where))
+        outputs = _get(row, "outputs", dict, where)
+        for pin in (*inputs, *outputs):
+            if pin not in ports:
+                raise ConfigError(f"{where}: pin {pin} is not a port of {netlist}")
+        roles = _get(row, "roles", dict, where)
+        role = {key: _get(roles, key, str, f"{where}.roles") for key in ("clock", "data", "set", "reset")}
+        for key, pin in role.items():
+            if pin not in inputs:
+                raise ConfigError(f"{where}.roles: {key} pin {pin} is not an input")
+        res = _get(row, "resolution_ps", dict, where)
+        for key in ("pulse", "recovery", "removal"):
+            if _get(res, key, float, f"{where}.resolution_ps") <= 0:
+                raise ConfigError(f"{where}.resolution_ps: `{key}` must be above 0 ps")
+        arcs = tuple(_arc(a, f"{where}.arcs[{i}]", set(inputs)) for i, a in enumerate(_get(row, "arcs", list, where)))
+        if not arcs:
+            raise ConfigError(f"{where}: no arc to characterise")
+        cells[name] = Cell(
+            name=name, netlist=netlist, verilog=root / _get(row, "verilog", str, where), ports=ports,
+            inputs=inputs, outputs=dict(outputs), clock=role["clock"], data=role["data"],
+            set_pin=role["set"], reset_pin=role["reset"], state_node=_get(row, "state_node", str, where),
+            ff=_get(row, "ff", dict, where), both_active=_get(row, "both_active", dict, where),
+            area=_get(row, "area", float, where), load_pf=_get(row, "load_pf", float, where),
+            settle_ns=_get(row, "settle_ns", float, where),
+            resolution_ps={k: float(res[k]) for k in ("pulse", "recovery", "removal")},
+            max_rounds=_get(row, "max_rounds", int, where), widenings=_get(row, "widenings", int, where),
+            run_limit=_get(row, "run_limit", int, where), arcs=arcs,
+            bracket_ns=_get(row, "bracket_ns", dict, where))
+    if not cells:
+        raise ConfigError(f"{path}: no cell")
+    return cells

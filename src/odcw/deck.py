@@ -1,0 +1,91 @@
+"""Renders a deck template (src/odcw/decks/*.sp) for a batch of points of one cell-corner.
+
+Each input pin gets one PWL source whose breakpoints are .params (`clk_t1`, `clk_r1`, `clk_v1`, ...);
+the `.control` block sets every parameter of a point with `alterparam`, `reset`s and runs `tran`.
+Points with fewer edges than the deck's sources get padding edges past their stop time that keep
+the level, so every PWL stays monotonic in time.
+"""
+from __future__ import annotations
+
+from importlib import resources
+from pathlib import Path
+
+from .config import Cell, Corner
+from .measure import Edge, Point, Wave, measures, node
+
+TRAN_STEP = "10p"
+PAD_RAMP = 10e-12
+
+
+def template_name(arc_class: str) -> str:
+    """The template of an arc class: pulse.sp or recrem.sp."""
+    return {"clock_pulse": "pulse", "async_pulse": "pulse", "recovery": "recrem", "removal": "recrem"}[arc_class]
+
+
+def template(name: str) -> str:
+    path = resources.files("odcw") / "decks" / f"{name}.sp"
+    return path.read_text()
+
+
+def _params(pin: str, wave: Wave, edges: int, stop: float) -> dict[str, float]:
+    p = node(pin)
+    values = {f"{p}_v0": float(wave.v0)}
+    level = wave.v0
+    all_edges = list(wave.edges)
+    for k in range(len(all_edges), edges):
+        # padding: past the stop time, keeping the level (a zero-height ramp)
+        all_edges.append(Edge(stop + 1e-9 * (k + 1), PAD_RAMP, None))
+    for k, e in enumerate(all_edges, 1):
+        level = level if e.level is None else e.level
+        values[f"{p}_t{k}"] = e.t
+        values[f"{p}_r{k}"] = e.ramp
+        values[f"{p}_v{k}"] = float(level)
+    return values
+
+
+def _source(pin: str, edges: int) -> str:
+    p = node(pin)
+    parts = ["0", f"'{p}_v0*vdd'"]
+    for k in range(1, edges + 1):
+        before = f"'{p}_v{k - 1}*vdd'"
+        parts += [f"'{p}_t{k}-{p}_r{k}/2'", before, f"'{p}_t{k}+{p}_r{k}/2'", f"'{p}_v{k}*vdd'"]
+    return f"V{pin} {p} 0 PWL(" + " ".join(parts) + ")"
+
+
+def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: str) -> str:
+    """Deck text for `points`, with ODCW lines numbered 0..len(points)-1."""
+    if not points:
+        raise ValueError("a deck needs at least one point")
+    for point in points:
+        for pin, wave in point.waves.items():
+            wave.check(pin)
+        missing = set(cell.inputs) - set(point.waves)
+        if missing:
+            raise ValueError(f"point {point.label}: no stimulus for {', '.join(sorted(missing))}")
+    edges = {pin: max(len(p.waves[pin].edges) for p in points) for pin in cell.inputs}
+    per_point = []
+    for point in points:
+        values = {}
+        for pin in cell.inputs:
+            values.update(_params(pin, point.waves[pin], edges[pin], point.stop()))
+        per_point.append(values)
+    first = per_point[0]
+    params = "\n".join(f".param {name}={value:.6e}" for name, value in first.items())
+    sources = "\n".join(_source(pin, edges[pin]) for pin in cell.inputs)
+    nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    ports = " ".join(nets.get(port, node(port)) for port in cell.ports)
+    loads = "\n".join(f"C{pin} {node(pin)} 0 {cell.load_pf}p" for pin in cell.outputs)
+    body = []
+    for i, (point, values) in enumerate(zip(points, per_point)):
+        body.append(f"* point {i}: {point.label}")
+        body += [f"alterparam {name} = {value:.6e}" for name, value in values.items()]
+        body.append("reset")
+        body.append(f"tran {TRAN_STEP} {point.stop():.6e}")
+        body.append("rusage trantime")
+        body += measures(i, point)
+    text = template(kind).format(
+        cell=cell.name, corner=corner.name, process=corner.process, vdd=f"{corner.vdd:g}",
+        temp=f"{corner.temp:g}", settle_ns=f"{cell.settle_ns:g}", models=models.rstrip("\n"),
+        netlist=Path(cell.netlist).resolve(), params=params, sources=sources, ports=ports,
+        loads=loads, points="\n".join(body))
+    return text

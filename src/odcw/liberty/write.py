@@ -1,0 +1,486 @@
+"""Liberty writer: one cell at one corner -> one library file.
+
+The library is built as liberty-parser `Group`/`Attribute` objects (the model
+that read.py returns) and printed by `format_library` in the layout of the
+kit's sky130_fd_sc_hd Liberty: quoted strings, numbers with 10 digits,
+`values("r1", \\ "r2");` tables.
+
+Every input value is checked first. NaN, None, a wrong table shape, an unknown
+timing_type or a missing key raise ValueError naming cell, pin and group; no
+default is ever written. The file is written only when the whole library is built.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+from typing import Any, Iterable
+
+from liberty.types import Attribute, EscapedString, Group
+
+__all__ = [
+    "TIMING_TYPES",
+    "WRITE_PIN_MIN_PULSE_WIDTH",
+    "build_library",
+    "format_group",
+    "format_library",
+    "template_name",
+    "write_cell_lib",
+]
+
+#: timing_type -> number of table axes (1: related_pin_transition;
+#: 2: related_pin_transition x constrained_pin_transition).
+TIMING_TYPES = {
+    "min_pulse_width": 1,
+    "recovery_rising": 2,
+    "recovery_falling": 2,
+    "removal_rising": 2,
+    "removal_falling": 2,
+    "setup_rising": 2,
+    "setup_falling": 2,
+    "hold_rising": 2,
+    "hold_falling": 2,
+}
+
+#: Write the pin-level `min_pulse_width () { constraint_high; constraint_low; }` group.
+#: OpenSTA 3.1.0 reads it with no warning (tests/test_liberty_write.py runs `sta -no_init -exit`),
+#: but does not use it: `report_check_types -min_pulse_width` takes the timing () groups only.
+WRITE_PIN_MIN_PULSE_WIDTH = True
+
+_TOP_KEYS = {"cell", "corner", "area", "pins", "pg_pins", "ff", "constraints"}
+_TOP_OPTIONAL = {"comment"}
+_CORNER_KEYS = {"name", "process", "vdd", "temp"}
+_PIN_KEYS = {"name", "direction", "clock", "function"}
+_PG_PIN_KEYS = {"name", "pg_type", "voltage_name", "related_bias_pin", "physical_connection"}
+_PG_TYPES = {"primary_power", "primary_ground", "backup_power", "backup_ground",
+             "internal_power", "internal_ground", "pwell", "nwell", "deepnwell", "deeppwell"}
+_FF_REQUIRED = {"names", "clocked_on", "next_state"}
+_FF_OPTIONAL = {"clear", "preset", "clear_preset_var1", "clear_preset_var2"}
+_CLEAR_PRESET_VARS = {"L", "H", "N", "T", "X"}
+_CON_REQUIRED = {"pin", "related_pin", "timing_type", "index_1"}
+_CON_OPTIONAL = {"when", "sdf_cond", "index_2", "rise_constraint", "fall_constraint",
+                 "rise_edge_limited", "fall_edge_limited"}
+_VOLTAGE_NAMES = ("VPWR", "VPB", "VGND", "VNB")
+
+
+# --------------------------------------------------------------------------- checks
+
+def _fail(where: str, msg: str) -> None:
+    raise ValueError(f"{where}: {msg}")
+
+
+def _mapping(obj: Any, where: str) -> dict:
+    if not isinstance(obj, dict):
+        _fail(where, f"expected a mapping, got {type(obj).__name__}")
+    for k, v in obj.items():
+        if v is None:
+            _fail(where, f"{k} is None")
+    return obj
+
+
+def _keys(obj: dict, required: set[str], optional: set[str], where: str) -> None:
+    missing = sorted(required - obj.keys())
+    if missing:
+        _fail(where, f"missing key(s) {missing}")
+    unknown = sorted(obj.keys() - required - optional)
+    if unknown:
+        _fail(where, f"unknown key(s) {unknown}")
+
+
+def _string(obj: dict, key: str, where: str) -> str:
+    v = obj.get(key)
+    if not isinstance(v, str) or not v.strip():
+        _fail(where, f"{key} must be a non-empty string, got {v!r}")
+    if '"' in v or "\\" in v or "\n" in v:
+        _fail(where, f"{key} holds a quote, backslash or newline: {v!r}")
+    return v
+
+
+def _number(v: Any, where: str, what: str) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        _fail(where, f"{what} is not a number: {v!r}")
+    f = float(v)
+    if not math.isfinite(f):
+        _fail(where, f"{what} is not finite: {v!r}")
+    return f
+
+
+def _vector(v: Any, where: str, what: str) -> list[float]:
+    if not isinstance(v, (list, tuple)) or not v:
+        _fail(where, f"{what} must be a non-empty list, got {v!r}")
+    return [_number(x, where, f"{what}[{i}]") for i, x in enumerate(v)]
+
+
+def _index(v: Any, where: str, what: str) -> list[float]:
+    xs = _vector(v, where, what)
+    if xs[0] < 0:
+        _fail(where, f"{what} holds a negative transition: {xs}")
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        _fail(where, f"{what} is not strictly increasing: {xs}")
+    return xs
+
+
+def _matrix(v: Any, n: int, m: int, where: str, what: str) -> list[list[float]]:
+    if not isinstance(v, (list, tuple)) or len(v) != n:
+        _fail(where, f"{what} must have {n} rows (len index_1) of {m} values (len index_2), got {v!r}")
+    rows = []
+    for i, row in enumerate(v):
+        if not isinstance(row, (list, tuple)) or len(row) != m:
+            _fail(where, f"{what}[{i}] must have {m} values (len index_2), got {row!r}")
+        rows.append([_number(x, where, f"{what}[{i}][{j}]") for j, x in enumerate(row)])
+    return rows
+
+
+# --------------------------------------------------------------------------- numbers
+
+def _num(x: float) -> str:
+    """A number as the kit writes it: 10 digits after the point."""
+    return f"{x:.10f}"
+
+
+def _row(xs: Iterable[float]) -> EscapedString:
+    return EscapedString(", ".join(_num(x) for x in xs))
+
+
+def template_name(n: int, m: int | None = None) -> str:
+    """lu_table_template name by shape: 1-D `constraint_<n>_0_1`, 2-D `constraint_<n>_<m>`."""
+    return f"constraint_{n}_0_1" if m is None else f"constraint_{n}_{m}"
+
+
+def _template(n: int, m: int | None) -> Group:
+    attrs = [Attribute("variable_1", EscapedString("related_pin_transition"))]
+    if m is not None:
+        attrs.append(Attribute("variable_2", EscapedString("constrained_pin_transition")))
+    # Placeholder indices as the kit writes them ("1, 2, 3"); each table carries its own index_1/index_2.
+    attrs.append(Attribute("index_1", [EscapedString(", ".join(str(i) for i in range(1, n + 1)))]))
+    if m is not None:
+        attrs.append(Attribute("index_2", [EscapedString(", ".join(str(i) for i in range(1, m + 1)))]))
+    return Group("lu_table_template", [EscapedString(template_name(n, m))], attrs)
+
+
+# --------------------------------------------------------------------------- model
+
+def _header(corner: dict) -> tuple[list[Attribute], list[Group]]:
+    name = corner["name"]
+    vdd, temp = corner["vdd"], corner["temp"]
+    s = EscapedString
+    attrs = [
+        Attribute("delay_model", s("table_lookup")),
+        Attribute("time_unit", s("1ns")),
+        Attribute("voltage_unit", s("1V")),
+        Attribute("current_unit", s("1mA")),
+        Attribute("pulling_resistance_unit", s("1kohm")),
+        Attribute("leakage_power_unit", s("1nW")),
+        Attribute("capacitive_load_unit", [1.0, s("pf")]),
+        Attribute("default_operating_conditions", s(name)),
+        Attribute("input_threshold_pct_fall", 50.0),
+        Attribute("input_threshold_pct_rise", 50.0),
+        Attribute("output_threshold_pct_fall", 50.0),
+        Attribute("output_threshold_pct_rise", 50.0),
+        Attribute("slew_lower_threshold_pct_fall", 20.0),
+        Attribute("slew_lower_threshold_pct_rise", 20.0),
+        Attribute("slew_upper_threshold_pct_fall", 80.0),
+        Attribute("slew_upper_threshold_pct_rise", 80.0),
+        Attribute("slew_derate_from_library", 1.0),
+        Attribute("nom_process", 1.0),
+        Attribute("nom_temperature", temp),
+        Attribute("nom_voltage", vdd),
+        Attribute("voltage_map", [s("VPWR"), vdd]),
+        Attribute("voltage_map", [s("VPB"), vdd]),
+        Attribute("voltage_map", [s("VGND"), 0.0]),
+        Attribute("voltage_map", [s("VNB"), 0.0]),
+    ]
+    oc = Group("operating_conditions", [s(name)], [
+        Attribute("process", 1.0),
+        Attribute("voltage", vdd),
+        Attribute("temperature", temp),
+    ])
+    return attrs, [oc]
+
+
+def _pg_pin(pg: dict, where: str) -> Group:
+    _keys(pg, {"name", "pg_type", "voltage_name"}, _PG_PIN_KEYS, where)
+    name = _string(pg, "name", where)
+    where = f"{where} {name}"
+    attrs = []
+    for k in ("pg_type", "voltage_name", "related_bias_pin", "physical_connection"):
+        if k in pg:
+            attrs.append(Attribute(k, EscapedString(_string(pg, k, where))))
+    if pg["pg_type"] not in _PG_TYPES:
+        _fail(where, f"unknown pg_type {pg['pg_type']!r}")
+    if pg["voltage_name"] not in _VOLTAGE_NAMES:
+        _fail(where, f"voltage_name {pg['voltage_name']!r} is not in voltage_map {list(_VOLTAGE_NAMES)}")
+    return Group("pg_pin", [EscapedString(name)], attrs)
+
+
+def _ff(ff: dict, where: str) -> Group:
+    _keys(ff, _FF_REQUIRED, _FF_OPTIONAL, where)
+    names = ff["names"]
+    if (not isinstance(names, (list, tuple)) or len(names) != 2
+            or not all(isinstance(n, str) and n for n in names) or names[0] == names[1]):
+        _fail(where, f"names must be two different variable names, got {names!r}")
+    attrs = []
+    for k in ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if k in ff:
+            attrs.append(Attribute(k, EscapedString(_string(ff, k, where))))
+    for k in ("clear_preset_var1", "clear_preset_var2"):
+        if k in ff:
+            if not ("clear" in ff and "preset" in ff):
+                _fail(where, f"{k} needs both clear and preset")
+            if ff[k] not in _CLEAR_PRESET_VARS:
+                _fail(where, f"{k} must be one of {sorted(_CLEAR_PRESET_VARS)}, got {ff[k]!r}")
+    return Group("ff", [EscapedString(names[0]), EscapedString(names[1])], attrs)
+
+
+def _constraint(con: dict, cell: str, pin_names: set[str], i: int
+                ) -> tuple[str, Group, Group | None, tuple[int, int | None]]:
+    """One constraint -> (pin, timing group, pin-level min_pulse_width group or None, table shape)."""
+    pin = con.get("pin") if isinstance(con, dict) else None
+    where = (f"cell {cell}, pin {pin}, timing ({con.get('timing_type')}, "
+             f"related_pin {con.get('related_pin')}, constraints[{i}])"
+             if isinstance(con, dict) else f"cell {cell}, constraints[{i}]")
+    _mapping(con, where)
+    _keys(con, _CON_REQUIRED, _CON_OPTIONAL, where)
+    pin = _string(con, "pin", where)
+    related = _string(con, "related_pin", where)
+    ttype = _string(con, "timing_type", where)
+    for name, what in ((pin, "pin"), (related, "related_pin")):
+        if name not in pin_names:
+            _fail(where, f"{what} {name!r} is not a pin of the cell")
+    if ttype not in TIMING_TYPES:
+        _fail(where, f"unknown timing_type {ttype!r}; known: {sorted(TIMING_TYPES)}")
+    dims = TIMING_TYPES[ttype]
+    idx1 = _index(con["index_1"], where, "index_1")
+    n = len(idx1)
+    if dims == 1:
+        if "index_2" in con:
+            _fail(where, f"{ttype} takes a 1-D table; index_2 given")
+        m, idx2 = None, None
+    else:
+        if "index_2" not in con:
+            _fail(where, f"{ttype} takes a 2-D table; missing key index_2")
+        idx2 = _index(con["index_2"], where, "index_2")
+        m = len(idx2)
+    kinds = [k for k in ("rise_constraint", "fall_constraint") if k in con]
+    if not kinds:
+        _fail(where, "missing key rise_constraint or fall_constraint")
+    for k in ("rise", "fall"):
+        if f"{k}_edge_limited" in con:
+            if dims != 1:
+                _fail(where, f"{k}_edge_limited is for min_pulse_width only")
+            if f"{k}_constraint" not in con:
+                _fail(where, f"{k}_edge_limited given without {k}_constraint")
+
+    tmpl = EscapedString(template_name(n, m))
+    attrs = [Attribute("related_pin", EscapedString(related)),
+             Attribute("timing_type", EscapedString(ttype))]
+    for k in ("when", "sdf_cond"):
+        if k in con:
+            attrs.append(Attribute(k, EscapedString(_string(con, k, where))))
+    tables = []
+    pin_mpw: dict[str, float] = {}
+    for k in kinds:
+        if dims == 1:
+            vals = _vector(con[k], where, k)
+            if len(vals) != n:
+                _fail(where, f"{k} has {len(vals)} values, index_1 has {n}")
+            rows = [_row(vals)]
+            t_attrs = [Attribute("index_1", [_row(idx1)])]
+        else:
+            rows = [_row(r) for r in _matrix(con[k], n, m, where, k)]
+            t_attrs = [Attribute("index_1", [_row(idx1)]), Attribute("index_2", [_row(idx2)])]
+        t_attrs.append(Attribute("values", rows))
+        tables.append(Group(k, [tmpl], t_attrs))
+        if dims == 1:
+            edge = k.replace("_constraint", "_edge_limited")
+            if edge not in con:
+                _fail(where, f"missing key {edge}")
+            flags = con[edge]
+            if (not isinstance(flags, (list, tuple)) or len(flags) != n
+                    or not all(isinstance(f, bool) for f in flags)):
+                _fail(where, f"{edge} must be {n} booleans, got {flags!r}")
+            free = [v for v, f in zip(vals, flags) if not f]
+            if not free:
+                _fail(where, f"every {k} entry is edge-limited; no pin-level "
+                             f"{'constraint_high' if k.startswith('rise') else 'constraint_low'}")
+            pin_mpw["constraint_high" if k.startswith("rise") else "constraint_low"] = max(free)
+    timing = Group("timing", [], attrs, tables)
+
+    mpw = None
+    if dims == 1 and WRITE_PIN_MIN_PULSE_WIDTH:
+        m_attrs = [Attribute(k, pin_mpw[k]) for k in ("constraint_high", "constraint_low") if k in pin_mpw]
+        for k in ("when", "sdf_cond"):
+            if k in con:
+                m_attrs.append(Attribute(k, EscapedString(con[k])))
+        mpw = Group("min_pulse_width", [], m_attrs)
+    return pin, timing, mpw, (n, m)
+
+
+def build_library(result: dict) -> Group:
+    """The library group (header + one cell) for one cell-corner result.
+
+    `result` has the shape of tests/cases/dfsr_result_sample.json.
+    """
+    where = "result"
+    _mapping(result, where)
+    _keys(result, _TOP_KEYS, _TOP_OPTIONAL, where)
+    cell = _string(result, "cell", where)
+    where = f"cell {cell}"
+
+    corner = _mapping(result["corner"], f"{where}, corner")
+    _keys(corner, _CORNER_KEYS, set(), f"{where}, corner")
+    cname = _string(corner, "name", f"{where}, corner")
+    _string(corner, "process", f"{where}, corner")
+    vdd = _number(corner["vdd"], f"{where}, corner", "vdd")
+    if vdd <= 0:
+        _fail(f"{where}, corner", f"vdd must be > 0 V, got {vdd}")
+    temp = _number(corner["temp"], f"{where}, corner", "temp")
+    corner = {"name": cname, "vdd": vdd, "temp": temp}
+
+    area = _number(result["area"], where, "area")
+    if area < 0:
+        _fail(where, f"area is negative: {area}")
+
+    # pg_pin groups
+    pg_list = result["pg_pins"]
+    if not isinstance(pg_list, list) or not pg_list:
+        _fail(where, "pg_pins must be a non-empty list")
+    pg_groups = []
+    for pg in pg_list:
+        pg_groups.append(_pg_pin(_mapping(pg, f"{where}, pg_pin"), f"{where}, pg_pin"))
+    pg_names = [g.args[0].value for g in pg_groups]
+    if len(set(pg_names)) != len(pg_names):
+        _fail(where, f"pg_pin named twice: {pg_names}")
+    for need in ("VPWR", "VGND"):
+        if need not in pg_names:
+            _fail(where, f"no pg_pin {need} (related_power_pin / related_ground_pin)")
+
+    ff = _ff(_mapping(result["ff"], f"{where}, ff"), f"{where}, ff")
+
+    # pins
+    pin_list = result["pins"]
+    if not isinstance(pin_list, list) or not pin_list:
+        _fail(where, "pins must be a non-empty list")
+    pins: dict[str, Group] = {}
+    for p in pin_list:
+        pw = f"{where}, pin {p.get('name') if isinstance(p, dict) else repr(p)}"
+        _mapping(p, pw)
+        _keys(p, {"name", "direction"}, _PIN_KEYS, pw)
+        name = _string(p, "name", pw)
+        if name in pins or name in pg_names:
+            _fail(pw, "pin named twice")
+        direction = _string(p, "direction", pw)
+        if direction not in ("input", "output", "inout"):
+            _fail(pw, f"direction must be input, output or inout, got {direction!r}")
+        attrs = [Attribute("direction", EscapedString(direction))]
+        if "clock" in p:
+            if not isinstance(p["clock"], bool):
+                _fail(pw, f"clock must be true or false, got {p['clock']!r}")
+            attrs.append(Attribute("clock", EscapedString("true" if p["clock"] else "false")))
+        if direction in ("output", "inout"):
+            if "function" not in p:
+                _fail(pw, "missing key function")
+            attrs.append(Attribute("function", EscapedString(_string(p, "function", pw))))
+        elif "function" in p:
+            _fail(pw, "function on an input pin")
+        attrs.append(Attribute("related_ground_pin", EscapedString("VGND")))
+        attrs.append(Attribute("related_power_pin", EscapedString("VPWR")))
+        pins[name] = Group("pin", [EscapedString(name)], attrs)
+
+    # constraints
+    cons = result["constraints"]
+    if not isinstance(cons, list):
+        _fail(where, "constraints must be a list")
+    shapes: list[tuple[int, int | None]] = []
+    seen: set[tuple] = set()
+    for i, con in enumerate(cons):
+        pin, timing, mpw, shape = _constraint(con, cell, set(pins), i)
+        key = (pin, con["related_pin"], con["timing_type"], con.get("when"))
+        if key in seen:
+            _fail(f"cell {cell}, pin {pin}, timing ({con['timing_type']}, related_pin {con['related_pin']})",
+                  f"same pin, related_pin, timing_type and when twice (when {con.get('when')!r})")
+        seen.add(key)
+        if pins[pin]["direction"].value != "input":
+            _fail(f"cell {cell}, pin {pin}, timing ({con['timing_type']})", "constraint on a non-input pin")
+        pins[pin].groups.append(timing)
+        if mpw is not None:
+            pins[pin].groups.append(mpw)
+        if shape not in shapes:
+            shapes.append(shape)
+
+    cell_group = Group("cell", [EscapedString(cell)], [Attribute("area", area)],
+                       [ff, *pg_groups, *pins.values()])
+    attrs, groups = _header(corner)
+    templates = [_template(n, m) for n, m in sorted(shapes, key=lambda s: (s[1] is not None, s[0], s[1] or 0))]
+    return Group("library", [EscapedString(f"odcw__{cname}")], attrs, [*groups, *templates, cell_group])
+
+
+# --------------------------------------------------------------------------- text
+
+def _value(v: Any) -> str:
+    if isinstance(v, bool):
+        raise ValueError(f"boolean attribute value {v!r}; Liberty wants \"true\"/\"false\"")
+    if isinstance(v, float):
+        if not math.isfinite(v):
+            raise ValueError(f"attribute value is not finite: {v!r}")
+        return _num(v)
+    return str(v)  # int, EscapedString (quoted), bare name, WithUnit, ArithExpression
+
+
+def format_group(group: Group, indent: str = "") -> list[str]:
+    """Lines of one group: defines, attributes, then sub-groups, kit layout."""
+    inner = indent + "    "
+    lines = [f"{indent}{group.group_name} ({', '.join(_value(a) for a in group.args)}) {{"]
+    for d in group.defines:
+        lines.append(f"{inner}define ({d.attribute_name}, {d.group_name}, {d.attribute_type});")
+    for a in group.attributes:
+        if isinstance(a.value, list):
+            vals = [_value(x) for x in a.value]
+            if len(vals) > 1 and all(isinstance(x, EscapedString) for x in a.value):
+                cont = " " * (len(inner) + len(a.name) + 1)
+                lines.append(f"{inner}{a.name}({vals[0]}, \\")
+                for v in vals[1:-1]:
+                    lines.append(f"{cont}{v}, \\")
+                lines.append(f"{cont}{vals[-1]});")
+            else:
+                lines.append(f"{inner}{a.name}({', '.join(vals)});")
+        else:
+            lines.append(f"{inner}{a.name} : {_value(a.value)};")
+    for g in group.groups:
+        lines.extend(format_group(g, inner))
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def format_library(library: Group, header_comment: str | None) -> str:
+    """Liberty text of a library group, with `header_comment` as a /* */ comment at the top."""
+    out = []
+    if header_comment is not None:
+        if not isinstance(header_comment, str) or not header_comment.strip():
+            raise ValueError("header_comment must be a non-empty string")
+        if "*/" in header_comment:
+            raise ValueError("header_comment holds '*/', which would end the /* */ comment")
+        out.append("/*")
+        out.extend(" " + line if line else "" for line in header_comment.strip("\n").splitlines())
+        out.append("*/")
+    out.extend(format_group(library))
+    return "\n".join(out) + "\n"
+
+
+def write_cell_lib(result: dict, path: Path, header_comment: str) -> None:
+    """Write one library file (header + one cell) for one cell at one corner.
+
+    Checks everything before writing; on error nothing is written.
+    """
+    if header_comment is None:
+        raise ValueError("header_comment is None")
+    text = format_library(build_library(result), header_comment)
+    path = Path(path)
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    try:
+        tmp.write_text(text)
+        os.replace(tmp, path)
+    finally:
+        if tmp.exists():
+            tmp.unlink()

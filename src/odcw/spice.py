@@ -1,0 +1,151 @@
+"""Run one ngspice deck in batch mode and read its ODCW result lines.
+
+The deck's .control block prints each result as
+    echo "ODCW <point> <name> $&<vector>"
+and ends with
+    echo "ODCW END"
+ngspice 45 expands `$&<vector>` with C's %G (6 significant digits), so a line reads e.g.
+    ODCW 0 tdq 1.87166E-10
+    ODCW 1 qend 1.8
+    ODCW 2 big 1E+06
+A missing vector expands to nothing (`ODCW 1 vnone`, with an `Error:` line), a vector of
+length > 1 prints as `"ODCW 0 g 0 1 2"` in quotes, and nan/inf print as NAN, -NAN, INF, -INF.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from odcw import kit
+from odcw.cache import Cache, CacheError
+
+NGSPICE = "ngspice"
+
+# The form of `echo "ODCW <point> <name> $&name"` after expansion: one space between fields.
+_ODCW_RE = re.compile(r"^ODCW (?P<point>0|[1-9][0-9]*) (?P<name>[A-Za-z_][A-Za-z0-9_]*) (?P<value>\S+)$")
+# C's %G output of a finite double: 1.8, -0.0005, 1.87166E-10, 1E+06.
+_VALUE_RE = re.compile(r"^-?[0-9]+(\.[0-9]+)?(E[+-][0-9]{2,3})?$")
+_NONFINITE_RE = re.compile(r"^-?(NAN|INF)$", re.IGNORECASE)
+_END_LINE = "ODCW END"
+
+# Lines that ngspice prints for an error, a failed measurement or a failed analysis.
+_ERROR_RES = [
+    re.compile(r"\bError\b"),
+    re.compile(r"error:", re.IGNORECASE),
+    re.compile(r"\bfatal\b", re.IGNORECASE),
+    re.compile(r"\bmeas(ure)?\b.*\bfailed\b", re.IGNORECASE),
+    re.compile(r"out of interval", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"doAnalyses", re.IGNORECASE),
+]
+
+
+class SpiceError(Exception):
+    """An ngspice run that failed or printed results that cannot be used."""
+
+    def __init__(self, deck: Path, reason: str):
+        self.deck = Path(deck)
+        self.reason = reason
+        super().__init__(f"{self.deck}: {reason}")
+
+
+def parse_output(text: str, deck: Path, log: Path, expect: list[str] | None = None) -> dict[int, dict[str, float]]:
+    """Results {point: {name: value}} from ngspice output text; raises SpiceError on any fault."""
+    result: dict[int, dict[str, float]] = {}
+    end_seen = False
+    for lineno, line in enumerate(text.splitlines(), 1):
+        where = f"{log}:{lineno}: {line!r}"
+        if line == _END_LINE:
+            if end_seen:
+                raise SpiceError(deck, f"second 'ODCW END' at {where}")
+            end_seen = True
+            continue
+        m = _ODCW_RE.match(line)
+        if m is None:
+            if "ODCW" in line:
+                raise SpiceError(deck, f"ODCW line does not parse at {where}")
+            for rx in _ERROR_RES:
+                if rx.search(line):
+                    raise SpiceError(deck, f"ngspice error at {where}")
+            continue
+        if end_seen:
+            raise SpiceError(deck, f"ODCW line after 'ODCW END' at {where}")
+        value_text = m.group("value")
+        if _NONFINITE_RE.match(value_text):
+            raise SpiceError(deck, f"value is nan or inf at {where}")
+        if not _VALUE_RE.match(value_text):
+            raise SpiceError(deck, f"ODCW value is not a float at {where}")
+        value = float(value_text)
+        if not math.isfinite(value):
+            raise SpiceError(deck, f"value is nan or inf at {where}")
+        point = int(m.group("point"))
+        name = m.group("name")
+        values = result.setdefault(point, {})
+        if name in values:
+            raise SpiceError(deck, f"second value of {name!r} at point {point} at {where}")
+        values[name] = value
+    if not end_seen:
+        raise SpiceError(deck, f"no 'ODCW END' line in {log} (run truncated)")
+    if expect:
+        if not result:
+            raise SpiceError(deck, f"no ODCW result lines in {log}; expected {list(expect)}")
+        for point in sorted(result):
+            missing = [n for n in expect if n not in result[point]]
+            if missing:
+                raise SpiceError(deck, f"point {point} lacks {missing} in {log}")
+    return result
+
+
+def run(
+    deck_text: str,
+    workdir: Path,
+    *,
+    expect: list[str] | None = None,
+    cache: Cache | None = None,
+) -> dict[int, dict[str, float]]:
+    """Run `ngspice -b deck.sp` in workdir and return {point: {name: value}} from its ODCW lines.
+
+    Writes workdir/deck.sp, workdir/.spiceinit (kit.spiceinit_lines()) and workdir/ngspice.out
+    (stdout and stderr). No time-out. With a cache, a hit returns the stored result and
+    neither writes files nor runs ngspice; a parsed result is stored. A missing included
+    file found while computing the cache key raises SpiceError.
+    """
+    workdir = Path(workdir)
+    deck = workdir / "deck.sp"
+    key = None
+    if cache is not None:
+        try:
+            key = cache.key(deck_text, workdir)
+        except CacheError as exc:
+            raise SpiceError(deck, f"cache key: {exc}") from exc
+        hit = cache.get(key)
+        if hit is not None:
+            return hit
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck.write_text(deck_text)
+    (workdir / ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
+    log = workdir / "ngspice.out"
+    try:
+        with open(log, "wb") as out:
+            proc = subprocess.run(
+                [NGSPICE, "-b", deck.name],
+                cwd=workdir,
+                stdin=subprocess.DEVNULL,
+                stdout=out,
+                stderr=subprocess.STDOUT,
+            )
+    except OSError as exc:
+        raise SpiceError(deck, f"cannot run {NGSPICE!r}: {exc}") from exc
+    text = log.read_bytes().decode("utf-8", errors="replace")
+    if proc.returncode != 0:
+        first = next((ln for ln in text.splitlines() if any(rx.search(ln) for rx in _ERROR_RES)), None)
+        detail = f"; first error line: {first!r}" if first else ""
+        raise SpiceError(deck, f"ngspice exit status {proc.returncode}; see {log}{detail}")
+    result = parse_output(text, deck, log, expect)
+    if cache is not None and key is not None:
+        cache.put(key, result)
+    return result

@@ -1,0 +1,137 @@
+"""`odcw verify`: the R12 gate on own cells at one corner.
+
+For every constraint entry with value V (from build/lib/<corner>/<cell>.json), fresh runs at
+V + (res + 5 ps) must pass and at V - (res + 5 ps) must fail, with every point of the probe (both
+stored levels, both clock levels), at times absent from the search's probe log: a time that stands in
+the log is moved 0.1 ps further from V. An edge-limited entry (V is the narrowest full-swing pulse,
+slew/0.6) has no narrower full-swing pulse: only its must-pass side runs, and the report says so.
+A miss, a missing result file or a failed run fails the gate.
+"""
+from __future__ import annotations
+
+import datetime
+import json
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import measure
+from .cache import Cache
+from .char import NS, PS, Runner, build_entries, evaluate_probes
+from .config import Cell, Corner
+from .errors import CharError, OdcwError
+from .spice import SpiceError
+
+MARGIN_PS = 5.0
+NUDGE = 0.1 * PS
+
+
+@dataclass
+class Row:
+    key: tuple
+    index_ns: list
+    value: float
+    plus: float
+    minus: float | None
+    plus_ok: bool | None = None
+    minus_failed: bool | None = None
+    edge_limited: bool = False
+
+    @property
+    def ok(self) -> bool:
+        return bool(self.plus_ok) and (self.minus is None or bool(self.minus_failed))
+
+
+def away_from_log(t: float, logged: list[float], step: float) -> float:
+    """t, moved by `step` (away from V) until it stands in no probe of the log."""
+    for _ in range(1000):
+        if all(abs(t - v) > 1e-16 for v in logged):
+            return t
+        t += step
+    raise CharError(f"no time near {t} absent from the probe log")
+
+
+def plan(record: dict) -> list[Row]:
+    rows = []
+    for e in record["entries"]:
+        value = e["value_ns"] * NS
+        d = (e["resolution_ps"] + MARGIN_PS) * PS
+        logged = [v * NS for v, _ in e["probes_ns"]]
+        plus = away_from_log(value + d, logged, NUDGE)
+        minus = None if e["edge_limited"] else away_from_log(value - d, logged, -NUDGE)
+        rows.append(Row(tuple(e["key"]), e["index_ns"], value, plus, minus, edge_limited=e["edge_limited"]))
+    return rows
+
+
+def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache | None) -> tuple[list[Row], dict]:
+    path = build / "lib" / corner.name / f"{cell.name}.json"
+    if not path.is_file():
+        raise CharError(f"{path}: no characterisation result for {cell.name} at {corner.name}")
+    record = json.loads(path.read_text())
+    rows = plan(record)
+    _, arcs, index = build_entries(cell)
+    missing = [row.key for row in rows if row.key not in index]
+    if missing or len(rows) != len(index):
+        raise CharError(f"{path}: entries do not match cellset.yaml (missing: {missing})")
+    runner = Runner(cell, corner, build / "run" / corner.name / f"{cell.name}.verify", jobs, cache)
+    batch = [(row.key, row.plus) for row in rows] + [(row.key, row.minus) for row in rows if row.minus is not None]
+    results = evaluate_probes(runner, arcs, index, batch)
+    plus = results[:len(rows)]
+    minus = iter(results[len(rows):])
+    for row, ok in zip(rows, plus):
+        row.plus_ok = ok
+        if row.minus is not None:
+            row.minus_failed = not next(minus)
+    return rows, runner.stats.as_dict()
+
+
+def report(corner: Corner, per_cell: dict, command: str) -> str:
+    today = datetime.date.today().isoformat()
+    lines = [f"# verify: {corner.name}", "",
+             f"Made by `{command}` on {today} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).",
+             "Gate (R12): at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps) fail,",
+             "every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),",
+             "at times absent from the search's probe log.", ""]
+    for name, (rows, stats) in per_cell.items():
+        misses = [r for r in rows if not r.ok]
+        edge = [r for r in rows if r.edge_limited]
+        lines += [f"## {name}", "",
+                  f"{len(rows)} entries, {len(rows) - len(misses)} met, {len(misses)} missed; "
+                  f"{len(edge)} edge-limited (slew/0.6 floor: must-pass side only, no narrower full-swing pulse exists).",
+                  f"Runs: {stats['transient_runs']} transient runs, {stats['transient_runs_cached']} from cache, "
+                  f"{stats['decks']} decks, {stats['cpu_seconds']:.1f} CPU-s.", "",
+                  "| arc | entry (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |", "|---|---|---|---|---|---|---|"]
+        for r in rows:
+            minus = "edge-limited" if r.minus is None else f"{r.minus / PS:.1f}"
+            failed = "n/a" if r.minus is None else ("yes" if r.minus_failed else "**no**")
+            lines.append(f"| {r.key[0]} | {', '.join(f'{x:g}' for x in r.index_ns)} | {r.value / PS:.1f} | "
+                         f"{r.plus / PS:.1f} | {'yes' if r.plus_ok else '**no**'} | {minus} | {failed} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int, cache: Cache | None,
+                  report_path: Path | None) -> bool:
+    per_cell, ok = {}, True
+    for name, cell in cells.items():
+        try:
+            rows, stats = verify_cell(cell, corner, build, jobs, cache)
+        except (OdcwError, SpiceError) as exc:
+            print(f"odcw verify: error: {name} at {corner.name}: {exc}", file=sys.stderr)
+            ok = False
+            continue
+        (build / "lib" / corner.name / f"{name}.verify.stats.json").write_text(json.dumps(stats, indent=1) + "\n")
+        per_cell[name] = (rows, stats)
+        misses = [r for r in rows if not r.ok]
+        print(f"odcw verify: {name} at {corner.name}: {len(rows) - len(misses)}/{len(rows)} entries met")
+        for r in misses:
+            print(f"odcw verify: MISS {name} {r.key} V={r.value / PS:.1f} ps: "
+                  f"V+ {'passes' if r.plus_ok else 'fails'}, V- {'n/a' if r.minus is None else ('fails' if r.minus_failed else 'passes')}")
+        ok &= not misses
+    if report_path is not None and per_cell:
+        command = "odcw verify " + " ".join(shlex.quote(a) for a in sys.argv[2:]) if sys.argv[1:2] == ["verify"] else \
+            f"odcw verify --corner {corner.name}"
+        report_path.parent.mkdir(parents=True, exist_ok=True)
+        report_path.write_text(report(corner, per_cell, command) + "\n")
+    return ok

@@ -1,0 +1,173 @@
+"""spice.run on small decks without kit models: parsing and each failure kind."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from odcw import spice
+from odcw.spice import SpiceError
+
+# RC low-pass, tau = 1 ns, input ramps 0 -> 1 V from 1 ns to 1.1 ns.
+RC_HEAD = """* odcw rc test
+.option seed=1
+V1 in 0 PWL(0 0 1n 0 1.1n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 10p 5n
+"""
+RC_GOOD = RC_HEAD + """meas tran v2 find v(out) at=2n
+meas tran t50 when v(out)=0.5 cross=1
+meas tran v4 find v(out) at=4n
+echo "ODCW 0 vout $&v2"
+echo "ODCW 0 t50 $&t50"
+echo "ODCW 1 vout $&v4"
+echo "ODCW 1 t50 $&t50"
+echo "ODCW END"
+.endc
+.end
+"""
+
+
+def rc_exact(t: float) -> float:
+    """v(out) of the RC after the ramp: 1 - (tau/T)(exp(T/tau) - 1) exp(-(t - t0)/tau)."""
+    tau, t0, ramp = 1e-9, 1e-9, 0.1e-9
+    return 1 - (tau / ramp) * (math.exp(ramp / tau) - 1) * math.exp(-(t - t0) / tau)
+
+
+@pytest.mark.spice
+def test_rc_two_points(tmp_path):
+    res = spice.run(RC_GOOD, tmp_path, expect=["vout", "t50"])
+    assert set(res) == {0, 1}
+    assert set(res[0]) == {"vout", "t50"} and set(res[1]) == {"vout", "t50"}
+    # 10 ps steps: integration error well below 1 mV; %G prints 6 digits.
+    assert abs(res[0]["vout"] - rc_exact(2e-9)) < 1e-3
+    assert abs(res[1]["vout"] - rc_exact(4e-9)) < 1e-3
+    t50 = 1e-9 + 1e-9 * math.log(2 * 10 * (math.exp(0.1) - 1))
+    assert abs(res[0]["t50"] - t50) < 1e-12
+    assert res[0]["t50"] == res[1]["t50"]
+    assert (tmp_path / "deck.sp").read_text() == RC_GOOD
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == [
+        "set ngbehavior=hsa",
+        "set ng_nomodcheck",
+        "set num_threads=1",
+    ]
+    assert "ODCW END" in (tmp_path / "ngspice.out").read_text()
+
+
+def _fails(deck_text: str, workdir: Path, expect=None) -> SpiceError:
+    with pytest.raises(SpiceError) as info:
+        spice.run(deck_text, workdir, expect=expect)
+    assert str(workdir / "deck.sp") in str(info.value)
+    return info.value
+
+
+@pytest.mark.spice
+def test_syntax_error(tmp_path):
+    deck = RC_GOOD.replace("C1 out 0 1p", "C1 out 0 1p foo=")
+    err = _fails(deck, tmp_path)
+    assert "exit status" in err.reason or "error" in err.reason
+
+
+@pytest.mark.spice
+def test_failed_meas(tmp_path):
+    deck = RC_HEAD + """meas tran tx when v(out)=5 cross=1
+echo "ODCW 0 tx $&tx"
+echo "ODCW END"
+.endc
+.end
+"""
+    err = _fails(deck, tmp_path)
+    assert "ngspice error" in err.reason
+
+
+@pytest.mark.spice
+def test_no_end(tmp_path):
+    deck = RC_GOOD.replace('echo "ODCW END"\n', "")
+    err = _fails(deck, tmp_path)
+    assert "ODCW END" in err.reason
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize(
+    "line",
+    [
+        'echo "ODCW 0 vout volts"',  # value is not a float
+        'echo "ODCW 0 vout"',  # value missing
+        'echo "ODCW x vout 1"',  # point is not an integer
+        'echo "ODCW 0 vout 1 2"',  # extra field
+        'echo "ODCW 0 vout ${&v2}"',  # ngspice 45 prints `$&v2` unexpanded
+        'echo "ODCW 0 vout $$&v2"',  # `$$` expands to the process id: `ODCW 0 vout 9688&v2`
+    ],
+)
+def test_garbled_line(tmp_path, line):
+    deck = RC_HEAD + "meas tran v2 find v(out) at=2n\n" + line + '\necho "ODCW END"\n.endc\n.end\n'
+    err = _fails(deck, tmp_path)
+    assert "does not parse" in err.reason or "not a float" in err.reason
+
+
+@pytest.mark.spice
+def test_nan_value(tmp_path):
+    deck = RC_HEAD + """let big = 1e308*10
+let notnum = big - big
+echo "ODCW 0 vout $&notnum"
+echo "ODCW END"
+.endc
+.end
+"""
+    err = _fails(deck, tmp_path)
+    assert "nan or inf" in err.reason
+    assert "NAN" in (tmp_path / "ngspice.out").read_text()
+
+
+@pytest.mark.spice
+def test_inf_value(tmp_path):
+    deck = RC_HEAD + """let big = 1e308*10
+echo "ODCW 0 vout $&big"
+echo "ODCW END"
+.endc
+.end
+"""
+    err = _fails(deck, tmp_path)
+    assert "nan or inf" in err.reason
+
+
+@pytest.mark.spice
+def test_expect_missing_name(tmp_path):
+    deck = RC_GOOD.replace('echo "ODCW 1 t50 $&t50"\n', "")
+    err = _fails(deck, tmp_path, expect=["vout", "t50"])
+    assert "point 1 lacks ['t50']" in err.reason
+
+
+def test_missing_binary(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "NGSPICE", str(tmp_path / "no-such-ngspice"))
+    err = _fails(RC_GOOD, tmp_path)
+    assert "cannot run" in err.reason
+
+
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        ("ODCW 0 a 1.5\nODCW 0 a 2\nODCW END\n", "second value"),
+        ("ODCW 0 a 1.5\nODCW END\nODCW 1 a 2\n", "after 'ODCW END'"),
+        ("ODCW 0 a 1.5\nODCW END\nODCW END\n", "second 'ODCW END'"),
+        ("ODCW 0 a 1.5e-10\nODCW END\n", "not a float"),  # %G never prints a lower-case e
+        ("ODCW 0 a -INF\nODCW END\n", "nan or inf"),
+        ('"ODCW 0 g 0 1 2"\nODCW END\n', "does not parse"),  # a vector of length 3
+        ("Error: &x: no such variable.\nODCW 0 a 1\nODCW END\n", "ngspice error"),
+        ("doAnalyses: TRAN:  Timestep too small\nODCW END\n", "ngspice error"),
+        ("ODCW 0 a 1\n", "ODCW END"),
+    ],
+)
+def test_parse_output_faults(text, reason):
+    with pytest.raises(SpiceError) as info:
+        spice.parse_output(text, Path("x/deck.sp"), Path("x/ngspice.out"))
+    assert reason in info.value.reason
+    assert "x/deck.sp" in str(info.value)
+
+
+def test_parse_output_forms():
+    text = "ODCW 0 a 1.87166E-10\nODCW 0 b 1.8\nODCW 1 a -0.0005\nODCW 1 b 1E+06\nODCW END\n"
+    res = spice.parse_output(text, Path("deck.sp"), Path("ngspice.out"), expect=["a", "b"])
+    assert res == {0: {"a": 1.87166e-10, "b": 1.8}, 1: {"a": -0.0005, "b": 1e6}}
