@@ -7,7 +7,8 @@
 #   make bench      counts and CPU seconds of the last char and verify runs
 CORNERS ?= tt_025C_1v80 hot_low_supply
 JOBS ?= $(shell nproc)
-ODCW ?= odcw
+# the tree's own source, also in a copy of the project (signoff plants faults in one)
+ODCW ?= PYTHONPATH=$(CURDIR)/src python3 -m odcw.cli
 
 .PHONY: all char lib verify signoff bench test clean
 all: char lib verify signoff

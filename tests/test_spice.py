@@ -171,3 +171,42 @@ def test_parse_output_forms():
     text = "ODCW 0 a 1.87166E-10\nODCW 0 b 1.8\nODCW 1 a -0.0005\nODCW 1 b 1E+06\nODCW END\n"
     res = spice.parse_output(text, Path("deck.sp"), Path("ngspice.out"), expect=["a", "b"])
     assert res == {0: {"a": 1.87166e-10, "b": 1.8}, 1: {"a": -0.0005, "b": 1e6}}
+
+
+# --- point failures: "Timestep too small" fails its point only (the caller runs it again) ---
+
+_TIMESTEP_OUT = """ODCW 0 BEGIN
+ODCW 0 e0 1.8
+ODCW 1 BEGIN
+ Reference value :  0.00000e+00doAnalyses: TRAN:  Timestep too small; time = 2.11667e-09, timestep = 1.25e-23: trouble with node "vset_b#branch"
+tran simulation(s) aborted
+Error: measure  e0  find(AT) : out of interval
+Error: &e0: no such variable.
+ meas tran e0 find v(q) at=4.133333e-09 failed!
+ODCW 1 e0 
+ODCW 2 BEGIN
+ODCW 2 e0 0.0001
+ODCW END
+"""
+
+
+def test_point_failure_marks_only_that_point(tmp_path):
+    out = spice.parse_output(_TIMESTEP_OUT, tmp_path / "deck.sp", tmp_path / "ngspice.out", point_failures=True)
+    assert out == {0: {"e0": 1.8}, 1: {spice.FAILED: 1.0}, 2: {"e0": 0.0001}}
+
+
+def test_point_failure_is_an_error_without_the_flag(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice error"):
+        spice.parse_output(_TIMESTEP_OUT, tmp_path / "deck.sp", tmp_path / "ngspice.out")
+
+
+def test_consequence_lines_without_a_timestep_failure_raise(tmp_path):
+    text = "ODCW 0 BEGIN\nError: measure  e0  find(AT) : out of interval\nODCW 0 e0 1.8\nODCW END\n"
+    with pytest.raises(spice.SpiceError):
+        spice.parse_output(text, tmp_path / "deck.sp", tmp_path / "ngspice.out", point_failures=True)
+
+
+def test_other_error_inside_a_failed_point_raises(tmp_path):
+    text = _TIMESTEP_OUT.replace("tran simulation(s) aborted", "Error: unknown subckt xdut")
+    with pytest.raises(spice.SpiceError):
+        spice.parse_output(text, tmp_path / "deck.sp", tmp_path / "ngspice.out", point_failures=True)

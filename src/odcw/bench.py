@@ -15,12 +15,15 @@ from pathlib import Path
 from .config import Cell, Corner
 
 COLUMNS = ("entries", "rounds", "transient_runs", "transient_runs_cached", "decks", "model_loads",
-           "cpu_seconds", "tran_seconds")
+           "cpu_seconds", "tran_seconds", "retried_points")
 
 
 def combine(char: dict, verify: dict) -> dict:
     """Sum of the char and verify counts; rounds and entries are the search's."""
-    out = {key: char.get(key, 0) + verify.get(key, 0) for key in COLUMNS}
+    missing = [key for key in COLUMNS if key not in char or key not in verify]
+    if missing:
+        raise KeyError(f"stats lack {', '.join(missing)}")
+    out = {key: char[key] + verify[key] for key in COLUMNS}
     out["rounds"] = char["rounds"]
     out["entries"] = char["entries"]
     out["runs_needed"] = out["transient_runs"] + out["transient_runs_cached"]
@@ -39,7 +42,12 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
                 print(f"odcw bench: error: {name} at {corner.name}: missing {', '.join(missing)}", file=sys.stderr)
                 status = 1
                 continue
-            row = combine(*(json.loads(p.read_text()) for p in paths))
+            try:
+                row = combine(*(json.loads(p.read_text()) for p in paths))
+            except (KeyError, ValueError) as exc:
+                print(f"odcw bench: error: {name} at {corner.name}: {exc}", file=sys.stderr)
+                status = 1
+                continue
             row |= {"cell": name, "corner": corner.name, "run_limit": cell.run_limit}
             row["over_limit"] = row["runs_needed"] > cell.run_limit
             status |= int(row["over_limit"])
@@ -56,3 +64,29 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
                   f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {r['decks']} | {r['model_loads']} | "
                   f"{r['cpu_seconds']:.1f} | {share} |")
     return status
+
+
+def points_timing(cell: Cell, corner: Corner, workdir: Path, counts=(1, 20)) -> list[dict]:
+    """B1 of the design review: one deck of 1 point against one deck of 20 points (no cache).
+
+    Each deck loads the models once; the CPU seconds of the 20-point deck less the 1-point deck,
+    over 19, is the cost of a point after the load. Points: CLK high pulses of 300 ps at 10 ps slew.
+    """
+    import resource
+
+    from . import deck, kit, measure, spice
+
+    arc = next(a for a in cell.arcs if a.cls == "clock_pulse")
+    rows = []
+    for n in counts:
+        points = []
+        while len(points) < n:
+            points += measure.clock_pulse(cell, arc, 0.01e-9, 0.3e-9 + 1e-12 * len(points))
+        points = points[:n]
+        text = deck.render(cell, corner, "pulse", points, kit.model_header(corner.process))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(text, workdir / f"points-{n}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        rows.append({"points": n, "cpu_seconds": cpu})
+    return rows

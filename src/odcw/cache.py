@@ -97,7 +97,8 @@ class Cache:
             if not path.is_file():
                 raise CacheError(f"included file {path} not found")
             data = path.read_bytes()
-            h.update(f"\0file\0{path}\0{section or ''}\0".encode())
+            # the path as written, normalised: a relative include names the same file in any copy of the project
+            h.update(f"\0file\0{os.path.normpath(path)}\0{section or ''}\0".encode())
             h.update(hashlib.sha256(data).digest())
             lines = data.decode("utf-8", errors="replace").splitlines()
             if section is not None:

@@ -9,6 +9,7 @@ other cells and the cache are kept.
 from __future__ import annotations
 
 import json
+import os
 import re
 import resource
 import time
@@ -23,7 +24,7 @@ from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
 from .search import Entry, Stats, bisect
 
-MIN_POINTS = 16
+CHUNK = 16
 NS = 1e-9
 PS = 1e-12
 
@@ -60,6 +61,7 @@ class RunStats:
     rounds: int = 0
     probes: int = 0
     entries: int = 0
+    retried_points: int = 0
 
     def as_dict(self) -> dict:
         return dict(self.__dict__)
@@ -90,41 +92,66 @@ class Runner:
         self.models = kit.model_header(self.corner.process)
 
     def _run_one(self, kind: str, worker: int, points: list[measure.Point]) -> dict:
-        text = deck.render(self.cell, self.corner, kind, points, self.models)
         folder = self.workdir / f"{kind}-w{worker}"
+        out = self._run_deck(kind, folder, points, deck.TRAN_STEP)
+        # a point whose run stopped on "Timestep too small" runs again with a shorter step, a counted number of times
+        for retry, step in enumerate(deck.RETRY_STEPS):
+            failed = [i for i, values in out["result"].items() if spice.FAILED in values]
+            if not failed:
+                break
+            again = self._run_deck(kind, folder.with_name(f"{folder.name}-retry{retry}"), [points[i] for i in failed], step)
+            self.stats.retried_points += len(failed)
+            for key in ("tran",):
+                out[key] += again[key]
+            out["extra_decks"].append(again)
+            for j, i in enumerate(failed):
+                out["result"][i] = again["result"][j]
+        failed = [i for i, values in out["result"].items() if spice.FAILED in values]
+        if failed:
+            labels = ", ".join(f"{i} ({points[i].label})" for i in failed)
+            raise CharError(f"{out['deck']}: points {labels}: Timestep too small after {len(deck.RETRY_STEPS)} retries "
+                            f"with tran steps {', '.join(deck.RETRY_STEPS)}")
+        return out
+
+    def _run_deck(self, kind: str, folder: Path, points: list[measure.Point], step: str) -> dict:
         folder.mkdir(parents=True, exist_ok=True)
+        text = deck.render(self.cell, self.corner, kind, points, self.models,
+                           netlist=os.path.relpath(self.cell.netlist, folder), step=step)
         cached = self.cache is not None and self.cache.get(self.cache.key(text, folder)) is not None
-        result = spice.run(text, folder, cache=self.cache)
+        result = spice.run(text, folder, cache=self.cache, point_failures=True)
         tran = 0.0
         if not cached:
             out = folder / "ngspice.out"
             if out.is_file():
                 tran = sum(float(m) for m in re.findall(r"Transient analysis time = ([0-9.eE+-]+)", out.read_text()))
-        return {"result": result, "cached": cached, "tran": tran, "deck": str(folder / "deck.sp")}
+        result = {int(key): val for key, val in result.items()}
+        return {"result": result, "cached": cached, "tran": tran, "deck": str(folder / "deck.sp"),
+                "points": len(points), "extra_decks": []}
 
     def run(self, kind: str, points: list[measure.Point]) -> list[dict[str, float]]:
         if not points:
             return []
-        # each deck loads the models once (about 1 s): no deck gets fewer than MIN_POINTS points
-        workers = max(1, min(self.jobs, len(points) // MIN_POINTS))
-        chunks = [points[k::workers] for k in range(workers)]
-        chunks = [(k, c) for k, c in enumerate(chunks) if c]
+        # decks of at most CHUNK points whatever -j is, so that a deck's text (and its cache key) does
+        # not depend on the number of workers; each deck loads the models once (about 0.3 s)
+        workers = -(-len(points) // CHUNK)
+        chunks = [(k, points[k::workers]) for k in range(workers)]
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        outs = Parallel(n_jobs=len(chunks), backend="threading")(
+        outs = Parallel(n_jobs=min(self.jobs, len(chunks)), backend="threading")(
             delayed(self._run_one)(kind, k, c) for k, c in chunks)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.stats.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         values: list[dict[str, float] | None] = [None] * len(points)
         for (k, chunk), out in zip(chunks, outs):
-            self.stats.decks += 1
-            if out["cached"]:
-                self.stats.decks_cached += 1
-                self.stats.transient_runs_cached += len(chunk)
-            else:
-                self.stats.model_loads += 1
-                self.stats.transient_runs += len(chunk)
-                self.stats.tran_seconds += out["tran"]
-            result = {int(key): val for key, val in out["result"].items()}
+            for one in (out, *out["extra_decks"]):
+                self.stats.decks += 1
+                if one["cached"]:
+                    self.stats.decks_cached += 1
+                    self.stats.transient_runs_cached += one["points"]
+                else:
+                    self.stats.model_loads += 1
+                    self.stats.transient_runs += one["points"]
+            self.stats.tran_seconds += out["tran"]
+            result = out["result"]
             for i, point in enumerate(chunk):
                 got = result.get(i)
                 names = measure.expected_names(point)

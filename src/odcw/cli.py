@@ -54,11 +54,22 @@ def _cmd_verify(args) -> int:
 
 
 def _cmd_bench(args) -> int:
-    from .bench import bench
+    from .bench import bench, points_timing
     cells = config.load_cells(Path(args.cells))
     corners = config.load_corners(Path(args.corners))
     names = args.corner or list(corners)
-    return bench(cells, [corners[n] for n in names if n in corners], Path(args.build), args.json)
+    unknown = [n for n in names if n not in corners]
+    if unknown:
+        raise config.ConfigError(f"{args.corners}: unknown corner {', '.join(unknown)}")
+    if args.points_timing:
+        cell = next(iter(cells.values()))
+        rows = points_timing(cell, corners[names[0]], Path(args.build) / "run" / "bench")
+        for r in rows:
+            print(f"{cell.name} at {names[0]}: one deck of {r['points']} points: {r['cpu_seconds']:.2f} CPU-s")
+        per = (rows[-1]["cpu_seconds"] - rows[0]["cpu_seconds"]) / (rows[-1]["points"] - rows[0]["points"])
+        print(f"a point after the model load: {per:.3f} CPU-s; the load and first point: {rows[0]['cpu_seconds']:.2f} CPU-s")
+        return 0
+    return bench(cells, [corners[n] for n in names], Path(args.build), args.json)
 
 
 def _cmd_merge(args) -> int:
@@ -95,6 +106,8 @@ def main(argv: list[str] | None = None) -> int:
     common(p, jobs=False)
     p.add_argument("--corner", action="append")
     p.add_argument("--json", action="store_true")
+    p.add_argument("--points-timing", action="store_true",
+                   help="time one deck of 1 point against one of 20 (design review B1); simulates")
     p.set_defaults(func=_cmd_bench)
 
     p = sub.add_parser("merge", help="per-cell libraries of one corner -> one library")

@@ -204,6 +204,12 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
         for key in ("pulse", "recovery", "removal"):
             if _get(res, key, float, f"{where}.resolution_ps") <= 0:
                 raise ConfigError(f"{where}.resolution_ps: `{key}` must be above 0 ps")
+        brackets = _get(row, "bracket_ns", dict, where)
+        for key in ("pulse", "recovery", "removal"):
+            pair = _get(brackets, key, list, f"{where}.bracket_ns")
+            if (len(pair) != 2 or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in pair)
+                    or not pair[0] < pair[1]):
+                raise ConfigError(f"{where}.bracket_ns: `{key}` must be [lo, hi] in ns with lo < hi, got {pair!r}")
         arcs = tuple(_arc(a, f"{where}.arcs[{i}]", set(inputs)) for i, a in enumerate(_get(row, "arcs", list, where)))
         if not arcs:
             raise ConfigError(f"{where}: no arc to characterise")
@@ -217,7 +223,7 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             resolution_ps={k: float(res[k]) for k in ("pulse", "recovery", "removal")},
             max_rounds=_get(row, "max_rounds", int, where), widenings=_get(row, "widenings", int, where),
             run_limit=_get(row, "run_limit", int, where), arcs=arcs,
-            bracket_ns=_get(row, "bracket_ns", dict, where))
+            bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in ("pulse", "recovery", "removal")})
     if not cells:
         raise ConfigError(f"{path}: no cell")
     return cells

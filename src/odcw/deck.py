@@ -14,7 +14,10 @@ from .config import Cell, Corner
 from .measure import Edge, Point, Wave, measures, node
 
 TRAN_STEP = "10p"
+RETRY_STEPS = ("5p", "2p")   # counted retries of a point whose run stopped on "Timestep too small"
 PAD_RAMP = 10e-12
+FLAT_TOP = 1e-15       # s: least time between two ramps of one PWL
+DIGITS = ".9e"         # times to 1e-18 s near 1 ns: no rounding reverses two breakpoints
 
 
 def template_name(arc_class: str) -> str:
@@ -48,12 +51,22 @@ def _source(pin: str, edges: int) -> str:
     parts = ["0", f"'{p}_v0*vdd'"]
     for k in range(1, edges + 1):
         before = f"'{p}_v{k - 1}*vdd'"
-        parts += [f"'{p}_t{k}-{p}_r{k}/2'", before, f"'{p}_t{k}+{p}_r{k}/2'", f"'{p}_v{k}*vdd'"]
+        start = f"{p}_t{k}-{p}_r{k}/2"
+        if k > 1:
+            # a pulse at its floor (50% width = ramp) is a triangle: its top gets 1 fs so the PWL rises strictly
+            start = f"max({start}, {p}_t{k - 1}+{p}_r{k - 1}/2+{FLAT_TOP:g})"
+        parts += [f"'{start}'", before, f"'{p}_t{k}+{p}_r{k}/2'", f"'{p}_v{k}*vdd'"]
     return f"V{pin} {p} 0 PWL(" + " ".join(parts) + ")"
 
 
-def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: str) -> str:
-    """Deck text for `points`, with ODCW lines numbered 0..len(points)-1."""
+def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: str,
+           netlist: str | None = None, step: str = TRAN_STEP) -> str:
+    """Deck text for `points`, with ODCW lines numbered 0..len(points)-1.
+
+    `netlist`: the include path of the cell netlist as the deck names it (relative to the run folder,
+    so that the deck text and its cache key are the same in any copy of the project); default absolute.
+    `step`: the tran step; a point whose run stops on "Timestep too small" is run again with RETRY_STEPS.
+    """
     if not points:
         raise ValueError("a deck needs at least one point")
     for point in points:
@@ -70,7 +83,7 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
             values.update(_params(pin, point.waves[pin], edges[pin], point.stop()))
         per_point.append(values)
     first = per_point[0]
-    params = "\n".join(f".param {name}={value:.6e}" for name, value in first.items())
+    params = "\n".join(f".param {name}={value:{DIGITS}}" for name, value in first.items())
     sources = "\n".join(_source(pin, edges[pin]) for pin in cell.inputs)
     nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     ports = " ".join(nets.get(port, node(port)) for port in cell.ports)
@@ -78,14 +91,15 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
     body = []
     for i, (point, values) in enumerate(zip(points, per_point)):
         body.append(f"* point {i}: {point.label}")
-        body += [f"alterparam {name} = {value:.6e}" for name, value in values.items()]
+        body.append(f'echo "ODCW {i} BEGIN"')
+        body += [f"alterparam {name} = {value:{DIGITS}}" for name, value in values.items()]
         body.append("reset")
-        body.append(f"tran {TRAN_STEP} {point.stop():.6e}")
+        body.append(f"tran {step} {point.stop():.6e}")
         body.append("rusage trantime")
         body += measures(i, point)
     text = template(kind).format(
         cell=cell.name, corner=corner.name, process=corner.process, vdd=f"{corner.vdd:g}",
         temp=f"{corner.temp:g}", settle_ns=f"{cell.settle_ns:g}", models=models.rstrip("\n"),
-        netlist=Path(cell.netlist).resolve(), params=params, sources=sources, ports=ports,
+        netlist=netlist or Path(cell.netlist).resolve(), params=params, sources=sources, ports=ports,
         loads=loads, points="\n".join(body))
     return text

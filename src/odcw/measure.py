@@ -219,16 +219,19 @@ def expected_names(point: Point) -> list[str]:
 
 def passes(point: Point, values: dict[str, float], vdd: float) -> bool:
     """End state within 10% of each rail; standing outputs never past half the swing."""
+    # band edges rounded to 1 nV: ngspice prints 6 digits, and a reading on the edge passes
+    high, low = round((1 - END_BAND) * vdd, 9), round(END_BAND * vdd, 9)
+    half = round(STAND_BAND * vdd, 9)
     for j, check in enumerate(point.checks):
         end = values[f"e{j}"]
-        if check.level == 1 and end < (1 - END_BAND) * vdd:
+        if check.level == 1 and end < high:
             return False
-        if check.level == 0 and end > END_BAND * vdd:
+        if check.level == 0 and end > low:
             return False
         if check.standing:
             extreme = values[f"x{j}"]
-            if check.level == 1 and extreme < (1 - STAND_BAND) * vdd:
+            if check.level == 1 and extreme < half:
                 return False
-            if check.level == 0 and extreme > STAND_BAND * vdd:
+            if check.level == 0 and extreme > half:
                 return False
     return True

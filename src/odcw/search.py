@@ -55,10 +55,11 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
     if len(by_key) != len(entries):
         raise SearchError("two entries share one key")
     for e in entries:
-        if e.floor is not None:
-            e.lo = max(e.lo, e.floor)
+        if e.floor is not None and e.floor > e.lo:
+            width = e.hi - e.lo
+            e.lo = e.floor
             if e.hi <= e.lo:
-                e.hi = e.lo + max(e.hi - e.lo, 0) + 2 * e.resolution
+                e.hi = e.lo + width      # a floor above the bracket keeps the bracket's width
         if not e.hi > e.lo:
             raise SearchError(f"entry {e.key}: bracket [{e.lo:.4g}, {e.hi:.4g}] is empty")
     rounds = 0
@@ -67,6 +68,7 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
             open_keys = [e.key for e in entries if not e.done]
             raise SearchError(f"out of rounds after {max_rounds}: entries still open: {open_keys}")
         rounds += 1
+        stats.rounds += 1
         batch: list[tuple[Hashable, float]] = []
         for e in entries:
             if e.done:
@@ -113,5 +115,4 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
                     e.lo = mid
             if e.hi - e.lo <= e.resolution:
                 e.value = e.hi
-    stats.rounds += rounds
     return entries

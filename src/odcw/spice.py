@@ -30,6 +30,18 @@ _ODCW_RE = re.compile(r"^ODCW (?P<point>0|[1-9][0-9]*) (?P<name>[A-Za-z_][A-Za-z
 _VALUE_RE = re.compile(r"^-?[0-9]+(\.[0-9]+)?(E[+-][0-9]{2,3})?$")
 _NONFINITE_RE = re.compile(r"^-?(NAN|INF)$", re.IGNORECASE)
 _END_LINE = "ODCW END"
+_BEGIN_RE = re.compile(r"^ODCW (?P<point>0|[1-9][0-9]*) BEGIN$")
+# With point_failures: a transient run that stops on "Timestep too small" fails its point only, and
+# these lines that follow it inside the same point are its consequences, not further errors.
+_TIMESTEP_RE = re.compile(r"timestep too small", re.IGNORECASE)
+_CONSEQUENCE_RES = [
+    re.compile(r"^\s*tran simulation\(s\) aborted\s*$"),
+    re.compile(r"^Error: measure\s+\w+\s+\w+\(AT\) : out of interval$"),
+    re.compile(r"^Error: measure\s+\w+\s+\w+\(\w+\) : out of interval$"),
+    re.compile(r"^Error: &\w+: no such variable\.$"),
+    re.compile(r"^\s*meas tran \w+ .* failed!$"),
+]
+FAILED = "_failed"   # the one name of a failed point's values: {FAILED: 1.0}
 
 # Lines that ngspice prints for an error, a failed measurement or a failed analysis.
 _ERROR_RES = [
@@ -53,12 +65,33 @@ class SpiceError(Exception):
         super().__init__(f"{self.deck}: {reason}")
 
 
-def parse_output(text: str, deck: Path, log: Path, expect: list[str] | None = None) -> dict[int, dict[str, float]]:
-    """Results {point: {name: value}} from ngspice output text; raises SpiceError on any fault."""
+def parse_output(text: str, deck: Path, log: Path, expect: list[str] | None = None,
+                 point_failures: bool = False) -> dict[int, dict[str, float]]:
+    """Results {point: {name: value}} from ngspice output text; raises SpiceError on any fault.
+
+    With point_failures, a point whose section (from its `ODCW <point> BEGIN` line) holds
+    "Timestep too small" is returned as {FAILED: 1.0}; the caller runs it again. Every other fault,
+    and any fault outside such a point, still raises.
+    """
     result: dict[int, dict[str, float]] = {}
     end_seen = False
+    current: int | None = None
+    failed: set[int] = set()
     for lineno, line in enumerate(text.splitlines(), 1):
         where = f"{log}:{lineno}: {line!r}"
+        begin = _BEGIN_RE.match(line)
+        if begin is not None:
+            current = int(begin.group("point"))
+            if current in result or current in failed:
+                raise SpiceError(deck, f"second BEGIN of point {current} at {where}")
+            continue
+        if point_failures and current is not None:
+            if _TIMESTEP_RE.search(line):
+                failed.add(current)
+                continue
+            if current in failed and (any(rx.search(line) for rx in _CONSEQUENCE_RES)
+                                      or re.match(rf"^ODCW {current} \w+\s*$", line)):
+                continue
         if line == _END_LINE:
             if end_seen:
                 raise SpiceError(deck, f"second 'ODCW END' at {where}")
@@ -90,10 +123,14 @@ def parse_output(text: str, deck: Path, log: Path, expect: list[str] | None = No
         values[name] = value
     if not end_seen:
         raise SpiceError(deck, f"no 'ODCW END' line in {log} (run truncated)")
+    for point in failed:
+        result[point] = {FAILED: 1.0}
     if expect:
         if not result:
             raise SpiceError(deck, f"no ODCW result lines in {log}; expected {list(expect)}")
         for point in sorted(result):
+            if point in failed:
+                continue
             missing = [n for n in expect if n not in result[point]]
             if missing:
                 raise SpiceError(deck, f"point {point} lacks {missing} in {log}")
@@ -106,6 +143,7 @@ def run(
     *,
     expect: list[str] | None = None,
     cache: Cache | None = None,
+    point_failures: bool = False,
 ) -> dict[int, dict[str, float]]:
     """Run `ngspice -b deck.sp` in workdir and return {point: {name: value}} from its ODCW lines.
 
@@ -145,7 +183,7 @@ def run(
         first = next((ln for ln in text.splitlines() if any(rx.search(ln) for rx in _ERROR_RES)), None)
         detail = f"; first error line: {first!r}" if first else ""
         raise SpiceError(deck, f"ngspice exit status {proc.returncode}; see {log}{detail}")
-    result = parse_output(text, deck, log, expect)
+    result = parse_output(text, deck, log, expect, point_failures)
     if cache is not None and key is not None:
         cache.put(key, result)
     return result

@@ -59,7 +59,9 @@ def plan(record: dict) -> list[Row]:
         d = (e["resolution_ps"] + MARGIN_PS) * PS
         logged = [v * NS for v, _ in e["probes_ns"]]
         plus = away_from_log(value + d, logged, NUDGE)
-        minus = None if e["edge_limited"] else away_from_log(value - d, logged, -NUDGE)
+        floor = e["index_ns"][0] / 0.6 * NS if "pulse" in e["key"][0] else None
+        below = floor is not None and value - d < floor
+        minus = None if e["edge_limited"] or below else away_from_log(value - d, logged, -NUDGE)
         rows.append(Row(tuple(e["key"]), e["index_ns"], value, plus, minus, edge_limited=e["edge_limited"]))
     return rows
 
@@ -98,12 +100,13 @@ def report(corner: Corner, per_cell: dict, command: str) -> str:
         edge = [r for r in rows if r.edge_limited]
         lines += [f"## {name}", "",
                   f"{len(rows)} entries, {len(rows) - len(misses)} met, {len(misses)} missed; "
-                  f"{len(edge)} edge-limited (slew/0.6 floor: must-pass side only, no narrower full-swing pulse exists).",
+                  f"{len(edge)} edge-limited, {sum(1 for r in rows if r.minus is None) - len(edge)} within res + 5 ps of the floor "
+                  "(slew/0.6: must-pass side only, as no narrower full-swing pulse exists).",
                   f"Runs: {stats['transient_runs']} transient runs, {stats['transient_runs_cached']} from cache, "
                   f"{stats['decks']} decks, {stats['cpu_seconds']:.1f} CPU-s.", "",
                   "| arc | entry (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |", "|---|---|---|---|---|---|---|"]
         for r in rows:
-            minus = "edge-limited" if r.minus is None else f"{r.minus / PS:.1f}"
+            minus = f"{r.minus / PS:.1f}" if r.minus is not None else ("edge-limited" if r.edge_limited else "below slew/0.6")
             failed = "n/a" if r.minus is None else ("yes" if r.minus_failed else "**no**")
             lines.append(f"| {r.key[0]} | {', '.join(f'{x:g}' for x in r.index_ns)} | {r.value / PS:.1f} | "
                          f"{r.plus / PS:.1f} | {'yes' if r.plus_ok else '**no**'} | {minus} | {failed} |")
@@ -117,7 +120,7 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
     for name, cell in cells.items():
         try:
             rows, stats = verify_cell(cell, corner, build, jobs, cache)
-        except (OdcwError, SpiceError) as exc:
+        except (OdcwError, SpiceError, ValueError) as exc:
             print(f"odcw verify: error: {name} at {corner.name}: {exc}", file=sys.stderr)
             ok = False
             continue

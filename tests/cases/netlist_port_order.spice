@@ -1,0 +1,3 @@
+* odcw_dfsr_1 with D and CLK swapped against `ports` of cellset.yaml (garbled input)
+.subckt odcw_dfsr_1 D CLK RESET_B SET_B VGND VNB VPB VPWR Q Q_N
+.ends

@@ -1,0 +1,78 @@
+"""bench.combine sums and bench() exit status against the run_limit of cellset.yaml (6000 runs)."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from odcw import bench, config
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = config.load_cells(ROOT / "cellset.yaml")
+CORNER = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
+
+CHAR = {"entries": 56, "rounds": 19, "transient_runs": 4000, "transient_runs_cached": 300, "decks": 60,
+        "model_loads": 50, "cpu_seconds": 900.0, "tran_seconds": 700.0, "probes": 1500,
+        "retried_points": 3}
+VERIFY = {"entries": 0, "rounds": 0, "transient_runs": 180, "transient_runs_cached": 20, "decks": 4,
+          "model_loads": 3, "cpu_seconds": 100.0, "tran_seconds": 50.0, "probes": 100,
+          "retried_points": 1}
+
+
+def test_combine_sums_by_hand():
+    out = bench.combine(CHAR, VERIFY)
+    # 4000 + 180 = 4180 simulated, 300 + 20 = 320 cached, 4180 + 320 = 4500 needed
+    assert (out["transient_runs"], out["transient_runs_cached"], out["runs_needed"]) == (4180, 320, 4500)
+    # decks 60 + 4, model loads 50 + 3, CPU 900 + 100 s, tran 700 + 50 s: share 750 / 1000
+    assert (out["decks"], out["model_loads"]) == (64, 53)
+    assert (out["cpu_seconds"], out["tran_seconds"], out["tran_share"]) == (1000.0, 750.0, 0.75)
+    # rounds and entries are the search's, not summed; retried points 3 + 1
+    assert (out["rounds"], out["entries"], out["retried_points"]) == (19, 56, 4)
+
+
+def test_missing_count_is_an_error():
+    partial = dict(CHAR)
+    del partial["model_loads"]
+    with pytest.raises(KeyError, match="model_loads"):
+        bench.combine(partial, VERIFY)
+
+
+def test_tran_share_none_without_cpu():
+    zero = dict(CHAR, cpu_seconds=0.0, tran_seconds=0.0)
+    assert bench.combine(zero, dict(VERIFY, cpu_seconds=0.0, tran_seconds=0.0))["tran_share"] is None
+
+
+def write(tmp_path, char_runs, verify_runs, verify=True):
+    folder = tmp_path / "lib" / CORNER.name
+    folder.mkdir(parents=True)
+    (folder / "odcw_dfsr_1.stats.json").write_text(json.dumps(dict(CHAR, transient_runs=char_runs)))
+    if verify:
+        (folder / "odcw_dfsr_1.verify.stats.json").write_text(json.dumps(dict(VERIFY, transient_runs=verify_runs)))
+
+
+def status(tmp_path):
+    return bench.bench(CELLS, [CORNER], tmp_path)
+
+
+def test_limit_exactly_met(tmp_path):
+    # 5480 + 300 + 200 + 20 = 6000 = run_limit
+    assert CELLS["odcw_dfsr_1"].run_limit == 6000
+    write(tmp_path, 5480, 200)
+    assert status(tmp_path) == 0
+
+
+def test_one_run_over_limit(tmp_path, capsys):
+    write(tmp_path, 5480, 201)
+    assert status(tmp_path) == 1
+    # 5480 + 300 + 201 + 20 = 6001: the table row is flagged
+    assert "5681 + 320 / 6000 **over**" in capsys.readouterr().out
+
+
+def test_missing_verify_stats(tmp_path, capsys):
+    write(tmp_path, 100, 10, verify=False)
+    assert status(tmp_path) == 1
+    assert "odcw_dfsr_1.verify.stats.json" in capsys.readouterr().err
+
+
+def test_missing_build(tmp_path):
+    assert status(tmp_path) == 1

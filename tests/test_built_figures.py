@@ -1,0 +1,103 @@
+"""Figures that signoff does not re-simulate, each compared at one point with a second route.
+
+These read what `make all` built (build/lib/<corner>/odcw_dfsr_1.json and .stats.json): run it first.
+A missing file fails; it is never a skip.
+- verify figures: a deck written out here, line by line, independent of deck.py and measure.py,
+  re-runs the RESET_B recovery entry at (CLK 10 ps, RESET_B 10 ps): V + 6 ps takes D, V - 6 ps does not.
+- bench counts: transient runs of the search = sum over entries of probes x points a probe
+  (2 for a pulse width: both stored levels or both CLK levels; 1 for recovery and removal).
+- second plan review, case 4: at tt and a 10 ps RESET_B slew, the RESET_B low width that resets the flop
+  differs between CLK low and CLK high; the written width covers both.
+"""
+import json
+from pathlib import Path
+
+import pytest
+
+from odcw import kit, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "hot_low_supply": ("ss", 1.6, 125)}
+
+
+def record(corner):
+    path = ROOT / "build" / "lib" / corner / "odcw_dfsr_1.json"
+    assert path.is_file(), f"{path} missing: run `make all` first"
+    return json.loads(path.read_text())
+
+
+def entry(rec, key):
+    return next(e for e in rec["entries"] if e["key"] == key)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_bench_counts_by_hand(corner):
+    rec = record(corner)
+    stats = json.loads((ROOT / "build" / "lib" / corner / "odcw_dfsr_1.stats.json").read_text())
+    by_hand = sum(len(e["probes_ns"]) * (2 if "pulse" in e["key"][0] else 1) for e in rec["entries"])
+    # a point run again after "Timestep too small" counts once more
+    assert stats["transient_runs"] + stats["transient_runs_cached"] == by_hand + stats["retried_points"]
+    assert stats["entries"] == len(rec["entries"]) == 52
+
+
+def _recovery_deck(process, vdd, temp, release_before_ns):
+    """RESET_B held low from 0, D = 1, SET_B = 1; RESET_B rises (10 ps slew) `release_before_ns` before CLK (10 ps slew)."""
+    r = 0.01 / 0.6
+    t_clk = 2.0
+    t_rel = t_clk - release_before_ns
+    return "\n".join([
+        "* second route: RESET_B recovery of odcw_dfsr_1, written out in the test",
+        kit.model_header(process),
+        f'.include "{ROOT / "cells" / "odcw_dfsr_1.spice"}"',
+        ".option seed=1", f".temp {temp}",
+        f"VP vp 0 {vdd}", "VG vg 0 0",
+        f"VD d 0 {vdd}", f"VS s 0 {vdd}",
+        f"VR r 0 PWL(0 0 {t_rel - r / 2:.6f}n 0 {t_rel + r / 2:.6f}n {vdd})",
+        f"VC c 0 PWL(0 0 {t_clk - r / 2:.6f}n 0 {t_clk + r / 2:.6f}n {vdd})",
+        "X1 c d r s vg vg vp vp q qn odcw_dfsr_1",
+        "CQ q 0 2f", "CQN qn 0 2f",
+        ".control", "tran 10p 5n",
+        "meas tran qend find v(q) at=4.9n", 'echo "ODCW 0 qend $&qend"',
+        'echo "ODCW END"', ".endc", ".end"])
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_recovery_entry_second_route(corner, tmp_path):
+    process, vdd, temp = CORNERS[corner]
+    e = entry(record(corner), ["recovery/RESET_B", 0, 0])
+    v = e["value_ns"]
+    d = (e["resolution_ps"] + 5) / 1000
+    takes = {}
+    for name, t in (("plus", v + d), ("minus", v - d)):
+        out = spice.run(_recovery_deck(process, vdd, temp, t), tmp_path / name)
+        takes[name] = out[0]["qend"] > 0.9 * vdd
+    assert takes == {"plus": True, "minus": False}, (v, takes)
+
+
+def _width_deck(clk, width_ns):
+    """tt: Q set to 1 by SET_B from 0; D = 1; CLK held at `clk`; RESET_B low pulse of 50% width `width_ns` (10 ps slew)."""
+    r = 0.01 / 0.6
+    t1 = 1.0
+    return "\n".join([
+        "* second plan review, case 4: RESET_B width at one CLK level",
+        kit.model_header("tt"),
+        f'.include "{ROOT / "cells" / "odcw_dfsr_1.spice"}"',
+        ".option seed=1", ".temp 25",
+        "VP vp 0 1.8", "VG vg 0 0", "VD d 0 1.8", f"VC c 0 {1.8 * clk}",
+        f"VS s 0 PWL(0 0 {0.2 - r / 2:.6f}n 0 {0.2 + r / 2:.6f}n 1.8)",
+        f"VR r 0 PWL(0 1.8 {t1 - r / 2:.6f}n 1.8 {t1 + r / 2:.6f}n 0 {t1 + width_ns - r / 2:.6f}n 0 {t1 + width_ns + r / 2:.6f}n 1.8)",
+        "X1 c d r s vg vg vp vp q qn odcw_dfsr_1",
+        "CQ q 0 2f", "CQN qn 0 2f",
+        ".control", "tran 10p 4n",
+        "meas tran qend find v(q) at=3.9n", 'echo "ODCW 0 qend $&qend"',
+        'echo "ODCW END"', ".endc", ".end"])
+
+
+@pytest.mark.spice
+def test_reset_width_differs_by_clock_level(tmp_path):
+    reset = {clk: spice.run(_width_deck(clk, 0.300), tmp_path / f"clk{clk}")[0]["qend"] < 0.18 for clk in (0, 1)}
+    assert reset == {0: True, 1: False}, "a 300 ps RESET_B pulse resets with CLK low only"
+    written = entry(record("tt_025C_1v80"), ["async_pulse/RESET_B", 0])["value_ns"]
+    assert written > 0.300
+    assert all(spice.run(_width_deck(clk, written + 0.006), tmp_path / f"w{clk}")[0]["qend"] < 0.18 for clk in (0, 1))

@@ -1,0 +1,134 @@
+"""search.bisect with a fake `evaluate`: a probe passes when its value >= the entry's threshold."""
+
+import pytest
+
+from odcw.errors import SearchError
+from odcw.search import Entry, Stats, bisect
+
+PS = 1e-12
+KEY = ("clock_pulse_high/CLK", 2)
+
+
+def fake(thresholds: dict, calls: list | None = None):
+    """evaluate: pass when value >= thresholds[key]; records each batch in `calls`."""
+    def evaluate(batch):
+        if calls is not None:
+            calls.append(list(batch))
+        return [value >= thresholds[key] for key, value in batch]
+    return evaluate
+
+
+def one(lo, hi, res, threshold, floor=None, max_rounds=60, widenings=4, stats=None):
+    e = Entry(key=KEY, lo=lo, hi=hi, resolution=res, floor=floor)
+    bisect([e], fake({KEY: threshold}), max_rounds, widenings, stats)
+    return e
+
+
+def test_converges_hi_passes_lo_fails():
+    e = one(0.0, 1000 * PS, 1 * PS, 123.4 * PS)
+    assert e.value == e.hi
+    assert e.hi - e.lo <= 1 * PS
+    assert e.hi >= 123.4 * PS > e.lo
+    assert not e.edge_limited
+
+
+def test_threshold_on_a_probe_value():
+    # the first midpoint of [0, 1.024 ns] is (0 + 1.024e-9) / 2, as bisect computes it
+    mid = (0.0 + 1024 * PS) / 2
+    e = one(0.0, 1024 * PS, 1 * PS, mid)
+    assert (mid, True) in e.probes
+    assert e.value == mid
+    assert e.hi - e.lo <= 1 * PS
+
+
+def test_threshold_just_past_a_probe_value():
+    mid = (0.0 + 1024 * PS) / 2
+    e = one(0.0, 1024 * PS, 1 * PS, mid + 1e-15)
+    assert (mid, False) in e.probes
+    assert e.lo >= mid
+    assert e.value > mid + 1e-15
+    assert e.value - (mid + 1e-15) <= 1 * PS
+
+
+def test_lo_passes_widens_downwards():
+    # threshold -2.5: [0,1] -> [-1,0] -> [-2,-1] -> [-3,-2] brackets: 3 widenings
+    e = one(0.0, 1.0, 0.01, -2.5, widenings=3)
+    assert e.widened == 3
+    assert -2.5 <= e.value <= -2.5 + 0.01
+
+
+def test_hi_fails_widens_upwards():
+    # threshold 3.5: [0,1] -> [1,2] -> [2,3] -> [3,4] brackets: 3 widenings
+    e = one(0.0, 1.0, 0.01, 3.5, widenings=3)
+    assert e.widened == 3
+    assert 3.5 <= e.value <= 3.5 + 0.01
+
+
+@pytest.mark.parametrize("threshold", [3.5, -2.5])
+def test_one_widening_too_many_names_the_entry(threshold):
+    # 3 widenings needed, 2 allowed
+    with pytest.raises(SearchError, match="clock_pulse_high/CLK") as info:
+        one(0.0, 1.0, 0.01, threshold, widenings=2)
+    assert "after 2 widenings" in str(info.value)
+
+
+def test_counts_by_hand():
+    # Units are ps (bisect is unit-free): bracket [0, 1024], resolution 1, threshold 300.5.
+    # Round 1 (bracket): probes 0 (fails) and 1024 (passes): 2 probes, width 1024.
+    # Rounds 2-11 (bisection), one probe each, width halves: 512 P, 256 F, 384 P, 320 P, 288 F,
+    # 304 P, 296 F, 300 F, 302 P, 301 P -> [300, 301], width 1024 / 2**10 = 1 <= 1.
+    # Total: 11 rounds, 2 + 10 = 12 probes; value 301.
+    stats = Stats()
+    e = one(0.0, 1024.0, 1.0, 300.5, stats=stats)
+    assert (stats.rounds, stats.probes) == (11, 12)
+    assert (e.lo, e.value) == (300.0, 301.0)
+    assert [v for v, _ in e.probes] == [0, 1024, 512, 256, 384, 320, 288, 304, 296, 300, 302, 301]
+
+
+def test_max_rounds_exact_passes_one_fewer_raises():
+    assert one(0.0, 1024.0, 1.0, 300.5, max_rounds=11).value == 301.0
+    with pytest.raises(SearchError, match="out of rounds after 10"):
+        one(0.0, 1024.0, 1.0, 300.5, max_rounds=10)
+
+
+def test_floor_that_passes_is_edge_limited():
+    floor = 16.7 * PS
+    stats = Stats()
+    e = one(0.0, 1000 * PS, 1 * PS, 10 * PS, floor=floor, stats=stats)
+    assert e.value == floor and e.edge_limited
+    assert (stats.rounds, stats.probes) == (1, 2)
+
+
+def test_floor_that_fails_searches_normally():
+    floor = 16.7 * PS
+    e = one(0.0, 1000 * PS, 1 * PS, 200 * PS, floor=floor)
+    assert not e.edge_limited
+    assert e.probes[0] == (floor, False)
+    assert 200 * PS <= e.value <= 201 * PS and e.lo < 200 * PS
+
+
+def test_floor_above_bracket_keeps_the_bracket_width():
+    # slew 1.5 ns: floor 2.5 ns above the pulse bracket [0, 1 ns]. Line 61 sets hi = floor + 2 res
+    # (its `max(e.hi - e.lo, 0)` is always 0 there), so 4 widenings reach only floor + 10 ps.
+    # A failing floor with a limit 300 ps above it must still be found within 4 widenings.
+    floor = 2500 * PS
+    e = one(0.0, 1000 * PS, 1 * PS, floor + 300 * PS, floor=floor, widenings=4)
+    assert floor + 300 * PS <= e.value <= floor + 301 * PS
+
+
+def test_wrong_number_of_results_raises():
+    e = Entry(key=KEY, lo=0.0, hi=1.0, resolution=0.1)
+    with pytest.raises(SearchError, match="returned 1 results for 2 probes"):
+        bisect([e], lambda batch: [True], 10, 2)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_batch_of_entries_each_gets_its_value(order):
+    thresholds = {"a": 100.25, "b": 700.75}
+    entries = [Entry(key=k, lo=0.0, hi=1024.0, resolution=1.0) for k in order]
+    calls = []
+    bisect(entries, fake(thresholds, calls), 30, 2)
+    got = {e.key: e.value for e in entries}
+    assert got == {"a": 101.0, "b": 701.0}
+    # one batch a round holds both entries
+    assert all({k for k, _ in batch} == {"a", "b"} for batch in calls)
