@@ -1,4 +1,4 @@
-"""bench.combine sums and bench() exit status against the run_limit of cellset.yaml (6000 runs)."""
+"""bench.combine sums and bench() exit status against the run_limit of cellset.yaml (2000 runs)."""
 
 import json
 from pathlib import Path
@@ -55,17 +55,17 @@ def status(tmp_path):
 
 
 def test_limit_exactly_met(tmp_path):
-    # 5480 + 300 + 200 + 20 = 6000 = run_limit
-    assert CELLS["odcw_dfsr_1"].run_limit == 6000
-    write(tmp_path, 5480, 200)
+    # 1480 + 300 + 200 + 20 = 2000 = run_limit
+    assert CELLS["odcw_dfsr_1"].run_limit == 2000
+    write(tmp_path, 1480, 200)
     assert status(tmp_path) == 0
 
 
 def test_one_run_over_limit(tmp_path, capsys):
-    write(tmp_path, 5480, 201)
+    write(tmp_path, 1480, 201)
     assert status(tmp_path) == 1
-    # 5480 + 300 + 201 + 20 = 6001: the table row is flagged
-    assert "5681 + 320 / 6000 **over**" in capsys.readouterr().out
+    # 1480 + 300 + 201 + 20 = 2001: the table row is flagged
+    assert "1681 + 320 / 2000 **over**" in capsys.readouterr().out
 
 
 def test_missing_verify_stats(tmp_path, capsys):

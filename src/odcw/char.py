@@ -117,8 +117,12 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         text = deck.render(self.cell, self.corner, kind, points, self.models,
                            netlist=os.path.relpath(self.cell.netlist, folder), step=step)
-        cached = self.cache is not None and self.cache.get(self.cache.key(text, folder)) is not None
-        result = spice.run(text, folder, cache=self.cache, point_failures=True)
+        try:
+            cached = self.cache is not None and self.cache.get(self.cache.key(text, folder)) is not None
+            result = spice.run(text, folder, cache=self.cache, point_failures=True)
+        except spice.SpiceError as exc:
+            entries = sorted({p.entry.split(" at ")[0] for p in points})
+            raise CharError(f"ngspice failed: {exc}; the deck held entries {', '.join(entries)}") from exc
         tran = 0.0
         if not cached:
             out = folder / "ngspice.out"
@@ -168,6 +172,8 @@ def evaluate_probes(runner: Runner, arcs: dict[str, Arc], index: dict, batch) ->
     for key, value in batch:
         arc = arcs[key[0]]
         points = measure.points_for(runner.cell, arc, index[key], value)
+        for p in points:
+            p.entry = f"{key[0]}{list(key[1:])} at {value / PS:.3f} ps"
         kind = deck.template_name(arc.cls)
         start = len(by_kind.setdefault(kind, []))
         by_kind[kind] += points

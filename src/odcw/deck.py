@@ -90,7 +90,7 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
     loads = "\n".join(f"C{pin} {node(pin)} 0 {cell.load_pf}p" for pin in cell.outputs)
     body = []
     for i, (point, values) in enumerate(zip(points, per_point)):
-        body.append(f"* point {i}: {point.label}")
+        body.append(f"* point {i}: {point.entry} {point.label}".replace("  ", " "))
         body.append(f'echo "ODCW {i} BEGIN"')
         body += [f"alterparam {name} = {value:{DIGITS}}" for name, value in values.items()]
         body.append("reset")

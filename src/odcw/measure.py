@@ -69,6 +69,7 @@ class Point:
     t_end: float
     t_watch: float
     checks: list[Check]
+    entry: str = ""        # the table entry and probe value this point belongs to, for messages and decks
 
     def stop(self) -> float:
         return self.t_end + 0.05e-9

@@ -1,0 +1,73 @@
+"""Bad input to `odcw char`: a clear error naming the cell (and the entry), no Liberty for that cell,
+and nothing else lost: another cell's library and the cache stay. Runs ngspice (a few small decks)."""
+from pathlib import Path
+
+import pytest
+import yaml
+
+from odcw import cli
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _cellset(tmp_path, netlist_text, **overrides):
+    data = yaml.safe_load((ROOT / "cellset.yaml").read_text())
+    cell = data["cells"]["odcw_dfsr_1"]
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "odcw_dfsr_1.spice").write_text(netlist_text)
+    cell["netlist"] = "cells/odcw_dfsr_1.spice"
+    cell["arcs"] = [{"class": "async_pulse", "pin": "SET_B", "slews": [0.01]}]
+    data["defaults"].update(overrides)
+    (tmp_path / "cellset.yaml").write_text(yaml.safe_dump(data))
+    (tmp_path / "corners.yaml").write_text((ROOT / "corners.yaml").read_text())
+    other = tmp_path / "build" / "lib" / "tt_025C_1v80"
+    other.mkdir(parents=True)
+    (other / "odcw_other_1.lib").write_text("library (kept) { }\n")
+    cache = tmp_path / "build" / "cache"
+    cache.mkdir()
+    (cache / "kept.json").write_text("{}\n")
+    return tmp_path
+
+
+def _char(root, capsys):
+    status = cli.main(["--build", str(root / "build"), "char", "--cells", str(root / "cellset.yaml"),
+                       "--corners", str(root / "corners.yaml"), "--corner", "tt_025C_1v80", "-j", "2"])
+    return status, capsys.readouterr().err
+
+
+def _nothing_else_lost(root):
+    lib = root / "build" / "lib" / "tt_025C_1v80"
+    assert not (lib / "odcw_dfsr_1.lib").exists()
+    assert (lib / "odcw_other_1.lib").read_text() == "library (kept) { }\n"
+    assert (root / "build" / "cache" / "kept.json").is_file()
+
+
+@pytest.mark.spice
+def test_failed_ngspice_run(tmp_path, capsys):
+    text = (ROOT / "cells" / "odcw_dfsr_1.spice").read_text().replace("sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                                                                       "nokit_nfet w=0.42 l=0.15", 1)
+    root = _cellset(tmp_path, text)
+    status, err = _char(root, capsys)
+    assert status == 1
+    assert "odcw_dfsr_1 at tt_025C_1v80" in err and "ngspice" in err
+    assert "the deck held entries async_pulse/SET_B[0]" in err
+    _nothing_else_lost(root)
+
+
+@pytest.mark.spice
+def test_bracket_that_does_not_bracket(tmp_path, capsys):
+    # SET_B width at 10 ps slew is about 120 ps; a bracket of 1 ps above the 16.7 ps floor, moved once, stays below it
+    root = _cellset(tmp_path, (ROOT / "cells" / "odcw_dfsr_1.spice").read_text(),
+                    widenings=1, bracket_ns={"pulse": [0.0, 0.001], "recovery": [-0.5, 1.0], "removal": [-0.5, 1.0]})
+    status, err = _char(root, capsys)
+    assert status == 1
+    assert "('async_pulse/SET_B', 0)" in err and "does not bracket" in err and "after 1 widenings" in err
+    _nothing_else_lost(root)
+
+
+def test_unknown_corner(tmp_path, capsys):
+    root = _cellset(tmp_path, (ROOT / "cells" / "odcw_dfsr_1.spice").read_text())
+    status = cli.main(["--build", str(root / "build"), "char", "--cells", str(root / "cellset.yaml"),
+                       "--corners", str(root / "corners.yaml"), "--corner", "nokit_corner"])
+    assert status == 2
+    assert "unknown corner 'nokit_corner'" in capsys.readouterr().err
