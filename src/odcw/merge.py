@@ -24,7 +24,7 @@ from typing import Sequence
 from liberty.types import EscapedString, Group
 
 from odcw.liberty import read
-from odcw.liberty.write import format_group, format_library
+from odcw.liberty.write import format_group, format_library, write_atomic
 
 __all__ = ["merge", "main"]
 
@@ -110,13 +110,7 @@ def merge(paths: Sequence[str | Path], out: str | Path, library_name: str) -> No
     out = Path(out)
     text = format_library(merged, "\n".join(head))
     read.parse(text, f"{out} (merged text)")  # the merged text must read back
-    tmp = out.with_name(f".{out.name}.tmp{os.getpid()}")
-    try:
-        tmp.write_text(text)
-        os.replace(tmp, out)
-    finally:
-        if tmp.exists():
-            tmp.unlink()
+    write_atomic(out, text)
 
 
 def main(argv: Sequence[str] | None = None) -> int:

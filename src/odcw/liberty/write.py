@@ -475,8 +475,11 @@ def write_cell_lib(result: dict, path: Path, header_comment: str) -> None:
     """
     if header_comment is None:
         raise ValueError("header_comment is None")
-    text = format_library(build_library(result), header_comment)
-    path = Path(path)
+    write_atomic(Path(path), format_library(build_library(result), header_comment))
+
+
+def write_atomic(path: Path, text: str) -> None:
+    """Write `text` to a temp file beside `path`, then rename it: no half-written library."""
     tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
     try:
         tmp.write_text(text)
