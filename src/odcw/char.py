@@ -101,8 +101,7 @@ class Runner:
                 break
             again = self._run_deck(kind, folder.with_name(f"{folder.name}-retry{retry}"), [points[i] for i in failed], step)
             self.stats.retried_points += len(failed)
-            for key in ("tran",):
-                out[key] += again[key]
+            out["tran"] += again["tran"]
             out["extra_decks"].append(again)
             for j, i in enumerate(failed):
                 out["result"][i] = again["result"][j]
@@ -118,8 +117,7 @@ class Runner:
         text = deck.render(self.cell, self.corner, kind, points, self.models,
                            netlist=os.path.relpath(self.cell.netlist, folder), step=step)
         try:
-            cached = self.cache is not None and self.cache.get(self.cache.key(text, folder)) is not None
-            result = spice.run(text, folder, cache=self.cache, point_failures=True)
+            result, cached = spice.run_cached(text, folder, cache=self.cache, point_failures=True)
         except spice.SpiceError as exc:
             entries = sorted({p.entry.split(" at ")[0] for p in points})
             raise CharError(f"ngspice failed: {exc}; the deck held entries {', '.join(entries)}") from exc

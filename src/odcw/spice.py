@@ -36,7 +36,6 @@ _BEGIN_RE = re.compile(r"^ODCW (?P<point>0|[1-9][0-9]*) BEGIN$")
 _TIMESTEP_RE = re.compile(r"timestep too small", re.IGNORECASE)
 _CONSEQUENCE_RES = [
     re.compile(r"^\s*tran simulation\(s\) aborted\s*$"),
-    re.compile(r"^Error: measure\s+\w+\s+\w+\(AT\) : out of interval$"),
     re.compile(r"^Error: measure\s+\w+\s+\w+\(\w+\) : out of interval$"),
     re.compile(r"^Error: &\w+: no such variable\.$"),
     re.compile(r"^\s*meas tran \w+ .* failed!$"),
@@ -145,7 +144,19 @@ def run(
     cache: Cache | None = None,
     point_failures: bool = False,
 ) -> dict[int, dict[str, float]]:
-    """Run `ngspice -b deck.sp` in workdir and return {point: {name: value}} from its ODCW lines.
+    """Run `ngspice -b deck.sp` in workdir and return {point: {name: value}} (see run_cached)."""
+    return run_cached(deck_text, workdir, expect=expect, cache=cache, point_failures=point_failures)[0]
+
+
+def run_cached(
+    deck_text: str,
+    workdir: Path,
+    *,
+    expect: list[str] | None = None,
+    cache: Cache | None = None,
+    point_failures: bool = False,
+) -> tuple[dict[int, dict[str, float]], bool]:
+    """Run `ngspice -b deck.sp` in workdir: ({point: {name: value}} from its ODCW lines, cache hit).
 
     Writes workdir/deck.sp, workdir/.spiceinit (kit.spiceinit_lines()) and workdir/ngspice.out
     (stdout and stderr). No time-out. With a cache, a hit returns the stored result and
@@ -162,7 +173,7 @@ def run(
             raise SpiceError(deck, f"cache key: {exc}") from exc
         hit = cache.get(key)
         if hit is not None:
-            return hit
+            return hit, True
     workdir.mkdir(parents=True, exist_ok=True)
     deck.write_text(deck_text)
     (workdir / ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
@@ -186,4 +197,4 @@ def run(
     result = parse_output(text, deck, log, expect, point_failures)
     if cache is not None and key is not None:
         cache.put(key, result)
-    return result
+    return result, False

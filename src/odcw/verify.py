@@ -59,7 +59,7 @@ def plan(record: dict) -> list[Row]:
         d = (e["resolution_ps"] + MARGIN_PS) * PS
         logged = [v * NS for v, _ in e["probes_ns"]]
         plus = away_from_log(value + d, logged, NUDGE)
-        floor = e["index_ns"][0] / 0.6 * NS if "pulse" in e["key"][0] else None
+        floor = measure.ramp(e["index_ns"][0] * NS) if "pulse" in e["key"][0] else None
         below = floor is not None and value - d < floor
         minus = None if e["edge_limited"] or below else away_from_log(value - d, logged, -NUDGE)
         rows.append(Row(tuple(e["key"]), e["index_ns"], value, plus, minus, edge_limited=e["edge_limited"]))
