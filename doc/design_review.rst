@@ -1,39 +1,299 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification (second review). Each entry says whether the
-case held for the plan, what was run to show it, and where the project now holds it.
+This is the project's one review table. Each row is a finding, with the failing case, its severity,
+the fix (or the reason for none) and the test or run that covers it. When your work changes the
+design, add its rows here.
 
-1. SET_B and RESET_B recovery/removal conditions the wrong way round
---------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
 
-Held for the plan. Section 4 gave RESET_B ``when`` !D and SET_B ``when`` D, while section 6 releases
-RESET_B with D = 1 and SET_B with D = 0, the only states in which a late release changes Q.
-Fixed in cellset.yaml: RESET_B recovery/removal ``when`` "SET_B&D" (``sdf_cond`` rst_d1), SET_B
-``when`` "RESET_B&!D" (``sdf_cond`` set_d0). ``tests/test_side_states.py::test_when_holds_in_deck_side_levels``
-checks that each ``when`` is true in the side-pin levels that every deck point holds around its events.
-The same rule for ``odcw lint-lib`` stands in the ``plan:command/lint-lib`` row of signoff/pending.
-
-2. STROBE->Q delay not split by mode
-------------------------------------
-
-Not built yet: the strobe-capture cell and its delay tables stand in signoff/pending
-(``plan:cell/odcw_strbcap_1``), whose row states the rule: STROBE->Q and D->Q delay per mode, each with
-its ``when`` and ``sdf_cond``.
-
-3. Mode-pin setup/hold to one STROBE edge lets a runt internal strobe pass
--------------------------------------------------------------------------
-
-Not built yet: the ``plan:cell/odcw_strbcap_1`` row states the rule: RDEN and PGMEN setup to STROBE
-rise and hold to STROBE fall, for both directions of each mode pin.
-
-4. Asynchronous set/reset pulse width not required at both clock levels
------------------------------------------------------------------------
-
-Held for the plan. Shortest simulation: odcw_dfsr_1 at tt_025C_1v80, RESET_B slew 10 ps, RESET_B low
-pulses on a 10 ps grid of widths: the least width that resets Q was 280 ps with CLK low and 340 ps with
-CLK high (with CLK high the closed master must flip too); SET_B: 130 ps with CLK low, 110 ps with CLK
-high. ``tests/test_built_figures.py::test_reset_width_differs_by_clock_level`` keeps the case: a 300 ps
-RESET_B pulse resets with CLK low and not with CLK high.
-Fixed in measure.py: each SET_B and RESET_B width probe runs at CLK low and at CLK high and passes only
-if both pass, so the written width is the larger; ``odcw verify`` runs both levels at V +- (res + 5 ps).
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - O1
+     - ``sdf_cond`` is written as an expression (``RDEN == 1'b1 && PGMEN == 1'b0``). The Verilog
+       ``$width(posedge STROBE &&& <wire>)`` names a wire, so a simulator annotates no COND WIDTH
+       and an audit that compares strings passes.
+     - high
+     - Each ``sdf_cond`` is a named condition. cells/odcw_dfsr_1.v declares each as a wire equal to
+       its ``when`` (``sr_idle``, ``rst_d1``, ``set_d0``). The lint-lib rule that checks this is not
+       built yet (``plan:command/lint-lib``).
+     - No test yet. The lint-lib rule would hold it.
+   * - O2
+     - SDF WIDTH is taken from the pin-level scalar, the largest table value. With a kit-shaped
+       table (0.154, 0.833, 2.5 ns) the SDF holds 2.5 ns where OpenSTA requires 0.154 ns at 10 ps.
+     - high
+     - WIDTH from the timing group at OpenSTA's pin slew, and an audit that takes ``--slews``: not
+       built yet (``plan:command/sdf``, ``plan:command/audit-sdf``). The pin-level group holds the
+       largest value that is not edge-limited.
+     - ``tests/test_liberty_write.py::test_pin_level_value_is_largest_not_edge_limited``. The SDF
+       part has no test yet.
+   * - O3 = L5
+     - The incident case is written as pin-level ``constraint_high`` groups only, or as timing
+       groups in a cell with no other constraint arc. OpenSTA then requires 0.000, and the study
+       would record "no violation" as OpenSTA's behaviour.
+     - high
+     - Not built yet (``plan:incident/strobe_incident``, ``plan:incident/opensta-case-analysis``).
+       Three variants are timed, each with and without ``set_case_analysis``.
+     - No test yet. The incident test would hold it: each variant ran, and the variant with one
+       setup arc shows a STROBE width check above zero.
+   * - O4
+     - One bisection per ``when`` writes one stored level, while signoff's arcs check holds the
+       width for either level. The result is a failed arcs check or a width that is optimistic for
+       one level.
+     - high
+     - A probe passes only if all its points pass. CLK pulses write 0 and 1, and SET_B and RESET_B
+       widths run at CLK low and at CLK high.
+     - ``tests/test_measure.py::test_clock_pulse``, ``::test_async_pulse``,
+       ``tests/test_probe_worst.py::test_probe_is_the_worst_of_its_points``,
+       ``tests/test_side_states.py::test_async_width_probes_both_clock_levels``.
+   * - O5 = L3
+     - At 0.5 and 1.5 ns slew a pulse narrower than its own ramp (slew/0.6) has no flat top, and
+       ngspice PULSE reads PW <= 0 as held to the end. The ``lo`` probe then passes, so the bracket
+       check stops ``make lib``.
+     - high
+     - Stimuli are PWL trapezoids from rail to rail, never PULSE. The search starts at slew/0.6 and
+       writes an entry that passes there as the floor, marked edge-limited. Counting edge-limited
+       entries apart in calibration is not built yet (``plan:calib/histograms``).
+     - ``tests/test_search.py::test_floor_that_passes_is_edge_limited``,
+       ``::test_floor_that_fails_searches_normally``, ``tests/test_measure.py::test_floor``,
+       ``tests/test_deck.py::test_pwl_monotonic_at_the_floor``.
+   * - L1
+     - A failing setup/hold probe leaves Q unswitched, so a TRIG/TARG ``.measure`` on Q finds no
+       crossing and every search aborts in its first round.
+     - medium
+     - Pass/fail is read from end-state values (``FIND v(node) AT=t``, MIN/MAX over a window). An
+       ngspice error, a failed measure, a truncated run or an unparsed line is an error.
+     - ``tests/test_measure.py::test_level1_end_band``, ``::test_level0_end_band``,
+       ``::test_standing_half_swing``, ``tests/test_spice.py::test_failed_meas``,
+       ``::test_no_end``, ``::test_garbled_line``, ``::test_nan_value``.
+   * - L2
+     - An audit that counts COND lines passes OpenSTA's merge (one unconditioned WIDTH, counts in
+       balance) and flags a correct own SDF when pin-level copies double the group count.
+     - high
+     - Not built yet (``plan:command/audit-sdf``). The audit matches per instance, pin, check, edge
+       and condition, and reports an unconditioned WIDTH over conditional groups as conditions
+       dropped.
+     - No test yet. The ``odcw audit-sdf`` tests would hold it.
+   * - L4
+     - A STROBE slew of 3 ns lies outside a 0.01 to 1.5 ns index. OpenSTA extrapolates to 5.0 ns
+       while the own SDF would write a value that ignores the slew.
+     - medium
+     - Not built yet (``plan:command/sdf``). The SDF writer refuses a slew outside the index with an
+       error that names the instance and pin.
+     - No test yet. The ``odcw sdf`` tests would hold it.
+   * - B1
+     - Claim: ``alterparam`` needs ``reset``, which re-parses the models for every point, so the
+       budgets are 7 to 51 times low.
+     - low
+     - None needed. A run shows that the models are parsed once a deck.
+     - Run: ``odcw bench --corner tt_025C_1v80 --points-timing`` on 2026-12-19 (one point
+       0.40 CPU-s, 20 points 3.03 CPU-s, so 0.14 CPU-s a point after one model load).
+   * - B2
+     - The arc lists overrun a cap of 2,000 runs a cell-corner (strobe cell 2,492, sdfrtp_2
+       calibration 3,013), and the cap forces a silent cut.
+     - medium
+     - The cap is ``run_limit`` in cellset.yaml, verification and retries included, and
+       ``odcw bench`` fails over it. Runs are cut by batching (16 points a deck), never by dropping
+       entries. Neighbour-centred brackets are not built yet (``plan:search/neighbour-brackets``).
+     - ``tests/test_bench.py::test_limit_exactly_met``, ``::test_one_run_over_limit``. Run:
+       ``make bench`` (797 and 839 of 2000 runs).
+   * - B3
+     - Constraint tables depart from linear interpolation by 14 to 41 ps mid-interval (42 kit tt
+       tables), so a res + 5 ps gate between grid slews fails everywhere. A later draw of 32
+       off-grid points a corner found half of them off by more than res + 5 ps, five on the unsafe
+       side.
+     - high
+     - The unseen-point gate (``odcw verify``) runs at grid entries, at times absent from the probe
+       log. The between-points gate, with grid points added until it holds, is not built yet
+       (``plan:figure/between-slew-interpolation``).
+     - ``tests/test_verify_plan.py::test_plus_minus_at_res_plus_5ps``,
+       ``::test_logged_plus_moves_up_by_0p1ps``, ``::test_logged_minus_moves_down_by_0p1ps``. Run:
+       ``make verify`` (52 of 52 entries met at each corner).
+   * - B4
+     - 0.2 s a run holds for a 3 ns span only. The long-channel program path (widths of tens of ns)
+       takes 2 s or more a point and 16 rounds.
+     - medium
+     - Not built yet (``plan:cell/odcw_strbcap_1``). The program path is sized for 2 to 10 ns
+       widths, and each template is budgeted by its span. Resolution is set per arc class
+       (``resolution_ps`` in cellset.yaml).
+     - No test yet. The strobe cell's bench run would hold it (``plan:tables/odcw_strbcap_1``).
+   * - B5
+     - Model loads were left out of the budget. 469 decks at 10 s take 78 minutes alone, and CI
+       would overrun 120 minutes on 2 cores.
+     - medium
+     - The FET model subset is the default, equal to the whole ``.lib`` section at one point per
+       corner. Each template runs one deck a round. Targets are 600 CPU-s a cell-corner and CI
+       within 60 minutes on 2 cores.
+     - ``tests/test_model_subset.py::test_subset_equals_whole`` (tt, ss, ff). Run: ``make bench``
+       on 2026-12-19 (206.1 and 215.9 CPU-s). ``.ci/run`` prints each step's time.
+   * - C1
+     - A latch's closing edge moves no output. Setup of D against STROBE fall, with the reference D
+       change 2 ns early, gives no crossing after the fall or a negative d_ref. dlxtp_1 and dlrtp_4
+       (setup_falling, recovery_falling) fail alike.
+     - high
+     - Not built yet (``plan:tables/odcw_dfsr_1/setup-hold``, ``plan:tables/odcw_strbcap_1``,
+       ``plan:calib/sky130_fd_sc_hd__dlxtp_1``, ``plan:calib/sky130_fd_sc_hd__dlrtp_4``). Against a
+       closing edge d_ref is D->Q from the data event, placed a counted number of bracket widths
+       early.
+     - No test yet. The latch setup tables would hold it.
+   * - C2
+     - The hold rule "never more than 10% from the old rail" fails every probe where Q is written
+       0->1 at the edge, so every hold entry widens out to an error.
+     - medium
+     - Not built yet (``plan:tables/odcw_dfsr_1/setup-hold``). Hold passes if Q reaches the level D
+       held at the edge by t_edge + 1.1 d_ref and then stays within 10% of it. The old-rail rule is
+       kept for removal only.
+     - No test yet for hold. The removal rule:
+       ``tests/test_measure.py::test_removal_release_after_clk``.
+   * - C3
+     - On an ideal clock OpenSTA takes each check's clock-side slew from set_clock_transition (0 by
+       default). CLK high width measured 220.0 ps with input transition 0.05 ns and 216.5 ps once
+       set_clock_transition 0.05 was added, so a slews file holding 0.05 disagrees on every clock
+       check.
+     - high
+     - Not built yet (``plan:command/sdf``). The SDC of tests/cases sets both transitions inside
+       the index, pin_slews.tcl records the slew each check uses, and ``odcw sdf`` reads
+       <design>.sdc beside the Verilog when no ``--sdc`` is given.
+     - No test yet. The ``odcw sdf`` tests would hold it.
+   * - C4
+     - 15.3 runs and 3.7 CPU-s per constraint entry. About 1,100 constraint and 2,800 delay entries
+       then take about 4,600 CPU-s, 38 minutes of char alone on 2 cores, and sdfrtp_2 alone needs
+       about 2,070 runs.
+     - medium
+     - Budget of at most 8 runs and 1.8 CPU-s per constraint entry, verification included. A
+       cell-corner's run limit becomes its entry count times 8 plus retries. Not built yet
+       (``plan:search/neighbour-brackets``).
+     - ``tests/test_bench.py::test_one_run_over_limit`` holds the present limit of 2000. Run:
+       ``make bench`` at tt_025C_1v80 on 2026-12-19 (797 runs and 206.1 CPU-s for 52 entries, over
+       the per-entry budget).
+   * - S1
+     - In the capture-register form the next state samples the mode at STROBE fall. With STROBE=1
+       RDEN=1 D=1 IQ=0, then RDEN=0, then STROBE=0, silicon stores 1 and the function says 0, so
+       signoff's logic check fails at every corner.
+     - high
+     - Not built yet (``plan:cell/odcw_strbcap_1``). Latch form with enable
+       ``STROBE&(RDEN|PGMEN)`` and data_in D, exact for any order of the three pins.
+     - No test yet. Signoff's logic check of the strobe cell would hold it.
+   * - S2
+     - Mode-pin setup to STROBE rise in an ff clocked on !STROBE. Nothing stores at STROBE rise, so
+       signoff finds no race and the own bench's ``lo`` never fails.
+     - high
+     - Not built yet (``plan:tables/odcw_strbcap_1``). Each mode pin gets hold against STROBE rise
+       and setup against STROBE fall per mode. D gets setup/hold against each closing edge (STROBE,
+       RDEN and PGMEN fall).
+     - No test yet. The strobe cell's setup/hold tables would hold it.
+   * - S3
+     - Signoff's logic step is max(2 ns, 4 x cell + 5 x transition), while a program write takes 2
+       to 10 ns. The vector changes before the master is written, and logic fails in program mode.
+     - medium
+     - Not built yet (``plan:cell/odcw_strbcap_1``, ``plan:command/lint-lib``). The strobe cell's
+       ``step_ns`` is set above its slowest program write plus STROBE->Q, and lint-lib checks it
+       against the built library.
+     - No test yet. The lint-lib check of ``step_ns`` would hold it.
+   * - S4
+     - Program points span about 20 ns (about 2 CPU-s each). About 78 program entries a corner at 8
+       runs take about 3,700 CPU-s at three corners where 420 were budgeted, and ``odcw bench``
+       passes because it counts runs only.
+     - medium
+     - Not built yet (``plan:cell/odcw_strbcap_1``). cellset.yaml and ``odcw bench`` count
+       simulated ns per cell-corner against a stated limit. Program points start from ``.ic`` on
+       the stored node where the criterion allows.
+     - No test yet. A bench test of the simulated-ns limit would hold it.
+   * - S5
+     - The closing-edge rule of C1 (d_ref from the data event), applied to a flip-flop's capture
+       edge, lets setup drift to the metastable point.
+     - high
+     - Not built yet (``plan:tables/odcw_dfsr_1/setup-hold``, ``plan:tables/odcw_strbcap_1``). The
+       reference follows the storage group: CLK->Q from the edge for an ff, D->Q from the data
+       event for a latch.
+     - No test yet. The setup tables of odcw_dfsr_1 would hold it.
+   * - 2R-1
+     - SET_B and RESET_B recovery/removal conditions were the wrong way round (RESET_B ``when`` !D,
+       SET_B ``when`` D). The decks release RESET_B with D = 1 and SET_B with D = 0, the only
+       states in which a late release changes Q.
+     - high
+     - cellset.yaml gives RESET_B ``when`` "SET_B&D" (``sdf_cond`` rst_d1) and SET_B ``when``
+       "RESET_B&!D" (``sdf_cond`` set_d0). The lint-lib rule is not built yet
+       (``plan:command/lint-lib``).
+     - ``tests/test_side_states.py::test_when_holds_in_deck_side_levels``.
+   * - 2R-2
+     - STROBE->Q delay is written once for both modes, so one mode is timed with the other's
+       delay.
+     - high
+     - Not built yet (``plan:cell/odcw_strbcap_1``, ``plan:tables/odcw_strbcap_1``). STROBE->Q and
+       D->Q delay per mode, each with its ``when`` and ``sdf_cond``.
+     - No test yet. The strobe cell's delay tables would hold it.
+   * - 2R-3
+     - Mode-pin setup/hold against one STROBE edge only lets a runt internal strobe pass.
+     - high
+     - Not built yet (``plan:cell/odcw_strbcap_1``). RDEN and PGMEN get setup to STROBE rise and
+       hold to STROBE fall, for both directions of each mode pin.
+     - No test yet. The strobe cell's setup/hold tables would hold it.
+   * - 2R-4
+     - The asynchronous pulse width is taken at one clock level. At tt_025C_1v80 and 10 ps slew
+       RESET_B needs 280 ps with CLK low and 340 ps with CLK high (SET_B 130 ps and 110 ps).
+     - high
+     - measure.py runs each SET_B and RESET_B width probe at CLK low and at CLK high, and it passes
+       only if both pass. ``odcw verify`` runs both levels at V ± (res + 5 ps).
+     - ``tests/test_built_figures.py::test_reset_width_differs_by_clock_level`` (a 300 ps RESET_B
+       pulse resets with CLK low only),
+       ``tests/test_side_states.py::test_async_width_probes_both_clock_levels``.
+   * - F1
+     - spice.py's error scan matched ``Error`` on any line, so a deck whose title line holds the
+       word failed.
+     - medium
+     - Only ngspice's own error lines, anchored at the line start, are read.
+     - ``tests/test_spice.py::test_error_word_in_title_and_comment_runs_clean``,
+       ``::test_real_error_still_fails``.
+   * - F2
+     - The cache key did not cover the simulator, so a result of another ngspice version was
+       reused without a run.
+     - high
+     - The version line of ``ngspice -v`` enters the key.
+     - ``tests/test_cache.py::test_key_changes_with_simulator_version``,
+       ``::test_warm_rerun_under_one_version_all_hits``.
+   * - F3
+     - config.py missed a ``.subckt`` line with leading white space or with ports continued on
+       ``+`` lines.
+     - medium
+     - Both forms are read.
+     - ``tests/test_config.py::test_subckt_indented``, ``::test_subckt_ports_continued``
+       (tests/cases/netlist_indented.spice, tests/cases/netlist_continued.spice).
+   * - F4
+     - verify.py took a pulse entry's floor from the entry's key name.
+     - medium
+     - The floor is taken from the arc class.
+     - ``tests/test_verify_plan.py::test_floor_from_class_not_key_name``.
+   * - F5
+     - Liberty values written with ``%.10f`` lost every value below 5e-11 ns.
+     - low
+     - Values are written with 10 significant digits.
+     - ``tests/test_liberty_write.py::test_tiny_values_keep_their_digits``.
+   * - F6
+     - The merged Liberty was not committed, so you could not see the library without a run.
+     - low
+     - ``make samples`` copies each merged library to lib/odcw__<corner>.lib, and signoff's
+       ``rebuilt`` check compares these samples with the fresh build.
+     - Run: ``signoff run signoff/odcw.toml`` on 2026-12-19 (rebuilt, 2 of 2 passed).
+   * - F7
+     - The module docstrings carried method text and cited the design notes.
+     - low
+     - Each docstring is a title only. The method text is in README.md.
+     - No test yet. A check that each module docstring is one line would hold it.
+   * - F8
+     - A failed ``odcw char`` left the last run's <cell>.stats.json and <cell>.verify.stats.json
+       behind, so ``odcw bench`` printed counts of another run.
+     - medium
+     - ``odcw char`` removes every result file of the cell before it searches.
+     - ``tests/test_char_errors.py::test_failed_ngspice_run``,
+       ``::test_bracket_that_does_not_bracket``
+   * - F9
+     - ``odcw merge`` with an output path that is also an input overwrote that input.
+     - low
+     - The merge refuses an output that is one of its inputs.
+     - ``tests/test_merge.py::test_output_that_is_an_input_raises``

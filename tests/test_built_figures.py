@@ -1,26 +1,19 @@
-"""Figures that signoff does not re-simulate, each compared at one point with a second route.
-
-These read what `make all` built (build/lib/<corner>/odcw_dfsr_1.json and .stats.json): run it first.
-A missing file fails; it is never a skip.
-- verify figures: a deck written out here, line by line, independent of deck.py and measure.py,
-  re-runs the RESET_B recovery entry at (CLK 10 ps, RESET_B 10 ps): V + 6 ps takes D, V - 6 ps does not.
-- bench counts: transient runs of the search = sum over entries of probes x points a probe
-  (2 for a pulse width: both stored levels or both CLK levels; 1 for recovery and removal).
-- second plan review, case 4: at tt and a 10 ps RESET_B slew, the RESET_B low width that resets the flop
-  differs between CLK low and CLK high; the written width covers both.
-"""
+"""Built figures against a second route."""
 import json
 from pathlib import Path
 
 import pytest
 
-from odcw import kit, spice
+from odcw import config, kit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
+CELL = config.load_cells(ROOT / "cellset.yaml")["odcw_dfsr_1"]
+ARCS = {arc.name: arc for arc in CELL.arcs}
 CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "hot_low_supply": ("ss", 1.6, 125)}
 
 
 def record(corner):
+    # read what `make all` built: a missing file fails, never a skip
     path = ROOT / "build" / "lib" / corner / "odcw_dfsr_1.json"
     assert path.is_file(), f"{path} missing: run `make all` first"
     return json.loads(path.read_text())
@@ -31,12 +24,13 @@ def entry(rec, key):
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_bench_counts_by_hand(corner):
+def test_bench_counts_from_probe_log(corner):
     rec = record(corner)
     stats = json.loads((ROOT / "build" / "lib" / corner / "odcw_dfsr_1.stats.json").read_text())
-    by_hand = sum(len(e["probes_ns"]) * (2 if "pulse" in e["key"][0] else 1) for e in rec["entries"])
+    # a pulse probe runs both stored levels or both CLK levels, a recovery or removal probe one point
+    from_log = sum(len(e["probes_ns"]) * (2 if ARCS[e["key"][0]].cls.endswith("pulse") else 1) for e in rec["entries"])
     # a point run again after "Timestep too small" counts once more
-    assert stats["transient_runs"] + stats["transient_runs_cached"] == by_hand + stats["retried_points"]
+    assert stats["transient_runs"] + stats["transient_runs_cached"] == from_log + stats["retried_points"]
     assert stats["entries"] == len(rec["entries"]) == 52
 
 
@@ -80,7 +74,7 @@ def _width_deck(clk, width_ns):
     r = 0.01 / 0.6
     t1 = 1.0
     return "\n".join([
-        "* second plan review, case 4: RESET_B width at one CLK level",
+        "* RESET_B width at one CLK level, written out in the test",
         kit.model_header("tt"),
         f'.include "{ROOT / "cells" / "odcw_dfsr_1.spice"}"',
         ".option seed=1", ".temp 25",

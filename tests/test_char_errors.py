@@ -8,6 +8,7 @@ import yaml
 from odcw import cli
 
 ROOT = Path(__file__).resolve().parents[1]
+STALE = ("odcw_dfsr_1.lib", "odcw_dfsr_1.json", "odcw_dfsr_1.stats.json", "odcw_dfsr_1.verify.stats.json")
 
 
 def _cellset(tmp_path, netlist_text, **overrides):
@@ -23,6 +24,8 @@ def _cellset(tmp_path, netlist_text, **overrides):
     other = tmp_path / "build" / "lib" / "tt_025C_1v80"
     other.mkdir(parents=True)
     (other / "odcw_other_1.lib").write_text("library (kept) { }\n")
+    for stale in STALE:
+        (other / stale).write_text("from an earlier run\n")
     cache = tmp_path / "build" / "cache"
     cache.mkdir()
     (cache / "kept.json").write_text("{}\n")
@@ -37,7 +40,7 @@ def _char(root, capsys):
 
 def _nothing_else_lost(root):
     lib = root / "build" / "lib" / "tt_025C_1v80"
-    assert not (lib / "odcw_dfsr_1.lib").exists()
+    assert [name for name in STALE if (lib / name).exists()] == []
     assert (lib / "odcw_other_1.lib").read_text() == "library (kept) { }\n"
     assert (root / "build" / "cache" / "kept.json").is_file()
 

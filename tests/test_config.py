@@ -116,3 +116,27 @@ def test_unknown_corner():
     path = ROOT / "corners.yaml"
     msg = raises(path, "no_such_corner", load=lambda p: config.corner(p, "no_such_corner"))
     assert "tt_025C_1v80" in msg
+
+
+def test_subckt_indented(tmp_path):
+    path = cellset(tmp_path, lambda d: cell(d).update(netlist=str(CASES / "netlist_indented.spice")))
+    assert config.load_cells(path)["odcw_dfsr_1"].ports[-2:] == ("Q", "Q_N")
+
+
+def test_subckt_ports_continued(tmp_path):
+    path = cellset(tmp_path, lambda d: cell(d).update(netlist=str(CASES / "netlist_continued.spice")))
+    assert config.load_cells(path)["odcw_dfsr_1"].ports[4:8] == ("VGND", "VNB", "VPB", "VPWR")
+
+
+def test_subckt_ports_continued_wrong_order(tmp_path):
+    path = cellset(tmp_path, lambda d: cell(d).update(netlist=str(CASES / "netlist_continued_port_order.spice")))
+    raises(path, "netlist_continued_port_order.spice", "ports", "D CLK RESET_B SET_B VGND VNB VPB VPWR Q Q_N")
+
+
+@pytest.mark.parametrize("text, ports", [
+    (".subckt c A B params: w=1\n+ l=2\n", ("A", "B")),
+    (".SUBCKT c A\n\n* a comment between\n+ B w=1\n", ("A", "B")),
+    (".subckt cc A B\n.ends\n", None),
+])
+def test_subckt_ports_forms(text, ports):
+    assert config.subckt_ports(text, "c") == ports

@@ -201,3 +201,18 @@ def test_result_is_not_modified(tmp_path):
     before = copy.deepcopy(res)
     write(res, tmp_path)
     assert res == before
+
+
+def test_tiny_values_keep_their_digits(tmp_path):
+    res = sample()
+    rec = res["constraints"][2]["rise_constraint"]
+    rec[0][0], rec[2][2] = 1e-12, -1e-12
+    lib_path = write(res, tmp_path)
+    cell = read.cell(read.load(lib_path), "odcw_dfsr_1")
+    (tg,) = read.timing_groups(read.pin(cell, "RESET_B"), timing_type="recovery_rising")
+    values = tg.tables["rise_constraint"].values
+    assert values[0][0] == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert values[2][2] == pytest.approx(-1e-12, rel=1e-9, abs=0)
+    assert values[1][1] == 0.117
+    out = run_sta(tmp_path, lib_path)
+    assert [line for line in out.splitlines() if "Warning" in line or "Error" in line] == []

@@ -1,5 +1,4 @@
-"""Each `when` of cellset.yaml holds in the side-pin levels that its deck holds (second plan review, case 1),
-and SET_B/RESET_B widths are searched at both CLK levels (case 4)."""
+"""Each `when` against the side-pin levels of its deck, and SET_B and RESET_B widths at both CLK levels."""
 import re
 from pathlib import Path
 

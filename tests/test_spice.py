@@ -210,3 +210,49 @@ def test_other_error_inside_a_failed_point_raises(tmp_path):
     text = _TIMESTEP_OUT.replace("tran simulation(s) aborted", "Error: unknown subckt xdut")
     with pytest.raises(spice.SpiceError):
         spice.parse_output(text, tmp_path / "deck.sp", tmp_path / "ngspice.out", point_failures=True)
+
+
+# --- only ngspice's own error lines count: a deck's title and comments are the deck's text ---
+
+RC_WORDS = RC_GOOD.replace("* odcw rc test", "* odcw Error: fatal deck, out of interval, meas failed") \
+    .replace("R1 in out 1k", "* Error: no such vector; doAnalyses: Timestep too small\nR1 in out 1k")
+
+
+@pytest.mark.spice
+def test_error_word_in_title_and_comment_runs_clean(tmp_path):
+    res = spice.run(RC_WORDS, tmp_path, expect=["vout", "t50"])
+    assert abs(res[0]["vout"] - rc_exact(2e-9)) < 1e-3
+    assert "error: fatal deck" in (tmp_path / "ngspice.out").read_text()
+
+
+@pytest.mark.spice
+def test_real_error_still_fails(tmp_path):
+    deck = RC_WORDS.replace("meas tran v2 find v(out) at=2n", "meas tran v2 find v(out) at=9n")
+    err = _fails(deck, tmp_path)
+    assert "ngspice error" in err.reason and "out of interval" in err.reason
+    assert "fatal deck" not in err.reason
+
+
+@pytest.mark.parametrize("line", [
+    "Circuit: * odcw error: deck",
+    "Reset re-loads circuit * odcw error: deck, timestep too small",
+    "xdut.error_net                              1.8",
+])
+def test_title_echo_is_not_an_error(line):
+    out = spice.parse_output(f"{line}\nODCW 0 a 1\nODCW END\n", Path("x/deck.sp"), Path("x/ngspice.out"))
+    assert out == {0: {"a": 1.0}}
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: x1 a b nosuch",
+    "ERROR: (internal) no such node",
+    "  Error on line 4 :",
+    "Fatal error: out of memory",
+    " meas tran vb find v(b) at=9n failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.1e-09",
+    "tran simulation(s) aborted",
+    "Simulation interrupted due to error!",
+])
+def test_ngspice_error_lines_fail(line):
+    with pytest.raises(SpiceError, match="ngspice error"):
+        spice.parse_output(f"{line}\nODCW 0 a 1\nODCW END\n", Path("x/deck.sp"), Path("x/ngspice.out"))

@@ -1,11 +1,4 @@
-"""`odcw bench`: per cell-corner counts of the last `odcw char` and `odcw verify` runs.
-
-Reads build/lib/<corner>/<cell>.stats.json and <cell>.verify.stats.json and prints entries, rounds,
-transient runs (simulated and from cache), decks, model loads, CPU seconds of the ngspice processes
-and the share of that CPU inside `tran` (from ngspice's `rusage trantime`). Fails (exit 1) when a
-cell-corner's transient runs, cached ones included, exceed the `run_limit` of cellset.yaml, or when a
-stats file is missing. A benchmark, not a timed test: no limit here is in seconds.
-"""
+"""Run counts of char and verify."""
 from __future__ import annotations
 
 import json
@@ -32,6 +25,12 @@ def combine(char: dict, verify: dict) -> dict:
 
 
 def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: bool = False) -> int:
+    """Print the counts of every cell-corner and return the exit code.
+
+    The code is 1 when a stats file is missing or unreadable, or when a cell-corner needs more
+    transient runs than its `run_limit`, cached runs included, and 0 otherwise.
+    """
+    # read and sum the stats files
     rows, status = [], 0
     for corner in corners:
         for name, cell in cells.items():
@@ -52,6 +51,8 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
             row["over_limit"] = row["runs_needed"] > cell.run_limit
             status |= int(row["over_limit"])
             rows.append(row)
+
+    # print the table
     if as_json:
         print(json.dumps(rows, indent=1))
     else:
@@ -67,10 +68,11 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
 
 
 def points_timing(cell: Cell, corner: Corner, workdir: Path, counts=(1, 20)) -> list[dict]:
-    """B1 of the design review: one deck of 1 point against one deck of 20 points (no cache).
+    """CPU seconds of one deck of each point count in `counts`, run without the cache.
 
-    Each deck loads the models once; the CPU seconds of the 20-point deck less the 1-point deck,
-    over 19, is the cost of a point after the load. Points: CLK high pulses of 300 ps at 10 ps slew.
+    Each deck loads the models once, so the difference between two decks over the difference of
+    their point counts is the cost of a point after the load. The points are CLK high pulses of
+    about 300 ps at 10 ps slew.
     """
     import resource
 

@@ -1,13 +1,4 @@
-"""Result cache for ngspice runs, keyed by deck text and the files it includes.
-
-A key is the sha256 over the deck text, the .spiceinit lines that spice.run writes, and the
-content of every file the deck includes, recursively. Include lines are `.include <file>`,
-`.inc <file>` and `.lib <file> <section>`, keywords in any case, paths quoted or not.
-A relative path is resolved against the folder of the file that includes it; for the deck
-itself that folder is `workdir` (the current folder when workdir is None).
-For `.lib <file> <section>` the whole file is hashed and only the includes inside
-`.lib <section>` ... `.endl` are followed, as ngspice reads only that section.
-"""
+"""Result cache of ngspice runs."""
 
 from __future__ import annotations
 
@@ -73,15 +64,25 @@ def _refs(lines: list[str], base: Path) -> list[tuple[Path, str | None]]:
 
 
 class Cache:
-    """JSON results at <root>/<key>.json."""
+    """JSON results at <root>/<key>.json, for the simulator whose version line is `simulator`."""
 
-    def __init__(self, root: Path = Path("build/cache")):
+    def __init__(self, root: Path, simulator: str):
+        if not isinstance(simulator, str) or not simulator.strip():
+            raise ValueError(f"simulator version must be a non-empty string, got {simulator!r}")
         self.root = Path(root)
+        self.simulator = simulator
 
     def key(self, deck_text: str, workdir: Path | None = None) -> str:
-        """sha256 hex digest over the deck text and its included files. Raises CacheError on a missing include."""
+        """sha256 over the simulator, .spiceinit, the deck text and every file it includes, recursively.
+
+        A relative include is resolved against the folder of the file that names it (the deck's is
+        `workdir`). Of `.lib <file> <section>` the whole file is hashed and only that section's
+        includes are followed, as ngspice reads. Raises CacheError on a missing include.
+        """
         h = hashlib.sha256()
-        h.update(b"odcw-cache-1\0spiceinit\0")
+        h.update(b"odcw-cache-2\0simulator\0")
+        h.update(self.simulator.encode())
+        h.update(b"\0spiceinit\0")
         h.update("\n".join(kit.spiceinit_lines()).encode())
         h.update(b"\0deck\0")
         h.update(deck_text.encode())

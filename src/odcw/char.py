@@ -1,11 +1,4 @@
-"""`odcw char`: characterise the constraints of each cell of a cell set at one corner.
-
-For each cell: build every table entry of every arc, run the batched bisection (search.py) with one
-deck per template a round, split over `jobs` workers (one run folder and one ngspice process each),
-and write build/lib/<corner>/<cell>.lib, plus <cell>.json (the result, every entry and its probe log)
-and <cell>.stats.json (counts for `odcw bench`). A cell whose search fails gets no Liberty file;
-other cells and the cache are kept.
-"""
+"""Constraint characterisation of one cell."""
 from __future__ import annotations
 
 import json
@@ -94,7 +87,8 @@ class Runner:
     def _run_one(self, kind: str, worker: int, points: list[measure.Point]) -> dict:
         folder = self.workdir / f"{kind}-w{worker}"
         out = self._run_deck(kind, folder, points, deck.TRAN_STEP)
-        # a point whose run stopped on "Timestep too small" runs again with a shorter step, a counted number of times
+
+        # retry points stopped by "Timestep too small"
         for retry, step in enumerate(deck.RETRY_STEPS):
             failed = [i for i, values in out["result"].items() if spice.FAILED in values]
             if not failed:
@@ -105,6 +99,8 @@ class Runner:
             out["extra_decks"].append(again)
             for j, i in enumerate(failed):
                 out["result"][i] = again["result"][j]
+
+        # fail on points still stopped
         failed = [i for i, values in out["result"].items() if spice.FAILED in values]
         if failed:
             labels = ", ".join(f"{i} ({points[i].label})" for i in failed)
@@ -133,8 +129,8 @@ class Runner:
     def run(self, kind: str, points: list[measure.Point]) -> list[dict[str, float]]:
         if not points:
             return []
-        # decks of at most CHUNK points whatever -j is, so that a deck's text (and its cache key) does
-        # not depend on the number of workers; each deck loads the models once (about 0.3 s)
+        # Split into decks of at most CHUNK points whatever -j is, because a deck's text and its cache
+        # key must not depend on the number of workers. Each deck loads the models once (about 0.3 s).
         workers = -(-len(points) // CHUNK)
         chunks = [(k, points[k::workers]) for k in range(workers)]
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -142,6 +138,8 @@ class Runner:
             delayed(self._run_one)(kind, k, c) for k, c in chunks)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.stats.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+        # count decks and collect values in point order
         values: list[dict[str, float] | None] = [None] * len(points)
         for (k, chunk), out in zip(chunks, outs):
             for one in (out, *out["extra_decks"]):
@@ -219,7 +217,7 @@ def result_dict(cell: Cell, corner: Corner, arcs: dict[str, Arc], entries: list[
             edge = "rise" if arc.sense == "high" else "fall"
             group[f"{edge}_constraint"] = [got[(arc.name, i)].value / NS for i in range(len(arc.slews))]
             group[f"{edge}_edge_limited"] = [got[(arc.name, i)].edge_limited for i in range(len(arc.slews))]
-        # a clock pin's high and low pulse share one timing group
+        # join a clock pin's high and low pulse in one timing group
         twin = next((c for c in constraints if c["pin"] == group["pin"] and c["timing_type"] == group["timing_type"]
                      and c.get("when") == group.get("when") and c["related_pin"] == group["related_pin"]
                      and arc.cls.endswith("pulse")), None)
@@ -230,6 +228,8 @@ def result_dict(cell: Cell, corner: Corner, arcs: dict[str, Arc], entries: list[
                 twin[key] = group[key]
         else:
             constraints.append(group)
+
+    # list pins, power pins and the flip-flop
     pins = []
     for pin in cell.inputs:
         row = {"name": pin, "direction": "input"}
@@ -249,14 +249,22 @@ def result_dict(cell: Cell, corner: Corner, arcs: dict[str, Arc], entries: list[
 
 def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs: int,
                  cache: Cache | None) -> dict:
-    """Characterise one cell at one corner; writes its .lib, .json and .stats.json. Raises CharError."""
+    """Characterise one cell at one corner and write its .lib, .json and .stats.json.
+
+    Raises CharError, and then no .lib or .json of the cell is left in `out_dir`.
+    """
     from .liberty import write as lib_write
 
+    # remove the last results
+    # A failed run must leave no earlier file behind, the last verify counts included, so that
+    # `odcw bench` never reads counts of another run.
     out_dir.mkdir(parents=True, exist_ok=True)
     lib_path = out_dir / f"{cell.name}.lib"
-    for stale in (lib_path, out_dir / f"{cell.name}.json"):
+    for stale in (lib_path, *(out_dir / f"{cell.name}{end}" for end in (".json", ".stats.json", ".verify.stats.json"))):
         if stale.exists():
             stale.unlink()
+
+    # search every entry
     runner = Runner(cell, corner, run_dir / corner.name / cell.name, jobs, cache)
     entries, arcs, index = build_entries(cell)
     runner.stats.entries = len(entries)
@@ -270,6 +278,8 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     except spice.SpiceError as exc:
         raise CharError(f"{cell.name} at {corner.name}: ngspice failed: {exc}") from exc
     runner.stats.rounds = search_stats.rounds
+
+    # write the library, the record and the counts
     result = result_dict(cell, corner, arcs, entries)
     record = {"result": result, "entries": [
         {"key": list(e.key), "index_ns": [s / NS for s in index[e.key]], "value_ns": e.value / NS,

@@ -1,8 +1,4 @@
-"""odcw command line: char, verify, bench, merge.
-
-Commands of the specification not built yet (corners, lint-lib, sdf, audit-sdf, calib) stand in
-signoff/pending; calling one says so and exits 2.
-"""
+"""odcw command line."""
 from __future__ import annotations
 
 import argparse
@@ -10,10 +6,11 @@ import json
 import sys
 from pathlib import Path
 
-from . import config
+from . import config, spice
 from .cache import Cache
 from .errors import OdcwError
 
+# commands not built yet: each stands in signoff/pending and exits 2
 NOT_BUILT = ("corners", "lint-lib", "sdf", "audit-sdf", "calib")
 
 
@@ -25,7 +22,7 @@ def _cmd_char(args) -> int:
     unknown = [n for n in names if n not in cells]
     if unknown:
         raise config.ConfigError(f"{args.cells}: unknown cell {', '.join(unknown)}")
-    cache = None if args.no_cache else Cache(Path(args.build) / "cache")
+    cache = None if args.no_cache else Cache(Path(args.build) / "cache", spice.version())
     failed = []
     for name in names:
         try:
@@ -48,7 +45,7 @@ def _cmd_verify(args) -> int:
     from .verify import verify_corner
     corner = config.corner(Path(args.corners), args.corner)
     cells = config.load_cells(Path(args.cells))
-    cache = None if args.no_cache else Cache(Path(args.build) / "cache")
+    cache = None if args.no_cache else Cache(Path(args.build) / "cache", spice.version())
     ok = verify_corner(cells, corner, Path(args.build), args.jobs, cache, Path(args.report) if args.report else None)
     return 0 if ok else 1
 
@@ -65,7 +62,8 @@ def _cmd_bench(args) -> int:
         cell = next(iter(cells.values()))
         rows = points_timing(cell, corners[names[0]], Path(args.build) / "run" / "bench")
         for r in rows:
-            print(f"{cell.name} at {names[0]}: one deck of {r['points']} points: {r['cpu_seconds']:.2f} CPU-s")
+            print(f"{cell.name} at {names[0]}: one deck of {r['points']} point{'s' if r['points'] > 1 else ''}: "
+                  f"{r['cpu_seconds']:.2f} CPU-s")
         per = (rows[-1]["cpu_seconds"] - rows[0]["cpu_seconds"]) / (rows[-1]["points"] - rows[0]["points"])
         print(f"a point after the model load: {per:.3f} CPU-s; the load and first point: {rows[0]['cpu_seconds']:.2f} CPU-s")
         return 0
@@ -74,12 +72,12 @@ def _cmd_bench(args) -> int:
 
 def _cmd_merge(args) -> int:
     from .merge import merge
-    merge([Path(p) for p in args.inputs], Path(args.out), args.library)
+    merge([Path(p) for p in args.inputs], Path(args.out), args.library, args.generator)
     return 0
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="odcw", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="odcw", description="odcondwidth: constraint characterisation of own sky130 cells in ngspice")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -96,7 +94,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--cell", action="append", help="only this cell (repeatable)")
     p.set_defaults(func=_cmd_char)
 
-    p = sub.add_parser("verify", help="R12 gate: fresh runs at V +- (res + 5 ps) of every entry")
+    p = sub.add_parser("verify", help="unseen-point gate: fresh runs at V +- (res + 5 ps) of every entry")
     common(p)
     p.add_argument("--corner", required=True)
     p.add_argument("--report", help="write a markdown report here (reports/verify-<corner>.md)")
@@ -107,13 +105,14 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corner", action="append")
     p.add_argument("--json", action="store_true")
     p.add_argument("--points-timing", action="store_true",
-                   help="time one deck of 1 point against one of 20 (design review B1); simulates")
+                   help="time one deck of 1 point against one of 20 (cost of a point after one model load); simulates")
     p.set_defaults(func=_cmd_bench)
 
     p = sub.add_parser("merge", help="per-cell libraries of one corner -> one library")
     p.add_argument("out")
     p.add_argument("inputs", nargs="+")
     p.add_argument("--library", required=True)
+    p.add_argument("--generator", default="odcw merge", help="command named in the header comment (make lib)")
     p.set_defaults(func=_cmd_merge)
 
     for name in NOT_BUILT:
@@ -126,7 +125,7 @@ def main(argv: list[str] | None = None) -> int:
         parser.error("-j must be at least 1")
     try:
         return args.func(args)
-    except OdcwError as exc:
+    except (OdcwError, spice.SpiceError) as exc:
         print(f"odcw {args.command}: error: {exc}", file=sys.stderr)
         return 2
 

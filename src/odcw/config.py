@@ -1,8 +1,4 @@
-"""Reads corners.yaml and cellset.yaml into plain dataclasses.
-
-Every field is checked here; a missing or garbled one raises ConfigError naming the file and the field.
-Nothing gets a default that the file should state, except the documented `defaults:` block of cellset.yaml.
-"""
+"""Corners and cell set."""
 from __future__ import annotations
 
 import math
@@ -166,6 +162,36 @@ def _arc(row: dict, where: str, pins: set[str]) -> Arc:
                constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense)
 
 
+def subckt_ports(text: str, name: str) -> tuple[str, ...] | None:
+    """Ports of `.subckt <name>` in a netlist, or None where it has none.
+
+    The header may be indented, in any case, and continued on `+` lines; comment and blank lines
+    between them are passed over, as ngspice does. Parameters (`params:` or `w=1`) end the ports.
+    """
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != name:
+            continue
+
+        # join continuation lines
+        for more in lines[i + 1:]:
+            stripped = more.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            if not stripped.startswith("+"):
+                break
+            words += stripped[1:].split()
+
+        ports = []
+        for word in words[2:]:
+            if word.lower() == "params:" or "=" in word:
+                break
+            ports.append(word)
+        return tuple(ports)
+    return None
+
+
 def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
     path = Path(path)
     root = Path(root) if root else path.parent
@@ -181,15 +207,12 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
         netlist = root / _get(row, "netlist", str, where)
         if not netlist.is_file():
             raise ConfigError(f"{where}: netlist {netlist} not found")
-        text = netlist.read_text()
         ports = tuple(_get(row, "ports", list, where))
-        header = next((line.split() for line in text.splitlines()
-                       if line.lower().startswith(".subckt") and len(line.split()) > 1
-                       and line.split()[1] == name), None)
-        if header is None:
+        found = subckt_ports(netlist.read_text(), name)
+        if found is None:
             raise ConfigError(f"{where}: {netlist} has no `.subckt {name}`")
-        if tuple(header[2:]) != ports:
-            raise ConfigError(f"{where}: {netlist} orders the ports {' '.join(header[2:])}, cellset.yaml {' '.join(ports)}")
+        if found != ports:
+            raise ConfigError(f"{where}: {netlist} orders the ports {' '.join(found)}, cellset.yaml {' '.join(ports)}")
         inputs = tuple(_get(row, "inputs", list, where))
         outputs = _get(row, "outputs", dict, where)
         for pin in (*inputs, *outputs):

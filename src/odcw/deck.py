@@ -1,10 +1,4 @@
-"""Renders a deck template (src/odcw/decks/*.sp) for a batch of points of one cell-corner.
-
-Each input pin gets one PWL source whose breakpoints are .params (`clk_t1`, `clk_r1`, `clk_v1`, ...);
-the `.control` block sets every parameter of a point with `alterparam`, `reset`s and runs `tran`.
-Points with fewer edges than the deck's sources get padding edges past their stop time that keep
-the level, so every PWL stays monotonic in time.
-"""
+"""Deck rendering."""
 from __future__ import annotations
 
 from importlib import resources
@@ -14,10 +8,10 @@ from .config import Cell, Corner
 from .measure import Edge, Point, Wave, measures, node
 
 TRAN_STEP = "10p"
-RETRY_STEPS = ("5p", "2p")   # counted retries of a point whose run stopped on "Timestep too small"
+RETRY_STEPS = ("5p", "2p")   # steps of the retries after "Timestep too small"
 PAD_RAMP = 10e-12
-FLAT_TOP = 1e-15       # s: least time between two ramps of one PWL
-DIGITS = ".9e"         # times to 1e-18 s near 1 ns: no rounding reverses two breakpoints
+FLAT_TOP = 1e-15       # least time between two ramps of one PWL (s)
+DIGITS = ".9e"         # times to 1e-18 s near 1 ns, so no rounding reverses two breakpoints
 
 
 def template_name(arc_class: str) -> str:
@@ -35,8 +29,9 @@ def _params(pin: str, wave: Wave, edges: int, stop: float) -> dict[str, float]:
     values = {f"{p}_v0": float(wave.v0)}
     level = wave.v0
     all_edges = list(wave.edges)
+    # Pad with zero-height ramps past the stop time, because every point of a deck must give each
+    # source the same number of edges, and the PWL must stay monotonic in time.
     for k in range(len(all_edges), edges):
-        # padding: past the stop time, keeping the level (a zero-height ramp)
         all_edges.append(Edge(stop + 1e-9 * (k + 1), PAD_RAMP, None))
     for k, e in enumerate(all_edges, 1):
         level = level if e.level is None else e.level
@@ -53,7 +48,8 @@ def _source(pin: str, edges: int) -> str:
         before = f"'{p}_v{k - 1}*vdd'"
         start = f"{p}_t{k}-{p}_r{k}/2"
         if k > 1:
-            # a pulse at its floor (50% width = ramp) is a triangle: its top gets 1 fs so the PWL rises strictly
+            # A pulse at its floor (50% width equal to the ramp) is a triangle. Its top gets 1 fs so
+            # that the PWL times rise strictly.
             start = f"max({start}, {p}_t{k - 1}+{p}_r{k - 1}/2+{FLAT_TOP:g})"
         parts += [f"'{start}'", before, f"'{p}_t{k}+{p}_r{k}/2'", f"'{p}_v{k}*vdd'"]
     return f"V{pin} {p} 0 PWL(" + " ".join(parts) + ")"
@@ -63,10 +59,11 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
            netlist: str | None = None, step: str = TRAN_STEP) -> str:
     """Deck text for `points`, with ODCW lines numbered 0..len(points)-1.
 
-    `netlist`: the include path of the cell netlist as the deck names it (relative to the run folder,
-    so that the deck text and its cache key are the same in any copy of the project); default absolute.
-    `step`: the tran step; a point whose run stops on "Timestep too small" is run again with RETRY_STEPS.
+    `netlist` is the include path of the cell netlist as the deck names it, absolute by default.
+    A path relative to the run folder keeps the deck text and its cache key the same in any copy of
+    the project. `step` is the tran step. Raises ValueError for a bad or missing stimulus.
     """
+    # check the stimuli
     if not points:
         raise ValueError("a deck needs at least one point")
     for point in points:
@@ -75,6 +72,8 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
         missing = set(cell.inputs) - set(point.waves)
         if missing:
             raise ValueError(f"point {point.label}: no stimulus for {', '.join(sorted(missing))}")
+
+    # set the parameters of every point
     edges = {pin: max(len(p.waves[pin].edges) for p in points) for pin in cell.inputs}
     per_point = []
     for point in points:
@@ -82,12 +81,16 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
         for pin in cell.inputs:
             values.update(_params(pin, point.waves[pin], edges[pin], point.stop()))
         per_point.append(values)
+
+    # write sources, ports and loads
     first = per_point[0]
     params = "\n".join(f".param {name}={value:{DIGITS}}" for name, value in first.items())
     sources = "\n".join(_source(pin, edges[pin]) for pin in cell.inputs)
     nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     ports = " ".join(nets.get(port, node(port)) for port in cell.ports)
     loads = "\n".join(f"C{pin} {node(pin)} 0 {cell.load_pf}p" for pin in cell.outputs)
+
+    # run each point in the .control block
     body = []
     for i, (point, values) in enumerate(zip(points, per_point)):
         body.append(f"* point {i}: {point.entry} {point.label}".replace("  ", " "))
@@ -97,6 +100,8 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
         body.append(f"tran {step} {point.stop():.6e}")
         body.append("rusage trantime")
         body += measures(i, point)
+
+    # fill the template
     text = template(kind).format(
         cell=cell.name, corner=corner.name, process=corner.process, vdd=f"{corner.vdd:g}",
         temp=f"{corner.temp:g}", settle_ns=f"{cell.settle_ns:g}", models=models.rstrip("\n"),

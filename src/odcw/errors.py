@@ -1,4 +1,4 @@
-"""Errors of odcw. Each names what failed; none is ever turned into a default value."""
+"""Errors of odcw."""
 
 
 class OdcwError(Exception):

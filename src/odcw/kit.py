@@ -1,9 +1,4 @@
-"""Kit paths and model decks for sky130A.
-
-The kit lives at $PDK_ROOT/sky130A (PDK_ROOT defaults to /opt/pdk).
-The corner library is libs.tech/combined/sky130.lib.spice; a corner is one
-`.lib <p>` ... `.endl <p>` section of it.
-"""
+"""Kit paths and model decks."""
 
 from __future__ import annotations
 
@@ -14,16 +9,16 @@ from pathlib import Path
 DEFAULT_PDK_ROOT = Path("/opt/pdk")
 DEFAULT_KIT = "sky130A"
 
-# Kit name -> corner library, relative to $PDK_ROOT.
+# corner library of each kit, under $PDK_ROOT
 _LIBS = {"sky130A": Path("sky130A/libs.tech/combined/sky130.lib.spice")}
 
-# Corners this module serves; other sections of the library (ll, hh, *_mm, mc) are not used.
+# served sections (ll, hh, *_mm and mc are not used)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-# The FET subset of a section: its parameters_* includes plus these model files.
+# FET subset besides the parameters_* includes
 _SUBSET_MODELS = ("models_global.spice", "models_fet.spice")
 
-# One thread per ngspice run: runs are parallel across processes, not inside one.
+# Run ngspice on one thread, because runs are parallel across processes.
 _THREADS_LINE = "set num_threads=1"
 
 _INCLUDE_RE = re.compile(r"^\s*\.inc\w*\s+(?P<path>\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE)
@@ -93,8 +88,7 @@ def _section_includes(process: str, kit: str) -> list[Path]:
 def model_includes(process: str, kit: str = DEFAULT_KIT) -> list[Path]:
     """FET model files of the corner section, in section order.
 
-    These are the section's parameters_* includes (parameters_fet_<p>, parameters_res_nom,
-    parameters_cap_nom for sky130A) and models_global.spice, models_fet.spice.
+    These are the section's parameters_* includes, models_global.spice and models_fet.spice.
     Raises KitError when a model file is not in the section or a file is missing on disk.
     """
     includes = _section_includes(process, kit)
@@ -132,8 +126,8 @@ def section_params(process: str, kit: str = DEFAULT_KIT) -> list[str]:
 def model_header(process: str, whole: bool = False, kit: str = DEFAULT_KIT) -> str:
     """Deck text that loads the corner's models.
 
-    whole=False: the section's .param lines, then `.include "<file>"` for model_includes().
-    whole=True: `.lib "<library>" <process>`, i.e. the whole section.
+    By default this is the section's .param lines followed by an `.include` of each file of
+    model_includes(). With `whole` set, it is a `.lib` line that loads the whole section.
     """
     _check_kit(kit)
     _check_process(process)

@@ -1,17 +1,4 @@
-"""Stimuli and pass/fail criteria of every constraint class (section 6 of the plan).
-
-A probe is one value (a pulse width, or a release time before/after the clock edge) of one table entry.
-It expands into points: one transient run each, with its own PWL stimuli. A probe passes only if every
-point passes: both stored levels for a clock pulse, both clock levels for an asynchronous pulse.
-
-Times are in seconds here. A slew is the 20-80% transition; the PWL ramp runs rail to rail in slew/0.6.
-An edge time is the 50% crossing of that ramp.
-
-Pass/fail is read from end-state values only (`meas ... FIND v(node) AT=t`, and MIN/MAX over a window):
-  - every checked node within 10% of its expected rail at the end of the settle window;
-  - an output that must stand (removal) never crosses 50% of the swing towards the other rail.
-No crossing is measured, so no measure can be missing on the failing side.
-"""
+"""Stimuli and pass/fail criteria."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -21,9 +8,9 @@ from .config import Arc, Cell
 RAMP_PER_SLEW = 1 / 0.6       # 20-80% slew -> 0-100% ramp
 END_BAND = 0.10               # end state within 10% of the rail
 STAND_BAND = 0.50             # a standing output never crosses half the swing
-INIT_RELEASE = 0.2e-9         # set/reset that fixes the first state is released here (50%)
-INIT_SLEW = 0.01e-9           # slew of that release, and of D
-INIT_SETTLE = 0.5e-9          # after the release, before the first event's ramp starts
+INIT_RELEASE = 0.2e-9         # 50% time of the release that fixes the stored level
+INIT_SLEW = 0.01e-9           # slew of that release
+INIT_SETTLE = 0.5e-9          # wait before the first event's ramp
 
 
 def ramp(slew: float) -> float:
@@ -39,11 +26,12 @@ class Edge:
 
 @dataclass
 class Wave:
-    """PWL stimulus of one pin as data: a starting level and its edges."""
+    """The PWL stimulus of one pin, as a starting level and its edges."""
     v0: int
     edges: list[Edge] = field(default_factory=list)
 
     def check(self, pin: str) -> None:
+        """Raises ValueError when an edge overlaps the one before or keeps the level."""
         last = 0.0
         level = self.v0
         for e in self.edges:
@@ -69,7 +57,7 @@ class Point:
     t_end: float
     t_watch: float
     checks: list[Check]
-    entry: str = ""        # the table entry and probe value this point belongs to, for messages and decks
+    entry: str = ""        # table entry and probe value, for messages and decks
 
     def stop(self) -> float:
         return self.t_end + 0.05e-9
@@ -80,7 +68,7 @@ def node(pin: str) -> str:
 
 
 def _init(cell: Cell, stored: int) -> dict[str, Wave]:
-    """Set and reset pins: the one that gives `stored` is held active from 0 and released at INIT_RELEASE."""
+    """Set and reset waves that hold `stored` from 0 and release it at INIT_RELEASE."""
     r = ramp(INIT_SLEW)
     hold, other = (cell.set_pin, cell.reset_pin) if stored == 1 else (cell.reset_pin, cell.set_pin)
     return {hold: Wave(0, [Edge(INIT_RELEASE, r, 1)]), other: Wave(1)}
@@ -100,12 +88,7 @@ def _start() -> float:
 
 
 def clock_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
-    """CLK high (low) pulse of 50% width `width`, writing each level L over a stored !L.
-
-    High pulse: CLK low from 0, D = L, so the master holds L; CLK rises, then falls after `width`.
-    Low pulse: CLK high from 0, both latches forced to !L; D = L; CLK falls, then rises after `width`.
-    Pass: Q = L, Q_N = !L and the slave node = !L at the end of the settle window.
-    """
+    """Points of a CLK high (low) pulse of 50% width `width`, one writing 0 and one writing 1."""
     r = ramp(slew)
     points = []
     for level in (0, 1):
@@ -120,11 +103,7 @@ def clock_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
 
 
 def async_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
-    """SET_B (RESET_B) low pulse of 50% width `width` over the opposite stored level, at CLK low and CLK high.
-
-    D holds the opposite level, so a master open to D (CLK low) works against the set (reset).
-    Pass: Q, Q_N and the slave node at the set (reset) levels at the end of the settle window.
-    """
+    """Points of a SET_B (RESET_B) low pulse of 50% width `width`, one at CLK low and one at CLK high."""
     r = ramp(slew)
     value = 1 if arc.pin == cell.set_pin else 0
     points = []
@@ -140,7 +119,7 @@ def async_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
 
 
 def _release(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, offset: float) -> tuple[dict, float, float]:
-    """Stored level forced by `arc.pin` from 0; D the other level; release at t_clk + offset."""
+    """Waves of a release of `arc.pin` at t_clk + offset, with t_clk and the end time."""
     value = 1 if arc.pin == cell.set_pin else 0
     rc, rp = ramp(clock_slew), ramp(pin_slew)
     base = _start() + max(rc, rp) / 2
@@ -154,21 +133,14 @@ def _release(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, offset: f
 
 
 def recovery(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, t: float) -> list[Point]:
-    """Release of SET_B (RESET_B) `t` before the CLK rising edge, D at the other level.
-
-    Pass: Q takes D (Q, Q_N and the slave node at D's levels at the end of the settle window).
-    """
+    """The point of a SET_B (RESET_B) release `t` before the CLK rising edge."""
     value = 1 if arc.pin == cell.set_pin else 0
     waves, t_clk, t_end = _release(cell, arc, clock_slew, pin_slew, -t)
     return [Point("take D", waves, t_end, t_clk, _outputs(cell, 1 - value))]
 
 
 def removal(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, t: float) -> list[Point]:
-    """Release of SET_B (RESET_B) `t` after the CLK rising edge, D at the other level.
-
-    Pass: Q stays set (reset): Q and Q_N never cross half the swing from the start of the CLK ramp
-    and end within 10% of their rails; the slave node ends at its level.
-    """
+    """The point of a SET_B (RESET_B) release `t` after the CLK rising edge, with Q checked as standing."""
     value = 1 if arc.pin == cell.set_pin else 0
     waves, t_clk, t_end = _release(cell, arc, clock_slew, pin_slew, t)
     watch = t_clk - ramp(clock_slew) / 2
@@ -219,8 +191,8 @@ def expected_names(point: Point) -> list[str]:
 
 
 def passes(point: Point, values: dict[str, float], vdd: float) -> bool:
-    """End state within 10% of each rail; standing outputs never past half the swing."""
-    # band edges rounded to 1 nV: ngspice prints 6 digits, and a reading on the edge passes
+    """True when every check of the point holds at supply `vdd`."""
+    # Round the band edges to 1 nV, because ngspice prints 6 digits and a reading on an edge must pass.
     high, low = round((1 - END_BAND) * vdd, 9), round(END_BAND * vdd, 9)
     half = round(STAND_BAND * vdd, 9)
     for j, check in enumerate(point.checks):

@@ -1,13 +1,4 @@
-"""signoff/pending: the one list of unmet figures and of every part of the specification not built yet.
-
-`python3 -m odcw.pending signoff/pending` prints the list and fails (exit 1) when:
-  - a row has no key or no reason, or a key that is not NAME:CHECK[:ITEM];
-  - a row of a signoff configuration (NAME odcw or calib) names an accuracy check: arcs (delay, slew
-    and constraints against ngspice) or reference (kit median); or any row names the verify gate or
-    the timed-path gate as a miss: these gates fail CI when missed and never stand on the list;
-  - a `plan:` row (a part not built yet) has a reason that does not start with "not built yet:".
-A missing file fails too: the list is empty only when it exists and holds no row.
-"""
+"""Guard of the pending list."""
 from __future__ import annotations
 
 import re
@@ -33,6 +24,7 @@ class PendingError(Exception):
 
 
 def read(path: Path) -> list[Row]:
+    """Rows of the list. Raises PendingError for a missing file or a garbled row."""
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path}: missing")
@@ -51,6 +43,7 @@ def read(path: Path) -> list[Row]:
 
 
 def problems(rows: list[Row]) -> list[str]:
+    """One message for each rule that a row breaks, or an empty list."""
     out = []
     seen = set()
     for row in rows:
@@ -63,12 +56,14 @@ def problems(rows: list[Row]) -> list[str]:
             out.append(f"line {row.line}: {row.key}: an accuracy check ({check}) never stands on the list")
         if name != "plan" and any(g in words for g in GATES):
             out.append(f"line {row.line}: {row.key}: a gate ({', '.join(g for g in GATES if g in words)}) never stands on the list")
+        # a `plan:` row is a part not built yet
         if name == "plan" and not row.reason.startswith("not built yet:"):
-            out.append(f"line {row.line}: {row.key}: a plan row says `not built yet:` first")
+            out.append(f"line {row.line}: {row.key}: the reason of a `plan:` row must start with `not built yet:`")
     return out
 
 
 def main(argv: list[str] | None = None) -> int:
+    """Print the list and return 1 when it is missing, garbled or breaks a rule, else 0."""
     args = sys.argv[1:] if argv is None else argv
     path = Path(args[0] if args else "signoff/pending")
     try:

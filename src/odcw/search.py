@@ -1,17 +1,4 @@
-"""Batched bisection over many table entries (section 6 of the plan).
-
-Every entry looks for the least passing value of a quantity that passes when large (a pulse width,
-a release time before or after the clock edge). One round probes every open entry once or twice and
-hands the whole batch to `evaluate`, which runs one deck (split over the workers) and returns pass/fail
-for each probe.
-
-Round one proves the bracket: `lo` must fail and `hi` must pass. An entry with a floor (the narrowest
-full-swing pulse) probes the floor as its `lo`: if the floor passes, the entry is written as the floor
-and marked edge-limited. A bracket that does not bracket is widened by its width, downwards where `lo`
-passed and upwards where `hi` failed, a counted number of times; then the entry is an error naming it.
-Each later round probes the midpoint; the search stops when hi - lo <= resolution. The value is `hi`.
-Every probe (value, pass) is logged for verification. Rounds are counted, never timed.
-"""
+"""Batched bisection of table entries."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -49,19 +36,26 @@ Evaluate = Callable[[list[tuple[Hashable, float]]], list[bool]]
 
 def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings: int,
            stats: Stats | None = None) -> list[Entry]:
-    """Runs rounds until every entry is done; raises SearchError naming the first entry that cannot be."""
+    """Run rounds until every entry is done and return the entries.
+
+    `evaluate` takes a batch of (key, value) probes and returns one pass/fail a probe. Raises
+    SearchError naming the first entry that cannot be done.
+    """
     stats = stats if stats is not None else Stats()
     by_key = {e.key: e for e in entries}
     if len(by_key) != len(entries):
         raise SearchError("two entries share one key")
+
+    # start pulse entries at their floor
     for e in entries:
         if e.floor is not None and e.floor > e.lo:
             width = e.hi - e.lo
             e.lo = e.floor
             if e.hi <= e.lo:
-                e.hi = e.lo + width      # a floor above the bracket keeps the bracket's width
+                e.hi = e.lo + width      # keep the width above a high floor
         if not e.hi > e.lo:
             raise SearchError(f"entry {e.key}: bracket [{e.lo:.4g}, {e.hi:.4g}] is empty")
+
     rounds = 0
     while any(not e.done for e in entries):
         if rounds >= max_rounds:
@@ -69,6 +63,8 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
             raise SearchError(f"out of rounds after {max_rounds}: entries still open: {open_keys}")
         rounds += 1
         stats.rounds += 1
+
+        # probe both ends of an unproven bracket, else its midpoint
         batch: list[tuple[Hashable, float]] = []
         for e in entries:
             if e.done:
@@ -81,10 +77,14 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
         if len(results) != len(batch):
             raise SearchError(f"evaluate returned {len(results)} results for {len(batch)} probes")
         stats.probes += len(batch)
+
+        # log every probe
         outcome: dict[Hashable, list[tuple[float, bool]]] = {}
         for (key, value), ok in zip(batch, results):
             by_key[key].probes.append((value, bool(ok)))
             outcome.setdefault(key, []).append((value, bool(ok)))
+
+        # prove, widen or halve each bracket
         for key, seen in outcome.items():
             e = by_key[key]
             if not e.proven:

@@ -1,19 +1,8 @@
-"""Run one ngspice deck in batch mode and read its ODCW result lines.
-
-The deck's .control block prints each result as
-    echo "ODCW <point> <name> $&<vector>"
-and ends with
-    echo "ODCW END"
-ngspice 45 expands `$&<vector>` with C's %G (6 significant digits), so a line reads e.g.
-    ODCW 0 tdq 1.87166E-10
-    ODCW 1 qend 1.8
-    ODCW 2 big 1E+06
-A missing vector expands to nothing (`ODCW 1 vnone`, with an `Error:` line), a vector of
-length > 1 prints as `"ODCW 0 g 0 1 2"` in quotes, and nan/inf print as NAN, -NAN, INF, -INF.
-"""
+"""ngspice batch runs and their result lines."""
 
 from __future__ import annotations
 
+import functools
 import math
 import re
 import subprocess
@@ -24,15 +13,16 @@ from odcw.cache import Cache, CacheError
 
 NGSPICE = "ngspice"
 
-# The form of `echo "ODCW <point> <name> $&name"` after expansion: one space between fields.
+# Result lines: `echo "ODCW <point> <name> $&name"` after expansion
 _ODCW_RE = re.compile(r"^ODCW (?P<point>0|[1-9][0-9]*) (?P<name>[A-Za-z_][A-Za-z0-9_]*) (?P<value>\S+)$")
-# C's %G output of a finite double: 1.8, -0.0005, 1.87166E-10, 1E+06.
+# ngspice 45 expands `$&name` with C's %G, 6 significant digits (1.87166E-10, 1E+06); a missing
+# vector expands to nothing, a vector of several values comes back quoted, nan and inf as NAN and INF
 _VALUE_RE = re.compile(r"^-?[0-9]+(\.[0-9]+)?(E[+-][0-9]{2,3})?$")
 _NONFINITE_RE = re.compile(r"^-?(NAN|INF)$", re.IGNORECASE)
 _END_LINE = "ODCW END"
 _BEGIN_RE = re.compile(r"^ODCW (?P<point>0|[1-9][0-9]*) BEGIN$")
-# With point_failures: a transient run that stops on "Timestep too small" fails its point only, and
-# these lines that follow it inside the same point are its consequences, not further errors.
+# A run stopped by "Timestep too small" fails its own point only; these lines inside that point
+# are its consequences, not further errors
 _TIMESTEP_RE = re.compile(r"timestep too small", re.IGNORECASE)
 _CONSEQUENCE_RES = [
     re.compile(r"^\s*tran simulation\(s\) aborted\s*$"),
@@ -40,19 +30,21 @@ _CONSEQUENCE_RES = [
     re.compile(r"^Error: &\w+: no such variable\.$"),
     re.compile(r"^\s*meas tran \w+ .* failed!$"),
 ]
-FAILED = "_failed"   # the one name of a failed point's values: {FAILED: 1.0}
+FAILED = "_failed"   # a failed point's values are {FAILED: 1.0}
 
-# Lines that ngspice prints for an error, a failed measurement or a failed analysis.
+# ngspice's own error lines, each anchored at the line start: the deck's title comes back in
+# "Circuit: ..." and "Reset re-loads circuit ..." lines and may hold any word
 _ERROR_RES = [
-    re.compile(r"\bError\b"),
-    re.compile(r"error:", re.IGNORECASE),
-    re.compile(r"\bfatal\b", re.IGNORECASE),
-    re.compile(r"\bmeas(ure)?\b.*\bfailed\b", re.IGNORECASE),
-    re.compile(r"out of interval", re.IGNORECASE),
-    re.compile(r"no such vector", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"doAnalyses", re.IGNORECASE),
+    re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE),
+    re.compile(r"^\s*meas(ure)?\s.*\bfailed!?\s*$", re.IGNORECASE),
+    re.compile(r"^\s*doAnalyses\b"),
+    re.compile(r"^\s*\w+ simulation\(s\) aborted"),
+    re.compile(r"^\s*simulation interrupted", re.IGNORECASE),
+    re.compile(r"^\s*no simulations run", re.IGNORECASE),
+    _TIMESTEP_RE,
 ]
+_TITLE_RE = re.compile(r"^(Circuit: |Reset re-loads circuit )")
+_VERSION_RE = re.compile(r"\bngspice-\S+")
 
 
 class SpiceError(Exception):
@@ -62,6 +54,23 @@ class SpiceError(Exception):
         self.deck = Path(deck)
         self.reason = reason
         super().__init__(f"{self.deck}: {reason}")
+
+
+def version() -> str:
+    """The version line of `ngspice -v` (e.g. `** ngspice-45 : Circuit level simulation program`)."""
+    return _version(NGSPICE)
+
+
+@functools.lru_cache(maxsize=None)
+def _version(binary: str) -> str:
+    try:
+        proc = subprocess.run([binary, "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as exc:
+        raise SpiceError(Path(binary), f"cannot run {binary!r} -v: {exc}") from exc
+    line = next((ln.strip() for ln in proc.stdout.splitlines() if _VERSION_RE.search(ln)), None)
+    if proc.returncode != 0 or line is None:
+        raise SpiceError(Path(binary), f"`{binary} -v` gave no version line (exit status {proc.returncode})")
+    return line
 
 
 def parse_output(text: str, deck: Path, log: Path, expect: list[str] | None = None,
@@ -78,6 +87,8 @@ def parse_output(text: str, deck: Path, log: Path, expect: list[str] | None = No
     failed: set[int] = set()
     for lineno, line in enumerate(text.splitlines(), 1):
         where = f"{log}:{lineno}: {line!r}"
+        if _TITLE_RE.match(line):
+            continue
         begin = _BEGIN_RE.match(line)
         if begin is not None:
             current = int(begin.group("point"))
@@ -191,7 +202,8 @@ def run_cached(
         raise SpiceError(deck, f"cannot run {NGSPICE!r}: {exc}") from exc
     text = log.read_bytes().decode("utf-8", errors="replace")
     if proc.returncode != 0:
-        first = next((ln for ln in text.splitlines() if any(rx.search(ln) for rx in _ERROR_RES)), None)
+        first = next((ln for ln in text.splitlines()
+                      if not _TITLE_RE.match(ln) and any(rx.search(ln) for rx in _ERROR_RES)), None)
         detail = f"; first error line: {first!r}" if first else ""
         raise SpiceError(deck, f"ngspice exit status {proc.returncode}; see {log}{detail}")
     result = parse_output(text, deck, log, expect, point_failures)

@@ -1,11 +1,4 @@
-"""NLDM table lookup as OpenSTA does it.
-
-Inside the grid: linear (1-D) or bilinear (2-D) interpolation.
-Outside the grid: the same formula with the two nearest index points of each
-axis, i.e. linear extrapolation from the first or last interval.
-An axis with one index point is constant along that axis (OpenSTA's Table1 and
-Table2 do the same for a size-1 axis).
-"""
+"""NLDM table lookup."""
 
 from __future__ import annotations
 
@@ -31,7 +24,7 @@ def _axis(name: str, index: Sequence[float]) -> np.ndarray:
 def _bracket(axis: np.ndarray, x: float) -> tuple[int, float]:
     """Lower point i of the interval used for x, and the fraction (x - a[i]) / (a[i+1] - a[i]).
 
-    The fraction is below 0 or above 1 outside the grid (extrapolation).
+    The fraction is below 0 or above 1 outside the grid.
     """
     n = axis.size
     if x <= axis[0]:
@@ -45,10 +38,12 @@ def _bracket(axis: np.ndarray, x: float) -> tuple[int, float]:
 
 
 class Table:
-    """NLDM table: `Table(index_1, values)` (1-D) or `Table(index_1, values, index_2)` (2-D).
+    """NLDM table, `Table(index_1, values)` (1-D) or `Table(index_1, values, index_2)` (2-D).
 
-    values[i] belongs to index_1[i]; values[i][j] to (index_1[i], index_2[j]),
-    the row-per-index_1 layout of Liberty `values`.
+    values[i] belongs to index_1[i], and values[i][j] to (index_1[i], index_2[j]), as in Liberty.
+    Lookup interpolates as OpenSTA does. Inside the grid it is linear (1-D) or bilinear (2-D),
+    outside it extrapolates linearly from the first or last interval, and an axis with one index
+    point is constant along that axis.
     """
 
     def __init__(self, index_1: Sequence[float], values, index_2: Sequence[float] | None = None):

@@ -1,12 +1,4 @@
-"""`odcw verify`: the R12 gate on own cells at one corner.
-
-For every constraint entry with value V (from build/lib/<corner>/<cell>.json), fresh runs at
-V + (res + 5 ps) must pass and at V - (res + 5 ps) must fail, with every point of the probe (both
-stored levels, both clock levels), at times absent from the search's probe log: a time that stands in
-the log is moved 0.1 ps further from V. An edge-limited entry (V is the narrowest full-swing pulse,
-slew/0.6) has no narrower full-swing pulse: only its must-pass side runs, and the report says so.
-A miss, a missing result file or a failed run fails the gate.
-"""
+"""Unseen-point gate of own cells."""
 from __future__ import annotations
 
 import datetime
@@ -19,7 +11,7 @@ from pathlib import Path
 from . import measure
 from .cache import Cache
 from .char import NS, PS, Runner, build_entries, evaluate_probes
-from .config import Cell, Corner
+from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
 from .spice import SpiceError
 
@@ -52,14 +44,22 @@ def away_from_log(t: float, logged: list[float], step: float) -> float:
     raise CharError(f"no time near {t} absent from the probe log")
 
 
-def plan(record: dict) -> list[Row]:
+def plan(record: dict, arcs: dict[str, Arc]) -> list[Row]:
+    """V + (res + 5 ps) and V - (res + 5 ps) of every entry, each moved off the probe log.
+
+    A pulse entry whose V - (res + 5 ps) is narrower than the full-swing floor gets no must-fail side;
+    the floor comes from the entry's arc class. An entry of an arc not in `arcs` raises KeyError.
+    """
     rows = []
     for e in record["entries"]:
         value = e["value_ns"] * NS
         d = (e["resolution_ps"] + MARGIN_PS) * PS
         logged = [v * NS for v, _ in e["probes_ns"]]
         plus = away_from_log(value + d, logged, NUDGE)
-        floor = measure.ramp(e["index_ns"][0] * NS) if "pulse" in e["key"][0] else None
+        name = e["key"][0]
+        if name not in arcs:
+            raise KeyError(f"entry {e['key']}: no arc {name!r} in the cell set")
+        floor = measure.floor(arcs[name], tuple(x * NS for x in e["index_ns"]))
         below = floor is not None and value - d < floor
         minus = None if e["edge_limited"] or below else away_from_log(value - d, logged, -NUDGE)
         rows.append(Row(tuple(e["key"]), e["index_ns"], value, plus, minus, edge_limited=e["edge_limited"]))
@@ -71,8 +71,11 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
     if not path.is_file():
         raise CharError(f"{path}: no characterisation result for {cell.name} at {corner.name}")
     record = json.loads(path.read_text())
-    rows = plan(record)
     _, arcs, index = build_entries(cell)
+    try:
+        rows = plan(record, arcs)
+    except KeyError as exc:
+        raise CharError(f"{path}: {exc.args[0]}") from exc
     missing = [row.key for row in rows if row.key not in index]
     if missing or len(rows) != len(index):
         raise CharError(f"{path}: entries do not match cellset.yaml (missing: {missing})")
@@ -92,7 +95,7 @@ def report(corner: Corner, per_cell: dict, command: str) -> str:
     today = datetime.date.today().isoformat()
     lines = [f"# verify: {corner.name}", "",
              f"Made by `{command}` on {today} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).",
-             "Gate (R12): at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps) fail,",
+             "Gate: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps) fail,",
              "every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),",
              "at times absent from the search's probe log.", ""]
     for name, (rows, stats) in per_cell.items():

@@ -1,9 +1,4 @@
-"""Liberty reader: a thin wrapper over liberty-parser (`liberty.parser`, `liberty.types`).
-
-The only reader of Liberty in odcw. It returns liberty-parser's `Group` objects
-for library, cell and pin, and small dataclasses for timing groups, their
-tables (numpy arrays with index_1/index_2) and pin-level min_pulse_width groups.
-"""
+"""Liberty reader."""
 
 from __future__ import annotations
 
@@ -95,8 +90,8 @@ def text(value) -> str | None:
 def parse(data: str, source: str = "<text>", only_cells: Iterable[str] | None = None) -> Group:
     """Parse Liberty text with one top `library` group. Errors name `source`.
 
-    only_cells: keep only these cell groups (liberty-parser's cell name filter);
-    the others are still tokenized, so syntax errors in them are still found.
+    With `only_cells`, only these cell groups are kept. The others are still tokenized, so syntax
+    errors in them are still found.
     """
     parser = LibertyParser()
     if only_cells is not None:
@@ -118,12 +113,11 @@ def parse(data: str, source: str = "<text>", only_cells: Iterable[str] | None = 
 
 
 def load(path: str | Path, only_cells: Iterable[str] | None = None) -> Group:
-    """Read one Liberty file; return its library group.
+    """Read one Liberty file and return its library group.
 
-    Raises LibertyReadError (a ValueError) naming the file on a syntax error,
-    a truncated file or a file whose top group is not `library`;
-    FileNotFoundError if the file is missing.
-    liberty-parser reads character by character: the kit's 12.8 MB
+    Raises LibertyReadError (a ValueError) naming the file on a syntax error, a truncated file or a
+    file whose top group is not `library`, and FileNotFoundError if the file is missing. Note that
+    liberty-parser reads character by character, so the kit's 12.8 MB
     sky130_fd_sc_hd__tt_025C_1v80.lib takes about 16 s with only_cells set to one cell.
     """
     path = Path(path)
@@ -235,8 +229,8 @@ def timing_groups(pin_group: Group, library: Group | None = None, *,
                   timing_type: str | None = None) -> list[TimingGroup]:
     """Timing () groups of a pin, optionally filtered by related_pin and timing_type.
 
-    `library` is used only to take index_1/index_2 from the lu_table_template
-    when a table omits them.
+    `library` is used only to take index_1 and index_2 from the lu_table_template when a table
+    omits them.
     """
     out = []
     for g in pin_group.get_groups("timing"):

@@ -1,14 +1,4 @@
-"""Liberty writer: one cell at one corner -> one library file.
-
-The library is built as liberty-parser `Group`/`Attribute` objects (the model
-that read.py returns) and printed by `format_library` in the layout of the
-kit's sky130_fd_sc_hd Liberty: quoted strings, numbers with 10 digits,
-`values("r1", \\ "r2");` tables.
-
-Every input value is checked first. NaN, None, a wrong table shape, an unknown
-timing_type or a missing key raise ValueError naming cell, pin and group; no
-default is ever written. The file is written only when the whole library is built.
-"""
+"""Liberty writer."""
 
 from __future__ import annotations
 
@@ -135,8 +125,11 @@ def _matrix(v: Any, n: int, m: int, where: str, what: str) -> list[list[float]]:
 # --------------------------------------------------------------------------- numbers
 
 def _num(x: float) -> str:
-    """A number as the kit writes it: 10 digits after the point."""
-    return f"{x:.10f}"
+    """A number as the kit writes it, 10 digits after the point, and more where a small value needs
+    them to keep 10 significant digits (1e-12 is 0.000000000001000000000, never 0.0000000000)."""
+    if x == 0:
+        return f"{0.0:.10f}"
+    return f"{x:.{max(10, 9 - math.floor(math.log10(abs(x))))}f}"
 
 
 def _row(xs: Iterable[float]) -> EscapedString:

@@ -1,90 +1,258 @@
 # odcondwidth (`odcw`)
 
-A Python 3.11 characteriser that re-measures min_pulse_width, recovery and removal constraints of own
-sky130 mode-pin cells in ngspice, at corners that the shipped sky130_fd_sc_hd Liberty lacks, and writes
-Liberty that OpenSTA and Yosys read. Every number comes from this project's own ngspice runs; no table is
-copied from a shipped library. The plan: architecture and design review in the project's steering
-notes; the review findings and the tests that hold them: docs/review.md and doc/design_review.rst.
+odcw is a Python 3.11 characteriser for sky130 mode-pin cells. It re-measures the min_pulse_width,
+recovery and removal constraints of the project's own cells in ngspice, at corners that the shipped
+sky130_fd_sc_hd Liberty lacks, and writes Liberty that OpenSTA and Yosys read. Every number comes from
+the project's own ngspice runs, and no table is copied from a shipped library.
 
-Built so far: the method on the first cell, odcw_dfsr_1 (D flip-flop, active-low asynchronous SET_B
-and RESET_B, own transistor netlist), at tt_025C_1v80 and hot_low_supply. Everything else of the
-specification stands in signoff/pending, one row each.
+Each constraint table entry is found by bisection. A probe of an entry is one pulse width or release
+time, simulated in one or two transient runs, and the search keeps the least value that passes. The
+entries of a cell are searched together, so that every round of the search runs as a few decks of up
+to 16 points, each deck loading the models once. A second set of fresh runs around every written value
+(the unseen-point gate) then checks that the value separates passing from failing stimuli.
+
+| step | command | output |
+|---|---|---|
+| characterise | `odcw char` | build/lib/<corner>/<cell>.lib, with .json and .stats.json |
+| merge | `odcw merge` (`make lib`) | build/lib/odcw__<corner>.lib |
+| unseen-point gate | `odcw verify` | reports/verify-<corner>.md |
+| sign-off | `signoff run signoff/odcw.toml` | the verdict on its last line |
+
+The method is built for the first cell, odcw_dfsr_1, at tt_025C_1v80 and hot_low_supply. This is a D
+flip-flop with active-low asynchronous SET_B and RESET_B and its own transistor netlist. Every other
+part of the specification stands in signoff/pending, one row each. The findings of the reviews of the
+design, each with the test or run that holds it, are listed in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
-Main job: characterise the default cell set (cellset.yaml) at the default corners (tt_025C_1v80,
-hot_low_supply), merge, verify, sign off:
+The main job characterises the default cell set (cellset.yaml) at the default corners (tt_025C_1v80
+and hot_low_supply), then merges, verifies and signs off. To run it, type:
 
     python3 -m pip install -e ".[test]" && make all
 
-Tests (pytest; the ngspice tests read what `make all` built):
+The tests use pytest. The ngspice tests read what `make all` built, so you run them after the main job:
 
     python3 -m pip install -e ".[test]" && make test
 
-`.ci/run` runs both, with an empty HOME, and prints signoff/pending.
+`.ci/run` runs both with an empty HOME and prints signoff/pending.
 
 ## Tools the project needs
 
-- `ngspice` 45 (batch mode, one thread a run), the sky130A kit in `$PDK_ROOT` (default /opt/pdk):
+- `ngspice` 45, run in batch mode on one thread a run.
+- The sky130A kit in `$PDK_ROOT` (default /opt/pdk), of which odcw reads
   libs.tech/combined/sky130.lib.spice.
-- `sta` (OpenSTA 3.1.0) and `yosys`: the Liberty tests read every written library with both.
-- `iverilog`: signoff's logic check simulates cells/odcw_dfsr_1.v.
-- `signoff`, the project's sign-off command: `signoff run signoff/odcw.toml` (`make signoff`).
+- `sta` (OpenSTA 3.1.0) and `yosys`, with which the Liberty tests read every written library.
+- `iverilog`, with which signoff's logic check simulates cells/odcw_dfsr_1.v.
+- `signoff`, the project's sign-off command, run as `signoff run signoff/odcw.toml` (`make signoff`).
   Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-  every failed item stands in signoff/pending; it is not signed off.
+  that every failed item stands in signoff/pending, and it is not signed off.
 
 ## Commands
 
     odcw char --cells cellset.yaml --corner hot_low_supply -j 2   # build/lib/<corner>/<cell>.lib, .json, .stats.json
-    odcw verify --corner hot_low_supply -j 2 --report reports/verify-hot_low_supply.md   # the R12 gate
+    odcw verify --corner hot_low_supply -j 2 --report reports/verify-hot_low_supply.md   # the unseen-point gate
     odcw bench --corner tt_025C_1v80 --corner hot_low_supply      # counts of the last char and verify runs
     odcw bench --corner tt_025C_1v80 --points-timing              # one deck of 1 point against one of 20
     odcw merge build/lib/odcw__tt_025C_1v80.lib build/lib/tt_025C_1v80/*.lib --library odcw__tt_025C_1v80
-    python3 -m odcw.pending signoff/pending                       # prints the list; fails on a guarded row
+    python3 -m odcw.pending signoff/pending                       # prints the list, fails on a broken rule
 
-`make char`, `make lib`, `make verify`, `make signoff`, `make bench` do the same for every corner of
-`CORNERS` (default: tt_025C_1v80 hot_low_supply) with `JOBS` ngspice processes (default: nproc).
-`odcw corners`, `lint-lib`, `sdf`, `audit-sdf` and `calib` are not built yet: each exits 2 and stands in
-signoff/pending.
+`make char`, `make lib`, `make verify`, `make signoff` and `make bench` do the same for every corner of
+`CORNERS` (tt_025C_1v80 and hot_low_supply by default) with `JOBS` ngspice processes (nproc by
+default). After a change of the libraries, you run `make samples` to copy the merged libraries to lib/,
+the committed samples that signoff's rebuilt check compares with a fresh build. CI never runs it.
+`odcw corners`, `lint-lib`, `sdf`, `audit-sdf` and `calib` are not built yet. Each exits 2 and stands
+in signoff/pending.
 
-A missing or garbled cellset.yaml, corners.yaml or netlist, an unknown corner, a failed ngspice run, an
-unread measure, or a bracket that does not bracket after its counted widenings: `odcw char` names the
-cell and the entry (or the deck's entries), writes no Liberty for that cell, and keeps other cells'
-libraries and the cache (tests/test_char_errors.py, tests/test_config.py).
+`odcw char` fails on a missing or garbled cellset.yaml, corners.yaml or netlist, an unknown
+corner, a failed ngspice run, an unread measure, or a bracket that does not bracket after its counted
+widenings. It then names the cell and the entry (or the entries of the deck), writes no Liberty for
+that cell, and keeps the libraries of other cells and the cache (tests/test_char_errors.py,
+tests/test_config.py). No error is ever turned into a default value.
 
-## Method (section 6 of the plan, as built)
+## Method
 
-- Decks: src/odcw/decks/pulse.sp and recrem.sp, rendered with the cell, corner, PWL sources whose
-  breakpoints are `.param`s, and a `.control` block that `alterparam`s, `reset`s and runs `tran 10p`
-  for every point. Models: the FET files of the corner's section of sky130.lib.spice (parameters,
-  models_global, models_fet), equal to the whole `.lib` section at one point per corner
-  (tests/test_model_subset.py: CLK->Q delay equal to 1e-15 s at tt, ss and ff).
-  `.option seed=1`, `set num_threads=1`; one run folder a worker; decks of at most 16 points.
-- Stimuli: PWL ramps rail to rail in slew/0.6 (slew = 20-80%, as the library's thresholds), edge times
-  at 50%. Never PULSE.
-- Pass/fail: end state only (`meas tran ... find v(node) at=t`, and `min`/`max` over a window): Q, Q_N
-  and the slave node within 10% of their rails 2 ns after the last event; where Q must stand
-  (removal), it never crosses 50% of the swing.
-- Pulse widths: a probe passes only if both points pass: CLK high and low pulses write 0 and write 1;
-  SET_B and RESET_B low pulses run at CLK low and CLK high (at tt and 10 ps, RESET_B needs 280 ps with
-  CLK low and 340 ps with CLK high: doc/design_review.rst, case 4). The search starts at the full-swing
-  floor slew/0.6; an entry that passes there is written as the floor and marked edge-limited.
-- Recovery: SET_B (RESET_B) released t before CLK rises, D at the other level: pass if Q takes D.
-  Removal: released t after CLK rises: pass if Q stays set (reset). `when` "SET_B&D" (RESET_B) and
-  "RESET_B&!D" (SET_B), the side-pin levels the decks hold (tests/test_side_states.py).
-- Bisection (src/odcw/search.py): all open entries of a cell-corner in one round; round one proves
-  lo fails and hi passes, else the bracket moves by its width up to 4 times, then an error; stop at
-  hi - lo <= 1 ps; the value is hi. Every probe is logged for verification.
-- A point whose transient run stops on "Timestep too small" runs again with `tran 5p`, then `tran 2p`
-  (two counted retries); then it is an error. 7 points a corner needed one in the run below.
-- Cache: build/cache/<sha256>.json over the deck text and every file it includes, recursively. The
-  deck names the netlist relative to its run folder and no deck depends on `-j`, so a warm run, or a
-  copy of the project with its build folder, simulates nothing.
+### Stimuli
+
+A probe is one value of one table entry, either a pulse width or a release time before or after the
+clock edge. It expands into points, and each point is one transient run with its own PWL stimuli. A
+probe passes only if every one of its points passes.
+
+A slew is the 20-80% transition time, as the library's thresholds declare. Each PWL ramp runs rail to
+rail in slew/0.6, and an edge time is the 50% crossing of that ramp. PULSE sources are never used.
+A width point first fixes the stored level with SET_B or RESET_B, which is held active from 0 and
+released at 0.2 ns with a 10 ps slew. A recovery or removal point holds its own pin active from 0, and
+the release of that pin is the event under test. The first event's ramp starts at about 0.71 ns in
+every point, which is 0.5 ns after the end of the initial release of a width point.
+
+| constraint | points of one probe | a point passes when |
+|---|---|---|
+| CLK high width | D = L with CLK low from 0, so the master holds L, then CLK rises and falls after the width. One point writes L = 0 and one writes L = 1, each over a stored !L. | Q = L |
+| CLK low width | CLK high from 0 and both latches forced to !L, D = L, then CLK falls and rises after the width. One point writes 0 and one writes 1. | Q = L |
+| SET_B (RESET_B) low width | A low pulse over the opposite stored level, with D at the opposite level, once at CLK low and once at CLK high. | Q set (reset) |
+| SET_B (RESET_B) recovery | The pin is released t before CLK rises, with D at the other level. | Q takes D |
+| SET_B (RESET_B) removal | The pin is released t after CLK rises, with D at the other level. | Q stays set (reset) |
+
+Because D holds the opposite level, a master that is open to D (CLK low) works against the set or
+reset, so an asynchronous width differs between the two clock levels. At tt_025C_1v80 and 10 ps slew,
+a 300 ps RESET_B pulse resets the flip-flop with CLK low only
+(tests/test_built_figures.py::test_reset_width_differs_by_clock_level, doc/design_review.rst row 2R-4).
+
+The clock widths carry `when` "SET_B&RESET_B". The recovery and removal arcs of RESET_B carry `when`
+"SET_B&D" and those of SET_B carry "RESET_B&!D", which are the side-pin levels that the decks hold
+(tests/test_side_states.py).
+
+### Pass/fail criteria
+
+Pass or fail is read from end-state values only, with `meas tran ... find v(node) at=t` and with `min`
+or `max` over a window. Q, Q_N and the inner node of the slave latch must end within 10% of their rails
+at the end of the settle window, 2 ns after the last event. Where Q must stand (removal), Q and Q_N
+must also never cross 50% of the swing from the start of the CLK ramp. No crossing is measured, so no
+measure can be missing on the failing side.
+
+### Bisection
+
+Every entry looks for the least passing value of a quantity that passes when large. src/odcw/search.py
+searches all open entries of a cell-corner together. One round probes every open entry once or twice,
+and the whole batch runs as one deck a template, split over the workers.
+
+Round one proves the bracket, in which `lo` must fail and `hi` must pass. A bracket that does not
+bracket moves by its own width, downwards where `lo` passed and upwards where `hi` failed, up to 4
+times, and then the entry is an error that names it. Each later round probes the midpoint. The search
+stops when hi - lo <= 1 ps, and the value written is `hi`. Every probe, with its value and verdict, is
+logged in build/lib/<corner>/<cell>.json for the unseen-point gate. Rounds are counted, never timed.
+
+A pulse narrower than slew/0.6 cannot reach both rails, so the search of a width starts at this
+full-swing floor as its `lo`. An entry that passes at the floor is written as the floor and marked
+edge-limited. Such a value is a limit of the stimulus, not of the cell.
+
+The limits of the search are set in cellset.yaml for each cell:
+
+| setting | value | meaning |
+|---|---|---|
+| `bracket_ns` | pulse 0 to 1, recovery and removal -0.5 to 1 | first bracket of each class (ns) |
+| `resolution_ps` | 1 | search resolution of each class (ps) |
+| `widenings` | 4 | moves of a bracket before the entry is an error |
+| `max_rounds` | 24 | rounds of one search, bracket rounds included |
+| `run_limit` | 2000 | transient runs of a cell-corner, verification and retries included |
+| `settle_ns` | 2 | settle window after the last event (ns) |
+| `load_pf` | 0.002 | load on every output (pF) |
+
+### Decks and the `.control` loop
+
+src/odcw/decks/pulse.sp and recrem.sp are rendered with the cell, the corner and one PWL source for
+each input pin, whose breakpoints are `.param`s (`clk_t1`, `clk_r1`, `clk_v1` and so on). The `.control`
+block runs the points in turn. For each point it sets the parameters with `alterparam`, `reset`s and
+runs `tran 10p`, then echoes every measure as an `ODCW <point> <name> <value>` line. A point with fewer
+edges than the deck's sources gets padding edges past its stop time that keep the level, so every PWL
+stays monotonic in time.
+
+odcw reads ngspice's output line by line and fails the deck on any of ngspice's own error lines.
+These are lines that begin with `Error` or `Fatal`, a failed `meas`, `doAnalyses` and the aborted or
+interrupted simulation notes, and any line that holds "Timestep too small". The lines in which
+ngspice echoes the deck's title (`Circuit: ...` and `Reset re-loads circuit ...`) are the deck's own
+text and are not read as errors, so a title or comment may hold any word (tests/test_spice.py).
+
+A deck holds at most 16 points whatever `-j` is, so that its text does not depend on the number of
+workers. Each worker has its own run folder and runs one ngspice process on one thread
+(`set num_threads=1`), and every deck sets `.option seed=1`. A deck loads the models once.
+
+The models are the FET files of the corner's section of sky130.lib.spice, namely its `.param` lines,
+its parameters_* files, models_global.spice and models_fet.spice. A corner is one `.lib <process>`
+section, and the sections tt, ss, ff, sf and fs are served. This subset gives the same result as the
+whole `.lib` section, as tests/test_model_subset.py shows with the CLK->Q delay, equal to 1e-15 s at
+tt, ss and ff.
+
+### Retries after "Timestep too small"
+
+A point whose transient run stops on "Timestep too small" runs again with `tran 5p`, then with
+`tran 2p`. These are two counted retries, and a point that still stops is an error.
+
+### Cache
+
+Results are cached in build/cache/<sha256>.json. The key is the sha256 over the version line of
+`ngspice -v`, the .spiceinit lines, the deck text and every file the deck includes, recursively. The deck names the
+netlist relative to its run folder and no deck depends on `-j`, so a warm run, or a copy of the project
+with its build folder, simulates nothing. A result of another ngspice version is never reused. A failed run is not cached. Note that any change of a deck
+template, its comments included, changes every key, so the next run simulates everything again.
+
+### The Liberty that is written
+
+`odcw char` writes one library for each cell and corner, build/lib/<corner>/<cell>.lib, in the layout
+of the kit's sky130_fd_sc_hd Liberty. Beside it, <cell>.json holds the result with every entry and its
+probe log, and <cell>.stats.json holds the counts for `odcw bench`. The leading comment of each library
+states how its constraints were measured.
+
+| constraint | pin | related_pin | timing_type | table | index |
+|---|---|---|---|---|---|
+| CLK high width | CLK | CLK | `min_pulse_width` | `rise_constraint` | related pin transition |
+| CLK low width | CLK | CLK | `min_pulse_width` | `fall_constraint` | related pin transition |
+| SET_B, RESET_B low width | SET_B, RESET_B | the pin itself | `min_pulse_width` | `fall_constraint` | related pin transition |
+| SET_B, RESET_B recovery | SET_B, RESET_B | CLK | `recovery_rising` | `rise_constraint` | related and constrained pin transition |
+| SET_B, RESET_B removal | SET_B, RESET_B | CLK | `removal_rising` | `rise_constraint` | related and constrained pin transition |
+
+The CLK high and low widths share one timing group, and every group carries the `when` and `sdf_cond`
+of its arc in cellset.yaml. Each width also gets a pin-level `min_pulse_width` group, which holds the largest entry that is not
+edge-limited. OpenSTA 3.1.0 reads that group without a warning but does not use it, because
+`report_check_types -min_pulse_width` takes the timing groups only.
+
+Numbers are written with 10 digits after the point, as the kit writes them, and with more where a
+small value needs them to keep 10 significant digits (1e-12 ns is written as 0.000000000001000000000).
+
+Every value is checked before the library is built. NaN, None, a wrong table shape, an unknown
+timing_type or a missing key raises an error that names the cell, pin and group, and no default is
+ever written. The file is written only when the whole library is built.
+
+Every Liberty file that odcw reads goes through src/odcw/liberty/read.py, a thin wrapper over
+liberty-parser. Table lookups use src/odcw/table.py, which interpolates and extrapolates as OpenSTA
+does.
+
+### The unseen-point gate
+
+`odcw verify` reads the value V of every entry from build/lib/<corner>/<cell>.json. Fresh runs at
+V + (res + 5 ps) must pass and runs at V - (res + 5 ps) must fail, with every point of the probe. The
+times must be absent from the search's probe log, so a time that stands in the log is moved 0.1 ps
+further from V. An edge-limited entry has no narrower full-swing pulse, so only its must-pass side
+runs, and the report says so. A miss, a missing result file or a failed run fails the gate.
+
+### The merge
+
+`odcw merge` joins the per-cell libraries of one corner into one library, which `make lib` writes to
+build/lib/odcw__<corner>.lib. The header, meaning the library attributes and the groups other than
+cells and templates, is written once. It must be the same in every input, because the inputs must
+belong to one corner. Templates (lu_table_template and power_lut_template) are joined by name, and two
+templates of one name with different variable_* or index_* lines are an error. A cell present in two
+inputs is an error, and so is a missing or unreadable input. The leading comment of each input is kept
+in the top comment of the output, once for each distinct text, below a line that names the command
+that wrote the file (`make lib`). The merged text is read back before it is written, and an output
+that is also an input is refused.
+
+lib/ holds a committed copy of each merged library, so that you can read the library without a run.
+You refresh it with `make samples` after a change that moves the libraries. signoff's `rebuilt` check
+compares every file of lib/ with the one that `make lib` has just built, and fails where a Liberty
+figure differs by more than 1%.
+
+### The pending list
+
+signoff/pending is the one list of unmet figures and of every part of the specification that is not
+built yet. Each row holds a key (NAME:CHECK[:ITEM]) and a reason. `python3 -m odcw.pending
+signoff/pending` prints the list and fails (exit 1) in any of these cases:
+
+- A row has no reason, its key is not NAME:CHECK[:ITEM], or its key stands twice.
+- A row of a signoff configuration (NAME odcw or calib) names an accuracy check, which is arcs (delay,
+  slew and constraints against ngspice) or reference (the kit median).
+- A row names the verify gate or the timed-path gate, except a `plan:` row. These gates fail CI when
+  they are missed and never stand on the list.
+- A `plan:` row, which stands for a part not built yet, has a reason that does not start with
+  `not built yet:`.
+
+A missing file fails too, so the list is empty only when the file exists and holds no row.
 
 ## Figures
 
-Run: `make all JOBS=8` on 2026-12-19, 8 cores, ngspice 45, cold cache. Values in ps at the smallest
-index transition (10 ps); full tables in build/lib/odcw__<corner>.lib.
+Run: `rm -rf build && make char lib verify JOBS=8`, then `make samples`, `make signoff` and
+`make bench`, on 2026-12-19, 8 cores, ngspice 45, cold cache. Values in ps at the smallest index
+transition (10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib and
+lib/odcw__hot_low_supply.lib, the committed samples of that run.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply |
 |---|---|---|
@@ -97,40 +265,46 @@ index transition (10 ps); full tables in build/lib/odcw__<corner>.lib.
 | SET_B recovery_rising | -37.8 | -57.6 |
 | SET_B removal_rising | 38.3 | 58.1 |
 
-Recovery is about minus removal at every entry (within 1.2 ps): by these definitions the two outcomes,
-"Q takes D" and "Q stays reset", meet at one release time, and the window between them is within the
-search resolution. Widths at 0.5 and 1.5 ns slew are edge-limited (833.3 and 2500 ps), except RESET_B at
-hot_low_supply and 0.5 ns (900.4 ps).
+Recovery is about minus removal at every entry (within 1.2 ps). By these definitions the two
+outcomes, "Q takes D" and "Q stays reset", meet at one release time, and the window between them is
+within the search resolution. Widths at 0.5 and 1.5 ns slew are edge-limited (833.3 and 2500 ps),
+except RESET_B at hot_low_supply and 0.5 ns (900.4 ps).
 
-Verify gate (R12), same run: `make verify` (`odcw verify --corner C -j 8 --report reports/verify-C.md`):
-52 of 52 entries met at each corner; reports/verify-tt_025C_1v80.md and
-reports/verify-hot_low_supply.md list every entry.
+Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 52 of 52
+entries met at each corner. reports/verify-tt_025C_1v80.md and reports/verify-hot_low_supply.md list
+every entry.
 
-Bench, same run (`make bench`; char and verify together):
+Bench, same run (char and verify together):
 
 | cell | corner | entries | rounds | transient runs / limit | decks (= model loads) | CPU-s | share in tran |
 |---|---|---|---|---|---|---|---|
-| odcw_dfsr_1 | tt_025C_1v80 | 52 | 12 | 797 / 2000 | 65 | 191.5 | 67% |
-| odcw_dfsr_1 | hot_low_supply | 52 | 13 | 839 / 2000 | 75 | 203.3 | 66% |
+| odcw_dfsr_1 | tt_025C_1v80 | 52 | 12 | 797 / 2000 | 65 | 206.1 | 67% |
+| odcw_dfsr_1 | hot_low_supply | 52 | 13 | 839 / 2000 | 75 | 215.9 | 67% |
 
-B1 of the design review, `odcw bench --corner tt_025C_1v80 --points-timing` on 2026-12-19: one deck of
-1 point 0.44 CPU-s, one deck of 20 points 3.92 CPU-s: 0.18 CPU-s a point after one model load.
+Seven points a corner needed one retry after "Timestep too small" in this run.
 
-Sign-off, same run: `signoff run signoff/odcw.toml` ended `SIGNOFF OPEN odcw (not signed off)`: lock,
-liberty (15 of 16), arcs (16 of 16), logic (8 of 8) and faults (1 of 1) passed; the open item is
-`cold_high_supply/present`, the third corner, not built yet (signoff/pending). reference is N/A: the kit
-ships no Liberty at either corner. The planted fault tests/faults/recovery_removal_swap.patch (recovery
-and removal swapped in the written Liberty) fails signoff's arcs check, as it must.
+Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing` on 2026-12-19: one deck of
+1 point took 0.40 CPU-s and one deck of 20 points 3.03 CPU-s, so a point costs 0.14 CPU-s after one
+model load.
+
+Sign-off, same run: `signoff run signoff/odcw.toml` ended `SIGNOFF OPEN odcw (not signed off)`. The
+checks lock (2 of 2), rebuilt (2 of 2), liberty (15 of 16), arcs (16 of 16), logic (8 of 8) and faults
+(1 of 1) passed. The open item is `cold_high_supply/present`, the third corner, which is not built
+yet (signoff/pending). reference is N/A because the kit ships no Liberty at either corner. signoff's
+arcs check notes that it does not simulate min_pulse_width entries, so the written widths are
+checked by the unseen-point gate and the project's tests only. The planted fault tests/faults/recovery_removal_swap.patch
+(recovery and removal swapped in the written Liberty) fails signoff's arcs check, as it must.
 
 ## Layout
 
     cells/odcw_dfsr_1.spice   own netlist (sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt), kit pin order
-    cells/odcw_dfsr_1.v       Verilog model; specify block with named conditions (sdf_cond wires)
-    cellset.yaml corners.yaml cells, arcs, grids and limits by count; project corners
+    cells/odcw_dfsr_1.v       Verilog model, with named conditions (sdf_cond wires) in its specify block
+    cellset.yaml corners.yaml cells, arcs, grids and limits by count, and the project corners
     src/odcw/                 config, measure (stimuli, criteria), deck (+ decks/*.sp), spice, cache,
                               kit, search, char, verify, bench, merge, pending, table, liberty/
-    signoff/                  odcw.toml, the locked odcw.limits.toml, pending
-    tests/                    pytest; tests/cases (inputs written here), tests/faults (planted bugs)
+    signoff/                  odcw.toml, pending, and the locked limits files odcw.limits.toml and
+                              calib.limits.toml (the calibration library, not built yet)
+    tests/                    pytest tests, with their inputs in tests/cases and planted bugs in tests/faults
     reports/                  verify reports, each naming its command and date
-    docs/review.md            design-review findings and the tests that hold them
-    doc/design_review.rst     cases of the second review of the plan
+    lib/                      committed samples of the merged library of each built corner (written by make lib, copied by make samples)
+    doc/design_review.rst     findings of the reviews of the design, each with its test or run

@@ -1,14 +1,14 @@
 # verify: hot_low_supply
 
 Made by `odcw verify --corner hot_low_supply -j 8 --report reports/verify-hot_low_supply.md` on 2026-12-19 (ss, 1.6 V, 125 C).
-Gate (R12): at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps) fail,
+Gate: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps) fail,
 every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
 at times absent from the search's probe log.
 
 ## odcw_dfsr_1
 
 52 entries, 52 met, 0 missed; 7 edge-limited, 0 within res + 5 ps of the floor (slew/0.6: must-pass side only, as no narrower full-swing pulse exists).
-Runs: 122 transient runs, 0 from cache, 9 decks, 27.8 CPU-s.
+Runs: 122 transient runs, 0 from cache, 9 decks, 30.9 CPU-s.
 
 | arc | entry (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |
 |---|---|---|---|---|---|---|

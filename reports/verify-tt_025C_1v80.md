@@ -1,14 +1,14 @@
 # verify: tt_025C_1v80
 
 Made by `odcw verify --corner tt_025C_1v80 -j 8 --report reports/verify-tt_025C_1v80.md` on 2026-12-19 (tt, 1.8 V, 25 C).
-Gate (R12): at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps) fail,
+Gate: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps) fail,
 every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
 at times absent from the search's probe log.
 
 ## odcw_dfsr_1
 
 52 entries, 52 met, 0 missed; 9 edge-limited, 0 within res + 5 ps of the floor (slew/0.6: must-pass side only, as no narrower full-swing pulse exists).
-Runs: 118 transient runs, 0 from cache, 8 decks, 29.6 CPU-s.
+Runs: 118 transient runs, 0 from cache, 8 decks, 30.6 CPU-s.
 
 | arc | entry (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |
 |---|---|---|---|---|---|---|
