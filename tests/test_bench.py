@@ -1,4 +1,4 @@
-"""bench.combine sums and bench() exit status against the run_limit of cellset.yaml (2000 runs)."""
+"""Bench counts and run limit."""
 
 import json
 from pathlib import Path

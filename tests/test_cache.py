@@ -1,4 +1,4 @@
-"""Cache keys over included files, JSON storage, and spice.run hits that skip ngspice."""
+"""Result cache."""
 
 import json
 import subprocess

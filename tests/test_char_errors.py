@@ -1,5 +1,4 @@
-"""Bad input to `odcw char`: a clear error naming the cell (and the entry), no Liberty for that cell,
-and nothing else lost: another cell's library and the cache stay. Runs ngspice (a few small decks)."""
+"""Bad input to odcw char."""
 from pathlib import Path
 
 import pytest
@@ -39,6 +38,7 @@ def _char(root, capsys):
 
 
 def _nothing_else_lost(root):
+    # no file of the failed cell, another cell's library and the cache kept
     lib = root / "build" / "lib" / "tt_025C_1v80"
     assert [name for name in STALE if (lib / name).exists()] == []
     assert (lib / "odcw_other_1.lib").read_text() == "library (kept) { }\n"

@@ -1,4 +1,4 @@
-"""config: each garbled or missing input raises ConfigError naming the file and the field."""
+"""Corners and cell set input."""
 
 import shutil
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""deck.render: PWL breakpoints as ngspice reads them, one reset/tran a point, ODCW echo names."""
+"""Deck rendering."""
 
 import re
 from pathlib import Path

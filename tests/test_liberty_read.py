@@ -1,4 +1,4 @@
-"""odcw.liberty.read: load, cells, pins, timing groups, tables, min_pulse_width; errors name the file."""
+"""Liberty reader."""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""odcw.liberty.write: the sample result -> Liberty that liberty-parser, OpenSTA and Yosys read."""
+"""Liberty writer."""
 
 import copy
 import json

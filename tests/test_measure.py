@@ -1,4 +1,4 @@
-"""measure: pass/fail at the band limits, point construction of each class, Wave.check."""
+"""Stimuli and pass/fail criteria."""
 
 from pathlib import Path
 

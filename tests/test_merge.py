@@ -1,4 +1,4 @@
-"""odcw.merge: per-cell libraries of one corner -> one library."""
+"""Liberty merge."""
 
 import json
 import shutil

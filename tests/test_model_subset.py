@@ -1,4 +1,4 @@
-"""kit.model_header: the FET subset of a corner gives the same odcw_dfsr_1 CLK->Q delay as the whole section."""
+"""FET model subset against the whole section."""
 
 from pathlib import Path
 

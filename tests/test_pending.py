@@ -1,4 +1,4 @@
-"""signoff/pending guard: garbled rows and accuracy checks fail; the committed list passes."""
+"""Pending list guard."""
 from pathlib import Path
 
 import pytest

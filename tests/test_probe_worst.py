@@ -1,5 +1,4 @@
-"""A probe passes only if every point passes (both stored levels, both CLK levels): the worst of its points.
-Unequal outcomes in both orders; no ngspice (the runner's deck runs are replaced by given end values)."""
+"""Worst point of a probe."""
 from pathlib import Path
 
 import pytest

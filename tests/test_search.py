@@ -1,4 +1,4 @@
-"""search.bisect with a fake `evaluate`: a probe passes when its value >= the entry's threshold."""
+"""Batched bisection."""
 
 import pytest
 

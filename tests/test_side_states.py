@@ -1,4 +1,4 @@
-"""Each `when` against the side-pin levels of its deck, and SET_B and RESET_B widths at both CLK levels."""
+"""Side-pin states of the decks."""
 import re
 from pathlib import Path
 

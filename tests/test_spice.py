@@ -1,4 +1,4 @@
-"""spice.run on small decks without kit models: parsing and each failure kind."""
+"""ngspice runs and result lines."""
 
 import math
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""odcw.table.Table: bilinear inside the grid, linear extrapolation outside (OpenSTA)."""
+"""Table lookup as OpenSTA does it."""
 
 import json
 import math

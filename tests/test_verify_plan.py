@@ -1,4 +1,4 @@
-"""verify.plan / away_from_log: V+ and V- at res + 5 ps from V, off the probe log; Row.ok."""
+"""Unseen-point plan."""
 
 from pathlib import Path
 

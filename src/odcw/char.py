@@ -255,9 +255,8 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     """
     from .liberty import write as lib_write
 
-    # remove the last results
-    # A failed run must leave no earlier file behind, the last verify counts included, so that
-    # `odcw bench` never reads counts of another run.
+    # Remove the last results first, its verify counts included: a failed run must leave no earlier
+    # file behind, or `odcw bench` would read counts of another run.
     out_dir.mkdir(parents=True, exist_ok=True)
     lib_path = out_dir / f"{cell.name}.lib"
     for stale in (lib_path, *(out_dir / f"{cell.name}{end}" for end in (".json", ".stats.json", ".verify.stats.json"))):
