@@ -297,3 +297,15 @@ design, add its rows here.
      - low
      - The merge refuses an output that is one of its inputs.
      - ``tests/test_merge.py::test_output_that_is_an_input_raises``
+   * - F10
+     - The error scan anchored ``doAnalyses`` at the line start, while ngspice can print it after a
+       value on the same line (``0.00000e+00doAnalyses: ...``), so such an error passed.
+     - medium
+     - ``doAnalyses`` is matched anywhere in a line; the title echo lines are skipped before the scan.
+     - ``tests/test_spice.py::test_ngspice_error_lines_fail``
+   * - F11
+     - The tests imported odcw from wherever an editable install pointed, so a second clone of the
+       project (as CI makes) had the tests of one tree run the code of the other.
+     - medium
+     - tests/conftest.py puts this tree's src/ first, for the tests and their subprocesses.
+     - Run: ``make test`` after ``.ci/run`` in another clone (267 passed on this tree's code).

@@ -250,6 +250,7 @@ def test_title_echo_is_not_an_error(line):
     "Fatal error: out of memory",
     " meas tran vb find v(b) at=9n failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 2.1e-09",
+    " Reference value :  0.00000e+00doAnalyses: iteration limit reached",
     "tran simulation(s) aborted",
     "Simulation interrupted due to error!",
 ])

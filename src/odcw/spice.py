@@ -32,12 +32,12 @@ _CONSEQUENCE_RES = [
 ]
 FAILED = "_failed"   # a failed point's values are {FAILED: 1.0}
 
-# ngspice's own error lines, each anchored at the line start: the deck's title comes back in
-# "Circuit: ..." and "Reset re-loads circuit ..." lines and may hold any word
+# ngspice's own error lines, most anchored at the line start. The deck's title comes back in
+# "Circuit: ..." and "Reset re-loads circuit ..." lines and may hold any word, so those are skipped.
 _ERROR_RES = [
     re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE),
     re.compile(r"^\s*meas(ure)?\s.*\bfailed!?\s*$", re.IGNORECASE),
-    re.compile(r"^\s*doAnalyses\b"),
+    re.compile(r"doAnalyses\b"),     # anywhere: ngspice may print it after a value on the same line
     re.compile(r"^\s*\w+ simulation\(s\) aborted"),
     re.compile(r"^\s*simulation interrupted", re.IGNORECASE),
     re.compile(r"^\s*no simulations run", re.IGNORECASE),
