@@ -309,3 +309,27 @@ design, add its rows here.
      - medium
      - tests/conftest.py puts this tree's src/ first, for the tests and their subprocesses.
      - Run: ``make test`` after ``.ci/run`` in another clone (267 passed on this tree's code).
+   * - F12
+     - The process factor of operating_conditions is 1.0 in every sky130_fd_sc_hd file, so a corner
+       matched on that attribute pairs a tt corner with ff and ss files of the same voltage and
+       temperature.
+     - high
+     - ``odcw corners`` takes the process corner from the first word of the default
+       operating_conditions name. A word that is not a process of the kit is an error naming the file
+       and the field.
+     - ``tests/test_corners.py::test_match_needs_the_process``, ``::test_unknown_process_word``
+   * - F13
+     - liberty-parser reads a whole file character by character (about 16 s for the 12.8 MB tt file
+       with one cell kept), so listing 18 files, two of them near 70 MB, would take many minutes.
+     - medium
+     - Only the text before the first ``cell (`` group is parsed, and the library group is closed
+       after it. A file with no ``cell (`` group is reported as truncated.
+     - ``tests/test_corners.py::test_case_header_fields`` (the text after ``cell (`` is not Liberty),
+       ``::test_bad_header_named_and_others_printed``
+   * - F14
+     - A header whose voltage_unit is not 1V states its operating voltage in that unit, so a corner
+       in volts would never match it, or match the wrong file.
+     - low
+     - The voltage is scaled by voltage_unit (1V, 100mV, 10mV, 1mV) before the match. Any other unit
+       is an error.
+     - ``tests/test_corners.py::test_case_header_fields`` (a 1mV header)

@@ -9,7 +9,8 @@ from odcw import config, kit, spice
 ROOT = Path(__file__).resolve().parents[1]
 CELL = config.load_cells(ROOT / "cellset.yaml")["odcw_dfsr_1"]
 ARCS = {arc.name: arc for arc in CELL.arcs}
-CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "hot_low_supply": ("ss", 1.6, 125)}
+CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "hot_low_supply": ("ss", 1.6, 125),
+           "cold_high_supply": ("ff", 1.98, -40)}
 
 
 def record(corner):

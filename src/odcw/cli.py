@@ -11,7 +11,21 @@ from .cache import Cache
 from .errors import OdcwError
 
 # commands not built yet: each stands in signoff/pending and exits 2
-NOT_BUILT = ("corners", "lint-lib", "sdf", "audit-sdf", "calib")
+NOT_BUILT = ("lint-lib", "sdf", "audit-sdf", "calib")
+
+
+def _cmd_corners(args) -> int:
+    from . import corners
+    result = corners.listing(args.kit, args.library, Path(args.corners))
+    if args.json:
+        print(json.dumps(result.as_dict(), indent=1))
+    else:
+        print(corners.render(result), end="")
+
+    # print what was read, then each error
+    for error in result.errors:
+        print(f"odcw corners: error: {error}", file=sys.stderr)
+    return 1 if result.errors else 0
 
 
 def _cmd_char(args) -> int:
@@ -87,6 +101,13 @@ def main(argv: list[str] | None = None) -> int:
         if jobs:
             p.add_argument("-j", "--jobs", type=int, default=1, help="ngspice processes at once")
             p.add_argument("--no-cache", action="store_true", help="run every deck even where build/cache holds it")
+
+    p = sub.add_parser("corners", help="shipped corners of a kit library, read from Liberty headers, and corners.yaml against them")
+    p.add_argument("--kit", default="sky130A")
+    p.add_argument("--library", default="sky130_fd_sc_hd")
+    p.add_argument("--corners", default="corners.yaml")
+    p.add_argument("--json", action="store_true", help="one JSON object instead of the tables")
+    p.set_defaults(func=_cmd_corners)
 
     p = sub.add_parser("char", help="characterise constraints: build/lib/<corner>/<cell>.lib")
     common(p)

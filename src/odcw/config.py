@@ -102,22 +102,44 @@ def _get(mapping: dict, key: str, kind, where: str):
     return value
 
 
+def _corner(row, where: str) -> Corner:
+    corner = Corner(name=_get(row, "name", str, where), process=_get(row, "process", str, where),
+                    vdd=_get(row, "vdd", float, where), temp=_get(row, "temp", float, where))
+    if corner.vdd <= 0:
+        raise ConfigError(f"{where}: field `vdd` must be above 0 V, got {corner.vdd}")
+    return corner
+
+
 def load_corners(path: Path) -> dict[str, Corner]:
     data = _load_yaml(path)
     rows = _get(data, "corners", list, str(path))
     corners = {}
     for i, row in enumerate(rows):
         where = f"{path}: corners[{i}]"
-        corner = Corner(name=_get(row, "name", str, where), process=_get(row, "process", str, where),
-                        vdd=_get(row, "vdd", float, where), temp=_get(row, "temp", float, where))
-        if corner.vdd <= 0:
-            raise ConfigError(f"{where}: field `vdd` must be above 0 V, got {corner.vdd}")
+        corner = _corner(row, where)
         if corner.name in corners:
             raise ConfigError(f"{where}: corner {corner.name} stands twice")
         corners[corner.name] = corner
     if not corners:
         raise ConfigError(f"{path}: no corner")
     return corners
+
+
+def corner_rows(path: Path) -> tuple[list[Corner], list[str]]:
+    """Every corner of corners.yaml that reads, and one error for each that does not."""
+    try:
+        rows = _get(_load_yaml(path), "corners", list, str(path))
+    except ConfigError as exc:
+        return [], [str(exc)]
+    corners, errors = [], []
+    for i, row in enumerate(rows):
+        try:
+            corners.append(_corner(row, f"{path}: corners[{i}]"))
+        except ConfigError as exc:
+            errors.append(str(exc))
+    if not rows:
+        errors.append(f"{path}: no corner")
+    return corners, errors
 
 
 def corner(path: Path, name: str) -> Corner:

@@ -12,6 +12,12 @@ DEFAULT_KIT = "sky130A"
 # corner library of each kit, under $PDK_ROOT
 _LIBS = {"sky130A": Path("sky130A/libs.tech/combined/sky130.lib.spice")}
 
+# Liberty folders of each kit, under $PDK_ROOT, with {library} for the library name
+_LIBERTY_DIRS = {"sky130A": "sky130A/libs.ref/{library}/lib"}
+
+# temperatures the kit's models are stated for (C); outside them a corner is extrapolated
+_TEMPERATURE_RANGES = {"sky130A": (-40.0, 125.0)}
+
 # served sections (ll, hh, *_mm and mc are not used)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
@@ -52,6 +58,21 @@ def lib_path(kit: str = DEFAULT_KIT) -> Path:
     if not path.is_file():
         raise KitError(f"kit {kit!r}: corner library {path} not found")
     return path
+
+
+def liberty_dir(kit: str = DEFAULT_KIT, library: str = "sky130_fd_sc_hd") -> Path:
+    """Folder of the library's shipped Liberty files; it must exist."""
+    _check_kit(kit)
+    path = pdk_root() / _LIBERTY_DIRS[kit].format(library=library)
+    if not path.is_dir():
+        raise KitError(f"kit {kit!r}: Liberty folder {path} of library {library!r} not found")
+    return path
+
+
+def temperature_range(kit: str = DEFAULT_KIT) -> tuple[float, float]:
+    """Lowest and highest temperature (C) that the kit's models are stated for."""
+    _check_kit(kit)
+    return _TEMPERATURE_RANGES[kit]
 
 
 def _section_lines(process: str, kit: str) -> tuple[Path, list[str]]:

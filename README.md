@@ -13,20 +13,22 @@ to 16 points, each deck loading the models once. A second set of fresh runs arou
 
 | step | command | output |
 |---|---|---|
+| shipped corners | `odcw corners` | a table of the kit's Liberty headers and of corners.yaml against them |
 | characterise | `odcw char` | build/lib/<corner>/<cell>.lib, with .json and .stats.json |
 | merge | `odcw merge` (`make lib`) | build/lib/odcw__<corner>.lib |
 | unseen-point gate | `odcw verify` | reports/verify-<corner>.md |
 | sign-off | `signoff run signoff/odcw.toml` | the verdict on its last line |
 
-The method is built for the first cell, odcw_dfsr_1, at tt_025C_1v80 and hot_low_supply. This is a D
+The method is built for the first cell, odcw_dfsr_1, at tt_025C_1v80, hot_low_supply and
+cold_high_supply. This is a D
 flip-flop with active-low asynchronous SET_B and RESET_B and its own transistor netlist. Every other
 part of the specification stands in signoff/pending, one row each. The findings of the reviews of the
 design, each with the test or run that holds it, are listed in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
-The main job characterises the default cell set (cellset.yaml) at the default corners (tt_025C_1v80
-and hot_low_supply), then merges, verifies and signs off. To run it, type:
+The main job characterises the default cell set (cellset.yaml) at the default corners (tt_025C_1v80,
+hot_low_supply and cold_high_supply), then merges, verifies and signs off. To run it, type:
 
     python3 -m pip install -e ".[test]" && make all
 
@@ -49,6 +51,7 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
 
 ## Commands
 
+    odcw corners --kit sky130A --corners corners.yaml              # shipped corners; --json for scripts
     odcw char --cells cellset.yaml --corner hot_low_supply -j 2   # build/lib/<corner>/<cell>.lib, .json, .stats.json
     odcw verify --corner hot_low_supply -j 2 --report reports/verify-hot_low_supply.md   # the unseen-point gate
     odcw bench --corner tt_025C_1v80 --corner hot_low_supply      # counts of the last char and verify runs
@@ -57,10 +60,10 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
     python3 -m odcw.pending signoff/pending                       # prints the list, fails on a broken rule
 
 `make char`, `make lib`, `make verify`, `make signoff` and `make bench` do the same for every corner of
-`CORNERS` (tt_025C_1v80 and hot_low_supply by default) with `JOBS` ngspice processes (nproc by
+`CORNERS` (the three project corners by default) with `JOBS` ngspice processes (nproc by
 default). After a change of the libraries, you run `make samples` to copy the merged libraries to lib/,
 the committed samples that signoff's rebuilt check compares with a fresh build. CI never runs it.
-`odcw corners`, `lint-lib`, `sdf`, `audit-sdf` and `calib` are not built yet. Each exits 2 and stands
+`odcw lint-lib`, `sdf`, `audit-sdf` and `calib` are not built yet. Each exits 2 and stands
 in signoff/pending.
 
 `odcw char` fails on a missing or garbled cellset.yaml, corners.yaml or netlist, an unknown
@@ -68,6 +71,51 @@ corner, a failed ngspice run, an unread measure, or a bracket that does not brac
 widenings. It then names the cell and the entry (or the entries of the deck), writes no Liberty for
 that cell, and keeps the libraries of other cells and the cache (tests/test_char_errors.py,
 tests/test_config.py). No error is ever turned into a default value.
+
+## Shipped corners
+
+`odcw corners` reads the header of every Liberty file of a kit library (the _ccsnoise files
+included) and sets the project corners of corners.yaml against them. Only the text before the first
+`cell (` group is read and parsed (by liberty-parser), so the 71 MB _ccsnoise file costs no more than a
+small one. The whole kit library is listed in about 2 s. Each row of the first table is one file:
+
+| column | Liberty source |
+|---|---|
+| library | the name of the `library` group |
+| operating_conditions | each group, with its process factor, voltage and temperature |
+| default | default_operating_conditions |
+| nom | nom_process, nom_voltage, nom_temperature |
+| input, output r/f | input_threshold_pct_rise/fall, output_threshold_pct_rise/fall |
+| slew lower, slew upper r/f | slew_lower_threshold_pct_rise/fall, slew_upper_threshold_pct_rise/fall |
+| slew_derate | slew_derate_from_library (`-` when absent) |
+| k_* | every k_* derating factor present (`-` when none) |
+| units | time, voltage, current, capacitive_load, leakage_power and pulling_resistance units |
+
+The process factor of operating_conditions is 1.0 in every sky130_fd_sc_hd file, so the process
+corner (tt, ss or ff) is taken from the first word of the default operating_conditions name. A project
+corner is `shipped` when a file has the same process, a voltage within 0.1 mV (after voltage_unit) and
+a temperature within 0.001 C, and `missing` otherwise. Its temperature column reads `extrapolated`
+when the temperature lies outside -40 to 125 C, the range of the sky130A models, and `in range` at
+either end. `--json` prints the same content as one JSON object.
+
+A file that cannot be read (no `cell (` group because it is truncated, no operating_conditions, a
+missing field, a syntax error) and a corners.yaml row with a missing field are each reported on stderr
+with the file and the field. The rows that were read are still printed, and the exit status is 1. An
+unknown kit (`--kit nokit`) and a missing library folder exit 2 with no table.
+
+The sample below is the project-corner table of `make corners` (`odcw corners --kit sky130A
+--corners corners.yaml`) on 2026-12-19. The whole output, with all 18 files, stands in
+reports/corners-sky130A.txt.
+
+    corner            process  vdd   temp  status   file                               temperature
+    tt_025C_1v80      tt       1.80  25    shipped  sky130_fd_sc_hd__tt_025C_1v80.lib  in range
+    hot_low_supply    ss       1.60  125   missing  -                                  in range
+    cold_high_supply  ff       1.98  -40   missing  -                                  in range
+
+All 18 files state 50% delay thresholds, 20% and 80% slew thresholds, slew_derate_from_library 1.0,
+no k_* factor, and the units 1ns, 1V, 1mA, 1pf, 1nW and 1kohm. These are the thresholds that the
+project's decks and Liberty use. ss ships at 100 C and -40 C only, and ff up to 1.95 V, so
+hot_low_supply and cold_high_supply are both missing, and none of the three corners is extrapolated.
 
 ## Method
 
@@ -250,61 +298,64 @@ A missing file fails too, so the list is empty only when the file exists and hol
 ## Figures
 
 Run: `rm -rf build && make char lib verify JOBS=8`, then `make samples`, `make signoff` and
-`make bench`, on 2026-12-19, 8 cores, ngspice 45, cold cache. Values in ps at the smallest index
-transition (10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib and
-lib/odcw__hot_low_supply.lib, the committed samples of that run.
+`make bench`, on 2026-12-19, 8 cores, ngspice 45, cold cache, at the three corners. Values in ps at
+the smallest index transition (10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib,
+lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the committed samples of that run.
 
-| constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply |
-|---|---|---|
-| CLK high width (rise_constraint), `when` SET_B&RESET_B | 219.3 | 405.6 |
-| CLK low width (fall_constraint), `when` SET_B&RESET_B | 126.1 | 201.0 |
-| SET_B low width | 122.3 | 191.4 |
-| RESET_B low width | 331.6 | 525.6 |
-| RESET_B recovery_rising (CLK 10 ps, RESET_B 10 ps) | -86.9 | -150.6 |
-| RESET_B removal_rising | 87.4 | 151.1 |
-| SET_B recovery_rising | -37.8 | -57.6 |
-| SET_B removal_rising | 38.3 | 58.1 |
+| constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|
+| CLK high width (rise_constraint), `when` SET_B&RESET_B | 219.3 | 405.6 | 120.4 |
+| CLK low width (fall_constraint), `when` SET_B&RESET_B | 126.1 | 201.0 | 86.8 |
+| SET_B low width | 122.3 | 191.4 | 88.7 |
+| RESET_B low width | 331.6 | 525.6 | 228.9 |
+| RESET_B recovery_rising (CLK 10 ps, RESET_B 10 ps) | -86.9 | -150.6 | -54.7 |
+| RESET_B removal_rising | 87.4 | 151.1 | 55.2 |
+| SET_B recovery_rising | -37.8 | -57.6 | -27.6 |
+| SET_B removal_rising | 38.3 | 58.1 | 28.1 |
 
-Recovery is about minus removal at every entry (within 1.2 ps). By these definitions the two
-outcomes, "Q takes D" and "Q stays reset", meet at one release time, and the window between them is
-within the search resolution. Widths at 0.5 and 1.5 ns slew are edge-limited (833.3 and 2500 ps),
-except RESET_B at hot_low_supply and 0.5 ns (900.4 ps).
+Recovery is about minus removal at every entry (at most 1.22 ps apart at each corner). By these
+definitions the two outcomes, "Q takes D" and "Q stays reset", meet at one release time, and the
+window between them is within the search resolution. Widths at 0.5 and 1.5 ns slew are edge-limited
+(833.3 and 2500 ps), except RESET_B at hot_low_supply and 0.5 ns (900.4 ps). At cold_high_supply the
+widths of CLK (both senses) and SET_B are edge-limited from 0.1 ns slew (166.7 ps) on.
 
 Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 52 of 52
-entries met at each corner. reports/verify-tt_025C_1v80.md and reports/verify-hot_low_supply.md list
-every entry.
+entries met at each corner. reports/verify-tt_025C_1v80.md, reports/verify-hot_low_supply.md and
+reports/verify-cold_high_supply.md list every entry.
 
 Bench, same run (char and verify together):
 
 | cell | corner | entries | rounds | transient runs / limit | decks (= model loads) | CPU-s | share in tran |
 |---|---|---|---|---|---|---|---|
-| odcw_dfsr_1 | tt_025C_1v80 | 52 | 12 | 797 / 2000 | 65 | 206.1 | 67% |
-| odcw_dfsr_1 | hot_low_supply | 52 | 13 | 839 / 2000 | 75 | 215.9 | 67% |
+| odcw_dfsr_1 | tt_025C_1v80 | 52 | 12 | 797 / 2000 | 65 | 192.4 | 67% |
+| odcw_dfsr_1 | hot_low_supply | 52 | 13 | 839 / 2000 | 75 | 183.5 | 66% |
+| odcw_dfsr_1 | cold_high_supply | 52 | 12 | 756 / 2000 | 65 | 170.2 | 66% |
 
-Seven points a corner needed one retry after "Timestep too small" in this run.
+In the search of this run, 7 points at tt_025C_1v80, 7 at hot_low_supply and 10 at cold_high_supply
+needed one retry after "Timestep too small".
 
-Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing` on 2026-12-19: one deck of
-1 point took 0.40 CPU-s and one deck of 20 points 3.03 CPU-s, so a point costs 0.14 CPU-s after one
-model load.
+Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, same run: one deck of 1 point
+took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s after one model
+load. An earlier run on the same day gave 0.40 and 3.03 CPU-s (0.14 CPU-s a point).
 
-Sign-off, same run: `signoff run signoff/odcw.toml` ended `SIGNOFF OPEN odcw (not signed off)`. The
-checks lock (2 of 2), rebuilt (2 of 2), liberty (15 of 16), arcs (16 of 16), logic (8 of 8) and faults
-(1 of 1) passed. The open item is `cold_high_supply/present`, the third corner, which is not built
-yet (signoff/pending). reference is N/A because the kit ships no Liberty at either corner. signoff's
-arcs check notes that it does not simulate min_pulse_width entries, so the written widths are
-checked by the unseen-point gate and the project's tests only. The planted fault tests/faults/recovery_removal_swap.patch
-(recovery and removal swapped in the written Liberty) fails signoff's arcs check, as it must.
+Sign-off, same run: `signoff run signoff/odcw.toml` ended `SIGNOFF PASS odcw`. The checks lock
+(2 of 2), rebuilt (3 of 3), liberty (22 of 22), arcs (24 of 24), logic (12 of 12) and faults (1 of 1)
+passed. reference is N/A because the kit ships no Liberty at any of the three corners (tt_025C_1v80
+has a shipped file, but it holds none of the own cells). signoff's arcs check notes that it does not
+simulate min_pulse_width entries, so the written widths are checked by the unseen-point gate and the
+project's tests only. The planted fault tests/faults/recovery_removal_swap.patch (recovery and
+removal swapped in the written Liberty) fails signoff's arcs check, as it must.
 
 ## Layout
 
     cells/odcw_dfsr_1.spice   own netlist (sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt), kit pin order
     cells/odcw_dfsr_1.v       Verilog model, with named conditions (sdf_cond wires) in its specify block
     cellset.yaml corners.yaml cells, arcs, grids and limits by count, and the project corners
-    src/odcw/                 config, measure (stimuli, criteria), deck (+ decks/*.sp), spice, cache,
-                              kit, search, char, verify, bench, merge, pending, table, liberty/
+    src/odcw/                 config, corners, measure (stimuli, criteria), deck (+ decks/*.sp), spice,
+                              cache, kit, search, char, verify, bench, merge, pending, table, liberty/
     signoff/                  odcw.toml, pending, and the locked limits files odcw.limits.toml and
                               calib.limits.toml (the calibration library, not built yet)
     tests/                    pytest tests, with their inputs in tests/cases and planted bugs in tests/faults
-    reports/                  verify reports, each naming its command and date
+    reports/                  verify reports and the corners table, each naming its command and date
     lib/                      committed samples of the merged library of each built corner (written by make lib, copied by make samples)
     doc/design_review.rst     findings of the reviews of the design, each with its test or run

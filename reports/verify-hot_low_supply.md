@@ -8,7 +8,7 @@ at times absent from the search's probe log.
 ## odcw_dfsr_1
 
 52 entries, 52 met, 0 missed; 7 edge-limited, 0 within res + 5 ps of the floor (slew/0.6: must-pass side only, as no narrower full-swing pulse exists).
-Runs: 122 transient runs, 0 from cache, 9 decks, 30.9 CPU-s.
+Runs: 122 transient runs, 0 from cache, 9 decks, 27.1 CPU-s.
 
 | arc | entry (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |
 |---|---|---|---|---|---|---|

@@ -8,7 +8,7 @@ at times absent from the search's probe log.
 ## odcw_dfsr_1
 
 52 entries, 52 met, 0 missed; 9 edge-limited, 0 within res + 5 ps of the floor (slew/0.6: must-pass side only, as no narrower full-swing pulse exists).
-Runs: 118 transient runs, 0 from cache, 8 decks, 30.6 CPU-s.
+Runs: 118 transient runs, 0 from cache, 8 decks, 23.2 CPU-s.
 
 | arc | entry (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |
 |---|---|---|---|---|---|---|
