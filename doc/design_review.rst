@@ -315,9 +315,11 @@ design, add its rows here.
        temperature.
      - high
      - ``odcw corners`` takes the process corner from the first word of the default
-       operating_conditions name. A word that is not a process of the kit is an error naming the file
-       and the field.
-     - ``tests/test_corners.py::test_match_needs_the_process``, ``::test_unknown_process_word``
+       operating_conditions name. A word that is not a process of the kit, or a name of the kit's form
+       (ff_n40C_1v95) that states another temperature or voltage than the group, is an error naming the
+       file and the field.
+     - ``tests/test_corners.py::test_match_needs_the_process``, ``::test_unknown_process_word``,
+       ``::test_name_against_values``
    * - F13
      - liberty-parser reads a whole file character by character (about 16 s for the 12.8 MB tt file
        with one cell kept), so listing 18 files, two of them near 70 MB, would take many minutes.

@@ -27,6 +27,9 @@ OPERATING_FIELDS = ("process", "voltage", "temperature")
 _CELL_RE = re.compile(r"^\s*cell\s*\(")
 _VOLTAGE_UNITS = {"1V": 1.0, "100mV": 0.1, "10mV": 0.01, "1mV": 0.001}
 
+# corner names of the kind ff_n40C_1v95: process, temperature (n for minus), voltage
+_NAME_RE = re.compile(r"^[a-z]+_(?P<minus>n?)(?P<temp>\d+)C_(?P<volts>\d+)v(?P<decimals>\d+)$")
+
 
 class CornersError(OdcwError):
     """A kit, library folder, Liberty header or corners.yaml that cannot be read."""
@@ -150,6 +153,20 @@ def read_header(path: Path) -> Header:
     return header
 
 
+def name_disagreement(header: Header) -> str | None:
+    """Where the default operating_conditions name (ff_n40C_1v95) states another voltage or temperature."""
+    m = _NAME_RE.match(header.default_operating_conditions)
+    if m is None:
+        return None
+    temp = float(m["temp"]) * (-1 if m["minus"] else 1)
+    volts = float(f"{m['volts']}.{m['decimals']}")
+    if abs(temp - header.temperature_c) > TEMPERATURE_MATCH_C:
+        return f"the name states {temp:g} C, field `temperature` is {header.temperature_c:g}"
+    if abs(volts - header.voltage_v) > VOLTAGE_MATCH_V:
+        return f"the name states {volts:g} V, field `voltage` is {header.voltage_v:g} V"
+    return None
+
+
 def liberty_files(kit_name: str, library: str) -> list[Path]:
     """Every Liberty file of the kit's library folder, sorted by name."""
     folder = kit.liberty_dir(kit_name, library)
@@ -227,6 +244,10 @@ def listing(kit_name: str, library: str, corners_path: Path | None) -> Listing:
         if header.process not in kit.PROCESSES:
             out.errors.append(f"{path}: field `default_operating_conditions` {header.default_operating_conditions!r} "
                               f"does not begin with a process of the kit ({', '.join(kit.PROCESSES)})")
+            continue
+        disagreement = name_disagreement(header)
+        if disagreement:
+            out.errors.append(f"{path}: operating_conditions ({header.default_operating_conditions}): {disagreement}")
             continue
         out.headers.append(header)
 

@@ -92,9 +92,10 @@ small one. The whole kit library is listed in about 2 s. Each row of the first t
 | units | time, voltage, current, capacitive_load, leakage_power and pulling_resistance units |
 
 The process factor of operating_conditions is 1.0 in every sky130_fd_sc_hd file, so the process
-corner (tt, ss or ff) is taken from the first word of the default operating_conditions name. A project
-corner is `shipped` when a file has the same process, a voltage within 0.1 mV (after voltage_unit) and
-a temperature within 0.001 C, and `missing` otherwise. Its temperature column reads `extrapolated`
+corner (tt, ss or ff) is taken from the first word of the default operating_conditions name. A name
+of the kit's form (ff_n40C_1v95) must also state the group's temperature and voltage, or the file is
+reported as an error. A project corner is `shipped` when a file has the same process, a voltage
+within 0.1 mV (after voltage_unit) and a temperature within 0.001 C, and `missing` otherwise. Its temperature column reads `extrapolated`
 when the temperature lies outside -40 to 125 C, the range of the sky130A models, and `in range` at
 either end. `--json` prints the same content as one JSON object.
 
