@@ -88,7 +88,7 @@ def _number(group, name: str, where: str) -> float:
     value = group[name]
     if value is None:
         raise CornersError(f"{where}: missing field `{name}`")
-    if isinstance(value, list) or isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise CornersError(f"{where}: field `{name}` must be a number, got {value!r}")
     return float(value)
 
@@ -167,9 +167,8 @@ def name_disagreement(header: Header) -> str | None:
     return None
 
 
-def liberty_files(kit_name: str, library: str) -> list[Path]:
-    """Every Liberty file of the kit's library folder, sorted by name."""
-    folder = kit.liberty_dir(kit_name, library)
+def liberty_files(folder: Path) -> list[Path]:
+    """Every Liberty file of a library folder, sorted by name."""
     files = sorted(folder.glob("*.lib"))
     if not files:
         raise CornersError(f"{folder}: no Liberty file (*.lib)")
@@ -231,7 +230,7 @@ def listing(kit_name: str, library: str, corners_path: Path | None) -> Listing:
 
     # shipped headers
     try:
-        files = liberty_files(kit_name, library)
+        files = liberty_files(folder)
     except CornersError as exc:
         out.errors.append(str(exc))
         files = []
