@@ -335,3 +335,81 @@ design, add its rows here.
      - The voltage is scaled by voltage_unit (1V, 100mV, 10mV, 1mV) before the match. Any other unit
        is an error.
      - ``tests/test_corners.py::test_case_header_fields`` (a 1mV header)
+   * - F15
+     - OpenSTA interpolates between grid points, where nothing was measured. On the first landing's
+       4-slew and 3 x 3 grids the review's draw of 32 off-grid points found 16 at tt_025C_1v80 and 11
+       at hot_low_supply off by more than res + 5 ps, 5 of them unsafe (V + 6 ps still fails, for
+       example removal of RESET_B at 803.5 and 106.3 ps, written 186.2 ps).
+     - high
+     - ``odcw char`` refines every table. It checks the midpoint of every interval of each axis at
+       every index value of the other axis, every cell centre of a 2-D table and the kink of a pulse
+       table against the table's interpolation. Where one is off by more than res + 5 ps, the point
+       joins the index, and the new entries are searched. This repeats up to ``refine.passes`` times
+       (4). A table that still misses is left out of the library and must stand in signoff/pending as
+       ``odcw:grid:<corner>/<cell>/<arc>``, or ``odcw verify`` fails. ``odcw verify`` also runs the
+       gate at off-grid points that the refinement never simulated.
+     - ``tests/test_refine.py``, ``tests/test_refine_measure.py``, ``tests/test_verify_between.py``.
+       Run: ``odcw draw --seed 20261219 --points tests/cases/review_draw_unsafe.yaml`` gives 5 of 5
+       survivors on the first landing's library and 0 of 5 on the refined one (README, Figures).
+   * - F16
+     - Midpoints along each axis alone leave the centre of a 2-D cell unchecked, and there the error
+       is about the sum of the two axes' errors. A trial run at tt_025C_1v80 met every edge midpoint,
+       while the gate found removal of RESET_B at 71.25 and 255 ps unsafe (V + 6 ps failed).
+     - high
+     - The centre of every cell is a check point. A missed centre splits the axis whose interpolation
+       error, estimated from the second difference of the index values, is the larger, because
+       splitting both axes tripled the entries for no gain.
+     - ``tests/test_refine.py::test_missed_centre_splits_the_bent_axis``,
+       ``::test_both_orders_of_finding_give_one_grid``
+   * - F17
+     - A pulse table's kink, where the cell's own width meets the floor slew/0.6, is not at an
+       interval midpoint. At hot_low_supply a kink point placed short of the true kink left CLK high
+       with the midpoint of its next interval within the window (-4.5 ps), while the gate at 255.1 ps
+       slew found V - 6 ps (425.9 ps) passing, so the written width was more than 6 ps too wide.
+     - medium
+     - The kink of every interval whose ends differ in edge limitation is itself a check point,
+       estimated from the two nearest cell-limited points and the floor. A missed kink or midpoint
+       adds the kink too.
+     - ``tests/test_refine.py::test_kink_near_an_index_value_is_found_by_its_own_check``,
+       ``::test_refined_pulse_table_holds_between_every_point``
+   * - F18
+     - A new grid point searched from a bracket about the table's interpolation failed to bracket after
+       4 widenings at hot_low_supply (CLK high at 240.1 ps slew, where the interpolation stood 145 ps
+       above the limit), and the whole cell was not written.
+     - medium
+     - A kink point starts from its floor. A bracket set about a guess doubles at each widening, so 4
+       widenings reach 31 times its width.
+     - ``tests/test_refine_measure.py::test_kink_point_from_its_floor``,
+       ``tests/test_search.py::test_growing_bracket_doubles_each_widening``
+   * - F19
+     - A kink estimate planned before a pass's midpoints were measured moved once they were, so the
+       pass looked for a check it never ran (KeyError at tt_025C_1v80 on SET_B).
+     - medium
+     - The checks of a pass are planned once and used for both the measurement and the comparison.
+     - ``tests/test_refine.py::test_kink_estimate_moved_by_a_measured_midpoint``
+   * - F20
+     - A searched value stands up to one resolution above the true limit, so a midpoint found 5.5 ps
+       below the interpolation, within res + 5 ps, can still pass at V - (res + 5 ps) in the gate.
+     - low
+     - A midpoint holds when the limit lies in (V - 5 ps, V + 6 ps], so the low side allows
+       res + 5 ps less one resolution. A check first probes only the two ends of that window and
+       searches on only where the limit lies outside it.
+     - ``tests/test_refine.py::test_window_edges``, ``tests/test_refine_measure.py``
+   * - F21
+     - The CLK high and low widths share one timing group, but their tables refine to different
+       indexes, and the writer took one index for the group.
+     - medium
+     - Each table of a group may carry its own ``index_1`` and ``index_2``, and the templates follow
+       every table's shape.
+     - ``tests/test_liberty_write.py::test_each_table_keeps_its_own_index``,
+       ``::test_opensta_reads_refined_tables_with_no_warning``,
+       ``tests/test_refine_measure.py::test_refined_grid_writes_each_table_its_own_index``
+   * - F22
+     - The run limit of 2000 transient runs a cell-corner was stated for 52 entries. The refined
+       tables hold 155 to 163 entries and need about 3,000 runs a cell-corner, so bench would fail on
+       a count the limit never foresaw.
+     - medium
+     - The limit is restated as 3600 runs. That is 22 runs an entry at 163 entries, where 2000 allowed
+       38 an entry at 52. The target of section 8, 8 runs an entry with verification, is still not
+       met (19.3 to 19.9 measured) and stands in signoff/pending as ``plan:search/neighbour-brackets``.
+     - Run: ``make bench`` (README, Figures).

@@ -28,6 +28,8 @@ def test_combine_sums_by_hand():
     assert (out["cpu_seconds"], out["tran_seconds"], out["tran_share"]) == (1000.0, 750.0, 0.75)
     # rounds and entries are the search's, not summed; retried points 3 + 1
     assert (out["rounds"], out["entries"], out["retried_points"]) == (19, 56, 4)
+    # 4500 runs over 56 entries
+    assert out["runs_per_entry"] == pytest.approx(4500 / 56)
 
 
 def test_missing_count_is_an_error():
@@ -55,17 +57,17 @@ def status(tmp_path):
 
 
 def test_limit_exactly_met(tmp_path):
-    # 1480 + 300 + 200 + 20 = 2000 = run_limit
-    assert CELLS["odcw_dfsr_1"].run_limit == 2000
-    write(tmp_path, 1480, 200)
+    # 3080 + 300 + 200 + 20 = 3600 = run_limit
+    assert CELLS["odcw_dfsr_1"].run_limit == 3600
+    write(tmp_path, 3080, 200)
     assert status(tmp_path) == 0
 
 
 def test_one_run_over_limit(tmp_path, capsys):
-    write(tmp_path, 1480, 201)
+    write(tmp_path, 3080, 201)
     assert status(tmp_path) == 1
-    # 1480 + 300 + 201 + 20 = 2001: the table row is flagged
-    assert "1681 + 320 / 2000 **over**" in capsys.readouterr().out
+    # 3080 + 300 + 201 + 20 = 3601: the table row is flagged
+    assert "3281 + 320 / 3600 **over**" in capsys.readouterr().out
 
 
 def test_missing_verify_stats(tmp_path, capsys):

@@ -1,10 +1,12 @@
 """Built figures against a second route."""
 import json
+from itertools import product
 from pathlib import Path
 
 import pytest
 
 from odcw import config, kit, spice
+from odcw.liberty import read
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = config.load_cells(ROOT / "cellset.yaml")["odcw_dfsr_1"]
@@ -29,15 +31,19 @@ def test_bench_counts_from_probe_log(corner):
     rec = record(corner)
     stats = json.loads((ROOT / "build" / "lib" / corner / "odcw_dfsr_1.stats.json").read_text())
     # a pulse probe runs both stored levels or both CLK levels, a recovery or removal probe one point
-    from_log = sum(len(e["probes_ns"]) * (2 if ARCS[e["key"][0]].cls.endswith("pulse") else 1) for e in rec["entries"])
+    searched = rec["entries"] + rec["midpoints"]
+    from_log = sum(len(e["probes_ns"]) * (2 if ARCS[e["key"][0]].cls.endswith("pulse") else 1) for e in searched)
     # a point run again after "Timestep too small" counts once more
     assert stats["transient_runs"] + stats["transient_runs_cached"] == from_log + stats["retried_points"]
-    assert stats["entries"] == len(rec["entries"]) == 52
+    # every point of every table's own index is an entry, and the rest are midpoint checks
+    grid = {(name, *p) for name, t in rec["tables"].items() for p in product(*t["axes_ns"])}
+    assert {tuple(e["key"]) for e in rec["entries"]} == grid
+    assert stats["entries"] == len(grid) and stats["midpoints"] == len(rec["midpoints"])
 
 
-def _recovery_deck(process, vdd, temp, release_before_ns):
-    """RESET_B held low from 0, D = 1, SET_B = 1; RESET_B rises (10 ps slew) `release_before_ns` before CLK (10 ps slew)."""
-    r = 0.01 / 0.6
+def _recovery_deck(process, vdd, temp, release_before_ns, clk_slew=0.01, reset_slew=0.01):
+    """RESET_B held low from 0, D = 1, SET_B = 1; RESET_B rises `release_before_ns` before CLK (slews in ns)."""
+    rc, r = clk_slew / 0.6, reset_slew / 0.6
     t_clk = 2.0
     t_rel = t_clk - release_before_ns
     return "\n".join([
@@ -48,7 +54,7 @@ def _recovery_deck(process, vdd, temp, release_before_ns):
         f"VP vp 0 {vdd}", "VG vg 0 0",
         f"VD d 0 {vdd}", f"VS s 0 {vdd}",
         f"VR r 0 PWL(0 0 {t_rel - r / 2:.6f}n 0 {t_rel + r / 2:.6f}n {vdd})",
-        f"VC c 0 PWL(0 0 {t_clk - r / 2:.6f}n 0 {t_clk + r / 2:.6f}n {vdd})",
+        f"VC c 0 PWL(0 0 {t_clk - rc / 2:.6f}n 0 {t_clk + rc / 2:.6f}n {vdd})",
         "X1 c d r s vg vg vp vp q qn odcw_dfsr_1",
         "CQ q 0 2f", "CQN qn 0 2f",
         ".control", "tran 10p 5n",
@@ -60,12 +66,33 @@ def _recovery_deck(process, vdd, temp, release_before_ns):
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_recovery_entry_second_route(corner, tmp_path):
     process, vdd, temp = CORNERS[corner]
-    e = entry(record(corner), ["recovery/RESET_B", 0, 0])
+    e = entry(record(corner), ["recovery/RESET_B", 0.01, 0.01])
     v = e["value_ns"]
     d = (e["resolution_ps"] + 5) / 1000
     takes = {}
     for name, t in (("plus", v + d), ("minus", v - d)):
         out = spice.run(_recovery_deck(process, vdd, temp, t), tmp_path / name)
+        takes[name] = out[0]["qend"] > 0.9 * vdd
+    assert takes == {"plus": True, "minus": False}, (v, takes)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_recovery_between_entries_second_route(corner, tmp_path):
+    # the written table read back from the Liberty, interpolated off its grid in both axes, in the
+    # last interval of each; a deck written out here must take D at V + 6 ps and miss it at V - 6 ps
+    process, vdd, temp = CORNERS[corner]
+    library = read.load(ROOT / "build" / "lib" / corner / "odcw_dfsr_1.lib")
+    pin = read.pin(read.cell(library, "odcw_dfsr_1"), "RESET_B")
+    (group,) = read.timing_groups(pin, library, related_pin="CLK", timing_type="recovery_rising")
+    table = group.tables["rise_constraint"].lookup()
+    (c0, c1), (r0, r1) = table.index_1[-2:], table.index_2[-2:]
+    clk, reset = c0 + 0.3 * (c1 - c0), r0 + 0.7 * (r1 - r0)
+    v = table.at(clk, reset)
+    print(f"{corner}: CLK {clk:.4f} ns, RESET_B {reset:.4f} ns, V {v * 1000:.1f} ps")
+    takes = {}
+    for name, t in (("plus", v + 0.006), ("minus", v - 0.006)):
+        out = spice.run(_recovery_deck(process, vdd, temp, t, clk, reset), tmp_path / name)
         takes[name] = out[0]["qend"] > 0.9 * vdd
     assert takes == {"plus": True, "minus": False}, (v, takes)
 
@@ -93,6 +120,6 @@ def _width_deck(clk, width_ns):
 def test_reset_width_differs_by_clock_level(tmp_path):
     reset = {clk: spice.run(_width_deck(clk, 0.300), tmp_path / f"clk{clk}")[0]["qend"] < 0.18 for clk in (0, 1)}
     assert reset == {0: True, 1: False}, "a 300 ps RESET_B pulse resets with CLK low only"
-    written = entry(record("tt_025C_1v80"), ["async_pulse/RESET_B", 0])["value_ns"]
+    written = entry(record("tt_025C_1v80"), ["async_pulse/RESET_B", 0.01])["value_ns"]
     assert written > 0.300
     assert all(spice.run(_width_deck(clk, written + 0.006), tmp_path / f"w{clk}")[0]["qend"] < 0.18 for clk in (0, 1))

@@ -53,7 +53,7 @@ def test_failed_ngspice_run(tmp_path, capsys):
     status, err = _char(root, capsys)
     assert status == 1
     assert "odcw_dfsr_1 at tt_025C_1v80" in err and "ngspice" in err
-    assert "the deck held entries async_pulse/SET_B[0]" in err
+    assert "the deck held entries async_pulse/SET_B[0.01]" in err
     _nothing_else_lost(root)
 
 
@@ -64,7 +64,7 @@ def test_bracket_that_does_not_bracket(tmp_path, capsys):
                     widenings=1, bracket_ns={"pulse": [0.0, 0.001], "recovery": [-0.5, 1.0], "removal": [-0.5, 1.0]})
     status, err = _char(root, capsys)
     assert status == 1
-    assert "('async_pulse/SET_B', 0)" in err and "does not bracket" in err and "after 1 widenings" in err
+    assert "('async_pulse/SET_B', 0.01)" in err and "does not bracket" in err and "after 1 widenings" in err
     _nothing_else_lost(root)
 
 

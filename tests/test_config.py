@@ -140,3 +140,24 @@ def test_subckt_ports_continued_wrong_order(tmp_path):
 ])
 def test_subckt_ports_forms(text, ports):
     assert config.subckt_ports(text, "c") == ports
+
+
+@pytest.mark.parametrize("refine, words", [
+    (None, ("missing field `refine`",)),
+    ({"bracket_ps": 32}, ("`passes`",)),
+    ({"passes": -1, "bracket_ps": 32}, ("`passes`", "-1")),
+    ({"passes": 4}, ("missing field `bracket_ps`",)),
+    ({"passes": 4, "bracket_ps": 0}, ("`bracket_ps` must be above 0 ps",)),
+])
+def test_garbled_refine(tmp_path, refine, words):
+    def change(data):
+        if refine is None:
+            del data["defaults"]["refine"]
+        else:
+            data["defaults"]["refine"] = refine
+    raises(cellset(tmp_path, change), *words)
+
+
+def test_refine_passes_zero_loads(tmp_path):
+    path = cellset(tmp_path, lambda data: data["defaults"].update(refine={"passes": 0, "bracket_ps": 32}))
+    assert config.load_cells(path)["odcw_dfsr_1"].refine_passes == 0

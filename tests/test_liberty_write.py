@@ -216,3 +216,43 @@ def test_tiny_values_keep_their_digits(tmp_path):
     assert values[1][1] == 0.117
     out = run_sta(tmp_path, lib_path)
     assert [line for line in out.splitlines() if "Warning" in line or "Error" in line] == []
+
+
+def refined_sample() -> dict:
+    """The sample with CLK high refined to 5 slews and the RESET_B recovery table to 4 x 2."""
+    res = sample()
+    clk, _, recovery, _ = res["constraints"]
+    clk["rise_index_1"] = [0.01, 0.1, 0.3, 0.5, 1.5]
+    clk["rise_constraint"] = [0.211, 0.215, 0.5, 0.8333333, 2.5]
+    clk["rise_edge_limited"] = [False, False, True, True, True]
+    recovery["index_1"] = recovery["rise_index_1"] = [0.01, 0.255, 0.5, 1.5]
+    recovery["index_2"] = recovery["rise_index_2"] = [0.01, 1.5]
+    recovery["rise_constraint"] = [[0.101, 0.243], [0.08, 0.22], [0.061, 0.205], [0.013, 0.169]]
+    return res
+
+
+def test_each_table_keeps_its_own_index(tmp_path):
+    lib = read.load(write(refined_sample(), tmp_path))
+    cell = read.cell(lib, "odcw_dfsr_1")
+    (clk,) = read.timing_groups(read.pin(cell, "CLK"), lib, timing_type="min_pulse_width")
+    assert clk.tables["rise_constraint"].index_1.tolist() == [0.01, 0.1, 0.3, 0.5, 1.5]
+    assert clk.tables["fall_constraint"].index_1.tolist() == [0.01, 0.5, 1.5]
+    (rec,) = read.timing_groups(read.pin(cell, "RESET_B"), lib, timing_type="recovery_rising")
+    table = rec.tables["rise_constraint"].lookup()
+    assert table.index_1.tolist() == [0.01, 0.255, 0.5, 1.5] and table.index_2.tolist() == [0.01, 1.5]
+    # off the grid in both axes, at the centre of the last cell: the mean of its four corners
+    assert table.at(1.0, 0.755) == pytest.approx(0.5 * 0.5 * (0.061 + 0.013 + 0.205 + 0.169))
+    assert sorted(read.templates(lib)) == ["constraint_3_0_1", "constraint_3_3", "constraint_4_2", "constraint_5_0_1"]
+
+
+def test_opensta_reads_refined_tables_with_no_warning(tmp_path):
+    out = run_sta(tmp_path, write(refined_sample(), tmp_path))
+    assert "cells: odcw_dfsr_1" in out
+    assert [line for line in out.splitlines() if "Warning" in line or "Error" in line] == []
+
+
+def test_index_of_a_missing_table_is_refused(tmp_path):
+    res = sample()
+    res["constraints"][1]["rise_index_1"] = [0.01, 0.5, 1.5]
+    with pytest.raises(ValueError, match="rise_index_1 given without rise_constraint"):
+        write(res, tmp_path)

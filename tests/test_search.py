@@ -132,3 +132,11 @@ def test_batch_of_entries_each_gets_its_value(order):
     assert got == {"a": 101.0, "b": 701.0}
     # one batch a round holds both entries
     assert all({k for k, _ in batch} == {"a", "b"} for batch in calls)
+
+
+def test_growing_bracket_doubles_each_widening():
+    # threshold -5: [0,1] -> [-2,0] -> [-6,-2] brackets after 2 widenings; a fixed width would need 5
+    e = Entry(key=KEY, lo=0.0, hi=1.0, resolution=0.01, grow=True)
+    bisect([e], fake({KEY: -5.0}), 60, 2)
+    assert e.widened == 2
+    assert -5.0 <= e.value <= -5.0 + 0.01

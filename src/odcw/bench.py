@@ -20,6 +20,7 @@ def combine(char: dict, verify: dict) -> dict:
     out["rounds"] = char["rounds"]
     out["entries"] = char["entries"]
     out["runs_needed"] = out["transient_runs"] + out["transient_runs_cached"]
+    out["runs_per_entry"] = out["runs_needed"] / out["entries"] if out["entries"] > 0 else None
     out["tran_share"] = out["tran_seconds"] / out["cpu_seconds"] if out["cpu_seconds"] > 0 else None
     return out
 
@@ -56,13 +57,15 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
     if as_json:
         print(json.dumps(rows, indent=1))
     else:
-        print("| cell | corner | entries | rounds | transient runs (simulated + cached) / limit | decks | model loads | CPU-s | share in tran |")
-        print("|---|---|---|---|---|---|---|---|---|")
+        print("| cell | corner | entries | rounds | transient runs (simulated + cached) / limit | runs an entry | decks | "
+              "model loads | CPU-s | share in tran |")
+        print("|---|---|---|---|---|---|---|---|---|---|")
         for r in rows:
             share = "n/a (all cached)" if r["tran_share"] is None else f"{100 * r['tran_share']:.0f}%"
             flag = " **over**" if r["over_limit"] else ""
+            per = "n/a" if r["runs_per_entry"] is None else f"{r['runs_per_entry']:.1f}"
             print(f"| {r['cell']} | {r['corner']} | {r['entries']} | {r['rounds']} | {r['transient_runs']} + "
-                  f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {r['decks']} | {r['model_loads']} | "
+                  f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {per} | {r['decks']} | {r['model_loads']} | "
                   f"{r['cpu_seconds']:.1f} | {share} |")
     return status
 

@@ -7,11 +7,12 @@ import re
 import resource
 import time
 from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import deck, kit, measure, spice
+from . import deck, kit, measure, refine, spice
 from .cache import Cache
 from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
@@ -20,6 +21,7 @@ from .search import Entry, Stats, bisect
 CHUNK = 16
 NS = 1e-9
 PS = 1e-12
+MARGIN_PS = 5.0       # the bound is resolution + 5 ps, at grid entries and between them
 
 
 def header_comment(cell: Cell, corner: Corner) -> str:
@@ -39,6 +41,9 @@ def header_comment(cell: Cell, corner: Corner) -> str:
         "removal_rising: released t after CLK rises: Q stays set (reset) and never crosses 50%.",
         f"Resolution: pulse {cell.resolution_ps['pulse']:g} ps, recovery {cell.resolution_ps['recovery']:g} ps, "
         f"removal {cell.resolution_ps['removal']:g} ps.",
+        "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
+        "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint, a cell centre or a pulse",
+        f"table's kink (at most {cell.refine_passes} passes), so every table carries its own index_1 and index_2.",
     ])
 
 
@@ -54,6 +59,7 @@ class RunStats:
     rounds: int = 0
     probes: int = 0
     entries: int = 0
+    midpoints: int = 0
     retried_points: int = 0
 
     def as_dict(self) -> dict:
@@ -64,11 +70,16 @@ def _class_of(arc: Arc) -> str:
     return "pulse" if arc.cls.endswith("pulse") else arc.cls
 
 
-def entry_index(arc: Arc) -> list[tuple[tuple[int, ...], tuple[float, ...]]]:
-    """[(table position, transitions in s)] of every entry of an arc's table."""
+def axes(arc: Arc) -> list[list[float]]:
+    """The starting index of an arc's table in ns: [related] or [related, constrained]."""
     if arc.cls in ("recovery", "removal"):
-        return [((i, j), (r * NS, c * NS)) for i, r in enumerate(arc.slews) for j, c in enumerate(arc.constrained_slews)]
-    return [((i,), (s * NS,)) for i, s in enumerate(arc.slews)]
+        return [list(arc.slews), list(arc.constrained_slews)]
+    return [list(arc.slews)]
+
+
+def floor_ns(arc: Arc):
+    """The edge-limited floor of a pulse table as a function of its slew (ns), or None."""
+    return (lambda s: measure.ramp(s)) if arc.cls.endswith("pulse") else None
 
 
 @dataclass
@@ -161,13 +172,18 @@ class Runner:
         return values  # type: ignore[return-value]
 
 
-def evaluate_probes(runner: Runner, arcs: dict[str, Arc], index: dict, batch) -> list[bool]:
+def slews(key: tuple) -> tuple[float, ...]:
+    """Transitions in s of an entry key (arc name, related slew ns[, constrained slew ns])."""
+    return tuple(x * NS for x in key[1:])
+
+
+def evaluate_probes(runner: Runner, arcs: dict[str, Arc], batch) -> list[bool]:
     """Pass/fail of each (entry key, value) probe: every point of the probe must pass."""
     by_kind: dict[str, list] = {}
     spans = []
     for key, value in batch:
         arc = arcs[key[0]]
-        points = measure.points_for(runner.cell, arc, index[key], value)
+        points = measure.points_for(runner.cell, arc, slews(key), value)
         for p in points:
             p.entry = f"{key[0]}{list(key[1:])} at {value / PS:.3f} ps"
         kind = deck.template_name(arc.cls)
@@ -182,47 +198,59 @@ def evaluate_probes(runner: Runner, arcs: dict[str, Arc], index: dict, batch) ->
     return out
 
 
-def build_entries(cell: Cell) -> tuple[list[Entry], dict[str, Arc], dict]:
+def arc_map(cell: Cell) -> dict[str, Arc]:
     arcs = {arc.name: arc for arc in cell.arcs}
     if len(arcs) != len(cell.arcs):
         raise CharError(f"{cell.name}: two arcs share one name")
-    entries, index = [], {}
-    for arc in cell.arcs:
-        cls = _class_of(arc)
+    return arcs
+
+
+def new_entry(cell: Cell, arc: Arc, key: tuple, guess_ns: float | None = None) -> Entry:
+    """An entry whose bracket is its class bracket, or `refine.bracket_ps` wide about a guess."""
+    cls = _class_of(arc)
+    if guess_ns is None:
         lo, hi = (float(v) * NS for v in cell.bracket_ns[cls])
-        for pos, slews in entry_index(arc):
-            key = (arc.name, *pos)
-            index[key] = slews
-            entries.append(Entry(key=key, lo=lo, hi=hi, resolution=cell.resolution_ps[cls] * PS,
-                                 floor=measure.floor(arc, slews)))
-    return entries, arcs, index
+    else:
+        half = cell.refine_bracket_ps * PS / 2
+        lo, hi = guess_ns * NS - half, guess_ns * NS + half
+    return Entry(key=key, lo=lo, hi=hi, resolution=cell.resolution_ps[cls] * PS, floor=measure.floor(arc, slews(key)),
+                 grow=guess_ns is not None)
 
 
-def result_dict(cell: Cell, corner: Corner, arcs: dict[str, Arc], entries: list[Entry]) -> dict:
-    """The cell-corner result in the shape liberty/write.py takes (times in ns)."""
-    got = {e.key: e for e in entries}
+def build_entries(cell: Cell) -> tuple[list[Entry], dict[str, Arc]]:
+    """Entries of every table on its starting index, keyed (arc name, slews in ns)."""
+    arcs = arc_map(cell)
+    entries = [new_entry(cell, arc, (arc.name, *point)) for arc in cell.arcs for point in product(*axes(arc))]
+    return entries, arcs
+
+
+def result_dict(cell: Cell, corner: Corner, grids: dict[str, refine.Grid]) -> dict:
+    """The cell-corner result in the shape liberty/write.py takes (times in ns); a missed table is left out."""
     constraints = []
     for arc in cell.arcs:
+        grid = grids[arc.name]
+        if grid.status == "missed":
+            continue
         group = {"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type}
         if arc.when:
             group["when"], group["sdf_cond"] = arc.when, arc.sdf_cond
-        group["index_1"] = list(arc.slews)
         if arc.cls in ("recovery", "removal"):
-            group["index_2"] = list(arc.constrained_slews)
-            table = [[got[(arc.name, i, j)].value / NS for j in range(len(arc.constrained_slews))]
-                     for i in range(len(arc.slews))]
             edge = "rise"   # SET_B and RESET_B are released by a rising edge
-            group[f"{edge}_constraint"] = table
+            group[f"{edge}_constraint"] = grid.table().values.tolist()
         else:
             edge = "rise" if arc.sense == "high" else "fall"
-            group[f"{edge}_constraint"] = [got[(arc.name, i)].value / NS for i in range(len(arc.slews))]
-            group[f"{edge}_edge_limited"] = [got[(arc.name, i)].edge_limited for i in range(len(arc.slews))]
+            group[f"{edge}_constraint"] = grid.table().values.tolist()
+            group[f"{edge}_edge_limited"] = [grid.values[(x,)].edge_limited for x in grid.axes[0]]
+        for axis, values in enumerate(grid.axes, 1):
+            group[f"index_{axis}"] = list(values)
+            group[f"{edge}_index_{axis}"] = list(values)
+
         # join a clock pin's high and low pulse in one timing group
         twin = next((c for c in constraints if c["pin"] == group["pin"] and c["timing_type"] == group["timing_type"]
                      and c.get("when") == group.get("when") and c["related_pin"] == group["related_pin"]
                      and arc.cls.endswith("pulse")), None)
         if twin is not None:
-            for key in (f"{edge}_constraint", f"{edge}_edge_limited"):
+            for key in (f"{edge}_constraint", f"{edge}_edge_limited", f"{edge}_index_1"):
                 if key in twin:
                     raise CharError(f"{cell.name}: two arcs write {key} of {arc.pin} {arc.timing_type}")
                 twin[key] = group[key]
@@ -247,6 +275,113 @@ def result_dict(cell: Cell, corner: Corner, arcs: dict[str, Arc], entries: list[
             "ff": ff, "constraints": constraints}
 
 
+def check_windows(runner: Runner, cell: Cell, arcs: dict[str, Arc], requests: list, searched: dict,
+                  stats: Stats) -> list:
+    """Probe the two ends of each request's window in one round.
+
+    Returns refine.Value(None, lo, hi) where the limit lies in the window, and None where it does
+    not: that entry, in `searched`, then holds a bracket of `refine.bracket_ps` beyond the failing
+    end, to be searched. A window end below a pulse's floor is not probed, as the limit is never
+    below the floor.
+    """
+    width = cell.refine_bracket_ps * PS
+    batch, entries = [], []
+    for r in requests:
+        key = (r.name, *r.point)
+
+        # a point checked again keeps its probe log
+        e = searched.get(key) or new_entry(cell, arcs[r.name], key, r.guess)
+        e.lo, e.hi, e.proven, e.widened = r.window[0] * NS, r.window[1] * NS, False, 0
+        searched[key] = e
+        entries.append(e)
+        batch.append((key, e.hi))
+        if e.floor is None or e.lo >= e.floor:
+            batch.append((key, e.lo))
+    try:
+        results = iter(evaluate_probes(runner, arcs, batch))
+    except spice.SpiceError as exc:
+        raise CharError(f"{cell.name} at {runner.corner.name}: ngspice failed: {exc}") from exc
+    stats.rounds += 1
+    stats.probes += len(batch)
+
+    out = []
+    for e in entries:
+        hi_ok = next(results)
+        e.probes.append((e.hi, hi_ok))
+        lo_ok = False
+        if e.floor is None or e.lo >= e.floor:
+            lo_ok = next(results)
+            e.probes.append((e.lo, lo_ok))
+        else:
+            e.lo = e.floor
+        if hi_ok and not lo_ok:
+            e.proven = True
+            out.append(refine.Value(None, lo=e.lo / NS, hi=e.hi / NS))
+        elif hi_ok == lo_ok:
+            out.append(None)
+            e.lo, e.hi = (e.hi, e.hi + width) if not hi_ok else (e.lo - width, e.lo)
+        else:
+            raise CharError(f"{cell.name} at {runner.corner.name}: entry {e.key}: {e.lo / PS:.1f} ps passes "
+                            f"and {e.hi / PS:.1f} ps fails")
+    return out
+
+
+def measure_requests(runner: Runner, cell: Cell, arcs: dict[str, Arc], requests: list, searched: dict,
+                     stats: Stats, search) -> list:
+    """refine.Values of refine.Requests: windows in one round, then one search of every point whose
+    value is needed, going on from a window shown before where there is one."""
+    out = [None] * len(requests)
+    windows = [(k, r) for k, r in enumerate(requests) if r.window is not None]
+    full = []
+    if windows:
+        shown = check_windows(runner, cell, arcs, [r for _, r in windows], searched, stats)
+        for (k, r), value in zip(windows, shown):
+            if value is not None:
+                out[k] = value
+            else:
+                full.append(searched[(r.name, *r.point)])
+    for r in requests:
+        if r.window is not None:
+            continue
+        key = (r.name, *r.point)
+        if r.known is None:
+            full.append(new_entry(cell, arcs[r.name], key, r.guess))
+            continue
+
+        # go on from a window shown before; a window at the floor first tries the floor
+        e = searched[key]
+        e.lo, e.hi, e.widened = r.known[0] * NS, r.known[1] * NS, 0
+        e.proven = e.floor is None or e.lo > e.floor
+        full.append(e)
+    search(full)
+    for k, r in enumerate(requests):
+        if out[k] is None:
+            e = searched[(r.name, *r.point)]
+            out[k] = refine.Value(e.value / NS, e.edge_limited)
+    return out
+
+
+def entry_record(e: Entry) -> dict:
+    value = None if e.value is None else e.value / NS
+    window = None if e.value is not None else [e.lo / NS, e.hi / NS]
+    return {"key": list(e.key), "index_ns": list(e.key[1:]), "value_ns": value, "window_ns": window,
+            "edge_limited": e.edge_limited, "resolution_ps": e.resolution / PS,
+            "probes_ns": [[v / NS, ok] for v, ok in e.probes]}
+
+
+def table_record(grid: refine.Grid, bound_ns: float, resolution_ns: float) -> dict:
+    """A table's refinement: status, passes, bound, index, added points, and the checks of every pass
+    as [point, kind, measured or None (within the window), interpolated] in ns."""
+    worst = grid.worst()
+    return {"status": grid.status, "passes": grid.passes, "bound_ps": bound_ns * 1000,
+            "resolution_ps": resolution_ns * 1000, "axes_ns": grid.axes,
+            "added": [[axis, x, why] for axis, x, why in grid.added],
+            "worst_error_ps": None if worst is None else worst.error / (PS / NS),
+            "worst_at_ns": None if worst is None else list(worst.point),
+            "checks": [[[list(c.point), c.kind, c.measured, c.interpolated] for c in checks]
+                       for checks in grid.history]}
+
+
 def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs: int,
                  cache: Cache | None) -> dict:
     """Characterise one cell at one corner and write its .lib, .json and .stats.json.
@@ -263,27 +398,50 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
         if stale.exists():
             stale.unlink()
 
-    # search every entry
+    # search every entry of the starting grids
     runner = Runner(cell, corner, run_dir / corner.name / cell.name, jobs, cache)
-    entries, arcs, index = build_entries(cell)
-    runner.stats.entries = len(entries)
+    entries, arcs = build_entries(cell)
+    searched: dict[tuple, Entry] = {}
     search_stats = Stats()
     start = time.monotonic()
+
+    def search(batch: list[Entry]) -> None:
+        try:
+            bisect(batch, lambda probes: evaluate_probes(runner, arcs, probes), cell.max_rounds, cell.widenings,
+                   search_stats)
+        except OdcwError as exc:
+            raise CharError(f"{cell.name} at {corner.name}: {exc}") from exc
+        except spice.SpiceError as exc:
+            raise CharError(f"{cell.name} at {corner.name}: ngspice failed: {exc}") from exc
+        searched.update((e.key, e) for e in batch)
+
+    search(entries)
+
+    # refine each table until its interval midpoints hold res + 5 ps
+    def measure_points(requests: list[refine.Request]) -> list[refine.Value]:
+        return measure_requests(runner, cell, arcs, requests, searched, search_stats, search)
+
+    grids = {}
+    for arc in cell.arcs:
+        values = {key[1:]: refine.Value(e.value / NS, e.edge_limited) for key, e in searched.items() if key[0] == arc.name}
+        grids[arc.name] = refine.Grid(axes(arc), values, floor_ns(arc))
+    bound = {arc.name: (cell.resolution_ps[_class_of(arc)] + MARGIN_PS) * PS / NS for arc in cell.arcs}
+    resolution = {arc.name: cell.resolution_ps[_class_of(arc)] * PS / NS for arc in cell.arcs}
     try:
-        bisect(entries, lambda batch: evaluate_probes(runner, arcs, index, batch),
-               cell.max_rounds, cell.widenings, search_stats)
-    except OdcwError as exc:
+        refine.refine(grids, measure_points, cell.refine_passes, bound, resolution)
+    except ValueError as exc:
         raise CharError(f"{cell.name} at {corner.name}: {exc}") from exc
-    except spice.SpiceError as exc:
-        raise CharError(f"{cell.name} at {corner.name}: ngspice failed: {exc}") from exc
     runner.stats.rounds = search_stats.rounds
+    runner.stats.entries = sum(len(g.points()) for g in grids.values())
+    runner.stats.midpoints = len(searched) - runner.stats.entries
 
     # write the library, the record and the counts
-    result = result_dict(cell, corner, arcs, entries)
-    record = {"result": result, "entries": [
-        {"key": list(e.key), "index_ns": [s / NS for s in index[e.key]], "value_ns": e.value / NS,
-         "edge_limited": e.edge_limited, "resolution_ps": e.resolution / PS,
-         "probes_ns": [[v / NS, ok] for v, ok in e.probes]} for e in entries]}
+    result = result_dict(cell, corner, grids)
+    on_grid = {(name, *p) for name, g in grids.items() for p in g.points()}
+    record = {"result": result,
+              "entries": [entry_record(e) for key, e in searched.items() if key in on_grid],
+              "midpoints": [entry_record(e) for key, e in searched.items() if key not in on_grid],
+              "tables": {name: table_record(g, bound[name], resolution[name]) for name, g in grids.items()}}
     stats = runner.stats.as_dict() | {"wall_seconds": time.monotonic() - start, "run_limit": cell.run_limit}
     lib_write.write_cell_lib(result, lib_path, header_comment(cell, corner))
     (out_dir / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -60,8 +60,35 @@ def _cmd_verify(args) -> int:
     corner = config.corner(Path(args.corners), args.corner)
     cells = config.load_cells(Path(args.cells))
     cache = None if args.no_cache else Cache(Path(args.build) / "cache", spice.version())
-    ok = verify_corner(cells, corner, Path(args.build), args.jobs, cache, Path(args.report) if args.report else None)
+    ok = verify_corner(cells, corner, Path(args.build), args.jobs, cache, Path(args.report) if args.report else None,
+                       Path(args.pending))
     return 0 if ok else 1
+
+
+def _cmd_draw(args) -> int:
+    from . import draw
+    corner = config.corner(Path(args.corners), args.corner)
+    cells = config.load_cells(Path(args.cells))
+    cache = None if args.no_cache else Cache(Path(args.build) / "cache", spice.version())
+    listed = draw.listed_points(Path(args.points), cells) if args.points else None
+    drawn, left_out = draw.run(cells, corner, Path(args.build), args.jobs, cache, args.seed, args.per_arc, listed)
+
+    # print each survivor, then the count
+    for name in left_out:
+        print(f"odcw draw: {name} is left out of the library at {corner.name}; not drawn")
+    survivors = [d for d in drawn if not d.row.ok]
+    for d in survivors:
+        r = d.row
+        side = "unsafe: V+ fails" if d.unsafe else "V- passes"
+        print(f"odcw draw: SURVIVOR {d.cell} {r.key[0]} at {', '.join(f'{x:g}' for x in r.index_ns)} ns: "
+              f"V {r.value * 1e12:.1f} ps, {side}")
+    print(f"odcw draw: seed {args.seed}, {corner.name}: {len(survivors)} of {len(drawn)} points off by more than "
+          f"res + 5 ps, {sum(d.unsafe for d in survivors)} on the unsafe side")
+    if args.report:
+        command = "odcw draw " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["draw"] else f"odcw draw --seed {args.seed}"
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(draw.render(corner, drawn, left_out, command))
+    return 0
 
 
 def _cmd_bench(args) -> int:
@@ -119,7 +146,17 @@ def main(argv: list[str] | None = None) -> int:
     common(p)
     p.add_argument("--corner", required=True)
     p.add_argument("--report", help="write a markdown report here (reports/verify-<corner>.md)")
+    p.add_argument("--pending", default="signoff/pending", help="the pending list, where each missed table stands")
     p.set_defaults(func=_cmd_verify)
+
+    p = sub.add_parser("draw", help="random off-grid points against the written tables: a score, never a gate")
+    common(p)
+    p.add_argument("--corner", required=True)
+    p.add_argument("--seed", type=int, required=True)
+    p.add_argument("--per-arc", type=int, default=4, help="points drawn an arc (default 4)")
+    p.add_argument("--points", help="run the points of this YAML file ({cell, arc, slews} each) instead of a draw")
+    p.add_argument("--report", help="write a markdown report here")
+    p.set_defaults(func=_cmd_draw)
 
     p = sub.add_parser("bench", help="per cell-corner counts of the last char and verify runs")
     common(p, jobs=False)
@@ -144,6 +181,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     if getattr(args, "jobs", 1) is not None and getattr(args, "jobs", 1) < 1:
         parser.error("-j must be at least 1")
+    if getattr(args, "per_arc", 1) < 1:
+        parser.error("--per-arc must be at least 1")
     try:
         return args.func(args)
     except (OdcwError, spice.SpiceError) as exc:

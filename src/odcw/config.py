@@ -70,6 +70,8 @@ class Cell:
     run_limit: int
     arcs: tuple[Arc, ...]
     bracket_ns: dict = field(default_factory=dict)
+    refine_passes: int = 0            # times a table's index may gain points
+    refine_bracket_ps: float = 0.0    # first bracket of a new point, centred on the interpolation
 
 
 def _load_yaml(path: Path) -> dict:
@@ -255,6 +257,12 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             if (len(pair) != 2 or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in pair)
                     or not pair[0] < pair[1]):
                 raise ConfigError(f"{where}.bracket_ns: `{key}` must be [lo, hi] in ns with lo < hi, got {pair!r}")
+        refine = _get(row, "refine", dict, where)
+        passes = refine.get("passes")
+        if isinstance(passes, bool) or not isinstance(passes, int) or passes < 0:
+            raise ConfigError(f"{where}.refine: `passes` must be a whole number from 0, got {passes!r}")
+        if _get(refine, "bracket_ps", float, f"{where}.refine") <= 0:
+            raise ConfigError(f"{where}.refine: `bracket_ps` must be above 0 ps")
         arcs = tuple(_arc(a, f"{where}.arcs[{i}]", set(inputs)) for i, a in enumerate(_get(row, "arcs", list, where)))
         if not arcs:
             raise ConfigError(f"{where}: no arc to characterise")
@@ -268,7 +276,8 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             resolution_ps={k: float(res[k]) for k in ("pulse", "recovery", "removal")},
             max_rounds=_get(row, "max_rounds", int, where), widenings=_get(row, "widenings", int, where),
             run_limit=_get(row, "run_limit", int, where), arcs=arcs,
-            bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in ("pulse", "recovery", "removal")})
+            bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in ("pulse", "recovery", "removal")},
+            refine_passes=passes, refine_bracket_ps=float(refine["bracket_ps"]))
     if not cells:
         raise ConfigError(f"{path}: no cell")
     return cells

@@ -15,6 +15,7 @@ class Entry:
     resolution: float
     floor: float | None = None
     widened: int = 0
+    grow: bool = False          # each widening doubles the bracket, for brackets set about a guess
     proven: bool = False
     value: float | None = None
     edge_limited: bool = False
@@ -98,7 +99,7 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
                         raise SearchError(f"entry {e.key}: bracket [{e.lo:.6g}, {e.hi:.6g}] does not bracket "
                                           f"({side}) after {widenings} widenings")
                     e.widened += 1
-                    width = e.hi - e.lo
+                    width = (e.hi - e.lo) * (2 if e.grow else 1)
                     if lo_ok:
                         e.hi, e.lo = e.lo, e.lo - width
                         if e.floor is not None and e.lo <= e.floor:

@@ -6,16 +6,18 @@ import json
 import shlex
 import sys
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
-from . import measure
+from . import measure, pending, refine
 from .cache import Cache
-from .char import NS, PS, Runner, build_entries, evaluate_probes
+from .char import MARGIN_PS, NS, PS, Runner, arc_map, axes, evaluate_probes
 from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
+from .refine import key as index_key
 from .spice import SpiceError
+from .table import Table
 
-MARGIN_PS = 5.0
 NUDGE = 0.1 * PS
 
 
@@ -29,6 +31,7 @@ class Row:
     plus_ok: bool | None = None
     minus_failed: bool | None = None
     edge_limited: bool = False
+    on_grid: bool = True
 
     @property
     def ok(self) -> bool:
@@ -66,75 +69,214 @@ def plan(record: dict, arcs: dict[str, Arc]) -> list[Row]:
     return rows
 
 
-def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache | None) -> tuple[list[Row], dict]:
+def gate_points(axes_ns: list[list[float]]) -> list[tuple[float, ...]]:
+    """Off-grid points of the gate (ns): the two quarter points of every interval of a 1-D index,
+    and in 2-D one point of every cell, a quarter along the first axis and three quarters along the
+    second.
+
+    The refinement simulates interval midpoints and cell centres only, so none of these points was
+    simulated before.
+    """
+    def at(a, b, fraction):
+        return index_key(a + (b - a) * fraction)
+
+    if len(axes_ns) == 1:
+        values = axes_ns[0]
+        return [(at(a, b, f),) for a, b in zip(values, values[1:]) for f in (0.25, 0.75)]
+    first, second = ([at(a, b, f) for a, b in zip(v, v[1:])] for v, f in zip(axes_ns, (0.25, 0.75)))
+    return [tuple(p) for p in product(first, second)]
+
+
+def off_grid_rows(arc: Arc, table: Table, points: list[tuple[float, ...]], resolution_ps: float) -> list[Row]:
+    """V +- (res + 5 ps) at each point (ns), V being the table's interpolation there (ns).
+
+    A pulse point whose V - (res + 5 ps) is narrower than the full-swing floor gets no must-fail side.
+    """
+    rows = []
+    d = (resolution_ps + MARGIN_PS) * PS
+    for point in points:
+        value = table.at(*point) * NS
+        floor = measure.floor(arc, tuple(x * NS for x in point))
+        minus = None if floor is not None and value - d < floor else value - d
+        rows.append(Row((arc.name, *map(float, point)), list(map(float, point)), value, value + d, minus, on_grid=False))
+    return rows
+
+
+def record_tables(record: dict, cell: Cell) -> dict[str, tuple[str, Table]]:
+    """(status, table in ns) of every arc of the cell from a characterisation record.
+
+    Raises CharError where a table is missing, lacks its starting index or an entry.
+    """
+    tables = record.get("tables")
+    arcs = arc_map(cell)
+    if not isinstance(tables, dict) or set(tables) != set(arcs):
+        raise CharError(f"tables of the record ({sorted(tables or [])}) do not match cellset.yaml ({sorted(arcs)})")
+    values = {tuple(e["key"]): e["value_ns"] for e in record["entries"]}
+    out = {}
+    for name, arc in arcs.items():
+        grid = tables[name]["axes_ns"]
+        if len(grid) != len(axes(arc)):
+            raise CharError(f"{name}: {len(grid)} index axes, the arc's table has {len(axes(arc))}")
+        for start, now in zip(axes(arc), grid):
+            if not set(start) <= set(now):
+                raise CharError(f"{name}: index {now} lacks a point of the cellset.yaml index {start}")
+        missing = [p for p in product(*grid) if (name, *p) not in values]
+        if missing:
+            raise CharError(f"{name}: no entry at {missing}")
+        if len(grid) == 1:
+            table = Table(grid[0], [values[(name, x)] for x in grid[0]])
+        else:
+            table = Table(grid[0], [[values[(name, x, y)] for y in grid[1]] for x in grid[0]], grid[1])
+        out[name] = (tables[name]["status"], table)
+    return out
+
+
+def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache | None
+                ) -> tuple[list[Row], dict, dict]:
+    """Rows of the gate with their outcomes, the run counts and the record's tables."""
     path = build / "lib" / corner.name / f"{cell.name}.json"
     if not path.is_file():
         raise CharError(f"{path}: no characterisation result for {cell.name} at {corner.name}")
     record = json.loads(path.read_text())
-    _, arcs, index = build_entries(cell)
+    arcs = arc_map(cell)
     try:
-        rows = plan(record, arcs)
+        tables = record_tables(record, cell)
+        written = {name for name, (status, _) in tables.items() if status == "met"}
+        rows = plan({"entries": [e for e in record["entries"] if e["key"][0] in written]}, arcs)
     except KeyError as exc:
         raise CharError(f"{path}: {exc.args[0]}") from exc
-    missing = [row.key for row in rows if row.key not in index]
-    if missing or len(rows) != len(index):
-        raise CharError(f"{path}: entries do not match cellset.yaml (missing: {missing})")
+    except CharError as exc:
+        raise CharError(f"{path}: {exc}") from exc
+
+    # add the off-grid points of every written table, none simulated before
+    simulated = {tuple(e["key"]) for e in (*record["entries"], *record.get("midpoints", []))}
+    for name in sorted(written):
+        table = tables[name][1]
+        grid = [list(table.index_1)] + ([] if table.index_2 is None else [list(table.index_2)])
+        res = cell.resolution_ps["pulse" if arcs[name].cls.endswith("pulse") else arcs[name].cls]
+        points = gate_points(grid)
+        seen = [p for p in points if (name, *p) in simulated]
+        if seen:
+            raise CharError(f"{path}: {name}: gate points {seen} were simulated by the refinement")
+        rows += off_grid_rows(arcs[name], table, points, res)
+
     runner = Runner(cell, corner, build / "run" / corner.name / f"{cell.name}.verify", jobs, cache)
     batch = [(row.key, row.plus) for row in rows] + [(row.key, row.minus) for row in rows if row.minus is not None]
-    results = evaluate_probes(runner, arcs, index, batch)
+    results = evaluate_probes(runner, arcs, batch)
     plus = results[:len(rows)]
     minus = iter(results[len(rows):])
     for row, ok in zip(rows, plus):
         row.plus_ok = ok
         if row.minus is not None:
             row.minus_failed = not next(minus)
-    return rows, runner.stats.as_dict()
+    return rows, runner.stats.as_dict(), record["tables"]
+
+
+def pending_problems(cell: str, corner: str, tables: dict, rows: list[pending.Row]) -> list[str]:
+    """A missed table without its pending row, or a row of a table that now meets the bound."""
+    out = []
+    listed = {row.key: row for row in rows}
+    for name, table in tables.items():
+        key = f"odcw:grid:{corner}/{cell}/{name}"
+        if table["status"] == "missed" and key not in listed:
+            out.append(f"{cell} {name} at {corner} missed the bound between grid points "
+                       f"({table['worst_error_ps']:+.1f} ps at {table['worst_at_ns']} ns) and has no row {key}")
+        if table["status"] != "missed" and key in listed:
+            out.append(f"{key} stands in the pending list, but the table meets the bound")
+    return out
+
+
+def _sides(rows: list[Row]) -> str:
+    misses = [r for r in rows if not r.ok]
+    return f"{len(rows) - len(misses)}/{len(rows)}"
+
+
+def _checks(table: dict, when: int) -> str:
+    """The checks of one pass of a table's refinement, as 'off/all, worst' or 'within/all'."""
+    checks = table["checks"][when] if table["checks"] else []
+    bound, res = table["bound_ps"] / 1000, table["resolution_ps"] / 1000
+    off = [m - i for _, _, m, i in checks if m is not None and not refine.within(m - i, bound, res)]
+    if when == 0:
+        worst = f", {max(off, key=abs) * 1000:+.1f}" if off else ""
+        return f"{len(off)}/{len(checks)}{worst}"
+    return f"{len(checks) - len(off)}/{len(checks)}"
 
 
 def report(corner: Corner, per_cell: dict, command: str) -> str:
     today = datetime.date.today().isoformat()
     lines = [f"# verify: {corner.name}", "",
-             f"Made by `{command}` on {today} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).",
-             "Gate: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps) fail,",
-             "every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),",
-             "at times absent from the search's probe log.", ""]
-    for name, (rows, stats) in per_cell.items():
+             f"Made by `{command}` on {today} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).", "",
+             "Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)",
+             "fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),",
+             "at times absent from the search's probe log.",
+             "Gate between entries: the same two runs at the table's own interpolation V, at slews never",
+             "simulated before (the quarter points of every interval of a pulse table, the centre of every",
+             "cell of a recovery or removal table).",
+             "A pulse point whose V - (res + 5 ps) is narrower than its full-swing floor (slew/0.6) runs the",
+             "must-pass side only, as no narrower full-swing pulse exists.", ""]
+    for name, (rows, stats, tables) in per_cell.items():
         misses = [r for r in rows if not r.ok]
-        edge = [r for r in rows if r.edge_limited]
         lines += [f"## {name}", "",
-                  f"{len(rows)} entries, {len(rows) - len(misses)} met, {len(misses)} missed; "
-                  f"{len(edge)} edge-limited, {sum(1 for r in rows if r.minus is None) - len(edge)} within res + 5 ps of the floor "
-                  "(slew/0.6: must-pass side only, as no narrower full-swing pulse exists).",
+                  f"{len(rows)} points, {len(rows) - len(misses)} met, {len(misses)} missed. "
                   f"Runs: {stats['transient_runs']} transient runs, {stats['transient_runs_cached']} from cache, "
                   f"{stats['decks']} decks, {stats['cpu_seconds']:.1f} CPU-s.", "",
-                  "| arc | entry (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |", "|---|---|---|---|---|---|---|"]
-        for r in rows:
-            minus = f"{r.minus / PS:.1f}" if r.minus is not None else ("edge-limited" if r.edge_limited else "below slew/0.6")
-            failed = "n/a" if r.minus is None else ("yes" if r.minus_failed else "**no**")
-            lines.append(f"| {r.key[0]} | {', '.join(f'{x:g}' for x in r.index_ns)} | {r.value / PS:.1f} | "
-                         f"{r.plus / PS:.1f} | {'yes' if r.plus_ok else '**no**'} | {minus} | {failed} |")
+                  "| arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, "
+                  "worst (ps) | last pass: checks within | grid entries met | between entries met |",
+                  "|---|---|---|---|---|---|---|"]
+        for arc, t in tables.items():
+            shape = " x ".join(str(len(a)) for a in t["axes_ns"])
+            added = len(t["added"])
+            state = {"met": f"met after {t['passes']} pass{'es' if t['passes'] != 1 else ''}, "
+                            f"{added} point{'s' if added != 1 else ''} added",
+                     "missed": f"**missed** after {t['passes']} passes: left out of the library"}[t["status"]]
+            first, last = _checks(t, 0), _checks(t, -1)
+            grid = [r for r in rows if r.key[0] == arc and r.on_grid]
+            between = [r for r in rows if r.key[0] == arc and not r.on_grid]
+            lines.append(f"| {arc} | {shape} | {state} | {first} | {last} | {_sides(grid) if grid else 'n/a'} | "
+                         f"{_sides(between) if between else 'n/a'} |")
         lines.append("")
+        if misses:
+            lines += ["Misses:", "", "| arc | point (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |",
+                      "|---|---|---|---|---|---|---|"]
+            for r in misses:
+                minus = "n/a" if r.minus is None else f"{r.minus / PS:.1f}"
+                failed = "n/a" if r.minus is None else ("yes" if r.minus_failed else "**no**")
+                lines.append(f"| {r.key[0]} | {', '.join(f'{x:g}' for x in r.index_ns)} | {r.value / PS:.1f} | "
+                             f"{r.plus / PS:.1f} | {'yes' if r.plus_ok else '**no**'} | {minus} | {failed} |")
+            lines.append("")
     return "\n".join(lines)
 
 
 def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int, cache: Cache | None,
-                  report_path: Path | None) -> bool:
+                  report_path: Path | None, pending_path: Path = Path("signoff/pending")) -> bool:
     per_cell, ok = {}, True
+    try:
+        listed = pending.read(pending_path)
+    except pending.PendingError as exc:
+        print(f"odcw verify: error: {exc}", file=sys.stderr)
+        return False
     for name, cell in cells.items():
         try:
-            rows, stats = verify_cell(cell, corner, build, jobs, cache)
+            rows, stats, tables = verify_cell(cell, corner, build, jobs, cache)
         except (OdcwError, SpiceError, ValueError) as exc:
             print(f"odcw verify: error: {name} at {corner.name}: {exc}", file=sys.stderr)
             ok = False
             continue
         (build / "lib" / corner.name / f"{name}.verify.stats.json").write_text(json.dumps(stats, indent=1) + "\n")
-        per_cell[name] = (rows, stats)
+        per_cell[name] = (rows, stats, tables)
         misses = [r for r in rows if not r.ok]
-        print(f"odcw verify: {name} at {corner.name}: {len(rows) - len(misses)}/{len(rows)} entries met")
+        grid = sum(1 for r in rows if r.on_grid)
+        print(f"odcw verify: {name} at {corner.name}: {len(rows) - len(misses)}/{len(rows)} points met "
+              f"({grid} grid entries, {len(rows) - grid} between them)")
         for r in misses:
             print(f"odcw verify: MISS {name} {r.key} V={r.value / PS:.1f} ps: "
                   f"V+ {'passes' if r.plus_ok else 'fails'}, V- {'n/a' if r.minus is None else ('fails' if r.minus_failed else 'passes')}")
         ok &= not misses
+
+        # each missed table stands in the pending list
+        for problem in pending_problems(name, corner.name, tables, listed):
+            print(f"odcw verify: error: {pending_path}: {problem}", file=sys.stderr)
+            ok = False
     if report_path is not None and per_cell:
         command = "odcw verify " + " ".join(shlex.quote(a) for a in sys.argv[2:]) if sys.argv[1:2] == ["verify"] else \
             f"odcw verify --corner {corner.name}"

@@ -50,7 +50,8 @@ _FF_OPTIONAL = {"clear", "preset", "clear_preset_var1", "clear_preset_var2"}
 _CLEAR_PRESET_VARS = {"L", "H", "N", "T", "X"}
 _CON_REQUIRED = {"pin", "related_pin", "timing_type", "index_1"}
 _CON_OPTIONAL = {"when", "sdf_cond", "index_2", "rise_constraint", "fall_constraint",
-                 "rise_edge_limited", "fall_edge_limited"}
+                 "rise_edge_limited", "fall_edge_limited",
+                 "rise_index_1", "rise_index_2", "fall_index_1", "fall_index_2"}
 _VOLTAGE_NAMES = ("VPWR", "VPB", "VGND", "VNB")
 
 
@@ -227,8 +228,12 @@ def _ff(ff: dict, where: str) -> Group:
 
 
 def _constraint(con: dict, cell: str, pin_names: set[str], i: int
-                ) -> tuple[str, Group, Group | None, tuple[int, int | None]]:
-    """One constraint -> (pin, timing group, pin-level min_pulse_width group or None, table shape)."""
+                ) -> tuple[str, Group, Group | None, list[tuple[int, int | None]]]:
+    """One constraint -> (pin, timing group, pin-level min_pulse_width group or None, table shapes).
+
+    `index_1` (and `index_2`) hold for every table of the group; `rise_index_1`, `fall_index_1` (and
+    `_index_2`) give one table its own index, as a refined grid needs.
+    """
     pin = con.get("pin") if isinstance(con, dict) else None
     where = (f"cell {cell}, pin {pin}, timing ({con.get('timing_type')}, "
              f"related_pin {con.get('related_pin')}, constraints[{i}])"
@@ -244,17 +249,12 @@ def _constraint(con: dict, cell: str, pin_names: set[str], i: int
     if ttype not in TIMING_TYPES:
         _fail(where, f"unknown timing_type {ttype!r}; known: {sorted(TIMING_TYPES)}")
     dims = TIMING_TYPES[ttype]
-    idx1 = _index(con["index_1"], where, "index_1")
-    n = len(idx1)
     if dims == 1:
-        if "index_2" in con:
-            _fail(where, f"{ttype} takes a 1-D table; index_2 given")
-        m, idx2 = None, None
-    else:
-        if "index_2" not in con:
-            _fail(where, f"{ttype} takes a 2-D table; missing key index_2")
-        idx2 = _index(con["index_2"], where, "index_2")
-        m = len(idx2)
+        for k in ("index_2", "rise_index_2", "fall_index_2"):
+            if k in con:
+                _fail(where, f"{ttype} takes a 1-D table; {k} given")
+    elif "index_2" not in con:
+        _fail(where, f"{ttype} takes a 2-D table; missing key index_2")
     kinds = [k for k in ("rise_constraint", "fall_constraint") if k in con]
     if not kinds:
         _fail(where, "missing key rise_constraint or fall_constraint")
@@ -264,16 +264,30 @@ def _constraint(con: dict, cell: str, pin_names: set[str], i: int
                 _fail(where, f"{k}_edge_limited is for min_pulse_width only")
             if f"{k}_constraint" not in con:
                 _fail(where, f"{k}_edge_limited given without {k}_constraint")
+        for axis in ("index_1", "index_2"):
+            if f"{k}_{axis}" in con and f"{k}_constraint" not in con:
+                _fail(where, f"{k}_{axis} given without {k}_constraint")
 
-    tmpl = EscapedString(template_name(n, m))
     attrs = [Attribute("related_pin", EscapedString(related)),
              Attribute("timing_type", EscapedString(ttype))]
     for k in ("when", "sdf_cond"):
         if k in con:
             attrs.append(Attribute(k, EscapedString(_string(con, k, where))))
     tables = []
+    shapes = []
     pin_mpw: dict[str, float] = {}
     for k in kinds:
+        edge = k.replace("_constraint", "")
+
+        # this table's own index, else the group's
+        idx1 = _index(con.get(f"{edge}_index_1", con["index_1"]), where, f"{edge} index_1")
+        n = len(idx1)
+        idx2 = None if dims == 1 else _index(con.get(f"{edge}_index_2", con["index_2"]), where, f"{edge} index_2")
+        m = None if idx2 is None else len(idx2)
+        tmpl = EscapedString(template_name(n, m))
+        if (n, m) not in shapes:
+            shapes.append((n, m))
+
         if dims == 1:
             vals = _vector(con[k], where, k)
             if len(vals) != n:
@@ -286,13 +300,13 @@ def _constraint(con: dict, cell: str, pin_names: set[str], i: int
         t_attrs.append(Attribute("values", rows))
         tables.append(Group(k, [tmpl], t_attrs))
         if dims == 1:
-            edge = k.replace("_constraint", "_edge_limited")
-            if edge not in con:
-                _fail(where, f"missing key {edge}")
-            flags = con[edge]
+            limited = f"{edge}_edge_limited"
+            if limited not in con:
+                _fail(where, f"missing key {limited}")
+            flags = con[limited]
             if (not isinstance(flags, (list, tuple)) or len(flags) != n
                     or not all(isinstance(f, bool) for f in flags)):
-                _fail(where, f"{edge} must be {n} booleans, got {flags!r}")
+                _fail(where, f"{limited} must be {n} booleans, got {flags!r}")
             free = [v for v, f in zip(vals, flags) if not f]
             if not free:
                 _fail(where, f"every {k} entry is edge-limited; no pin-level "
@@ -307,7 +321,7 @@ def _constraint(con: dict, cell: str, pin_names: set[str], i: int
             if k in con:
                 m_attrs.append(Attribute(k, EscapedString(con[k])))
         mpw = Group("min_pulse_width", [], m_attrs)
-    return pin, timing, mpw, (n, m)
+    return pin, timing, mpw, shapes
 
 
 def build_library(result: dict) -> Group:
@@ -388,7 +402,7 @@ def build_library(result: dict) -> Group:
     shapes: list[tuple[int, int | None]] = []
     seen: set[tuple] = set()
     for i, con in enumerate(cons):
-        pin, timing, mpw, shape = _constraint(con, cell, set(pins), i)
+        pin, timing, mpw, table_shapes = _constraint(con, cell, set(pins), i)
         key = (pin, con["related_pin"], con["timing_type"], con.get("when"))
         if key in seen:
             _fail(f"cell {cell}, pin {pin}, timing ({con['timing_type']}, related_pin {con['related_pin']})",
@@ -399,8 +413,7 @@ def build_library(result: dict) -> Group:
         pins[pin].groups.append(timing)
         if mpw is not None:
             pins[pin].groups.append(mpw)
-        if shape not in shapes:
-            shapes.append(shape)
+        shapes += [shape for shape in table_shapes if shape not in shapes]
 
     cell_group = Group("cell", [EscapedString(cell)], [Attribute("area", area)],
                        [ff, *pg_groups, *pins.values()])

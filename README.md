@@ -8,8 +8,10 @@ the project's own ngspice runs, and no table is copied from a shipped library.
 Each constraint table entry is found by bisection. A probe of an entry is one pulse width or release
 time, simulated in one or two transient runs, and the search keeps the least value that passes. The
 entries of a cell are searched together, so that every round of the search runs as a few decks of up
-to 16 points, each deck loading the models once. A second set of fresh runs around every written value
-(the unseen-point gate) then checks that the value separates passing from failing stimuli.
+to 16 points, each deck loading the models once. Each table then gains index points until its
+interpolation, as OpenSTA reads it between the points, holds the same bound as its entries. A second
+set of fresh runs around every written value and at off-grid points (the unseen-point gate) then
+checks that the table separates passing from failing stimuli.
 
 | step | command | output |
 |---|---|---|
@@ -17,6 +19,7 @@ to 16 points, each deck loading the models once. A second set of fresh runs arou
 | characterise | `odcw char` | build/lib/<corner>/<cell>.lib, with .json and .stats.json |
 | merge | `odcw merge` (`make lib`) | build/lib/odcw__<corner>.lib |
 | unseen-point gate | `odcw verify` | reports/verify-<corner>.md |
+| random draw (a score) | `odcw draw` | survivors and a count, optionally a report |
 | sign-off | `signoff run signoff/odcw.toml` | the verdict on its last line |
 
 The method is built for the first cell, odcw_dfsr_1, at tt_025C_1v80, hot_low_supply and
@@ -54,6 +57,8 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
     odcw corners --kit sky130A --corners corners.yaml              # shipped corners; --json for scripts
     odcw char --cells cellset.yaml --corner hot_low_supply -j 2   # build/lib/<corner>/<cell>.lib, .json, .stats.json
     odcw verify --corner hot_low_supply -j 2 --report reports/verify-hot_low_supply.md   # the unseen-point gate
+    odcw draw --corner tt_025C_1v80 --seed 7 --per-arc 4 -j 2    # off-grid points against the written tables
+    odcw draw --corner tt_025C_1v80 --seed 0 --points tests/cases/review_draw_unsafe.yaml   # listed points
     odcw bench --corner tt_025C_1v80 --corner hot_low_supply      # counts of the last char and verify runs
     odcw bench --corner tt_025C_1v80 --points-timing              # one deck of 1 point against one of 20
     odcw merge build/lib/odcw__tt_025C_1v80.lib build/lib/tt_025C_1v80/*.lib --library odcw__tt_025C_1v80
@@ -70,7 +75,9 @@ in signoff/pending.
 corner, a failed ngspice run, an unread measure, or a bracket that does not bracket after its counted
 widenings. It then names the cell and the entry (or the entries of the deck), writes no Liberty for
 that cell, and keeps the libraries of other cells and the cache (tests/test_char_errors.py,
-tests/test_config.py). No error is ever turned into a default value.
+tests/test_config.py). No error is ever turned into a default value. A table that still misses the
+bound between its points after the last refinement pass is not an error of `odcw char`. It is left
+out of the library, and `odcw verify` then requires its pending row.
 
 ## Shipped corners
 
@@ -166,7 +173,8 @@ and the whole batch runs as one deck a template, split over the workers.
 
 Round one proves the bracket, in which `lo` must fail and `hi` must pass. A bracket that does not
 bracket moves by its own width, downwards where `lo` passed and upwards where `hi` failed, up to 4
-times, and then the entry is an error that names it. Each later round probes the midpoint. The search
+times, and then the entry is an error that names it. A bracket set about a guess (a point of the
+refinement, below) doubles its width at each move instead. Each later round probes the midpoint. The search
 stops when hi - lo <= 1 ps, and the value written is `hi`. Every probe, with its value and verdict, is
 logged in build/lib/<corner>/<cell>.json for the unseen-point gate. Rounds are counted, never timed.
 
@@ -182,9 +190,44 @@ The limits of the search are set in cellset.yaml for each cell:
 | `resolution_ps` | 1 | search resolution of each class (ps) |
 | `widenings` | 4 | moves of a bracket before the entry is an error |
 | `max_rounds` | 24 | rounds of one search, bracket rounds included |
-| `run_limit` | 2000 | transient runs of a cell-corner, verification and retries included |
+| `refine.passes` | 4 | times a table's index may gain points before the table is a miss |
+| `refine.bracket_ps` | 32 | bracket of a new point, about its guess or beyond a window that failed (ps) |
+| `run_limit` | 3600 | transient runs of a cell-corner, refinement, verification and retries included |
 | `settle_ns` | 2 | settle window after the last event (ns) |
 | `load_pf` | 0.002 | load on every output (pF) |
+
+### Refinement of the grids
+
+OpenSTA reads a constraint between grid points by interpolation (linear in a 1-D table, bilinear in a
+2-D one), so the bound of res + 5 ps must hold there as well. Each table starts on its grid in
+cellset.yaml. Once its entries are found, `odcw char` compares the table's own interpolation with the
+cell at these check points:
+
+- the midpoint of every interval of each axis, the last included, at every index value of the other
+  axis;
+- in a recovery or removal table, the centre of every cell;
+- in a width table, the kink of every interval whose one end is edge-limited and the other is not.
+  The kink is where the cell's own width, a line through its two nearest cell-limited points, meets
+  the floor slew/0.6.
+
+A check first runs only the two ends of its window, V - 5 ps (which must fail) and V + 6 ps (which must
+pass), V being the interpolation. The low end leaves out one resolution, because a searched value
+stands up to one resolution above the true limit. When the limit lies in the window, the check holds
+and costs one round. Otherwise a search starts at the failed end and finds the value, and the point
+joins the index of its axis. A missed centre joins the axis whose interpolation error, estimated from
+the second difference of the index values around the cell, is the larger. A missed midpoint or kink
+of a width table also adds the kink estimated with the new value. Then every point of the new index
+that has no value is searched, from a window that a check already showed where there is one, and
+otherwise from a bracket of 32 ps about a guess (the floor for a kink, the mean of the measured
+neighbours in 2-D). A point checked in an earlier pass counts again only while its window lies
+inside the current one, so a point whose interpolation a new index point has moved is checked again.
+
+This repeats until a pass adds no point, at most `refine.passes` (4) times. A table that still misses
+after the last pass is left out of the written library, and `odcw verify` fails unless
+signoff/pending holds the row `odcw:grid:<corner>/<cell>/<arc>` with its measured error. Each table
+keeps its own index, which may differ between corners and between the CLK high and low widths of one
+timing group. build/lib/<corner>/<cell>.json records every check of every pass, the points added with
+their reason, and the status of each table.
 
 ### Decks and the `.control` loop
 
@@ -240,7 +283,8 @@ states how its constraints were measured.
 | SET_B, RESET_B removal | SET_B, RESET_B | CLK | `removal_rising` | `rise_constraint` | related and constrained pin transition |
 
 The CLK high and low widths share one timing group, and every group carries the `when` and `sdf_cond`
-of its arc in cellset.yaml. Each width also gets a pin-level `min_pulse_width` group, which holds the largest entry that is not
+of its arc in cellset.yaml. Every table states its own `index_1` (and `index_2`), and the
+lu_table_template groups (`constraint_<n>_0_1`, `constraint_<n>_<m>`) follow the shapes that occur. Each width also gets a pin-level `min_pulse_width` group, which holds the largest entry that is not
 edge-limited. OpenSTA 3.1.0 reads that group without a warning but does not use it, because
 `report_check_types -min_pulse_width` takes the timing groups only.
 
@@ -261,7 +305,31 @@ does.
 V + (res + 5 ps) must pass and runs at V - (res + 5 ps) must fail, with every point of the probe. The
 times must be absent from the search's probe log, so a time that stands in the log is moved 0.1 ps
 further from V. An edge-limited entry has no narrower full-swing pulse, so only its must-pass side
-runs, and the report says so. A miss, a missing result file or a failed run fails the gate.
+runs, and the report says so.
+
+The same two runs are made between the entries, at slews that the refinement never simulated, with V
+the table's interpolation there:
+
+| table | off-grid points |
+|---|---|
+| width (1-D) | both quarter points of every interval |
+| recovery, removal (2-D) | in every cell, a quarter along the related pin's axis and three quarters along the constrained pin's axis |
+
+A width point whose V - (res + 5 ps) is narrower than the floor runs its must-pass side only. A miss,
+a missing result file, a record whose index lacks a point of cellset.yaml, an off-grid point that the
+refinement had simulated, a failed run, a missed table without its pending row or a pending row of a
+table that meets the bound fails the gate. The report lists each table's index, its refinement and the
+points met, and every miss in full.
+
+### The random draw
+
+`odcw draw --seed N --corner C [--per-arc K]` draws K points an arc (4 by default) evenly over each
+written table's index range, to 0.1 ps, off every index value. It reads the tables from
+build/lib/<corner>/<cell>.lib, so it checks what a tool reads, and runs the same two sides as the gate.
+Each survivor is printed with its side (`unsafe: V+ fails` where the written value is too small), then
+the count. This is a score and never a gate, so it exits 0 once every run has been made. With
+`--points FILE` it runs listed points instead (tests/cases/review_draw_unsafe.yaml holds the five
+unsafe points of the review). A seed gives one draw, whatever the other arcs' tables hold.
 
 ### The merge
 
@@ -294,13 +362,17 @@ signoff/pending` prints the list and fails (exit 1) in any of these cases:
 - A `plan:` row, which stands for a part not built yet, has a reason that does not start with
   `not built yet:`.
 
+A table that the refinement could not bring within the bound stands as
+`odcw:grid:<corner>/<cell>/<arc>`, and `odcw verify` checks these rows against the built tables.
+
 A missing file fails too, so the list is empty only when the file exists and holds no row.
 
 ## Figures
 
 Run: `rm -rf build && make char lib verify JOBS=8`, then `make samples`, `make signoff` and
-`make bench`, on 2026-12-19, 8 cores, ngspice 45, cold cache, at the three corners. Values in ps at
-the smallest index transition (10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib,
+`make bench`, on 2026-12-19, 8 cores, ngspice 45, cold cache, at the three corners. char, lib and
+verify together took 11 min 22 s of wall time and 2,090 CPU-s. Values in ps at the smallest index
+transition (10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib,
 lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the committed samples of that run.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
@@ -314,30 +386,87 @@ lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the committed s
 | SET_B recovery_rising | -37.8 | -57.6 | -27.6 |
 | SET_B removal_rising | 38.3 | 58.1 | 28.1 |
 
-Recovery is about minus removal at every entry (at most 1.22 ps apart at each corner). By these
-definitions the two outcomes, "Q takes D" and "Q stays reset", meet at one release time, and the
-window between them is within the search resolution. Widths at 0.5 and 1.5 ns slew are edge-limited
-(833.3 and 2500 ps), except RESET_B at hot_low_supply and 0.5 ns (900.4 ps). At cold_high_supply the
-widths of CLK (both senses) and SET_B are edge-limited from 0.1 ns slew (166.7 ps) on.
+These entries lie on the cellset.yaml grid, and they are the same as before the refinement, because
+their searches are unchanged. Recovery is about minus removal at every point that both tables hold
+(at most 1.85 ps apart at any corner). By these definitions the two outcomes, "Q takes D" and "Q stays reset", meet at one
+release time, and the window between them is within the search resolution. Widths at 0.5 and 1.5 ns
+slew are edge-limited (833.3 and 2500 ps), except RESET_B at hot_low_supply and 0.5 ns (900.4 ps).
+The pin-level min_pulse_width groups hold the largest entry that is not edge-limited, which now
+includes the points added at a kink (CLK high at hot_low_supply: 410.0 ps at 245.7 ps slew).
 
-Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 52 of 52
-entries met at each corner. reports/verify-tt_025C_1v80.md, reports/verify-hot_low_supply.md and
-reports/verify-cold_high_supply.md list every entry.
+### Grids before and after the refinement
 
-Bench, same run (char and verify together):
+Each cell holds the index length after the refinement, then the checks on the cellset.yaml grid (the
+first pass) that were off by more than the window, of all checks, and the worst of them in ps. The
+checks are the interval midpoints, the cell centres of the 2-D tables and the kinks of the width
+tables. Every table met the bound, after one pass (widths) or two or three (recovery and removal).
 
-| cell | corner | entries | rounds | transient runs / limit | decks (= model loads) | CPU-s | share in tran |
-|---|---|---|---|---|---|---|---|
-| odcw_dfsr_1 | tt_025C_1v80 | 52 | 12 | 797 / 2000 | 65 | 192.4 | 67% |
-| odcw_dfsr_1 | hot_low_supply | 52 | 13 | 839 / 2000 | 75 | 183.5 | 66% |
-| odcw_dfsr_1 | cold_high_supply | 52 | 12 | 756 / 2000 | 65 | 170.2 | 66% |
+| table of odcw_dfsr_1 | cellset grid | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|---|
+| CLK high width | 4 | 6; 2/4, -43.3 | 7; 2/4, -144.8 | 7; 2/4, -32.0 |
+| CLK low width | 4 | 8; 2/4, -14.2 | 9; 3/4, -30.0 | 8; 2/4, -26.6 |
+| SET_B low width | 4 | 9; 3/4, -13.0 | 9; 3/4, -41.0 | 8; 2/4, -11.8 |
+| RESET_B low width | 4 | 8; 2/4, -85.3 | 6; 2/4, -61.2 | 7; 2/4, -81.8 |
+| RESET_B recovery | 3 x 3 | 6 x 5; 11/16, -19.0 | 7 x 4; 11/16, -15.0 | 7 x 5; 10/16, -16.5 |
+| RESET_B removal | 3 x 3 | 6 x 5; 9/16, +19.0 | 6 x 4; 10/16, +15.0 | 6 x 5; 7/16, +17.0 |
+| SET_B recovery | 3 x 3 | 6 x 6; 11/16, -19.0 | 7 x 6; 14/16, -18.0 | 6 x 5; 11/16, -17.0 |
+| SET_B removal | 3 x 3 | 6 x 6; 14/16, +19.0 | 5 x 6; 13/16, +17.5 | 5 x 6; 8/16, +17.0 |
 
-In the search of this run, 7 points at tt_025C_1v80, 7 at hot_low_supply and 10 at cold_high_supply
-needed one retry after "Timestep too small".
+On the width tables the large errors lie in the interval that holds the kink, where the cell's own
+width meets slew/0.6, and the interpolation there is too wide (pessimistic). On the recovery and removal tables the error is
+largest in the first interval of the CLK slew (10 to 500 ps), and removal (positive) is the unsafe
+side: the limit is larger than the interpolated value.
 
-Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, same run: one deck of 1 point
-took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s after one model
-load. An earlier run on the same day gave 0.40 and 3.03 CPU-s (0.14 CPU-s a point).
+Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 307 of 307
+points met at tt_025C_1v80 (163 grid entries, 144 between them), 292 of 292 at hot_low_supply (155 and
+137) and 291 of 291 at cold_high_supply (155 and 136). The reports list each table and its
+refinement, and every miss in full.
+
+### The random draw
+
+Run: `odcw draw` on 2026-12-19, on the first landing's libraries (commit c45ce67, the library of each
+corner copied to a build folder of its own and read with `--build`) and on the refined ones. A
+survivor breaks either side of V +- (res + 5 ps), and an unsafe one fails at V + (res + 5 ps).
+
+| draw | first landing: survivors, unsafe | refined: survivors, unsafe |
+|---|---|---|
+| the review's five unsafe points, tt_025C_1v80 (`--points tests/cases/review_draw_unsafe.yaml`) | 5 of 5, 5 | 0 of 5, 0 |
+| `--seed 20261219`, 4 an arc, tt_025C_1v80 | 11 of 32, 5 | 0 of 32, 0 |
+| `--seed 20261219`, 4 an arc, hot_low_supply | 12 of 32, 6 | 0 of 32, 0 |
+| `--seed 20261219`, 4 an arc, cold_high_supply | not run | 0 of 32, 0 |
+| `--seed 4242`, 8 an arc, each corner (reports/draw-C.md) | not run | 0 of 64 at each, 0 |
+
+On the first landing's library the five points of the review gave the review's values (removal of
+RESET_B 186.2, 197.7 and 212.5 ps, recovery of SET_B -37.2 and -26.7 ps). The review's own draw of
+seed 20261219 came from another generator, so `odcw draw --seed 20261219` draws other points; it found
+11 and 12 survivors where the review found 16 and 11. Seed 4242 was drawn after the refinement was
+built and was never used to tune it. A width point beyond the kink runs its must-pass side only, as
+its V - (res + 5 ps) is narrower than the floor.
+
+### Cost
+
+Bench, same run (char and verify together), against the first landing (the same command on
+2026-12-19, before the refinement):
+
+| corner | entries before, after | transient runs before, after | runs an entry before, after | CPU-s before, after | CPU-s an entry before, after |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 52, 163 | 797, 3183 | 15.3, 19.5 | 192.4, 634.8 | 3.7, 3.9 |
+| hot_low_supply | 52, 155 | 839, 3087 | 16.1, 19.9 | 183.5, 701.3 | 3.5, 4.5 |
+| cold_high_supply | 52, 155 | 756, 2993 | 14.5, 19.3 | 170.2, 672.8 | 3.3, 4.3 |
+
+The runs of the refinement are the window checks, one round of two probes each, and the searches of
+the new entries. 336, 314 and 315 checked points stayed off the grid at the three corners. The gate
+between entries adds 336, 330 and 310 runs. Each cell-corner stays within its limit of 3600 runs,
+which was 2000 for the 52 entries before. The target of 8 runs and 1.8 CPU-s an entry, verification included, is not met
+(plan:search/neighbour-brackets in signoff/pending). In the search of this run, 7 points at
+tt_025C_1v80, 7 at hot_low_supply and 10 at cold_high_supply needed one retry after "Timestep too
+small".
+
+Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19 before the
+refinement: one deck of 1 point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs
+0.20 CPU-s after one model load.
+
+### Sign-off
 
 Sign-off, same run: `signoff run signoff/odcw.toml` ended `SIGNOFF PASS odcw`. The checks lock
 (2 of 2), rebuilt (3 of 3), liberty (22 of 22), arcs (24 of 24), logic (12 of 12) and faults (1 of 1)
@@ -353,7 +482,8 @@ removal swapped in the written Liberty) fails signoff's arcs check, as it must.
     cells/odcw_dfsr_1.v       Verilog model, with named conditions (sdf_cond wires) in its specify block
     cellset.yaml corners.yaml cells, arcs, grids and limits by count, and the project corners
     src/odcw/                 config, corners, measure (stimuli, criteria), deck (+ decks/*.sp), spice,
-                              cache, kit, search, char, verify, bench, merge, pending, table, liberty/
+                              cache, kit, search, refine, char, verify, draw, bench, merge, pending,
+                              table, liberty/
     signoff/                  odcw.toml, pending, and the locked limits files odcw.limits.toml and
                               calib.limits.toml (the calibration library, not built yet)
     tests/                    pytest tests, with their inputs in tests/cases and planted bugs in tests/faults

@@ -1,0 +1,75 @@
+# draw: hot_low_supply
+
+Made by `odcw draw --corner hot_low_supply --seed 4242 --per-arc 8 -j 8 --report reports/draw-hot_low_supply.md` on 2026-12-19 (ss, 1.6 V, 125 C).
+Each point runs V + (res + 5 ps), which must pass, and V - (res + 5 ps), which must fail,
+V being the written table's interpolation there. A survivor breaks either side. This is a
+score, not a gate.
+
+0 of 64 points off by more than res + 5 ps, 0 on the unsafe side (V + (res + 5 ps) fails).
+
+| cell | arc | slews (ns) | V (ps) | V+ passes | V- fails |
+|---|---|---|---|---|---|
+| odcw_dfsr_1 | clock_pulse_high/CLK | 1.1756 | 1959.3 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_high/CLK | 0.3637 | 606.2 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_high/CLK | 0.5265 | 877.5 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_high/CLK | 0.474 | 790.0 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_high/CLK | 0.8199 | 1366.5 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_high/CLK | 0.672 | 1120.0 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_high/CLK | 0.8672 | 1445.3 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_high/CLK | 0.9892 | 1648.7 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 1.3738 | 2289.7 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.1929 | 322.1 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 1.0728 | 1788.0 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.3398 | 566.3 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 1.2254 | 2042.3 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 1.4446 | 2407.7 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.0642 | 201.8 | yes | yes |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.2217 | 370.0 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 1.4519 | 2419.8 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 0.5997 | 999.5 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 0.4234 | 705.7 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 1.3763 | 2293.8 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 0.2835 | 472.8 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 1.2371 | 2061.8 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 0.7384 | 1230.7 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 1.3112 | 2185.3 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/RESET_B | 1.243 | 2071.7 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/RESET_B | 0.5476 | 938.1 | yes | yes |
+| odcw_dfsr_1 | async_pulse/RESET_B | 1.4893 | 2482.2 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/RESET_B | 1.0794 | 1799.0 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/RESET_B | 1.2274 | 2045.7 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/RESET_B | 0.4516 | 862.5 | yes | yes |
+| odcw_dfsr_1 | async_pulse/RESET_B | 0.3767 | 803.9 | yes | yes |
+| odcw_dfsr_1 | async_pulse/RESET_B | 0.4009 | 822.8 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.8079, 1.2994 | -432.9 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.8376, 1.0605 | -426.1 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 1.3954, 1.3908 | -502.9 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.9838, 0.3508 | -402.7 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.9153, 1.0853 | -437.3 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.695, 1.114 | -408.8 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.7332, 0.7163 | -392.9 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.269, 0.844 | -317.3 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.0224, 0.154 | 174.6 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.6352, 1.2736 | 406.2 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.1216, 0.7928 | 276.4 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.0959, 0.2941 | 219.8 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.2998, 1.1313 | 341.7 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.6445, 0.127 | 331.4 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.5379, 0.4768 | 347.2 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.2174, 0.8978 | 309.6 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.6996, 0.853 | -167.5 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.4869, 1.4962 | -117.4 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.4806, 1.0453 | -120.1 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 1.0768, 0.0884 | -285.2 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.0971, 0.3411 | -40.0 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 1.2069, 1.2145 | -231.0 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.2947, 0.7517 | -83.9 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.7319, 0.8008 | -175.3 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.2293, 1.4577 | 50.1 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.1178, 0.5772 | 28.1 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 1.0286, 0.8305 | 218.8 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.5949, 0.4331 | 166.2 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.7104, 1.3555 | 158.3 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 1.1072, 0.9772 | 222.5 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.9993, 1.0848 | 208.5 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.4623, 1.1883 | 115.1 | yes | yes |
