@@ -115,3 +115,36 @@ def test_garbled_points_fail(tmp_path, text, message):
 def test_missing_points_file_fails(tmp_path):
     with pytest.raises(ConfigError, match="not found"):
         draw.listed_points(tmp_path / "none.yaml", CELLS)
+
+
+def test_command_prints_each_survivor_and_a_count(tmp_path, monkeypatch, capsys):
+    # every probe passes except V + (res + 5 ps) of SET_B removal, so its points survive as unsafe
+    from odcw import cli
+    path, _ = library(tmp_path)
+    folder = tmp_path / "build" / "lib" / CORNER.name
+    folder.mkdir(parents=True)
+    path.rename(folder / "odcw_dfsr_1.lib")
+
+    def evaluate(runner, arcs, batch):
+        plus = {}
+        for key, value in batch:
+            plus.setdefault(key, value)        # the batch lists every V + (res + 5 ps) first
+        return [not (key[0] == "removal/SET_B" and value == plus[key]) and value == plus[key] for key, value in batch]
+
+    monkeypatch.setattr(draw, "evaluate_probes", evaluate)
+    report = tmp_path / "draw.md"
+    status = cli.main(["--build", str(tmp_path / "build"), "draw", "--cells", str(ROOT / "cellset.yaml"),
+                       "--corners", str(ROOT / "corners.yaml"), "--corner", CORNER.name, "--seed", "5",
+                       "--per-arc", "2", "--report", str(report)])
+    out = capsys.readouterr().out
+    assert status == 0
+    assert out.count("SURVIVOR odcw_dfsr_1 removal/SET_B") == 2 and "unsafe: V+ fails" in out
+    assert "seed 5, tt_025C_1v80: 2 of 16 points off by more than res + 5 ps, 2 on the unsafe side" in out
+    assert "2 of 16 points off" in report.read_text()
+
+
+def test_command_without_a_library_fails(tmp_path, capsys):
+    from odcw import cli
+    status = cli.main(["--build", str(tmp_path), "draw", "--cells", str(ROOT / "cellset.yaml"),
+                       "--corners", str(ROOT / "corners.yaml"), "--corner", CORNER.name, "--seed", "5"])
+    assert status == 2 and "no library" in capsys.readouterr().err

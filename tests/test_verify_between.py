@@ -165,3 +165,8 @@ def test_record_with_an_axis_short_fails(monkeypatch, tmp_path):
     rec["tables"][REC]["axes_ns"] = [[0.01, 0.5, 1.5]]
     with pytest.raises(CharError, match="1 index axes"):
         gate(monkeypatch, tmp_path, lambda key: -1.0, rec)
+
+
+def test_grid_row_keeps_the_pending_rules(tmp_path):
+    key = f"odcw:grid:{CORNER.name}/odcw_dfsr_1/{REC}"
+    assert pending.problems(listed(tmp_path, f"{key} missed: +8.4 ps at 0.255, 0.01 ns after 4 passes\n")) == []
