@@ -119,7 +119,7 @@ def test_missing_points_file_fails(tmp_path):
 
 def test_command_prints_each_survivor_and_a_count(tmp_path, monkeypatch, capsys):
     # every probe passes except V + (res + 5 ps) of SET_B removal, so its points survive as unsafe
-    from odcw import cli
+    from odcw import cli, verify
     path, _ = library(tmp_path)
     folder = tmp_path / "build" / "lib" / CORNER.name
     folder.mkdir(parents=True)
@@ -131,7 +131,7 @@ def test_command_prints_each_survivor_and_a_count(tmp_path, monkeypatch, capsys)
             plus.setdefault(key, value)        # the batch lists every V + (res + 5 ps) first
         return [not (key[0] == "removal/SET_B" and value == plus[key]) and value == plus[key] for key, value in batch]
 
-    monkeypatch.setattr(draw, "evaluate_probes", evaluate)
+    monkeypatch.setattr(verify, "evaluate_probes", evaluate)
     report = tmp_path / "draw.md"
     status = cli.main(["--build", str(tmp_path / "build"), "draw", "--cells", str(ROOT / "cellset.yaml"),
                        "--corners", str(ROOT / "corners.yaml"), "--corner", CORNER.name, "--seed", "5",

@@ -256,3 +256,10 @@ def test_index_of_a_missing_table_is_refused(tmp_path):
     res["constraints"][1]["rise_index_1"] = [0.01, 0.5, 1.5]
     with pytest.raises(ValueError, match="rise_index_1 given without rise_constraint"):
         write(res, tmp_path)
+
+
+def test_garbled_group_index_fails_beside_table_indexes(tmp_path):
+    res = refined_sample()
+    res["constraints"][2]["index_1"] = [0.5, 0.01]
+    with pytest.raises(ValueError, match="index_1 is not strictly increasing"):
+        write(res, tmp_path)

@@ -9,12 +9,12 @@ import numpy as np
 import yaml
 
 from .cache import Cache
-from .char import PS, Runner, arc_map, evaluate_probes
+from .char import PS, Runner, arc_map
 from .config import Arc, Cell, ConfigError, Corner
 from .errors import CharError
 from .liberty import read
 from .table import Table
-from .verify import Row, off_grid_rows
+from .verify import Row, off_grid_rows, run_rows
 
 DIGITS = 4          # drawn slews in ns, to 0.1 ps
 
@@ -129,14 +129,8 @@ def run(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int, cache: C
 
         # run V + (res + 5 ps) and V - (res + 5 ps) of each
         runner = Runner(cell, corner, build / "run" / corner.name / f"{name}.draw-{seed}", jobs, cache)
-        batch = [(r.key, r.plus) for r in rows] + [(r.key, r.minus) for r in rows if r.minus is not None]
-        results = evaluate_probes(runner, arcs, batch)
-        minus = iter(results[len(rows):])
-        for row, ok in zip(rows, results[:len(rows)]):
-            row.plus_ok = ok
-            if row.minus is not None:
-                row.minus_failed = not next(minus)
-            drawn.append(Drawn(name, row))
+        run_rows(runner, arcs, rows)
+        drawn += [Drawn(name, row) for row in rows]
     return drawn, left_out
 
 

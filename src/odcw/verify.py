@@ -161,15 +161,19 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
         rows += off_grid_rows(arcs[name], table, points, res)
 
     runner = Runner(cell, corner, build / "run" / corner.name / f"{cell.name}.verify", jobs, cache)
+    run_rows(runner, arcs, rows)
+    return rows, runner.stats.as_dict(), record["tables"]
+
+
+def run_rows(runner: Runner, arcs: dict[str, Arc], rows: list[Row]) -> None:
+    """Run both sides of every row in one batch and set plus_ok and minus_failed."""
     batch = [(row.key, row.plus) for row in rows] + [(row.key, row.minus) for row in rows if row.minus is not None]
     results = evaluate_probes(runner, arcs, batch)
-    plus = results[:len(rows)]
     minus = iter(results[len(rows):])
-    for row, ok in zip(rows, plus):
+    for row, ok in zip(rows, results[:len(rows)]):
         row.plus_ok = ok
         if row.minus is not None:
             row.minus_failed = not next(minus)
-    return rows, runner.stats.as_dict(), record["tables"]
 
 
 def pending_problems(cell: str, corner: str, tables: dict, rows: list[pending.Row]) -> list[str]:

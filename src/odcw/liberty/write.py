@@ -249,12 +249,15 @@ def _constraint(con: dict, cell: str, pin_names: set[str], i: int
     if ttype not in TIMING_TYPES:
         _fail(where, f"unknown timing_type {ttype!r}; known: {sorted(TIMING_TYPES)}")
     dims = TIMING_TYPES[ttype]
+    _index(con["index_1"], where, "index_1")
     if dims == 1:
         for k in ("index_2", "rise_index_2", "fall_index_2"):
             if k in con:
                 _fail(where, f"{ttype} takes a 1-D table; {k} given")
     elif "index_2" not in con:
         _fail(where, f"{ttype} takes a 2-D table; missing key index_2")
+    else:
+        _index(con["index_2"], where, "index_2")
     kinds = [k for k in ("rise_constraint", "fall_constraint") if k in con]
     if not kinds:
         _fail(where, "missing key rise_constraint or fall_constraint")
