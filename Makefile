@@ -3,6 +3,7 @@
 #   make char       odcw char for each corner of CORNERS (cached: a warm run simulates nothing)
 #   make lib        merge build/lib/<corner>/*.lib into build/lib/odcw__<corner>.lib
 #   make verify     the unseen-point gate: odcw verify for each corner, reports/verify-<corner>.md
+#   make sdf        odcw sdf on tests/cases/strobe_top.v, then odcw audit-sdf on its SDF and on OpenSTA's
 #   make signoff    signoff run signoff/odcw.toml (only a last line SIGNOFF PASS is signed off)
 #   make bench      counts and CPU seconds of the last char and verify runs
 #   make corners    odcw corners on the kit, written to reports/corners-sky130A.txt
@@ -12,8 +13,8 @@ JOBS ?= $(shell nproc)
 # the tree's own source, also in a copy of the project (signoff plants faults in one)
 ODCW ?= PYTHONPATH=$(CURDIR)/src python3 -m odcw.cli
 
-.PHONY: all char lib verify signoff bench corners samples test clean
-all: char lib verify signoff
+.PHONY: all char lib verify sdf signoff bench corners samples test clean incident
+all: char lib verify sdf signoff
 
 char:
 	@for c in $(CORNERS); do $(ODCW) char --corner $$c -j $(JOBS) || exit 1; done
@@ -26,6 +27,17 @@ lib:
 
 verify:
 	@for c in $(CORNERS); do $(ODCW) verify --corner $$c -j $(JOBS) --report reports/verify-$$c.md || exit 1; done
+
+# the writer's SDF must audit clean; OpenSTA's own is audited into a report (findings exit 1, errors 2)
+SDF_LIBS ?= tests/cases/strobe_incident.lib build/lib/odcw__tt_025C_1v80.lib
+sdf:
+	$(ODCW) sdf --lib $(SDF_LIBS) --verilog tests/cases/strobe_top.v --out build/sdf/strobe_top.sdf
+	$(ODCW) audit-sdf build/sdf/strobe_top.sdf --lib $(SDF_LIBS) --verilog tests/cases/strobe_top.v \
+	  --slews build/sdf/strobe_top.slews.json
+	@$(ODCW) audit-sdf build/sdf/strobe_top.opensta.sdf --lib $(SDF_LIBS) --verilog tests/cases/strobe_top.v \
+	  --slews build/sdf/strobe_top.slews.json > build/sdf/strobe_top.opensta.audit.txt; \
+	  status=$$?; cat build/sdf/strobe_top.opensta.audit.txt; \
+	  if [ $$status -gt 1 ]; then echo "make sdf: the audit of OpenSTA's SDF did not run"; exit 1; fi
 
 signoff:
 	signoff run signoff/odcw.toml
@@ -46,6 +58,10 @@ samples:
 
 test:
 	python3 -m pytest -q
+
+# the STROBE incident case in OpenSTA: case analysis, its own SDF read back, the groups in the other order
+incident:
+	PYTHONPATH=$(CURDIR)/src python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md
 
 clean:
 	rm -rf build/lib build/run build/signoff

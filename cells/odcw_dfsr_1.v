@@ -2,7 +2,8 @@
 // Verilog model of cells/odcw_dfsr_1.spice (own netlist). Both SET_B and RESET_B low: Q = 0, Q_N = 0
 // (Liberty: clear_preset_var1 L, clear_preset_var2 L); the pin released first decides the state.
 // The specify block names each timing check's condition by a wire equal to its Liberty `when`;
-// the wire's name is the group's `sdf_cond`, so an SDF COND names the same wire.
+// the wire's name is the group's `sdf_cond`, so an SDF COND names the same wire. A recovery or
+// removal check carries it on both events, as the SDF of odcw sdf and OpenSTA does.
 `timescale 1ns / 1ps
 `celldefine
 module odcw_dfsr_1 (CLK, D, RESET_B, SET_B, Q, Q_N);
@@ -30,10 +31,10 @@ module odcw_dfsr_1 (CLK, D, RESET_B, SET_B, Q, Q_N);
     $width(negedge CLK &&& sr_idle, 0, 0, notifier);
     $width(negedge SET_B, 0, 0, notifier);
     $width(negedge RESET_B, 0, 0, notifier);
-    $recovery(posedge RESET_B &&& rst_d1, posedge CLK, 0, notifier);
-    $removal(posedge RESET_B &&& rst_d1, posedge CLK, 0, notifier);
-    $recovery(posedge SET_B &&& set_d0, posedge CLK, 0, notifier);
-    $removal(posedge SET_B &&& set_d0, posedge CLK, 0, notifier);
+    $recovery(posedge RESET_B &&& rst_d1, posedge CLK &&& rst_d1, 0, notifier);
+    $removal(posedge RESET_B &&& rst_d1, posedge CLK &&& rst_d1, 0, notifier);
+    $recovery(posedge SET_B &&& set_d0, posedge CLK &&& set_d0, 0, notifier);
+    $removal(posedge SET_B &&& set_d0, posedge CLK &&& set_d0, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -27,20 +27,26 @@ design, add its rows here.
      - SDF WIDTH is taken from the pin-level scalar, the largest table value. With a kit-shaped
        table (0.154, 0.833, 2.5 ns) the SDF holds 2.5 ns where OpenSTA requires 0.154 ns at 10 ps.
      - high
-     - WIDTH from the timing group at OpenSTA's pin slew, and an audit that takes ``--slews``: not
-       built yet (``plan:command/sdf``, ``plan:command/audit-sdf``). The pin-level group holds the
+     - ``odcw sdf`` writes each WIDTH from the timing group's table at the slew OpenSTA uses at that
+       pin (out.slews.json), and takes a pin-level scalar only where the pin has no timing group.
+       ``odcw audit-sdf --slews`` reads the tables at the same slews. The pin-level group holds the
        largest value that is not edge-limited.
-     - ``tests/test_liberty_write.py::test_pin_level_value_is_largest_not_edge_limited``. The SDF
-       part has no test yet.
+     - ``tests/test_sdf_write.py::test_hand_interpolation_off_grid``,
+       ``tests/test_sdf_checks.py::test_dfsr_lines``, ``::test_incident_variants``,
+       ``tests/test_sdf_audit.py::test_tables_at_the_slews``,
+       ``tests/test_liberty_write.py::test_pin_level_value_is_largest_not_edge_limited``
    * - O3 = L5
      - The incident case is written as pin-level ``constraint_high`` groups only, or as timing
        groups in a cell with no other constraint arc. OpenSTA then requires 0.000, and the study
        would record "no violation" as OpenSTA's behaviour.
      - high
-     - Not built yet (``plan:incident/strobe_incident``, ``plan:incident/opensta-case-analysis``).
-       Three variants are timed, each with and without ``set_case_analysis``.
-     - No test yet. The incident test would hold it: each variant ran, and the variant with one
-       setup arc shows a STROBE width check above zero.
+     - tests/cases/strobe_incident.lib holds three variants (pin-level groups, timing groups alone,
+       timing groups and a setup arc), and ``python3 -m odcw.incident`` times each with and without
+       ``set_case_analysis`` (reports/incident-opensta.md). Measured: the pin-level variant gets no
+       check, the timing groups alone require 0 ns, and the variant with a setup arc requires
+       11000 ns (slack -10886.0010 ns) with or without case analysis.
+     - ``tests/test_incident.py::test_each_variant_ran_in_each_run``,
+       ``::test_setup_variant_has_a_width_check``
    * - O4
      - One bisection per ``when`` writes one stored level, while signoff's arcs check holds the
        width for either level. The result is a failed arcs check or a width that is optimistic for
@@ -75,17 +81,23 @@ design, add its rows here.
      - An audit that counts COND lines passes OpenSTA's merge (one unconditioned WIDTH, counts in
        balance) and flags a correct own SDF when pin-level copies double the group count.
      - high
-     - Not built yet (``plan:command/audit-sdf``). The audit matches per instance, pin, check, edge
-       and condition, and reports an unconditioned WIDTH over conditional groups as conditions
-       dropped.
-     - No test yet. The ``odcw audit-sdf`` tests would hold it.
+     - ``odcw audit-sdf`` matches lines and groups per instance, pin, check, edge and condition. An
+       unconditioned line over conditional groups is "conditions dropped", each group without its
+       own line is "missing", and a pin's width is taken from its timing groups only, so the
+       pin-level copies are not counted again.
+     - ``tests/test_sdf_audit.py::test_opensta_drops_the_conditions``,
+       ``::test_dropped_condition_on_tables``, ``::test_missing_and_duplicate``,
+       ``tests/test_sdf_write.py::test_incident_audits_clean``
    * - L4
      - A STROBE slew of 3 ns lies outside a 0.01 to 1.5 ns index. OpenSTA extrapolates to 5.0 ns
        while the own SDF would write a value that ignores the slew.
      - medium
-     - Not built yet (``plan:command/sdf``). The SDF writer refuses a slew outside the index with an
-       error that names the instance and pin.
-     - No test yet. The ``odcw sdf`` tests would hold it.
+     - ``odcw sdf`` refuses a slew outside a table's index with an error that names the instance,
+       pin, edge and slew, and writes no SDF. A slew exactly on the first or last index point is
+       written.
+     - ``tests/test_sdf_write.py::test_slew_at_and_past_the_index``, ``::test_no_sdc_is_below_the_index``,
+       ``tests/test_sdf_checks.py::test_slew_at_and_past_the_index_ends``,
+       ``::test_constrained_slew_past_the_index``
    * - B1
      - Claim: ``alterparam`` needs ``reset``, which re-parses the models for every point, so the
        budgets are 7 to 51 times low.
@@ -156,10 +168,12 @@ design, add its rows here.
        set_clock_transition 0.05 was added, so a slews file holding 0.05 disagrees on every clock
        check.
      - high
-     - Not built yet (``plan:command/sdf``). The SDC of tests/cases sets both transitions inside
-       the index, pin_slews.tcl records the slew each check uses, and ``odcw sdf`` reads
-       <design>.sdc beside the Verilog when no ``--sdc`` is given.
-     - No test yet. The ``odcw sdf`` tests would hold it.
+     - sta/write_sdf.tcl prints the clock's own slew on a pin that an ideal clock reaches, because
+       ``get_property slew_max_rise`` reads 0 there. tests/cases/strobe_top.sdc sets both
+       transitions inside the index, and ``odcw sdf`` reads <design>.sdc beside the Verilog when no
+       ``--sdc`` is given.
+     - ``tests/test_sdf_write.py::test_hand_interpolation_off_grid`` (clock rise 0.4 ns, fall
+       0.05 ns), ``::test_incident_audits_clean``
    * - C4
      - 15.3 runs and 3.7 CPU-s per constraint entry. About 1,100 constraint and 2,800 delay entries
        then take about 4,600 CPU-s, 38 minutes of char alone on 2 cores, and sdfrtp_2 alone needs
@@ -413,3 +427,39 @@ design, add its rows here.
        38 an entry at 52. The target of section 8, 8 runs an entry with verification, is still not
        met (19.3 to 19.9 measured) and stands in signoff/pending as ``plan:search/neighbour-brackets``.
      - Run: ``make bench`` (README, Figures).
+   * - F23
+     - OpenSTA 3.1.0's write_sdf takes a pin's WIDTH from the last conditional group in the Liberty
+       file, not the larger one: with the program-mode group last the line holds 11000.0004, with
+       the read-mode group last 142.4570.
+     - high
+     - None in OpenSTA. ``odcw sdf`` writes one COND line a group, and ``odcw audit-sdf`` reports
+       the dropped conditions. The study records both orders (runs 1 and 5).
+     - ``tests/test_incident.py::test_library_run_ran_each_variant``,
+       ``::test_observations_from_recorded_runs``. Run: reports/incident-opensta.md.
+   * - F24
+     - OpenSTA 3.1.0's read_sdf keeps one WIDTH annotation a pin and edge. Of two COND WIDTH lines the
+       last one sets the required width (11000 ns as written, 142.457 ns with the lines swapped),
+       whatever the case analysis, and report_annotated_check names check_pgm_start as annotated in
+       both orders.
+     - high
+     - None in OpenSTA: you cannot time a mode-dependent width in OpenSTA from such an SDF. The study
+       records both orders (runs 3 and 4), and the SDF that ``odcw sdf`` writes is for simulators
+       that match COND to the Verilog's named conditions.
+     - ``tests/test_incident.py::test_sdf_runs_read_each_variant``. Run: reports/incident-opensta.md.
+   * - F25
+     - OpenSTA writes a setup check whose rise and fall values are equal with no edge on the data
+       port (``(SETUP D (negedge STROBE) ...)``), and an audit that keys on the edge reports both
+       Liberty tables as missing.
+     - medium
+     - A port with no edge stands for both edges in ``odcw audit-sdf``, and a reference port with no
+       edge takes the one edge the Liberty gives.
+     - ``tests/test_sdf_audit.py::test_opensta_drops_the_conditions``
+   * - F26
+     - Liberty's ``sdf_cond`` on a recovery or removal group covers both events, and OpenSTA writes
+       the COND on both ports, while the Verilog model named the condition on the first event
+       only. An annotator that matches conditions per event would then leave the check unannotated.
+     - medium
+     - ``odcw sdf`` writes the COND on both ports, as OpenSTA does, and cells/odcw_dfsr_1.v names the
+       condition on both events of each ``$recovery`` and ``$removal``.
+     - ``tests/test_sdf_write.py::test_incident_audits_clean``; signoff's logic check simulates the
+       model.

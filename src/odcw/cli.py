@@ -11,7 +11,7 @@ from .cache import Cache
 from .errors import OdcwError
 
 # commands not built yet: each stands in signoff/pending and exits 2
-NOT_BUILT = ("lint-lib", "sdf", "audit-sdf", "calib")
+NOT_BUILT = ("lint-lib", "calib")
 
 
 def _cmd_corners(args) -> int:
@@ -111,6 +111,42 @@ def _cmd_bench(args) -> int:
     return bench(cells, [corners[n] for n in names], Path(args.build), args.json)
 
 
+def _cmd_sdf(args) -> int:
+    from .sdf.write import write_sdf
+    verilog = Path(args.verilog)
+    sdc = Path(args.sdc) if args.sdc else verilog.with_suffix(".sdc")
+    if not args.sdc and not sdc.is_file():
+        sdc = None
+    top = args.top or verilog.stem
+    out = Path(args.out) if args.out else Path(args.build) / "sdf" / f"{top}.sdf"
+    paths = write_sdf([Path(p) for p in args.lib], verilog, out, top, sdc, args.digits)
+    print(f"odcw sdf: {paths['sdf']} (OpenSTA's own: {paths['opensta']}, slews: {paths['slews']})"
+          + ("" if sdc else "; no SDC, so every slew is OpenSTA's default"))
+    return 0
+
+
+def _cmd_audit_sdf(args) -> int:
+    from .sdf import audit, netlist, read
+    from .sdf.checks import load_libraries
+    from .sdf.write import load_slews
+    library = load_libraries(args.lib)
+    sdf = read.load(Path(args.sdf))
+    instances = None
+    slews = None
+    if args.slews:
+        recorded = load_slews(Path(args.slews))
+        slews = {name: entry.pins for name, entry in recorded.items()}
+        instances = {name: entry.cell for name, entry in recorded.items()}
+    if args.verilog:
+        instances = netlist.instances(Path(args.verilog), args.top)
+    result = audit.audit(sdf, library, instances, slews)
+    if args.json:
+        print(json.dumps(result.as_dict(), indent=1))
+    else:
+        print(audit.render(result), end="")
+    return 0 if result.clean else 1
+
+
 def _cmd_merge(args) -> int:
     from .merge import merge
     merge([Path(p) for p in args.inputs], Path(args.out), args.library, args.generator)
@@ -173,6 +209,24 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--generator", default="odcw merge", help="command named in the header comment (make lib)")
     p.set_defaults(func=_cmd_merge)
 
+    p = sub.add_parser("sdf", help="SDF: OpenSTA's DELAY, one COND WIDTH per sdf_cond and the other checks from the Liberty")
+    p.add_argument("--lib", nargs="+", required=True, help="Liberty files, or folders of *.lib files")
+    p.add_argument("--verilog", required=True, help="structural Verilog of the design")
+    p.add_argument("--sdc", help="SDC (default: the .sdc beside the Verilog, if there is one)")
+    p.add_argument("--top", help="top module (default: the Verilog file's name)")
+    p.add_argument("--out", help="SDF to write (default: build/sdf/<top>.sdf); .opensta.sdf and .slews.json go beside it")
+    p.add_argument("--digits", type=int, default=4, help="decimals of each value (default 4)")
+    p.set_defaults(func=_cmd_sdf)
+
+    p = sub.add_parser("audit-sdf", help="audit any SDF's timing checks against the Liberty, per pin, edge and condition")
+    p.add_argument("sdf")
+    p.add_argument("--lib", nargs="+", required=True, help="Liberty files, or folders of *.lib files")
+    p.add_argument("--verilog", help="structural Verilog: the design's instances and cells")
+    p.add_argument("--top", help="top module of --verilog")
+    p.add_argument("--slews", help="out.slews.json of odcw sdf: read each table at the pin's slew")
+    p.add_argument("--json", action="store_true")
+    p.set_defaults(func=_cmd_audit_sdf)
+
     for name in NOT_BUILT:
         p = sub.add_parser(name, help="not built yet (signoff/pending)")
         p.add_argument("rest", nargs=argparse.REMAINDER)
@@ -187,6 +241,9 @@ def main(argv: list[str] | None = None) -> int:
         return args.func(args)
     except (OdcwError, spice.SpiceError) as exc:
         print(f"odcw {args.command}: error: {exc}", file=sys.stderr)
+        return 2
+    except FileNotFoundError as exc:
+        print(f"odcw {args.command}: error: {exc.filename}: no such file", file=sys.stderr)
         return 2
 
 

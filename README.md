@@ -2,8 +2,10 @@
 
 odcw is a Python 3.11 characteriser for sky130 mode-pin cells. It re-measures the min_pulse_width,
 recovery and removal constraints of the project's own cells in ngspice, at corners that the shipped
-sky130_fd_sc_hd Liberty lacks, and writes Liberty that OpenSTA and Yosys read. Every number comes from
-the project's own ngspice runs, and no table is copied from a shipped library.
+sky130_fd_sc_hd Liberty lacks, and writes Liberty that OpenSTA and Yosys read. It also writes SDF with
+one COND WIDTH line for each sdf_cond, and it audits any SDF for the parallel-arc merge, in which two
+conditional widths of one pin reach the SDF as one shared pair or with their conditions dropped. Every
+number comes from the project's own ngspice runs, and no table is copied from a shipped library.
 
 Each constraint table entry is found by bisection. A probe of an entry is one pulse width or release
 time, simulated in one or two transient runs, and the search keeps the least value that passes. The
@@ -20,6 +22,9 @@ checks that the table separates passing from failing stimuli.
 | merge | `odcw merge` (`make lib`) | build/lib/odcw__<corner>.lib |
 | unseen-point gate | `odcw verify` | reports/verify-<corner>.md |
 | random draw (a score) | `odcw draw` | survivors and a count, optionally a report |
+| SDF | `odcw sdf` (`make sdf`) | out.sdf, with OpenSTA's own out.opensta.sdf and out.slews.json beside it |
+| SDF audit | `odcw audit-sdf` | one line a finding, exit 1 on any |
+| incident study | `python3 -m odcw.incident` (`make incident`) | reports/incident-opensta.md |
 | sign-off | `signoff run signoff/odcw.toml` | the verdict on its last line |
 
 The method is built for the first cell, odcw_dfsr_1, at tt_025C_1v80, hot_low_supply and
@@ -31,7 +36,8 @@ design, each with the test or run that holds it, are listed in doc/design_review
 ## Set-up on a fresh machine
 
 The main job characterises the default cell set (cellset.yaml) at the default corners (tt_025C_1v80,
-hot_low_supply and cold_high_supply), then merges, verifies and signs off. To run it, type:
+hot_low_supply and cold_high_supply), then merges and verifies the libraries, writes and audits the
+SDF of tests/cases/strobe_top.v, and signs off. To run it, type:
 
     python3 -m pip install -e ".[test]" && make all
 
@@ -46,7 +52,8 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
 - `ngspice` 45, run in batch mode on one thread a run.
 - The sky130A kit in `$PDK_ROOT` (default /opt/pdk), of which odcw reads
   libs.tech/combined/sky130.lib.spice.
-- `sta` (OpenSTA 3.1.0) and `yosys`, with which the Liberty tests read every written library.
+- `sta` (OpenSTA 3.1.0) and `yosys`, with which the Liberty tests read every written library. `odcw sdf`
+  and the incident study run `sta -no_init -exit` on the Tcl scripts in sta/.
 - `iverilog`, with which signoff's logic check simulates cells/odcw_dfsr_1.v.
 - `signoff`, the project's sign-off command, run as `signoff run signoff/odcw.toml` (`make signoff`).
   Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -62,14 +69,19 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
     odcw bench --corner tt_025C_1v80 --corner hot_low_supply      # counts of the last char and verify runs
     odcw bench --corner tt_025C_1v80 --points-timing              # one deck of 1 point against one of 20
     odcw merge build/lib/odcw__tt_025C_1v80.lib build/lib/tt_025C_1v80/*.lib --library odcw__tt_025C_1v80
+    odcw sdf --lib tests/cases/strobe_incident.lib build/lib/odcw__tt_025C_1v80.lib \
+        --verilog tests/cases/strobe_top.v --out build/sdf/strobe_top.sdf        # SDC: strobe_top.sdc beside it
+    odcw audit-sdf build/sdf/strobe_top.sdf --lib tests/cases/strobe_incident.lib \
+        build/lib/odcw__tt_025C_1v80.lib --verilog tests/cases/strobe_top.v \
+        --slews build/sdf/strobe_top.slews.json                                  # --json for scripts
+    python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md
     python3 -m odcw.pending signoff/pending                       # prints the list, fails on a broken rule
 
 `make char`, `make lib`, `make verify`, `make signoff` and `make bench` do the same for every corner of
 `CORNERS` (the three project corners by default) with `JOBS` ngspice processes (nproc by
 default). After a change of the libraries, you run `make samples` to copy the merged libraries to lib/,
 the committed samples that signoff's rebuilt check compares with a fresh build. CI never runs it.
-`odcw lint-lib`, `sdf`, `audit-sdf` and `calib` are not built yet. Each exits 2 and stands
-in signoff/pending.
+`odcw lint-lib` and `calib` are not built yet. Each exits 2 and stands in signoff/pending.
 
 `odcw char` fails on a missing or garbled cellset.yaml, corners.yaml or netlist, an unknown
 corner, a failed ngspice run, an unread measure, or a bracket that does not bracket after its counted
@@ -366,6 +378,105 @@ A table that the refinement could not bring within the bound stands as
 `odcw:grid:<corner>/<cell>/<arc>`, and `odcw verify` checks these rows against the built tables.
 
 A missing file fails too, so the list is empty only when the file exists and holds no row.
+
+## SDF
+
+### The writer
+
+`odcw sdf` first runs sta/write_sdf.tcl in OpenSTA (`read_liberty` of every library, `read_verilog`,
+`link_design`, `read_sdc`, `write_sdf -digits 4`) and keeps OpenSTA's file unchanged as
+out.opensta.sdf. The script then prints, for every input pin of every leaf instance, the rise and fall
+slew that OpenSTA's checks use there, and odcw writes them to out.slews.json. That is the graph slew,
+except on a pin that an ideal clock reaches. There the graph reads 0, while the checks take the clock's
+own `set_clock_transition`, so the clock's slew is recorded. Without `--sdc`, the .sdc beside the
+Verilog is read, and without either every slew is 0, which lies below every index.
+
+out.sdf holds OpenSTA's header, with VENDOR, PROGRAM and VERSION naming odcw, and OpenSTA's DELAY
+blocks unchanged. Every TIMINGCHECK block is written from the Liberty instead:
+
+| Liberty group of pin P | SDF line | value |
+|---|---|---|
+| `min_pulse_width` timing group, rise_constraint | `(WIDTH (COND c (posedge P)) (v::v))` | the table at P's rise slew |
+| the same, fall_constraint | `(WIDTH (COND c (negedge P)) (v::v))` | the table at P's fall slew |
+| pin-level `min_pulse_width`, only on a pin with no such timing group | the same two lines | constraint_high, constraint_low |
+| `recovery_rising` (related pin CLK), rise_constraint | `(RECOVERY (COND c (posedge P)) (COND c (posedge CLK)) (v::v))` | the table at CLK's rise and P's rise slew |
+| `removal_*`, `setup_*`, `hold_*` | REMOVAL, SETUP, HOLD alike | alike |
+
+The COND is the group's `sdf_cond`, written as it stands, and a group without one gets a line without
+COND. On a two-pin check the COND stands on both ports, as Liberty's `sdf_cond` covers both events and
+as OpenSTA writes it. Values take 4 decimals in the SDF's TIMESCALE (`--digits`). Each triple holds one
+corner's value twice, because `--min-lib` is not built yet (signoff/pending).
+
+`odcw sdf` writes no out.sdf, and exits 2 with the instance, pin and slew, when a slew lies outside a
+table's index. A slew exactly on the first or last index point is written, and no value is ever
+extrapolated. It also fails on a pin that two clocks of different transitions reach, a pin whose min
+and max slews differ, a Warning or Error line from OpenSTA, an `sdf_cond_start` or `sdf_cond_end`, a
+timing type it does not write (skew, nochange, non_seq, minimum_period), and two groups that give one
+line. The text is read back by the project's SDF reader before it is written, and OpenSTA's `read_sdf`
+reads both files with no warning (tests/test_sdf_write.py).
+
+### The audit
+
+`odcw audit-sdf FILE --lib ...` reads any SDF file with a lark grammar (src/odcw/sdf/sdf.lark: the SDF
+3.0 subset that OpenSTA and odcw write, with COND forms, escaped names, hierarchical instances and
+every triple form). It takes the design's instances from `--verilog`, else from `--slews`, else from the
+SDF's own cells, and it matches lines to Liberty groups per instance, pin, check, edge and condition.
+Each finding is one line, and any finding gives exit status 1:
+
+| finding | the SDF has |
+|---|---|
+| missing | no line for a group |
+| conditions dropped | a line without COND on a pin, check and edge whose groups are all conditional (OpenSTA's form) |
+| merge fingerprint | two lines of one pin, check and edge with the same triple, while their groups' values differ (PrimeTime's form) |
+| value mismatch | a number that differs from its group's value by more than half a unit of its last written digit |
+| unknown condition | a COND that names no group of that pin, check and edge |
+| no group | a check that the cell's Liberty does not have |
+| duplicate line | a second line for one group |
+
+With `--slews` every table is read at the recorded slews. Without it a table's value only needs to lie
+within the table's least and largest entry, and the summary counts such lines as range checks. A
+scalar is always compared exactly. A port with no edge stands for both edges, as in OpenSTA's
+`(SETUP D (negedge STROBE) ...)`. A file that cannot be read (a syntax error, a truncated file, an
+unknown keyword, an SDF 3.0 construct outside the subset), an instance that is not in the netlist and
+a cell with checks that no Liberty holds each exit 2 with the file and line, and nothing is reported
+as clean.
+
+### The incident case
+
+tests/cases/strobe_incident.lib writes the incident's STROBE pin three ways. Two `min_pulse_width`
+groups, `when` "RDEN&!PGMEN" (sdf_cond check_read_start, 142.457 ns) and "!RDEN&PGMEN"
+(check_pgm_start, 11000 ns), stand as pin-level groups (strobe_incident_pin), as timing groups alone
+(strobe_incident_arc), and as timing groups beside a setup arc (strobe_incident_setup).
+tests/cases/strobe_top.v places the three on one STROBE port beside odcw_dfsr_1, and
+tests/cases/strobe_top.sdc drives STROBE with a 114 ns high pulse. The study (`make incident`) times the
+design in five runs of OpenSTA and writes reports/incident-opensta.md.
+
+Run: `python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report
+reports/incident-opensta.md` on 2026-12-20, OpenSTA 3.1.0. Required STROBE high width in ns:
+
+| run | strobe_incident_pin | strobe_incident_arc | strobe_incident_setup |
+|---|---|---|---|
+| 1, no case analysis | no check | 0 | 11000 (slack -10886.001) |
+| 2, `set_case_analysis` rden 1, pgmen 0 | no check | 0 | 11000 (slack -10886.001) |
+| 3, the SDF of `odcw sdf` read back | no check | 11000 | 11000 |
+| 4, the same SDF with its two COND lines swapped | no check | 142.457 | 142.457 |
+| 5, the two groups swapped in the Liberty | no check | 0 | 142.457 |
+
+OpenSTA does not evaluate the `when` strings, so case analysis changes nothing, and it never uses the
+pin-level groups. A width arc on a pin with no other check requires 0 ns until an SDF is read. Its
+write_sdf gives each STROBE one `(WIDTH (posedge STROBE) ...)` without COND, holding the last group of
+the Liberty file, not the larger one. Its read_sdf keeps one annotation a pin and edge, so the last COND
+line sets the requirement. You therefore cannot time a mode-dependent width in OpenSTA, with or without
+SDF. Note that the 114 ns pulse also misses the read-mode limit (slack -28.457 ns).
+
+`make sdf` writes the SDF of the same design and audits both files. The own SDF has one COND line a
+group (`(WIDTH (COND check_read_start (posedge STROBE)) (142.4570::142.4570))` and the line for
+check_pgm_start with 11000.0000), and its audit finds nothing. The audit of OpenSTA's SDF reports
+conditions dropped on u_arc/STROBE, u_setup/STROBE and u_ff/CLK, and a missing line for every group,
+those of u_pin included. The values that OpenSTA wrote for the unconditioned checks of u_ff equal the
+Liberty at the recorded slews, which checks the project's table lookup against OpenSTA's. The planted
+fault tests/faults/sdf_merge.patch makes the writer give every WIDTH line of a pin and edge the bounding
+pair (142.4570::11000.0000), and `make sdf` then fails on the merge fingerprint.
 
 ## Figures
 
