@@ -169,12 +169,12 @@ def test_recorded_sdf_lines():
 
 def test_truncated_sdf_fails():
     text = recorded("sdf")
-    with pytest.raises(IncidentError, match="unbalanced"):
+    with pytest.raises(IncidentError, match=r"cut:\d+:\d+: .*unbalanced"):
         incident.strobe_width_lines(text[: text.index("(INSTANCE u_setup)")], "cut")
 
 
 def test_sdf_without_ns_timescale_fails():
-    with pytest.raises(IncidentError, match=r"no \(TIMESCALE 1ns\)"):
+    with pytest.raises(IncidentError, match="edited: TIMESCALE 1ps, 1ns expected"):
         incident.strobe_width_lines(recorded("sdf").replace("(TIMESCALE 1ns)", "(TIMESCALE 1ps)"), "edited")
 
 
@@ -199,7 +199,7 @@ def test_sdf_lines_swap():
     (lambda text: text.replace(READ_LINE, READ_LINE + "    (WIDTH (negedge D) (1.0::1.0))\n", 1), "not on adjacent lines"),
     (lambda text: text.replace("check_pgm_start (posedge", "check_nokit_start (posedge"), "check_nokit_start"),
     (lambda text: text.replace("(142.4570::142.4570)", "(142.4570::150.0000)", 1), "does not hold exactly one value"),
-    (lambda text: text.replace(READ_LINE + PGM_LINE, ""), "sdf_cond none"),
+    (lambda text: text.replace(READ_LINE + PGM_LINE, ""), r"edited:45:\d+: unexpected '\)'.*an empty block"),
     (lambda text: text.replace("(COND check_read_start (posedge STROBE))", "(posedge STROBE)", 1),
      r"sdf_cond \['', 'check_pgm_start'\]"),
 ])
@@ -238,19 +238,82 @@ PIN_PGM_GROUP = "            min_pulse_width () {\n                constraint_hi
     (lambda text: text.replace('cell ("strobe_incident_arc")', 'cell ("nokit_arc")'),
      "0 cells named strobe_incident_arc found"),
     (lambda text: text.replace('values ("11000");', 'values ("11000");\n                    values ("12000");', 1),
-     "2 width values found"),
+     "cell strobe_incident_arc: Expected to find exactly one attribute with name 'values'. Found 2."),
     (lambda text: text.replace("constraint_high : 142.457;", "constraint_high : 142.4.57;", 1),
-     "'142.4.57' is not a number"),
+     "cell strobe_incident_pin: min_pulse_width: constraint_high is not a number: '142.4.57'"),
     (lambda text: text.replace(PIN_PGM_GROUP, '            timing () {\n                related_pin : "STROBE";\n'
                                               "            }\n" + PIN_PGM_GROUP, 1),
      "are not adjacent"),
-    (lambda text: text[: text.index('cell ("strobe_incident_setup")')], "never closed"),
+    (lambda text: text[: text.index('cell ("strobe_incident_setup")')], "edited: Liberty syntax error at line 116"),
 ])
 def test_library_swap_fails_without_the_expected_groups(edit, message):
     text = edit(INCIDENT_TEXT)
     assert text != INCIDENT_TEXT
     with pytest.raises(IncidentError, match=message):
         incident.swap_library_groups(text, "edited")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(READ_LINE + PGM_LINE, READ_LINE[:-1] + PGM_LINE.lstrip(), 1),
+     "edited:45: garbled STROBE WIDTH line"),
+    (lambda text: text.replace("(posedge STROBE)) (142", "(negedge STROBE)) (142", 1),
+     "edited:45: STROBE WIDTH line without posedge"),
+    (lambda text: text.replace("(INSTANCE u_pin)", "(INSTANCE u_nokit)"),
+     "edited:77: STROBE WIDTH line outside the case's instances"),
+    (lambda text: text.replace(" (TIMESCALE 1ns)\n", ""), "edited: TIMESCALE missing, 1ns expected"),
+    (lambda text: text.replace("(TIMESCALE 1ns)", "(TIMESCALE 10ns)"), "edited: TIMESCALE 10ns, 1ns expected"),
+    (lambda text: text.replace('(DESIGN "strobe_top")', '(DESIGN "nokit_top")'), "edited: not an SDF of strobe_top"),
+])
+def test_sdf_reading_fails_on_unexpected_lines(edit, message):
+    text = edit(recorded("odcw_sdf"))
+    assert text != recorded("odcw_sdf")
+    with pytest.raises(IncidentError, match=message):
+        incident.sdf_cond_widths(text, "edited")
+
+
+def test_sdf_swap_fails_unless_the_copy_reads_back_swapped(monkeypatch):
+    text = recorded("odcw_sdf")
+    read = incident._read_sdf
+    monkeypatch.setattr(incident, "_read_sdf",
+                        lambda body, source: read(text if "swapped copy" in source else body, source))
+    with pytest.raises(IncidentError, match=r"odcw \(swapped copy\):77: the COND WIDTH lines of u_pin read back"):
+        incident.swap_sdf_lines(text, "odcw")
+
+
+PIN_PGM_WHOLE = PIN_PGM_GROUP + '\n                when : "!RDEN&PGMEN";\n                sdf_cond : "check_pgm_start";\n            }\n'
+ARC_PGM_WHOLE = ('            timing () {\n                related_pin : "STROBE";\n                timing_type : "min_pulse_width";\n'
+                 '                when : "!RDEN&PGMEN";\n                sdf_cond : "check_pgm_start";\n'
+                 '                rise_constraint (scalar) {\n                    values ("11000");\n                }\n'
+                 '            }\n')
+
+
+def test_library_groups_of_both_kinds_keep_file_order():
+    mixed = INCIDENT_TEXT.replace(PIN_PGM_WHOLE, ARC_PGM_WHOLE, 1)
+    assert mixed != INCIDENT_TEXT
+    limits = [Width("check_read_start", 142.457), Width("check_pgm_start", 11000.0)]
+    assert incident.library_groups(mixed, "mixed")["u_pin"] == limits
+    swapped = incident.swap_library_groups(mixed, "mixed")
+    assert incident.library_groups(swapped, "swapped")["u_pin"] == limits[::-1]
+
+
+def test_library_swap_fails_on_a_group_the_reader_does_not_see():
+    text = INCIDENT_TEXT.replace('clock : "true";', 'clock : "true";\n            /* timing () { } */', 1)
+    with pytest.raises(IncidentError, match=r"cell strobe_incident_pin: the STROBE groups found in the text "
+                                            r"\['timing', 'min_pulse_width', 'min_pulse_width'\] are not the groups read"):
+        incident.swap_library_groups(text, "edited")
+
+
+@pytest.mark.parametrize("copy, message", [
+    (lambda swapped: INCIDENT_TEXT, r"lib \(swapped copy\): cell strobe_incident_pin: STROBE width groups .* read back"),
+    (lambda swapped: swapped.replace("capacitance : 0.002;", "capacitance : 0.003;", 1),
+     r"lib \(swapped copy\): the copy differs from lib in more than the order"),
+])
+def test_library_swap_fails_unless_the_copy_reads_back_swapped(monkeypatch, copy, message):
+    read = incident._read_library
+    monkeypatch.setattr(incident, "_read_library",
+                        lambda text, source: read(copy(text) if "swapped copy" in source else text, source))
+    with pytest.raises(IncidentError, match=message):
+        incident.swap_library_groups(INCIDENT_TEXT, "lib")
 
 
 # limits and order

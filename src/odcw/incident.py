@@ -12,7 +12,13 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from liberty.types import Group
+
 from .errors import OdcwError
+from .liberty import read as liberty_read
+from .liberty.read import LibertyReadError
+from .sdf import read as sdf_read
+from .sdf.read import Check as SdfCheck, SdfFile, SdfReadError
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "sta" / "strobe_case.tcl"
@@ -43,7 +49,6 @@ HEADER_LINES = (re.compile(r"^\s*Required\s+Actual\s*$"), re.compile(r"^Pin\s+Wi
 NUMBER = r"(-?\d+(?:\.\d+)?)"
 ROW = re.compile(rf"^(\S+) \((high|low)\)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((MET|VIOLATED)\)$")
 PIN_LINE = re.compile(r"^(checked|no check) (\S+)$")
-INSTANCE = re.compile(r"^\s*\(INSTANCE\s*([^)\s]*)\s*\)\s*$")
 
 ANNOTATED_HEADER = (re.compile(r"^\s+Not\s*$"), re.compile(r"^Check type\s+Total\s+Annotated\s+Annotated\s*$"),
                     re.compile(r"^-+$"))
@@ -51,9 +56,6 @@ ANNOTATED_ROW = re.compile(r"^cell width arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
 ANNOTATED_TOTAL = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
 ARC = re.compile(r"^ width\s+(\S+) -> (\S+)(?: (\S*))?\s*$")
 
-COND_WIDTH = re.compile(r"^\(WIDTH \(COND (\S+) \(posedge STROBE\)\) \(([^()]*)\)\)$")
-PLAIN_WIDTH = re.compile(r"^\(WIDTH \(posedge STROBE\) \(([^()]*)\)\)$")
-TIMESCALE = re.compile(r"\(TIMESCALE\s+1\s*ns\s*\)")
 GROUP_HEAD = re.compile(r'(\w+)\s*\(\s*("[^"]*"|[^)"]*)\s*\)\s*\{')
 
 
@@ -85,7 +87,7 @@ class Run:
     sdf: Path
     number: int = 0
     title: str = ""
-    width_lines: dict[str, list[str]] = field(default_factory=dict)
+    width_lines: dict[str, list[WidthLine]] = field(default_factory=dict)
     read_lines: dict[str, list[Width]] = field(default_factory=dict)
     groups: dict[str, list[Width]] = field(default_factory=dict)
 
@@ -263,86 +265,181 @@ def parse_output(text: str, source: str) -> Run:
 
 # SDF of the case
 
-def _strobe_rows(text: str, source: str) -> dict[str, list[tuple[int, str]]]:
-    """Line index and text of every STROBE WIDTH line, for each instance of the case."""
-    if not text.lstrip().startswith("(DELAYFILE") or '(DESIGN "strobe_top")' not in text:
+class WidthLine(str):
+    """A STROBE WIDTH line as written, with the sdf_cond and value that the SDF reader gives it."""
+    width: Width
+
+    def __new__(cls, text: str, width: Width) -> WidthLine:
+        line = super().__new__(cls, text)
+        line.width = width
+        return line
+
+
+def _read_sdf(text: str, source: str) -> SdfFile:
+    try:
+        sdf = sdf_read.parse(text, source)
+    except SdfReadError as exc:
+        raise IncidentError(str(exc)) from exc
+    if sdf.header.get("DESIGN") != "strobe_top":
         raise IncidentError(f"{source}: not an SDF of strobe_top")
-    if text.count("(") != text.count(")"):
-        raise IncidentError(f"{source}: unbalanced parentheses (truncated SDF?)")
-    if not TIMESCALE.search(text):
-        raise IncidentError(f"{source}: no (TIMESCALE 1ns); values are read as ns")
-    rows: dict[str, list[tuple[int, str]]] = {instance: [] for _, instance in VARIANTS}
-    instance = None
-    for index, line in enumerate(text.splitlines()):
-        match = INSTANCE.match(line)
-        if match:
-            instance = match.group(1)
-        elif "(WIDTH" in line and "STROBE" in line:
-            if instance not in rows:
-                raise IncidentError(f"{source}:{index + 1}: STROBE WIDTH line outside the case's instances: "
-                                    f"{line.strip()}")
-            rows[instance].append((index, line.strip()))
+
+    # Refuse other units, because the report quotes WIDTH lines as written next to values in ns.
+    if sdf.header.get("TIMESCALE") is None or sdf.timescale_ns != 1.0:
+        raise IncidentError(f"{source}: TIMESCALE {sdf.header.get('TIMESCALE', 'missing')}, 1ns expected")
+    return sdf
+
+
+def _written(check: SdfCheck) -> str:
+    """A WIDTH check of one port as OpenSTA and odcw sdf write it."""
+    port = check.ports[0]
+    text = f"({port.edge} {port.name})"
+    if port.cond is not None:
+        text = f"(COND {port.cond} {text})"
+    return f"(WIDTH {text} {check.values[0].text})"
+
+
+def _strobe_lines(sdf: SdfFile) -> dict[str, list[tuple[int, WidthLine]]]:
+    """Line number and text of every STROBE WIDTH check, for each instance of the case."""
+    lines = sdf.text.split("\n")
+    rows: dict[str, list[tuple[int, WidthLine]]] = {instance: [] for _, instance in VARIANTS}
+    for cell in sdf.cells:
+        for check in cell.checks:
+            if check.kind != "WIDTH" or check.ports[0].name.split("/")[-1] != "STROBE":
+                continue
+            where = f"{sdf.source}:{check.line}"
+            text = lines[check.line - 1].strip()
+            if cell.instance not in rows:
+                raise IncidentError(f"{where}: STROBE WIDTH line outside the case's instances: {text}")
+
+            # check the line against its record
+            if check.ports[0].edge != "posedge":
+                raise IncidentError(f"{where}: STROBE WIDTH line without posedge, only high pulses are read: {text}")
+            if text != _written(check):
+                raise IncidentError(f"{where}: garbled STROBE WIDTH line, `{_written(check)}` alone on the line "
+                                    f"expected: {text}")
+            value = check.values[0]
+            numbers = {number for number in value.numbers if number is not None}
+            if len(numbers) != 1:
+                raise IncidentError(f"{where}: WIDTH value {value.text} does not hold exactly one value")
+            rows[cell.instance].append((check.line, WidthLine(text, Width(check.ports[0].cond or "", numbers.pop()))))
     return rows
 
 
-def strobe_width_lines(text: str, source: str) -> dict[str, list[str]]:
+def strobe_width_lines(text: str, source: str) -> dict[str, list[WidthLine]]:
     """WIDTH lines of STROBE in an SDF, as written, for each instance of the case."""
-    return {instance: [line for _, line in rows] for instance, rows in _strobe_rows(text, source).items()}
+    return {instance: [line for _, line in rows] for instance, rows in _strobe_lines(_read_sdf(text, source)).items()}
 
 
-def _triple(text: str, where: str) -> float:
-    values = [part.strip() for part in text.split(":") if part.strip()]
-    try:
-        numbers = {float(value) for value in values}
-    except ValueError:
-        raise IncidentError(f"{where}: WIDTH value '{text}' is not a number") from None
-    if len(numbers) != 1:
-        raise IncidentError(f"{where}: WIDTH value '{text}' does not hold exactly one value")
-    return numbers.pop()
-
-
-def width_line(line: str, where: str) -> Width:
-    """The sdf_cond ('' for none) and value of one STROBE WIDTH line."""
-    match = COND_WIDTH.match(line)
-    if match:
-        return Width(match.group(1), _triple(match.group(2), where))
-    match = PLAIN_WIDTH.match(line)
-    if match:
-        return Width("", _triple(match.group(1), where))
-    raise IncidentError(f"{where}: garbled STROBE WIDTH line: {line}")
-
-
-def _cond_rows(text: str, source: str) -> dict[str, list[tuple[int, Width]]]:
+def _cond_lines(sdf: SdfFile) -> dict[str, list[tuple[int, WidthLine]]]:
     """The two COND WIDTH lines of each STROBE pin; anything else is an error."""
-    found = {}
-    for instance, rows in _strobe_rows(text, source).items():
-        widths = [(index, width_line(line, f"{source}:{index + 1}")) for index, line in rows]
-        conds = [width.cond for _, width in widths]
+    found = _strobe_lines(sdf)
+    for instance, rows in found.items():
+        conds = [line.width.cond for _, line in rows]
         if sorted(conds) != sorted(MODES):
-            raise IncidentError(f"{source}: {instance} has STROBE WIDTH lines of sdf_cond {conds or 'none'}, "
+            raise IncidentError(f"{sdf.source}: {instance} has STROBE WIDTH lines of sdf_cond {conds or 'none'}, "
                                 f"exactly one each of {', '.join(MODES)} expected")
-        if widths[1][0] != widths[0][0] + 1:
-            raise IncidentError(f"{source}:{widths[1][0] + 1}: the two COND WIDTH lines of {instance} "
+        if rows[1][0] != rows[0][0] + 1:
+            raise IncidentError(f"{sdf.source}:{rows[1][0]}: the two COND WIDTH lines of {instance} "
                                 f"are not on adjacent lines")
-        found[instance] = widths
     return found
 
 
 def sdf_cond_widths(text: str, source: str) -> dict[str, list[Width]]:
     """The two COND WIDTH lines of each STROBE pin, in file order."""
-    return {instance: [width for _, width in rows] for instance, rows in _cond_rows(text, source).items()}
+    return {instance: [line.width for _, line in rows]
+            for instance, rows in _cond_lines(_read_sdf(text, source)).items()}
 
 
 def swap_sdf_lines(text: str, source: str) -> str:
     """The SDF with the two COND WIDTH lines of each STROBE pin in the other order."""
-    lines = text.splitlines(keepends=True)
-    for rows in _cond_rows(text, source).values():
-        (first, _), (second, _) = rows
-        lines[first], lines[second] = lines[second], lines[first]
-    return "".join(lines)
+    found = _cond_lines(_read_sdf(text, source))
+
+    # swap the lines by number
+    lines = text.split("\n")
+    for (first, _), (second, _) in found.values():
+        lines[first - 1], lines[second - 1] = lines[second - 1], lines[first - 1]
+    swapped = "\n".join(lines)
+
+    # read the copy back
+    copy = f"{source} (swapped copy)"
+    again = _cond_lines(_read_sdf(swapped, copy))
+    for instance, rows in found.items():
+        expected = [(number, line.width) for (number, _), (_, line) in zip(rows, rows[::-1])]
+        if [(number, line.width) for number, line in again[instance]] != expected:
+            raise IncidentError(f"{copy}:{rows[0][0]}: the COND WIDTH lines of {instance} read back as "
+                                f"{[line for _, line in again[instance]]}, not swapped")
+    return swapped
 
 
 # Liberty of the case
+
+def _only(groups: list, what: str, where: str):
+    if len(groups) != 1:
+        raise IncidentError(f"{where}: {len(groups)} {what} found, exactly one expected")
+    return groups[0]
+
+
+def _width_groups(library: Group, pin: Group, where: str) -> list[tuple[int, Width]]:
+    """Place among the pin's groups and limit of each width group of a STROBE pin, in file order."""
+    places = {id(group): place for place, group in enumerate(pin.groups)}
+    found = []
+    for group, limit in zip(pin.get_groups("min_pulse_width"), liberty_read.min_pulse_width_groups(pin)):
+        values = [limit.constraint_high] if limit.constraint_high is not None else []
+        found.append((places[id(group)], limit.when, limit.sdf_cond, values))
+    for timing in liberty_read.timing_groups(pin, library, timing_type="min_pulse_width"):
+        values = [float(value) for table in timing.tables.values() for value in table.values.flat]
+        found.append((places[id(timing.group)], timing.when, timing.sdf_cond, values))
+
+    # check each group
+    widths = []
+    for place, when, cond, values in sorted(found, key=lambda item: item[0]):
+        here = f"{where}, group {place + 1} of pin STROBE"
+        if cond not in MODES:
+            raise IncidentError(f"{here}: sdf_cond '{cond}', {' or '.join(MODES)} expected")
+        if when != MODES[cond][1]:
+            raise IncidentError(f"{here}: when '{when}' with sdf_cond {cond}, '{MODES[cond][1]}' expected")
+        widths.append((place, Width(cond, _only(values, "width values", here))))
+    return widths
+
+
+def _strobe_groups(library: Group, source: str) -> dict[str, tuple[Group, list[tuple[int, Width]]]]:
+    """The STROBE pin and its two width groups, for each cell of the case."""
+    found = {}
+    for cell, instance in VARIANTS:
+        where = f"{source}: cell {cell}"
+        try:
+            group = _only([group for name, group in liberty_read.cells(library).items() if name == cell],
+                          f"cells named {cell}", where)
+            pin = _only([group for name, group in liberty_read.pins(group).items() if name == "STROBE"],
+                        "STROBE pins", where)
+            widths = _width_groups(library, pin, where)
+        except (LibertyReadError, AssertionError) as exc:
+            # liberty-parser asserts when an attribute is given twice
+            raise IncidentError(f"{where}: {exc}") from exc
+
+        # check the pair
+        conds = [width.cond for _, width in widths]
+        if sorted(conds) != sorted(MODES):
+            raise IncidentError(f"{where}: {cell} STROBE has width groups {conds or 'none'}, "
+                                f"exactly one each of {', '.join(MODES)} expected")
+        if widths[1][0] != widths[0][0] + 1:
+            raise IncidentError(f"{where}: the two STROBE width groups of {cell} are not adjacent")
+        found[instance] = (pin, widths)
+    return found
+
+
+def _read_library(text: str, source: str) -> Group:
+    try:
+        return liberty_read.parse(text, source)
+    except LibertyReadError as exc:
+        raise IncidentError(str(exc)) from exc
+
+
+def library_groups(text: str, source: str) -> dict[str, list[Width]]:
+    """The two STROBE width limits of each cell of the case, in file order."""
+    found = _strobe_groups(_read_library(text, source), source)
+    return {instance: [width for _, width in widths] for instance, (_, widths) in found.items()}
+
 
 def _line_of(text: str, index: int) -> int:
     return text.count("\n", 0, index) + 1
@@ -376,79 +473,63 @@ def _children(text: str, start: int, stop: int, source: str) -> list[tuple[str, 
         at = end
 
 
-def _only(groups: list, what: str, where: str):
-    if len(groups) != 1:
-        raise IncidentError(f"{where}: {len(groups)} {what} found, exactly one expected")
-    return groups[0]
-
-
-def _attribute(body: str, name: str, where: str) -> str:
-    values = re.findall(rf'\b{name}\s*:\s*"?([^";]*)"?\s*;', body)
-    return _only(values, f"'{name}' attributes", where).strip()
-
-
-def _limit(body: str, where: str) -> float:
-    values = re.findall(r'\bconstraint_high\s*:\s*([^;\s]+)\s*;', body) + re.findall(r'\bvalues\s*\(\s*"([^"]+)"\s*\)', body)
-    value = _only(values, "width values", where)
-    try:
-        return float(value)
-    except ValueError:
-        raise IncidentError(f"{where}: width value '{value}' is not a number") from None
-
-
-def _strobe_groups(text: str, source: str) -> dict[str, list[tuple[int, int, Width]]]:
-    """Span and limit of the two STROBE width groups of each cell of the case, in file order."""
+def _pin_spans(text: str, cell: str, source: str) -> list[tuple[str, int, int]]:
+    """Name, start and end in the text of every group of the STROBE pin of a cell."""
     library = _only([group for group in _children(text, 0, len(text), source) if group[0] == "library"],
                     "library groups", source)
-    cells = [group for group in _children(text, library[3], library[4] - 1, source) if group[0] == "cell"]
-    found = {}
-    for cell, instance in VARIANTS:
-        where = f"{source}: cell {cell}"
-        _, _, _, body, end = _only([group for group in cells if group[1] == cell], f"cells named {cell}", where)
-        pin = _only([group for group in _children(text, body, end - 1, source)
-                     if group[0] == "pin" and group[1] == "STROBE"], "STROBE pins", where)
-
-        # pick the width groups of STROBE
-        groups = []
-        for name, _, start, inner, stop in _children(text, pin[3], pin[4] - 1, source):
-            content = text[inner:stop - 1]
-            is_width = name == "min_pulse_width" or (
-                name == "timing" and re.search(r'\btiming_type\s*:\s*"?min_pulse_width"?\s*;', content))
-            if not is_width:
-                continue
-            here = f"{source}:{_line_of(text, start)}"
-            cond = _attribute(content, "sdf_cond", here)
-            if cond not in MODES:
-                raise IncidentError(f"{here}: sdf_cond '{cond}', {' or '.join(MODES)} expected")
-            when = _attribute(content, "when", here)
-            if when != MODES[cond][1]:
-                raise IncidentError(f"{here}: when '{when}' with sdf_cond {cond}, '{MODES[cond][1]}' expected")
-            groups.append((start, stop, Width(cond, _limit(content, here))))
-
-        # check the pair
-        conds = [width.cond for _, _, width in groups]
-        if sorted(conds) != sorted(MODES):
-            raise IncidentError(f"{source}:{_line_of(text, pin[2])}: {cell} STROBE has width groups {conds or 'none'}, "
-                                f"exactly one each of {', '.join(MODES)} expected")
-        if text[groups[0][1]:groups[1][0]].strip():
-            raise IncidentError(f"{source}:{_line_of(text, groups[1][0])}: the two STROBE width groups of {cell} "
-                                f"are not adjacent")
-        found[instance] = groups
-    return found
-
-
-def library_groups(text: str, source: str) -> dict[str, list[Width]]:
-    """The two STROBE width limits of each cell of the case, in file order."""
-    return {instance: [width for _, _, width in groups] for instance, groups in _strobe_groups(text, source).items()}
+    where = f"{source}: cell {cell}"
+    body, end = _only([group for group in _children(text, library[3], library[4] - 1, source)
+                       if group[0] == "cell" and group[1] == cell], f"cells named {cell}", where)[3:]
+    body, end = _only([group for group in _children(text, body, end - 1, source)
+                       if group[0] == "pin" and group[1] == "STROBE"], "STROBE pins", where)[3:]
+    return [(name, start, stop) for name, _, start, _, stop in _children(text, body, end - 1, source)]
 
 
 def swap_library_groups(text: str, source: str) -> str:
     """The Liberty with the two STROBE width groups of each cell in the other order."""
-    spans = sorted(((first[0], first[1], second[0], second[1]) for first, second in _strobe_groups(text, source).values()),
-                   reverse=True)
-    for start, first_end, second_start, stop in spans:
-        text = text[:start] + text[second_start:stop] + text[first_end:second_start] + text[start:first_end] + text[stop:]
-    return text
+    library = _read_library(text, source)
+    found = _strobe_groups(library, source)
+
+    # Find the two groups with a brace matcher, because liberty-parser keeps no text positions. The
+    # matcher must see the same groups in the pin as the reader.
+    spans = []
+    for cell, instance in VARIANTS:
+        pin, ((first, _), (second, _)) = found[instance]
+        groups = _pin_spans(text, cell, source)
+        if [name for name, _, _ in groups] != [group.group_name for group in pin.groups]:
+            raise IncidentError(f"{source}: cell {cell}: the STROBE groups found in the text "
+                                f"{[name for name, _, _ in groups]} are not the groups read "
+                                f"{[group.group_name for group in pin.groups]}")
+        (_, start, first_end), (_, second_start, stop) = groups[first], groups[second]
+        if text[first_end:second_start].strip():
+            raise IncidentError(f"{source}:{_line_of(text, second_start)}: the two STROBE width groups of {cell} "
+                                f"are not adjacent")
+        spans.append((start, first_end, second_start, stop))
+
+    # swap them, last first
+    swapped = text
+    for start, first_end, second_start, stop in sorted(spans, reverse=True):
+        swapped = (swapped[:start] + swapped[second_start:stop] + swapped[first_end:second_start]
+                   + swapped[start:first_end] + swapped[stop:])
+
+    # read the copy back
+    copy = f"{source} (swapped copy)"
+    reread = _read_library(swapped, copy)
+    again = _strobe_groups(reread, copy)
+    for cell, instance in VARIANTS:
+        before = [width for _, width in found[instance][1]]
+        after = [width for _, width in again[instance][1]]
+        if after != before[::-1]:
+            raise IncidentError(f"{copy}: cell {cell}: STROBE width groups {after} read back, {before[::-1]} expected")
+
+    # Put the pairs of the copy back in place and compare the two libraries as printed, to catch
+    # any other change.
+    for pin, ((first, _), (second, _)) in again.values():
+        pin.groups[first], pin.groups[second] = pin.groups[second], pin.groups[first]
+    if str(reread) != str(library):
+        raise IncidentError(f"{copy}: the copy differs from {source} in more than the order of the STROBE "
+                            f"width groups")
+    return swapped
 
 
 # OpenSTA runs
@@ -681,7 +762,7 @@ def library_facts(first: Run, second: Run) -> list[str]:
         row = []
         for run in (first, second):
             groups = run.groups[instance]
-            written = [width_line(line, f"{run.sdf}").value for line in run.width_lines[instance]]
+            written = [line.width.value for line in run.width_lines[instance]]
             row += [MODES[groups[-1].cond][0], run.checks[pin].required, _position(groups, run.checks[pin].required),
                     groups[-1].value < max(width.value for width in groups),
                     " and ".join(_number(value) for value in written) or "no line"]
@@ -717,7 +798,7 @@ def case_facts(off: Run, on: Run) -> list[str]:
 def cond_facts(runs: list[Run]) -> list[str]:
     """Whether OpenSTA writes a COND on a STROBE WIDTH line."""
     written = [line for run in runs for lines in run.width_lines.values() for line in lines]
-    conditional = [line for line in written if "COND" in line]
+    conditional = [line for line in written if line.width.cond]
     if not written:
         return ["OpenSTA wrote no STROBE WIDTH line in any run."]
     if conditional:

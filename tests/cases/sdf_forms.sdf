@@ -1,10 +1,10 @@
-// SDF 3.0 forms for the reader tests, written by hand; the values are made up
+// SDF 3.0 forms for the reader tests; the values are made up
 (DELAYFILE
  (SDFVERSION "OVI 3.0")
  (DESIGN "forms")
  (DATE "written for the reader tests")
  (VENDOR "odcw")
- (PROGRAM "by hand")
+ (PROGRAM "odcw reader tests")
  (VERSION "1")
  (DIVIDER /)
  (VOLTAGE 1.95:1.80:1.60)

@@ -64,8 +64,8 @@ def parse_slews(output: str, source: str) -> PinSlews:
         except ValueError:
             raise SdfWriteError(f"{source}:{number}: slew is not a number in {line!r}") from None
         if slews[0] != slews[1] or slews[2] != slews[3]:
-            raise SdfWriteError(f"{instance}/{pin}: min and max slews differ ({line.split(chr(9), 4)[4]}); "
-                                f"odcw sdf writes one value a line")
+            raise SdfWriteError(f"{instance}/{pin}: min and max slews differ (rise {max_rise} and {min_rise}, "
+                                f"fall {max_fall} and {min_fall} ns); odcw sdf writes one value a line")
         instance = _strip(instance)
         entry = out.setdefault(instance, InstanceSlews(cell, {}, {}))
         slew = Slew(rise=slews[0], fall=slews[2])
@@ -83,7 +83,7 @@ def _tcl_list(items) -> str:
     return "{" + " ".join("{" + str(i) + "}" for i in items) + "}"
 
 
-def run_opensta(libs: list[Path], verilog: Path, top: str, sdc: Path | None, opensta_sdf: Path) -> tuple[PinSlews, str]:
+def run_opensta(libs: list[Path], verilog: Path, top: str, sdc: Path | None, opensta_sdf: Path) -> PinSlews:
     """Run sta/write_sdf.tcl: OpenSTA's SDF into `opensta_sdf`, and the slews it used."""
     sta = shutil.which("sta")
     if sta is None:
@@ -101,7 +101,7 @@ def run_opensta(libs: list[Path], verilog: Path, top: str, sdc: Path | None, ope
     if done.returncode != 0:
         tail = "\n".join(output.splitlines()[-5:])
         raise SdfWriteError(f"{script}: sta exited with {done.returncode}:\n{tail}")
-    return parse_slews(output, str(script)), output
+    return parse_slews(output, str(script))
 
 
 def _number(value: float, digits: int) -> str:
@@ -210,7 +210,7 @@ def write_sdf(libs: list[Path], verilog: Path, out: Path, top: str | None = None
         path.unlink(missing_ok=True)
 
     library = load_libraries(libs)
-    slews, _ = run_opensta(libs, verilog, top, sdc, paths["opensta"])
+    slews = run_opensta(libs, verilog, top, sdc, paths["opensta"])
     opensta = read.load(paths["opensta"])
     text = rewrite(opensta, slews, library, digits)
 
@@ -236,7 +236,5 @@ def load_slews(path: Path) -> PinSlews:
                                     {p: Slew(float(s["rise"]), float(s["fall"])) for p, s in entry["pins"].items()},
                                     {p: s["source"] for p, s in entry["pins"].items()})
                 for name, entry in data["instances"].items()}
-    except FileNotFoundError:
-        raise
     except (ValueError, KeyError, TypeError) as exc:
         raise SdfWriteError(f"{path}: not a slews file of odcw sdf: {exc!r}") from exc

@@ -587,6 +587,12 @@ simulate min_pulse_width entries, so the written widths are checked by the unsee
 project's tests only. The planted fault tests/faults/recovery_removal_swap.patch (recovery and
 removal swapped in the written Liberty) fails signoff's arcs check, as it must.
 
+Run: `make char lib JOBS=6` from a cold cache on 2026-12-20, which rebuilt the three libraries byte
+for byte equal to lib/, then `make verify signoff`. The gate met the same 307, 292 and 291 points,
+and signoff ended `SIGNOFF PASS odcw` with faults 2 of 2. The second fault,
+tests/faults/sdf_merge.patch, makes `odcw sdf` write the bounding pair on every WIDTH line of a pin
+and edge, and its command `make sdf` then exits 2 and prints the merge fingerprint.
+
 ## Layout
 
     cells/odcw_dfsr_1.spice   own netlist (sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt), kit pin order
@@ -594,10 +600,12 @@ removal swapped in the written Liberty) fails signoff's arcs check, as it must.
     cellset.yaml corners.yaml cells, arcs, grids and limits by count, and the project corners
     src/odcw/                 config, corners, measure (stimuli, criteria), deck (+ decks/*.sp), spice,
                               cache, kit, search, refine, char, verify, draw, bench, merge, pending,
-                              table, liberty/
+                              table, liberty/, sdf/ (lark grammar, reader, checks, writer, audit,
+                              netlist), incident (the OpenSTA study)
+    sta/                      Tcl for OpenSTA: write_sdf.tcl (odcw sdf), strobe_case.tcl (the study)
     signoff/                  odcw.toml, pending, and the locked limits files odcw.limits.toml and
                               calib.limits.toml (the calibration library, not built yet)
     tests/                    pytest tests, with their inputs in tests/cases and planted bugs in tests/faults
-    reports/                  verify reports and the corners table, each naming its command and date
+    reports/                  verify reports, the corners table and the incident study, each naming its command and date
     lib/                      committed samples of the merged library of each built corner (written by make lib, copied by make samples)
     doc/design_review.rst     findings of the reviews of the design, each with its test or run

@@ -1,6 +1,6 @@
 # verify: cold_high_supply
 
-Made by `odcw verify --corner cold_high_supply -j 8 --report reports/verify-cold_high_supply.md` on 2026-12-19 (ff, 1.98 V, -40 C).
+Made by `odcw verify --corner cold_high_supply -j 8 --report reports/verify-cold_high_supply.md` on 2026-12-20 (ff, 1.98 V, -40 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-291 points, 291 met, 0 missed. Runs: 640 transient runs, 0 from cache, 41 decks, 146.5 CPU-s.
+291 points, 291 met, 0 missed. Runs: 640 transient runs, 0 from cache, 41 decks, 66.7 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|

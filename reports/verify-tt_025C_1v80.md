@@ -1,6 +1,6 @@
 # verify: tt_025C_1v80
 
-Made by `odcw verify --corner tt_025C_1v80 -j 8 --report reports/verify-tt_025C_1v80.md` on 2026-12-19 (tt, 1.8 V, 25 C).
+Made by `odcw verify --corner tt_025C_1v80 -j 8 --report reports/verify-tt_025C_1v80.md` on 2026-12-20 (tt, 1.8 V, 25 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-307 points, 307 met, 0 missed. Runs: 688 transient runs, 0 from cache, 44 decks, 168.2 CPU-s.
+307 points, 307 met, 0 missed. Runs: 688 transient runs, 0 from cache, 44 decks, 72.8 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
