@@ -1,9 +1,10 @@
 # odcondwidth: per-cell libraries -> one library per corner, verification, sign-off.
-#   make all        characterise, merge, verify every built corner, then sign off (the main job)
+#   make all        characterise, merge, verify, SDF, timed path at every built corner, then sign off (the main job)
 #   make char       odcw char for each corner of CORNERS (cached: a warm run simulates nothing)
 #   make lib        merge build/lib/<corner>/*.lib into build/lib/odcw__<corner>.lib
 #   make verify     the unseen-point gate: odcw verify for each corner, reports/verify-<corner>.md
 #   make sdf        odcw sdf on tests/cases/strobe_top.v, then odcw audit-sdf on its SDF and on OpenSTA's
+#   make timed-path OpenSTA's arrivals through three odcw_dfsr_1 against ngspice, within 10% (a CI gate)
 #   make signoff    signoff run signoff/odcw.toml (only a last line SIGNOFF PASS is signed off)
 #   make bench      counts and CPU seconds of the last char and verify runs
 #   make corners    odcw corners on the kit, written to reports/corners-sky130A.txt
@@ -13,8 +14,8 @@ JOBS ?= $(shell nproc)
 # the tree's own source, also in a copy of the project (signoff plants faults in one)
 ODCW ?= PYTHONPATH=$(CURDIR)/src python3 -m odcw.cli
 
-.PHONY: all char lib verify sdf signoff bench corners samples test clean incident
-all: char lib verify sdf signoff
+.PHONY: all char lib verify sdf signoff bench corners samples test clean incident timed-path
+all: char lib verify sdf timed-path signoff
 
 char:
 	@for c in $(CORNERS); do $(ODCW) char --corner $$c -j $(JOBS) || exit 1; done
@@ -62,6 +63,11 @@ test:
 # the STROBE incident case in OpenSTA: case analysis, its own SDF read back, the groups in the other order
 incident:
 	PYTHONPATH=$(CURDIR)/src python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md
+
+# OpenSTA's arrivals through odcw_dfsr_1 against one ngspice run, reports/timed-path-<corner>.md
+timed-path:
+	@for c in $(CORNERS); do PYTHONPATH=$(CURDIR)/src python3 -m odcw.timedpath --corner $$c \
+	  --lib build/lib/odcw__$$c.lib --report reports/timed-path-$$c.md || exit 1; done
 
 clean:
 	rm -rf build/lib build/run build/signoff

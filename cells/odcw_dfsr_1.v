@@ -27,6 +27,13 @@ module odcw_dfsr_1 (CLK, D, RESET_B, SET_B, Q, Q_N);
   assign Q_N = (!RESET_B && !SET_B) ? 1'b0 : !iq;
 
   specify
+    // One delay inside every corner's table range; an SDF annotates the real ones.
+    (CLK => Q) = (0.5, 0.5);
+    (CLK => Q_N) = (0.7, 0.5);
+    (SET_B => Q) = (0.8, 0.8);
+    (SET_B => Q_N) = (0.4, 0.4);
+    (RESET_B => Q) = (1.0, 1.0);
+    (RESET_B => Q_N) = (1.2, 1.2);
     $width(posedge CLK &&& sr_idle, 0, 0, notifier);
     $width(negedge CLK &&& sr_idle, 0, 0, notifier);
     $width(negedge SET_B, 0, 0, notifier);

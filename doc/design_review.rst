@@ -463,3 +463,52 @@ design, add its rows here.
        condition on both events of each ``$recovery`` and ``$removal``.
      - ``tests/test_sdf_write.py::test_incident_audits_clean``; signoff's logic check simulates the
        model.
+   * - F27
+     - A preset or clear arc has no ``when``, so its table must hold the slowest side state that it
+       allows. Measured at tt_025C_1v80: RESET_B->Q differs by up to 38% between CLK low and CLK
+       high, so a table from one state would be optimistic by that much.
+     - high
+     - Every delay entry runs all four CLK and D levels of a preset or clear arc (both D levels of a
+       clock edge) and keeps the slowest delay with the transition of that same run.
+     - ``tests/test_delay.py::test_side_states``, ``::test_slowest_state_in_both_orders``,
+       ``::test_tables_pick_per_entry_and_name_the_inverted_output``; signoff's arcs check at three
+       corners.
+   * - F28
+     - Q_N falls when SET_B falls, so the arc of Q_N from SET_B is a ``clear`` arc. A first build
+       wrote it as ``preset`` with a ``cell_fall`` table, which OpenSTA and signoff read without a
+       complaint.
+     - medium
+     - The inverted output takes the other of ``preset`` and ``clear`` and the other unateness.
+     - ``tests/test_delay.py::test_tables_pick_per_entry_and_name_the_inverted_output``
+   * - F29
+     - The delay and capacitance runs (498 a corner) would have pushed a cell-corner past the
+       constraint run limit of 3600, which was stated for the constraints alone.
+     - low
+     - They are counted apart, against ``delays.run_limit`` (600) in cellset.yaml, and ``odcw bench``
+       prints them in a second table with the cell-corner's CPU seconds.
+     - ``tests/test_bench.py::test_delay_runs_exactly_at_their_limit``,
+       ``::test_one_delay_run_over_its_limit``, ``::test_missing_delay_counts``
+   * - F30
+     - A capacitance run ended 0.2 ns after its ramp, before a RESET_B fall had cleared the flop
+       (about 0.5 ns at tt), so the run could not show that the flop did what it set up.
+     - low
+     - The run goes on to the settle time and checks the end state of Q and Q_N, while the charge is
+       still taken over the ramp and 0.2 ns after it.
+     - ``tests/test_pin_capacitance.py::test_wrong_end_state_raises``,
+       ``::test_transient_charge_matches_ac_sweep`` (within 0.75% of an AC sweep over the bias)
+   * - F31
+     - Yosys 0.69's dfflibmap ignores ``clear_preset_var1`` and ``clear_preset_var2``: it maps a
+       reset-wins flop onto a cell where set wins with no warning, and takes an inverted output from
+       Q_N, which is low while both SET_B and RESET_B are low.
+     - medium
+     - None in odcw. The test checks that the written library says ``L`` for both, and it records
+       Yosys's behaviour on a set-wins copy of the library.
+     - ``tests/test_yosys_map.py``
+   * - F32
+     - OpenSTA leaves SET_B->Q and RESET_B->Q out of every arrival unless
+       ``sta_preset_clear_arcs_enabled`` is set, so a timed path through them would compare nothing.
+     - medium
+     - sta/timed_path.tcl sets it, and the gate fails on any pin or edge missing from either side.
+       A preset or clear arc in ngspice is run at CLK low and CLK high, and the slower one is
+       compared, as the table holds the slowest side state.
+     - ``tests/test_timed_path.py``; run: ``make timed-path``.

@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = config.load_cells(ROOT / "cellset.yaml")
 CORNER = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
 
+DELAYS = {"entries": 392, "transient_runs": 500, "transient_runs_cached": 4, "decks": 32, "cpu_seconds": 75.0}
 CHAR = {"entries": 56, "rounds": 19, "transient_runs": 4000, "transient_runs_cached": 300, "decks": 60,
         "model_loads": 50, "cpu_seconds": 900.0, "tran_seconds": 700.0, "probes": 1500,
-        "retried_points": 3}
+        "retried_points": 3, "delays": DELAYS}
 VERIFY = {"entries": 0, "rounds": 0, "transient_runs": 180, "transient_runs_cached": 20, "decks": 4,
           "model_loads": 3, "cpu_seconds": 100.0, "tran_seconds": 50.0, "probes": 100,
           "retried_points": 1}
@@ -44,10 +45,13 @@ def test_tran_share_none_without_cpu():
     assert bench.combine(zero, dict(VERIFY, cpu_seconds=0.0, tran_seconds=0.0))["tran_share"] is None
 
 
-def write(tmp_path, char_runs, verify_runs, verify=True):
+def write(tmp_path, char_runs, verify_runs, verify=True, delays=DELAYS):
     folder = tmp_path / "lib" / CORNER.name
     folder.mkdir(parents=True)
-    (folder / "odcw_dfsr_1.stats.json").write_text(json.dumps(dict(CHAR, transient_runs=char_runs)))
+    char = dict(CHAR, transient_runs=char_runs, delays=delays)
+    if delays is None:
+        del char["delays"]
+    (folder / "odcw_dfsr_1.stats.json").write_text(json.dumps(char))
     if verify:
         (folder / "odcw_dfsr_1.verify.stats.json").write_text(json.dumps(dict(VERIFY, transient_runs=verify_runs)))
 
@@ -78,3 +82,24 @@ def test_missing_verify_stats(tmp_path, capsys):
 
 def test_missing_build(tmp_path):
     assert status(tmp_path) == 1
+
+
+def test_delay_runs_exactly_at_their_limit(tmp_path, capsys):
+    # 596 + 4 = 600 = delays.run_limit
+    assert CELLS["odcw_dfsr_1"].delays.run_limit == 600
+    write(tmp_path, 100, 10, delays=dict(DELAYS, transient_runs=596))
+    assert status(tmp_path) == 0
+    # CPU-s of the cell-corner: 900 + 100 + 75
+    assert "| 600 / 600 | 32 | 75.0 | 1075.0 |" in capsys.readouterr().out
+
+
+def test_one_delay_run_over_its_limit(tmp_path, capsys):
+    write(tmp_path, 100, 10, delays=dict(DELAYS, transient_runs=597))
+    assert status(tmp_path) == 1
+    assert "601 / 600 **over**" in capsys.readouterr().out
+
+
+def test_missing_delay_counts(tmp_path, capsys):
+    write(tmp_path, 100, 10, delays=None)
+    assert status(tmp_path) == 1
+    assert "odcw_dfsr_1 at tt_025C_1v80: 'delays'" in capsys.readouterr().err

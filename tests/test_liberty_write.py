@@ -263,3 +263,69 @@ def test_garbled_group_index_fails_beside_table_indexes(tmp_path):
     res["constraints"][2]["index_1"] = [0.5, 0.01]
     with pytest.raises(ValueError, match="index_1 is not strictly increasing"):
         write(res, tmp_path)
+
+
+# delay groups of the outputs
+
+DELAY = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+         "index_1": [0.01, 0.1], "index_2": [0.001, 0.01],
+         "cell_rise": [[0.20, 0.26], [0.23, 0.30]], "rise_transition": [[0.02, 0.05], [0.03, 0.06]],
+         "cell_fall": [[0.21, 0.27], [0.24, 0.31]], "fall_transition": [[0.02, 0.04], [0.03, 0.05]]}
+
+
+def with_delays(*groups, caps=True):
+    res = sample()
+    res["delays"] = [dict(g) for g in groups]
+    if caps:
+        for pin in res["pins"]:
+            if pin["direction"] == "input":
+                pin |= {"capacitance": 0.0015, "rise_capacitance": 0.0015, "fall_capacitance": 0.0014}
+            else:
+                pin["max_capacitance"] = 0.01
+    return res
+
+
+def test_delays_read_back(tmp_path):
+    res = with_delays(DELAY, dict(DELAY, pin="Q_N", related_pin="SET_B", timing_type="clear",
+                                  timing_sense="positive_unate", cell_rise=None, rise_transition=None))
+    del res["delays"][1]["cell_rise"], res["delays"][1]["rise_transition"]
+    lib = read.load(write(res, tmp_path))
+    cell = read.cell(lib, "odcw_dfsr_1")
+    clock = read.timing_groups(read.pin(cell, "Q"), lib)[0]
+    assert (clock.related_pin, clock.timing_type) == ("CLK", "rising_edge")
+    assert clock.tables["cell_fall"].values.tolist() == [[0.21, 0.27], [0.24, 0.31]]
+    assert read.text(read.templates(lib)["delay_2_2"]["variable_2"]) == "total_output_net_capacitance"
+    assert read.pin(cell, "CLK")["rise_capacitance"] == 0.0015
+    assert read.pin(cell, "Q")["max_capacitance"] == 0.01
+    assert "Warning" not in run_sta(tmp_path, tmp_path / "cell.lib")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"pin": "D"}, "not an output"),
+    ({"related_pin": "Q_N"}, "not an input"),
+    ({"timing_sense": "positive_unate"}, "does not go with rising_edge"),
+    ({"timing_type": "falling_edge"}, "unknown delay timing_type"),
+    ({"rise_transition": None}, "cell_rise and rise_transition go together"),
+    ({"cell_rise": [[0.20, 0.0], [0.23, 0.30]]}, "not above 0 ns"),
+    ({"index_2": [0.0, 0.01]}, "not above 0 pF"),
+    ({"cell_rise": [[0.20, 0.26]]}, "must have 2 rows"),
+])
+def test_bad_delay_group(tmp_path, change, message):
+    group = dict(DELAY, **change)
+    for key in [k for k, v in group.items() if v is None]:
+        del group[key]
+    with pytest.raises(ValueError, match=message):
+        write(with_delays(group), tmp_path)
+    assert not (tmp_path / "cell.lib").exists()
+
+
+def test_capacitance_needs_all_three(tmp_path):
+    res = with_delays(DELAY)
+    del res["pins"][0]["fall_capacitance"]
+    with pytest.raises(ValueError, match="all of capacitance"):
+        write(res, tmp_path)
+
+
+def test_same_delay_group_twice(tmp_path):
+    with pytest.raises(ValueError, match="two delay groups"):
+        write(with_delays(DELAY, DELAY), tmp_path)

@@ -25,6 +25,22 @@ def combine(char: dict, verify: dict) -> dict:
     return out
 
 
+def delay_row(char: dict, cell: Cell) -> dict | None:
+    """Counts of the delay and capacitance decks, or None for a cell without delay tables."""
+    if cell.delays is None:
+        if "delays" in char:
+            raise KeyError("delay counts of a cell that states no delay tables")
+        return None
+    delays = char["delays"]
+    missing = [key for key in ("entries", "transient_runs", "transient_runs_cached", "decks", "cpu_seconds")
+               if key not in delays]
+    if missing:
+        raise KeyError(f"delay stats lack {', '.join(missing)}")
+    runs = delays["transient_runs"] + delays["transient_runs_cached"]
+    return {"entries": delays["entries"], "runs_needed": runs, "run_limit": cell.delays.run_limit,
+            "over_limit": runs > cell.delays.run_limit, "decks": delays["decks"], "cpu_seconds": delays["cpu_seconds"]}
+
+
 def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: bool = False) -> int:
     """Print the counts of every cell-corner and return the exit code.
 
@@ -43,14 +59,16 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
                 status = 1
                 continue
             try:
-                row = combine(*(json.loads(p.read_text()) for p in paths))
+                char, verify = (json.loads(p.read_text()) for p in paths)
+                row = combine(char, verify)
+                delays = delay_row(char, cell)
             except (KeyError, ValueError) as exc:
                 print(f"odcw bench: error: {name} at {corner.name}: {exc}", file=sys.stderr)
                 status = 1
                 continue
-            row |= {"cell": name, "corner": corner.name, "run_limit": cell.run_limit}
+            row |= {"cell": name, "corner": corner.name, "run_limit": cell.run_limit, "delays": delays}
             row["over_limit"] = row["runs_needed"] > cell.run_limit
-            status |= int(row["over_limit"])
+            status |= int(row["over_limit"]) | int(bool(delays and delays["over_limit"]))
             rows.append(row)
 
     # print the table
@@ -67,6 +85,16 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
             print(f"| {r['cell']} | {r['corner']} | {r['entries']} | {r['rounds']} | {r['transient_runs']} + "
                   f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {per} | {r['decks']} | {r['model_loads']} | "
                   f"{r['cpu_seconds']:.1f} | {share} |")
+        delay_rows = [r for r in rows if r["delays"]]
+        if delay_rows:
+            print("\n| cell | corner | delay and transition entries | transient runs (simulated + cached) / limit | "
+                  "decks | CPU-s | CPU-s of the cell-corner, constraints and verify included |")
+            print("|---|---|---|---|---|---|---|")
+            for r in delay_rows:
+                d = r["delays"]
+                flag = " **over**" if d["over_limit"] else ""
+                print(f"| {r['cell']} | {r['corner']} | {d['entries']} | {d['runs_needed']} / {d['run_limit']}{flag} | "
+                      f"{d['decks']} | {d['cpu_seconds']:.1f} | {r['cpu_seconds'] + d['cpu_seconds']:.1f} |")
     return status
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import deck, kit, measure, refine, spice
+from . import deck, delay, kit, measure, refine, spice
 from .cache import Cache
 from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
@@ -25,7 +25,7 @@ MARGIN_PS = 5.0       # the bound is resolution + 5 ps, at grid entries and betw
 
 
 def header_comment(cell: Cell, corner: Corner) -> str:
-    return "\n".join([
+    lines = [
         f"odcw {cell.name} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C),",
         "written by `odcw char` from its own ngspice runs; no value is taken from a shipped library.",
         "Models: the FET files of the corner's section of sky130A libs.tech/combined/sky130.lib.spice.",
@@ -44,7 +44,17 @@ def header_comment(cell: Cell, corner: Corner) -> str:
         "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
         "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint, a cell centre or a pulse",
         f"table's kink (at most {cell.refine_passes} passes), so every table carries its own index_1 and index_2.",
-    ])
+    ]
+    if cell.delays:
+        lines += [
+            "cell_rise, cell_fall: 50% of the related pin's edge to 50% of the output; rise_transition,",
+            "fall_transition: its 20-80% time; outputs loaded with the index_2 load. Each entry is the",
+            "slowest side state its arc allows (preset, clear: CLK and D at either level).",
+            f"capacitance: charge drawn from the driving source over the swing of a {cell.delays.capacitance_slew_ns:g} ns",
+            "ramp, the other inputs still (CLK and D low, SET_B and RESET_B high); capacitance is the",
+            "larger of rise_capacitance and fall_capacitance.",
+        ]
+    return "\n".join(lines)
 
 
 @dataclass
@@ -224,7 +234,18 @@ def build_entries(cell: Cell) -> tuple[list[Entry], dict[str, Arc]]:
     return entries, arcs
 
 
-def result_dict(cell: Cell, corner: Corner, grids: dict[str, refine.Grid]) -> dict:
+def delay_tables(runner: Runner, cell: Cell, corner: Corner) -> tuple[list[dict], dict[str, dict]]:
+    """Delay groups of the outputs and the capacitance of every input, from one batch each."""
+    runs = [run for related, kind in cell.delays.arcs for slew in cell.delays.slews for load in cell.delays.loads_pf
+            for run in delay.delay_runs(cell, corner, related, kind, slew, load)]
+    values = runner.run("delay", [run.point for run in runs])
+    points = delay.capacitance_points(cell)
+    charges = runner.run("pincap", [point for _, _, point in points])
+    return delay.tables(cell, runs, values, corner.vdd), delay.capacitances(points, charges, corner.vdd)
+
+
+def result_dict(cell: Cell, corner: Corner, grids: dict[str, refine.Grid], delays: list[dict] | None = None,
+                capacitances: dict[str, dict] | None = None) -> dict:
     """The cell-corner result in the shape liberty/write.py takes (times in ns); a missed table is left out."""
     constraints = []
     for arc in cell.arcs:
@@ -263,16 +284,26 @@ def result_dict(cell: Cell, corner: Corner, grids: dict[str, refine.Grid]) -> di
         row = {"name": pin, "direction": "input"}
         if pin == cell.clock:
             row["clock"] = True
+        if capacitances:
+            caps = capacitances[pin]
+            row |= {"capacitance": caps["capacitance"], "rise_capacitance": caps["rise"],
+                    "fall_capacitance": caps["fall"]}
         pins.append(row)
     for pin, function in cell.outputs.items():
-        pins.append({"name": pin, "direction": "output", "function": function})
+        row = {"name": pin, "direction": "output", "function": function}
+        if delays:
+            row["max_capacitance"] = cell.delays.loads_pf[-1]
+        pins.append(row)
     pg = [{"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND", "related_bias_pin": "VNB"},
           {"name": "VNB", "pg_type": "pwell", "voltage_name": "VNB", "physical_connection": "device_layer"},
           {"name": "VPB", "pg_type": "nwell", "voltage_name": "VPB", "physical_connection": "device_layer"},
           {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR", "related_bias_pin": "VPB"}]
     ff = {"names": ["IQ", "IQ_N"], **{k: str(v) for k, v in cell.ff.items()}}
-    return {"cell": cell.name, "corner": corner.as_dict(), "area": cell.area, "pins": pins, "pg_pins": pg,
-            "ff": ff, "constraints": constraints}
+    result = {"cell": cell.name, "corner": corner.as_dict(), "area": cell.area, "pins": pins, "pg_pins": pg,
+              "ff": ff, "constraints": constraints}
+    if delays:
+        result["delays"] = [{k: v for k, v in group.items() if k != "states"} for group in delays]
+    return result
 
 
 def check_windows(runner: Runner, cell: Cell, arcs: dict[str, Arc], requests: list, searched: dict,
@@ -435,14 +466,28 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     runner.stats.entries = sum(len(g.points()) for g in grids.values())
     runner.stats.midpoints = len(searched) - runner.stats.entries
 
+    # delays, transitions and input capacitances, counted apart from the constraints
+    delays = capacitances = delay_stats = None
+    if cell.delays:
+        delay_runner = Runner(cell, corner, run_dir / corner.name / cell.name / "delay", jobs, cache)
+        delays, capacitances = delay_tables(delay_runner, cell, corner)
+        delay_stats = delay_runner.stats.as_dict() | {
+            "entries": sum(len(g["index_1"]) * len(g["index_2"]) * sum(k.startswith("cell_") for k in g) for g in delays),
+            "run_limit": cell.delays.run_limit}
+
     # write the library, the record and the counts
-    result = result_dict(cell, corner, grids)
+    result = result_dict(cell, corner, grids, delays, capacitances)
     on_grid = {(name, *p) for name, g in grids.items() for p in g.points()}
     record = {"result": result,
               "entries": [entry_record(e) for key, e in searched.items() if key in on_grid],
               "midpoints": [entry_record(e) for key, e in searched.items() if key not in on_grid],
               "tables": {name: table_record(g, bound[name], resolution[name]) for name, g in grids.items()}}
+    if delays:
+        record["delay_states"] = [{"pin": g["pin"], "related_pin": g["related_pin"], "timing_type": g["timing_type"],
+                                   "slowest": g["states"]} for g in delays]
     stats = runner.stats.as_dict() | {"wall_seconds": time.monotonic() - start, "run_limit": cell.run_limit}
+    if delay_stats:
+        stats["delays"] = delay_stats
     lib_write.write_cell_lib(result, lib_path, header_comment(cell, corner))
     (out_dir / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
     (out_dir / f"{cell.name}.stats.json").write_text(json.dumps(stats, indent=1) + "\n")

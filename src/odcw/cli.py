@@ -49,6 +49,10 @@ def _cmd_char(args) -> int:
         s = out["stats"]
         print(f"{out['lib']}: {s['entries']} entries, {s['rounds']} rounds, {s['transient_runs']} transient runs "
               f"({s['transient_runs_cached']} from cache), {s['decks']} decks, {s['cpu_seconds']:.1f} CPU-s")
+        if "delays" in s:
+            d = s["delays"]
+            print(f"{out['lib']}: delays and capacitances: {d['entries']} entries, {d['transient_runs']} transient runs "
+                  f"({d['transient_runs_cached']} from cache), {d['decks']} decks, {d['cpu_seconds']:.1f} CPU-s")
     if failed:
         print(f"odcw char: no Liberty written for {', '.join(failed)} at {corner.name}", file=sys.stderr)
         return 1

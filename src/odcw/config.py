@@ -10,6 +10,7 @@ import yaml
 from .errors import ConfigError
 
 ARC_CLASSES = ("clock_pulse", "async_pulse", "recovery", "removal")
+DELAY_TYPES = ("rising_edge", "preset", "clear")
 
 
 @dataclass(frozen=True)
@@ -47,6 +48,17 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Delays:
+    """Delay and transition tables of a cell's outputs, and its input pin capacitances."""
+    slews: tuple[float, ...]                 # input_net_transition (ns)
+    loads_pf: tuple[float, ...]              # total_output_net_capacitance (pF)
+    arcs: tuple[tuple[str, str], ...]        # (related pin, timing_type)
+    settle_ns: float                         # end of a point after its input edge
+    capacitance_slew_ns: float               # input ramp of the pin capacitance runs
+    run_limit: int                           # transient runs of the delay and capacitance decks, retries included
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     netlist: Path
@@ -72,6 +84,7 @@ class Cell:
     bracket_ns: dict = field(default_factory=dict)
     refine_passes: int = 0            # times a table's index may gain points
     refine_bracket_ps: float = 0.0    # first bracket of a new point, centred on the interpolation
+    delays: Delays | None = None
 
 
 def _load_yaml(path: Path) -> dict:
@@ -186,6 +199,25 @@ def _arc(row: dict, where: str, pins: set[str]) -> Arc:
                constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense)
 
 
+def _delays(row: dict, where: str, pins: set[str]) -> Delays:
+    arcs = []
+    for i, arc in enumerate(_get(row, "arcs", list, where)):
+        related = _get(arc, "related", str, f"{where}.arcs[{i}]")
+        kind = _get(arc, "timing_type", str, f"{where}.arcs[{i}]")
+        if related not in pins:
+            raise ConfigError(f"{where}.arcs[{i}]: related pin {related!r} is not an input of the cell")
+        if kind not in DELAY_TYPES:
+            raise ConfigError(f"{where}.arcs[{i}]: timing_type {kind!r} is not one of {', '.join(DELAY_TYPES)}")
+        arcs.append((related, kind))
+    if not arcs or len(set(arcs)) != len(arcs):
+        raise ConfigError(f"{where}: `arcs` must list each delay arc once")
+    settle, slew = _get(row, "settle_ns", float, where), _get(row, "capacitance_slew_ns", float, where)
+    if settle <= 0 or slew <= 0:
+        raise ConfigError(f"{where}: `settle_ns` and `capacitance_slew_ns` must be above 0 ns")
+    return Delays(slews=_grid(row, "slews", where), loads_pf=_grid(row, "loads_pf", where), arcs=tuple(arcs),
+                  settle_ns=settle, capacitance_slew_ns=slew, run_limit=_get(row, "run_limit", int, where))
+
+
 def subckt_ports(text: str, name: str) -> tuple[str, ...] | None:
     """Ports of `.subckt <name>` in a netlist, or None where it has none.
 
@@ -266,6 +298,7 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
         arcs = tuple(_arc(a, f"{where}.arcs[{i}]", set(inputs)) for i, a in enumerate(_get(row, "arcs", list, where)))
         if not arcs:
             raise ConfigError(f"{where}: no arc to characterise")
+        delays = _delays(_get(row, "delays", dict, where), f"{where}.delays", set(inputs)) if "delays" in row else None
         cells[name] = Cell(
             name=name, netlist=netlist, verilog=root / _get(row, "verilog", str, where), ports=ports,
             inputs=inputs, outputs=dict(outputs), clock=role["clock"], data=role["data"],
@@ -277,7 +310,7 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             max_rounds=_get(row, "max_rounds", int, where), widenings=_get(row, "widenings", int, where),
             run_limit=_get(row, "run_limit", int, where), arcs=arcs,
             bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in ("pulse", "recovery", "removal")},
-            refine_passes=passes, refine_bracket_ps=float(refine["bracket_ps"]))
+            refine_passes=passes, refine_bracket_ps=float(refine["bracket_ps"]), delays=delays)
     if not cells:
         raise ConfigError(f"{path}: no cell")
     return cells

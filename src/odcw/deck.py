@@ -76,10 +76,14 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
     # set the parameters of every point
     edges = {pin: max(len(p.waves[pin].edges) for p in points) for pin in cell.inputs}
     per_point = []
+    names = set(points[0].params)
     for point in points:
+        if set(point.params) != names:
+            raise ValueError(f"point {point.label}: deck parameters {sorted(point.params)} differ from {sorted(names)}")
         values = {}
         for pin in cell.inputs:
             values.update(_params(pin, point.waves[pin], edges[pin], point.stop()))
+        values.update(point.params)
         per_point.append(values)
 
     # write sources, ports and loads
@@ -88,7 +92,9 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
     sources = "\n".join(_source(pin, edges[pin]) for pin in cell.inputs)
     nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
     ports = " ".join(nets.get(port, node(port)) for port in cell.ports)
-    loads = "\n".join(f"C{pin} {node(pin)} 0 {cell.load_pf}p" for pin in cell.outputs)
+    # a point may set its own output load (cload, in F)
+    load = "'cload'" if "cload" in names else f"{cell.load_pf}p"
+    loads = "\n".join(f"C{pin} {node(pin)} 0 {load}" for pin in cell.outputs)
 
     # run each point in the .control block
     body = []

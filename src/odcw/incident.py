@@ -6,7 +6,6 @@ import datetime
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
@@ -14,6 +13,7 @@ from pathlib import Path
 
 from liberty.types import Group
 
+from . import sta as sta_tools
 from .errors import OdcwError
 from .liberty import read as liberty_read
 from .liberty.read import LibertyReadError
@@ -535,10 +535,7 @@ def swap_library_groups(text: str, source: str) -> str:
 # OpenSTA runs
 
 def sta_version(sta: str) -> str:
-    proc = subprocess.run([sta, "-version"], capture_output=True, text=True, timeout=60)
-    if proc.returncode != 0 or not proc.stdout.strip():
-        raise IncidentError(f"`{sta} -version` failed (exit {proc.returncode}): {proc.stderr.strip()}")
-    return proc.stdout.strip().splitlines()[0]
+    return sta_tools.version(sta, IncidentError)
 
 
 def run_case(libs: list[Path], folder: Path, case_analysis: bool, sdf_in: Path | None = None,
@@ -547,23 +544,12 @@ def run_case(libs: list[Path], folder: Path, case_analysis: bool, sdf_in: Path |
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "strobe_top.sdf").unlink(missing_ok=True)
 
-    # write the wrapper
-    wrapper = folder / "run.tcl"
-    settings = " ".join("{" + str(lib) + "}" for lib in libs)
-    wrapper.write_text(f"set strobe_libs [list {settings}]\n"
-                       f"set strobe_out {{{folder}}}\n"
-                       f"set strobe_case_analysis {int(case_analysis)}\n"
-                       f"set strobe_sdf_in {{{sdf_in or ''}}}\n"
-                       f"source {{{SCRIPT}}}\n")
-
-    # run OpenSTA
-    proc = subprocess.run([sta, "-no_init", "-exit", str(wrapper)], capture_output=True, text=True, timeout=600)
+    # run sta/strobe_case.tcl
+    settings = {"strobe_libs": [str(lib) for lib in libs], "strobe_out": folder,
+                "strobe_case_analysis": int(case_analysis), "strobe_sdf_in": sdf_in or ""}
+    text = sta_tools.run(SCRIPT.name, settings, folder, sta, IncidentError)
     output = folder / "sta.out"
-    output.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        last = (proc.stdout + proc.stderr).strip().splitlines()[-1:] or ["no output"]
-        raise IncidentError(f"{output}: `{sta} -no_init -exit {wrapper}` exited {proc.returncode}: {last[0]}")
-    run = parse_output(output.read_text(), str(output))
+    run = parse_output(text, str(output))
     if run.case_analysis != case_analysis:
         raise IncidentError(f"{output}: case analysis '{CASE_LINES[run.case_analysis]}', "
                             f"'{CASE_LINES[case_analysis]}' asked for")
@@ -954,7 +940,7 @@ def main(argv: list[str] | None = None) -> int:
                 runs = study(Path(args.lib), Path(work), args.sta)
         date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
         text = render(runs, command, version, date)
-    except (IncidentError, OSError, subprocess.TimeoutExpired) as exc:
+    except (IncidentError, OSError) as exc:
         print(f"odcw incident: error: {exc}", file=sys.stderr)
         return 1
 

@@ -58,6 +58,8 @@ class Point:
     t_watch: float
     checks: list[Check]
     entry: str = ""        # table entry and probe value, for messages and decks
+    extra: list[tuple[str, str]] = field(default_factory=list)   # (name, `meas tran` arguments)
+    params: dict[str, float] = field(default_factory=dict)       # deck parameters of this point (cload)
 
     def stop(self) -> float:
         return self.t_end + 0.05e-9
@@ -178,6 +180,9 @@ def measures(i: int, point: Point) -> list[str]:
             kind = "max" if check.level == 0 else "min"
             lines.append(f"meas tran x{j} {kind} v({check.node}) from={point.t_watch:.6e} to={point.t_end:.6e}")
             lines.append(f'echo "ODCW {i} x{j} $&x{j}"')
+    for name, arguments in point.extra:
+        lines.append(f"meas tran {name} {arguments}")
+        lines.append(f'echo "ODCW {i} {name} $&{name}"')
     return lines
 
 
@@ -187,7 +192,7 @@ def expected_names(point: Point) -> list[str]:
         names.append(f"e{j}")
         if check.standing:
             names.append(f"x{j}")
-    return names
+    return names + [name for name, _ in point.extra]
 
 
 def passes(point: Point, values: dict[str, float], vdd: float) -> bool:

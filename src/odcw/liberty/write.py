@@ -39,9 +39,16 @@ TIMING_TYPES = {
 WRITE_PIN_MIN_PULSE_WIDTH = True
 
 _TOP_KEYS = {"cell", "corner", "area", "pins", "pg_pins", "ff", "constraints"}
-_TOP_OPTIONAL = {"comment"}
+_TOP_OPTIONAL = {"comment", "delays"}
 _CORNER_KEYS = {"name", "process", "vdd", "temp"}
-_PIN_KEYS = {"name", "direction", "clock", "function"}
+_PIN_KEYS = {"name", "direction", "clock", "function", "capacitance", "rise_capacitance", "fall_capacitance",
+             "max_capacitance"}
+_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+#: delay timing_type -> timing_sense values it may carry
+DELAY_TYPES = {"rising_edge": ("non_unate",), "preset": ("negative_unate", "positive_unate"),
+               "clear": ("negative_unate", "positive_unate")}
+_DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+_DELAY_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2"}
 _PG_PIN_KEYS = {"name", "pg_type", "voltage_name", "related_bias_pin", "physical_connection"}
 _PG_TYPES = {"primary_power", "primary_ground", "backup_power", "backup_ground",
              "internal_power", "internal_ground", "pwell", "nwell", "deepnwell", "deeppwell"}
@@ -140,6 +147,19 @@ def _row(xs: Iterable[float]) -> EscapedString:
 def template_name(n: int, m: int | None = None) -> str:
     """lu_table_template name by shape: 1-D `constraint_<n>_0_1`, 2-D `constraint_<n>_<m>`."""
     return f"constraint_{n}_0_1" if m is None else f"constraint_{n}_{m}"
+
+
+def delay_template_name(n: int, m: int) -> str:
+    """lu_table_template name of an n x m delay table."""
+    return f"delay_{n}_{m}"
+
+
+def _delay_template(n: int, m: int) -> Group:
+    attrs = [Attribute("variable_1", EscapedString("input_net_transition")),
+             Attribute("variable_2", EscapedString("total_output_net_capacitance")),
+             Attribute("index_1", [EscapedString(", ".join(str(i) for i in range(1, n + 1)))]),
+             Attribute("index_2", [EscapedString(", ".join(str(i) for i in range(1, m + 1)))])]
+    return Group("lu_table_template", [EscapedString(delay_template_name(n, m))], attrs)
 
 
 def _template(n: int, m: int | None) -> Group:
@@ -327,6 +347,45 @@ def _constraint(con: dict, cell: str, pin_names: set[str], i: int
     return pin, timing, mpw, shapes
 
 
+def _delay(group: dict, cell: str, outputs: set[str], inputs: set[str], i: int) -> tuple[str, Group, tuple[int, int]]:
+    """One delay group -> (output pin, timing group, table shape)."""
+    where = (f"cell {cell}, pin {group.get('pin')}, timing ({group.get('timing_type')}, related_pin "
+             f"{group.get('related_pin')}, delays[{i}])" if isinstance(group, dict) else f"cell {cell}, delays[{i}]")
+    _mapping(group, where)
+    _keys(group, _DELAY_KEYS, set(_DELAY_TABLES), where)
+    pin, related = _string(group, "pin", where), _string(group, "related_pin", where)
+    ttype, sense = _string(group, "timing_type", where), _string(group, "timing_sense", where)
+    if pin not in outputs:
+        _fail(where, f"pin {pin!r} is not an output of the cell")
+    if related not in inputs:
+        _fail(where, f"related_pin {related!r} is not an input of the cell")
+    if ttype not in DELAY_TYPES:
+        _fail(where, f"unknown delay timing_type {ttype!r}; known: {sorted(DELAY_TYPES)}")
+    if sense not in DELAY_TYPES[ttype]:
+        _fail(where, f"timing_sense {sense!r} does not go with {ttype}")
+    slews = _index(group["index_1"], where, "index_1")
+    loads = _index(group["index_2"], where, "index_2")
+    if loads[0] <= 0:
+        _fail(where, f"index_2 holds a load that is not above 0 pF: {loads}")
+    present = [k for k in _DELAY_TABLES if k in group]
+    for delay_table, slew_table in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        if (delay_table in group) != (slew_table in group):
+            _fail(where, f"{delay_table} and {slew_table} go together")
+    if not present:
+        _fail(where, "missing key cell_rise or cell_fall")
+    tmpl = EscapedString(delay_template_name(len(slews), len(loads)))
+    tables = []
+    for k in present:
+        rows = _matrix(group[k], len(slews), len(loads), where, k)
+        if any(v <= 0 for row in rows for v in row):
+            _fail(where, f"{k} holds a value that is not above 0 ns")
+        tables.append(Group(k, [tmpl], [Attribute("index_1", [_row(slews)]), Attribute("index_2", [_row(loads)]),
+                                        Attribute("values", [_row(r) for r in rows])]))
+    attrs = [Attribute("related_pin", EscapedString(related)), Attribute("timing_sense", EscapedString(sense)),
+             Attribute("timing_type", EscapedString(ttype))]
+    return pin, Group("timing", [], attrs, tables), (len(slews), len(loads))
+
+
 def build_library(result: dict) -> Group:
     """The library group (header + one cell) for one cell-corner result.
 
@@ -394,6 +453,17 @@ def build_library(result: dict) -> Group:
             attrs.append(Attribute("function", EscapedString(_string(p, "function", pw))))
         elif "function" in p:
             _fail(pw, "function on an input pin")
+        given = [k for k in _CAPACITANCES if k in p]
+        if given and (direction != "input" or len(given) != len(_CAPACITANCES)):
+            _fail(pw, f"an input takes all of {', '.join(_CAPACITANCES)} or none")
+        for k in given:
+            if _number(p[k], pw, k) <= 0:
+                _fail(pw, f"{k} must be above 0 pF, got {p[k]!r}")
+            attrs.append(Attribute(k, float(p[k])))
+        if "max_capacitance" in p:
+            if direction != "output" or _number(p["max_capacitance"], pw, "max_capacitance") <= 0:
+                _fail(pw, "max_capacitance is for outputs and must be above 0 pF")
+            attrs.append(Attribute("max_capacitance", float(p["max_capacitance"])))
         attrs.append(Attribute("related_ground_pin", EscapedString("VGND")))
         attrs.append(Attribute("related_power_pin", EscapedString("VPWR")))
         pins[name] = Group("pin", [EscapedString(name)], attrs)
@@ -418,10 +488,26 @@ def build_library(result: dict) -> Group:
             pins[pin].groups.append(mpw)
         shapes += [shape for shape in table_shapes if shape not in shapes]
 
+    # delays and transitions of the outputs
+    delay_shapes: list[tuple[int, int]] = []
+    seen = set()
+    outputs = {name for name, g in pins.items() if g["direction"].value == "output"}
+    inputs = {name for name, g in pins.items() if g["direction"].value == "input"}
+    for i, group in enumerate(result.get("delays", [])):
+        pin, timing, shape = _delay(group, cell, outputs, inputs, i)
+        key = (pin, group["related_pin"], group["timing_type"])
+        if key in seen:
+            _fail(f"cell {cell}, pin {pin}", f"two delay groups of related_pin {key[1]} and timing_type {key[2]}")
+        seen.add(key)
+        pins[pin].groups.append(timing)
+        if shape not in delay_shapes:
+            delay_shapes.append(shape)
+
     cell_group = Group("cell", [EscapedString(cell)], [Attribute("area", area)],
                        [ff, *pg_groups, *pins.values()])
     attrs, groups = _header(corner)
     templates = [_template(n, m) for n, m in sorted(shapes, key=lambda s: (s[1] is not None, s[0], s[1] or 0))]
+    templates += [_delay_template(n, m) for n, m in sorted(delay_shapes)]
     return Group("library", [EscapedString(f"odcw__{cname}")], attrs, [*groups, *templates, cell_group])
 
 

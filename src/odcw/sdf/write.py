@@ -4,18 +4,16 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
-import subprocess
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+from odcw import sta
 from odcw.sdf import read
 from odcw.sdf.checks import CheckError, Expected, Library, Slew, cell_checks, load_libraries
 
 __all__ = ["SdfWriteError", "PinSlews", "run_opensta", "parse_slews", "timing_lines", "rewrite", "write_sdf"]
 
-STA_DIR = Path(__file__).resolve().parents[3] / "sta"
 DIGITS = 4
 
 
@@ -79,29 +77,13 @@ def parse_slews(output: str, source: str) -> PinSlews:
     return out
 
 
-def _tcl_list(items) -> str:
-    return "{" + " ".join("{" + str(i) + "}" for i in items) + "}"
-
-
 def run_opensta(libs: list[Path], verilog: Path, top: str, sdc: Path | None, opensta_sdf: Path) -> PinSlews:
     """Run sta/write_sdf.tcl: OpenSTA's SDF into `opensta_sdf`, and the slews it used."""
-    sta = shutil.which("sta")
-    if sta is None:
-        raise SdfWriteError("OpenSTA `sta` is not on PATH")
-    script = opensta_sdf.with_suffix(".tcl")
-    script.write_text(
-        f"set odcw_libs {_tcl_list(p.resolve() for p in libs)}\n"
-        f"set odcw_verilog {{{verilog.resolve()}}}\n"
-        f"set odcw_top {{{top}}}\n"
-        f"set odcw_sdc {{{sdc.resolve() if sdc else ''}}}\n"
-        f"set odcw_sdf {{{opensta_sdf.resolve()}}}\n"
-        f"source {{{STA_DIR / 'write_sdf.tcl'}}}\n")
-    done = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    if done.returncode != 0:
-        tail = "\n".join(output.splitlines()[-5:])
-        raise SdfWriteError(f"{script}: sta exited with {done.returncode}:\n{tail}")
-    return parse_slews(output, str(script))
+    folder = opensta_sdf.with_suffix("")
+    settings = {"odcw_libs": [p.resolve() for p in libs], "odcw_verilog": verilog.resolve(), "odcw_top": top,
+                "odcw_sdc": sdc.resolve() if sdc else "", "odcw_sdf": opensta_sdf.resolve()}
+    output = sta.run("write_sdf.tcl", settings, folder, error=SdfWriteError)
+    return parse_slews(output, str(folder / "sta.out"))
 
 
 def _number(value: float, digits: int) -> str:

@@ -1,0 +1,279 @@
+"""Timed-path gate of odcw_dfsr_1."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from odcw import timedpath
+from odcw.config import Corner
+from odcw.timedpath import Probe, Result, Row, TimedPathError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BUILT = ROOT / "build" / "lib" / "odcw__tt_025C_1v80.lib"
+COMMITTED = ROOT / "lib" / "odcw__tt_025C_1v80.lib"
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+def recorded(name: str) -> str:
+    return (CASES / f"timed_path_{name}.txt").read_bytes().decode()
+
+
+def sta_report(name: str = "sta_tables") -> timedpath.StaReport:
+    return timedpath.parse_sta(recorded(name), f"timed_path_{name}.txt")
+
+
+def timeline() -> timedpath.Plan:
+    return timedpath.plan(timedpath.read_netlist(timedpath.VERILOG), sta_report())
+
+
+def spice_arrivals(name: str = "spice_tt") -> dict[Probe, float]:
+    return timedpath.read_spice(recorded(name), f"timed_path_{name}.txt", timeline())
+
+
+def required() -> list[tuple[str, str]]:
+    return timedpath.read_netlist(timedpath.VERILOG).flop_pins()
+
+
+def with_arrival(text: str, pin: str, edge: str, path: str, ns: float | None) -> str:
+    """The OpenSTA output with one arrival line set to `ns`, or left out for None."""
+    pattern = re.compile(rf"^(timed_path: arrival {re.escape(pin)} {edge} {path} \S+ )\S+$", re.M)
+    assert len(pattern.findall(text)) == 1
+    if ns is None:
+        return pattern.sub("", text)
+    return pattern.sub(lambda match: f"{match.group(1)}{ns:.6f}", text)
+
+
+# OpenSTA output
+
+def test_recorded_opensta_output_parses():
+    report = sta_report()
+    print(f"{len(report.arrivals)} arrivals read")
+    assert report.clock == timedpath.Clock("clk", 10.0, 0.0, 5.0, 0.1, 0.1, True)
+    assert report.inputs["d"] == timedpath.Input(0.2, 0.2, 0.5, 0.5)
+    assert report.inputs["sb"].delay("fall") == 0.4 and report.inputs["rb"].delay("fall") == 0.3
+    assert report.loads == {"q": 0.01}
+    assert len(report.arrivals) == 15 and not report.none
+    assert report.arrivals[("ff2/Q", "rise", "SET_B")] == timedpath.Arrival("ff2/Q", "rise", "SET_B", "sb", 0.74126)
+    assert report.arrivals[("ff3/Q", "fall", "RESET_B")].start == "rb"
+    assert report.arrivals[("ff3/D", "fall", "CLK")].start == "ff2/CLK"
+
+
+def test_library_without_delay_tables_leaves_pins_without_arrival():
+    report = sta_report("sta_no_tables")
+    assert sorted(report.arrivals) == [("ff1/D", "fall", "input"), ("ff1/D", "rise", "input")]
+    assert len(report.none) == 10
+
+
+def test_garbled_opensta_line_fails():
+    with pytest.raises(TimedPathError, match=r"timed_path_sta_garbled.txt:22: garbled timed_path line"):
+        sta_report("sta_garbled")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("timed_path: end\n", ""), "no 'timed_path: end' line"),
+    (lambda text: text.replace("timed_path: load", "Warning: nokit pin\ntimed_path: load"), "OpenSTA reported: Warning"),
+    (lambda text: text.replace(" ideal", " propagated"), "must be ideal and rise at 0 ns"),
+    (lambda text: text.replace("ff1/D rise input d 0.500000", "ff1/D rise input d 0.5x"), "garbled timed_path line"),
+    (lambda text: text.replace("timed_path: end", "timed_path: none ff3/Q fall\ntimed_path: end"),
+     "ff3/Q fall has a second line"),
+])
+def test_unusable_opensta_output_fails(change, message):
+    with pytest.raises(TimedPathError, match=message):
+        timedpath.parse_sta(change(recorded("sta_tables")), "changed.txt")
+
+
+# ngspice output
+
+def test_recorded_ngspice_output_parses():
+    arrivals = spice_arrivals()
+    print(f"{len(arrivals)} crossings read")
+    assert len(arrivals) == 18
+    slowest = timedpath.slowest(arrivals)
+    assert len(slowest) == 15
+    assert slowest[("ff1/D", "rise", "input")] == pytest.approx(0.5, abs=1e-9)
+    assert slowest[("ff3/Q", "fall", "RESET_B")] == pytest.approx(0.3 + 0.6233, abs=1e-6)
+
+
+def test_missing_crossing_fails_naming_pin_and_event():
+    with pytest.raises(TimedPathError, match=r"timed_path_spice_missing.txt:\d+: ngspice found no 50% crossing of "
+                                             r"ff3/Q fall after rb fall at 137 ns"):
+        spice_arrivals("spice_missing")
+
+
+def test_missing_value_fails_naming_pin_and_event():
+    text = re.sub(r"^ODCW 0 delay_ff1_q_rise_clk_7 .*\n", "", recorded("spice_tt"), flags=re.M)
+    with pytest.raises(TimedPathError, match=r"no value of delay_ff1_q_rise_clk_7, the 50% crossing of ff1/Q rise "
+                                             r"after clk rise at 37 ns"):
+        timedpath.read_spice(text, "cut.txt", timeline())
+
+
+def test_crossing_outside_its_window_fails():
+    text = recorded("spice_tt").replace("ODCW 0 at_ff1_q_rise_clk_7 3.72242E-08", "ODCW 0 at_ff1_q_rise_clk_7 4.2E-08")
+    with pytest.raises(TimedPathError, match=r"ff1/Q rise crosses 50% at 42.0000 ns, outside the window of clk rise"):
+        timedpath.read_spice(text, "moved.txt", timeline())
+
+
+@pytest.mark.parametrize("low, high", [(0.70, 0.92), (0.92, 0.70)])
+def test_slowest_takes_the_greater_arrival_in_either_order(low, high):
+    first = Probe("ff3/Q", "fall", "RESET_B", 24, "q", "CLK low")
+    second = Probe("ff3/Q", "fall", "RESET_B", 27, "q", "CLK high")
+    assert timedpath.slowest({first: low, second: high}) == {("ff3/Q", "fall", "RESET_B"): 0.92}
+
+
+# gate
+
+def test_recorded_numbers_pass():
+    rows = timedpath.compare(sta_report().values(), timedpath.slowest(spice_arrivals()), required())
+    for row in rows:
+        print(f"{row.pin} {row.edge} {row.path}: {row.verdict}")
+    assert len(rows) == 15 and timedpath.gate_passes(rows)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_limit_is_ten_percent_of_ngspice_both_ways(factor, passes):
+    spice = timedpath.slowest(spice_arrivals())
+    text = recorded("sta_tables")
+    for (pin, edge, path), value in spice.items():
+        scale = factor if (pin, edge, path) == ("ff3/Q", "fall", "CLK") else 1.0
+        text = with_arrival(text, pin, edge, path, value * scale)
+    rows = timedpath.compare(timedpath.parse_sta(text, "scaled.txt").values(), spice, required())
+    row = next(row for row in rows if (row.pin, row.edge, row.path) == ("ff3/Q", "fall", "CLK"))
+    print(f"OpenSTA at {factor} x ngspice: {row.verdict}")
+    assert row.passed is passes and timedpath.gate_passes(rows) is passes
+    assert all(other.passed for other in rows if other is not row)
+
+
+def test_pin_missing_from_opensta_fails():
+    text = with_arrival(recorded("sta_tables"), "ff2/Q", "rise", "SET_B", None)
+    rows = timedpath.compare(timedpath.parse_sta(text, "cut.txt").values(), timedpath.slowest(spice_arrivals()),
+                             required())
+    row = next(row for row in rows if (row.pin, row.edge, row.path) == ("ff2/Q", "rise", "SET_B"))
+    assert row.verdict == "fail (no OpenSTA arrival)" and not timedpath.gate_passes(rows)
+
+
+def test_pin_missing_from_ngspice_fails():
+    spice = timedpath.slowest(spice_arrivals())
+    del spice[("ff3/Q", "fall", "RESET_B")]
+    rows = timedpath.compare(sta_report().values(), spice, required())
+    row = next(row for row in rows if (row.pin, row.edge, row.path) == ("ff3/Q", "fall", "RESET_B"))
+    assert row.verdict == "fail (no ngspice arrival)" and not timedpath.gate_passes(rows)
+
+
+def test_pin_missing_from_both_sides_fails():
+    sta = {key: value for key, value in sta_report().values().items() if key[:2] != ("ff2/Q", "fall")}
+    spice = {key: value for key, value in timedpath.slowest(spice_arrivals()).items() if key[:2] != ("ff2/Q", "fall")}
+    rows = timedpath.compare(sta, spice, required())
+    assert [(row.pin, row.edge, row.path, row.passed) for row in rows if row.pin == "ff2/Q" and row.edge == "fall"] \
+        == [("ff2/Q", "fall", "-", False)]
+    assert not timedpath.gate_passes(rows)
+
+
+def test_library_without_delay_tables_fails_the_gate():
+    rows = timedpath.compare(sta_report("sta_no_tables").values(), timedpath.slowest(spice_arrivals()), required())
+    assert sum(not row.passed for row in rows) == 13 and not timedpath.gate_passes(rows)
+
+
+def test_no_rows_never_pass():
+    assert not timedpath.gate_passes([])
+    assert not Row("ff1/Q", "rise", "CLK", 0.0, 0.0).passed
+
+
+# netlist and deck
+
+def test_netlist_is_read_with_constants_on_the_rails():
+    netlist = timedpath.read_netlist(timedpath.VERILOG)
+    assert netlist.inputs == ("clk", "d", "sb", "rb") and netlist.outputs == ("q",)
+    assert netlist.instances["ff2"] == {"CLK": "clk", "D": "q1", "RESET_B": "vpwr", "SET_B": "sb", "Q": "q2",
+                                        "Q_N": "q2_n"}
+    assert netlist.driver("q2") == "ff2/Q"
+
+
+@pytest.mark.parametrize("statement, message", [
+    ("odcw_dfsr_1 ff4 (clk, d, rb, sb, q, q_n);", "garbled connection"),
+    ("nokit_buf u1 (.A(d), .X(q));", "is not a declaration or an odcw_dfsr_1 instance"),
+    ("assign q1 = d;", "is not a declaration"),
+])
+def test_garbled_netlist_fails(tmp_path, statement, message):
+    path = tmp_path / "path_top.v"
+    path.write_text(timedpath.VERILOG.read_text().replace("endmodule", f"  {statement}\nendmodule"))
+    with pytest.raises(TimedPathError, match=message):
+        timedpath.read_netlist(path)
+
+
+def test_stimulus_must_start_each_probe_at_its_port():
+    netlist = timedpath.read_netlist(timedpath.VERILOG)
+    wrong = (("clk", "rise", ()), ("rb", "fall", (("ff2/Q", "rise", "SET_B"),)))
+    with pytest.raises(TimedPathError, match="ff2/Q rise through SET_B starts at ff2/SET_B on net sb, not at port rb"):
+        timedpath.plan(netlist, sta_report(), wrong)
+    with pytest.raises(TimedPathError, match="port clk has two rise edges in a row"):
+        timedpath.plan(netlist, sta_report(), (("clk", "rise", ()), ("clk", "rise", ())))
+
+
+def test_deck_ramps_and_load():
+    netlist = timedpath.read_netlist(timedpath.VERILOG)
+    plan = timeline()
+    text = timedpath.deck_text(netlist, sta_report(), plan, TT, "* models\n")
+    assert "PULSE" not in text.upper()
+    for line in (".option seed=1", ".temp 25", ".param vdd=1.8", "Cq q 0 0.01p",
+                 "Xff2 clk q1 vpwr sb vgnd vgnd vpwr vpwr q2 q2_n odcw_dfsr_1"):
+        assert line in text.split("\n")
+
+    # read the ramps back from the PWL sources
+    for port, slew in (("d", 0.2), ("sb", 0.2), ("rb", 0.2), ("clk", 0.1)):
+        source = next(line for line in text.split("\n") if line.startswith(f"V{port} {port} 0 PWL("))
+        words = source[source.index("(") + 1:-1].split()
+        times = [float(word) for word in words[2::2]]
+        events = [event for event in plan.events if event.port == port]
+        assert len(times) == 2 * len(events)
+        for event, start, end in zip(events, times[0::2], times[1::2]):
+            assert end - start == pytest.approx(slew / 0.6 * 1e-9, abs=1e-15)
+            assert (start + end) / 2 == pytest.approx(event.t, abs=1e-15)
+    d_ramp = plan.events[6].ramp
+    print(f"d ramp 0-100%: {d_ramp * 1e9:.4f} ns")
+    assert d_ramp == pytest.approx(0.3333e-9, abs=1e-13)
+
+
+# runs
+
+def test_opensta_runs_on_the_committed_library(tmp_path):
+    report = timedpath.run_sta(COMMITTED, tmp_path)
+    print(f"OpenSTA: {len(report.arrivals)} arrivals, {len(report.none)} pins without one")
+    for pin, edge in required():
+        paths = [key for key in report.arrivals if key[:2] == (pin, edge)]
+        assert bool(paths) != ((pin, edge) in report.none), f"{pin} {edge}"
+    assert report.values()[("ff1/D", "rise", "input")] == 0.5
+    assert report.values()[("ff1/D", "fall", "input")] == 0.5
+
+
+def test_main_exit_codes(tmp_path, monkeypatch, capsys):
+    def result(sta):
+        rows = timedpath.compare(sta.values(), timedpath.slowest(spice_arrivals()), required())
+        return Result(TT, sta, spice_arrivals(), rows)
+
+    # report a passing and a failing gate
+    for name, code in (("sta_tables", 0), ("sta_no_tables", 1)):
+        monkeypatch.setattr(timedpath, "run_gate", lambda *args, name=name: result(sta_report(name)))
+        report = tmp_path / f"{name}.md"
+        assert timedpath.main(["--corner", "tt_025C_1v80", "--lib", str(BUILT), "--report", str(report)]) == code
+        assert "| ff3/Q | fall | RESET_B |" in report.read_text()
+    monkeypatch.undo()
+
+    # stop on a missing OpenSTA and a missing library
+    code = timedpath.main(["--corner", "tt_025C_1v80", "--lib", str(COMMITTED), "--report", str(tmp_path / "x.md"),
+                           "--work", str(tmp_path / "work"), "--sta", str(tmp_path / "nokit-sta")])
+    assert code == 2 and "is not on PATH" in capsys.readouterr().err
+    report = tmp_path / "missing.md"
+    code = timedpath.main(["--corner", "tt_025C_1v80", "--lib", str(tmp_path / "nokit.lib"), "--report", str(report),
+                           "--work", str(tmp_path / "work")])
+    assert code == 2 and "library not found" in capsys.readouterr().err and not report.exists()
+
+
+@pytest.mark.spice
+def test_gate_runs_at_tt(tmp_path):
+    # a library without the delay tables fails here, never an expected failure
+    assert not timedpath.missing_delay_data(BUILT), f"{BUILT} lacks delay data: run `make all` first"
+    result = timedpath.run_gate("tt_025C_1v80", BUILT, tmp_path)
+    found = {(row.pin, row.edge) for row in result.rows if row.sta is not None and row.spice is not None}
+    assert found == set(required())

@@ -2,7 +2,8 @@
 
 odcw is a Python 3.11 characteriser for sky130 mode-pin cells. It re-measures the min_pulse_width,
 recovery and removal constraints of the project's own cells in ngspice, at corners that the shipped
-sky130_fd_sc_hd Liberty lacks, and writes Liberty that OpenSTA and Yosys read. It also writes SDF with
+sky130_fd_sc_hd Liberty lacks, together with the delay, transition and input capacitance tables that a
+timed path needs, and writes Liberty that OpenSTA and Yosys read. It also writes SDF with
 one COND WIDTH line for each sdf_cond, and it audits any SDF for the parallel-arc merge, in which two
 conditional widths of one pin reach the SDF as one shared pair or with their conditions dropped. Every
 number comes from the project's own ngspice runs, and no table is copied from a shipped library.
@@ -25,6 +26,7 @@ checks that the table separates passing from failing stimuli.
 | SDF | `odcw sdf` (`make sdf`) | out.sdf, with OpenSTA's own out.opensta.sdf and out.slews.json beside it |
 | SDF audit | `odcw audit-sdf` | one line a finding, exit 1 on any |
 | incident study | `python3 -m odcw.incident` (`make incident`) | reports/incident-opensta.md |
+| timed-path gate | `python3 -m odcw.timedpath` (`make timed-path`) | reports/timed-path-<corner>.md, exit 1 on a miss |
 | sign-off | `signoff run signoff/odcw.toml` | the verdict on its last line |
 
 The method is built for the first cell, odcw_dfsr_1, at tt_025C_1v80, hot_low_supply and
@@ -37,7 +39,7 @@ design, each with the test or run that holds it, are listed in doc/design_review
 
 The main job characterises the default cell set (cellset.yaml) at the default corners (tt_025C_1v80,
 hot_low_supply and cold_high_supply), then merges and verifies the libraries, writes and audits the
-SDF of tests/cases/strobe_top.v, and signs off. To run it, type:
+SDF of tests/cases/strobe_top.v, runs the timed-path gate at every corner, and signs off. To run it, type:
 
     python3 -m pip install -e ".[test]" && make all
 
@@ -52,7 +54,8 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
 - `ngspice` 45, run in batch mode on one thread a run.
 - The sky130A kit in `$PDK_ROOT` (default /opt/pdk), of which odcw reads
   libs.tech/combined/sky130.lib.spice.
-- `sta` (OpenSTA 3.1.0) and `yosys`, with which the Liberty tests read every written library. `odcw sdf`
+- `sta` (OpenSTA 3.1.0) and `yosys`, with which the Liberty tests read every written library and
+  Yosys maps a design onto it. `odcw sdf`
   and the incident study run `sta -no_init -exit` on the Tcl scripts in sta/.
 - `iverilog`, with which signoff's logic check simulates cells/odcw_dfsr_1.v.
 - `signoff`, the project's sign-off command, run as `signoff run signoff/odcw.toml` (`make signoff`).
@@ -75,6 +78,8 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
         build/lib/odcw__tt_025C_1v80.lib --verilog tests/cases/strobe_top.v \
         --slews build/sdf/strobe_top.slews.json                                  # --json for scripts
     python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md
+    python3 -m odcw.timedpath --corner tt_025C_1v80 --lib build/lib/odcw__tt_025C_1v80.lib \
+        --report reports/timed-path-tt_025C_1v80.md                              # exit 1 when a row misses
     python3 -m odcw.pending signoff/pending                       # prints the list, fails on a broken rule
 
 `make char`, `make lib`, `make verify`, `make signoff` and `make bench` do the same for every corner of
@@ -307,6 +312,36 @@ Every value is checked before the library is built. NaN, None, a wrong table sha
 timing_type or a missing key raises an error that names the cell, pin and group, and no default is
 ever written. The file is written only when the whole library is built.
 
+### Delays, transitions and input capacitance
+
+Each output gets delay and transition tables over input transition (`index_1`, `input_net_transition`)
+and output load (`index_2`, `total_output_net_capacitance`), on one 7 x 7 grid that is the same at
+every corner: 0.01 to 1.5 ns and 0.0005 to 0.17 pF, each in 6 equal steps on a log scale (cellset.yaml,
+`delays`). A transient drives the related pin with the same PWL ramp as the constraint decks and loads
+Q and Q_N with the entry's load, so one run gives both outputs. The delay is the 50% crossing of the
+output less the 50% time of the input edge, and the transition is the output's 20-80% time, as the
+header declares. The output must end within 10% of its rail.
+
+| arc of Q (Q_N is its mirror) | timing_type of Q, of Q_N | side states run | initial state |
+|---|---|---|---|
+| CLK rise | `rising_edge`, both | D = 1 (Q rises) and D = 0 (Q falls) | Q at the other level, stored by a SET_B or RESET_B pulse |
+| SET_B fall | `preset`, `clear` | CLK and D at each of their four levels | Q = 0, stored by a RESET_B pulse |
+| RESET_B fall | `clear`, `preset` | CLK and D at each of their four levels | Q = 1, stored by a SET_B pulse |
+
+A table entry holds the slowest side state at that point, and the transition of that same run. The
+side states differ by up to 38% on RESET_B->Q at tt_025C_1v80 (CLK high is slowest), so a single state
+would give an optimistic table. The record (build/lib/<corner>/<cell>.json, `delay_states`) lists the
+states that were slowest somewhere in each table. A missing crossing, an unparsed measure and an
+output that ends away from its rail each stop `odcw char` with the arc, the point and the deck.
+
+Each input's `rise_capacitance` and `fall_capacitance` is the charge drawn from its source over a
+0.1 ns ramp, divided by the supply, with the other inputs still (CLK and D low, SET_B and RESET_B
+high). `capacitance` is the larger of the two. Outputs get `max_capacitance`, the largest load of the
+grid. These runs are counted apart from the constraints, against `delays.run_limit` (600 runs a
+cell-corner), and `odcw bench` prints them in a second table. The Verilog model's specify block holds
+one delay a path, chosen inside the table range of every corner, so that a simulation without SDF still
+has plausible delays.
+
 Every Liberty file that odcw reads goes through src/odcw/liberty/read.py, a thin wrapper over
 liberty-parser. Table lookups use src/odcw/table.py, which interpolates and extrapolates as OpenSTA
 does.
@@ -478,6 +513,33 @@ Liberty at the recorded slews, which checks the project's table lookup against O
 fault tests/faults/sdf_merge.patch makes the writer give every WIDTH line of a pin and edge the bounding
 pair (142.4570::11000.0000), and `make sdf` then fails on the merge fingerprint.
 
+## Consumers
+
+### The timed-path gate
+
+tests/cases/path_top.v chains three odcw_dfsr_1 on one clock (ff1 -> ff2 -> ff3), with the SET_B of
+ff2 on port sb and the RESET_B of ff3 on port rb, and tests/cases/path_top.sdc gives it a 0.1 ns clock
+transition, 0.2 ns input transitions, input delays and a 0.01 pF load on q, none of them an index
+point. sta/timed_path.tcl prints every rise and fall arrival that OpenSTA computes at each D and Q pin,
+with the arc it came through. It sets `sta_preset_clear_arcs_enabled`, without which OpenSTA leaves the
+SET_B and RESET_B arcs out of every arrival. One ngspice run of the same netlist, built from
+cells/odcw_dfsr_1.spice with the same ramps, measures each arrival as a 50% crossing. A SET_B or
+RESET_B pulse is run at CLK low and at CLK high, and the slower one is compared, because the table
+holds the slowest side state. Every arrival must lie within 10% of ngspice, and a pin or edge missing
+from either side fails the gate. `make all` runs it at every corner, so a miss fails CI.
+
+### Yosys
+
+tests/test_yosys_map.py maps tests/cases/dffsr_design.v onto each written library with `dfflibmap
+-liberty` and checks from Yosys's `stat` that every flip-flop became odcw_dfsr_1, with no warning. A
+flop with no set or reset, one with an active-low reset, one with an active-low set and one with both
+are mapped. The last one is written as Yosys's `$_DFFSR_PNN_` cell, because the same flop written as
+one always block leaves `$_ANDNOT_` and `$_NOT_` cells that a library of one flip-flop cannot map
+(signoff/pending). Active-high set or reset and a falling clock need an inverter cell, which the
+library does not have. The test records what Yosys does with each of them (tests/cases/dffsr_unserved.v).
+Note that dfflibmap ignores `clear_preset_var1` and `clear_preset_var2`, so it would map a flop in
+which reset wins onto a cell in which set wins without a warning.
+
 ## Figures
 
 Run: `rm -rf build && make char lib verify JOBS=8`, then `make samples`, `make signoff` and
@@ -504,6 +566,48 @@ release time, and the window between them is within the search resolution. Width
 slew are edge-limited (833.3 and 2500 ps), except RESET_B at hot_low_supply and 0.5 ns (900.4 ps).
 The pin-level min_pulse_width groups hold the largest entry that is not edge-limited, which now
 includes the points added at a kink (CLK high at hot_low_supply: 410.0 ps at 245.7 ps slew).
+
+### Delays, transitions and input capacitance
+
+Run: `rm -rf build && make all JOBS=8` on 2026-12-20, 8 cores, cold cache, then `make samples`, `make
+signoff` and `make bench`. Delays and transitions in ps at 53.13 ps input transition and 3.49 fF load,
+a point of the grid. The full tables stand in lib/.
+
+| arc | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|
+| CLK->Q rise, rise_transition | 238.5, 67.6 | 392.0, 103.8 | 164.1, 52.5 |
+| CLK->Q fall, fall_transition | 278.9, 87.8 | 497.8, 130.8 | 162.0, 60.6 |
+| SET_B->Q rise (preset), rise_transition | 309.1, 66.0 | 523.9, 100.5 | 211.3, 51.7 |
+| RESET_B->Q fall (clear), fall_transition | 507.5, 97.1 | 857.5, 120.4 | 318.1, 77.5 |
+| CLK->Q_N rise, fall | 364.4, 298.0 | 624.1, 490.3 | 227.6, 199.7 |
+| SET_B->Q_N fall (clear), RESET_B->Q_N rise (preset) | 123.3, 589.3 | 171.0, 974.7 | 92.2, 385.9 |
+
+Input capacitance in fF (rise_capacitance, fall_capacitance):
+
+| pin | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|
+| CLK | 1.339, 1.332 | 1.300, 1.302 | 1.360, 1.371 |
+| D | 1.333, 1.321 | 1.300, 1.274 | 1.362, 1.367 |
+| RESET_B | 1.915, 1.922 | 1.845, 1.839 | 1.982, 1.979 |
+| SET_B | 3.090, 3.144 | 3.030, 3.092 | 3.178, 3.232 |
+
+signoff's arcs check compared each delay and transition table at one grid point and one point between
+(5% or 2 ps), and each capacitance (charge over swing), and passed 132 of 132 items over the three
+corners. The project's own second routes are a one-point deck with a `.meas` of the same CLK->Q
+crossing and a reading of its waveform (238.4 against 238.5 ps, 67.0 against 67.6 ps,
+tests/test_delay.py), and an AC sweep of the D and CLK input capacitance over the bias, which agrees
+within 0.75% (tests/test_pin_capacitance.py). Before the grid was fixed, a study of the 36 cell centres
+of the 7 x 7 grid at tt_025C_1v80 found every delay within 2.3% of bilinear interpolation, and every
+transition within 3.3% except SET_B->Q rise_transition (3 centres, up to 11.5%, 3.5 ps, where the
+slowest side state changes between the grid points).
+
+The timed-path gate (`make timed-path`, same run) met every one of its 15 arrivals at each corner. The
+largest errors were +2.1% at tt_025C_1v80, +2.0% at hot_low_supply and +1.7% at cold_high_supply, all
+on a CLK->Q fall, where OpenSTA is the later. reports/timed-path-<corner>.md lists every arrival.
+
+The delay and capacitance decks took 498 transient runs and 72.5, 71.9 and 73.2 CPU-s at the three
+corners, within their limit of 600 runs. With the constraints and the unseen-point gate, a cell-corner
+took 392.2, 390.1 and 378.6 CPU-s. `make all` took 6 min 54 s of wall time.
 
 ### Grids before and after the refinement
 
@@ -587,6 +691,11 @@ simulate min_pulse_width entries, so the written widths are checked by the unsee
 project's tests only. The planted fault tests/faults/recovery_removal_swap.patch (recovery and
 removal swapped in the written Liberty) fails signoff's arcs check, as it must.
 
+With the delay tables, the same command after `rm -rf build && make all JOBS=8` and `make samples` on
+2026-12-20 ended `SIGNOFF PASS odcw`: lock 2 of 2, rebuilt 3 of 3, liberty 22 of 22, arcs 132 of 132,
+logic 12 of 12 and faults 2 of 2. The Verilog model now names CLK->Q, SET_B->Q and RESET_B->Q paths,
+which liberty's specify item asks for.
+
 Run: `make char lib JOBS=6` from a cold cache on 2026-12-20, which rebuilt the three libraries byte
 for byte equal to lib/, then `make verify signoff`. The gate met the same 307, 292 and 291 points,
 and signoff ended `SIGNOFF PASS odcw` with faults 2 of 2. The second fault,
@@ -599,10 +708,11 @@ and edge, and its command `make sdf` then exits 2 and prints the merge fingerpri
     cells/odcw_dfsr_1.v       Verilog model, with named conditions (sdf_cond wires) in its specify block
     cellset.yaml corners.yaml cells, arcs, grids and limits by count, and the project corners
     src/odcw/                 config, corners, measure (stimuli, criteria), deck (+ decks/*.sp), spice,
-                              cache, kit, search, refine, char, verify, draw, bench, merge, pending,
+                              cache, kit, search, refine, char, delay, verify, draw, bench, merge, pending,
                               table, liberty/, sdf/ (lark grammar, reader, checks, writer, audit,
-                              netlist), incident (the OpenSTA study)
-    sta/                      Tcl for OpenSTA: write_sdf.tcl (odcw sdf), strobe_case.tcl (the study)
+                              netlist), incident (the OpenSTA study), timedpath (the timed-path gate)
+    sta/                      Tcl for OpenSTA: write_sdf.tcl (odcw sdf), strobe_case.tcl (the study),
+                              timed_path.tcl (the timed-path gate)
     signoff/                  odcw.toml, pending, and the locked limits files odcw.limits.toml and
                               calib.limits.toml (the calibration library, not built yet)
     tests/                    pytest tests, with their inputs in tests/cases and planted bugs in tests/faults

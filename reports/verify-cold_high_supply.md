@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-291 points, 291 met, 0 missed. Runs: 640 transient runs, 0 from cache, 41 decks, 66.7 CPU-s.
+291 points, 291 met, 0 missed. Runs: 640 transient runs, 0 from cache, 41 decks, 63.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|

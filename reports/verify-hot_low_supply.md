@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-292 points, 292 met, 0 missed. Runs: 672 transient runs, 0 from cache, 43 decks, 71.5 CPU-s.
+292 points, 292 met, 0 missed. Runs: 672 transient runs, 0 from cache, 43 decks, 67.6 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|

@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-307 points, 307 met, 0 missed. Runs: 688 transient runs, 0 from cache, 44 decks, 72.8 CPU-s.
+307 points, 307 met, 0 missed. Runs: 688 transient runs, 0 from cache, 44 decks, 68.1 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|

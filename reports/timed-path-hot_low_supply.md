@@ -1,0 +1,78 @@
+# Timed path: hot_low_supply
+
+Made by `python3 -m odcw.timedpath --corner hot_low_supply --lib build/lib/odcw__hot_low_supply.lib --report reports/timed-path-hot_low_supply.md` on 2026-12-20 with OpenSTA 3.1.0 and ngspice-45 (ss, 1.6 V, 125 C).
+
+The design is tests/cases/path_top.v, three odcw_dfsr_1 in a chain on one clock. ff1 takes port d, ff2
+takes the Q of ff1, ff3 takes the Q of ff2 and drives port q. Port sb drives the SET_B of ff2 and
+port rb the RESET_B of ff3. The other SET_B and RESET_B pins are tied to constant 1, which the
+ngspice deck connects to VPWR. tests/cases/path_top.sdc sets the bench, and the table below is
+what OpenSTA reports back from it:
+
+| setting | value |
+|---|---|
+| clock | clk, ideal, period 10 ns, rising at 0 ns |
+| clock transition | 0.1 ns |
+| input d | transition 0.2 ns, input delay 0.5 ns |
+| input rb | transition 0.2 ns, input delay 0.3 ns |
+| input sb | transition 0.2 ns, input delay 0.4 ns |
+| output q | load 0.01 pF |
+
+sta/timed_path.tcl reads build/lib/odcw__hot_low_supply.lib and prints the arrival that OpenSTA computes at every D and Q
+pin, rise and fall, for each path that reaches the pin: CLK, SET_B or RESET_B, or `input` where
+a port drives the pin. Paths through preset and clear arcs are enabled for this.
+
+One ngspice run of the same netlist, built from cells/odcw_dfsr_1.spice, drives every port with
+PWL ramps whose 20-80% time is the transition above, 5 ns apart. d toggles through the chain on
+clock edges. sb and rb are each pulsed low once with CLK low and once with CLK high, and the
+slower of the two is compared, as OpenSTA's arrival is the worst over the CLK level. Each arrival
+is the 50% crossing of the pin, taken from the 50% time of the clock edge that launched it, or
+from the edge of d, sb or rb less its input delay. Note that port d drives ff1/D directly, so
+both sides give ff1/D exactly the input delay of d. A row passes when
+|OpenSTA - ngspice| <= 10% of ngspice. The gate passes when every row passes and no pin
+or edge is missing from either side.
+
+## Running the gate
+
+You run every corner of the Makefile with `make timed-path`, or one corner with:
+
+```
+python3 -m odcw.timedpath --corner hot_low_supply --lib build/lib/odcw__hot_low_supply.lib --report reports/timed-path-hot_low_supply.md
+```
+
+The command exits 0 when the gate passes, 1 when it fails and 2 when a run or its output cannot
+be used. OpenSTA's output and the ngspice deck and log are kept in build/run/timed_path/<corner>.
+
+## Arrivals
+
+| pin | edge | path | OpenSTA (ps) | ngspice (ps) | error (%) | verdict |
+|---|---|---|---|---|---|---|
+| ff1/D | rise | input | 500.0 | 500.0 | +0.0 | pass |
+| ff1/D | fall | input | 500.0 | 500.0 | +0.0 | pass |
+| ff1/Q | rise | CLK | 367.8 | 362.2 | +1.5 | pass |
+| ff1/Q | fall | CLK | 461.4 | 452.5 | +2.0 | pass |
+| ff2/D | rise | CLK | 367.8 | 362.2 | +1.5 | pass |
+| ff2/D | fall | CLK | 461.4 | 452.5 | +2.0 | pass |
+| ff2/Q | rise | CLK | 367.8 | 362.2 | +1.5 | pass |
+| ff2/Q | rise | SET_B | 944.5 | 939.8 | +0.5 | pass |
+| ff2/Q | fall | CLK | 461.4 | 452.4 | +2.0 | pass |
+| ff3/D | rise | CLK | 367.8 | 362.2 | +1.5 | pass |
+| ff3/D | rise | SET_B | 944.5 | 939.8 | +0.5 | pass |
+| ff3/D | fall | CLK | 461.4 | 452.4 | +2.0 | pass |
+| ff3/Q | rise | CLK | 505.3 | 504.2 | +0.2 | pass |
+| ff3/Q | fall | CLK | 612.5 | 611.6 | +0.2 | pass |
+| ff3/Q | fall | RESET_B | 1307.6 | 1303.5 | +0.3 | pass |
+
+The gate passes.
+
+## SET_B and RESET_B at each CLK level
+
+The ngspice arrival of the table above is the greater of these.
+
+| pin | edge | path | CLK during the pulse | ngspice (ps) |
+|---|---|---|---|---|
+| ff2/Q | rise | SET_B | low | 840.9 |
+| ff2/Q | rise | SET_B | high | 939.8 |
+| ff3/D | rise | SET_B | low | 840.9 |
+| ff3/D | rise | SET_B | high | 939.8 |
+| ff3/Q | fall | RESET_B | low | 956.5 |
+| ff3/Q | fall | RESET_B | high | 1303.5 |
