@@ -224,3 +224,9 @@ def test_tables_pick_per_entry_and_name_the_inverted_output():
     assert groups["Q"]["rise_transition"] == [[pytest.approx(0.044)]]
     assert groups["Q"]["states"] == {"rise": [runs[2].state]}
     assert groups["Q_N"]["cell_fall"] == [[pytest.approx(0.240)]] and "cell_rise" not in groups["Q_N"]
+
+
+def test_garbled_measure_line_is_an_error(tmp_path):
+    text = "ODCW 0 BEGIN\nODCW 0 q_50 9.1x3E-10\nODCW END\n"
+    with pytest.raises(spice.SpiceError, match="not a float|does not parse"):
+        spice.parse_output(text, tmp_path / "deck.sp", tmp_path / "ngspice.out")
