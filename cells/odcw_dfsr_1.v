@@ -13,7 +13,7 @@ module odcw_dfsr_1 (CLK, D, RESET_B, SET_B, Q, Q_N);
   reg notifier;
 
   // named conditions: sdf_cond of the Liberty groups
-  wire sr_idle = SET_B & RESET_B;   // CLK min_pulse_width, when "SET_B&RESET_B"
+  wire sr_idle = SET_B & RESET_B;   // CLK min_pulse_width, D setup and hold, when "SET_B&RESET_B"
   wire rst_d1 = SET_B & D;          // RESET_B recovery/removal, when "SET_B&D"
   wire set_d0 = RESET_B & !D;       // SET_B recovery/removal, when "RESET_B&!D"
 
@@ -27,7 +27,7 @@ module odcw_dfsr_1 (CLK, D, RESET_B, SET_B, Q, Q_N);
   assign Q_N = (!RESET_B && !SET_B) ? 1'b0 : !iq;
 
   specify
-    // One delay inside every corner's table range; an SDF annotates the real ones.
+    // One delay or limit inside every corner's table range; an SDF annotates the real ones.
     (CLK => Q) = (0.5, 0.5);
     (CLK => Q_N) = (0.7, 0.5);
     (SET_B => Q) = (0.8, 0.8);
@@ -42,6 +42,8 @@ module odcw_dfsr_1 (CLK, D, RESET_B, SET_B, Q, Q_N);
     $removal(posedge RESET_B &&& rst_d1, posedge CLK &&& rst_d1, 0, notifier);
     $recovery(posedge SET_B &&& set_d0, posedge CLK &&& set_d0, 0, notifier);
     $removal(posedge SET_B &&& set_d0, posedge CLK &&& set_d0, 0, notifier);
+    $setup(D &&& sr_idle, posedge CLK &&& sr_idle, 0.1, notifier);
+    $hold(posedge CLK &&& sr_idle, D &&& sr_idle, 0.05, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -61,17 +61,17 @@ def status(tmp_path):
 
 
 def test_limit_exactly_met(tmp_path):
-    # 3080 + 300 + 200 + 20 = 3600 = run_limit
-    assert CELLS["odcw_dfsr_1"].run_limit == 3600
-    write(tmp_path, 3080, 200)
+    # 7480 + 300 + 200 + 20 = 8000 = run_limit
+    assert CELLS["odcw_dfsr_1"].run_limit == 8000
+    write(tmp_path, 7480, 200)
     assert status(tmp_path) == 0
 
 
 def test_one_run_over_limit(tmp_path, capsys):
-    write(tmp_path, 3080, 201)
+    write(tmp_path, 7480, 201)
     assert status(tmp_path) == 1
-    # 3080 + 300 + 201 + 20 = 3601: the table row is flagged
-    assert "3281 + 320 / 3600 **over**" in capsys.readouterr().out
+    # 7480 + 300 + 201 + 20 = 8001: the table row is flagged
+    assert "7681 + 320 / 8000 **over**" in capsys.readouterr().out
 
 
 def test_missing_verify_stats(tmp_path, capsys):

@@ -30,22 +30,31 @@ def entry(rec, key):
 def test_bench_counts_from_probe_log(corner):
     rec = record(corner)
     stats = json.loads((ROOT / "build" / "lib" / corner / "odcw_dfsr_1.stats.json").read_text())
-    # a pulse probe runs both stored levels or both CLK levels, a recovery or removal probe one point
+    # a pulse probe runs both stored levels or both CLK levels, any other probe one point
     searched = rec["entries"] + rec["midpoints"]
     from_log = sum(len(e["probes_ns"]) * (2 if ARCS[e["key"][0]].cls.endswith("pulse") else 1) for e in searched)
-    # a point run again after "Timestep too small" counts once more
-    assert stats["transient_runs"] + stats["transient_runs_cached"] == from_log + stats["retried_points"]
+    # a reference runs one point for each CLK transition of a recovery, setup or hold table, and a
+    # point run again after "Timestep too small" counts once more
+    references = {(e["key"][0], e["key"][1]) for e in searched if "reference_ps" in e}
+    assert stats["references"] == len(references)
+    assert stats["transient_runs"] + stats["transient_runs_cached"] == (from_log + stats["retried_points"]
+                                                                        + stats["references"])
     # every point of every table's own index is an entry, and the rest are midpoint checks
     grid = {(name, *p) for name, t in rec["tables"].items() for p in product(*t["axes_ns"])}
     assert {tuple(e["key"]) for e in rec["entries"]} == grid
     assert stats["entries"] == len(grid) and stats["midpoints"] == len(rec["midpoints"])
 
 
-def _recovery_deck(process, vdd, temp, release_before_ns, clk_slew=0.01, reset_slew=0.01):
-    """RESET_B held low from 0, D = 1, SET_B = 1; RESET_B rises `release_before_ns` before CLK (slews in ns)."""
+def _recovery_deck(process, vdd, temp, release_before_ns, clk_slew=0.01, reset_slew=0.01, deadline_ns=None):
+    """RESET_B held low from 0, D = 1, SET_B = 1; RESET_B rises `release_before_ns` before CLK (slews in ns).
+
+    Measures Q at the end and its 50% crossing, or with `deadline_ns` Q at that time.
+    """
     rc, r = clk_slew / 0.6, reset_slew / 0.6
-    t_clk = 2.0
+    t_clk = 4.0
     t_rel = t_clk - release_before_ns
+    late = (f"meas tran qdl find v(q) at={deadline_ns:.6f}n" if deadline_ns is not None
+            else f"meas tran qdl when v(q)={vdd / 2} rise=1")
     return "\n".join([
         "* second route: RESET_B recovery of odcw_dfsr_1, written out in the test",
         kit.model_header(process),
@@ -57,9 +66,21 @@ def _recovery_deck(process, vdd, temp, release_before_ns, clk_slew=0.01, reset_s
         f"VC c 0 PWL(0 0 {t_clk - rc / 2:.6f}n 0 {t_clk + rc / 2:.6f}n {vdd})",
         "X1 c d r s vg vg vp vp q qn odcw_dfsr_1",
         "CQ q 0 2f", "CQN qn 0 2f",
-        ".control", "tran 10p 5n",
-        "meas tran qend find v(q) at=4.9n", 'echo "ODCW 0 qend $&qend"',
+        ".control", "tran 10p 7n",
+        "meas tran qend find v(q) at=6.9n", 'echo "ODCW 0 qend $&qend"',
+        late, 'echo "ODCW 0 qdl $&qdl"',
         'echo "ODCW END"', ".endc", ".end"])
+
+
+def _recovery_takes(process, vdd, temp, folder, times, clk=0.01, reset=0.01):
+    """Whether Q takes D within 1.1 d_ref at each release time, d_ref from a release 3 ns early."""
+    ref = spice.run(_recovery_deck(process, vdd, temp, 3.0, clk, reset), folder / "ref")[0]
+    deadline = 4.0 + 1.1 * (ref["qdl"] * 1e9 - 4.0)
+    out = {}
+    for name, t in times.items():
+        got = spice.run(_recovery_deck(process, vdd, temp, t, clk, reset, deadline), folder / name)[0]
+        out[name] = got["qend"] > 0.9 * vdd and got["qdl"] > 0.5 * vdd
+    return out
 
 
 @pytest.mark.spice
@@ -69,10 +90,7 @@ def test_recovery_entry_second_route(corner, tmp_path):
     e = entry(record(corner), ["recovery/RESET_B", 0.01, 0.01])
     v = e["value_ns"]
     d = (e["resolution_ps"] + 5) / 1000
-    takes = {}
-    for name, t in (("plus", v + d), ("minus", v - d)):
-        out = spice.run(_recovery_deck(process, vdd, temp, t), tmp_path / name)
-        takes[name] = out[0]["qend"] > 0.9 * vdd
+    takes = _recovery_takes(process, vdd, temp, tmp_path, {"plus": v + d, "minus": v - d})
     assert takes == {"plus": True, "minus": False}, (v, takes)
 
 
@@ -90,11 +108,65 @@ def test_recovery_between_entries_second_route(corner, tmp_path):
     clk, reset = c0 + 0.3 * (c1 - c0), r0 + 0.7 * (r1 - r0)
     v = table.at(clk, reset)
     print(f"{corner}: CLK {clk:.4f} ns, RESET_B {reset:.4f} ns, V {v * 1000:.1f} ps")
-    takes = {}
-    for name, t in (("plus", v + 0.006), ("minus", v - 0.006)):
-        out = spice.run(_recovery_deck(process, vdd, temp, t, clk, reset), tmp_path / name)
-        takes[name] = out[0]["qend"] > 0.9 * vdd
+    takes = _recovery_takes(process, vdd, temp, tmp_path, {"plus": v + 0.006, "minus": v - 0.006}, clk, reset)
     assert takes == {"plus": True, "minus": False}, (v, takes)
+
+
+def _setup_deck(d_before_ns, level, deadline_ns=None):
+    """tt, 10 ps slews: the flop stores !level, D changes to `level` `d_before_ns` before CLK rises."""
+    r = 0.01 / 0.6
+    t_clk, t_d = 4.0, 4.0 - d_before_ns
+    stored = "VS s 0 PWL(0 0 {a}n 0 {b}n 1.8)" if level == 0 else "VR r 0 PWL(0 0 {a}n 0 {b}n 1.8)"
+    other = "VR r 0 1.8" if level == 0 else "VS s 0 1.8"
+    edge = "rise" if level else "fall"
+    late = (f"meas tran qdl find v(q) at={deadline_ns:.6f}n" if deadline_ns is not None
+            else f"meas tran qdl when v(q)=0.9 {edge}=1 td=3.5n")
+    return "\n".join([
+        "* second route: D setup of odcw_dfsr_1, written out in the test",
+        kit.model_header("tt"),
+        f'.include "{ROOT / "cells" / "odcw_dfsr_1.spice"}"',
+        ".option seed=1", ".temp 25", "VP vp 0 1.8", "VG vg 0 0",
+        stored.format(a=f"{0.2 - r / 2:.6f}", b=f"{0.2 + r / 2:.6f}"), other,
+        f"VD d 0 PWL(0 {1.8 * (1 - level)} {t_d - r / 2:.6f}n {1.8 * (1 - level)} {t_d + r / 2:.6f}n {1.8 * level})",
+        f"VC c 0 PWL(0 0 {t_clk - r / 2:.6f}n 0 {t_clk + r / 2:.6f}n 1.8)",
+        "X1 c d r s vg vg vp vp q qn odcw_dfsr_1",
+        "CQ q 0 2f", "CQN qn 0 2f",
+        ".control", "tran 10p 7n",
+        "meas tran qend find v(q) at=6.9n", 'echo "ODCW 0 qend $&qend"',
+        late, 'echo "ODCW 0 qdl $&qdl"',
+        'echo "ODCW END"', ".endc", ".end"])
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("sense, level", [("rise", 1), ("fall", 0)])
+def test_setup_entry_second_route(sense, level, tmp_path):
+    """The written setup at 10 ps slews against decks written out here, at V + 2 ps and V - 2 ps."""
+    v = entry(record("tt_025C_1v80"), [f"setup_{sense}/D", 0.01, 0.01])["value_ns"]
+    ref = spice.run(_setup_deck(3.0, level), tmp_path / "ref")[0]
+    deadline = 4.0 + 1.1 * (ref["qdl"] * 1e9 - 4.0)
+    ok = {}
+    for name, t in (("plus", v + 0.002), ("minus", v - 0.002)):
+        got = spice.run(_setup_deck(t, level, deadline), tmp_path / name)[0]
+        ends = got["qend"] > 1.62 if level else got["qend"] < 0.18
+        past = got["qdl"] > 0.9 if level else got["qdl"] < 0.9
+        ok[name] = ends and past
+    print(f"setup of D {sense} at 10 ps slews: V {v * 1000:.1f} ps, {ok}")
+    assert ok == {"plus": True, "minus": False}
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_recovery_removal_window_is_open(corner):
+    # recovery + removal of each pin and setup + hold of each D edge, at every point both tables hold
+    entries = {tuple(e["key"]): e["value_ns"] for e in record(corner)["entries"]}
+    pairs = [("recovery/RESET_B", "removal/RESET_B"), ("recovery/SET_B", "removal/SET_B"),
+             ("setup_rise/D", "hold_rise/D"), ("setup_fall/D", "hold_fall/D")]
+    for first, second in pairs:
+        shared = [(key, value, entries[(second, *key[1:])]) for key, value in entries.items()
+                  if key[0] == first and (second, *key[1:]) in entries]
+        assert len(shared) >= 9, (first, len(shared))
+        for key, a, b in shared:
+            assert a + b > 0, f"{key}: {first} {a * 1000:.1f} ps, {second} {b * 1000:.1f} ps"
+        print(f"{corner}: {first} + {second} > 0 at all {len(shared)} points the two tables share")
 
 
 def _width_deck(clk, width_ns):

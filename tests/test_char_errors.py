@@ -61,7 +61,8 @@ def test_failed_ngspice_run(tmp_path, capsys):
 def test_bracket_that_does_not_bracket(tmp_path, capsys):
     # SET_B width at 10 ps slew is about 120 ps; a bracket of 1 ps above the 16.7 ps floor, moved once, stays below it
     root = _cellset(tmp_path, (ROOT / "cells" / "odcw_dfsr_1.spice").read_text(),
-                    widenings=1, bracket_ns={"pulse": [0.0, 0.001], "recovery": [-0.5, 1.0], "removal": [-0.5, 1.0]})
+                    widenings=1, bracket_ns={"pulse": [0.0, 0.001], "recovery": [-0.5, 1.0], "removal": [-0.5, 1.0],
+                                   "setup": [-0.5, 1.0], "hold": [-0.5, 1.0]})
     status, err = _char(root, capsys)
     assert status == 1
     assert "('async_pulse/SET_B', 0.01)" in err and "does not bracket" in err and "after 1 widenings" in err

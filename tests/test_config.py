@@ -41,7 +41,7 @@ def cell(data):
 
 def test_real_files_load():
     cells = config.load_cells(ROOT / "cellset.yaml")
-    assert len(cells["odcw_dfsr_1"].arcs) == 8
+    assert len(cells["odcw_dfsr_1"].arcs) == 12
     assert set(config.load_corners(ROOT / "corners.yaml")) == {"tt_025C_1v80", "hot_low_supply", "cold_high_supply"}
 
 
@@ -97,7 +97,7 @@ def test_when_without_sdf_cond(tmp_path):
 
 
 def test_bracket_without_a_class(tmp_path):
-    # char.build_entries reads bracket_ns[pulse|recovery|removal]; a missing one must stop here
+    # char.build_entries reads bracket_ns of every search class; a missing one must stop here
     path = cellset(tmp_path, lambda d: d["defaults"]["bracket_ns"].pop("removal"))
     raises(path, "bracket_ns", "removal")
 

@@ -70,7 +70,7 @@ def test_pwl_monotonic_at_the_floor():
 
 
 def test_missing_stimulus_raises():
-    (p,) = measure.recovery(CELL, ARCS["recovery/RESET_B"], 0.01 * NS, 0.01 * NS, 50 * PS)
+    (p,) = measure.recovery(CELL, ARCS["recovery/RESET_B"], 0.01 * NS, 0.01 * NS, 50 * PS, {"take D": {"half": 300 * PS, "rail": 400 * PS}})
     del p.waves["D"]
     with pytest.raises(ValueError, match="no stimulus for D"):
         render([p], "recrem")
@@ -86,12 +86,12 @@ def test_one_reset_and_tran_per_point():
 
 def test_echo_names_every_expected_measure():
     pts = (measure.removal(CELL, ARCS["removal/SET_B"], 0.5 * NS, 0.01 * NS, 30 * PS)
-           + measure.recovery(CELL, ARCS["recovery/SET_B"], 0.5 * NS, 0.01 * NS, -30 * PS))
+           + measure.recovery(CELL, ARCS["recovery/SET_B"], 0.5 * NS, 0.01 * NS, -30 * PS, {"take D": {"half": 300 * PS, "rail": 400 * PS}}))
     text = render(pts, "recrem")
     echoed = re.findall(r'^echo "ODCW (\d+) (\w+) \$&(\w+)"$', text, flags=re.M)
     assert all(name == ref for _, name, ref in echoed)
     for i, p in enumerate(pts):
         assert [n for k, n, _ in echoed if int(k) == i] == measure.expected_names(p)
-    # removal: 3 end reads + 2 standing extremes; recovery: 3 end reads
+    # removal: 3 end reads + 2 standing extremes; recovery: 3 end reads + Q at its deadline
     assert measure.expected_names(pts[0]) == ["e0", "x0", "e1", "x1", "e2"]
-    assert measure.expected_names(pts[1]) == ["e0", "e1", "e2"]
+    assert measure.expected_names(pts[1]) == ["e0", "d0", "e1", "e2"]

@@ -118,7 +118,8 @@ def test_missing_points_file_fails(tmp_path):
 
 
 def test_command_prints_each_survivor_and_a_count(tmp_path, monkeypatch, capsys):
-    # every probe passes except V + (res + 5 ps) of SET_B removal, so its points survive as unsafe
+    # every probe passes except V + (res + 5 ps) of SET_B removal, so its points survive as unsafe;
+    # 12 arcs of 2 points each are drawn
     from odcw import cli, verify
     path, _ = library(tmp_path)
     folder = tmp_path / "build" / "lib" / CORNER.name
@@ -139,8 +140,8 @@ def test_command_prints_each_survivor_and_a_count(tmp_path, monkeypatch, capsys)
     out = capsys.readouterr().out
     assert status == 0
     assert out.count("SURVIVOR odcw_dfsr_1 removal/SET_B") == 2 and "unsafe: V+ fails" in out
-    assert "seed 5, tt_025C_1v80: 2 of 16 points off by more than res + 5 ps, 2 on the unsafe side" in out
-    assert "2 of 16 points off" in report.read_text()
+    assert "seed 5, tt_025C_1v80: 2 of 24 points off by more than res + 5 ps, 2 on the unsafe side" in out
+    assert "2 of 24 points off" in report.read_text()
 
 
 def test_command_without_a_library_fails(tmp_path, capsys):

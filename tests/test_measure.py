@@ -84,7 +84,7 @@ def test_async_pulse(arc, value):
 @pytest.mark.parametrize("pin, value", [("RESET_B", 0), ("SET_B", 1)])
 @pytest.mark.parametrize("t", [40 * PS, -40 * PS])
 def test_recovery_release_before_clk(pin, value, t):
-    (p,) = measure.recovery(CELL, ARCS[f"recovery/{pin}"], 0.5 * NS, 0.01 * NS, t)
+    (p,) = measure.recovery(CELL, ARCS[f"recovery/{pin}"], 0.5 * NS, 0.01 * NS, t, {"take D": {"half": 0.3 * NS, "rail": 0.4 * NS}})
     clk, rel = p.waves["CLK"].edges[0], p.waves[pin].edges[0]
     assert clk.t - rel.t == pytest.approx(t, rel=1e-9)
     assert clk.ramp == pytest.approx(0.5 * NS / 0.6, rel=1e-12)

@@ -285,3 +285,23 @@ def test_window_back_from_seconds_is_the_same_window():
     lo = 0.9896e-9 / 1e-9
     assert lo != 0.9896
     assert refine.decided(Value(None, lo=lo, hi=0.9956), (0.9896, 0.9956))
+
+
+def test_window_that_passes_early_and_fails_late_misses_its_table():
+    # one table's check at 0.255 ns finds its early end passing and its late end failing; the other
+    # table goes on and meets the bound
+    def line(s):
+        return 0.1 + 0.05 * s
+
+    grids = {"odd": grid_of([[0.01, 0.5, 1.5]], line), "even": grid_of([[0.01, 0.5, 1.5]], line)}
+    sim = Simulator(line)
+
+    def measure(requests):
+        out = sim(requests)
+        return [Value(None, note="200.0 ps passes and 211.0 ps fails") if r.name == "odd" and r.point == (0.255,)
+                else v for r, v in zip(requests, out)]
+
+    refine.refine(grids, measure, 4, {"odd": BOUND, "even": BOUND}, {"odd": RES, "even": RES})
+    assert grids["odd"].status == "missed"
+    assert grids["odd"].note == "200.0 ps passes and 211.0 ps fails at [0.255] ns"
+    assert grids["even"].status == "met"

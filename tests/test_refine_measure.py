@@ -66,10 +66,11 @@ def test_limit_outside_the_window_is_searched(limits, limit):
     assert limit - 1e-12 <= value.value <= limit + CELL.resolution_ps["recovery"] * PS / NS + 1e-12
 
 
-def test_window_that_passes_low_and_fails_high_is_an_error(monkeypatch):
+def test_window_that_passes_low_and_fails_high_is_a_note(monkeypatch):
+    # the limit is not one crossing here: the value carries why, and refine misses the table
     monkeypatch.setattr(char, "evaluate_probes", lambda runner, arcs, batch: [value < -0.1e-9 for _, value in batch])
-    with pytest.raises(CharError, match="passes"):
-        measure([Request(REC, (0.255, 0.01), -0.101, (-0.106, -0.095))])
+    (value,), _ = measure([Request(REC, (0.255, 0.01), -0.101, (-0.106, -0.095))])
+    assert value.value is None and value.note == "-106.0 ps passes and -95.0 ps fails"
 
 
 def test_window_below_the_floor_probes_its_high_end_only(limits):

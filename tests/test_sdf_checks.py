@@ -22,7 +22,9 @@ def test_dfsr_lines():
         ("WIDTH", "CLK", "posedge", "sr_idle"), ("WIDTH", "CLK", "negedge", "sr_idle"),
         ("WIDTH", "RESET_B", "negedge", None), ("WIDTH", "SET_B", "negedge", None),
         ("RECOVERY", "RESET_B", "posedge", "rst_d1"), ("REMOVAL", "RESET_B", "posedge", "rst_d1"),
-        ("RECOVERY", "SET_B", "posedge", "set_d0"), ("REMOVAL", "SET_B", "posedge", "set_d0")])
+        ("RECOVERY", "SET_B", "posedge", "set_d0"), ("REMOVAL", "SET_B", "posedge", "set_d0"),
+        ("SETUP", "D", "posedge", "sr_idle"), ("SETUP", "D", "negedge", "sr_idle"),
+        ("HOLD", "D", "posedge", "sr_idle"), ("HOLD", "D", "negedge", "sr_idle")])
     recovery = checks[("RECOVERY", "RESET_B", "posedge", "rst_d1")]
     assert (recovery.related_pin, recovery.related_edge, recovery.axes) == ("CLK", "posedge", ("related", "constrained"))
 

@@ -41,7 +41,7 @@ def test_incident_audits_clean(incident):
     slews = {name: entry.pins for name, entry in load_slews(incident["slews"]).items()}
     result = audit.audit(read.load(incident["sdf"]), library, instances(CASES / "strobe_top.v"), slews)
     assert result.clean, audit.render(result)
-    assert result.exact == result.lines == 16
+    assert result.exact == result.lines == 20
 
 
 def test_delay_kept(incident):

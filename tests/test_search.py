@@ -3,7 +3,7 @@
 import pytest
 
 from odcw.errors import SearchError
-from odcw.search import Entry, Stats, bisect
+from odcw.search import Entry, Stats, bisect, by_neighbours
 
 PS = 1e-12
 KEY = ("clock_pulse_high/CLK", 2)
@@ -140,3 +140,55 @@ def test_growing_bracket_doubles_each_widening():
     bisect([e], fake({KEY: -5.0}), 60, 2)
     assert e.widened == 2
     assert -5.0 <= e.value <= -5.0 + 0.01
+
+
+# neighbour brackets
+
+def _true_limit(name, point):
+    # rises along the first axis and falls along the second, all corners different
+    if name == "a":
+        return 100e-12 + 40e-12 * point[0] - 25e-12 * point[1] ** 2
+    return 300e-12 - 10e-12 * point[0]
+
+
+def _start(name, point, guess):
+    if guess is None:
+        return Entry((name, *point), lo=-500e-12, hi=1000e-12, resolution=1e-12)
+    return Entry((name, *point), lo=guess - 16e-12, hi=guess + 16e-12, resolution=1e-12, grow=True)
+
+
+def _run_with(log):
+    def run(wave):
+        log.append(sorted(e.key for e in wave))
+        bisect(wave, lambda batch: [value >= _true_limit(key[0], key[1:]) for key, value in batch], 24, 4)
+    return run
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_neighbour_waves_find_every_value(order):
+    axes = {"a": [[0.0, 1.0, 2.0], [0.0, 1.0, 3.0]], "b": [[0.0, 1.0, 2.0, 3.0]]}
+    log = []
+    found = by_neighbours({name: axes[name] for name in order}, _start, _run_with(log))
+    assert len(found) == 9 + 4
+    for key, e in found.items():
+        assert _true_limit(key[0], key[1:]) <= e.value <= _true_limit(key[0], key[1:]) + 1e-12, key
+
+    # the first wave holds one entry a table, each from its class bracket
+    assert log[0] == sorted([("a", 0.0, 0.0), ("b", 0.0)])
+    assert len(log) == 5
+
+
+def test_neighbour_bracket_that_misses_widens():
+    # the step from (0, 1) to (0, 3) is -200 ps, far outside a 32 ps bracket about the neighbour
+    axes = {"a": [[0.0], [0.0, 1.0, 3.0]]}
+    found = by_neighbours(axes, _start, _run_with([]))
+    e = found[("a", 0.0, 3.0)]
+    assert e.widened > 0
+    assert _true_limit("a", (0.0, 3.0)) <= e.value <= _true_limit("a", (0.0, 3.0)) + 1e-12
+
+
+def test_neighbour_probes_fewer_than_class_brackets():
+    axes = {"a": [[0.0, 1.0, 2.0], [0.0, 1.0]]}
+    found = by_neighbours(axes, _start, _run_with([]))
+    first = len(found[("a", 0.0, 0.0)].probes)
+    assert all(len(e.probes) < first for key, e in found.items() if key != ("a", 0.0, 0.0))

@@ -27,9 +27,12 @@ def level_at(wave: measure.Wave, t: float) -> int:
     return level
 
 
+REFS = {label: {"half": 0.3e-9, "rail": 0.4e-9} for label in ("take D", "write 0", "write 1")}
+
+
 def _probes(arc):
-    if arc.cls in ("recovery", "removal"):
-        return [measure.points_for(CELLS["odcw_dfsr_1"], arc, (s * 1e-9, c * 1e-9), t)
+    if arc.two_axes:
+        return [measure.points_for(CELLS["odcw_dfsr_1"], arc, (s * 1e-9, c * 1e-9), t, REFS)
                 for s in arc.slews for c in arc.constrained_slews for t in (-0.2e-9, 0.0, 0.3e-9)]
     return [measure.points_for(CELLS["odcw_dfsr_1"], arc, (s * 1e-9,), 1.0e-9 + s / 0.6 * 1e-9) for s in arc.slews]
 

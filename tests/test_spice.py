@@ -195,6 +195,19 @@ def test_point_failure_marks_only_that_point(tmp_path):
     assert out == {0: {"e0": 1.8}, 1: {spice.FAILED: 1.0}, 2: {"e0": 0.0001}}
 
 
+def test_point_failure_with_a_later_measure(tmp_path):
+    # a `when` measure after the aborted tran reads the partial data, the next finds no simulation
+    text = _TIMESTEP_OUT.replace("ODCW 1 e0 \n", 'ODCW 1 e0 \nhalf = 1.41e-09\nODCW 1 half 1.41E-09\n'
+                                 'Error: incomplete or empty netlist\n'
+                                 '       or no ".plot", ".print", or ".fourier" lines in batch mode;\n'
+                                 'no simulations run!\nODCW 1 rail 1.45E-09\n')
+    out = spice.parse_output(text, tmp_path / "deck.sp", tmp_path / "ngspice.out", point_failures=True)
+    assert out[1] == {spice.FAILED: 1.0}
+    with pytest.raises(spice.SpiceError):
+        spice.parse_output(text.replace("tran simulation(s) aborted", "Error: unknown subckt xdut"),
+                           tmp_path / "deck.sp", tmp_path / "ngspice.out", point_failures=True)
+
+
 def test_point_failure_is_an_error_without_the_flag(tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice error"):
         spice.parse_output(_TIMESTEP_OUT, tmp_path / "deck.sp", tmp_path / "ngspice.out")

@@ -135,13 +135,21 @@ def test_missed_table_needs_its_pending_row(tmp_path):
     tables = record(status="missed")["tables"]
     tables[REC]["worst_error_ps"], tables[REC]["worst_at_ns"] = 8.4, [0.255, 0.01]
     problems = verify.pending_problems("odcw_dfsr_1", CORNER.name, tables, listed(tmp_path, "plan:x not built yet: y\n"))
-    assert len(problems) == 1 and "+8.4 ps" in problems[0] and f"odcw:grid:{CORNER.name}/odcw_dfsr_1/{REC}" in problems[0]
-    key = f"odcw:grid:{CORNER.name}/odcw_dfsr_1/{REC}"
+    assert len(problems) == 1 and "+8.4 ps" in problems[0] and f"grid:odcw_dfsr_1:{CORNER.name}/{REC}" in problems[0]
+    key = f"grid:odcw_dfsr_1:{CORNER.name}/{REC}"
     assert verify.pending_problems("odcw_dfsr_1", CORNER.name, tables, listed(tmp_path, f"{key} missed: 8.4 ps\n")) == []
 
 
+def test_table_missed_on_a_window_names_why(tmp_path):
+    tables = record(status="missed")["tables"]
+    tables[REC]["worst_error_ps"], tables[REC]["worst_at_ns"] = None, None
+    tables[REC]["note"] = "-23.2 ps passes and -12.2 ps fails at [1.5, 1.0] ns"
+    (problem,) = verify.pending_problems("odcw_dfsr_1", CORNER.name, tables, listed(tmp_path, "plan:x not built yet: y\n"))
+    assert "(-23.2 ps passes and -12.2 ps fails at [1.5, 1.0] ns)" in problem
+
+
 def test_row_of_a_table_that_meets_the_bound_is_stale(tmp_path):
-    key = f"odcw:grid:{CORNER.name}/odcw_dfsr_1/{REC}"
+    key = f"grid:odcw_dfsr_1:{CORNER.name}/{REC}"
     problems = verify.pending_problems("odcw_dfsr_1", CORNER.name, record()["tables"],
                                        listed(tmp_path, f"{key} missed: 8.4 ps\n"))
     assert len(problems) == 1 and "meets the bound" in problems[0]
@@ -168,5 +176,5 @@ def test_record_with_an_axis_short_fails(monkeypatch, tmp_path):
 
 
 def test_grid_row_keeps_the_pending_rules(tmp_path):
-    key = f"odcw:grid:{CORNER.name}/odcw_dfsr_1/{REC}"
+    key = f"grid:odcw_dfsr_1:{CORNER.name}/{REC}"
     assert pending.problems(listed(tmp_path, f"{key} missed: +8.4 ps at 0.255, 0.01 ns after 4 passes\n")) == []

@@ -16,7 +16,7 @@ from . import deck, delay, kit, measure, refine, spice
 from .cache import Cache
 from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
-from .search import Entry, Stats, bisect
+from .search import Entry, Stats, bisect, by_neighbours
 
 CHUNK = 16
 NS = 1e-9
@@ -31,16 +31,23 @@ def header_comment(cell: Cell, corner: Corner) -> str:
         "Models: the FET files of the corner's section of sky130A libs.tech/combined/sky130.lib.spice.",
         "Stimuli: PWL ramps rail to rail in slew/0.6 (slew = 20-80%), edge times at 50% of vdd.",
         f"Outputs loaded with {cell.load_pf:g} pF; end state read {cell.settle_ns:g} ns after the last event.",
-        "Pass: Q, Q_N and the slave node end within 10% of their rails; where Q must stand, it never",
-        "crosses 50% of the swing. Each value is the least passing one found by bisection (res below).",
+        "Pass: Q, Q_N and the slave node end within 10% of their rails. Each value is the least",
+        "passing one found by bisection (res below).",
         "min_pulse_width: 50% width of a full-swing trapezoid. CLK high (rise_constraint) and low",
         "(fall_constraint): writing 0 and writing 1 must both pass. SET_B, RESET_B low (fall_constraint):",
         "with CLK low and CLK high, D at the other level, both must pass. A width equal to slew/0.6 is",
         "the narrowest full-swing pulse (edge-limited), not a cell limit.",
-        "recovery_rising: SET_B (RESET_B) released t before CLK rises, D at the other level: Q takes D.",
-        "removal_rising: released t after CLK rises: Q stays set (reset) and never crosses 50%.",
-        f"Resolution: pulse {cell.resolution_ps['pulse']:g} ps, recovery {cell.resolution_ps['recovery']:g} ps, "
-        f"removal {cell.resolution_ps['removal']:g} ps.",
+        "d_ref: CLK->Q from the 50% CLK edge, measured with the constrained event two bracket widths",
+        "away, at each related pin transition. Push-out bound 10%, glitch bound 10% of the swing.",
+        "recovery_rising: SET_B (RESET_B) released t before CLK rises, D at the other level: Q takes D,",
+        "past 50% by the edge + 1.1 d_ref, and ends within 10% of its rail.",
+        "removal_rising: released t after CLK rises: Q and Q_N never move more than 10% of the swing.",
+        "setup_rising of D (rise_constraint: D rises, fall_constraint: D falls): D changes t before CLK",
+        "rises, over the other stored level, and Q is past 50% by the edge + 1.1 d_ref.",
+        "hold_rising of D (rise_constraint: D rises after the edge, so Q holds 0): Q takes the level D held",
+        "at the edge as for setup, and stays within 10% of its rail from 1.1 times the reference's time",
+        "to reach it.",
+        "Resolution (ps): " + ", ".join(f"{k} {v:g}" for k, v in cell.resolution_ps.items()) + ".",
         "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
         "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint, a cell centre or a pulse",
         f"table's kink (at most {cell.refine_passes} passes), so every table carries its own index_1 and index_2.",
@@ -71,6 +78,7 @@ class RunStats:
     entries: int = 0
     midpoints: int = 0
     retried_points: int = 0
+    references: int = 0
 
     def as_dict(self) -> dict:
         return dict(self.__dict__)
@@ -82,7 +90,7 @@ def _class_of(arc: Arc) -> str:
 
 def axes(arc: Arc) -> list[list[float]]:
     """The starting index of an arc's table in ns: [related] or [related, constrained]."""
-    if arc.cls in ("recovery", "removal"):
+    if arc.two_axes:
         return [list(arc.slews), list(arc.constrained_slews)]
     return [list(arc.slews)]
 
@@ -101,6 +109,7 @@ class Runner:
     jobs: int
     cache: Cache | None
     stats: RunStats = field(default_factory=RunStats)
+    refs: dict = field(default_factory=dict)      # (arc, related slew) -> {point label: {"half", "rail"} (s)}
 
     def __post_init__(self):
         self.models = kit.model_header(self.corner.process)
@@ -187,13 +196,54 @@ def slews(key: tuple) -> tuple[float, ...]:
     return tuple(x * NS for x in key[1:])
 
 
+def reference_key(key: tuple) -> tuple:
+    """The d_ref of an entry depends on its related pin's transition only: (arc name, related slew)."""
+    return key[:2]
+
+
+def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
+    """Measure d_ref for every entry key that needs one and has none yet, in one batch a template.
+
+    The constrained event of a reference point stands two bracket widths from the edge, so its own
+    transition does not reach the edge; it is run at the arc's first constrained transition, and
+    every entry of one related transition shares the result.
+    """
+    wanted = []
+    for ref in dict.fromkeys(reference_key(key) for key in keys):
+        arc = arcs[ref[0]]
+        if ref in runner.refs or not arc.two_axes:
+            continue
+        index = (ref[1] * NS, arc.constrained_slews[0] * NS)
+        points = measure.reference_points(runner.cell, arc, index, runner.corner.vdd)
+        if not points:
+            continue
+        for p in points:
+            p.entry = f"{ref[0]} at related transition {ref[1]:g} ns, reference"
+        wanted.append((ref, arc, points))
+    by_kind: dict[str, list] = {}
+    for ref, arc, points in wanted:
+        by_kind.setdefault(deck.template_name(arc.cls), []).extend(points)
+    values = {kind: iter(runner.run(kind, points)) for kind, points in by_kind.items()}
+    for ref, arc, points in wanted:
+        got = [next(values[deck.template_name(arc.cls)]) for _ in points]
+        try:
+            runner.refs[ref] = measure.reference_delays(points, got, runner.corner.vdd, f"{runner.cell.name} {ref}")
+        except ValueError as exc:
+            raise CharError(f"{exc} at {runner.corner.name}") from exc
+    runner.stats.references += sum(len(points) for _, _, points in wanted)
+
+
 def evaluate_probes(runner: Runner, arcs: dict[str, Arc], batch) -> list[bool]:
-    """Pass/fail of each (entry key, value) probe: every point of the probe must pass."""
+    """Pass/fail of each (entry key, value) probe: every point of the probe must pass.
+
+    An entry that needs d_ref gets its reference points first, in a batch of their own.
+    """
+    references(runner, arcs, [key for key, _ in batch])
     by_kind: dict[str, list] = {}
     spans = []
     for key, value in batch:
         arc = arcs[key[0]]
-        points = measure.points_for(runner.cell, arc, slews(key), value)
+        points = measure.points_for(runner.cell, arc, slews(key), value, runner.refs.get(reference_key(key)))
         for p in points:
             p.entry = f"{key[0]}{list(key[1:])} at {value / PS:.3f} ps"
         kind = deck.template_name(arc.cls)
@@ -255,23 +305,21 @@ def result_dict(cell: Cell, corner: Corner, grids: dict[str, refine.Grid], delay
         group = {"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type}
         if arc.when:
             group["when"], group["sdf_cond"] = arc.when, arc.sdf_cond
-        if arc.cls in ("recovery", "removal"):
-            edge = "rise"   # SET_B and RESET_B are released by a rising edge
-            group[f"{edge}_constraint"] = grid.table().values.tolist()
-        else:
-            edge = "rise" if arc.sense == "high" else "fall"
-            group[f"{edge}_constraint"] = grid.table().values.tolist()
+        edge = arc.edge
+        group[f"{edge}_constraint"] = grid.table().values.tolist()
+        if not arc.two_axes:
             group[f"{edge}_edge_limited"] = [grid.values[(x,)].edge_limited for x in grid.axes[0]]
         for axis, values in enumerate(grid.axes, 1):
             group[f"index_{axis}"] = list(values)
             group[f"{edge}_index_{axis}"] = list(values)
 
-        # join a clock pin's high and low pulse in one timing group
+        # join a clock pin's high and low pulse, or D's rise and fall, in one timing group
         twin = next((c for c in constraints if c["pin"] == group["pin"] and c["timing_type"] == group["timing_type"]
-                     and c.get("when") == group.get("when") and c["related_pin"] == group["related_pin"]
-                     and arc.cls.endswith("pulse")), None)
+                     and c.get("when") == group.get("when") and c["related_pin"] == group["related_pin"]), None)
         if twin is not None:
-            for key in (f"{edge}_constraint", f"{edge}_edge_limited", f"{edge}_index_1"):
+            for key in (f"{edge}_constraint", f"{edge}_edge_limited", f"{edge}_index_1", f"{edge}_index_2"):
+                if key not in group:
+                    continue
                 if key in twin:
                     raise CharError(f"{cell.name}: two arcs write {key} of {arc.pin} {arc.timing_type}")
                 twin[key] = group[key]
@@ -352,8 +400,8 @@ def check_windows(runner: Runner, cell: Cell, arcs: dict[str, Arc], requests: li
             out.append(None)
             e.lo, e.hi = (e.hi, e.hi + width) if not hi_ok else (e.lo - width, e.lo)
         else:
-            raise CharError(f"{cell.name} at {runner.corner.name}: entry {e.key}: {e.lo / PS:.1f} ps passes "
-                            f"and {e.hi / PS:.1f} ps fails")
+            # the limit is not a single crossing here, so the table cannot be refined
+            out.append(refine.Value(None, note=f"{e.lo / PS:.1f} ps passes and {e.hi / PS:.1f} ps fails"))
     return out
 
 
@@ -404,7 +452,7 @@ def table_record(grid: refine.Grid, bound_ns: float, resolution_ns: float) -> di
     """A table's refinement: status, passes, bound, index, added points, and the checks of every pass
     as [point, kind, measured or None (within the window), interpolated] in ns."""
     worst = grid.worst()
-    return {"status": grid.status, "passes": grid.passes, "bound_ps": bound_ns * 1000,
+    return {"status": grid.status, "note": grid.note, "passes": grid.passes, "bound_ps": bound_ns * 1000,
             "resolution_ps": resolution_ns * 1000, "axes_ns": grid.axes,
             "added": [[axis, x, why] for axis, x, why in grid.added],
             "worst_error_ps": None if worst is None else worst.error / (PS / NS),
@@ -431,7 +479,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
 
     # search every entry of the starting grids
     runner = Runner(cell, corner, run_dir / corner.name / cell.name, jobs, cache)
-    entries, arcs = build_entries(cell)
+    arcs = arc_map(cell)
     searched: dict[tuple, Entry] = {}
     search_stats = Stats()
     start = time.monotonic()
@@ -446,7 +494,11 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
             raise CharError(f"{cell.name} at {corner.name}: ngspice failed: {exc}") from exc
         searched.update((e.key, e) for e in batch)
 
-    search(entries)
+    # each table's first entry from its class bracket, the others about a finished neighbour
+    by_neighbours({arc.name: axes(arc) for arc in cell.arcs},
+                  lambda name, point, guess: new_entry(cell, arcs[name], (name, *point),
+                                                       None if guess is None else guess / NS),
+                  search)
 
     # refine each table until its interval midpoints hold res + 5 ps
     def measure_points(requests: list[refine.Request]) -> list[refine.Value]:
@@ -478,9 +530,14 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     # write the library, the record and the counts
     result = result_dict(cell, corner, grids, delays, capacitances)
     on_grid = {(name, *p) for name, g in grids.items() for p in g.points()}
+    def logged(e: Entry) -> dict:
+        refs = runner.refs.get(reference_key(e.key))
+        return entry_record(e) | ({"reference_ps": {label: {k: v / PS for k, v in times.items()}
+                                                      for label, times in refs.items()}} if refs else {})
+
     record = {"result": result,
-              "entries": [entry_record(e) for key, e in searched.items() if key in on_grid],
-              "midpoints": [entry_record(e) for key, e in searched.items() if key not in on_grid],
+              "entries": [logged(e) for key, e in searched.items() if key in on_grid],
+              "midpoints": [logged(e) for key, e in searched.items() if key not in on_grid],
               "tables": {name: table_record(g, bound[name], resolution[name]) for name, g in grids.items()}}
     if delays:
         record["delay_states"] = [{"pin": g["pin"], "related_pin": g["related_pin"], "timing_type": g["timing_type"],

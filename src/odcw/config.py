@@ -9,7 +9,8 @@ import yaml
 
 from .errors import ConfigError
 
-ARC_CLASSES = ("clock_pulse", "async_pulse", "recovery", "removal")
+ARC_CLASSES = ("clock_pulse", "async_pulse", "recovery", "removal", "setup", "hold")
+SEARCH_CLASSES = ("pulse", "recovery", "removal", "setup", "hold")   # keys of resolution_ps and bracket_ns
 DELAY_TYPES = ("rising_edge", "preset", "clear")
 
 
@@ -34,12 +35,29 @@ class Arc:
     constrained_slews: tuple[float, ...] = ()  # constrained_pin_transition (recovery, removal)
     when: str | None = None
     sdf_cond: str | None = None
-    sense: str | None = None                 # clock_pulse: "high" or "low"
+    sense: str | None = None                 # clock_pulse: "high" or "low"; setup, hold: D's edge, "rise" or "fall"
 
     @property
     def timing_type(self) -> str:
         return {"clock_pulse": "min_pulse_width", "async_pulse": "min_pulse_width",
-                "recovery": "recovery_rising", "removal": "removal_rising"}[self.cls]
+                "recovery": "recovery_rising", "removal": "removal_rising",
+                "setup": "setup_rising", "hold": "hold_rising"}[self.cls]
+
+    @property
+    def edge(self) -> str:
+        """The table of the arc in its timing group: "rise" or "fall" (rise_constraint, fall_constraint)."""
+        if self.cls in ("recovery", "removal"):
+            return "rise"        # SET_B and RESET_B are released by a rising edge
+        if self.cls == "clock_pulse":
+            return "rise" if self.sense == "high" else "fall"
+        if self.cls == "async_pulse":
+            return "fall"
+        return self.sense
+
+    @property
+    def two_axes(self) -> bool:
+        """A table over related and constrained pin transition."""
+        return self.cls in ("recovery", "removal", "setup", "hold")
 
     @property
     def name(self) -> str:
@@ -191,10 +209,12 @@ def _arc(row: dict, where: str, pins: set[str]) -> Arc:
     sense = row.get("sense")
     if cls == "clock_pulse" and sense not in ("high", "low"):
         raise ConfigError(f"{where}: clock_pulse needs `sense: high` or `sense: low`")
+    if cls in ("setup", "hold") and sense not in ("rise", "fall"):
+        raise ConfigError(f"{where}: {cls} needs `sense: rise` or `sense: fall` (the edge of its pin)")
     when, sdf_cond = row.get("when"), row.get("sdf_cond")
     if (when is None) != (sdf_cond is None):
         raise ConfigError(f"{where}: `when` and `sdf_cond` go together")
-    constrained = _grid(row, "constrained_slews", where) if cls in ("recovery", "removal") else ()
+    constrained = _grid(row, "constrained_slews", where) if cls in ("recovery", "removal", "setup", "hold") else ()
     return Arc(cls=cls, pin=pin, related=related, slews=_grid(row, "slews", where),
                constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense)
 
@@ -280,11 +300,11 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             if pin not in inputs:
                 raise ConfigError(f"{where}.roles: {key} pin {pin} is not an input")
         res = _get(row, "resolution_ps", dict, where)
-        for key in ("pulse", "recovery", "removal"):
+        for key in SEARCH_CLASSES:
             if _get(res, key, float, f"{where}.resolution_ps") <= 0:
                 raise ConfigError(f"{where}.resolution_ps: `{key}` must be above 0 ps")
         brackets = _get(row, "bracket_ns", dict, where)
-        for key in ("pulse", "recovery", "removal"):
+        for key in SEARCH_CLASSES:
             pair = _get(brackets, key, list, f"{where}.bracket_ns")
             if (len(pair) != 2 or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in pair)
                     or not pair[0] < pair[1]):
@@ -306,10 +326,10 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             ff=_get(row, "ff", dict, where), both_active=_get(row, "both_active", dict, where),
             area=_get(row, "area", float, where), load_pf=_get(row, "load_pf", float, where),
             settle_ns=_get(row, "settle_ns", float, where),
-            resolution_ps={k: float(res[k]) for k in ("pulse", "recovery", "removal")},
+            resolution_ps={k: float(res[k]) for k in SEARCH_CLASSES},
             max_rounds=_get(row, "max_rounds", int, where), widenings=_get(row, "widenings", int, where),
             run_limit=_get(row, "run_limit", int, where), arcs=arcs,
-            bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in ("pulse", "recovery", "removal")},
+            bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in SEARCH_CLASSES},
             refine_passes=passes, refine_bracket_ps=float(refine["bracket_ps"]), delays=delays)
     if not cells:
         raise ConfigError(f"{path}: no cell")

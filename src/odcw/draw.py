@@ -33,11 +33,7 @@ class Drawn:
 
 def edge(arc: Arc) -> str:
     """The table of an arc in its timing group: rise_constraint or fall_constraint."""
-    if arc.cls in ("recovery", "removal"):
-        return "rise_constraint"
-    if arc.cls == "clock_pulse":
-        return "rise_constraint" if arc.sense == "high" else "fall_constraint"
-    return "fall_constraint"
+    return f"{arc.edge}_constraint"
 
 
 def written_tables(cell: Cell, lib: Path) -> dict[str, Table | None]:
@@ -96,7 +92,7 @@ def listed_points(path: Path, cells: dict[str, Cell]) -> dict[tuple[str, str], l
         if arc is None:
             raise ConfigError(f"{where}: {row['cell']} has no arc {row['arc']!r}")
         slews = row["slews"]
-        axes = 2 if arc.cls in ("recovery", "removal") else 1
+        axes = 2 if arc.two_axes else 1
         if (not isinstance(slews, list) or len(slews) != axes
                 or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0 for v in slews)):
             raise ConfigError(f"{where}: slews must be {axes} positive numbers in ns, got {slews!r}")

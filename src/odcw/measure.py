@@ -1,13 +1,16 @@
 """Stimuli and pass/fail criteria."""
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .config import Arc, Cell
 
 RAMP_PER_SLEW = 1 / 0.6       # 20-80% slew -> 0-100% ramp
 END_BAND = 0.10               # end state within 10% of the rail
 STAND_BAND = 0.50             # a standing output never crosses half the swing
+GLITCH_BAND = 0.10            # removal and hold: an output moves at most 10% of the swing
+PUSH_OUT = 0.10               # recovery and setup: Q is past 50% by the reference event + 1.1 d_ref
+REFERENCE_WIDTHS = 2          # a reference point moves its event this many bracket widths away
 INIT_RELEASE = 0.2e-9         # 50% time of the release that fixes the stored level
 INIT_SLEW = 0.01e-9           # slew of that release
 INIT_SETTLE = 0.5e-9          # wait before the first event's ramp
@@ -47,7 +50,10 @@ class Wave:
 class Check:
     node: str          # deck node name, e.g. "q" or "xdut.sa"
     level: int         # expected logic level at the end
-    standing: bool = False
+    standing: bool = False         # also never further than `band` of the swing from the level
+    band: float = STAND_BAND
+    since: float | None = None     # start of the standing window (s), else the point's t_watch
+    deadline: float | None = None  # past 50% towards the level by this time (s)
 
 
 @dataclass
@@ -134,31 +140,128 @@ def _release(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, offset: f
     return waves, t_clk, t_end
 
 
-def recovery(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, t: float) -> list[Point]:
-    """The point of a SET_B (RESET_B) release `t` before the CLK rising edge."""
+def _data_change(cell: Cell, clock_slew: float, data_slew: float, offset: float, level: int,
+                 stored: int) -> tuple[dict, float, float]:
+    """Waves of a D edge to `level` at t_clk + offset over a stored level, with t_clk and the end time."""
+    rc, rd = ramp(clock_slew), ramp(data_slew)
+    base = _start() + max(rc, rd) / 2
+    t_clk = base + max(-offset, 0.0)
+    t_data = t_clk + offset
+    waves = _init(cell, stored)
+    waves[cell.data] = Wave(1 - level, [Edge(t_data, rd, level)])
+    waves[cell.clock] = Wave(0, [Edge(t_clk, rc, 1)])
+    t_end = max(t_clk + rc / 2, t_data + rd / 2) + cell.settle_ns * 1e-9
+    return waves, t_clk, t_end
+
+
+def _q(cell: Cell) -> str:
+    return node(next(pin for pin, function in cell.outputs.items() if function == "IQ"))
+
+
+def deadline(t_event: float, d_ref: float) -> float:
+    """Latest time Q may pass 50%: the reference event (an edge, or a latch's data event) + 1.1 d_ref."""
+    return t_event + (1 + PUSH_OUT) * d_ref
+
+
+def recovery(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, t: float, refs: dict) -> list[Point]:
+    """The point of a SET_B (RESET_B) release `t` before the CLK rising edge: Q takes D within 1.1 d_ref."""
     value = 1 if arc.pin == cell.set_pin else 0
     waves, t_clk, t_end = _release(cell, arc, clock_slew, pin_slew, -t)
-    return [Point("take D", waves, t_end, t_clk, _outputs(cell, 1 - value))]
+    checks = [replace(c, deadline=deadline(t_clk, refs["take D"]["half"])) if c.node == _q(cell) else c
+              for c in _outputs(cell, 1 - value)]
+    return [Point("take D", waves, t_end, t_clk, checks)]
 
 
 def removal(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, t: float) -> list[Point]:
-    """The point of a SET_B (RESET_B) release `t` after the CLK rising edge, with Q checked as standing."""
+    """The point of a SET_B (RESET_B) release `t` after the CLK rising edge: Q and Q_N never move more
+    than 10% of the swing from their set (reset) levels."""
     value = 1 if arc.pin == cell.set_pin else 0
     waves, t_clk, t_end = _release(cell, arc, clock_slew, pin_slew, t)
     watch = t_clk - ramp(clock_slew) / 2
-    return [Point("stay", waves, t_end, watch, _outputs(cell, value, standing=True))]
+    checks = [replace(c, band=GLITCH_BAND) if c.standing else c for c in _outputs(cell, value, standing=True)]
+    return [Point("stay", waves, t_end, watch, checks)]
 
 
-def points_for(cell: Cell, arc: Arc, index: tuple[float, ...], value: float) -> list[Point]:
-    """Points of one probe; `index` holds the entry's transitions in seconds (related[, constrained])."""
+def setup(cell: Cell, arc: Arc, clock_slew: float, data_slew: float, t: float, refs: dict) -> list[Point]:
+    """The point of a D edge (the arc's sense) `t` before the CLK rising edge, over the other stored
+    level: Q takes D within 1.1 d_ref."""
+    level = 1 if arc.sense == "rise" else 0
+    label = f"write {level}"
+    waves, t_clk, t_end = _data_change(cell, clock_slew, data_slew, -t, level, 1 - level)
+    checks = [replace(c, deadline=deadline(t_clk, refs[label]["half"])) if c.node == _q(cell) else c
+              for c in _outputs(cell, level)]
+    return [Point(label, waves, t_end, t_clk, checks)]
+
+
+def hold(cell: Cell, arc: Arc, clock_slew: float, data_slew: float, t: float, refs: dict) -> list[Point]:
+    """The point of a D edge (the arc's sense) `t` after the CLK rising edge, over the other stored
+    level: Q takes the level D held at the edge, past 50% within 1.1 d_ref, and once within 1.1 times
+    the reference's time to reach 10% of its rail, it stays within 10% of that rail to the end."""
+    level = 0 if arc.sense == "rise" else 1
+    label = f"write {level}"
+    waves, t_clk, t_end = _data_change(cell, clock_slew, data_slew, t, 1 - level, 1 - level)
+    late = {"deadline": deadline(t_clk, refs[label]["half"]), "since": deadline(t_clk, refs[label]["rail"])}
+    checks = [replace(c, standing=True, band=GLITCH_BAND, **late) if c.node == _q(cell) else c
+              for c in _outputs(cell, level)]
+    return [Point(label, waves, t_end, t_clk, checks)]
+
+
+def reference_points(cell: Cell, arc: Arc, index: tuple[float, ...], vdd: float) -> list[Point]:
+    """Points that measure d_ref, CLK->Q from the edge, with the constrained event a bracket width away.
+
+    Each point's label is the label of the probe point that uses its d_ref. Removal needs none.
+    """
+    if arc.cls not in ("recovery", "setup", "hold"):
+        return []
+    low, high = cell.bracket_ns[arc.cls]
+    away = (high - low) * REFERENCE_WIDTHS * 1e-9
+    late = {label: {"half": 0.0, "rail": 0.0} for label in ("take D", "write 0", "write 1")}
+    probe = {"recovery": recovery, "setup": setup, "hold": hold}[arc.cls]
+    out = []
+    for p in probe(cell, arc, index[0], index[1], away, late):
+        q = next(c for c in p.checks if c.node == _q(cell))
+        edge = "rise" if q.level == 1 else "fall"
+        start = p.t_watch - ramp(index[0]) / 2
+        rail = (1 - GLITCH_BAND) * vdd if q.level == 1 else GLITCH_BAND * vdd
+        extra = [("half", f"when v({q.node})={0.5 * vdd:.6g} {edge}=1 td={start:.6e}"),
+                 ("rail", f"when v({q.node})={rail:.6g} {edge}=1 td={start:.6e}")]
+        out.append(Point(p.label, p.waves, p.t_end, p.t_watch, [Check(c.node, c.level) for c in p.checks],
+                         extra=extra))
+    return out
+
+
+def reference_delays(points: list[Point], values: list[dict[str, float]], vdd: float, entry: str) -> dict[str, dict]:
+    """Each reference point's times (s) from the edge: Q past 50% (`half`, d_ref) and within 10% of its
+    rail (`rail`), by label. A point that does not end as it writes is an error."""
+    out = {}
+    for p, got in zip(points, values, strict=True):
+        if not passes(p, got, vdd):
+            raise ValueError(f"{entry}: reference point {p.label} does not end in the state it writes: {got}")
+        times = {name: got[name] - p.t_watch for name in ("half", "rail")}
+        if not 0 < times["half"] < times["rail"]:
+            raise ValueError(f"{entry}: reference point {p.label} gives d_ref {times['half']:.4g} s and "
+                             f"{times['rail']:.4g} s to the rail")
+        out[p.label] = times
+    return out
+
+
+def points_for(cell: Cell, arc: Arc, index: tuple[float, ...], value: float, refs: dict | None = None) -> list[Point]:
+    """Points of one probe; `index` holds the entry's transitions in seconds (related[, constrained]).
+
+    Recovery, setup and hold take `refs`, the d_ref (s) of each point label from reference_points.
+    """
     if arc.cls == "clock_pulse":
         return clock_pulse(cell, arc, index[0], value)
     if arc.cls == "async_pulse":
         return async_pulse(cell, arc, index[0], value)
     if arc.cls == "recovery":
-        return recovery(cell, arc, index[0], index[1], value)
+        return recovery(cell, arc, index[0], index[1], value, refs)
     if arc.cls == "removal":
         return removal(cell, arc, index[0], index[1], value)
+    if arc.cls == "setup":
+        return setup(cell, arc, index[0], index[1], value, refs)
+    if arc.cls == "hold":
+        return hold(cell, arc, index[0], index[1], value, refs)
     raise ValueError(f"unknown arc class {arc.cls}")
 
 
@@ -178,8 +281,12 @@ def measures(i: int, point: Point) -> list[str]:
         lines.append(f'echo "ODCW {i} {name} $&{name}"')
         if check.standing:
             kind = "max" if check.level == 0 else "min"
-            lines.append(f"meas tran x{j} {kind} v({check.node}) from={point.t_watch:.6e} to={point.t_end:.6e}")
+            since = point.t_watch if check.since is None else check.since
+            lines.append(f"meas tran x{j} {kind} v({check.node}) from={since:.6e} to={point.t_end:.6e}")
             lines.append(f'echo "ODCW {i} x{j} $&x{j}"')
+        if check.deadline is not None:
+            lines.append(f"meas tran d{j} find v({check.node}) at={check.deadline:.6e}")
+            lines.append(f'echo "ODCW {i} d{j} $&d{j}"')
     for name, arguments in point.extra:
         lines.append(f"meas tran {name} {arguments}")
         lines.append(f'echo "ODCW {i} {name} $&{name}"')
@@ -192,6 +299,8 @@ def expected_names(point: Point) -> list[str]:
         names.append(f"e{j}")
         if check.standing:
             names.append(f"x{j}")
+        if check.deadline is not None:
+            names.append(f"d{j}")
     return names + [name for name, _ in point.extra]
 
 
@@ -199,7 +308,7 @@ def passes(point: Point, values: dict[str, float], vdd: float) -> bool:
     """True when every check of the point holds at supply `vdd`."""
     # Round the band edges to 1 nV, because ngspice prints 6 digits and a reading on an edge must pass.
     high, low = round((1 - END_BAND) * vdd, 9), round(END_BAND * vdd, 9)
-    half = round(STAND_BAND * vdd, 9)
+    half = round(0.5 * vdd, 9)
     for j, check in enumerate(point.checks):
         end = values[f"e{j}"]
         if check.level == 1 and end < high:
@@ -208,8 +317,12 @@ def passes(point: Point, values: dict[str, float], vdd: float) -> bool:
             return False
         if check.standing:
             extreme = values[f"x{j}"]
-            if check.level == 1 and extreme < half:
+            if check.level == 1 and extreme < round((1 - check.band) * vdd, 9):
                 return False
-            if check.level == 0 and extreme > half:
+            if check.level == 0 and extreme > round(check.band * vdd, 9):
+                return False
+        if check.deadline is not None:
+            at = values[f"d{j}"]
+            if (check.level == 1 and at < half) or (check.level == 0 and at > half):
                 return False
     return True

@@ -14,11 +14,16 @@ SAME = 1e-9         # ns; window ends this close are one, as a window comes back
 
 @dataclass(frozen=True)
 class Value:
-    """A measured limit (ns), or only the window it was shown to lie in (lo < limit <= hi)."""
+    """A measured limit (ns), or only the window it was shown to lie in (lo < limit <= hi).
+
+    `note` says why a window check gave no answer (the early end passes while the late end fails);
+    the table is then a miss.
+    """
     value: float | None
     edge_limited: bool = False
     lo: float | None = None
     hi: float | None = None
+    note: str | None = None
 
 
 @dataclass(frozen=True)
@@ -56,6 +61,7 @@ class Grid:
     history: list[list[Check]] = field(default_factory=list)     # the checks of every pass
     passes: int = 0
     status: str = "open"            # open, met or missed
+    note: str | None = None         # why a missed table could not be refined
 
     def table(self) -> Table:
         if len(self.axes) == 1:
@@ -255,11 +261,18 @@ def refine(grids: dict[Hashable, Grid], measure: Measure, passes: int,
                     seen.add(point)
                     batch.append(Request(name, point, guess, span))
         for request, got in zip(batch, _measure(measure, batch)):
+            if got.note is not None:
+                grid = grids[request.name]
+                grid.status, grid.passes = "missed", done
+                grid.note = grid.note or f"{got.note} at {list(request.point)} ns"
+                continue
             grids[request.name].values[request.point] = got
 
         # compare each with the interpolation
         fill = []
         for name, grid in open_grids.items():
+            if grid.status == "missed":
+                continue
             grid.checks = [Check(point, axis, grid.values[point].value, grid.at(point), kind)
                            for axis, point, kind in planned[name]]
             late = [c.point for c in grid.checks

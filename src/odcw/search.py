@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from itertools import product
 from typing import Callable, Hashable
 
 from .errors import SearchError
@@ -117,3 +118,41 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
             if e.hi - e.lo <= e.resolution:
                 e.value = e.hi
     return entries
+
+
+def by_neighbours(axes_of: dict[Hashable, list[list[float]]],
+                  start: Callable[[Hashable, tuple, float | None], Entry],
+                  run: Callable[[list[Entry]], None]) -> dict[tuple, Entry]:
+    """Search every point of every table in waves; return the entries by (name, *point).
+
+    The first point of each table starts from `start(name, point, None)`, its class bracket. Each
+    later wave takes every point next to a finished one along one axis, from
+    `start(name, point, value)` centred on the value of that neighbour (the first along the axes,
+    lower index first). `run` searches one wave, all tables together.
+    """
+    def neighbours(axes: list[list[float]], point: tuple) -> list[tuple]:
+        out = []
+        for axis, values in enumerate(axes):
+            i = values.index(point[axis])
+            for j in (i - 1, i + 1):
+                if 0 <= j < len(values):
+                    out.append(point[:axis] + (values[j],) + point[axis + 1:])
+        return out
+
+    done: dict[tuple, Entry] = {}
+    wave = [start(name, tuple(a[0] for a in axes), None) for name, axes in axes_of.items()]
+    while wave:
+        run(wave)
+        for e in wave:
+            if e.value is None:
+                raise SearchError(f"entry {e.key}: the search returned no value")
+            done[e.key] = e
+        wave = []
+        for name, axes in axes_of.items():
+            for point in product(*axes):
+                if (name, *point) in done:
+                    continue
+                finished = [done[(name, *q)] for q in neighbours(axes, point) if (name, *q) in done]
+                if finished:
+                    wave.append(start(name, point, finished[0].value))
+    return done

@@ -29,6 +29,10 @@ _CONSEQUENCE_RES = [
     re.compile(r"^Error: measure\s+\w+\s+\w+\(\w+\) : out of interval$"),
     re.compile(r"^Error: &\w+: no such variable\.$"),
     re.compile(r"^\s*meas tran \w+ .* failed!$"),
+    # a measure run after the aborted tran finds no simulation
+    re.compile(r"^Error: incomplete or empty netlist$"),
+    re.compile(r'^\s*or no "\.plot", "\.print", or "\.fourier" lines in batch mode;$'),
+    re.compile(r"^no simulations run!$"),
 ]
 FAILED = "_failed"   # a failed point's values are {FAILED: 1.0}
 
@@ -201,12 +205,22 @@ def run_cached(
     except OSError as exc:
         raise SpiceError(deck, f"cannot run {NGSPICE!r}: {exc}") from exc
     text = log.read_bytes().decode("utf-8", errors="replace")
+    result = None
     if proc.returncode != 0:
-        first = next((ln for ln in text.splitlines()
-                      if not _TITLE_RE.match(ln) and any(rx.search(ln) for rx in _ERROR_RES)), None)
-        detail = f"; first error line: {first!r}" if first else ""
-        raise SpiceError(deck, f"ngspice exit status {proc.returncode}; see {log}{detail}")
-    result = parse_output(text, deck, log, expect, point_failures)
+        # A measure after an aborted tran can end the run with status 1; that is a point to run
+        # again only where every error line belongs to a point that stopped on its time step.
+        if point_failures:
+            try:
+                result = parse_output(text, deck, log, expect, point_failures)
+            except SpiceError:
+                result = None
+        if result is None or not any(FAILED in values for values in result.values()):
+            first = next((ln for ln in text.splitlines()
+                          if not _TITLE_RE.match(ln) and any(rx.search(ln) for rx in _ERROR_RES)), None)
+            detail = f"; first error line: {first!r}" if first else ""
+            raise SpiceError(deck, f"ngspice exit status {proc.returncode}; see {log}{detail}")
+    else:
+        result = parse_output(text, deck, log, expect, point_failures)
     if cache is not None and key is not None:
         cache.put(key, result)
     return result, False

@@ -181,10 +181,10 @@ def pending_problems(cell: str, corner: str, tables: dict, rows: list[pending.Ro
     out = []
     listed = {row.key: row for row in rows}
     for name, table in tables.items():
-        key = f"odcw:grid:{corner}/{cell}/{name}"
+        key = f"grid:{cell}:{corner}/{name}"
         if table["status"] == "missed" and key not in listed:
-            out.append(f"{cell} {name} at {corner} missed the bound between grid points "
-                       f"({table['worst_error_ps']:+.1f} ps at {table['worst_at_ns']} ns) and has no row {key}")
+            why = table.get("note") or f"{table['worst_error_ps']:+.1f} ps at {table['worst_at_ns']} ns"
+            out.append(f"{cell} {name} at {corner} missed the bound between grid points ({why}) and has no row {key}")
         if table["status"] != "missed" and key in listed:
             out.append(f"{key} stands in the pending list, but the table meets the bound")
     return out
@@ -232,7 +232,8 @@ def report(corner: Corner, per_cell: dict, command: str) -> str:
             added = len(t["added"])
             state = {"met": f"met after {t['passes']} pass{'es' if t['passes'] != 1 else ''}, "
                             f"{added} point{'s' if added != 1 else ''} added",
-                     "missed": f"**missed** after {t['passes']} passes: left out of the library"}[t["status"]]
+                     "missed": f"**missed** after {t['passes']} passes: left out of the library"
+                               + (f" ({t['note']})" if t.get("note") else "")}[t["status"]]
             first, last = _checks(t, 0), _checks(t, -1)
             grid = [r for r in rows if r.key[0] == arc and r.on_grid]
             between = [r for r in rows if r.key[0] == arc and not r.on_grid]

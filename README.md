@@ -146,8 +146,8 @@ hot_low_supply and cold_high_supply are both missing, and none of the three corn
 
 ### Stimuli
 
-A probe is one value of one table entry, either a pulse width or a release time before or after the
-clock edge. It expands into points, and each point is one transient run with its own PWL stimuli. A
+A probe is one value of one table entry, either a pulse width or the time of an event (a release of
+SET_B or RESET_B, or a change of D) before or after the clock edge. It expands into points, and each point is one transient run with its own PWL stimuli. A
 probe passes only if every one of its points passes.
 
 A slew is the 20-80% transition time, as the library's thresholds declare. Each PWL ramp runs rail to
@@ -162,25 +162,42 @@ every point, which is 0.5 ns after the end of the initial release of a width poi
 | CLK high width | D = L with CLK low from 0, so the master holds L, then CLK rises and falls after the width. One point writes L = 0 and one writes L = 1, each over a stored !L. | Q = L |
 | CLK low width | CLK high from 0 and both latches forced to !L, D = L, then CLK falls and rises after the width. One point writes 0 and one writes 1. | Q = L |
 | SET_B (RESET_B) low width | A low pulse over the opposite stored level, with D at the opposite level, once at CLK low and once at CLK high. | Q set (reset) |
-| SET_B (RESET_B) recovery | The pin is released t before CLK rises, with D at the other level. | Q takes D |
-| SET_B (RESET_B) removal | The pin is released t after CLK rises, with D at the other level. | Q stays set (reset) |
+| SET_B (RESET_B) recovery | The pin is released t before CLK rises, with D at the other level. | Q takes D, past 50% by the edge + 1.1 d_ref |
+| SET_B (RESET_B) removal | The pin is released t after CLK rises, with D at the other level. | Q and Q_N stay within 10% of the set (reset) levels |
+| D setup | D changes to L t before CLK rises, over a stored !L. One point writes 0 and one writes 1. | Q takes L, past 50% by the edge + 1.1 d_ref |
+| D hold | D holds L at the edge and changes t after it, over a stored !L. One point for each L. | Q takes L as for setup, and stays within 10% of its rail once the reference had reached it (times 1.1) |
 
 Because D holds the opposite level, a master that is open to D (CLK low) works against the set or
 reset, so an asynchronous width differs between the two clock levels. At tt_025C_1v80 and 10 ps slew,
 a 300 ps RESET_B pulse resets the flip-flop with CLK low only
 (tests/test_built_figures.py::test_reset_width_differs_by_clock_level, doc/design_review.rst row 2R-4).
 
-The clock widths carry `when` "SET_B&RESET_B". The recovery and removal arcs of RESET_B carry `when`
+The clock widths, D setup and D hold carry `when` "SET_B&RESET_B". The recovery and removal arcs of RESET_B carry `when`
 "SET_B&D" and those of SET_B carry "RESET_B&!D", which are the side-pin levels that the decks hold
 (tests/test_side_states.py).
 
 ### Pass/fail criteria
 
-Pass or fail is read from end-state values only, with `meas tran ... find v(node) at=t` and with `min`
-or `max` over a window. Q, Q_N and the inner node of the slave latch must end within 10% of their rails
-at the end of the settle window, 2 ns after the last event. Where Q must stand (removal), Q and Q_N
-must also never cross 50% of the swing from the start of the CLK ramp. No crossing is measured, so no
-measure can be missing on the failing side.
+Every point ends with Q, Q_N and the inner node of the slave latch within 10% of their rails, 2 ns
+after the last event, read with `meas tran ... find v(node) at=t`. A width point needs nothing more.
+
+Recovery, removal, setup and hold bound the delay that a timed path sees downstream, so a value in
+the library is never a release or data time at which CLK->Q is pushed out without limit. Each table
+entry first has a reference: the same point with its event two bracket widths (3 ns) away from the
+edge, where the event cannot disturb the capture. Its Q crossings give d_ref, CLK->Q from the 50%
+edge, and the time Q takes to reach 10% of its rail. The reference runs at the entry's CLK transition
+and the arc's first constrained transition, and the entries of one CLK transition share it. Against
+this reference:
+
+| class | a point passes when |
+|---|---|
+| recovery, setup | Q is past 50% towards its new level at the edge + 1.1 d_ref (push-out within 10%) |
+| hold | the same, and Q never leaves 10% of that rail from the edge + 1.1 times the reference's time to reach it |
+| removal | Q and Q_N never move more than 10% of the swing from their levels, from the start of the CLK ramp (min and max over the window) |
+
+A reference whose Q does not end at its level, or whose crossings are missing or out of order, stops
+`odcw char` with the entry. No crossing is measured on a probe, so no measure can be missing on the
+failing side.
 
 ### Bisection
 
@@ -188,10 +205,15 @@ Every entry looks for the least passing value of a quantity that passes when lar
 searches all open entries of a cell-corner together. One round probes every open entry once or twice,
 and the whole batch runs as one deck a template, split over the workers.
 
+The entries of the cellset.yaml grid are searched in waves. The first entry of each table starts from
+its class bracket. Each later wave takes every entry next to a finished one along an axis, with a
+32 ps bracket centred on that neighbour's value, so most entries need 7 probes where a class bracket
+needs 13.
+
 Round one proves the bracket, in which `lo` must fail and `hi` must pass. A bracket that does not
 bracket moves by its own width, downwards where `lo` passed and upwards where `hi` failed, up to 4
 times, and then the entry is an error that names it. A bracket set about a guess (a point of the
-refinement, below) doubles its width at each move instead. Each later round probes the midpoint. The search
+refinement or a neighbour) doubles its width at each move instead. Each later round probes the midpoint. The search
 stops when hi - lo <= 1 ps, and the value written is `hi`. Every probe, with its value and verdict, is
 logged in build/lib/<corner>/<cell>.json for the unseen-point gate. Rounds are counted, never timed.
 
@@ -203,13 +225,13 @@ The limits of the search are set in cellset.yaml for each cell:
 
 | setting | value | meaning |
 |---|---|---|
-| `bracket_ns` | pulse 0 to 1, recovery and removal -0.5 to 1 | first bracket of each class (ns) |
+| `bracket_ns` | pulse 0 to 1, recovery, removal, setup and hold -0.5 to 1 | first bracket of each class (ns) |
 | `resolution_ps` | 1 | search resolution of each class (ps) |
 | `widenings` | 4 | moves of a bracket before the entry is an error |
 | `max_rounds` | 24 | rounds of one search, bracket rounds included |
 | `refine.passes` | 4 | times a table's index may gain points before the table is a miss |
 | `refine.bracket_ps` | 32 | bracket of a new point, about its guess or beyond a window that failed (ps) |
-| `run_limit` | 3600 | transient runs of a cell-corner, refinement, verification and retries included |
+| `run_limit` | 8000 | transient runs of a cell-corner, references, refinement, verification and retries included |
 | `settle_ns` | 2 | settle window after the last event (ns) |
 | `load_pf` | 0.002 | load on every output (pF) |
 
@@ -241,7 +263,7 @@ inside the current one, so a point whose interpolation a new index point has mov
 
 This repeats until a pass adds no point, at most `refine.passes` (4) times. A table that still misses
 after the last pass is left out of the written library, and `odcw verify` fails unless
-signoff/pending holds the row `odcw:grid:<corner>/<cell>/<arc>` with its measured error. Each table
+signoff/pending holds the row `grid:<cell>:<corner>/<arc>` with its measured error. Each table
 keeps its own index, which may differ between corners and between the CLK high and low widths of one
 timing group. build/lib/<corner>/<cell>.json records every check of every pass, the points added with
 their reason, and the status of each table.
@@ -298,9 +320,11 @@ states how its constraints were measured.
 | SET_B, RESET_B low width | SET_B, RESET_B | the pin itself | `min_pulse_width` | `fall_constraint` | related pin transition |
 | SET_B, RESET_B recovery | SET_B, RESET_B | CLK | `recovery_rising` | `rise_constraint` | related and constrained pin transition |
 | SET_B, RESET_B removal | SET_B, RESET_B | CLK | `removal_rising` | `rise_constraint` | related and constrained pin transition |
+| D setup (D rising, falling) | D | CLK | `setup_rising` | `rise_constraint`, `fall_constraint` | related and constrained pin transition |
+| D hold (D rising, falling after the edge) | D | CLK | `hold_rising` | `rise_constraint`, `fall_constraint` | related and constrained pin transition |
 
-The CLK high and low widths share one timing group, and every group carries the `when` and `sdf_cond`
-of its arc in cellset.yaml. Every table states its own `index_1` (and `index_2`), and the
+The CLK high and low widths share one timing group, as do the two edges of D's setup and of its
+hold, and every group carries the `when` and `sdf_cond` of its arc in cellset.yaml. Every table states its own `index_1` (and `index_2`), and the
 lu_table_template groups (`constraint_<n>_0_1`, `constraint_<n>_<m>`) follow the shapes that occur. Each width also gets a pin-level `min_pulse_width` group, which holds the largest entry that is not
 edge-limited. OpenSTA 3.1.0 reads that group without a warning but does not use it, because
 `report_check_types -min_pulse_width` takes the timing groups only.
@@ -410,7 +434,7 @@ signoff/pending` prints the list and fails (exit 1) in any of these cases:
   `not built yet:`.
 
 A table that the refinement could not bring within the bound stands as
-`odcw:grid:<corner>/<cell>/<arc>`, and `odcw verify` checks these rows against the built tables.
+`grid:<cell>:<corner>/<arc>`, and `odcw verify` checks these rows against the built tables.
 
 A missing file fails too, so the list is empty only when the file exists and holds no row.
 
@@ -542,11 +566,11 @@ which reset wins onto a cell in which set wins without a warning.
 
 ## Figures
 
-Run: `rm -rf build && make char lib verify JOBS=8`, then `make samples`, `make signoff` and
-`make bench`, on 2026-12-19, 8 cores, ngspice 45, cold cache, at the three corners. char, lib and
-verify together took 11 min 22 s of wall time and 2,090 CPU-s. Values in ps at the smallest index
-transition (10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib,
-lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the committed samples of that run.
+Run: `rm -rf build && make all JOBS=8` on 2026-12-20, 8 cores, ngspice 45, cold cache, at the three
+corners, then `make samples` and `make bench`. It took 24 min 12 s of wall time, and ended `SIGNOFF
+PASS odcw`. Values in ps at the smallest index transitions (10 ps). The full tables stand in
+lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the
+committed samples of that run.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
@@ -554,18 +578,36 @@ lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the committed s
 | CLK low width (fall_constraint), `when` SET_B&RESET_B | 126.1 | 201.0 | 86.8 |
 | SET_B low width | 122.3 | 191.4 | 88.7 |
 | RESET_B low width | 331.6 | 525.6 | 228.9 |
-| RESET_B recovery_rising (CLK 10 ps, RESET_B 10 ps) | -86.9 | -150.6 | -54.7 |
+| RESET_B recovery_rising (CLK 10 ps, RESET_B 10 ps) | -67.9 | -108.2 | -46.6 |
 | RESET_B removal_rising | 87.4 | 151.1 | 55.2 |
-| SET_B recovery_rising | -37.8 | -57.6 | -27.6 |
+| SET_B recovery_rising | 2.4 | 0.2 | -2.0 |
 | SET_B removal_rising | 38.3 | 58.1 | 28.1 |
+| D setup_rising, D rise (CLK 10 ps, D 10 ps) | 44.9 | 82.3 | 29.5 |
+| D setup_rising, D fall | 110.8 | 169.4 | 72.8 |
+| D hold_rising, D rise | 17.1 | 22.2 | 9.8, left out |
+| D hold_rising, D fall | -11.5 | -11.5 | -9.3 |
 
-These entries lie on the cellset.yaml grid, and they are the same as before the refinement, because
-their searches are unchanged. Recovery is about minus removal at every point that both tables hold
-(at most 1.85 ps apart at any corner). By these definitions the two outcomes, "Q takes D" and "Q stays reset", meet at one
-release time, and the window between them is within the search resolution. Widths at 0.5 and 1.5 ns
-slew are edge-limited (833.3 and 2500 ps), except RESET_B at hot_low_supply and 0.5 ns (900.4 ps).
-The pin-level min_pulse_width groups hold the largest entry that is not edge-limited, which now
-includes the points added at a kink (CLK high at hot_low_supply: 410.0 ps at 245.7 ps slew).
+Widths at 0.5 and 1.5 ns slew are edge-limited (833.3 and 2500 ps), except RESET_B at hot_low_supply
+and 0.5 ns (900.4 ps). The pin-level min_pulse_width groups hold the largest entry that is not
+edge-limited (CLK high at hot_low_supply: 410.0 ps at 245.7 ps slew). The hold table of a rising D at
+cold_high_supply is left out of the library: at 1.5 ns CLK and 1.0 ns D transition its refinement found
+-23.2 ps passing and -12.2 ps failing, so the limit is not one crossing there
+(grid:odcw_dfsr_1:cold_high_supply/hold_rise/D in signoff/pending).
+
+Recovery and removal no longer meet at one release time. With Q bounded to a 10% push-out and a 10%
+glitch, recovery + removal is the window in which a release disturbs the flip-flop, and it is open at
+every point that both tables hold, as is setup + hold of each D edge
+(tests/test_built_figures.py::test_recovery_removal_window_is_open). Least and largest window in ps,
+with the count of shared points:
+
+| window | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|
+| RESET_B recovery + removal | 11.5 to 499.5 (30) | 23.0 to 634.0 (20) | 6.5 to 404.5 (30) |
+| SET_B recovery + removal | 29.8 to 53.8 (36) | 33.8 to 74.3 (30) | 22.1 to 40.1 (36) |
+| D setup + hold, each edge | 62.0 to 261.0 (66) | 104.5 to 335.0 (55) | 39.3 to 232.5 (39) |
+
+The RESET_B window is widest at a slow CLK and a fast RESET_B, where the reset release pushes out
+CLK->Q over a long stretch of the clock ramp.
 
 ### Delays, transitions and input capacitance
 
@@ -614,28 +656,31 @@ took 392.2, 390.1 and 378.6 CPU-s. `make all` took 6 min 54 s of wall time.
 Each cell holds the index length after the refinement, then the checks on the cellset.yaml grid (the
 first pass) that were off by more than the window, of all checks, and the worst of them in ps. The
 checks are the interval midpoints, the cell centres of the 2-D tables and the kinks of the width
-tables. Every table met the bound, after one pass (widths) or two or three (recovery and removal).
+tables. Every table but one met the bound, after one pass (widths) or two or three (the 2-D tables).
 
 | table of odcw_dfsr_1 | cellset grid | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|---|
-| CLK high width | 4 | 6; 2/4, -43.3 | 7; 2/4, -144.8 | 7; 2/4, -32.0 |
+| CLK high width | 4 | 6; 2/4, -43.5 | 7; 2/4, -144.7 | 7; 2/4, -32.0 |
 | CLK low width | 4 | 8; 2/4, -14.2 | 9; 3/4, -30.0 | 8; 2/4, -26.6 |
-| SET_B low width | 4 | 9; 3/4, -13.0 | 9; 3/4, -41.0 | 8; 2/4, -11.8 |
-| RESET_B low width | 4 | 8; 2/4, -85.3 | 6; 2/4, -61.2 | 7; 2/4, -81.8 |
-| RESET_B recovery | 3 x 3 | 6 x 5; 11/16, -19.0 | 7 x 4; 11/16, -15.0 | 7 x 5; 10/16, -16.5 |
-| RESET_B removal | 3 x 3 | 6 x 5; 9/16, +19.0 | 6 x 4; 10/16, +15.0 | 6 x 5; 7/16, +17.0 |
-| SET_B recovery | 3 x 3 | 6 x 6; 11/16, -19.0 | 7 x 6; 14/16, -18.0 | 6 x 5; 11/16, -17.0 |
-| SET_B removal | 3 x 3 | 6 x 6; 14/16, +19.0 | 5 x 6; 13/16, +17.5 | 5 x 6; 8/16, +17.0 |
+| SET_B low width | 4 | 9; 3/4, -12.8 | 9; 3/4, -41.8 | 8; 2/4, -11.8 |
+| RESET_B low width | 4 | 8; 2/4, -86.2 | 6; 2/4, -62.8 | 7; 2/4, -81.8 |
+| RESET_B recovery | 3 x 3 | 9 x 6; 13/16, -34.0 | 9 x 6; 13/16, -34.0 | 10 x 6; 13/16, -32.0 |
+| RESET_B removal | 3 x 3 | 6 x 5; 10/16, +19.0 | 5 x 4; 10/16, +15.0 | 6 x 5; 7/16, +17.0 |
+| SET_B recovery | 3 x 3 | 6 x 6; 12/16, -21.0 | 7 x 6; 14/16, -19.0 | 7 x 6; 12/16, -19.0 |
+| SET_B removal | 3 x 3 | 6 x 6; 13/16, +19.0 | 5 x 6; 13/16, +18.0 | 6 x 6; 9/16, +17.0 |
+| D setup, D rise | 3 x 3 | 7 x 6; 12/16, -19.0 | 7 x 5; 14/16, -23.0 | 6 x 6; 8/16, +14.5 |
+| D setup, D fall | 3 x 3 | 7 x 5; 14/16, -25.0 | 6 x 5; 14/16, -24.0 | 8 x 5; 14/16, -23.0 |
+| D hold, D rise | 3 x 3 | 6 x 7; 13/16, +19.5 | 8 x 7; 13/16, +21.0 | 3 x 3, missed in its first pass |
+| D hold, D fall | 3 x 3 | 6 x 6; 12/16, -17.0 | 5 x 7; 13/16, -16.5 | 6 x 6; 8/16, -15.0 |
 
 On the width tables the large errors lie in the interval that holds the kink, where the cell's own
-width meets slew/0.6, and the interpolation there is too wide (pessimistic). On the recovery and removal tables the error is
-largest in the first interval of the CLK slew (10 to 500 ps), and removal (positive) is the unsafe
-side: the limit is larger than the interpolated value.
+width meets slew/0.6, and the interpolation there is too wide (pessimistic). On the 2-D tables the
+error is largest in the first interval of the CLK slew (10 to 500 ps), where the limit bends most.
 
-Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 307 of 307
-points met at tt_025C_1v80 (163 grid entries, 144 between them), 292 of 292 at hot_low_supply (155 and
-137) and 291 of 291 at cold_high_supply (155 and 136). The reports list each table and its
-refinement, and every miss in full.
+Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 615 of 615
+points met at tt_025C_1v80 (342 grid entries, 273 between them), 599 of 599 at hot_low_supply (333 and
+266) and 560 of 560 at cold_high_supply (310 and 250; the table left out is not gated). The reports
+list each table and its refinement, and every miss in full.
 
 ### The random draw
 
@@ -649,7 +694,7 @@ survivor breaks either side of V +- (res + 5 ps), and an unsafe one fails at V +
 | `--seed 20261219`, 4 an arc, tt_025C_1v80 | 11 of 32, 5 | 0 of 32, 0 |
 | `--seed 20261219`, 4 an arc, hot_low_supply | 12 of 32, 6 | 0 of 32, 0 |
 | `--seed 20261219`, 4 an arc, cold_high_supply | not run | 0 of 32, 0 |
-| `--seed 4242`, 8 an arc, each corner (reports/draw-C.md) | not run | 0 of 64 at each, 0 |
+| `--seed 4242`, 8 an arc, each corner | not run | 0 of 64 at each, 0 |
 
 On the first landing's library the five points of the review gave the review's values (removal of
 RESET_B 186.2, 197.7 and 212.5 ps, recovery of SET_B -37.2 and -26.7 ps). The review's own draw of
@@ -658,28 +703,31 @@ seed 20261219 came from another generator, so `odcw draw --seed 20261219` draws 
 built and was never used to tune it. A width point beyond the kink runs its must-pass side only, as
 its V - (res + 5 ps) is narrower than the floor.
 
+These draws ran on the libraries of 2026-12-19, before the bounded-delay criterion and the setup and
+hold tables. On the present libraries (the run of the Figures, 2026-12-20), `odcw draw --seed 4242
+--per-arc 8 -j 8 --report reports/draw-C.md` found 0 survivors of 96 points at tt_025C_1v80, 0 of 96 at
+hot_low_supply and 0 of 88 at cold_high_supply, whose left-out hold table is not drawn.
+
 ### Cost
 
-Bench, same run (char and verify together), against the first landing (the same command on
-2026-12-19, before the refinement):
+Bench, same run (`make bench`, char and verify together; the delay decks are in the Delays section):
 
-| corner | entries before, after | transient runs before, after | runs an entry before, after | CPU-s before, after | CPU-s an entry before, after |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 52, 163 | 797, 3183 | 15.3, 19.5 | 192.4, 634.8 | 3.7, 3.9 |
-| hot_low_supply | 52, 155 | 839, 3087 | 16.1, 19.9 | 183.5, 701.3 | 3.5, 4.5 |
-| cold_high_supply | 52, 155 | 756, 2993 | 14.5, 19.3 | 170.2, 672.8 | 3.3, 4.3 |
+| corner | entries | transient runs | runs an entry | references | checked points off the grid | gate runs | CPU-s | CPU-s an entry |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 342 | 6527 | 19.1 | 76 | 769 | 1380 | 1017.4 | 3.0 |
+| hot_low_supply | 333 | 6400 | 19.2 | 78 | 746 | 1366 | 1066.7 | 3.2 |
+| cold_high_supply | 319 | 6099 | 19.1 | 74 | 711 | 1250 | 1038.5 | 3.3 |
 
-The runs of the refinement are the window checks, one round of two probes each, and the searches of
-the new entries. 336, 314 and 315 checked points stayed off the grid at the three corners. The gate
-between entries adds 336, 330 and 310 runs. Each cell-corner stays within its limit of 3600 runs,
-which was 2000 for the 52 entries before. The target of 8 runs and 1.8 CPU-s an entry, verification included, is not met
-(plan:search/neighbour-brackets in signoff/pending). In the search of this run, 7 points at
-tt_025C_1v80, 7 at hot_low_supply and 10 at cold_high_supply needed one retry after "Timestep too
-small".
+The first entry of each table searches a class bracket of 1.5 ns in 13 probes, and the others start
+from a neighbour. Most runs are the refinement's window checks, one round of two probes each, and the
+unseen-point gate. Each cell-corner stays within its limit of 8000 runs, which was 3600 for the 8
+tables before setup and hold (doc/design_review.rst, F38). The target of 8 runs and 1.8 CPU-s an entry,
+verification included, is not met (plan:search/cost-per-entry in signoff/pending). 2, 2 and 4 points
+of the search and 2, 2 and 3 of the gate needed one retry after "Timestep too small".
 
-Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19 before the
-refinement: one deck of 1 point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs
-0.20 CPU-s after one model load.
+Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19: one deck of 1
+point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s after one
+model load.
 
 ### Sign-off
 
@@ -693,7 +741,9 @@ removal swapped in the written Liberty) fails signoff's arcs check, as it must.
 
 With the delay tables, the same command after `rm -rf build && make all JOBS=8` and `make samples` on
 2026-12-20 ended `SIGNOFF PASS odcw`: lock 2 of 2, rebuilt 3 of 3, liberty 22 of 22, arcs 132 of 132,
-logic 12 of 12 and faults 2 of 2. The Verilog model now names CLK->Q, SET_B->Q and RESET_B->Q paths,
+logic 12 of 12 and faults 2 of 2. With setup and hold and the bounded-delay criterion, the run of the
+Figures ended `SIGNOFF PASS odcw` with arcs 143 of 143, which include the setup and hold tables
+("works at its value, disturbed 30% short") at every corner. The Verilog model now names CLK->Q, SET_B->Q and RESET_B->Q paths,
 which liberty's specify item asks for.
 
 Run: `make char lib JOBS=6` from a cold cache on 2026-12-20, which rebuilt the three libraries byte
