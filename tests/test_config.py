@@ -97,7 +97,7 @@ def test_when_without_sdf_cond(tmp_path):
 
 
 def test_bracket_without_a_class(tmp_path):
-    # char.build_entries reads bracket_ns of every search class; a missing one must stop here
+    # char.new_entry reads bracket_ns of every search class; a missing one must stop here
     path = cellset(tmp_path, lambda d: d["defaults"]["bracket_ns"].pop("removal"))
     raises(path, "bracket_ns", "removal")
 

@@ -38,14 +38,14 @@ class FakeRunner:
                                                 ((False, True), False), ((False, False), False)])
 @pytest.mark.parametrize("arc_name", ["clock_pulse_high/CLK", "async_pulse/RESET_B"])
 def test_probe_is_the_worst_of_its_points(arc_name, verdicts, expected):
-    _, arcs = char.build_entries(CELL)
+    arcs = char.arc_map(CELL)
     key = (arc_name, 0.01)
     assert len(measure.points_for(CELL, arcs[arc_name], char.slews(key), 0.3e-9)) == 2
     assert char.evaluate_probes(FakeRunner(verdicts), arcs, [(key, 0.3e-9)]) == [expected]
 
 
 def test_batch_keeps_each_probe_apart():
-    _, arcs = char.build_entries(CELL)
+    arcs = char.arc_map(CELL)
     batch = [(("clock_pulse_high/CLK", 0.01), 0.3e-9), (("recovery/RESET_B", 0.01, 0.01), 0.1e-9),
              (("async_pulse/SET_B", 0.01), 0.2e-9)]
     # pulse points are run before recrem points: CLK (2 points), SET_B (2 points), then recovery (1 point)

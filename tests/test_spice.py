@@ -270,3 +270,29 @@ def test_title_echo_is_not_an_error(line):
 def test_ngspice_error_lines_fail(line):
     with pytest.raises(SpiceError, match="ngspice error"):
         spice.parse_output(f"{line}\nODCW 0 a 1\nODCW END\n", Path("x/deck.sp"), Path("x/ngspice.out"))
+
+
+# --- an exit status of 1 after a point stopped on its time step ---
+
+def _fake_ngspice(tmp_path, monkeypatch, text):
+    # a stand-in for ngspice that prints recorded output and exits with status 1
+    script = tmp_path / "fake-ngspice"
+    (tmp_path / "out.txt").write_text(text)
+    script.write_text(f"#!/bin/sh\ncat {tmp_path / 'out.txt'}\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(spice, "NGSPICE", str(script))
+
+
+def test_exit_one_after_a_stopped_point_is_a_point_to_run_again(tmp_path, monkeypatch):
+    text = _TIMESTEP_OUT.replace("ODCW 1 e0 \n", "ODCW 1 e0 \nError: incomplete or empty netlist\nno simulations run!\n")
+    _fake_ngspice(tmp_path, monkeypatch, text)
+    out, cached = spice.run_cached("* deck\n", tmp_path / "run", point_failures=True)
+    assert out[1] == {spice.FAILED: 1.0} and out[0] == {"e0": 1.8} and not cached
+
+
+def test_exit_one_without_a_stopped_point_fails(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "ODCW 0 BEGIN\nODCW 0 e0 1.8\nno simulations run!\nODCW END\n")
+    with pytest.raises(spice.SpiceError, match="exit status 1"):
+        spice.run_cached("* deck\n", tmp_path / "run", point_failures=True)
+    with pytest.raises(spice.SpiceError, match="exit status 1"):
+        spice.run_cached("* deck\n", tmp_path / "again", point_failures=False)

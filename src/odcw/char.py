@@ -7,7 +7,6 @@ import re
 import resource
 import time
 from dataclasses import dataclass, field
-from itertools import product
 from pathlib import Path
 
 from joblib import Parallel, delayed
@@ -275,13 +274,6 @@ def new_entry(cell: Cell, arc: Arc, key: tuple, guess_ns: float | None = None) -
         lo, hi = guess_ns * NS - half, guess_ns * NS + half
     return Entry(key=key, lo=lo, hi=hi, resolution=cell.resolution_ps[cls] * PS, floor=measure.floor(arc, slews(key)),
                  grow=guess_ns is not None)
-
-
-def build_entries(cell: Cell) -> tuple[list[Entry], dict[str, Arc]]:
-    """Entries of every table on its starting index, keyed (arc name, slews in ns)."""
-    arcs = arc_map(cell)
-    entries = [new_entry(cell, arc, (arc.name, *point)) for arc in cell.arcs for point in product(*axes(arc))]
-    return entries, arcs
 
 
 def delay_tables(runner: Runner, cell: Cell, corner: Corner) -> tuple[list[dict], dict[str, dict]]:

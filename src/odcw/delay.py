@@ -6,7 +6,7 @@ from itertools import product
 
 from .config import Cell, Corner
 from .errors import CharError
-from .measure import Check, Edge, Point, Wave, _init, _start, node, passes, ramp
+from .measure import Check, Edge, Point, Wave, _init, _start, crossing, node, passes, ramp
 
 NS = 1e-9
 PF = 1e-12
@@ -42,10 +42,8 @@ def _output_levels(cell: Cell, q: int) -> dict[str, int]:
 
 def _crossings(name: str, pin: str, edge: str, vdd: float, t_from: float) -> list[tuple[str, str]]:
     """`meas tran` arguments of the 20, 50 and 80% crossings of one output edge after t_from."""
-    out = []
-    for tag, share in (("20", SLEW_LOWER), ("50", DELAY_THRESHOLD), ("80", SLEW_UPPER)):
-        out.append((f"{name}_{tag}", f"when v({node(pin)})={share * vdd:.6g} {edge}=1 td={t_from:.6e}"))
-    return out
+    return [crossing(f"{name}_{tag}", node(pin), share * vdd, edge, t_from)
+            for tag, share in (("20", SLEW_LOWER), ("50", DELAY_THRESHOLD), ("80", SLEW_UPPER))]
 
 
 def side_states(cell: Cell, related: str, timing_type: str) -> list[tuple[str, dict[str, int], int]]:

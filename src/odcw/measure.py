@@ -158,6 +158,11 @@ def _q(cell: Cell) -> str:
     return node(next(pin for pin, function in cell.outputs.items() if function == "IQ"))
 
 
+def crossing(name: str, net: str, volts: float, edge: str, t_from: float) -> tuple[str, str]:
+    """A `meas tran` crossing of v(net) through `volts` on its first `edge` ("rise", "fall") after t_from."""
+    return name, f"when v({net})={volts:.6g} {edge}=1 td={t_from:.6e}"
+
+
 def deadline(t_event: float, d_ref: float) -> float:
     """Latest time Q may pass 50%: the reference event (an edge, or a latch's data event) + 1.1 d_ref."""
     return t_event + (1 + PUSH_OUT) * d_ref
@@ -207,7 +212,8 @@ def hold(cell: Cell, arc: Arc, clock_slew: float, data_slew: float, t: float, re
 
 
 def reference_points(cell: Cell, arc: Arc, index: tuple[float, ...], vdd: float) -> list[Point]:
-    """Points that measure d_ref, CLK->Q from the edge, with the constrained event a bracket width away.
+    """Points that measure d_ref, CLK->Q from the edge, with the constrained event REFERENCE_WIDTHS
+    bracket widths away.
 
     Each point's label is the label of the probe point that uses its d_ref. Removal needs none.
     """
@@ -223,8 +229,7 @@ def reference_points(cell: Cell, arc: Arc, index: tuple[float, ...], vdd: float)
         edge = "rise" if q.level == 1 else "fall"
         start = p.t_watch - ramp(index[0]) / 2
         rail = (1 - GLITCH_BAND) * vdd if q.level == 1 else GLITCH_BAND * vdd
-        extra = [("half", f"when v({q.node})={0.5 * vdd:.6g} {edge}=1 td={start:.6e}"),
-                 ("rail", f"when v({q.node})={rail:.6g} {edge}=1 td={start:.6e}")]
+        extra = [crossing("half", q.node, 0.5 * vdd, edge, start), crossing("rail", q.node, rail, edge, start)]
         out.append(Point(p.label, p.waves, p.t_end, p.t_watch, [Check(c.node, c.level) for c in p.checks],
                          extra=extra))
     return out
