@@ -9,12 +9,13 @@
 #   make bench      counts and CPU seconds of the last char and verify runs
 #   make corners    odcw corners on the kit, written to reports/corners-sky130A.txt
 #   make samples    copy the merged libraries to lib/, the committed samples that signoff compares
+#   make netlists   junction geometry and wiring on cells/schematic/*.spice, written to cells/ (committed)
 CORNERS ?= tt_025C_1v80 hot_low_supply cold_high_supply
 JOBS ?= $(shell nproc)
 # the tree's own source, also in a copy of the project (signoff plants faults in one)
 ODCW ?= PYTHONPATH=$(CURDIR)/src python3 -m odcw.cli
 
-.PHONY: all char lib verify sdf signoff bench corners samples test clean incident timed-path
+.PHONY: all char lib verify sdf signoff bench corners samples netlists test clean incident timed-path
 all: char lib verify sdf timed-path signoff
 
 char:
@@ -56,6 +57,11 @@ samples:
 	@for c in $(CORNERS); do \
 	  test -f build/lib/odcw__$$c.lib || { echo "make samples: build/lib/odcw__$$c.lib missing (run make lib)"; exit 1; }; \
 	  cp build/lib/odcw__$$c.lib lib/odcw__$$c.lib && echo "lib/odcw__$$c.lib"; done
+
+# run by you after a change of a schematic, never by CI: a test compares cells/ with the generator's output
+netlists:
+	@for f in cells/schematic/*.spice; do \
+	  PYTHONPATH=$(CURDIR)/src python3 -m odcw.geometry apply $$f --out cells/$$(basename $$f) || exit 1; done
 
 test:
 	python3 -m pytest -q

@@ -570,6 +570,77 @@ design, add its rows here.
      - medium
      - The limit is restated as 8000 runs, 23 to 25 an entry. This is a budget restated for the
        measured need, not an accuracy bound, and a reviewer may judge it an eased gate. The target
-       of 8 runs an entry stands in signoff/pending.
+       of 8 runs an entry stands in signoff/pending. With the interpolated pairs (F40) and the
+       netlist with junctions (F39) a cell-corner took 5103 to 6004 runs, and the limit is
+       tightened to 7000.
      - ``tests/test_bench.py::test_limit_exactly_met``, ``::test_one_run_over_limit``; run:
        ``make bench`` (README, Cost).
+   * - F39
+     - An own netlist with bare w and l has no junction or wiring capacitance. The kit's dfrtp_1 in
+       that form is a median 37.2% fast on CLK->Q against Magic's C-only extraction of its layout,
+       so odcw_dfsr_1 described a cell about a third faster than a drawn one.
+     - high
+     - ``python3 -m odcw.geometry apply`` writes ad, as, pd and ps from a rule derived on that
+       extraction (end, contacted and shared diffusions), and one capacitor to VGND on each internal
+       net (0.475 fF a gate and 0.085 fF a diffusion). cells/schematic holds the drawn netlists,
+       and ``make netlists`` writes cells/. A device that already carries ad is refused. The rule
+       brings the kit cell to a median 1.4% of its extraction. It was derived on that same cell,
+       and ports get no wiring.
+     - ``tests/test_geometry.py`` (a series stack, a contacted device, a second apply, garbled
+       lines, the derived constants, the committed netlists); run: ``python3 -m odcw.geometry
+       check`` (reports/geometry-check.md)
+   * - F40
+     - Bisection spends 5 rounds on a 32 ps bracket though every recovery, removal, setup and hold
+       probe also measures how far it passed or failed, and a bracket that moved probed its old end
+       again.
+     - low
+     - A probe returns its margin (V) with its verdict. Where both ends of a bracket have one, the
+       round probes a pair 1 ps apart about the interpolated limit, then about the line through a
+       missed pair, at most 3 pairs before bisection. An end probed before is not probed again. The
+       value still rests on a failing and a passing probe 1 ps apart. At tt_025C_1v80 the search took
+       10.5% fewer runs (5147 to 4607), with every value within 1 ps of the bisection's.
+     - ``tests/test_search.py`` (a linear and a bent margin, a missed pair, the pair count, a pass
+       below a fail, no margin, a margin against its verdict, a known end),
+       ``tests/test_criteria.py`` (margins of push-out and glitch, both levels, both orders)
+   * - F41
+     - ``tran 10p`` lets ngspice take 10 ps steps, and ``meas max`` sees only the computed points:
+       a hold glitch read 0.078 V at a 10 ps step, 0.100 V at 5 ps and 0.134 V at 2 ps, so a
+       glitch near the 0.18 V band could pass at 10 ps and fail at a finer step.
+     - medium
+     - No change of the step. ``odcw verify --max-step 3p`` runs the whole gate with ngspice's step
+       capped at 3 ps, and at tt_025C_1v80 all 523 points met (293 entries, 230 between them). A cap
+       of 2 ps stops a reference point on "Timestep too small". The capped gate is a check you run,
+       not a CI gate.
+     - ``tests/test_deck.py::test_capped_step_follows_every_stop``,
+       ``::test_garbled_step_cap_fails``; run: ``odcw verify --corner tt_025C_1v80 -j 8 --max-step 3p
+       --report reports/verify-step-tt_025C_1v80.md``
+   * - F42
+     - The model subset of kit.model_header (models_fet.spice and the parameter files) has no
+       sky130_fd_pr__special_nfet_01v8, which the kit's dfrtp_1, dfbbp_1, dlrtp_4, sdfrtp_2 and
+       dlxtp_1 contain, so a deck of a kit cell stops with "unknown subckt".
+     - medium
+     - The geometry check loads the whole tt section. The calibration cells will need the same or a
+       wider subset; it stands with them in signoff/pending.
+     - run: ``python3 -m odcw.geometry check``
+   * - F43
+     - The gate moved V - (res + 5 ps) of a width entry 0.1 ps off the probe log, and at hot_low_supply
+       (SET_B, 278.461 ps slew) that V - 6 ps was the floor itself, so the moved time lay below the
+       floor and the deck refused the overlapping ramps: ``odcw verify`` failed.
+     - medium
+     - A must-fail time that the move puts below the floor is dropped, as no narrower full-swing
+       pulse exists, and the entry runs its must-pass side only.
+     - ``tests/test_verify_plan.py::test_minus_moved_off_the_log_below_the_floor_has_no_minus``
+   * - F44
+     - d_ref is taken once for each CLK transition, at the table's first constrained transition
+       (F37), on the ground that it depends on the CLK transition only. At hot_low_supply on the
+       netlist with junctions it does not: with RESET_B released 3 ns before a 1.325 ns CLK edge,
+       CLK->Q is 965.1 ps after a 0.01 ns release and 961.1 ps after a 1.35 ns one (the same at 2
+       and 1.5 ns early, so the difference persists). The 4.5 ps earlier deadline moves the
+       recovery limit there by more than 6 ps.
+     - medium
+     - None yet. A reference for each pair of transitions would follow the entry's own release, at
+       about one more run for every entry and check point. The second-route test that found it
+       stays in as a listed miss (``case:built-figures/recovery-between-entries-hot`` in
+       signoff/pending), marked to fail CI once it passes.
+     - ``tests/test_built_figures.py::test_recovery_between_entries_second_route[hot_low_supply]``
+       (listed miss); run: that test's deck with RESET_B at 0.01 and 1.35 ns, 3, 2 and 1.5 ns early

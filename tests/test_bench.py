@@ -14,7 +14,7 @@ CORNER = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
 DELAYS = {"entries": 392, "transient_runs": 500, "transient_runs_cached": 4, "decks": 32, "cpu_seconds": 75.0}
 CHAR = {"entries": 56, "rounds": 19, "transient_runs": 4000, "transient_runs_cached": 300, "decks": 60,
         "model_loads": 50, "cpu_seconds": 900.0, "tran_seconds": 700.0, "probes": 1500,
-        "retried_points": 3, "delays": DELAYS}
+        "retried_points": 3, "references": 70, "check_runs": 1200, "delays": DELAYS}
 VERIFY = {"entries": 0, "rounds": 0, "transient_runs": 180, "transient_runs_cached": 20, "decks": 4,
           "model_loads": 3, "cpu_seconds": 100.0, "tran_seconds": 50.0, "probes": 100,
           "retried_points": 1}
@@ -31,6 +31,17 @@ def test_combine_sums_by_hand():
     assert (out["rounds"], out["entries"], out["retried_points"]) == (19, 56, 4)
     # 4500 runs over 56 entries
     assert out["runs_per_entry"] == pytest.approx(4500 / 56)
+    # the char's references and checks, the verify's 180 + 20 gate runs, 1000 CPU-s over 56 entries
+    assert (out["references"], out["check_runs"], out["gate_runs"]) == (70, 1200, 200)
+    assert out["cpu_per_entry"] == pytest.approx(1000 / 56)
+
+
+@pytest.mark.parametrize("key", ["references", "check_runs"])
+def test_missing_char_breakdown_is_an_error(key):
+    partial = dict(CHAR)
+    del partial[key]
+    with pytest.raises(KeyError, match=key):
+        bench.combine(partial, VERIFY)
 
 
 def test_missing_count_is_an_error():
@@ -61,17 +72,17 @@ def status(tmp_path):
 
 
 def test_limit_exactly_met(tmp_path):
-    # 7480 + 300 + 200 + 20 = 8000 = run_limit
-    assert CELLS["odcw_dfsr_1"].run_limit == 8000
-    write(tmp_path, 7480, 200)
+    # 6480 + 300 + 200 + 20 = 7000 = run_limit
+    assert CELLS["odcw_dfsr_1"].run_limit == 7000
+    write(tmp_path, 6480, 200)
     assert status(tmp_path) == 0
 
 
 def test_one_run_over_limit(tmp_path, capsys):
-    write(tmp_path, 7480, 201)
+    write(tmp_path, 6480, 201)
     assert status(tmp_path) == 1
-    # 7480 + 300 + 201 + 20 = 8001: the table row is flagged
-    assert "7681 + 320 / 8000 **over**" in capsys.readouterr().out
+    # 6480 + 300 + 201 + 20 = 7001: the table row is flagged
+    assert "6681 + 320 / 7000 **over**" in capsys.readouterr().out
 
 
 def test_missing_verify_stats(tmp_path, capsys):

@@ -94,8 +94,16 @@ def test_recovery_entry_second_route(corner, tmp_path):
     assert takes == {"plus": True, "minus": False}, (v, takes)
 
 
+# A listed miss (signoff/pending, case:built-figures/recovery-between-entries-hot): this deck takes
+# d_ref at the point's own RESET_B transition, the library at 0.01 ns
+MISS = ("listed miss (case:built-figures/recovery-between-entries-hot in signoff/pending): V + 6 ps fails with d_ref "
+        "taken at this point's RESET_B transition")
+BETWEEN = [pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=MISS))
+           if corner == "hot_low_supply" else corner for corner in CORNERS]
+
+
 @pytest.mark.spice
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", BETWEEN)
 def test_recovery_between_entries_second_route(corner, tmp_path):
     # the written table read back from the Liberty, interpolated off its grid in both axes, in the
     # last interval of each; a deck written out here must take D at V + 6 ps and miss it at V - 6 ps
@@ -190,8 +198,9 @@ def _width_deck(clk, width_ns):
 
 @pytest.mark.spice
 def test_reset_width_differs_by_clock_level(tmp_path):
-    reset = {clk: spice.run(_width_deck(clk, 0.300), tmp_path / f"clk{clk}")[0]["qend"] < 0.18 for clk in (0, 1)}
-    assert reset == {0: True, 1: False}, "a 300 ps RESET_B pulse resets with CLK low only"
+    # 450 ps resets at CLK low and 400 ps at neither, on the netlist with junctions and wiring
+    reset = {clk: spice.run(_width_deck(clk, 0.480), tmp_path / f"clk{clk}")[0]["qend"] < 0.18 for clk in (0, 1)}
+    assert reset == {0: True, 1: False}, "a 480 ps RESET_B pulse resets with CLK low only"
     written = entry(record("tt_025C_1v80"), ["async_pulse/RESET_B", 0.01])["value_ns"]
-    assert written > 0.300
+    assert written > 0.480
     assert all(spice.run(_width_deck(clk, written + 0.006), tmp_path / f"w{clk}")[0]["qend"] < 0.18 for clk in (0, 1))

@@ -142,3 +142,45 @@ def test_reference_points_move_the_event_two_bracket_widths():
             assert abs(event - p.t_watch) == pytest.approx(2 * (high - low) * NS), name
             assert [n for n, _ in p.extra] == ["half", "rail"]
     assert measure.reference_points(CELL, ARCS["removal/RESET_B"], (0.01 * NS, 0.01 * NS), VDD) == []
+
+
+# margins that guide the search
+
+@pytest.mark.parametrize("name, positive", [("waveform_pushout_99.txt", True), ("waveform_pushout_101.txt", False)])
+def test_push_out_margin_has_the_verdict_sign(name, positive):
+    point = Point("take D", {}, 2.5e-9, T_CLK, [Check("q", 1, deadline=measure.deadline(T_CLK, D_REF))])
+    values = values_of(point, name)
+    assert bool(measure.margin(point, values, VDD) >= 0) is positive
+    assert measure.margin(point, values, VDD) == pytest.approx(values["d0"] - 0.9)
+
+
+@pytest.mark.parametrize("name, positive", [("waveform_glitch_99.txt", True), ("waveform_glitch_101.txt", False)])
+def test_glitch_margin_has_the_verdict_sign(name, positive):
+    point = Point("stay", {}, 2.5e-9, T_CLK, [Check("q", 1, standing=True, band=measure.GLITCH_BAND)])
+    values = values_of(point, name)
+    assert bool(measure.margin(point, values, VDD) >= 0) is positive
+    assert measure.margin(point, values, VDD) == pytest.approx(values["x0"] - 0.9 * VDD)
+
+
+def test_margin_of_a_low_level_is_mirrored():
+    # Q holds 0: a glitch to 0.15 V leaves 0.03 V of the 0.18 V band, Q at 0.7 V by its deadline 0.2 V
+    point = Point("write 0", {}, 2.5e-9, T_CLK,
+                  [Check("q", 0, standing=True, band=measure.GLITCH_BAND, deadline=1.2e-9)])
+    assert measure.margin(point, {"e0": 0.0, "x0": 0.15, "d0": 0.7}, VDD) == pytest.approx(0.03)
+    assert measure.margin(point, {"e0": 0.0, "x0": 0.21, "d0": 0.7}, VDD) == pytest.approx(-0.03)
+
+
+def test_margin_is_the_least_of_two_checks_in_both_orders():
+    checks = [Check("q", 1, deadline=1.2e-9), Check("q_n", 0, deadline=1.2e-9)]
+    for first, second in ((1.0, 0.95), (0.95, 1.0)):
+        # q is 0.1 V past half, q_n 0.05 V short of its half from above
+        values = {"e0": 1.8, "d0": first, "e1": 0.0, "d1": 1.8 - second}
+        point = Point("p", {}, 2.5e-9, T_CLK, checks)
+        assert measure.margin(point, values, VDD) == pytest.approx(min(first, second) - 0.9)
+
+
+def test_margin_is_none_without_a_slope():
+    # an end state off its band, or a point with end checks only, gives the search no slope
+    point = Point("take D", {}, 2.5e-9, T_CLK, [Check("q", 1, deadline=1.2e-9)])
+    assert measure.margin(point, {"e0": 1.5, "d0": 1.0}, VDD) is None
+    assert measure.margin(Point("write 1", {}, 2.5e-9, T_CLK, [Check("q", 1)]), {"e0": 1.8}, VDD) is None

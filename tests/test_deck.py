@@ -95,3 +95,17 @@ def test_echo_names_every_expected_measure():
     # removal: 3 end reads + 2 standing extremes; recovery: 3 end reads + Q at its deadline
     assert measure.expected_names(pts[0]) == ["e0", "x0", "e1", "x1", "e2"]
     assert measure.expected_names(pts[1]) == ["e0", "d0", "e1", "e2"]
+
+
+def test_capped_step_follows_every_stop():
+    pts = mixed_points(lambda slew: measure.ramp(slew) + 50 * PS)
+    body = deck.render(CELL, CORNER, "pulse", pts, "* models left out", max_step="3p").split(".control", 1)[1]
+    stops = re.findall(r"^tran 10p (\S+) 0 3p$", body, flags=re.M)
+    assert [float(s) for s in stops] == [float(f"{p.stop():.6e}") for p in pts]
+
+
+@pytest.mark.parametrize("step", ["3", "3x", "p", "3 p", "-3p"])
+def test_garbled_step_cap_fails(step):
+    pts = mixed_points(lambda slew: measure.ramp(slew) + 50 * PS)
+    with pytest.raises(ValueError, match="largest time step"):
+        deck.render(CELL, CORNER, "pulse", pts, "* models left out", max_step=step)

@@ -248,7 +248,7 @@ def test_gate_area_inputs_match_kit_and_cell(instance):
 
     # check the instance in the cell netlist
     netlist = Path(CELL.netlist).read_text()
-    m = re.search(rf"^{instance} db D \S+ \S+ {subckt} w=(\S+) l=(\S+)$", netlist, re.M)
+    m = re.search(rf"^{instance} db D \S+ \S+ {subckt} w=(\S+) l=(\S+)(?: |$)", netlist, re.M)
     assert m, f"{CELL.netlist}: no {instance} gated by D"
     assert (float(m.group(1)) * 1e-6, float(m.group(2)) * 1e-6) == pytest.approx((w, l))
 

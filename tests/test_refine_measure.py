@@ -6,7 +6,7 @@ import pytest
 from odcw import char, config, refine
 from odcw.errors import CharError
 from odcw.refine import Request
-from odcw.search import Stats, bisect
+from odcw.search import Stats, Verdict, bisect
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = config.load_cells(ROOT / "cellset.yaml")["odcw_dfsr_1"]
@@ -26,9 +26,10 @@ def limits(monkeypatch):
     """Limits in ns by key; a probe passes at or above its key's limit. Logs every batch."""
     table, batches = {}, []
 
-    def evaluate(runner, arcs, batch):
+    def evaluate(runner, arcs, batch, scores=False):
         batches.append(list(batch))
-        return [value >= table[key] * NS - 1e-18 for key, value in batch]
+        verdicts = [value >= table[key] * NS - 1e-18 for key, value in batch]
+        return [Verdict(ok) for ok in verdicts] if scores else verdicts
 
     monkeypatch.setattr(char, "evaluate_probes", evaluate)
     return table, batches
@@ -68,7 +69,8 @@ def test_limit_outside_the_window_is_searched(limits, limit):
 
 def test_window_that_passes_low_and_fails_high_is_a_note(monkeypatch):
     # the limit is not one crossing here: the value carries why, and refine misses the table
-    monkeypatch.setattr(char, "evaluate_probes", lambda runner, arcs, batch: [value < -0.1e-9 for _, value in batch])
+    monkeypatch.setattr(char, "evaluate_probes",
+                        lambda runner, arcs, batch, scores=False: [Verdict(value < -0.1e-9) for _, value in batch])
     (value,), _ = measure([Request(REC, (0.255, 0.01), -0.101, (-0.106, -0.095))])
     assert value.value is None and value.note == "-106.0 ps passes and -95.0 ps fails"
 

@@ -3,7 +3,7 @@
 import pytest
 
 from odcw.errors import SearchError
-from odcw.search import Entry, Stats, bisect, by_neighbours
+from odcw.search import Entry, Stats, Verdict, bisect, by_neighbours
 
 PS = 1e-12
 KEY = ("clock_pulse_high/CLK", 2)
@@ -192,3 +192,106 @@ def test_neighbour_probes_fewer_than_class_brackets():
     found = by_neighbours(axes, _start, _run_with([]))
     first = len(found[("a", 0.0, 0.0)].probes)
     assert all(len(e.probes) < first for key, e in found.items() if key != ("a", 0.0, 0.0))
+
+
+# interpolated pairs from margins
+
+def scored(limit, slope=1.0, bend=0.0, calls=None):
+    """evaluate with a margin slope * (value - limit) + bend * (value - limit)**2 ** sign, pass at >= limit."""
+    def evaluate(batch):
+        if calls is not None:
+            calls.append(list(batch))
+        out = []
+        for key, value in batch:
+            d = value - limit[key] if isinstance(limit, dict) else value - limit
+            out.append(Verdict(d >= 0, slope * d + bend * d * abs(d)))
+        return out
+    return evaluate
+
+
+def test_linear_margin_ends_in_two_rounds_after_the_bracket():
+    # [0, 32] about a limit of 10.3: the line through the ends' margins puts the pair at 9.8 and 10.8
+    stats = Stats()
+    e = Entry(key=KEY, lo=0.0, hi=32.0, resolution=1.0)
+    bisect([e], scored(10.3), 24, 4, stats)
+    assert [v for v, _ in e.probes] == [0.0, 32.0, pytest.approx(9.8), pytest.approx(10.8)]
+    assert (stats.rounds, stats.probes) == (2, 4)
+    assert e.lo < 10.3 <= e.value and e.value - e.lo <= 1.0
+
+
+@pytest.mark.parametrize("bend", [0.5, -0.5])
+def test_bent_margin_still_ends_within_resolution(bend):
+    # a strongly bent margin misses the first pair; the next round bisects, so the bracket still halves
+    for limit in (0.4, 3.3, 17.7, 31.6):
+        e = Entry(key=KEY, lo=0.0, hi=32.0, resolution=1.0)
+        bisect([e], scored(limit, bend=bend), 24, 4)
+        assert e.lo < limit <= e.value and e.value - e.lo <= 1.0, limit
+        assert len(e.probes) <= 9, limit
+
+
+def test_pair_that_misses_steers_by_its_own_slope():
+    # the bent margin puts the first pair at 23.4 and 24.4, above the limit; the line through each
+    # missed pair comes closer (21.3 and 22.3), and the third pair (20.2 and 21.2) holds the limit
+    e = Entry(key=KEY, lo=0.0, hi=32.0, resolution=1.0)
+    calls = []
+    bisect([e], scored(20.5, bend=0.5, calls=calls), 24, 4)
+    assert [len(batch) for batch in calls] == [2, 2, 2, 2]
+    assert calls[2][0][1] == pytest.approx(21.305, abs=1e-3)
+    assert e.lo < 20.5 <= e.value and e.value - e.lo <= 1.0
+
+
+def test_pairs_stop_after_their_count():
+    # a margin that never crosses where its line says: three pairs, then bisection to the end
+    def evaluate(batch):
+        return [Verdict(v >= 25.0, 1.0 if v >= 25.0 else -1.0 + v / 1000) for _, v in batch]
+    calls = []
+    e = Entry(key=KEY, lo=0.0, hi=32.0, resolution=1.0)
+    bisect([e], lambda batch: calls.append(batch) or evaluate(batch), 24, 4)
+    sizes = [len(batch) for batch in calls]
+    assert sizes.count(2) == 1 + 3
+    assert e.lo < 25.0 <= e.value and e.value - e.lo <= 1.0
+
+
+def test_pass_below_a_fail_keeps_the_value_above_the_fail():
+    # the pair at about 9.8 passes and 10.8 fails: the value must stay above 10.8
+    def evaluate(batch):
+        return [Verdict(v >= 30 or 9.5 <= v <= 10.0, v - 10.3) for _, v in batch]
+    e = Entry(key=KEY, lo=0.0, hi=32.0, resolution=1.0)
+    bisect([e], evaluate, 24, 4)
+    assert e.value >= 30 and e.value - e.lo <= 1.0
+
+
+def test_no_margin_falls_back_to_bisection():
+    # verdicts alone: the same probes as test_counts_by_hand
+    def evaluate(batch):
+        return [Verdict(v >= 300.5) for _, v in batch]
+    e = Entry(key=KEY, lo=0.0, hi=1024.0, resolution=1.0)
+    bisect([e], evaluate, 24, 4)
+    assert [v for v, _ in e.probes] == [0, 1024, 512, 256, 384, 320, 288, 304, 296, 300, 302, 301]
+
+
+def test_margin_against_its_verdict_falls_back_to_bisection():
+    # a failing end with a positive margin gives no line to follow
+    def evaluate(batch):
+        return [Verdict(v >= 300.5, 1.0) for _, v in batch]
+    e = Entry(key=KEY, lo=0.0, hi=1024.0, resolution=1.0)
+    bisect([e], evaluate, 24, 4)
+    assert [v for v, _ in e.probes][:3] == [0, 1024, 512]
+
+
+def test_pair_stays_inside_the_bracket_near_either_end():
+    for limit in (0.05, 31.95):
+        calls = []
+        e = Entry(key=KEY, lo=0.0, hi=32.0, resolution=1.0)
+        bisect([e], scored(limit, calls=calls), 24, 4)
+        assert all(0.0 < v < 32.0 for batch in calls[1:] for _, v in batch), limit
+        assert e.lo < limit <= e.value and e.value - e.lo <= 1.0, limit
+
+
+def test_known_end_is_not_probed_again_after_a_widening():
+    # [0, 1] fails at both ends, moves to [1, 2]: 1 was probed, so the second round probes 2 only
+    calls = []
+    e = Entry(key=KEY, lo=0.0, hi=1.0, resolution=0.01)
+    bisect([e], fake({KEY: 1.5}, calls), 60, 4)
+    assert calls[0] == [(KEY, 0.0), (KEY, 1.0)] and calls[1] == [(KEY, 2.0)]
+    assert 1.5 <= e.value <= 1.51

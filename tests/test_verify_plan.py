@@ -63,6 +63,21 @@ def test_minus_just_above_the_floor_is_a_full_swing_pulse():
                 wave.check(pin)
 
 
+def test_minus_moved_off_the_log_below_the_floor_has_no_minus():
+    # hot_low_supply, SET_B at 278.461 ps slew: floor 464.102 ps, V = floor + 6 ps. V- is the floor,
+    # which the search probed first, and 0.1 ps below it no full-swing pulse exists
+    floor_ns = 0.278461 / 0.6
+    value = 0.4701016666666668          # as the record holds it; V - 6 ps is the logged floor to 1e-25 s
+    (row,) = plan({"entries": [entry(value, [(0.4641016666666668, False), (value, True)],
+                                     key=("async_pulse/SET_B", 0.278461), index_ns=(0.278461,))]}, ARCS)
+    assert row.minus is None and not row.edge_limited
+
+    # 0.1 ps above the floor stays a must-fail side
+    (row,) = plan({"entries": [entry(floor_ns + 0.0061, [(floor_ns, False), (floor_ns + 0.0061, True)],
+                                     key=("async_pulse/SET_B", 0.278461), index_ns=(0.278461,))]}, ARCS)
+    assert row.minus == pytest.approx(floor_ns * NS + 0.1 * PS, rel=1e-9)
+
+
 @pytest.mark.parametrize("plus_ok, minus_failed, ok", [
     (True, True, True), (True, False, False), (False, True, False), (False, False, False)])
 def test_row_ok(plus_ok, minus_failed, ok):

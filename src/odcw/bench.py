@@ -16,11 +16,17 @@ def combine(char: dict, verify: dict) -> dict:
     missing = [key for key in COLUMNS if key not in char or key not in verify]
     if missing:
         raise KeyError(f"stats lack {', '.join(missing)}")
+    missing = [key for key in ("references", "check_runs") if key not in char]
+    if missing:
+        raise KeyError(f"stats lack {', '.join(missing)}")
     out = {key: char[key] + verify[key] for key in COLUMNS}
     out["rounds"] = char["rounds"]
     out["entries"] = char["entries"]
+    out["references"], out["check_runs"] = char["references"], char["check_runs"]
+    out["gate_runs"] = verify["transient_runs"] + verify["transient_runs_cached"]
     out["runs_needed"] = out["transient_runs"] + out["transient_runs_cached"]
     out["runs_per_entry"] = out["runs_needed"] / out["entries"] if out["entries"] > 0 else None
+    out["cpu_per_entry"] = out["cpu_seconds"] / out["entries"] if out["entries"] > 0 else None
     out["tran_share"] = out["tran_seconds"] / out["cpu_seconds"] if out["cpu_seconds"] > 0 else None
     return out
 
@@ -75,16 +81,18 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
     if as_json:
         print(json.dumps(rows, indent=1))
     else:
-        print("| cell | corner | entries | rounds | transient runs (simulated + cached) / limit | runs an entry | decks | "
-              "model loads | CPU-s | share in tran |")
-        print("|---|---|---|---|---|---|---|---|---|---|")
+        print("| cell | corner | entries | rounds | transient runs (simulated + cached) / limit | runs an entry | "
+              "references | check runs | gate runs | decks | model loads | CPU-s | CPU-s an entry | share in tran |")
+        print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
         for r in rows:
             share = "n/a (all cached)" if r["tran_share"] is None else f"{100 * r['tran_share']:.0f}%"
             flag = " **over**" if r["over_limit"] else ""
             per = "n/a" if r["runs_per_entry"] is None else f"{r['runs_per_entry']:.1f}"
+            cpu = "n/a" if r["cpu_per_entry"] is None else f"{r['cpu_per_entry']:.2f}"
             print(f"| {r['cell']} | {r['corner']} | {r['entries']} | {r['rounds']} | {r['transient_runs']} + "
-                  f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {per} | {r['decks']} | {r['model_loads']} | "
-                  f"{r['cpu_seconds']:.1f} | {share} |")
+                  f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {per} | {r['references']} | "
+                  f"{r['check_runs']} | {r['gate_runs']} | {r['decks']} | {r['model_loads']} | "
+                  f"{r['cpu_seconds']:.1f} | {cpu} | {share} |")
         delay_rows = [r for r in rows if r["delays"]]
         if delay_rows:
             print("\n| cell | corner | delay and transition entries | transient runs (simulated + cached) / limit | "

@@ -15,7 +15,7 @@ from . import deck, delay, kit, measure, refine, spice
 from .cache import Cache
 from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
-from .search import Entry, Stats, bisect, by_neighbours
+from .search import Entry, Stats, Verdict, bisect, by_neighbours
 
 CHUNK = 16
 NS = 1e-9
@@ -78,6 +78,7 @@ class RunStats:
     midpoints: int = 0
     retried_points: int = 0
     references: int = 0
+    check_runs: int = 0         # runs of refinement points that stayed checks, not entries
 
     def as_dict(self) -> dict:
         return dict(self.__dict__)
@@ -109,6 +110,7 @@ class Runner:
     cache: Cache | None
     stats: RunStats = field(default_factory=RunStats)
     refs: dict = field(default_factory=dict)      # (arc, related slew) -> {point label: {"half", "rail"} (s)}
+    max_step: str | None = None                   # a cap of ngspice's own time step, e.g. "3p"
 
     def __post_init__(self):
         self.models = kit.model_header(self.corner.process)
@@ -140,7 +142,7 @@ class Runner:
     def _run_deck(self, kind: str, folder: Path, points: list[measure.Point], step: str) -> dict:
         folder.mkdir(parents=True, exist_ok=True)
         text = deck.render(self.cell, self.corner, kind, points, self.models,
-                           netlist=os.path.relpath(self.cell.netlist, folder), step=step)
+                           netlist=os.path.relpath(self.cell.netlist, folder), step=step, max_step=self.max_step)
         try:
             result, cached = spice.run_cached(text, folder, cache=self.cache, point_failures=True)
         except spice.SpiceError as exc:
@@ -232,8 +234,9 @@ def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
     runner.stats.references += sum(len(points) for _, _, points in wanted)
 
 
-def evaluate_probes(runner: Runner, arcs: dict[str, Arc], batch) -> list[bool]:
-    """Pass/fail of each (entry key, value) probe: every point of the probe must pass.
+def evaluate_probes(runner: Runner, arcs: dict[str, Arc], batch, scores: bool = False) -> list:
+    """Pass/fail of each (entry key, value) probe: every point of the probe must pass. With `scores`,
+    each is a search.Verdict that also holds the least margin of its points (None where one has none).
 
     An entry that needs d_ref gets its reference points first, in a batch of their own.
     """
@@ -252,8 +255,15 @@ def evaluate_probes(runner: Runner, arcs: dict[str, Arc], batch) -> list[bool]:
     values = {kind: runner.run(kind, pts) for kind, pts in by_kind.items()}
     runner.stats.probes += len(batch)
     out = []
+    vdd = runner.corner.vdd
     for kind, start, points in spans:
-        out.append(all(measure.passes(p, values[kind][start + n], runner.corner.vdd) for n, p in enumerate(points)))
+        got = [values[kind][start + n] for n in range(len(points))]
+        ok = all(measure.passes(p, v, vdd) for p, v in zip(points, got))
+        if not scores:
+            out.append(ok)
+            continue
+        margins = [measure.margin(p, v, vdd) for p, v in zip(points, got)]
+        out.append(Verdict(ok, None if None in margins else min(margins)))
     return out
 
 
@@ -369,20 +379,25 @@ def check_windows(runner: Runner, cell: Cell, arcs: dict[str, Arc], requests: li
         if e.floor is None or e.lo >= e.floor:
             batch.append((key, e.lo))
     try:
-        results = iter(evaluate_probes(runner, arcs, batch))
+        results = iter(evaluate_probes(runner, arcs, batch, scores=True))
     except spice.SpiceError as exc:
         raise CharError(f"{cell.name} at {runner.corner.name}: ngspice failed: {exc}") from exc
     stats.rounds += 1
     stats.probes += len(batch)
 
+    def log(e: Entry, value: float) -> bool:
+        got = next(results)
+        e.probes.append((value, got.ok))
+        if got.score is not None:
+            e.scores[value] = got.score
+        return got.ok
+
     out = []
     for e in entries:
-        hi_ok = next(results)
-        e.probes.append((e.hi, hi_ok))
+        hi_ok = log(e, e.hi)
         lo_ok = False
         if e.floor is None or e.lo >= e.floor:
-            lo_ok = next(results)
-            e.probes.append((e.lo, lo_ok))
+            lo_ok = log(e, e.lo)
         else:
             e.lo = e.floor
         if hi_ok and not lo_ok:
@@ -478,7 +493,8 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
 
     def search(batch: list[Entry]) -> None:
         try:
-            bisect(batch, lambda probes: evaluate_probes(runner, arcs, probes), cell.max_rounds, cell.widenings,
+            bisect(batch, lambda probes: evaluate_probes(runner, arcs, probes, scores=True), cell.max_rounds,
+                   cell.widenings,
                    search_stats)
         except OdcwError as exc:
             raise CharError(f"{cell.name} at {corner.name}: {exc}") from exc
@@ -522,6 +538,8 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     # write the library, the record and the counts
     result = result_dict(cell, corner, grids, delays, capacitances)
     on_grid = {(name, *p) for name, g in grids.items() for p in g.points()}
+    per_probe = {name: 2 if arc.cls.endswith("pulse") else 1 for name, arc in arcs.items()}
+    runner.stats.check_runs = sum(len(e.probes) * per_probe[key[0]] for key, e in searched.items() if key not in on_grid)
     def logged(e: Entry) -> dict:
         refs = runner.refs.get(reference_key(e.key))
         return entry_record(e) | ({"reference_ps": {label: {k: v / PS for k, v in times.items()}

@@ -65,7 +65,7 @@ def _cmd_verify(args) -> int:
     cells = config.load_cells(Path(args.cells))
     cache = None if args.no_cache else Cache(Path(args.build) / "cache", spice.version())
     ok = verify_corner(cells, corner, Path(args.build), args.jobs, cache, Path(args.report) if args.report else None,
-                       Path(args.pending))
+                       Path(args.pending), args.max_step)
     return 0 if ok else 1
 
 
@@ -187,6 +187,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corner", required=True)
     p.add_argument("--report", help="write a markdown report here (reports/verify-<corner>.md)")
     p.add_argument("--pending", default="signoff/pending", help="the pending list, where each missed table stands")
+    p.add_argument("--max-step", help="cap ngspice's time step (e.g. 3p) to see that the gate holds at a finer "
+                                      "step; writes no counts for bench")
     p.set_defaults(func=_cmd_verify)
 
     p = sub.add_parser("draw", help="random off-grid points against the written tables: a score, never a gate")

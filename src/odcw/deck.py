@@ -1,6 +1,7 @@
 """Deck rendering."""
 from __future__ import annotations
 
+import re
 from importlib import resources
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from .measure import Edge, Point, Wave, measures, node
 
 TRAN_STEP = "10p"
 RETRY_STEPS = ("5p", "2p")   # steps of the retries after "Timestep too small"
+MAX_STEP = r"\d+(\.\d+)?[pf]"   # a cap of ngspice's own step, in ps or fs
 PAD_RAMP = 10e-12
 FLAT_TOP = 1e-15       # least time between two ramps of one PWL (s)
 DIGITS = ".9e"         # times to 1e-18 s near 1 ns, so no rounding reverses two breakpoints
@@ -57,13 +59,16 @@ def _source(pin: str, edges: int) -> str:
 
 
 def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: str,
-           netlist: str | None = None, step: str = TRAN_STEP) -> str:
+           netlist: str | None = None, step: str = TRAN_STEP, max_step: str | None = None) -> str:
     """Deck text for `points`, with ODCW lines numbered 0..len(points)-1.
 
     `netlist` is the include path of the cell netlist as the deck names it, absolute by default.
     A path relative to the run folder keeps the deck text and its cache key the same in any copy of
-    the project. `step` is the tran step. Raises ValueError for a bad or missing stimulus.
+    the project. `step` is the tran step, and `max_step` caps ngspice's own step where it is given.
+    Raises ValueError for a bad or missing stimulus.
     """
+    if max_step is not None and not re.fullmatch(MAX_STEP, max_step):
+        raise ValueError(f"largest time step {max_step!r} is not a time in ps or fs such as 3p")
     # check the stimuli
     if not points:
         raise ValueError("a deck needs at least one point")
@@ -104,7 +109,7 @@ def render(cell: Cell, corner: Corner, kind: str, points: list[Point], models: s
         body.append(f'echo "ODCW {i} BEGIN"')
         body += [f"alterparam {name} = {value:{DIGITS}}" for name, value in values.items()]
         body.append("reset")
-        body.append(f"tran {step} {point.stop():.6e}")
+        body.append(f"tran {step} {point.stop():.6e}" + (f" 0 {max_step}" if max_step else ""))
         body.append("rusage trantime")
         body += measures(i, point)
 

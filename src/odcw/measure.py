@@ -309,6 +309,27 @@ def expected_names(point: Point) -> list[str]:
     return names + [name for name, _ in point.extra]
 
 
+def margin(point: Point, values: dict[str, float], vdd: float) -> float | None:
+    """The least margin (V) of the point's deadline and glitch checks, or None where it has none or
+    an end state misses its band, as the end state is a step, not a slope, in the probe value.
+
+    A deadline's margin is how far Q is past 50% at the deadline; a glitch's is how far the extreme
+    stays inside its band. Each is positive where its check holds.
+    """
+    high, low = (1 - END_BAND) * vdd, END_BAND * vdd
+    out = []
+    for j, check in enumerate(point.checks):
+        end = values[f"e{j}"]
+        if (check.level == 1 and end < high) or (check.level == 0 and end > low):
+            return None
+        sign = 1 if check.level == 1 else -1
+        if check.standing:
+            out.append(sign * (values[f"x{j}"] - vdd * (0.5 + sign * (0.5 - check.band))))
+        if check.deadline is not None:
+            out.append(sign * (values[f"d{j}"] - 0.5 * vdd))
+    return min(out, default=None)
+
+
 def passes(point: Point, values: dict[str, float], vdd: float) -> bool:
     """True when every check of the point holds at supply `vdd`."""
     # Round the band edges to 1 nV, because ngspice prints 6 digits and a reading on an edge must pass.

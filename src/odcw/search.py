@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 from itertools import product
-from typing import Callable, Hashable
+from typing import Callable, Hashable, NamedTuple
 
 from .errors import SearchError
 
@@ -21,10 +21,20 @@ class Entry:
     value: float | None = None
     edge_limited: bool = False
     probes: list[tuple[float, bool]] = field(default_factory=list)
+    scores: dict[float, float] = field(default_factory=dict)    # probe value -> margin, where measured
+    guessed: int = 0            # rounds at an interpolated pair
+    pair: tuple[float, float] | None = None     # the last pair, where both probes had a margin
 
     @property
     def done(self) -> bool:
         return self.value is not None
+
+
+class Verdict(NamedTuple):
+    """Pass/fail of one probe and its margin: >= 0 on a pass, < 0 on a fail, in any unit that is
+    about linear in the probe value near the limit; None where the probe has none."""
+    ok: bool
+    score: float | None = None
 
 
 @dataclass
@@ -33,15 +43,47 @@ class Stats:
     probes: int = 0
 
 
-Evaluate = Callable[[list[tuple[Hashable, float]]], list[bool]]
+Evaluate = Callable[[list[tuple[Hashable, float]]], list]
+
+
+GUESSES = 3     # rounds at an interpolated pair before an entry goes on by bisection alone
+
+
+def interpolated(e: Entry) -> tuple[float, float] | None:
+    """Two probes one resolution apart about the limit where a line through two margins puts it,
+    or None where bisection is the better step.
+
+    The line runs through the last pair where it missed the limit, as that pair is the nearest and
+    shows the local slope, and otherwise through the bracket's ends. Bisection takes over where a
+    margin is missing or does not agree with the verdicts, the bracket is within two resolutions,
+    or after GUESSES pairs.
+    """
+    width = e.hi - e.lo
+    if width <= 2 * e.resolution or e.guessed >= GUESSES:
+        return None
+    ends = e.pair if e.pair is not None else (e.lo, e.hi)
+    low, high = (e.scores.get(x) for x in ends)
+    if low is None or high is None:
+        return None
+    if e.pair is None and not low < 0 <= high:
+        return None
+    slope = (high - low) / (ends[1] - ends[0])
+    if not slope > 0:
+        return None
+    root = ends[0] - low / slope
+    inset = e.resolution / 8
+    first = min(max(root - e.resolution / 2, e.lo + inset), e.hi - inset - e.resolution)
+    return first, first + e.resolution
 
 
 def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings: int,
            stats: Stats | None = None) -> list[Entry]:
     """Run rounds until every entry is done and return the entries.
 
-    `evaluate` takes a batch of (key, value) probes and returns one pass/fail a probe. Raises
-    SearchError naming the first entry that cannot be done.
+    `evaluate` takes a batch of (key, value) probes and returns one pass/fail a probe, a bool or a
+    Verdict with its margin. Where both ends of a proven bracket have a margin, a round probes a
+    pair about the interpolated limit instead of the midpoint. Raises SearchError naming the first
+    entry that cannot be done.
     """
     stats = stats if stats is not None else Stats()
     by_key = {e.key: e for e in entries}
@@ -66,31 +108,40 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
         rounds += 1
         stats.rounds += 1
 
-        # probe both ends of an unproven bracket, else its midpoint
+        # probe each end of an unproven bracket not probed before, else a pair about the interpolated
+        # limit or the midpoint
         batch: list[tuple[Hashable, float]] = []
-        for e in entries:
-            if e.done:
-                continue
+        open_entries = [e for e in entries if not e.done]
+        for e in open_entries:
             if not e.proven:
-                batch += [(e.key, e.lo), (e.key, e.hi)]
-            else:
-                batch.append((e.key, (e.lo + e.hi) / 2))
-        results = evaluate(batch)
+                known = dict(e.probes)
+                batch += [(e.key, x) for x in (e.lo, e.hi) if x not in known]
+                continue
+            pair = interpolated(e)
+            if pair:
+                e.guessed += 1
+            e.pair = pair
+            batch += [(e.key, x) for x in pair] if pair else [(e.key, (e.lo + e.hi) / 2)]
+        results = evaluate(batch) if batch else []
         if len(results) != len(batch):
             raise SearchError(f"evaluate returned {len(results)} results for {len(batch)} probes")
         stats.probes += len(batch)
 
-        # log every probe
+        # log every probe and its margin
         outcome: dict[Hashable, list[tuple[float, bool]]] = {}
-        for (key, value), ok in zip(batch, results):
+        for (key, value), got in zip(batch, results):
+            ok, score = (got.ok, got.score) if isinstance(got, Verdict) else (bool(got), None)
             by_key[key].probes.append((value, bool(ok)))
             outcome.setdefault(key, []).append((value, bool(ok)))
+            if score is not None:
+                by_key[key].scores[value] = score
 
         # prove, widen or halve each bracket
-        for key, seen in outcome.items():
-            e = by_key[key]
+        for e in open_entries:
+            seen = outcome.get(e.key, [])
             if not e.proven:
-                (_, lo_ok), (_, hi_ok) = seen
+                known = dict(e.probes)
+                lo_ok, hi_ok = known[e.lo], known[e.hi]
                 if lo_ok and e.floor is not None and e.lo == e.floor:
                     e.value, e.edge_limited = e.floor, True
                     continue
@@ -110,11 +161,12 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
                     continue
                 e.proven = True
             else:
-                (mid, ok), = seen
-                if ok:
-                    e.hi = mid
-                else:
-                    e.lo = mid
+                # A pass below a fail is not taken, so the value stays above every failing probe.
+                failed = [v for v, ok in seen if not ok]
+                e.lo = max([e.lo, *failed])
+                e.hi = min([v for v, ok in seen if ok and v > e.lo] + [e.hi])
+                if e.pair is not None and any(x not in e.scores for x in e.pair):
+                    e.pair = None
             if e.hi - e.lo <= e.resolution:
                 e.value = e.hi
     return entries

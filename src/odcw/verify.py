@@ -50,8 +50,9 @@ def away_from_log(t: float, logged: list[float], step: float) -> float:
 def plan(record: dict, arcs: dict[str, Arc]) -> list[Row]:
     """V + (res + 5 ps) and V - (res + 5 ps) of every entry, each moved off the probe log.
 
-    A pulse entry whose V - (res + 5 ps) is narrower than the full-swing floor gets no must-fail side;
-    the floor comes from the entry's arc class. An entry of an arc not in `arcs` raises KeyError.
+    A pulse entry whose V - (res + 5 ps), moved off the log, is narrower than the full-swing floor gets
+    no must-fail side; the floor comes from the entry's arc class. An entry of an arc not in `arcs`
+    raises KeyError.
     """
     rows = []
     for e in record["entries"]:
@@ -63,8 +64,9 @@ def plan(record: dict, arcs: dict[str, Arc]) -> list[Row]:
         if name not in arcs:
             raise KeyError(f"entry {e['key']}: no arc {name!r} in the cell set")
         floor = measure.floor(arcs[name], tuple(x * NS for x in e["index_ns"]))
-        below = floor is not None and value - d < floor
-        minus = None if e["edge_limited"] or below else away_from_log(value - d, logged, -NUDGE)
+        minus = None if e["edge_limited"] else away_from_log(value - d, logged, -NUDGE)
+        if floor is not None and minus is not None and minus < floor:
+            minus = None
         rows.append(Row(tuple(e["key"]), e["index_ns"], value, plus, minus, edge_limited=e["edge_limited"]))
     return rows
 
@@ -131,9 +133,10 @@ def record_tables(record: dict, cell: Cell) -> dict[str, tuple[str, Table]]:
     return out
 
 
-def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache | None
-                ) -> tuple[list[Row], dict, dict]:
-    """Rows of the gate with their outcomes, the run counts and the record's tables."""
+def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache | None,
+                max_step: str | None = None) -> tuple[list[Row], dict, dict]:
+    """Rows of the gate with their outcomes, the run counts and the record's tables; `max_step` caps
+    ngspice's time step."""
     path = build / "lib" / corner.name / f"{cell.name}.json"
     if not path.is_file():
         raise CharError(f"{path}: no characterisation result for {cell.name} at {corner.name}")
@@ -160,7 +163,8 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
             raise CharError(f"{path}: {name}: gate points {seen} were simulated by the refinement")
         rows += off_grid_rows(arcs[name], table, points, res)
 
-    runner = Runner(cell, corner, build / "run" / corner.name / f"{cell.name}.verify", jobs, cache)
+    folder = build / "run" / corner.name / (f"{cell.name}.verify" + (f"-step-{max_step}" if max_step else ""))
+    runner = Runner(cell, corner, folder, jobs, cache, max_step=max_step)
     run_rows(runner, arcs, rows)
     return rows, runner.stats.as_dict(), record["tables"]
 
@@ -206,10 +210,13 @@ def _checks(table: dict, when: int) -> str:
     return f"{len(checks) - len(off)}/{len(checks)}"
 
 
-def report(corner: Corner, per_cell: dict, command: str) -> str:
+def report(corner: Corner, per_cell: dict, command: str, max_step: str | None = None) -> str:
     today = datetime.date.today().isoformat()
     lines = [f"# verify: {corner.name}", "",
-             f"Made by `{command}` on {today} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).", "",
+             f"Made by `{command}` on {today} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).", ""]
+    if max_step:
+        lines += [f"ngspice's time step was capped at {max_step}, where the characterisation lets it reach 10 ps.", ""]
+    lines += [
              "Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)",
              "fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),",
              "at times absent from the search's probe log.",
@@ -253,7 +260,10 @@ def report(corner: Corner, per_cell: dict, command: str) -> str:
 
 
 def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int, cache: Cache | None,
-                  report_path: Path | None, pending_path: Path = Path("signoff/pending")) -> bool:
+                  report_path: Path | None, pending_path: Path = Path("signoff/pending"),
+                  max_step: str | None = None) -> bool:
+    """Run the gate of every cell and return whether all of it met. With `max_step` the run checks the
+    time step, so it writes no counts for bench."""
     per_cell, ok = {}, True
     try:
         listed = pending.read(pending_path)
@@ -262,12 +272,13 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
         return False
     for name, cell in cells.items():
         try:
-            rows, stats, tables = verify_cell(cell, corner, build, jobs, cache)
+            rows, stats, tables = verify_cell(cell, corner, build, jobs, cache, max_step)
         except (OdcwError, SpiceError, ValueError) as exc:
             print(f"odcw verify: error: {name} at {corner.name}: {exc}", file=sys.stderr)
             ok = False
             continue
-        (build / "lib" / corner.name / f"{name}.verify.stats.json").write_text(json.dumps(stats, indent=1) + "\n")
+        if max_step is None:
+            (build / "lib" / corner.name / f"{name}.verify.stats.json").write_text(json.dumps(stats, indent=1) + "\n")
         per_cell[name] = (rows, stats, tables)
         misses = [r for r in rows if not r.ok]
         grid = sum(1 for r in rows if r.on_grid)
@@ -286,5 +297,5 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
         command = "odcw verify " + " ".join(shlex.quote(a) for a in sys.argv[2:]) if sys.argv[1:2] == ["verify"] else \
             f"odcw verify --corner {corner.name}"
         report_path.parent.mkdir(parents=True, exist_ok=True)
-        report_path.write_text(report(corner, per_cell, command) + "\n")
+        report_path.write_text(report(corner, per_cell, command, max_step) + "\n")
     return ok

@@ -35,6 +35,40 @@ flip-flop with active-low asynchronous SET_B and RESET_B and its own transistor 
 part of the specification stands in signoff/pending, one row each. The findings of the reviews of the
 design, each with the test or run that holds it, are listed in doc/design_review.rst.
 
+### Cell netlists
+
+You draw a cell as a transistor netlist in cells/schematic, with kit devices and bare w and l. Such a
+netlist has no drain or source junction and no wiring, so it is faster than the drawn cell would be.
+`make netlists` runs `python3 -m odcw.geometry apply` on each schematic and writes the netlist that
+is characterised and signed off to cells/, with a header line that names the command. cells/ is
+committed, and a test checks that it equals the generator's output, so you run `make netlists` after
+every change of a schematic.
+
+The generator writes ad, as, pd and ps on every MOSFET and one capacitor to VGND on every internal
+net. The rule comes from Magic's C-only extraction of the kit's sky130_fd_sc_hd__dfrtp_1, which
+`signoff extract signoff/kitgeometry.toml sky130_fd_sc_hd__dfrtp_1` writes to build/extracted and
+which is committed as tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice.
+`python3 -m odcw.geometry derive` on that file prints the rule and the wiring fit.
+
+| drain or source | length beyond the gate (um) | perimeter |
+|---|---|---|
+| end of a strip (the net's only diffusion of its device type) | 0.26 | 2(W + L) |
+| contacted (two or more diffusions of its type on the net) | 0.1833 | W + 2L |
+| shared (between two series devices of one type, nothing else on the net) | 0.1525 | W + 2L |
+
+The area is W times the length. An internal net gets 0.475 fF for each gate and 0.085 fF for each
+diffusion it reaches, and a net between two series devices 0.011 fF. Ports get no wiring capacitor,
+as the net outside the cell carries it. A device that already has ad, as, pd or ps is refused, so the
+rule is never applied twice. On odcw_dfsr_1 the generator wrote the junctions of 34 devices and
+13.07 fF of wiring on 15 internal nets.
+
+`python3 -m odcw.geometry check` runs CLK->Q of the kit cell at three points of the 7 x 7 grid in its
+plain netlist, in the plain netlist with the rule, and in the extraction, and writes
+reports/geometry-check.md. On 2026-12-20 the plain netlist was a median 37.2% faster than the
+extraction and the one with the rule 1.4% (worst -7.2%, a CLK->Q fall at 10 ps and 0.5 fF). The rule
+was derived on that same cell, so this is how well it reproduces its own source. It is a figure, not a
+gate.
+
 ## Set-up on a fresh machine
 
 The main job characterises the default cell set (cellset.yaml) at the default corners (tt_025C_1v80,
@@ -213,8 +247,18 @@ needs 13.
 Round one proves the bracket, in which `lo` must fail and `hi` must pass. A bracket that does not
 bracket moves by its own width, downwards where `lo` passed and upwards where `hi` failed, up to 4
 times, and then the entry is an error that names it. A bracket set about a guess (a point of the
-refinement or a neighbour) doubles its width at each move instead. Each later round probes the midpoint. The search
-stops when hi - lo <= 1 ps, and the value written is `hi`. Every probe, with its value and verdict, is
+refinement or a neighbour) doubles its width at each move instead. An end that was probed before is not
+probed again. Each later round probes the midpoint, except where both ends have a margin. The search
+stops when hi - lo <= 1 ps, and the value written is `hi`.
+
+Recovery, removal, setup and hold probes also read a margin in volts: how far Q is past 50% at its
+deadline, or how far its extreme stays inside the 10% band. Where both ends of the bracket have one,
+the round probes two values 1 ps apart about the point where a line through the two margins crosses
+zero. Where that pair misses the limit, the next line runs through the pair itself, as its slope is the
+local one. After 3 pairs, or where a margin is missing (an end state off its rail, a width probe) or
+disagrees with its verdict, the search bisects. The margin only chooses the next probe, and every
+value still rests on a failing `lo` and a passing `hi` 1 ps apart. A pass below a fail is never taken,
+so a value is always above every probe that failed. Every probe, with its value and verdict, is
 logged in build/lib/<corner>/<cell>.json for the unseen-point gate. Rounds are counted, never timed.
 
 A pulse narrower than slew/0.6 cannot reach both rails, so the search of a width starts at this
@@ -231,7 +275,7 @@ The limits of the search are set in cellset.yaml for each cell:
 | `max_rounds` | 24 | rounds of one search, bracket rounds included |
 | `refine.passes` | 4 | times a table's index may gain points before the table is a miss |
 | `refine.bracket_ps` | 32 | bracket of a new point, about its guess or beyond a window that failed (ps) |
-| `run_limit` | 8000 | transient runs of a cell-corner, references, refinement, verification and retries included |
+| `run_limit` | 7000 | transient runs of a cell-corner, references, refinement, verification and retries included |
 | `settle_ns` | 2 | settle window after the last event (ns) |
 | `load_pf` | 0.002 | load on every output (pF) |
 
@@ -376,7 +420,8 @@ does.
 V + (res + 5 ps) must pass and runs at V - (res + 5 ps) must fail, with every point of the probe. The
 times must be absent from the search's probe log, so a time that stands in the log is moved 0.1 ps
 further from V. An edge-limited entry has no narrower full-swing pulse, so only its must-pass side
-runs, and the report says so.
+runs, and the report says so. A width entry whose V - (res + 5 ps), once moved off the log, would be
+narrower than its floor likewise runs its must-pass side only.
 
 The same two runs are made between the entries, at slews that the refinement never simulated, with V
 the table's interpolation there:
@@ -391,6 +436,12 @@ a missing result file, a record whose index lacks a point of cellset.yaml, an of
 refinement had simulated, a failed run, a missed table without its pending row or a pending row of a
 table that meets the bound fails the gate. The report lists each table's index, its refinement and the
 points met, and every miss in full.
+
+Every deck runs `tran 10p`, so ngspice may take steps of up to 10 ps, and `meas max` reads the extreme
+of a glitch at the computed points only. A hold glitch near the limit read 0.078 V at a 10 ps step and
+0.134 V at 2 ps, against a band of 0.18 V. To see that the written values do not rest on the step, you
+run the gate with a cap, `odcw verify --corner C --max-step 3p --report reports/verify-step-C.md`. It
+writes no counts for bench. A cap of 2 ps stops some reference points on "Timestep too small".
 
 ### The random draw
 
@@ -567,120 +618,169 @@ which reset wins onto a cell in which set wins without a warning.
 ## Figures
 
 Run: `rm -rf build && make all JOBS=8` on 2026-12-20, 8 cores, ngspice 45, cold cache, at the three
-corners, then `make samples` and `make bench`. It took 24 min 12 s of wall time, and ended `SIGNOFF
-PASS odcw`. Values in ps at the smallest index transitions (10 ps). The full tables stand in
-lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the
-committed samples of that run.
+corners, on the netlist with junctions and wiring (cells/odcw_dfsr_1.spice), then `make bench`. It took
+23 min 2 s of wall time, and ended `SIGNOFF PASS odcw`. Values in ps at the smallest index transitions
+(10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
+lib/odcw__cold_high_supply.lib, the committed samples of that run.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
-| CLK high width (rise_constraint), `when` SET_B&RESET_B | 219.3 | 405.6 | 120.4 |
-| CLK low width (fall_constraint), `when` SET_B&RESET_B | 126.1 | 201.0 | 86.8 |
-| SET_B low width | 122.3 | 191.4 | 88.7 |
-| RESET_B low width | 331.6 | 525.6 | 228.9 |
-| RESET_B recovery_rising (CLK 10 ps, RESET_B 10 ps) | -67.9 | -108.2 | -46.6 |
-| RESET_B removal_rising | 87.4 | 151.1 | 55.2 |
-| SET_B recovery_rising | 2.4 | 0.2 | -2.0 |
-| SET_B removal_rising | 38.3 | 58.1 | 28.1 |
-| D setup_rising, D rise (CLK 10 ps, D 10 ps) | 44.9 | 82.3 | 29.5 |
-| D setup_rising, D fall | 110.8 | 169.4 | 72.8 |
-| D hold_rising, D rise | 17.1 | 22.2 | 9.8, left out |
-| D hold_rising, D fall | -11.5 | -11.5 | -9.3 |
+| CLK high width (rise_constraint), `when` SET_B&RESET_B | 366.2 | 681.2 | 203.9 |
+| CLK low width (fall_constraint), `when` SET_B&RESET_B | 217.4 | 351.8 | 147.3 |
+| SET_B low width | 188.6 | 299.0 | 134.8 |
+| RESET_B low width | 526.6 | 852.1 | 354.7 |
+| RESET_B recovery_rising (CLK 10 ps, RESET_B 10 ps) | -136.0 | -223.7 | -87.9 |
+| RESET_B removal_rising | 162.8 | 291.0 | 99.1 |
+| SET_B recovery_rising | -47.2 | -76.9 | -41.4 |
+| SET_B removal_rising | 99.9 | 159.2 | 70.6 |
+| D setup_rising, D rise (CLK 10 ps, D 10 ps) | 74.8 | 139.0 | 47.9 |
+| D setup_rising, D fall | 167.9 | 269.4 | 100.9 |
+| D hold_rising, D rise | 34.4 | 53.1 | 15.5, left out |
+| D hold_rising, D fall | -4.4 | -2.0 | -2.0 |
 
-Widths at 0.5 and 1.5 ns slew are edge-limited (833.3 and 2500 ps), except RESET_B at hot_low_supply
-and 0.5 ns (900.4 ps). The pin-level min_pulse_width groups hold the largest entry that is not
-edge-limited (CLK high at hot_low_supply: 410.0 ps at 245.7 ps slew). The hold table of a rising D at
-cold_high_supply is left out of the library: at 1.5 ns CLK and 1.0 ns D transition its refinement found
--23.2 ps passing and -12.2 ps failing, so the limit is not one crossing there
-(grid:odcw_dfsr_1:cold_high_supply/hold_rise/D in signoff/pending).
+Widths at 0.5 and 1.5 ns slew are edge-limited (833.3 and 2500 ps), except RESET_B at 0.5 ns at
+tt_025C_1v80 (869.3 ps) and hot_low_supply (1207.1 ps). The pin-level min_pulse_width groups hold the
+largest entry that is not edge-limited (RESET_B at hot_low_supply: 1527.9 ps at 912.3 ps slew). The
+hold table of a rising D at cold_high_supply is left out of the library: at 0.5 ns CLK and 1.0 ns D
+transition its refinement found 80.3 ps passing and 91.3 ps failing, so the limit is not one crossing
+there (grid:odcw_dfsr_1:cold_high_supply/hold_rise/D in signoff/pending).
 
-Recovery and removal no longer meet at one release time. With Q bounded to a 10% push-out and a 10%
-glitch, recovery + removal is the window in which a release disturbs the flip-flop, and it is open at
-every point that both tables hold, as is setup + hold of each D edge
-(tests/test_built_figures.py::test_recovery_removal_window_is_open). Least and largest window in ps,
-with the count of shared points:
+With Q bounded to a 10% push-out and a 10% glitch, recovery + removal is the window in which a release
+disturbs the flip-flop, and it is open at every point that both tables hold, as is setup + hold of
+each D edge (tests/test_built_figures.py::test_recovery_removal_window_is_open). Least and largest
+window in ps, with the count of shared points:
 
 | window | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
-| RESET_B recovery + removal | 11.5 to 499.5 (30) | 23.0 to 634.0 (20) | 6.5 to 404.5 (30) |
-| SET_B recovery + removal | 29.8 to 53.8 (36) | 33.8 to 74.3 (30) | 22.1 to 40.1 (36) |
-| D setup + hold, each edge | 62.0 to 261.0 (66) | 104.5 to 335.0 (55) | 39.3 to 232.5 (39) |
+| RESET_B recovery + removal | 13.2 to 470.5 (24) | 32.6 to 613.5 (42) | 7.5 to 336.6 (24) |
+| SET_B recovery + removal | 27.7 to 73.3 (30) | 40.7 to 110.4 (25) | 18.8 to 35.5 (36) |
+| D setup + hold, D rise | 109.1 to 347.5 (25) | 191.4 to 462.4 (30) | n/a (hold left out) |
+| D setup + hold, D fall | 147.3 to 321.0 (25) | 212.3 to 416.7 (25) | 95.9 to 246.9 (30) |
 
 The RESET_B window is widest at a slow CLK and a fast RESET_B, where the reset release pushes out
 CLK->Q over a long stretch of the clock ramp.
 
+### Junctions and wiring: before and after
+
+The run above is the first on the netlist that `make netlists` writes. The run before it, on the bare
+netlist, is the one whose libraries commit 3f65ab4 holds in lib/. `python3 -m odcw.movement
+build/before/odcw__C.lib lib/odcw__C.lib --report reports/geometry-movement-C.md`, with the old library
+taken by `git show 3f65ab4:lib/odcw__C.lib`, compares the first entry of every table. Before and
+after in ps, at 10 ps transitions (and 0.5 fF for the delays):
+
+| table of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|
+| CLK high width | 219.3 to 366.2 (+67%) | 405.6 to 681.2 (+68%) | 120.4 to 203.9 (+69%) |
+| CLK low width | 126.1 to 217.4 (+72%) | 201.0 to 351.8 (+75%) | 86.8 to 147.3 (+70%) |
+| SET_B low width | 122.3 to 188.6 (+54%) | 191.4 to 299.0 (+56%) | 88.7 to 134.8 (+52%) |
+| RESET_B low width | 331.6 to 526.6 (+59%) | 525.6 to 852.1 (+62%) | 228.9 to 354.7 (+55%) |
+| RESET_B recovery | -67.9 to -136.0 | -108.2 to -223.7 | -46.6 to -87.9 |
+| RESET_B removal | 87.4 to 162.8 | 151.1 to 291.0 | 55.2 to 99.1 |
+| SET_B recovery | 2.4 to -47.2 | 0.2 to -76.9 | -2.0 to -41.4 |
+| SET_B removal | 38.3 to 99.9 | 58.1 to 159.2 | 28.1 to 70.6 |
+| D setup, D rise | 44.9 to 74.8 | 82.3 to 139.0 | 29.5 to 47.9 |
+| D setup, D fall | 110.8 to 167.9 | 169.4 to 269.4 | 72.8 to 100.9 |
+| D hold, D rise | 17.1 to 34.4 | 22.2 to 53.1 | left out in both |
+| D hold, D fall | -11.5 to -4.4 | -11.5 to -2.0 | -9.3 to -2.0 |
+| CLK->Q rise (cell_rise) | 180.1 to 314.4 (+75%) | 306.8 to 538.7 (+76%) | 119.3 to 206.1 (+73%) |
+| CLK->Q fall (cell_fall) | 207.2 to 342.6 (+65%) | 398.4 to 657.0 (+65%) | 114.8 to 195.5 (+70%) |
+| SET_B->Q rise (preset) | 248.6 to 384.9 (+55%) | 440.4 to 695.4 (+58%) | 162.4 to 245.5 (+51%) |
+| RESET_B->Q fall (clear) | 426.0 to 639.5 (+50%) | 763.7 to 1183.7 (+55%) | 258.4 to 380.2 (+47%) |
+| Q rise_transition after CLK | 31.7 to 47.4 (+49%) | 51.4 to 79.2 (+54%) | 23.7 to 33.1 (+40%) |
+| Q fall_transition after CLK | 58.6 to 79.4 (+35%) | 87.3 to 129.0 (+48%) | 33.3 to 43.6 (+31%) |
+
+Every delay, width and window grew by about half to three quarters, as a cell a third faster than
+its drawn form predicts (the kit cell's plain netlist was 37% fast on CLK->Q). Recovery moved further
+negative, since a slower CLK->Q leaves a late release more time, and removal and setup grew. The input
+capacitances moved by less than 1.2%, since the rule adds no wiring to a port and no junction to a
+gate. reports/geometry-movement-<corner>.md lists every table, Q_N included.
+
 ### Delays, transitions and input capacitance
 
-Run: `rm -rf build && make all JOBS=8` on 2026-12-20, 8 cores, cold cache, then `make samples`, `make
-signoff` and `make bench`. Delays and transitions in ps at 53.13 ps input transition and 3.49 fF load,
-a point of the grid. The full tables stand in lib/.
+Same run. Delays and transitions in ps at 53.13 ps input transition and 3.49 fF load, a point of the
+grid. The full tables stand in lib/.
 
 | arc | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
-| CLK->Q rise, rise_transition | 238.5, 67.6 | 392.0, 103.8 | 164.1, 52.5 |
-| CLK->Q fall, fall_transition | 278.9, 87.8 | 497.8, 130.8 | 162.0, 60.6 |
-| SET_B->Q rise (preset), rise_transition | 309.1, 66.0 | 523.9, 100.5 | 211.3, 51.7 |
-| RESET_B->Q fall (clear), fall_transition | 507.5, 97.1 | 857.5, 120.4 | 318.1, 77.5 |
-| CLK->Q_N rise, fall | 364.4, 298.0 | 624.1, 490.3 | 227.6, 199.7 |
-| SET_B->Q_N fall (clear), RESET_B->Q_N rise (preset) | 123.3, 589.3 | 171.0, 974.7 | 92.2, 385.9 |
+| CLK->Q rise, rise_transition | 377.7, 85.2 | 632.2, 135.4 | 254.3, 64.4 |
+| CLK->Q fall, fall_transition | 421.4, 115.4 | 769.5, 178.5 | 245.6, 73.1 |
+| SET_B->Q rise (preset), rise_transition | 450.6, 84.5 | 788.4, 133.3 | 297.3, 63.8 |
+| RESET_B->Q fall (clear), fall_transition | 735.5, 141.8 | 1291.2, 171.1 | 444.9, 100.9 |
+| CLK->Q_N rise, fall | 578.3, 491.0 | 1009.6, 821.4 | 356.1, 323.3 |
+| SET_B->Q_N fall (clear), RESET_B->Q_N rise (preset) | 168.1, 889.4 | 240.6, 1513.5 | 121.6, 564.9 |
 
 Input capacitance in fF (rise_capacitance, fall_capacitance):
 
 | pin | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
-| CLK | 1.339, 1.332 | 1.300, 1.302 | 1.360, 1.371 |
-| D | 1.333, 1.321 | 1.300, 1.274 | 1.362, 1.367 |
-| RESET_B | 1.915, 1.922 | 1.845, 1.839 | 1.982, 1.979 |
-| SET_B | 3.090, 3.144 | 3.030, 3.092 | 3.178, 3.232 |
+| CLK | 1.330, 1.316 | 1.299, 1.246 | 1.370, 1.368 |
+| D | 1.334, 1.295 | 1.294, 1.255 | 1.363, 1.356 |
+| RESET_B | 1.914, 1.913 | 1.844, 1.832 | 1.983, 1.999 |
+| SET_B | 3.093, 3.156 | 3.028, 3.054 | 3.167, 3.250 |
 
 signoff's arcs check compared each delay and transition table at one grid point and one point between
-(5% or 2 ps), and each capacitance (charge over swing), and passed 132 of 132 items over the three
-corners. The project's own second routes are a one-point deck with a `.meas` of the same CLK->Q
-crossing and a reading of its waveform (238.4 against 238.5 ps, 67.0 against 67.6 ps,
-tests/test_delay.py), and an AC sweep of the D and CLK input capacitance over the bias, which agrees
-within 0.75% (tests/test_pin_capacitance.py). Before the grid was fixed, a study of the 36 cell centres
-of the 7 x 7 grid at tt_025C_1v80 found every delay within 2.3% of bilinear interpolation, and every
-transition within 3.3% except SET_B->Q rise_transition (3 centres, up to 11.5%, 3.5 ps, where the
-slowest side state changes between the grid points).
+(5% or 2 ps), each capacitance (charge over swing), and each constraint at one grid point, and passed
+143 of 143 items over the three corners. The project's own second routes are a one-point deck with a
+`.meas` of the same CLK->Q crossing and a reading of its waveform (377.9 against 377.7 ps, 84.9
+against 85.2 ps, tests/test_delay.py), and an AC sweep of the D and CLK input capacitance over the
+bias, which agrees within 2.72% (D fall; the test's bound is 3%, tests/test_pin_capacitance.py).
+Before the grid was fixed, a study of the 36 cell centres of the 7 x 7 grid at tt_025C_1v80, on the
+bare netlist, found every delay within 2.3% of bilinear interpolation, and every transition within
+3.3% except SET_B->Q rise_transition (3 centres, up to 11.5%, 3.5 ps, where the slowest side state
+changes between the grid points). It has not been run again on the netlist with junctions.
 
 The timed-path gate (`make timed-path`, same run) met every one of its 15 arrivals at each corner. The
-largest errors were +2.1% at tt_025C_1v80, +2.0% at hot_low_supply and +1.7% at cold_high_supply, all
-on a CLK->Q fall, where OpenSTA is the later. reports/timed-path-<corner>.md lists every arrival.
+largest errors were +1.5% at tt_025C_1v80, +1.3% at hot_low_supply and +1.1% at cold_high_supply, all
+on the CLK->Q fall of ff1, where OpenSTA is the later. reports/timed-path-<corner>.md lists every
+arrival.
 
-The delay and capacitance decks took 498 transient runs and 72.5, 71.9 and 73.2 CPU-s at the three
+The delay and capacitance decks took 498 transient runs and 149.8, 122.1 and 120.7 CPU-s at the three
 corners, within their limit of 600 runs. With the constraints and the unseen-point gate, a cell-corner
-took 392.2, 390.1 and 378.6 CPU-s. `make all` took 6 min 54 s of wall time.
+took 1016.6, 1204.9 and 1008.8 CPU-s.
 
 ### Grids before and after the refinement
 
 Each cell holds the index length after the refinement, then the checks on the cellset.yaml grid (the
 first pass) that were off by more than the window, of all checks, and the worst of them in ps. The
 checks are the interval midpoints, the cell centres of the 2-D tables and the kinks of the width
-tables. Every table but one met the bound, after one pass (widths) or two or three (the 2-D tables).
+tables. Every table but one met the bound, after one or two passes (widths) or two or three (the 2-D
+tables).
 
 | table of odcw_dfsr_1 | cellset grid | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|---|
-| CLK high width | 4 | 6; 2/4, -43.5 | 7; 2/4, -144.7 | 7; 2/4, -32.0 |
-| CLK low width | 4 | 8; 2/4, -14.2 | 9; 3/4, -30.0 | 8; 2/4, -26.6 |
-| SET_B low width | 4 | 9; 3/4, -12.8 | 9; 3/4, -41.8 | 8; 2/4, -11.8 |
-| RESET_B low width | 4 | 8; 2/4, -86.2 | 6; 2/4, -62.8 | 7; 2/4, -81.8 |
-| RESET_B recovery | 3 x 3 | 9 x 6; 13/16, -34.0 | 9 x 6; 13/16, -34.0 | 10 x 6; 13/16, -32.0 |
-| RESET_B removal | 3 x 3 | 6 x 5; 10/16, +19.0 | 5 x 4; 10/16, +15.0 | 6 x 5; 7/16, +17.0 |
-| SET_B recovery | 3 x 3 | 6 x 6; 12/16, -21.0 | 7 x 6; 14/16, -19.0 | 7 x 6; 12/16, -19.0 |
-| SET_B removal | 3 x 3 | 6 x 6; 13/16, +19.0 | 5 x 6; 13/16, +18.0 | 6 x 6; 9/16, +17.0 |
-| D setup, D rise | 3 x 3 | 7 x 6; 12/16, -19.0 | 7 x 5; 14/16, -23.0 | 6 x 6; 8/16, +14.5 |
-| D setup, D fall | 3 x 3 | 7 x 5; 14/16, -25.0 | 6 x 5; 14/16, -24.0 | 8 x 5; 14/16, -23.0 |
-| D hold, D rise | 3 x 3 | 6 x 7; 13/16, +19.5 | 8 x 7; 13/16, +21.0 | 3 x 3, missed in its first pass |
-| D hold, D fall | 3 x 3 | 6 x 6; 12/16, -17.0 | 5 x 7; 13/16, -16.5 | 6 x 6; 8/16, -15.0 |
+| CLK high width | 4 | 7; 2/4, -137.2 | 8; 2/4, -98.0 | 6; 2/4, -28.0 |
+| CLK low width | 4 | 7; 2/4, -47.2 | 9; 2/4, -96.1 | 9; 3/4, -9.8 |
+| SET_B low width | 4 | 9; 3/4, -46.1 | 9; 3/4, -83.7 | 9; 3/4, -19.1 |
+| RESET_B low width | 4 | 6; 2/4, -34.6 | 7; 2/4, -212.3 | 8; 2/4, -96.0 |
+| RESET_B recovery | 3 x 3 | 8 x 6; 13/16, -36.9 | 9 x 7; 16/16, -31.3 | 7 x 7; 13/16, -37.1 |
+| RESET_B removal | 3 x 3 | 6 x 4; 10/16, +20.0 | 7 x 7; 14/16, +22.0 | 6 x 4; 9/16, +21.0 |
+| SET_B recovery | 3 x 3 | 7 x 6; 15/16, -21.2 | 6 x 5; 14/16, -18.9 | 6 x 6; 12/16, -22.6 |
+| SET_B removal | 3 x 3 | 5 x 6; 13/16, +18.0 | 5 x 6; 14/16, +17.0 | 6 x 6; 12/16, +18.8 |
+| D setup, D rise | 3 x 3 | 6 x 5; 14/16, -21.1 | 6 x 5; 14/16, -20.5 | 6 x 6; 12/16, -19.9 |
+| D setup, D fall | 3 x 3 | 6 x 5; 14/16, -26.6 | 7 x 5; 12/16, -19.5 | 7 x 5; 14/16, -28.0 |
+| D hold, D rise | 3 x 3 | 5 x 6; 14/16, +18.2 | 7 x 6; 14/16, +21.2 | 3 x 3, missed in its first pass |
+| D hold, D fall | 3 x 3 | 5 x 6; 11/16, +16.7 | 5 x 6; 12/16, -16.5 | 6 x 6; 11/16, +18.6 |
 
 On the width tables the large errors lie in the interval that holds the kink, where the cell's own
 width meets slew/0.6, and the interpolation there is too wide (pessimistic). On the 2-D tables the
 error is largest in the first interval of the CLK slew (10 to 500 ps), where the limit bends most.
 
-Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 615 of 615
-points met at tt_025C_1v80 (342 grid entries, 273 between them), 599 of 599 at hot_low_supply (333 and
-266) and 560 of 560 at cold_high_supply (310 and 250; the table left out is not gated). The reports
+Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 523 of 523
+points met at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at hot_low_supply (342 and
+276) and 515 of 515 at cold_high_supply (284 and 231; the table left out is not gated). The reports
 list each table and its refinement, and every miss in full.
+
+The same gate with ngspice's step capped at 3 ps, `odcw verify --corner tt_025C_1v80 -j 8 --max-step 3p
+--report reports/verify-step-tt_025C_1v80.md` on the same libraries, met 523 of 523 points, so no
+written value rests on the 10 ps step.
+
+One second-route test misses. tests/test_built_figures.py runs its own deck at an off-grid point of
+the last interval of each RESET_B recovery table, and at hot_low_supply (CLK 1.325 ns, RESET_B
+1.35 ns) V + 6 ps fails in it. Its deck takes d_ref at the point's own RESET_B transition (961.1 ps),
+where the library takes it at 0.01 ns (965.1 ps), and the 4.5 ps earlier deadline moves the limit by
+more than 6 ps there. A run of odcw's own probes (char.evaluate_probes) at that point failed at V - 6 ps and
+passed at V and V + 6 ps. The test stays in as a listed miss (case:built-figures/recovery-between-entries-hot in signoff/pending,
+doc/design_review.rst F44).
 
 ### The random draw
 
@@ -703,69 +803,71 @@ seed 20261219 came from another generator, so `odcw draw --seed 20261219` draws 
 built and was never used to tune it. A width point beyond the kink runs its must-pass side only, as
 its V - (res + 5 ps) is narrower than the floor.
 
-These draws ran on the libraries of 2026-12-19, before the bounded-delay criterion and the setup and
-hold tables. On the present libraries (the run of the Figures, 2026-12-20), `odcw draw --seed 4242
+These draws ran on the libraries of 2026-12-19, before the bounded-delay criterion, the setup and
+hold tables and the junctions. On the present libraries (the run of the Figures, 2026-12-20, on the
+netlist with junctions and wiring), `odcw draw --seed 4242
 --per-arc 8 -j 8 --report reports/draw-C.md` found 0 survivors of 96 points at tt_025C_1v80, 0 of 96 at
 hot_low_supply and 0 of 88 at cold_high_supply, whose left-out hold table is not drawn.
 
 ### Cost
 
-Bench, same run (`make bench`, char and verify together; the delay decks are in the Delays section):
+Bench, same run (`make bench`, char and verify together; the delay decks are in the Delays section).
+A check run belongs to a refinement point that stayed a check, and a gate run to `odcw verify`:
 
-| corner | entries | transient runs | runs an entry | references | checked points off the grid | gate runs | CPU-s | CPU-s an entry |
+| corner | entries | transient runs | runs an entry | references | check runs | gate runs | CPU-s | CPU-s an entry |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 342 | 6527 | 19.1 | 76 | 769 | 1380 | 1017.4 | 3.0 |
-| hot_low_supply | 333 | 6400 | 19.2 | 78 | 746 | 1366 | 1066.7 | 3.2 |
-| cold_high_supply | 319 | 6099 | 19.1 | 74 | 711 | 1250 | 1038.5 | 3.3 |
+| tt_025C_1v80 | 293 | 5103 | 17.4 | 68 | 1444 | 1195 | 866.8 | 2.96 |
+| hot_low_supply | 342 | 6004 | 17.6 | 74 | 1729 | 1413 | 1082.8 | 3.17 |
+| cold_high_supply | 293 | 5201 | 17.8 | 64 | 1561 | 1164 | 888.2 | 3.03 |
 
-The first entry of each table searches a class bracket of 1.5 ns in 13 probes, and the others start
-from a neighbour. Most runs are the refinement's window checks, one round of two probes each, and the
-unseen-point gate. Each cell-corner stays within its limit of 8000 runs, which was 3600 for the 8
-tables before setup and hold (doc/design_review.rst, F38). The target of 8 runs and 1.8 CPU-s an entry,
-verification included, is not met (plan:search/cost-per-entry in signoff/pending). 2, 2 and 4 points
-of the search and 2, 2 and 3 of the gate needed one retry after "Timestep too small".
+The search of the entries themselves took 2391, 2785 and 2406 runs, 8.2, 8.1 and 8.2 an entry. The
+first entry of each table searches a class bracket of 1.5 ns in about 13 probes, and the others start
+from a neighbour. The pairs about an interpolated limit cut the runs of the search at tt_025C_1v80 by
+10.5% against bisection alone, on the bare netlist (5147 to 4607 runs of `odcw char`, F40).
 
-Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19: one deck of 1
-point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s after one
-model load.
+The checks of the refinement and the unseen-point gate take 9.0, 9.2 and 9.3 runs an entry by
+themselves, so the target of 8 runs and 1.8 CPU-s an entry, verification included, cannot be met
+while each of them stands. It stays in signoff/pending (plan:search/cost-per-entry). Each cell-corner
+stays within its limit of 7000 runs (doc/design_review.rst, F38). 5, 3 and 6 points of the search
+and 5, 3 and 5 of the gate needed a retry after "Timestep too small".
+
+Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19 (bare netlist): one
+deck of 1 point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s
+after one model load.
 
 ### Sign-off
 
 Sign-off, same run: `signoff run signoff/odcw.toml` ended `SIGNOFF PASS odcw`. The checks lock
-(2 of 2), rebuilt (3 of 3), liberty (22 of 22), arcs (24 of 24), logic (12 of 12) and faults (1 of 1)
-passed. reference is N/A because the kit ships no Liberty at any of the three corners (tt_025C_1v80
-has a shipped file, but it holds none of the own cells). signoff's arcs check notes that it does not
-simulate min_pulse_width entries, so the written widths are checked by the unseen-point gate and the
-project's tests only. The planted fault tests/faults/recovery_removal_swap.patch (recovery and
-removal swapped in the written Liberty) fails signoff's arcs check, as it must.
+(2 of 2), rebuilt (3 of 3), liberty (22 of 22), arcs (143 of 143), logic (12 of 12) and faults (2 of
+2) passed. The arcs items include the delay, transition and capacitance tables and the setup, hold,
+recovery and removal tables ("works at its value, disturbed 30% short") at every corner. reference is
+N/A because the kit ships no Liberty of the own cells at any of the three corners. signoff's arcs
+check does not simulate min_pulse_width entries, so the written widths are checked by the
+unseen-point gate and the project's tests only.
 
-With the delay tables, the same command after `rm -rf build && make all JOBS=8` and `make samples` on
-2026-12-20 ended `SIGNOFF PASS odcw`: lock 2 of 2, rebuilt 3 of 3, liberty 22 of 22, arcs 132 of 132,
-logic 12 of 12 and faults 2 of 2. With setup and hold and the bounded-delay criterion, the run of the
-Figures ended `SIGNOFF PASS odcw` with arcs 143 of 143, which include the setup and hold tables
-("works at its value, disturbed 30% short") at every corner. The Verilog model now names CLK->Q, SET_B->Q and RESET_B->Q paths,
-which liberty's specify item asks for.
-
-Run: `make char lib JOBS=6` from a cold cache on 2026-12-20, which rebuilt the three libraries byte
-for byte equal to lib/, then `make verify signoff`. The gate met the same 307, 292 and 291 points,
-and signoff ended `SIGNOFF PASS odcw` with faults 2 of 2. The second fault,
+The planted fault tests/faults/recovery_removal_swap.patch (recovery and removal swapped in the
+written Liberty) fails signoff's arcs check, as it must. The second fault,
 tests/faults/sdf_merge.patch, makes `odcw sdf` write the bounding pair on every WIDTH line of a pin
 and edge, and its command `make sdf` then exits 2 and prints the merge fingerprint.
 
 ## Layout
 
-    cells/odcw_dfsr_1.spice   own netlist (sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt), kit pin order
+    cells/schematic/          drawn netlists (sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt, bare w and l), kit pin order
+    cells/odcw_dfsr_1.spice   the netlist that is characterised: the schematic with junctions and wiring (make netlists)
     cells/odcw_dfsr_1.v       Verilog model, with named conditions (sdf_cond wires) in its specify block
     cellset.yaml corners.yaml cells, arcs, grids and limits by count, and the project corners
     src/odcw/                 config, corners, measure (stimuli, criteria), deck (+ decks/*.sp), spice,
                               cache, kit, search, refine, char, delay, verify, draw, bench, merge, pending,
                               table, liberty/, sdf/ (lark grammar, reader, checks, writer, audit,
-                              netlist), incident (the OpenSTA study), timedpath (the timed-path gate)
+                              netlist), incident (the OpenSTA study), timedpath (the timed-path gate),
+                              geometry (junction rule and wiring), movement (first entries of two libraries)
     sta/                      Tcl for OpenSTA: write_sdf.tcl (odcw sdf), strobe_case.tcl (the study),
                               timed_path.tcl (the timed-path gate)
-    signoff/                  odcw.toml, pending, and the locked limits files odcw.limits.toml and
-                              calib.limits.toml (the calibration library, not built yet)
-    tests/                    pytest tests, with their inputs in tests/cases and planted bugs in tests/faults
-    reports/                  verify reports, the corners table and the incident study, each naming its command and date
+    signoff/                  odcw.toml, kitgeometry.toml (extracts the kit's dfrtp_1), pending, and the locked
+                              limits files odcw.limits.toml and calib.limits.toml (the calibration library, not built yet)
+    tests/                    pytest tests, with their inputs in tests/cases, files taken from elsewhere in
+                              tests/fixtures and planted bugs in tests/faults
+    reports/                  verify, draw and timed-path reports, the geometry check and movement, the corners
+                              table and the incident study, each naming its command and date
     lib/                      committed samples of the merged library of each built corner (written by make lib, copied by make samples)
     doc/design_review.rst     findings of the reviews of the design, each with its test or run

@@ -20,13 +20,13 @@ Left out of the library, not drawn: odcw_dfsr_1 hold_rise/D.
 | odcw_dfsr_1 | clock_pulse_high/CLK | 0.8672 | 1445.3 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_high/CLK | 0.9892 | 1648.7 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 1.3738 | 2289.7 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | clock_pulse_low/CLK | 0.1929 | 321.5 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.1929 | 321.8 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 1.0728 | 1788.0 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 0.3398 | 566.3 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 1.2254 | 2042.3 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 1.4446 | 2407.7 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | clock_pulse_low/CLK | 0.0642 | 108.0 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | clock_pulse_low/CLK | 0.2217 | 369.5 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.0642 | 162.6 | yes | yes |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.2217 | 369.7 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 1.4519 | 2419.8 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 0.5997 | 999.5 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 0.4234 | 705.7 | yes | n/a (below slew/0.6) |
@@ -43,59 +43,59 @@ Left out of the library, not drawn: odcw_dfsr_1 hold_rise/D.
 | odcw_dfsr_1 | async_pulse/RESET_B | 0.4516 | 752.7 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/RESET_B | 0.3767 | 627.8 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/RESET_B | 0.4009 | 668.2 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | recovery/RESET_B | 0.8079, 1.2994 | 159.5 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.8376, 1.0605 | 115.2 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 1.3954, 1.3908 | 253.2 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.9838, 0.3508 | -10.8 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.9153, 1.0853 | 127.3 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.695, 1.114 | 115.2 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.7332, 0.7163 | 40.7 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.269, 0.844 | 51.8 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.0224, 0.154 | 71.6 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.6352, 1.2736 | 135.5 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.1216, 0.7928 | 120.8 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.0959, 0.2941 | 95.4 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.2998, 1.1313 | 137.4 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.6445, 0.127 | 88.5 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.5379, 0.4768 | 113.6 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.2174, 0.8978 | 129.2 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.6996, 0.853 | -71.9 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.4869, 1.4962 | -145.5 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.4806, 1.0453 | -99.2 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 1.0768, 0.0884 | -4.8 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.0971, 0.3411 | -25.4 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 1.2069, 1.2145 | -75.5 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.2947, 0.7517 | -71.4 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.7319, 0.8008 | -65.7 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.2293, 1.4577 | 162.7 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.1178, 0.5772 | 70.8 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 1.0286, 0.8305 | 83.8 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.5949, 0.4331 | 67.2 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.7104, 1.3555 | 147.5 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 1.1072, 0.9772 | 91.8 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.9993, 1.0848 | 109.2 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.4623, 1.1883 | 138.4 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.9518, 1.1064 | 99.4 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 1.3325, 0.9299 | 145.6 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.4756, 0.5233 | 76.0 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.1997, 1.3636 | 24.3 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.3345, 0.8891 | 54.1 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.5045, 0.5737 | 76.6 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.4241, 1.4461 | 33.2 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.1103, 1.168 | 34.9 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.7522, 1.2161 | 383.1 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.9395, 0.9933 | 363.4 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 1.4787, 1.4204 | 526.9 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.1558, 0.6842 | 245.5 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.0263, 1.0128 | 342.4 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.8021, 0.2901 | 192.0 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.283, 1.4681 | 402.1 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 1.0474, 0.3685 | 245.5 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.547, 0.9336 | -191.2 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 1.406, 0.2555 | -100.6 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.5746, 1.3374 | -254.9 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.0249, 1.055 | -213.0 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.5612, 1.2717 | -244.4 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.4571, 0.2769 | -69.5 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.0679, 0.7382 | -162.3 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.6319, 0.5298 | -125.1 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.8079, 1.2994 | -4.2 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.8376, 1.0605 | -41.5 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 1.3954, 1.3908 | 32.8 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.9838, 0.3508 | -143.9 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.9153, 1.0853 | -36.3 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.695, 1.114 | -33.5 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.7332, 0.7163 | -95.0 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.269, 0.844 | -56.1 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.0224, 0.154 | 117.7 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.6352, 1.2736 | 247.4 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.1216, 0.7928 | 196.2 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.0959, 0.2941 | 151.5 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.2998, 1.1313 | 232.2 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.6445, 0.127 | 174.7 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.5379, 0.4768 | 207.0 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.2174, 0.8978 | 214.6 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.6996, 0.853 | -137.2 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.4869, 1.4962 | -185.9 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.4806, 1.0453 | -147.6 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 1.0768, 0.0884 | -113.1 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.0971, 0.3411 | -56.4 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 1.2069, 1.2145 | -159.9 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.2947, 0.7517 | -113.9 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.7319, 0.8008 | -134.1 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.2293, 1.4577 | 187.5 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.1178, 0.5772 | 102.3 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 1.0286, 0.8305 | 160.4 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.5949, 0.4331 | 134.6 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.7104, 1.3555 | 201.1 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 1.1072, 0.9772 | 167.9 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.9993, 1.0848 | 179.6 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.4623, 1.1883 | 182.8 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.9518, 1.1064 | 116.4 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 1.3325, 0.9299 | 147.3 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.4756, 0.5233 | 91.5 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.1997, 1.3636 | 81.7 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.3345, 0.8891 | 89.3 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.5045, 0.5737 | 92.5 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.4241, 1.4461 | 80.1 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.1103, 1.168 | 94.4 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.7522, 1.2161 | 392.2 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.9395, 0.9933 | 351.9 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 1.4787, 1.4204 | 476.1 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.1558, 0.6842 | 282.4 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.0263, 1.0128 | 403.3 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.8021, 0.2901 | 165.3 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.283, 1.4681 | 444.4 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 1.0474, 0.3685 | 198.2 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.547, 0.9336 | -162.2 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 1.406, 0.2555 | -52.0 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.5746, 1.3374 | -226.9 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.0249, 1.055 | -211.3 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.5612, 1.2717 | -216.5 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.4571, 0.2769 | -35.2 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.0679, 0.7382 | -156.8 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.6319, 0.5298 | -90.6 | yes | yes |

@@ -10,7 +10,7 @@ score, not a gate.
 | cell | arc | slews (ns) | V (ps) | V+ passes | V- fails |
 |---|---|---|---|---|---|
 | odcw_dfsr_1 | clock_pulse_high/CLK | 1.1756 | 1959.3 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | clock_pulse_high/CLK | 0.3637 | 606.2 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_high/CLK | 0.3637 | 693.7 | yes | yes |
 | odcw_dfsr_1 | clock_pulse_high/CLK | 0.5265 | 877.5 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_high/CLK | 0.474 | 790.0 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_high/CLK | 0.8199 | 1366.5 | yes | n/a (below slew/0.6) |
@@ -18,90 +18,90 @@ score, not a gate.
 | odcw_dfsr_1 | clock_pulse_high/CLK | 0.8672 | 1445.3 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_high/CLK | 0.9892 | 1648.7 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 1.3738 | 2289.7 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | clock_pulse_low/CLK | 0.1929 | 322.1 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.1929 | 392.8 | yes | yes |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 1.0728 | 1788.0 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 0.3398 | 566.3 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 1.2254 | 2042.3 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | clock_pulse_low/CLK | 1.4446 | 2407.7 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | clock_pulse_low/CLK | 0.0642 | 201.9 | yes | yes |
-| odcw_dfsr_1 | clock_pulse_low/CLK | 0.2217 | 370.0 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.0642 | 356.0 | yes | yes |
+| odcw_dfsr_1 | clock_pulse_low/CLK | 0.2217 | 407.8 | yes | yes |
 | odcw_dfsr_1 | async_pulse/SET_B | 1.4519 | 2419.8 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 0.5997 | 999.5 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 0.4234 | 705.7 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 1.3763 | 2293.8 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | async_pulse/SET_B | 0.2835 | 472.8 | yes | n/a (below slew/0.6) |
+| odcw_dfsr_1 | async_pulse/SET_B | 0.2835 | 477.1 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 1.2371 | 2061.8 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 0.7384 | 1230.7 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/SET_B | 1.3112 | 2185.3 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/RESET_B | 1.243 | 2071.7 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | async_pulse/RESET_B | 0.5476 | 938.7 | yes | yes |
+| odcw_dfsr_1 | async_pulse/RESET_B | 0.5476 | 1244.1 | yes | yes |
 | odcw_dfsr_1 | async_pulse/RESET_B | 1.4893 | 2482.2 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/RESET_B | 1.0794 | 1799.0 | yes | n/a (below slew/0.6) |
 | odcw_dfsr_1 | async_pulse/RESET_B | 1.2274 | 2045.7 | yes | n/a (below slew/0.6) |
-| odcw_dfsr_1 | async_pulse/RESET_B | 0.4516 | 863.4 | yes | yes |
-| odcw_dfsr_1 | async_pulse/RESET_B | 0.3767 | 804.6 | yes | yes |
-| odcw_dfsr_1 | async_pulse/RESET_B | 0.4009 | 823.6 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.8079, 1.2994 | -9.2 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.8376, 1.0605 | -84.3 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 1.3954, 1.3908 | -79.5 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.9838, 0.3508 | -297.6 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.9153, 1.0853 | -91.1 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.695, 1.114 | -40.3 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.7332, 0.7163 | -161.9 | yes | yes |
-| odcw_dfsr_1 | recovery/RESET_B | 0.269, 0.844 | -7.8 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.0224, 0.154 | 174.2 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.6352, 1.2736 | 406.2 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.1216, 0.7928 | 272.5 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.0959, 0.2941 | 216.9 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.2998, 1.1313 | 341.8 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.6445, 0.127 | 331.6 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.5379, 0.4768 | 347.5 | yes | yes |
-| odcw_dfsr_1 | removal/RESET_B | 0.2174, 0.8978 | 308.5 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.6996, 0.853 | -116.5 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.4869, 1.4962 | -56.8 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.4806, 1.0453 | -63.9 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 1.0768, 0.0884 | -246.1 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.0971, 0.3411 | 17.5 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 1.2069, 1.2145 | -184.7 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.2947, 0.7517 | -26.6 | yes | yes |
-| odcw_dfsr_1 | recovery/SET_B | 0.7319, 0.8008 | -125.3 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.2293, 1.4577 | 50.4 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.1178, 0.5772 | 28.1 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 1.0286, 0.8305 | 219.1 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.5949, 0.4331 | 166.6 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.7104, 1.3555 | 158.3 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 1.1072, 0.9772 | 222.7 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.9993, 1.0848 | 208.6 | yes | yes |
-| odcw_dfsr_1 | removal/SET_B | 0.4623, 1.1883 | 115.5 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.9518, 1.1064 | 220.1 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 1.3325, 0.9299 | 186.2 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.4756, 0.5233 | 158.1 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.1997, 1.3636 | 312.1 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.3345, 0.8891 | 229.6 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.5045, 0.5737 | 163.7 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.4241, 1.4461 | 292.3 | yes | yes |
-| odcw_dfsr_1 | setup_rise/D | 0.1103, 1.168 | 307.6 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.7522, 1.2161 | 373.8 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.9395, 0.9933 | 295.9 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 1.4787, 1.4204 | 334.9 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.1558, 0.6842 | 359.6 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.0263, 1.0128 | 516.1 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.8021, 0.2901 | 99.8 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 0.283, 1.4681 | 520.7 | yes | yes |
-| odcw_dfsr_1 | setup_fall/D | 1.0474, 0.3685 | 95.7 | yes | yes |
-| odcw_dfsr_1 | hold_rise/D | 0.2373, 0.7746 | 7.8 | yes | yes |
-| odcw_dfsr_1 | hold_rise/D | 0.5721, 1.0584 | 23.8 | yes | yes |
-| odcw_dfsr_1 | hold_rise/D | 0.5186, 0.8345 | 31.7 | yes | yes |
-| odcw_dfsr_1 | hold_rise/D | 0.9757, 0.2491 | 72.5 | yes | yes |
-| odcw_dfsr_1 | hold_rise/D | 1.3201, 0.3102 | 59.4 | yes | yes |
-| odcw_dfsr_1 | hold_rise/D | 1.0145, 0.9103 | 15.6 | yes | yes |
-| odcw_dfsr_1 | hold_rise/D | 1.2446, 1.4337 | -23.8 | yes | yes |
-| odcw_dfsr_1 | hold_rise/D | 1.4893, 0.963 | -13.5 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.547, 0.9336 | -151.2 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 1.406, 0.2555 | 108.4 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.5746, 1.3374 | -217.6 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.0249, 1.055 | -279.1 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.5612, 1.2717 | -208.3 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.4571, 0.2769 | -7.3 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.0679, 0.7382 | -215.2 | yes | yes |
-| odcw_dfsr_1 | hold_fall/D | 0.6319, 0.5298 | -52.6 | yes | yes |
+| odcw_dfsr_1 | async_pulse/RESET_B | 0.4516 | 1170.3 | yes | yes |
+| odcw_dfsr_1 | async_pulse/RESET_B | 0.3767 | 1113.4 | yes | yes |
+| odcw_dfsr_1 | async_pulse/RESET_B | 0.4009 | 1131.8 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.8079, 1.2994 | -257.5 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.8376, 1.0605 | -329.6 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 1.3954, 1.3908 | -375.7 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.9838, 0.3508 | -527.5 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.9153, 1.0853 | -343.5 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.695, 1.114 | -274.2 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.7332, 0.7163 | -388.7 | yes | yes |
+| odcw_dfsr_1 | recovery/RESET_B | 0.269, 0.844 | -191.0 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.0224, 0.154 | 302.0 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.6352, 1.2736 | 647.8 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.1216, 0.7928 | 439.8 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.0959, 0.2941 | 357.2 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.2998, 1.1313 | 542.1 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.6445, 0.127 | 516.8 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.5379, 0.4768 | 544.0 | yes | yes |
+| odcw_dfsr_1 | removal/RESET_B | 0.2174, 0.8978 | 490.6 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.6996, 0.853 | -221.6 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.4869, 1.4962 | -111.2 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.4806, 1.0453 | -135.3 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 1.0768, 0.0884 | -430.1 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.0971, 0.3411 | -42.4 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 1.2069, 1.2145 | -317.0 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.2947, 0.7517 | -87.9 | yes | yes |
+| odcw_dfsr_1 | recovery/SET_B | 0.7319, 0.8008 | -236.6 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.2293, 1.4577 | 104.5 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.1178, 0.5772 | 108.9 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 1.0286, 0.8305 | 370.9 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.5949, 0.4331 | 296.2 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.7104, 1.3555 | 263.0 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 1.1072, 0.9772 | 374.6 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.9993, 1.0848 | 348.8 | yes | yes |
+| odcw_dfsr_1 | removal/SET_B | 0.4623, 1.1883 | 202.3 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.9518, 1.1064 | 268.7 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 1.3325, 0.9299 | 202.8 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.4756, 0.5233 | 199.9 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.1997, 1.3636 | 433.3 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.3345, 0.8891 | 309.3 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.5045, 0.5737 | 206.6 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.4241, 1.4461 | 397.9 | yes | yes |
+| odcw_dfsr_1 | setup_rise/D | 0.1103, 1.168 | 426.3 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.7522, 1.2161 | 458.2 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.9395, 0.9933 | 353.6 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 1.4787, 1.4204 | 379.5 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.1558, 0.6842 | 482.1 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.0263, 1.0128 | 664.7 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.8021, 0.2901 | 122.9 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 0.283, 1.4681 | 676.7 | yes | yes |
+| odcw_dfsr_1 | setup_fall/D | 1.0474, 0.3685 | 107.4 | yes | yes |
+| odcw_dfsr_1 | hold_rise/D | 0.2373, 0.7746 | 33.0 | yes | yes |
+| odcw_dfsr_1 | hold_rise/D | 0.5721, 1.0584 | 87.3 | yes | yes |
+| odcw_dfsr_1 | hold_rise/D | 0.5186, 0.8345 | 94.9 | yes | yes |
+| odcw_dfsr_1 | hold_rise/D | 0.9757, 0.2491 | 215.5 | yes | yes |
+| odcw_dfsr_1 | hold_rise/D | 1.3201, 0.3102 | 226.2 | yes | yes |
+| odcw_dfsr_1 | hold_rise/D | 1.0145, 0.9103 | 148.5 | yes | yes |
+| odcw_dfsr_1 | hold_rise/D | 1.2446, 1.4337 | 125.7 | yes | yes |
+| odcw_dfsr_1 | hold_rise/D | 1.4893, 0.963 | 164.0 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.547, 0.9336 | -136.4 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 1.406, 0.2555 | 217.5 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.5746, 1.3374 | -215.9 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.0249, 1.055 | -318.1 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.5612, 1.2717 | -205.1 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.4571, 0.2769 | 33.6 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.0679, 0.7382 | -232.6 | yes | yes |
+| odcw_dfsr_1 | hold_fall/D | 0.6319, 0.5298 | -12.9 | yes | yes |

@@ -48,19 +48,19 @@ be used. OpenSTA's output and the ngspice deck and log are kept in build/run/tim
 |---|---|---|---|---|---|---|
 | ff1/D | rise | input | 500.0 | 500.0 | +0.0 | pass |
 | ff1/D | fall | input | 500.0 | 500.0 | +0.0 | pass |
-| ff1/Q | rise | CLK | 150.8 | 151.1 | -0.2 | pass |
-| ff1/Q | fall | CLK | 145.5 | 143.0 | +1.7 | pass |
-| ff2/D | rise | CLK | 150.8 | 151.1 | -0.2 | pass |
-| ff2/D | fall | CLK | 145.5 | 143.0 | +1.7 | pass |
-| ff2/Q | rise | CLK | 150.8 | 151.1 | -0.2 | pass |
-| ff2/Q | rise | SET_B | 639.0 | 640.0 | -0.1 | pass |
-| ff2/Q | fall | CLK | 145.5 | 143.0 | +1.7 | pass |
-| ff3/D | rise | CLK | 150.8 | 151.1 | -0.2 | pass |
-| ff3/D | rise | SET_B | 639.0 | 640.0 | -0.1 | pass |
-| ff3/D | fall | CLK | 145.5 | 143.0 | +1.7 | pass |
-| ff3/Q | rise | CLK | 221.7 | 222.6 | -0.4 | pass |
-| ff3/Q | fall | CLK | 215.1 | 216.4 | -0.6 | pass |
-| ff3/Q | fall | RESET_B | 715.4 | 714.9 | +0.1 | pass |
+| ff1/Q | rise | CLK | 244.4 | 244.0 | +0.2 | pass |
+| ff1/Q | fall | CLK | 233.1 | 230.6 | +1.1 | pass |
+| ff2/D | rise | CLK | 244.4 | 244.0 | +0.2 | pass |
+| ff2/D | fall | CLK | 233.1 | 230.6 | +1.1 | pass |
+| ff2/Q | rise | CLK | 244.4 | 244.1 | +0.2 | pass |
+| ff2/Q | rise | SET_B | 730.1 | 731.1 | -0.1 | pass |
+| ff2/Q | fall | CLK | 233.1 | 230.7 | +1.0 | pass |
+| ff3/D | rise | CLK | 244.4 | 244.1 | +0.2 | pass |
+| ff3/D | rise | SET_B | 730.1 | 731.1 | -0.1 | pass |
+| ff3/D | fall | CLK | 233.1 | 230.7 | +1.0 | pass |
+| ff3/Q | rise | CLK | 321.6 | 322.3 | -0.2 | pass |
+| ff3/Q | fall | CLK | 310.3 | 312.0 | -0.6 | pass |
+| ff3/Q | fall | RESET_B | 856.3 | 854.2 | +0.2 | pass |
 
 The gate passes.
 
@@ -70,9 +70,9 @@ The ngspice arrival of the table above is the greater of these.
 
 | pin | edge | path | CLK during the pulse | ngspice (ps) |
 |---|---|---|---|---|
-| ff2/Q | rise | SET_B | low | 626.5 |
-| ff2/Q | rise | SET_B | high | 640.0 |
-| ff3/D | rise | SET_B | low | 626.5 |
-| ff3/D | rise | SET_B | high | 640.0 |
-| ff3/Q | fall | RESET_B | low | 600.8 |
-| ff3/Q | fall | RESET_B | high | 714.9 |
+| ff2/Q | rise | SET_B | low | 697.5 |
+| ff2/Q | rise | SET_B | high | 731.1 |
+| ff3/D | rise | SET_B | low | 697.5 |
+| ff3/D | rise | SET_B | high | 731.1 |
+| ff3/Q | fall | RESET_B | low | 685.9 |
+| ff3/Q | fall | RESET_B | high | 854.2 |

@@ -48,19 +48,19 @@ be used. OpenSTA's output and the ngspice deck and log are kept in build/run/tim
 |---|---|---|---|---|---|---|
 | ff1/D | rise | input | 500.0 | 500.0 | +0.0 | pass |
 | ff1/D | fall | input | 500.0 | 500.0 | +0.0 | pass |
-| ff1/Q | rise | CLK | 367.8 | 362.2 | +1.5 | pass |
-| ff1/Q | fall | CLK | 461.4 | 452.5 | +2.0 | pass |
-| ff2/D | rise | CLK | 367.8 | 362.2 | +1.5 | pass |
-| ff2/D | fall | CLK | 461.4 | 452.5 | +2.0 | pass |
-| ff2/Q | rise | CLK | 367.8 | 362.2 | +1.5 | pass |
-| ff2/Q | rise | SET_B | 944.5 | 939.8 | +0.5 | pass |
-| ff2/Q | fall | CLK | 461.4 | 452.4 | +2.0 | pass |
-| ff3/D | rise | CLK | 367.8 | 362.2 | +1.5 | pass |
-| ff3/D | rise | SET_B | 944.5 | 939.8 | +0.5 | pass |
-| ff3/D | fall | CLK | 461.4 | 452.4 | +2.0 | pass |
-| ff3/Q | rise | CLK | 505.3 | 504.2 | +0.2 | pass |
-| ff3/Q | fall | CLK | 612.5 | 611.6 | +0.2 | pass |
-| ff3/Q | fall | RESET_B | 1307.6 | 1303.5 | +0.3 | pass |
+| ff1/Q | rise | CLK | 601.4 | 595.2 | +1.0 | pass |
+| ff1/Q | fall | CLK | 724.2 | 715.0 | +1.3 | pass |
+| ff2/D | rise | CLK | 601.4 | 595.2 | +1.0 | pass |
+| ff2/D | fall | CLK | 724.2 | 715.0 | +1.3 | pass |
+| ff2/Q | rise | CLK | 601.4 | 595.3 | +1.0 | pass |
+| ff2/Q | rise | SET_B | 1205.2 | 1198.0 | +0.6 | pass |
+| ff2/Q | fall | CLK | 724.2 | 715.0 | +1.3 | pass |
+| ff3/D | rise | CLK | 601.4 | 595.3 | +1.0 | pass |
+| ff3/D | rise | SET_B | 1205.2 | 1198.0 | +0.6 | pass |
+| ff3/D | fall | CLK | 724.2 | 715.0 | +1.3 | pass |
+| ff3/Q | rise | CLK | 759.0 | 757.8 | +0.2 | pass |
+| ff3/Q | fall | CLK | 906.6 | 906.3 | +0.0 | pass |
+| ff3/Q | fall | RESET_B | 1764.4 | 1756.2 | +0.5 | pass |
 
 The gate passes.
 
@@ -70,9 +70,9 @@ The ngspice arrival of the table above is the greater of these.
 
 | pin | edge | path | CLK during the pulse | ngspice (ps) |
 |---|---|---|---|---|
-| ff2/Q | rise | SET_B | low | 840.9 |
-| ff2/Q | rise | SET_B | high | 939.8 |
-| ff3/D | rise | SET_B | low | 840.9 |
-| ff3/D | rise | SET_B | high | 939.8 |
-| ff3/Q | fall | RESET_B | low | 956.5 |
-| ff3/Q | fall | RESET_B | high | 1303.5 |
+| ff2/Q | rise | SET_B | low | 1027.1 |
+| ff2/Q | rise | SET_B | high | 1198.0 |
+| ff3/D | rise | SET_B | low | 1027.1 |
+| ff3/D | rise | SET_B | high | 1198.0 |
+| ff3/Q | fall | RESET_B | low | 1200.8 |
+| ff3/Q | fall | RESET_B | high | 1756.2 |

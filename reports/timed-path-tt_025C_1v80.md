@@ -48,19 +48,19 @@ be used. OpenSTA's output and the ngspice deck and log are kept in build/run/tim
 |---|---|---|---|---|---|---|
 | ff1/D | rise | input | 500.0 | 500.0 | +0.0 | pass |
 | ff1/D | fall | input | 500.0 | 500.0 | +0.0 | pass |
-| ff1/Q | rise | CLK | 225.2 | 224.2 | +0.5 | pass |
-| ff1/Q | fall | CLK | 255.2 | 250.0 | +2.1 | pass |
-| ff2/D | rise | CLK | 225.2 | 224.2 | +0.5 | pass |
-| ff2/D | fall | CLK | 255.2 | 250.0 | +2.1 | pass |
-| ff2/Q | rise | CLK | 225.2 | 224.2 | +0.4 | pass |
-| ff2/Q | rise | SET_B | 741.3 | 740.6 | +0.1 | pass |
-| ff2/Q | fall | CLK | 255.2 | 250.0 | +2.1 | pass |
-| ff3/D | rise | CLK | 225.2 | 224.2 | +0.4 | pass |
-| ff3/D | rise | SET_B | 741.3 | 740.6 | +0.1 | pass |
-| ff3/D | fall | CLK | 255.2 | 250.0 | +2.1 | pass |
-| ff3/Q | rise | CLK | 315.4 | 316.5 | -0.3 | pass |
-| ff3/Q | fall | CLK | 355.2 | 356.2 | -0.3 | pass |
-| ff3/Q | fall | RESET_B | 925.0 | 923.3 | +0.2 | pass |
+| ff1/Q | rise | CLK | 364.1 | 361.2 | +0.8 | pass |
+| ff1/Q | fall | CLK | 395.7 | 389.9 | +1.5 | pass |
+| ff2/D | rise | CLK | 364.1 | 361.2 | +0.8 | pass |
+| ff2/D | fall | CLK | 395.7 | 389.9 | +1.5 | pass |
+| ff2/Q | rise | CLK | 364.1 | 361.3 | +0.8 | pass |
+| ff2/Q | rise | SET_B | 884.7 | 882.6 | +0.2 | pass |
+| ff2/Q | fall | CLK | 395.7 | 389.9 | +1.5 | pass |
+| ff3/D | rise | CLK | 364.1 | 361.3 | +0.8 | pass |
+| ff3/D | rise | SET_B | 884.7 | 882.6 | +0.2 | pass |
+| ff3/D | fall | CLK | 395.7 | 389.9 | +1.5 | pass |
+| ff3/Q | rise | CLK | 465.0 | 464.8 | +0.0 | pass |
+| ff3/Q | fall | CLK | 515.1 | 515.9 | -0.2 | pass |
+| ff3/Q | fall | RESET_B | 1172.7 | 1168.3 | +0.4 | pass |
 
 The gate passes.
 
@@ -70,9 +70,9 @@ The ngspice arrival of the table above is the greater of these.
 
 | pin | edge | path | CLK during the pulse | ngspice (ps) |
 |---|---|---|---|---|
-| ff2/Q | rise | SET_B | low | 702.2 |
-| ff2/Q | rise | SET_B | high | 740.6 |
-| ff3/D | rise | SET_B | low | 702.2 |
-| ff3/D | rise | SET_B | high | 740.6 |
-| ff3/Q | fall | RESET_B | low | 726.0 |
-| ff3/Q | fall | RESET_B | high | 923.3 |
+| ff2/Q | rise | SET_B | low | 809.8 |
+| ff2/Q | rise | SET_B | high | 882.6 |
+| ff3/D | rise | SET_B | low | 809.8 |
+| ff3/D | rise | SET_B | high | 882.6 |
+| ff3/Q | fall | RESET_B | low | 864.7 |
+| ff3/Q | fall | RESET_B | high | 1168.3 |

@@ -13,20 +13,20 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-560 points, 560 met, 0 missed. Runs: 1249 transient runs, 1 from cache, 82 decks, 224.3 CPU-s.
+515 points, 515 met, 0 missed. Runs: 1164 transient runs, 0 from cache, 80 decks, 191.8 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
-| clock_pulse_high/CLK | 7 | met after 1 pass, 3 points added | 2/4, -32.0 | 6/6 | 7/7 | 12/12 |
-| clock_pulse_low/CLK | 8 | met after 1 pass, 4 points added | 2/4, -26.6 | 7/7 | 8/8 | 14/14 |
-| async_pulse/SET_B | 8 | met after 1 pass, 4 points added | 2/4, -11.8 | 7/7 | 8/8 | 14/14 |
-| async_pulse/RESET_B | 7 | met after 1 pass, 3 points added | 2/4, -81.8 | 6/6 | 7/7 | 12/12 |
-| recovery/RESET_B | 10 x 6 | met after 3 passes, 10 points added | 13/16, -32.0 | 149/149 | 60/60 | 45/45 |
-| removal/RESET_B | 6 x 5 | met after 3 passes, 5 points added | 7/16, +17.0 | 69/69 | 30/30 | 20/20 |
-| recovery/SET_B | 7 x 6 | met after 3 passes, 7 points added | 12/16, -19.0 | 101/101 | 42/42 | 30/30 |
-| removal/SET_B | 6 x 6 | met after 2 passes, 6 points added | 9/16, +17.0 | 85/85 | 36/36 | 25/25 |
-| setup_rise/D | 6 x 6 | met after 2 passes, 6 points added | 8/16, +14.5 | 85/85 | 36/36 | 25/25 |
-| setup_fall/D | 8 x 5 | met after 3 passes, 7 points added | 14/16, -23.0 | 95/95 | 40/40 | 28/28 |
-| hold_rise/D | 3 x 3 | **missed** after 0 passes: left out of the library (-23.2 ps passes and -12.2 ps fails at [1.5, 1.0] ns) | 0/0 | 0/0 | n/a | n/a |
-| hold_fall/D | 6 x 6 | met after 2 passes, 6 points added | 8/16, -15.0 | 85/85 | 36/36 | 25/25 |
+| clock_pulse_high/CLK | 6 | met after 1 pass, 2 points added | 2/4, -28.0 | 5/5 | 6/6 | 10/10 |
+| clock_pulse_low/CLK | 9 | met after 1 pass, 5 points added | 3/4, -9.8 | 8/8 | 9/9 | 16/16 |
+| async_pulse/SET_B | 9 | met after 1 pass, 5 points added | 3/4, -19.1 | 8/8 | 9/9 | 16/16 |
+| async_pulse/RESET_B | 8 | met after 1 pass, 4 points added | 2/4, -96.0 | 7/7 | 8/8 | 14/14 |
+| recovery/RESET_B | 7 x 7 | met after 3 passes, 8 points added | 13/16, -37.1 | 120/120 | 49/49 | 36/36 |
+| removal/RESET_B | 6 x 4 | met after 2 passes, 4 points added | 9/16, +21.0 | 53/53 | 24/24 | 15/15 |
+| recovery/SET_B | 6 x 6 | met after 2 passes, 6 points added | 12/16, -22.6 | 85/85 | 36/36 | 25/25 |
+| removal/SET_B | 6 x 6 | met after 2 passes, 6 points added | 12/16, +18.8 | 85/85 | 36/36 | 25/25 |
+| setup_rise/D | 6 x 6 | met after 2 passes, 6 points added | 12/16, -19.9 | 85/85 | 36/36 | 25/25 |
+| setup_fall/D | 7 x 5 | met after 3 passes, 6 points added | 14/16, -28.0 | 82/82 | 35/35 | 24/24 |
+| hold_rise/D | 3 x 3 | **missed** after 0 passes: left out of the library (80.3 ps passes and 91.3 ps fails at [0.5, 1.0] ns) | 0/0 | 0/0 | n/a | n/a |
+| hold_fall/D | 6 x 6 | met after 2 passes, 6 points added | 11/16, +18.6 | 85/85 | 36/36 | 25/25 |
 

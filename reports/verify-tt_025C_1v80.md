@@ -13,20 +13,20 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-615 points, 615 met, 0 missed. Runs: 1380 transient runs, 0 from cache, 90 decks, 198.7 CPU-s.
+523 points, 523 met, 0 missed. Runs: 1194 transient runs, 1 from cache, 80 decks, 198.4 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
-| clock_pulse_high/CLK | 6 | met after 1 pass, 2 points added | 2/4, -43.5 | 5/5 | 6/6 | 10/10 |
-| clock_pulse_low/CLK | 8 | met after 1 pass, 4 points added | 2/4, -14.2 | 8/8 | 8/8 | 14/14 |
-| async_pulse/SET_B | 9 | met after 1 pass, 5 points added | 3/4, -12.8 | 8/8 | 9/9 | 16/16 |
-| async_pulse/RESET_B | 8 | met after 1 pass, 4 points added | 2/4, -86.2 | 7/7 | 8/8 | 14/14 |
-| recovery/RESET_B | 9 x 6 | met after 3 passes, 9 points added | 13/16, -34.0 | 133/133 | 54/54 | 40/40 |
-| removal/RESET_B | 6 x 5 | met after 3 passes, 5 points added | 10/16, +19.0 | 69/69 | 30/30 | 20/20 |
-| recovery/SET_B | 6 x 6 | met after 2 passes, 6 points added | 12/16, -21.0 | 85/85 | 36/36 | 25/25 |
-| removal/SET_B | 6 x 6 | met after 2 passes, 6 points added | 13/16, +19.0 | 85/85 | 36/36 | 25/25 |
-| setup_rise/D | 7 x 6 | met after 3 passes, 7 points added | 12/16, -19.0 | 101/101 | 42/42 | 30/30 |
-| setup_fall/D | 7 x 5 | met after 3 passes, 6 points added | 14/16, -25.0 | 82/82 | 35/35 | 24/24 |
-| hold_rise/D | 6 x 7 | met after 2 passes, 7 points added | 12/16, +19.5 | 101/101 | 42/42 | 30/30 |
-| hold_fall/D | 6 x 6 | met after 2 passes, 6 points added | 12/16, -17.0 | 85/85 | 36/36 | 25/25 |
+| clock_pulse_high/CLK | 7 | met after 1 pass, 3 points added | 2/4, -137.2 | 6/6 | 7/7 | 12/12 |
+| clock_pulse_low/CLK | 7 | met after 1 pass, 3 points added | 2/4, -47.2 | 7/7 | 7/7 | 12/12 |
+| async_pulse/SET_B | 9 | met after 1 pass, 5 points added | 3/4, -46.1 | 8/8 | 9/9 | 16/16 |
+| async_pulse/RESET_B | 6 | met after 1 pass, 2 points added | 2/4, -34.6 | 5/5 | 6/6 | 10/10 |
+| recovery/RESET_B | 8 x 6 | met after 2 passes, 8 points added | 13/16, -36.9 | 117/117 | 48/48 | 35/35 |
+| removal/RESET_B | 6 x 4 | met after 2 passes, 4 points added | 10/16, +20.0 | 53/53 | 24/24 | 15/15 |
+| recovery/SET_B | 7 x 6 | met after 2 passes, 7 points added | 15/16, -21.2 | 101/101 | 42/42 | 30/30 |
+| removal/SET_B | 5 x 6 | met after 2 passes, 5 points added | 13/16, +18.0 | 69/69 | 30/30 | 20/20 |
+| setup_rise/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -21.1 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -26.6 | 69/69 | 30/30 | 20/20 |
+| hold_rise/D | 5 x 6 | met after 2 passes, 5 points added | 14/16, +18.2 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D | 5 x 6 | met after 2 passes, 5 points added | 11/16, +16.7 | 69/69 | 30/30 | 20/20 |
 
