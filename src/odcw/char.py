@@ -37,7 +37,9 @@ def header_comment(cell: Cell, corner: Corner) -> str:
         "with CLK low and CLK high, D at the other level, both must pass. A width equal to slew/0.6 is",
         "the narrowest full-swing pulse (edge-limited), not a cell limit.",
         "d_ref: CLK->Q from the 50% CLK edge, measured with the constrained event two bracket widths",
-        "away, at each related pin transition. Push-out bound 10%, glitch bound 10% of the swing.",
+        "away, at each related pin transition and the first constrained transition of the table, and",
+        "shared by the table's entries of that related transition. Push-out bound 10%, glitch bound 10%",
+        "of the swing.",
         "recovery_rising: SET_B (RESET_B) released t before CLK rises, D at the other level: Q takes D,",
         "past 50% by the edge + 1.1 d_ref, and ends within 10% of its rail.",
         "removal_rising: released t after CLK rises: Q and Q_N never move more than 10% of the swing.",
@@ -494,8 +496,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     def search(batch: list[Entry]) -> None:
         try:
             bisect(batch, lambda probes: evaluate_probes(runner, arcs, probes, scores=True), cell.max_rounds,
-                   cell.widenings,
-                   search_stats)
+                   cell.widenings, search_stats)
         except OdcwError as exc:
             raise CharError(f"{cell.name} at {corner.name}: {exc}") from exc
         except spice.SpiceError as exc:

@@ -313,8 +313,8 @@ def margin(point: Point, values: dict[str, float], vdd: float) -> float | None:
     """The least margin (V) of the point's deadline and glitch checks, or None where it has none or
     an end state misses its band, as the end state is a step, not a slope, in the probe value.
 
-    A deadline's margin is how far Q is past 50% at the deadline; a glitch's is how far the extreme
-    stays inside its band. Each is positive where its check holds.
+    A deadline's margin is how far Q is past 50% at the deadline, and a glitch's is how far the
+    extreme stays inside its band. Each is positive where its check holds.
     """
     high, low = (1 - END_BAND) * vdd, END_BAND * vdd
     out = []
