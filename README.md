@@ -662,8 +662,8 @@ CLK->Q over a long stretch of the clock ramp.
 
 ### Junctions and wiring: before and after
 
-The run above is the first on the netlist that `make netlists` writes. The run before it, on the bare
-netlist, is the one whose libraries commit 3f65ab4 holds in lib/. `python3 -m odcw.movement
+The run above is on the netlist that `make netlists` writes. The last run on the bare
+netlist is the one whose libraries commit 3f65ab4 holds in lib/. `python3 -m odcw.movement
 build/before/odcw__C.lib lib/odcw__C.lib --report reports/geometry-movement-C.md`, with the old library
 taken by `git show 3f65ab4:lib/odcw__C.lib`, compares the first entry of every table. Before and
 after in ps, at 10 ps transitions (and 0.5 fF for the delays):
@@ -689,8 +689,9 @@ after in ps, at 10 ps transitions (and 0.5 fF for the delays):
 | Q rise_transition after CLK | 31.7 to 47.4 (+49%) | 51.4 to 79.2 (+54%) | 23.7 to 33.1 (+40%) |
 | Q fall_transition after CLK | 58.6 to 79.4 (+35%) | 87.3 to 129.0 (+48%) | 33.3 to 43.6 (+31%) |
 
-Every delay, width and window grew by about half to three quarters, as a cell a third faster than
-its drawn form predicts (the kit cell's plain netlist was 37% fast on CLK->Q). Recovery moved further
+Every delay and width grew by about half to three quarters and every transition by a third to a
+half, as expected of a cell that was a third faster than its drawn form (the kit cell's plain netlist
+was 37% fast on CLK->Q). Recovery moved further
 negative, since a slower CLK->Q leaves a late release more time, and removal and setup grew. The input
 capacitances moved by less than 1.2%, since the rule adds no wiring to a port and no junction to a
 gate. reports/geometry-movement-<corner>.md lists every table, Q_N included.
