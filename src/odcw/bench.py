@@ -14,9 +14,7 @@ COLUMNS = ("entries", "rounds", "transient_runs", "transient_runs_cached", "deck
 def combine(char: dict, verify: dict) -> dict:
     """Sum of the char and verify counts; rounds and entries are the search's."""
     missing = [key for key in COLUMNS if key not in char or key not in verify]
-    if missing:
-        raise KeyError(f"stats lack {', '.join(missing)}")
-    missing = [key for key in ("references", "check_runs") if key not in char]
+    missing += [key for key in ("references", "check_runs") if key not in char]
     if missing:
         raise KeyError(f"stats lack {', '.join(missing)}")
     out = {key: char[key] + verify[key] for key in COLUMNS}

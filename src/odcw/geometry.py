@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, spice
+from . import config, kit, measure, spice
 from .deck import TRAN_STEP, template
 from .errors import OdcwError
 
@@ -49,13 +49,12 @@ CHECK_LOADS = (0.0005, 0.00922, 0.17)    # pF
 CHECK_PROCESS = "tt"
 CHECK_VDD = 1.8
 CHECK_TEMP = 25.0
-RAMP_PER_SLEW = 1 / 0.6
 REPORT = ROOT / "reports" / "geometry-check.md"
 WORK = ROOT / "build" / "geometry"
 
 # check stimulus: RESET_B release, a CLK pulse that stores !dnew, D's move to dnew, 10 ps edges (s)
 RESET_RELEASE, PRE_RISE, PRE_FALL, D_CHANGE = 0.2e-9, 0.5e-9, 1.5e-9, 2.0e-9
-FAST_RAMP = 10e-12 * RAMP_PER_SLEW
+FAST_RAMP = measure.ramp(10e-12)
 # Q must settle from the pulse before the measured CLK ramp starts, 0.17 pF included
 EDGE_START = 6.0e-9
 WATCH_FROM = 5.5e-9
@@ -480,18 +479,6 @@ def kit_subckt(name: str = KIT_CELL) -> str:
     raise GeometryError(f"{path}: no complete .subckt {name}")
 
 
-def subckt_ports(path: Path) -> list[str]:
-    """Ports of the first .subckt of a netlist, whatever its devices carry."""
-    path = Path(path)
-    if not path.is_file():
-        raise GeometryError(f"{path}: file not found")
-    lines = path.read_text().splitlines()
-    for first, _, words in _statements(path, lines):
-        if words[0].lower() == ".subckt" and len(words) > 2:
-            return [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
-    raise GeometryError(f"{path}:{max(len(lines), 1)}: end of file and no .subckt")
-
-
 @dataclass(frozen=True)
 class CheckPoint:
     slew: float        # ns
@@ -505,7 +492,11 @@ def check_points() -> list[CheckPoint]:
 
 def check_deck(netlist: Path, label: str, points: list[CheckPoint]) -> str:
     """Deck text of the CLK->Q points on one netlist of the kit cell."""
-    ports = subckt_ports(netlist)
+    if not Path(netlist).is_file():
+        raise GeometryError(f"{netlist}: file not found")
+    ports = config.subckt_ports(Path(netlist).read_text(), KIT_CELL)
+    if ports is None:
+        raise GeometryError(f"{netlist}: no .subckt {KIT_CELL}")
     nets = {"CLK": "clk", "D": "d", "RESET_B": "reset_b", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr",
             "VPWR": "vpwr", "Q": "q"}
     unknown = [port for port in ports if port not in nets]
@@ -514,7 +505,7 @@ def check_deck(netlist: Path, label: str, points: list[CheckPoint]) -> str:
     half = CHECK_VDD / 2
     body = []
     for i, point in enumerate(points):
-        ramp = point.slew * 1e-9 * RAMP_PER_SLEW
+        ramp = measure.ramp(point.slew * 1e-9)
         t_in = EDGE_START + ramp / 2
         stop = t_in + ramp / 2 + SETTLE
         level = 1 if point.edge == "rise" else 0
