@@ -195,9 +195,10 @@ design, add its rows here.
        RDEN=1 D=1 IQ=0, then RDEN=0, then STROBE=0, silicon stores 1 and the function says 0, so
        signoff's logic check fails at every corner.
      - high
-     - Not built yet (``plan:cell/odcw_strbcap_1``). Latch form with enable
+     - odcw_strbcap_1 is written in the latch form, ``latch ("IQ","IQ_N")`` with enable
        ``STROBE&(RDEN|PGMEN)`` and data_in D, exact for any order of the three pins.
-     - No test yet. Signoff's logic check of the strobe cell would hold it.
+     - Run: ``signoff run signoff/odcw.toml``, whose logic check runs the cell at every corner with
+       ``legal = "!(RDEN & PGMEN)"`` (README, Sign-off).
    * - S2
      - Mode-pin setup to STROBE rise in an ff clocked on !STROBE. Nothing stores at STROBE rise, so
        signoff finds no race and the own bench's ``lo`` never fails.
@@ -210,27 +211,30 @@ design, add its rows here.
      - Signoff's logic step is max(2 ns, 4 x cell + 5 x transition), while a program write takes 2
        to 10 ns. The vector changes before the master is written, and logic fails in program mode.
      - medium
-     - Not built yet (``plan:cell/odcw_strbcap_1``, ``plan:command/lint-lib``). The strobe cell's
-       ``step_ns`` is set above its slowest program write plus STROBE->Q, and lint-lib checks it
-       against the built library.
-     - No test yet. The lint-lib check of ``step_ns`` would hold it.
+     - ``step_ns = 40`` for odcw_strbcap_1 in signoff/odcw.toml, above its slowest program write
+       plus STROBE->Q at hot_low_supply (README, The strobe-capture cell). The lint-lib check of
+       ``step_ns`` against the built library is not built yet (``plan:command/lint-lib``).
+     - Run: signoff's logic check of the strobe cell, program mode included.
    * - S4
      - Program points span about 20 ns (about 2 CPU-s each). About 78 program entries a corner at 8
        runs take about 3,700 CPU-s at three corners where 420 were budgeted, and ``odcw bench``
        passes because it counts runs only.
      - medium
-     - Not built yet (``plan:cell/odcw_strbcap_1``). cellset.yaml and ``odcw bench`` count
-       simulated ns per cell-corner against a stated limit. Program points start from ``.ic`` on
-       the stored node where the criterion allows.
-     - No test yet. A bench test of the simulated-ns limit would hold it.
+     - cellset.yaml states ``simulated_ns_limit`` for each cell-corner and for its delay decks, and
+       ``odcw bench`` sums the transient time of every run (cached runs too) and fails a cell-corner
+       over either limit. A program point needs no write lead-in: the operating point at t = 0 stores
+       its first level through the open latch, which is what ``.ic`` on the stored node would give.
+     - ``tests/test_bench.py::test_simulated_ns_exactly_at_and_one_over_limit``,
+       ``::test_delay_ns_over_limit``; run: ``make bench`` (README, Cost).
    * - S5
      - The closing-edge rule of C1 (d_ref from the data event), applied to a flip-flop's capture
        edge, lets setup drift to the metastable point.
      - high
-     - Not built yet (``plan:tables/odcw_dfsr_1/setup-hold``, ``plan:tables/odcw_strbcap_1``). The
-       reference follows the storage group: CLK->Q from the edge for an ff, D->Q from the data
-       event for a latch.
-     - No test yet. The setup tables of odcw_dfsr_1 would hold it.
+     - The reference follows the storage group: CLK->Q from the edge for an ff, D->Q from the data
+       event for a latch. The setup and hold tables of odcw_dfsr_1 take CLK->Q from the edge; those of
+       the strobe latch are not built yet (``plan:tables/odcw_strbcap_1``).
+     - ``tests/test_built_figures.py::test_setup_entry_second_route`` (odcw_dfsr_1); none yet for the
+       latch.
    * - 2R-1
      - SET_B and RESET_B recovery/removal conditions were the wrong way round (RESET_B ``when`` !D,
        SET_B ``when`` D). The decks release RESET_B with D = 1 and SET_B with D = 0, the only
@@ -644,3 +648,74 @@ design, add its rows here.
        signoff/pending), marked to fail CI once it passes.
      - ``tests/test_built_figures.py::test_recovery_between_entries_second_route[hot_low_supply]``
        (listed miss); run: that test's deck with RESET_B at 0.01 and 1.35 ns, 3, 2 and 1.5 ns early
+   * - F45
+     - The first drawn strobe cell opened its program path with a transmission gate of L 12 um and
+       cut the keeper while the gate was open. The gate's channel charge is drawn from the storage
+       node x when it opens, so a STROBE pulse in program mode over unchanged data moved x past the
+       inverter threshold: at tt_025C_1v80 Q fell from 1.8 V to 0.2 mV in the low-width point that
+       holds 1, and the search of the program-mode low width stopped with no passing width after 4
+       widenings. A short program pulse could store the wrong level.
+     - high
+     - x carries a storage capacitance (an nfet and a pfet gate, W 1 um, L 1 um, one of them
+       inverted at either level), the read gate and the input inverter are scaled up to keep the
+       read width, and the long gate is shortened to L 4.5 um. Its channel charge falls to about a
+       third while x's capacitance triples. A keeper cut late by two long-channel inverters was
+       tried first and made it worse at hot_low_supply (Q down to 0.31 V). Q now stays above 1.59 V
+       there, and above 1.78 V at tt_025C_1v80.
+     - Every STROBE low-width probe in program mode opens the program path over unchanged data and
+       requires that Q and Q_N never cross half the swing (``tests/test_latch_stimuli.py``
+       checks the stimulus); run: ``make verify`` (README, The strobe-capture cell).
+   * - F46
+     - A latch point stored its first level through the open latch and closed it 0.5 ns before the
+       event, as the flip-flop's points do. The close kicks x past its rail, and x relaxes over
+       nanoseconds, so program-mode delays came out 5% to 7% above signoff's own runs (STROBE->Q
+       rise at tt_025C_1v80, 16.5 ps slew, 6.4 fF: 3059 ps against 2873 ps), and 13 delay items of
+       signoff's arcs check failed.
+     - medium
+     - A latch waits 4 ns after the close before its first event (``measure.LATCH_SETTLE``). The
+       same entry then gives 2869.6 ps. The wait is in the Liberty header comment.
+     - Run: ``signoff run signoff/odcw.toml`` (arcs, every delay and transition table of the strobe
+       cell at three corners).
+   * - F47
+     - A program-mode delay moves about five times from cold_high_supply to hot_low_supply, so no
+       single Verilog specify value lies within every corner's table range (STROBE->Q rise: at most
+       3.41 ns at cold_high_supply, at least 4.94 ns at hot_low_supply).
+     - low
+     - Those paths in cells/odcw_strbcap_1.v carry min:typ:max, each within the table range of
+       cold_high_supply, tt_025C_1v80 and hot_low_supply. iverilog picks typ with ``-Ttyp``.
+     - Run: signoff's liberty check (specify delays within the table range);
+       ``tests/test_incident.py::test_iverilog_compiles_models``
+   * - F48
+     - signoff's arcs check does not simulate min_pulse_width, so a Liberty writer that swaps the
+       strobe cell's high and low widths passes it, and the unseen-point gate read its values from
+       the characterisation record, not from the written library.
+     - high
+     - ``odcw verify`` first compares every written table, index and pin-level value with the
+       record, and stops on any difference. The planted fault tests/faults/strobe_high_low_swap.patch
+       runs ``make verify`` by ``command``. The arcs part stands in signoff/pending as
+       ``fault:strobe-high-low-swap/arcs`` (tool).
+     - ``tests/test_verify_written.py`` (a swap, a value 1.2e-9 ns off and 0.8e-9 ns off, a
+       missing table and file, a garbled library, a pin-level value one step off),
+       ``tests/test_faults.py``
+   * - F49
+     - The program-mode STROBE high width at cold_high_supply, on the starting index 0.01, 0.1, 0.5
+       and 1.5 ns, met the refinement at the midpoint 0.3 ns but missed the gate at 0.2 ns: the
+       table read 2096.0 ps there and V + 6 ps failed, as the width bends between 0.1 and 0.5 ns.
+     - medium
+     - 0.3 ns is added to the starting index of the program-mode high width. The gate then met
+       every point at cold_high_supply. The refinement still checks midpoints only, so a bend
+       between a midpoint and an index point is left to the gate.
+     - Run: ``make verify`` (reports/verify-cold_high_supply.md)
+   * - F50
+     - OpenSTA 3.1.0 does not honour the conditional widths of odcw_strbcap_1: with both the timing
+       groups and the pin-level groups written, report_check_types requires 0.0000 ns of a STROBE
+       high pulse on u_cap, and write_sdf writes ``(WIDTH (posedge STROBE) (0.0000::0.0000))``
+       without COND, so the program width of about 4 ns is checked by no one.
+     - high
+     - Not a fault of the written library, and not fixed in OpenSTA here. ``odcw sdf`` writes one
+       COND WIDTH line for each mode and edge at the Liberty's values, and ``odcw audit-sdf``
+       reports OpenSTA's SDF (conditions dropped). The incident study passes over u_cap and its
+       unclocked mode pins, which only ``make sdf`` times.
+     - ``tests/test_sdf_write.py::test_strobe_cell_widths_keep_their_modes``,
+       ``tests/test_sdf_audit.py::test_opensta_drops_the_conditions``,
+       ``tests/test_incident.py::test_unclocked_pin_of_a_studied_instance_fails``

@@ -8,16 +8,18 @@ import pytest
 from odcw import bench, config
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = config.load_cells(ROOT / "cellset.yaml")
+CELLS = {"odcw_dfsr_1": config.load_cells(ROOT / "cellset.yaml")["odcw_dfsr_1"]}
 CORNER = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
 
-DELAYS = {"entries": 392, "transient_runs": 500, "transient_runs_cached": 4, "decks": 32, "cpu_seconds": 75.0}
+DELAYS = {"entries": 392, "transient_runs": 500, "transient_runs_cached": 4, "decks": 32, "cpu_seconds": 75.0,
+          "simulated_ns": 3000.0, "simulated_ns_cached": 20.0}
 CHAR = {"entries": 56, "rounds": 19, "transient_runs": 4000, "transient_runs_cached": 300, "decks": 60,
         "model_loads": 50, "cpu_seconds": 900.0, "tran_seconds": 700.0, "probes": 1500,
-        "retried_points": 3, "references": 70, "check_runs": 1200, "delays": DELAYS}
+        "retried_points": 3, "references": 70, "check_runs": 1200, "simulated_ns": 20000.0,
+        "simulated_ns_cached": 1500.0, "delays": DELAYS}
 VERIFY = {"entries": 0, "rounds": 0, "transient_runs": 180, "transient_runs_cached": 20, "decks": 4,
           "model_loads": 3, "cpu_seconds": 100.0, "tran_seconds": 50.0, "probes": 100,
-          "retried_points": 1}
+          "retried_points": 1, "simulated_ns": 2000.0, "simulated_ns_cached": 100.0}
 
 
 def test_combine_sums_by_hand():
@@ -34,6 +36,8 @@ def test_combine_sums_by_hand():
     # the char's references and checks, the verify's 180 + 20 gate runs, 1000 CPU-s over 56 entries
     assert (out["references"], out["check_runs"], out["gate_runs"]) == (70, 1200, 200)
     assert out["cpu_per_entry"] == pytest.approx(1000 / 56)
+    # 20000 + 1500 + 2000 + 100 ns of transient time
+    assert out["ns_needed"] == pytest.approx(23600.0)
 
 
 @pytest.mark.parametrize("key", ["references", "check_runs"])
@@ -85,6 +89,26 @@ def test_one_run_over_limit(tmp_path, capsys):
     assert "6681 + 320 / 7000 **over**" in capsys.readouterr().out
 
 
+def test_simulated_ns_exactly_at_and_one_over_limit(tmp_path, capsys):
+    limit = CELLS["odcw_dfsr_1"].simulated_ns_limit
+    folder = tmp_path / "lib" / CORNER.name
+    folder.mkdir(parents=True)
+    (folder / "odcw_dfsr_1.verify.stats.json").write_text(json.dumps(VERIFY))
+    # char ns + 1500 cached + 2000 + 100 of verify = the limit, then 1 ns more
+    for extra, code in ((0, 0), (1, 1)):
+        char = dict(CHAR, transient_runs=100, simulated_ns=limit - 3600.0 + extra)
+        (folder / "odcw_dfsr_1.stats.json").write_text(json.dumps(char))
+        assert status(tmp_path) == code
+    assert f"{limit + 1} / {limit}" in capsys.readouterr().out
+
+
+def test_delay_ns_over_limit(tmp_path, capsys):
+    limit = CELLS["odcw_dfsr_1"].delays.simulated_ns_limit
+    write(tmp_path, 100, 10, delays=dict(DELAYS, simulated_ns=limit - 20.0 + 1))
+    assert status(tmp_path) == 1
+    assert f"{limit + 1} / {limit}" in capsys.readouterr().out
+
+
 def test_missing_verify_stats(tmp_path, capsys):
     write(tmp_path, 100, 10, verify=False)
     assert status(tmp_path) == 1
@@ -101,7 +125,8 @@ def test_delay_runs_exactly_at_their_limit(tmp_path, capsys):
     write(tmp_path, 100, 10, delays=dict(DELAYS, transient_runs=596))
     assert status(tmp_path) == 0
     # CPU-s of the cell-corner: 900 + 100 + 75
-    assert "| 600 / 600 | 32 | 75.0 | 1075.0 |" in capsys.readouterr().out
+    limit = CELLS["odcw_dfsr_1"].delays.simulated_ns_limit
+    assert f"| 600 / 600 | 3020 / {limit} | 32 | 75.0 | 1075.0 |" in capsys.readouterr().out
 
 
 def test_one_delay_run_over_its_limit(tmp_path, capsys):

@@ -204,3 +204,40 @@ def test_reset_width_differs_by_clock_level(tmp_path):
     written = entry(record("tt_025C_1v80"), ["async_pulse/RESET_B", 0.01])["value_ns"]
     assert written > 0.480
     assert all(spice.run(_width_deck(clk, written + 0.006), tmp_path / f"w{clk}")[0]["qend"] < 0.18 for clk in (0, 1))
+
+
+def _probe_module():
+    import importlib.util
+    path = ROOT / "tests" / "cases" / "strbcap_write_probe.py"
+    spec = importlib.util.spec_from_file_location("strbcap_write_probe", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.spice
+def test_strobe_widths_second_route(tmp_path):
+    """The STROBE high widths of odcw_strbcap_1 at tt_025C_1v80, as the library holds them and as the
+    write probe deck bisects them in ngspice's own control language, within res + 5 ps."""
+    probe = _probe_module()
+    corner = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
+    (tmp_path / "probe.sp").write_text(probe.corner_deck(corner, probe.NETLIST))
+    (tmp_path / ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    found = probe.results(done.stdout + done.stderr)
+
+    # the library's tables at the probe's slews
+    path = ROOT / "build" / "lib" / "tt_025C_1v80" / "odcw_strbcap_1.lib"
+    assert path.is_file(), f"{path} missing: run `make all` first"
+    library = read.load(path)
+    pin = read.pin(read.cell(library, "odcw_strbcap_1"), "STROBE")
+    tables = {g.sdf_cond: g.tables["rise_constraint"].lookup()
+              for g in read.timing_groups(pin, library, timing_type="min_pulse_width")}
+    for mode, cond in (("read", "strobe_rd"), ("program", "strobe_pgm")):
+        for slew, slew_ns in (("10p", 0.01), ("1.5n", 1.5)):
+            measured = found[f"width {mode} {slew}"][0] * 1e9
+            written = tables[cond].at(slew_ns)
+            print(f"{mode} at {slew_ns} ns: library {written * 1000:.1f} ps, probe {measured * 1000:.1f} ps")
+            assert abs(measured - written) <= 0.006

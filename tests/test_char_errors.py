@@ -17,6 +17,7 @@ def _cellset(tmp_path, netlist_text, **overrides):
     (tmp_path / "cells" / "odcw_dfsr_1.spice").write_text(netlist_text)
     cell["netlist"] = "cells/odcw_dfsr_1.spice"
     cell["arcs"] = [{"class": "async_pulse", "pin": "SET_B", "slews": [0.01]}]
+    data["cells"] = {"odcw_dfsr_1": cell}
     data["defaults"].update(overrides)
     (tmp_path / "cellset.yaml").write_text(yaml.safe_dump(data))
     (tmp_path / "corners.yaml").write_text((ROOT / "corners.yaml").read_text())

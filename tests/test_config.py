@@ -17,7 +17,8 @@ NETLIST = "cells/odcw_dfsr_1.spice"
 def cellset(tmp_path, change) -> Path:
     """A tmp_path copy of cellset.yaml and the netlist, with `change(data)` applied to the YAML."""
     (tmp_path / "cells").mkdir()
-    shutil.copy(ROOT / NETLIST, tmp_path / NETLIST)
+    for netlist in sorted((ROOT / "cells").glob("*.spice")):
+        shutil.copy(netlist, tmp_path / "cells" / netlist.name)
     data = yaml.safe_load((ROOT / "cellset.yaml").read_text())
     change(data)
     path = tmp_path / "cellset.yaml"

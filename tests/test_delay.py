@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from odcw import config, delay, kit, spice
+from odcw.config import DelayArc
 from odcw.errors import CharError
 from odcw.liberty import read
 from odcw.liberty.write import write_cell_lib
@@ -19,7 +20,7 @@ NS = 1e-9
 
 
 def run_of(related, kind, label, slew=0.1, load=0.01):
-    return next(r for r in delay.delay_runs(CELL, TT, related, kind, slew, load) if r.state == label)
+    return next(r for r in delay.delay_runs(CELL, TT, DelayArc(related, kind), slew, load) if r.state == label)
 
 
 def values_of(run, times, ends=None):
@@ -33,8 +34,8 @@ def values_of(run, times, ends=None):
 # stimuli and side states
 
 def test_side_states():
-    assert [r.state for r in delay.delay_runs(CELL, TT, "CLK", "rising_edge", 0.1, 0.01)] == ["D=1", "D=0"]
-    assert [r.state for r in delay.delay_runs(CELL, TT, "SET_B", "preset", 0.1, 0.01)] == [
+    assert [r.state for r in delay.delay_runs(CELL, TT, DelayArc("CLK", "rising_edge"), 0.1, 0.01)] == ["D=1", "D=0"]
+    assert [r.state for r in delay.delay_runs(CELL, TT, DelayArc("SET_B", "preset"), 0.1, 0.01)] == [
         "CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0", "CLK=1 D=1"]
 
 
@@ -207,8 +208,8 @@ wrdata {tmp_path / 'q.txt'} v(q)
 
 def test_tables_pick_per_entry_and_name_the_inverted_output():
     from dataclasses import replace
-    cell = replace(CELL, delays=replace(CELL.delays, slews=(0.1,), loads_pf=(0.01,), arcs=(("SET_B", "preset"),)))
-    runs = delay.delay_runs(cell, TT, "SET_B", "preset", 0.1, 0.01)
+    cell = replace(CELL, delays=replace(CELL.delays, slews=(0.1,), loads_pf=(0.01,), arcs=(DelayArc("SET_B", "preset"),)))
+    runs = delay.delay_runs(cell, TT, DelayArc("SET_B", "preset"), 0.1, 0.01)
     values = []
     for k, run in enumerate(runs):
         t = run.t_in

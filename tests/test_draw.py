@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from odcw import char, config, draw, refine
 from odcw.config import ConfigError
@@ -134,7 +135,13 @@ def test_command_prints_each_survivor_and_a_count(tmp_path, monkeypatch, capsys)
 
     monkeypatch.setattr(verify, "evaluate_probes", evaluate)
     report = tmp_path / "draw.md"
-    status = cli.main(["--build", str(tmp_path / "build"), "draw", "--cells", str(ROOT / "cellset.yaml"),
+
+    # the flop alone, as only its library is built here
+    data = yaml.safe_load((ROOT / "cellset.yaml").read_text())
+    data["cells"] = {"odcw_dfsr_1": dict(data["cells"]["odcw_dfsr_1"], netlist=str(ROOT / "cells" / "odcw_dfsr_1.spice"))}
+    cells = tmp_path / "cellset.yaml"
+    cells.write_text(yaml.safe_dump(data))
+    status = cli.main(["--build", str(tmp_path / "build"), "draw", "--cells", str(cells),
                        "--corners", str(ROOT / "corners.yaml"), "--corner", CORNER.name, "--seed", "5",
                        "--per-arc", "2", "--report", str(report)])
     out = capsys.readouterr().out

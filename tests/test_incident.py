@@ -149,6 +149,22 @@ def test_warning_line_fails():
         incident.parse_output(text, "edited")
 
 
+UNCLOCKED = "Warning: There are 2 unclocked register/latch pins.\n  u_cap/PGMEN\n  u_cap/RDEN\n"
+
+
+def test_unclocked_latch_pins_outside_the_study_pass():
+    text = recorded("ok").replace("strobe_case: min_pulse_width", UNCLOCKED + "strobe_case: min_pulse_width")
+    incident.parse_output(text, "edited")
+
+
+@pytest.mark.parametrize("listed", ["  u_cap/PGMEN\n  u_pin/RDEN\n", "  u_pin/RDEN\n  u_cap/PGMEN\n"])
+def test_unclocked_pin_of_a_studied_instance_fails(listed):
+    warning = "Warning: There are 2 unclocked register/latch pins.\n" + listed
+    text = recorded("ok").replace("strobe_case: min_pulse_width", warning + "strobe_case: min_pulse_width")
+    with pytest.raises(IncidentError, match=r"edited:\d+: OpenSTA reported: Warning: There are 2 unclocked"):
+        incident.parse_output(text, "edited")
+
+
 def test_cut_arc_list_fails():
     text = recorded("sdf_written").replace(" width              u_ff/SET_B -> u_ff/SET_B \n", "")
     with pytest.raises(IncidentError, match="4 annotated and 2 unannotated arcs listed, 5 and 2 counted"):
@@ -432,7 +448,9 @@ def test_iverilog_compiles_models(tmp_path):
     iverilog = shutil.which("iverilog")
     assert iverilog, "`iverilog` is not on PATH"
     for sources in ([CASES / "strobe_incident.v"],
-                    [CASES / "strobe_top.v", CASES / "strobe_incident.v", ROOT / "cells" / "odcw_dfsr_1.v"]):
-        proc = subprocess.run([iverilog, "-g2012", "-o", str(tmp_path / "a.out"), *map(str, sources)],
+                    [CASES / "strobe_top.v", CASES / "strobe_incident.v", ROOT / "cells" / "odcw_dfsr_1.v",
+                     ROOT / "cells" / "odcw_strbcap_1.v"]):
+        # -Ttyp picks the typical delay of the strobe cell's min:typ:max paths without a warning
+        proc = subprocess.run([iverilog, "-g2012", "-Ttyp", "-o", str(tmp_path / "a.out"), *map(str, sources)],
                               capture_output=True, text=True, timeout=120)
         assert proc.returncode == 0 and proc.stdout + proc.stderr == "", proc.stdout + proc.stderr

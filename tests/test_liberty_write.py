@@ -41,7 +41,7 @@ def run_sta(tmp_path: Path, lib: Path) -> str:
 def test_reads_back_with_equal_values(tmp_path):
     res = sample()
     lib = read.load(write(res, tmp_path))
-    assert read.text(lib.args[0]) == "odcw__tt_025C_1v80"
+    assert read.text(lib.args[0]) == "odcw__tt_025C_1v80__odcw_dfsr_1"
     assert read.text(lib["delay_model"]) == "table_lookup"
     assert read.text(lib["time_unit"]) == "1ns"
     assert lib["nom_voltage"] == 1.8 and lib["nom_temperature"] == 25.0 and lib["nom_process"] == 1.0
@@ -151,6 +151,27 @@ def test_pin_level_value_is_largest_not_edge_limited(tmp_path, rise, rise_flags,
     assert (mpw.constraint_high, mpw.constraint_low) == (high, low)
 
 
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_edge_limited_table_gives_no_pin_level_value(tmp_path, first, second):
+    res = sample()
+    con = res["constraints"][0]
+    con[f"{first}_edge_limited"] = [True] * len(con[f"{first}_constraint"])
+    cell = read.cell(read.load(write(res, tmp_path)), "odcw_dfsr_1")
+    (mpw,) = read.min_pulse_width_groups(read.pin(cell, "CLK"))
+    values = {"rise": mpw.constraint_high, "fall": mpw.constraint_low}
+    assert values[first] is None
+    assert values[second] == max(v for v, f in zip(con[f"{second}_constraint"], con[f"{second}_edge_limited"]) if not f)
+
+
+def test_both_tables_edge_limited_give_no_pin_level_group(tmp_path):
+    res = sample()
+    con = res["constraints"][0]
+    for edge in ("rise", "fall"):
+        con[f"{edge}_edge_limited"] = [True] * len(con[f"{edge}_constraint"])
+    cell = read.cell(read.load(write(res, tmp_path)), "odcw_dfsr_1")
+    assert read.min_pulse_width_groups(read.pin(cell, "CLK")) == []
+
+
 def _garble(fn):
     res = sample()
     fn(res)
@@ -176,8 +197,6 @@ def _garble(fn):
      r"pin RESET_B, timing \(recovery_rising.*missing key index_2"),
     (lambda r: r["constraints"][0].pop("fall_edge_limited"),
      r"pin CLK, timing \(min_pulse_width.*missing key fall_edge_limited"),
-    (lambda r: r["constraints"][0].update(rise_edge_limited=[True, True, True]),
-     r"pin CLK, timing \(min_pulse_width.*every rise_constraint entry is edge-limited"),
     (lambda r: r["constraints"][0].update(when=None),
      r"pin CLK, timing \(min_pulse_width.*when is None"),
     (lambda r: r["corner"].pop("vdd"), r"cell odcw_dfsr_1, corner: missing key"),

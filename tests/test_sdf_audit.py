@@ -84,7 +84,7 @@ def written(tmp_path_factory):
 def test_opensta_drops_the_conditions(written):
     result = run(written["opensta"], netlist=CASES / "strobe_top.v", slews=written["slews"])
     dropped = sorted((f.instance, f.pin) for f in result.findings if f.kind == "conditions dropped")
-    assert ("u_arc", "STROBE") in dropped and ("u_setup", "STROBE") in dropped
+    assert ("u_arc", "STROBE") in dropped and ("u_setup", "STROBE") in dropped and ("u_cap", "STROBE") in dropped
 
     # the unconditioned checks of u_ff agree with OpenSTA's own lookup at its slews
     assert not [f for f in result.findings if f.instance == "u_ff" and f.kind == "value mismatch"]

@@ -18,7 +18,7 @@ def write(tmp_path, text, name="top.v"):
 def test_strobe_top():
     found = instances(CASES / "strobe_top.v")
     assert found == {"u_pin": "strobe_incident_pin", "u_arc": "strobe_incident_arc",
-                     "u_setup": "strobe_incident_setup", "u_ff": "odcw_dfsr_1"}
+                     "u_setup": "strobe_incident_setup", "u_cap": "odcw_strbcap_1", "u_ff": "odcw_dfsr_1"}
 
 
 def test_hierarchy_escapes_and_comments(tmp_path):

@@ -41,7 +41,28 @@ def test_incident_audits_clean(incident):
     slews = {name: entry.pins for name, entry in load_slews(incident["slews"]).items()}
     result = audit.audit(read.load(incident["sdf"]), library, instances(CASES / "strobe_top.v"), slews)
     assert result.clean, audit.render(result)
-    assert result.exact == result.lines == 20
+    # 20 lines of the incident variants and odcw_dfsr_1, 4 STROBE widths of odcw_strbcap_1
+    assert result.exact == result.lines == 24
+
+
+def test_strobe_cell_widths_keep_their_modes(incident):
+    """odcw sdf writes one COND WIDTH a mode and edge of the own strobe latch, at its Liberty values;
+    OpenSTA writes one WIDTH an edge, without COND."""
+    from odcw.liberty import read as lib_read
+
+    library = lib_read.load(INCIDENT_LIBS[1])
+    pin = lib_read.pin(lib_read.cell(library, "odcw_strbcap_1"), "STROBE")
+    high = {g.sdf_cond: g.tables["rise_constraint"].lookup().at(0.05)
+            for g in lib_read.timing_groups(pin, library, timing_type="min_pulse_width")}
+    ours = {k: v for k, v in checks_of(incident["sdf"], "u_cap").items() if k[0] == "WIDTH"}
+    assert set(ours) == {("WIDTH", edge, "STROBE", cond) for edge in ("posedge", "negedge")
+                         for cond in ("strobe_rd", "strobe_pgm")}
+    for cond, value in high.items():
+        print(f"u_cap STROBE high width {cond}: Liberty {value:.4f} ns at 0.05 ns, SDF {ours[('WIDTH', 'posedge', 'STROBE', cond)]}")
+        assert ours[("WIDTH", "posedge", "STROBE", cond)] == f"({value:.4f}::{value:.4f})"
+    assert high["strobe_pgm"] > 10 * high["strobe_rd"]
+    theirs = [k for k in checks_of(incident["opensta"], "u_cap") if k[0] == "WIDTH"]
+    assert sorted(theirs) == [("WIDTH", "negedge", "STROBE", None), ("WIDTH", "posedge", "STROBE", None)]
 
 
 def test_delay_kept(incident):
@@ -134,3 +155,18 @@ def test_slew_lines():
 def test_slew_lines_garbled(text, message):
     with pytest.raises(SdfWriteError, match=message):
         parse_slews(text, "x")
+
+
+
+def test_folder_of_libraries(tmp_path):
+    """A folder stands for its *.lib files, in OpenSTA's run as in the checks; an empty one fails."""
+    folder = tmp_path / "libs"
+    folder.mkdir()
+    for lib in INCIDENT_LIBS:
+        (folder / lib.name).write_text(lib.read_text())
+    paths = write_sdf([folder], CASES / "strobe_top.v", tmp_path / "t.sdf", sdc=CASES / "strobe_top.sdc")
+    assert paths["sdf"].is_file()
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(CheckError, match=r"no \*\.lib file in the folder"):
+        write_sdf([tmp_path / "empty"], CASES / "strobe_top.v", tmp_path / "u.sdf", sdc=CASES / "strobe_top.sdc")
+    assert not (tmp_path / "u.sdf").exists()

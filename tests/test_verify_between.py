@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from odcw import char, config, pending, verify
+from odcw import char, config, pending, refine, verify
 from odcw.errors import CharError
+from odcw.liberty.write import write_cell_lib
 from odcw.table import Table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,10 +39,26 @@ def record(curve=plane, status="met"):
 
 
 def build(tmp_path, rec):
+    """The record and the Liberty that odcw char would write from it."""
     folder = tmp_path / "lib" / CORNER.name
     folder.mkdir(parents=True)
     (folder / "odcw_dfsr_1.json").write_text(json.dumps(rec))
+    try:
+        write_lib(folder, rec)
+    except (KeyError, ValueError):
+        # a garbled record fails before its library is read, so any library stands beside it
+        write_lib(folder, record())
     return tmp_path
+
+
+def write_lib(folder, rec):
+    grids = {}
+    for arc in CELL.arcs:
+        values = {tuple(e["key"][1:]): refine.Value(e["value_ns"], e["edge_limited"])
+                  for e in rec["entries"] if e["key"][0] == arc.name}
+        grids[arc.name] = refine.Grid(rec["tables"][arc.name]["axes_ns"], values)
+        grids[arc.name].status = rec["tables"][arc.name]["status"]
+    write_cell_lib(char.result_dict(CELL, CORNER, grids), folder / "odcw_dfsr_1.lib", "test library")
 
 
 def gate(monkeypatch, tmp_path, limit_at, rec=None):

@@ -19,6 +19,8 @@ UNSERVED = CASES / "dffsr_unserved.v"
 CORNERS = ["tt_025C_1v80", "hot_low_supply", "cold_high_supply"]
 LIBS = {corner: ROOT / "lib" / f"odcw__{corner}.lib" for corner in CORNERS}
 CELL = "odcw_dfsr_1"
+# the committed libraries also hold the strobe latch, whose enable no Yosys latch type matches
+LIBRARY_CELLS = ["odcw_dfsr_1", "odcw_strbcap_1"]
 TOP = "dffsr_design"
 # q_plain, q_reset, q_set and u_both
 FLOPS = 4
@@ -163,8 +165,9 @@ def describe(cells: dict[str, int]) -> str:
     return ", ".join(f"{count} {name}" for name, count in sorted(cells.items())) or "none"
 
 
-def check_mapped(text: str, source: str, top: str, flops: int) -> YosysLog:
-    """Raise YosysOutputError unless every flop of `top` became odcw_dfsr_1 and nothing else is left."""
+def check_mapped(text: str, source: str, top: str, flops: int, cells: int = len(LIBRARY_CELLS)) -> YosysLog:
+    """Raise YosysOutputError unless every flop of `top` became odcw_dfsr_1 and nothing else is left;
+    read_liberty must import `cells` cell types."""
     log = read_log(text, source)
     faults = []
 
@@ -172,8 +175,8 @@ def check_mapped(text: str, source: str, top: str, flops: int) -> YosysLog:
     if not log.complete:
         faults.append("the log ends before 'End of script.'")
     faults += [f"line {number}: Yosys reported: {line}" for number, line in log.messages]
-    if log.imported != [1]:
-        faults.append(f"read_liberty imported {log.imported} cell types, expected [1] ({CELL})")
+    if log.imported != [cells]:
+        faults.append(f"read_liberty imported {log.imported} cell types, expected [{cells}]")
     if log.dfflibmap is None:
         faults.append("no DFFLIBMAP pass")
     elif log.matches != [(CELL, "$_DFFSR_PNN_")]:
@@ -256,10 +259,11 @@ def recorded(name: str) -> str:
 # committed libraries
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_library_holds_the_cell_alone(corner):
+def test_library_holds_one_flop(corner):
     """dfflibmap ignores clear_preset_var1, so reset winning as in $_DFFSR_PNN_ is checked here."""
     library = read.load(LIBS[corner])
-    assert list(read.cells(library)) == [CELL]
+    assert list(read.cells(library)) == LIBRARY_CELLS
+    assert [name for name in LIBRARY_CELLS if read.cell(library, name).get_groups("ff")] == [CELL]
     groups = read.cell(library, CELL).get_groups("ff")
     assert len(groups) == 1 and [read.text(a) for a in groups[0].args] == ["IQ", "IQ_N"]
     ff = {key: read.text(groups[0][key]) for key in
@@ -317,7 +321,7 @@ def test_unserved_form_as_measured(corner, top, tmp_path):
     run = run_yosys(script, tmp_path)
     assert run.returncode == 0, f"{run.path}: Yosys exited {run.returncode}"
     log = read_log(run.text, str(run.path))
-    assert log.complete and log.imported == [1]
+    assert log.complete and log.imported == [len(LIBRARY_CELLS)]
     print(f"{corner} {top}: before dfflibmap {describe(log.before_mapping().cells)}, "
           f"after {describe(log.after_mapping().cells)}")
     assert log.before_mapping().cells == expected.before
@@ -332,7 +336,8 @@ def test_abc_finds_no_gate_for_the_inverter(corner, tmp_path):
     run = run_yosys(script, tmp_path)
     log = read_log(run.text, str(run.path))
     assert run.returncode == 1 and not log.complete
-    assert re.search(rf'^ABC: Library "odcw__{corner}" from "\S+" has 0 cells \(1 skipped: 1 seq;',
+    skipped = len(LIBRARY_CELLS)
+    assert re.search(rf'^ABC: Library "odcw__{corner}" from "\S+" has 0 cells \({skipped} skipped: {skipped} seq;',
                      run.text, re.MULTILINE)
     assert "ERROR: ABC script did not complete successfully" in [line for _, line in log.messages]
 
@@ -381,7 +386,7 @@ def test_missing_yosys_fails(tmp_path):
 # recorded output
 
 def test_recorded_mapping_counts():
-    log = check_mapped(recorded("mapped"), "yosys_stat_mapped.txt", TOP, FLOPS)
+    log = check_mapped(recorded("mapped"), "yosys_stat_mapped.txt", TOP, FLOPS, cells=1)
     assert log.before_mapping().cells == {"$_DFFSR_PNN_": 1, "$_DFF_PN0_": 1, "$_DFF_PN1_": 1, "$_DFF_P_": 1}
     assert log.mapped == {"$_DFFSR_PNN_": 4}
     assert log.after_mapping().cells == {CELL: 4}
@@ -390,46 +395,46 @@ def test_recorded_mapping_counts():
 @pytest.mark.parametrize("flops", [FLOPS + 1, FLOPS - 1])
 def test_one_flop_more_or_less_fails(flops):
     with pytest.raises(YosysOutputError, match=rf"4 {CELL} cells, expected {flops}"):
-        check_mapped(recorded("mapped"), "yosys_stat_mapped.txt", TOP, flops)
+        check_mapped(recorded("mapped"), "yosys_stat_mapped.txt", TOP, flops, cells=1)
 
 
 def test_unmapped_flops_fail():
     message = (r"no DFFLIBMAP pass[\s\S]*no odcw_dfsr_1 line in the stat section[\s\S]*"
                r"flops left unmapped: 1 \$_DFFSR_PNN_, 1 \$_DFF_PN0_, 1 \$_DFF_PN1_, 1 \$_DFF_P_")
     with pytest.raises(YosysOutputError, match=message):
-        check_mapped(recorded("unmapped"), "yosys_stat_unmapped.txt", TOP, FLOPS)
+        check_mapped(recorded("unmapped"), "yosys_stat_unmapped.txt", TOP, FLOPS, cells=1)
 
 
 def test_log_without_final_stat_fails():
     with pytest.raises(YosysOutputError, match="no stat section after DFFLIBMAP"):
-        check_mapped(recorded("no_stat"), "yosys_stat_no_stat.txt", TOP, FLOPS)
+        check_mapped(recorded("no_stat"), "yosys_stat_no_stat.txt", TOP, FLOPS, cells=1)
 
 
 def test_gates_and_warnings_left_fail():
     message = (r"Yosys reported: Warning: Complex async reset[\s\S]*"
                r"cells the library cannot map: 1 \$_ANDNOT_, 1 \$_NOT_")
     with pytest.raises(YosysOutputError, match=message):
-        check_mapped(recorded("both_behavioural"), "yosys_stat_both_behavioural.txt", "dffsr_both_behavioural", 1)
+        check_mapped(recorded("both_behavioural"), "yosys_stat_both_behavioural.txt", "dffsr_both_behavioural", 1, cells=1)
 
 
 def test_garbled_stat_fails():
     with pytest.raises(YosysOutputError, match=r"yosys_stat_garbled\.txt:\d+: unparsed line"):
-        check_mapped(recorded("garbled"), "yosys_stat_garbled.txt", TOP, FLOPS)
+        check_mapped(recorded("garbled"), "yosys_stat_garbled.txt", TOP, FLOPS, cells=1)
 
 
 def test_cell_types_must_add_up():
     text = recorded("mapped")
     last = text.rindex("        4 cells\n")
     with pytest.raises(YosysOutputError, match="stat counts 5 cells in dffsr_design, but its cell types add up to 4"):
-        check_mapped(text[:last] + "        5 cells\n" + text[last + 16:], "edited", TOP, FLOPS)
+        check_mapped(text[:last] + "        5 cells\n" + text[last + 16:], "edited", TOP, FLOPS, cells=1)
 
 
 def test_truncated_or_empty_log_fails():
     text = recorded("mapped")
     cut = text[:text.rindex(f"        4   {CELL}")]
     with pytest.raises(YosysOutputError, match="stat counts 4 cells in dffsr_design, but its cell types add up to 0"):
-        check_mapped(cut, "cut", TOP, FLOPS)
+        check_mapped(cut, "cut", TOP, FLOPS, cells=1)
     with pytest.raises(YosysOutputError, match="log ends before 'End of script.'"):
-        check_mapped(text[:text.index("End of script.")], "cut", TOP, FLOPS)
+        check_mapped(text[:text.index("End of script.")], "cut", TOP, FLOPS, cells=1)
     with pytest.raises(YosysOutputError, match="no DFFLIBMAP pass"):
-        check_mapped("", "empty", TOP, FLOPS)
+        check_mapped("", "empty", TOP, FLOPS, cells=1)

@@ -8,7 +8,7 @@ from pathlib import Path
 from .config import Cell, Corner
 
 COLUMNS = ("entries", "rounds", "transient_runs", "transient_runs_cached", "decks", "model_loads",
-           "cpu_seconds", "tran_seconds", "retried_points")
+           "cpu_seconds", "tran_seconds", "retried_points", "simulated_ns", "simulated_ns_cached")
 
 
 def combine(char: dict, verify: dict) -> dict:
@@ -23,6 +23,7 @@ def combine(char: dict, verify: dict) -> dict:
     out["references"], out["check_runs"] = char["references"], char["check_runs"]
     out["gate_runs"] = verify["transient_runs"] + verify["transient_runs_cached"]
     out["runs_needed"] = out["transient_runs"] + out["transient_runs_cached"]
+    out["ns_needed"] = out["simulated_ns"] + out["simulated_ns_cached"]
     out["runs_per_entry"] = out["runs_needed"] / out["entries"] if out["entries"] > 0 else None
     out["cpu_per_entry"] = out["cpu_seconds"] / out["entries"] if out["entries"] > 0 else None
     out["tran_share"] = out["tran_seconds"] / out["cpu_seconds"] if out["cpu_seconds"] > 0 else None
@@ -36,20 +37,24 @@ def delay_row(char: dict, cell: Cell) -> dict | None:
             raise KeyError("delay counts of a cell that states no delay tables")
         return None
     delays = char["delays"]
-    missing = [key for key in ("entries", "transient_runs", "transient_runs_cached", "decks", "cpu_seconds")
-               if key not in delays]
+    missing = [key for key in ("entries", "transient_runs", "transient_runs_cached", "decks", "cpu_seconds",
+                               "simulated_ns", "simulated_ns_cached") if key not in delays]
     if missing:
         raise KeyError(f"delay stats lack {', '.join(missing)}")
     runs = delays["transient_runs"] + delays["transient_runs_cached"]
-    return {"entries": delays["entries"], "runs_needed": runs, "run_limit": cell.delays.run_limit,
-            "over_limit": runs > cell.delays.run_limit, "decks": delays["decks"], "cpu_seconds": delays["cpu_seconds"]}
+    ns = delays["simulated_ns"] + delays["simulated_ns_cached"]
+    limits = cell.delays.run_limit, cell.delays.simulated_ns_limit
+    return {"entries": delays["entries"], "runs_needed": runs, "run_limit": limits[0], "ns_needed": ns,
+            "ns_limit": limits[1], "over_limit": runs > limits[0] or ns > limits[1], "decks": delays["decks"],
+            "cpu_seconds": delays["cpu_seconds"]}
 
 
 def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: bool = False) -> int:
     """Print the counts of every cell-corner and return the exit code.
 
     The code is 1 when a stats file is missing or unreadable, or when a cell-corner needs more
-    transient runs than its `run_limit`, cached runs included, and 0 otherwise.
+    transient runs than its `run_limit` or more simulated ns than its `simulated_ns_limit`, cached
+    runs included, and 0 otherwise.
     """
     # read and sum the stats files
     rows, status = [], 0
@@ -70,8 +75,9 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
                 print(f"odcw bench: error: {name} at {corner.name}: {exc}", file=sys.stderr)
                 status = 1
                 continue
-            row |= {"cell": name, "corner": corner.name, "run_limit": cell.run_limit, "delays": delays}
-            row["over_limit"] = row["runs_needed"] > cell.run_limit
+            row |= {"cell": name, "corner": corner.name, "run_limit": cell.run_limit,
+                    "ns_limit": cell.simulated_ns_limit, "delays": delays}
+            row["over_limit"] = row["runs_needed"] > cell.run_limit or row["ns_needed"] > cell.simulated_ns_limit
             status |= int(row["over_limit"]) | int(bool(delays and delays["over_limit"]))
             rows.append(row)
 
@@ -80,27 +86,30 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
         print(json.dumps(rows, indent=1))
     else:
         print("| cell | corner | entries | rounds | transient runs (simulated + cached) / limit | runs an entry | "
-              "references | check runs | gate runs | decks | model loads | CPU-s | CPU-s an entry | share in tran |")
-        print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+              "simulated ns / limit | references | check runs | gate runs | decks | model loads | CPU-s | "
+              "CPU-s an entry | share in tran |")
+        print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
         for r in rows:
             share = "n/a (all cached)" if r["tran_share"] is None else f"{100 * r['tran_share']:.0f}%"
             flag = " **over**" if r["over_limit"] else ""
             per = "n/a" if r["runs_per_entry"] is None else f"{r['runs_per_entry']:.1f}"
             cpu = "n/a" if r["cpu_per_entry"] is None else f"{r['cpu_per_entry']:.2f}"
             print(f"| {r['cell']} | {r['corner']} | {r['entries']} | {r['rounds']} | {r['transient_runs']} + "
-                  f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {per} | {r['references']} | "
+                  f"{r['transient_runs_cached']} / {r['run_limit']}{flag} | {per} | "
+                  f"{r['ns_needed']:.0f} / {r['ns_limit']} | {r['references']} | "
                   f"{r['check_runs']} | {r['gate_runs']} | {r['decks']} | {r['model_loads']} | "
                   f"{r['cpu_seconds']:.1f} | {cpu} | {share} |")
         delay_rows = [r for r in rows if r["delays"]]
         if delay_rows:
             print("\n| cell | corner | delay and transition entries | transient runs (simulated + cached) / limit | "
-                  "decks | CPU-s | CPU-s of the cell-corner, constraints and verify included |")
-            print("|---|---|---|---|---|---|---|")
+                  "simulated ns / limit | decks | CPU-s | CPU-s of the cell-corner, constraints and verify included |")
+            print("|---|---|---|---|---|---|---|---|")
             for r in delay_rows:
                 d = r["delays"]
                 flag = " **over**" if d["over_limit"] else ""
                 print(f"| {r['cell']} | {r['corner']} | {d['entries']} | {d['runs_needed']} / {d['run_limit']}{flag} | "
-                      f"{d['decks']} | {d['cpu_seconds']:.1f} | {r['cpu_seconds'] + d['cpu_seconds']:.1f} |")
+                      f"{d['ns_needed']:.0f} / {d['ns_limit']} | {d['decks']} | {d['cpu_seconds']:.1f} | "
+                      f"{r['cpu_seconds'] + d['cpu_seconds']:.1f} |")
     return status
 
 

@@ -23,13 +23,54 @@ PS = 1e-12
 MARGIN_PS = 5.0       # the bound is resolution + 5 ps, at grid entries and between them
 
 
-def header_comment(cell: Cell, corner: Corner) -> str:
-    lines = [
+def _opening(cell: Cell, corner: Corner) -> list[str]:
+    """The first lines of a cell's Liberty header comment: cell, corner, source, models and stimuli."""
+    return [
         f"odcw {cell.name} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C),",
         "written by `odcw char` from its own ngspice runs; no value is taken from a shipped library.",
         "Models: the FET files of the corner's section of sky130A libs.tech/combined/sky130.lib.spice.",
         "Stimuli: PWL ramps rail to rail in slew/0.6 (slew = 20-80%), edge times at 50% of vdd.",
         f"Outputs loaded with {cell.load_pf:g} pF; end state read {cell.settle_ns:g} ns after the last event.",
+    ]
+
+
+def latch_header(cell: Cell, corner: Corner) -> str:
+    """The Liberty header comment of a latch cell."""
+    enable, data = cell.clock, cell.data
+    lines = _opening(cell, corner) + [
+        "Each point stores a level through the open latch from t = 0 (the operating point), closes it",
+        f"with {enable} at 0.2 ns, sets the side pins that the arc's `when` names and waits",
+        f"{measure.LATCH_SETTLE * 1e9:g} ns for the storage node to settle before the first event.",
+        "Pass: Q, Q_N and the storage node end within 10% of their rails. Each value is the least",
+        "passing one found by bisection (res below).",
+        f"min_pulse_width of {enable}, one group a `when`: high (rise_constraint) writes the other level",
+        "through the path the mode selects, writing 0 and writing 1 must both pass. Low (fall_constraint):",
+        f"{enable} high before and after the pulse, {data} at the stored level, and Q and Q_N never cross",
+        "half the swing. Nothing in the cell disturbs the stored level there, so each low entry is the",
+        "edge-limited floor and the pin-level group states no constraint_low. A width equal to slew/0.6",
+        "is the narrowest full-swing pulse (edge-limited), not a cell limit.",
+        "Resolution (ps): " + ", ".join(f"{k} {v:g}" for k, v in cell.resolution_ps.items()) + ".",
+        "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
+        "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint or a pulse table's kink",
+        f"(at most {cell.refine_passes} passes), so every table carries its own index_1.",
+    ]
+    if cell.delays:
+        lines += [
+            "cell_rise, cell_fall: 50% of the related pin's edge to 50% of the output; rise_transition,",
+            "fall_transition: its 20-80% time; outputs loaded with the index_2 load. rising_edge: the",
+            "related pin opens the latch over the other stored level, at the side levels of the `when`,",
+            f"the slower of {data} high and {data} low. combinational: {data} moves while the latch is open.",
+            f"capacitance: charge drawn from the driving source over the swing of a {cell.delays.capacitance_slew_ns:g} ns",
+            "ramp, every other input low and the latch closed; capacitance is the larger of",
+            "rise_capacitance and fall_capacitance.",
+        ]
+    return "\n".join(lines)
+
+
+def header_comment(cell: Cell, corner: Corner) -> str:
+    if cell.storage == "latch":
+        return latch_header(cell, corner)
+    lines = _opening(cell, corner) + [
         "Pass: Q, Q_N and the slave node end within 10% of their rails. Each value is the least",
         "passing one found by bisection (res below).",
         "min_pulse_width: 50% width of a full-swing trapezoid. CLK high (rise_constraint) and low",
@@ -81,6 +122,8 @@ class RunStats:
     retried_points: int = 0
     references: int = 0
     check_runs: int = 0         # runs of refinement points that stayed checks, not entries
+    simulated_ns: float = 0.0   # transient time of the simulated runs, retries included
+    simulated_ns_cached: float = 0.0
 
     def as_dict(self) -> dict:
         return dict(self.__dict__)
@@ -157,7 +200,7 @@ class Runner:
                 tran = sum(float(m) for m in re.findall(r"Transient analysis time = ([0-9.eE+-]+)", out.read_text()))
         result = {int(key): val for key, val in result.items()}
         return {"result": result, "cached": cached, "tran": tran, "deck": str(folder / "deck.sp"),
-                "points": len(points), "extra_decks": []}
+                "points": len(points), "ns": sum(p.stop() for p in points) / NS, "extra_decks": []}
 
     def run(self, kind: str, points: list[measure.Point]) -> list[dict[str, float]]:
         if not points:
@@ -180,9 +223,11 @@ class Runner:
                 if one["cached"]:
                     self.stats.decks_cached += 1
                     self.stats.transient_runs_cached += one["points"]
+                    self.stats.simulated_ns_cached += one["ns"]
                 else:
                     self.stats.model_loads += 1
                     self.stats.transient_runs += one["points"]
+                    self.stats.simulated_ns += one["ns"]
             self.stats.tran_seconds += out["tran"]
             result = out["result"]
             for i, point in enumerate(chunk):
@@ -277,10 +322,10 @@ def arc_map(cell: Cell) -> dict[str, Arc]:
 
 
 def new_entry(cell: Cell, arc: Arc, key: tuple, guess_ns: float | None = None) -> Entry:
-    """An entry whose bracket is its class bracket, or `refine.bracket_ps` wide about a guess."""
+    """An entry whose bracket is its arc's or class's bracket, or `refine.bracket_ps` wide about a guess."""
     cls = _class_of(arc)
     if guess_ns is None:
-        lo, hi = (float(v) * NS for v in cell.bracket_ns[cls])
+        lo, hi = (float(v) * NS for v in (arc.bracket_ns or cell.bracket_ns[cls]))
     else:
         half = cell.refine_bracket_ps * PS / 2
         lo, hi = guess_ns * NS - half, guess_ns * NS + half
@@ -290,8 +335,8 @@ def new_entry(cell: Cell, arc: Arc, key: tuple, guess_ns: float | None = None) -
 
 def delay_tables(runner: Runner, cell: Cell, corner: Corner) -> tuple[list[dict], dict[str, dict]]:
     """Delay groups of the outputs and the capacitance of every input, from one batch each."""
-    runs = [run for related, kind in cell.delays.arcs for slew in cell.delays.slews for load in cell.delays.loads_pf
-            for run in delay.delay_runs(cell, corner, related, kind, slew, load)]
+    runs = [run for arc in cell.delays.arcs for slew in cell.delays.slews for load in cell.delays.loads_pf
+            for run in delay.delay_runs(cell, corner, arc, slew, load)]
     values = runner.run("delay", [run.point for run in runs])
     points = delay.capacitance_points(cell)
     charges = runner.run("pincap", [point for _, _, point in points])
@@ -350,9 +395,10 @@ def result_dict(cell: Cell, corner: Corner, grids: dict[str, refine.Grid], delay
           {"name": "VNB", "pg_type": "pwell", "voltage_name": "VNB", "physical_connection": "device_layer"},
           {"name": "VPB", "pg_type": "nwell", "voltage_name": "VPB", "physical_connection": "device_layer"},
           {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR", "related_bias_pin": "VPB"}]
-    ff = {"names": ["IQ", "IQ_N"], **{k: str(v) for k, v in cell.ff.items()}}
+    storage = cell.ff if cell.storage == "ff" else cell.latch
     result = {"cell": cell.name, "corner": corner.as_dict(), "area": cell.area, "pins": pins, "pg_pins": pg,
-              "ff": ff, "constraints": constraints}
+              cell.storage: {"names": ["IQ", "IQ_N"], **{k: str(v) for k, v in storage.items()}},
+              "constraints": constraints}
     if delays:
         result["delays"] = [{k: v for k, v in group.items() if k != "states"} for group in delays]
     return result
@@ -534,7 +580,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
         delays, capacitances = delay_tables(delay_runner, cell, corner)
         delay_stats = delay_runner.stats.as_dict() | {
             "entries": sum(len(g["index_1"]) * len(g["index_2"]) * sum(k.startswith("cell_") for k in g) for g in delays),
-            "run_limit": cell.delays.run_limit}
+            "run_limit": cell.delays.run_limit, "simulated_ns_limit": cell.delays.simulated_ns_limit}
 
     # write the library, the record and the counts
     result = result_dict(cell, corner, grids, delays, capacitances)
@@ -553,7 +599,8 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     if delays:
         record["delay_states"] = [{"pin": g["pin"], "related_pin": g["related_pin"], "timing_type": g["timing_type"],
                                    "slowest": g["states"]} for g in delays]
-    stats = runner.stats.as_dict() | {"wall_seconds": time.monotonic() - start, "run_limit": cell.run_limit}
+    stats = runner.stats.as_dict() | {"wall_seconds": time.monotonic() - start, "run_limit": cell.run_limit,
+                                      "simulated_ns_limit": cell.simulated_ns_limit}
     if delay_stats:
         stats["delays"] = delay_stats
     lib_write.write_cell_lib(result, lib_path, header_comment(cell, corner))

@@ -7,11 +7,12 @@ from pathlib import Path
 
 import yaml
 
+from . import logic
 from .errors import ConfigError
 
-ARC_CLASSES = ("clock_pulse", "async_pulse", "recovery", "removal", "setup", "hold")
+ARC_CLASSES = ("clock_pulse", "async_pulse", "enable_pulse", "recovery", "removal", "setup", "hold")
 SEARCH_CLASSES = ("pulse", "recovery", "removal", "setup", "hold")   # keys of resolution_ps and bracket_ns
-DELAY_TYPES = ("rising_edge", "preset", "clear")
+DELAY_TYPES = ("rising_edge", "preset", "clear", "combinational")
 
 
 @dataclass(frozen=True)
@@ -36,10 +37,11 @@ class Arc:
     when: str | None = None
     sdf_cond: str | None = None
     sense: str | None = None                 # clock_pulse: "high" or "low"; setup, hold: D's edge, "rise" or "fall"
+    bracket_ns: tuple[float, float] | None = None    # first bracket of the table, in place of its class's
 
     @property
     def timing_type(self) -> str:
-        return {"clock_pulse": "min_pulse_width", "async_pulse": "min_pulse_width",
+        return {"clock_pulse": "min_pulse_width", "async_pulse": "min_pulse_width", "enable_pulse": "min_pulse_width",
                 "recovery": "recovery_rising", "removal": "removal_rising",
                 "setup": "setup_rising", "hold": "hold_rising"}[self.cls]
 
@@ -48,7 +50,7 @@ class Arc:
         """The table of the arc in its timing group: "rise" or "fall" (rise_constraint, fall_constraint)."""
         if self.cls in ("recovery", "removal"):
             return "rise"        # SET_B and RESET_B are released by a rising edge
-        if self.cls == "clock_pulse":
+        if self.cls in ("clock_pulse", "enable_pulse"):
             return "rise" if self.sense == "high" else "fall"
         if self.cls == "async_pulse":
             return "fall"
@@ -61,8 +63,20 @@ class Arc:
 
     @property
     def name(self) -> str:
+        """The table's name; a latch enable's width names its condition, as each mode has its own."""
         sense = f"_{self.sense}" if self.sense else ""
-        return f"{self.cls}{sense}/{self.pin}"
+        mode = f"/{self.sdf_cond}" if self.cls == "enable_pulse" else ""
+        return f"{self.cls}{sense}/{self.pin}{mode}"
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    """One delay arc: related pin, timing_type and, for a conditional arc, its `when` and sdf_cond."""
+    related: str
+    timing_type: str
+    when: str | None = None
+    sdf_cond: str | None = None
+    settle_ns: float | None = None           # end of a point after its input edge, in place of the cell's
 
 
 @dataclass(frozen=True)
@@ -70,10 +84,11 @@ class Delays:
     """Delay and transition tables of a cell's outputs, and its input pin capacitances."""
     slews: tuple[float, ...]                 # input_net_transition (ns)
     loads_pf: tuple[float, ...]              # total_output_net_capacitance (pF)
-    arcs: tuple[tuple[str, str], ...]        # (related pin, timing_type)
+    arcs: tuple[DelayArc, ...]
     settle_ns: float                         # end of a point after its input edge
     capacitance_slew_ns: float               # input ramp of the pin capacitance runs
     run_limit: int                           # transient runs of the delay and capacitance decks, retries included
+    simulated_ns_limit: int = 0              # transient time (ns) of those runs
 
 
 @dataclass(frozen=True)
@@ -84,12 +99,12 @@ class Cell:
     ports: tuple[str, ...]
     inputs: tuple[str, ...]
     outputs: dict                     # output pin -> Liberty function
-    clock: str
+    clock: str                        # a latch's enable pin
     data: str
-    set_pin: str                      # active low
-    reset_pin: str                    # active low
+    set_pin: str | None               # active low
+    reset_pin: str | None             # active low
     state_node: str                   # inner node holding IQ_N (`sa` -> v(xdut.sa))
-    ff: dict
+    ff: dict | None
     both_active: dict                 # outputs when set and reset are both active
     area: float
     load_pf: float
@@ -99,10 +114,18 @@ class Cell:
     widenings: int
     run_limit: int
     arcs: tuple[Arc, ...]
+    simulated_ns_limit: int = 0       # transient time (ns) a cell-corner, the same runs as run_limit
     bracket_ns: dict = field(default_factory=dict)
     refine_passes: int = 0            # times a table's index may gain points
     refine_bracket_ps: float = 0.0    # first bracket of a new point, centred on the interpolation
     delays: Delays | None = None
+    latch: dict | None = None         # Liberty latch group: enable, data_in
+    open_levels: dict = field(default_factory=dict)   # side pins that open a latch with its enable high
+    legal: str | None = None          # allowed input levels
+
+    @property
+    def storage(self) -> str:
+        return "latch" if self.latch is not None else "ff"
 
 
 def _load_yaml(path: Path) -> dict:
@@ -211,12 +234,37 @@ def _arc(row: dict, where: str, pins: set[str]) -> Arc:
         raise ConfigError(f"{where}: clock_pulse needs `sense: high` or `sense: low`")
     if cls in ("setup", "hold") and sense not in ("rise", "fall"):
         raise ConfigError(f"{where}: {cls} needs `sense: rise` or `sense: fall` (the edge of its pin)")
+    if cls == "enable_pulse" and (sense not in ("high", "low") or row.get("when") is None):
+        raise ConfigError(f"{where}: enable_pulse needs `sense: high` or `sense: low` and a `when`")
+    when, sdf_cond = _condition(row, where, pins)
+    constrained = _grid(row, "constrained_slews", where) if cls in ("recovery", "removal", "setup", "hold") else ()
+    bracket = row.get("bracket_ns")
+    if bracket is not None:
+        bracket = _bracket(bracket, f"{where}: `bracket_ns`")
+    return Arc(cls=cls, pin=pin, related=related, slews=_grid(row, "slews", where),
+               constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense, bracket_ns=bracket)
+
+
+def _condition(row: dict, where: str, pins: set[str]) -> tuple[str | None, str | None]:
+    """`when` and `sdf_cond` of an arc; the `when` must parse and name inputs only."""
     when, sdf_cond = row.get("when"), row.get("sdf_cond")
     if (when is None) != (sdf_cond is None):
         raise ConfigError(f"{where}: `when` and `sdf_cond` go together")
-    constrained = _grid(row, "constrained_slews", where) if cls in ("recovery", "removal", "setup", "hold") else ()
-    return Arc(cls=cls, pin=pin, related=related, slews=_grid(row, "slews", where),
-               constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense)
+    if when is not None:
+        try:
+            named = logic.pins(when)
+        except logic.ExpressionError as exc:
+            raise ConfigError(f"{where}: `when`: {exc}") from exc
+        if not set(named) <= pins:
+            raise ConfigError(f"{where}: `when` {when!r} names {', '.join(sorted(set(named) - pins))}, not inputs")
+    return when, sdf_cond
+
+
+def _bracket(pair, where: str) -> tuple[float, float]:
+    if (not isinstance(pair, list) or len(pair) != 2 or any(isinstance(v, bool) or not isinstance(v, (int, float))
+                                                              for v in pair) or not pair[0] < pair[1]):
+        raise ConfigError(f"{where} must be [lo, hi] in ns with lo < hi, got {pair!r}")
+    return float(pair[0]), float(pair[1])
 
 
 def _delays(row: dict, where: str, pins: set[str]) -> Delays:
@@ -228,14 +276,21 @@ def _delays(row: dict, where: str, pins: set[str]) -> Delays:
             raise ConfigError(f"{where}.arcs[{i}]: related pin {related!r} is not an input of the cell")
         if kind not in DELAY_TYPES:
             raise ConfigError(f"{where}.arcs[{i}]: timing_type {kind!r} is not one of {', '.join(DELAY_TYPES)}")
-        arcs.append((related, kind))
-    if not arcs or len(set(arcs)) != len(arcs):
+        when, sdf_cond = _condition(arc, f"{where}.arcs[{i}]", pins)
+        settle = arc.get("settle_ns")
+        if settle is not None:
+            settle = _get(arc, "settle_ns", float, f"{where}.arcs[{i}]")
+            if settle <= 0:
+                raise ConfigError(f"{where}.arcs[{i}]: `settle_ns` must be above 0 ns")
+        arcs.append(DelayArc(related, kind, when, sdf_cond, settle))
+    if not arcs or len({(a.related, a.timing_type, a.when) for a in arcs}) != len(arcs):
         raise ConfigError(f"{where}: `arcs` must list each delay arc once")
     settle, slew = _get(row, "settle_ns", float, where), _get(row, "capacitance_slew_ns", float, where)
     if settle <= 0 or slew <= 0:
         raise ConfigError(f"{where}: `settle_ns` and `capacitance_slew_ns` must be above 0 ns")
     return Delays(slews=_grid(row, "slews", where), loads_pf=_grid(row, "loads_pf", where), arcs=tuple(arcs),
-                  settle_ns=settle, capacitance_slew_ns=slew, run_limit=_get(row, "run_limit", int, where))
+                  settle_ns=settle, capacitance_slew_ns=slew, run_limit=_get(row, "run_limit", int, where),
+                  simulated_ns_limit=_get(row, "simulated_ns_limit", int, where))
 
 
 def subckt_ports(text: str, name: str) -> tuple[str, ...] | None:
@@ -268,6 +323,43 @@ def subckt_ports(text: str, name: str) -> tuple[str, ...] | None:
     return None
 
 
+def _latch(row: dict, where: str, inputs: set[str], role: dict) -> tuple[dict | None, dict, str | None]:
+    """A latch cell's Liberty group, the side levels that open it with its enable high, and `legal`.
+
+    The enable expression must be true with the enable pin high and the open levels, and false with
+    the enable pin low, so the stimuli can store a level with the enable pin alone.
+    """
+    legal = row.get("legal")
+    if legal is not None:
+        try:
+            named = logic.pins(_get(row, "legal", str, where))
+        except logic.ExpressionError as exc:
+            raise ConfigError(f"{where}: `legal`: {exc}") from exc
+        if not set(named) <= inputs:
+            raise ConfigError(f"{where}: `legal` names {', '.join(sorted(set(named) - inputs))}, not inputs")
+    if "latch" not in row:
+        return None, {}, legal
+    latch = _get(row, "latch", dict, where)
+    enable, data_in = _get(latch, "enable", str, f"{where}.latch"), _get(latch, "data_in", str, f"{where}.latch")
+    if data_in != role["data"]:
+        raise ConfigError(f"{where}.latch: data_in {data_in} is not the data pin {role['data']}")
+    levels = _get(row, "open", dict, where)
+    try:
+        named = logic.pins(enable)
+        if set(named) != set(levels) | {role["enable"]}:
+            raise ConfigError(f"{where}: `open` must give a level to each pin of the enable but "
+                              f"{role['enable']}: {', '.join(p for p in named if p != role['enable'])}")
+        opened = logic.value(enable, {**levels, role["enable"]: 1})
+        closed = logic.value(enable, {**levels, role["enable"]: 0})
+    except logic.ExpressionError as exc:
+        raise ConfigError(f"{where}.latch: `enable`: {exc}") from exc
+    if not (opened and not closed):
+        raise ConfigError(f"{where}: the enable {enable!r} at the `open` levels does not follow {role['enable']}")
+    if legal is not None and not logic.value(legal, {p: levels.get(p, 0) for p in logic.pins(legal)}):
+        raise ConfigError(f"{where}: the `open` levels are not `legal`")
+    return {"enable": enable, "data_in": data_in}, {p: int(v) for p, v in levels.items()}, legal
+
+
 def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
     path = Path(path)
     root = Path(root) if root else path.parent
@@ -295,10 +387,14 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             if pin not in ports:
                 raise ConfigError(f"{where}: pin {pin} is not a port of {netlist}")
         roles = _get(row, "roles", dict, where)
-        role = {key: _get(roles, key, str, f"{where}.roles") for key in ("clock", "data", "set", "reset")}
+        if ("ff" in row) == ("latch" in row):
+            raise ConfigError(f"{where}: give exactly one of `ff` and `latch`")
+        keys = ("clock", "data", "set", "reset") if "ff" in row else ("enable", "data")
+        role = {key: _get(roles, key, str, f"{where}.roles") for key in keys}
         for key, pin in role.items():
             if pin not in inputs:
                 raise ConfigError(f"{where}.roles: {key} pin {pin} is not an input")
+        latch, open_levels, legal = _latch(row, where, set(inputs), role)
         res = _get(row, "resolution_ps", dict, where)
         for key in SEARCH_CLASSES:
             if _get(res, key, float, f"{where}.resolution_ps") <= 0:
@@ -321,16 +417,19 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
         delays = _delays(_get(row, "delays", dict, where), f"{where}.delays", set(inputs)) if "delays" in row else None
         cells[name] = Cell(
             name=name, netlist=netlist, verilog=root / _get(row, "verilog", str, where), ports=ports,
-            inputs=inputs, outputs=dict(outputs), clock=role["clock"], data=role["data"],
-            set_pin=role["set"], reset_pin=role["reset"], state_node=_get(row, "state_node", str, where),
-            ff=_get(row, "ff", dict, where), both_active=_get(row, "both_active", dict, where),
+            inputs=inputs, outputs=dict(outputs), clock=role.get("clock", role.get("enable")), data=role["data"],
+            set_pin=role.get("set"), reset_pin=role.get("reset"), state_node=_get(row, "state_node", str, where),
+            ff=_get(row, "ff", dict, where) if latch is None else None,
+            both_active=_get(row, "both_active", dict, where) if latch is None else {},
             area=_get(row, "area", float, where), load_pf=_get(row, "load_pf", float, where),
             settle_ns=_get(row, "settle_ns", float, where),
             resolution_ps={k: float(res[k]) for k in SEARCH_CLASSES},
             max_rounds=_get(row, "max_rounds", int, where), widenings=_get(row, "widenings", int, where),
             run_limit=_get(row, "run_limit", int, where), arcs=arcs,
+            simulated_ns_limit=_get(row, "simulated_ns_limit", int, where),
             bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in SEARCH_CLASSES},
-            refine_passes=passes, refine_bracket_ps=float(refine["bracket_ps"]), delays=delays)
+            refine_passes=passes, refine_bracket_ps=float(refine["bracket_ps"]), delays=delays,
+            latch=latch, open_levels=open_levels, legal=legal)
     if not cells:
         raise ConfigError(f"{path}: no cell")
     return cells

@@ -18,7 +18,7 @@ DIGITS = ".9e"         # times to 1e-18 s near 1 ns, so no rounding reverses two
 
 def template_name(arc_class: str) -> str:
     """The template of an arc class: pulse.sp, recrem.sp or setuphold.sp."""
-    return {"clock_pulse": "pulse", "async_pulse": "pulse", "recovery": "recrem", "removal": "recrem",
+    return {"clock_pulse": "pulse", "async_pulse": "pulse", "enable_pulse": "pulse", "recovery": "recrem", "removal": "recrem",
             "setup": "setuphold", "hold": "setuphold"}[arc_class]
 
 

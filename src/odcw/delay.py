@@ -4,9 +4,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 from itertools import product
 
-from .config import Cell, Corner
+from . import logic
+from .config import Cell, Corner, DelayArc
 from .errors import CharError
-from .measure import Check, Edge, Point, Wave, _init, _start, crossing, node, passes, ramp
+from .measure import INIT_SLEW, Check, Edge, Point, Wave, _init, _start, crossing, latch_waves, node, passes, ramp
 
 NS = 1e-9
 PF = 1e-12
@@ -19,6 +20,7 @@ EVENTS = {
     "rising_edge": (1, None, "non_unate"),
     "preset": (0, 1, "negative_unate"),
     "clear": (0, 0, "positive_unate"),
+    "combinational": (None, None, "positive_unate"),
 }
 
 
@@ -27,8 +29,7 @@ class Run:
     """One transient of a delay table entry: its point, side state and the output edges it gives."""
 
     point: Point
-    related: str
-    timing_type: str
+    arc: DelayArc
     state: str
     slew: float                 # ns
     load: float                 # pF
@@ -60,8 +61,45 @@ def side_states(cell: Cell, related: str, timing_type: str) -> list[tuple[str, d
             for clk, d in product((0, 1), (0, 1))]
 
 
-def delay_runs(cell: Cell, corner: Corner, related: str, timing_type: str, slew: float, load: float) -> list[Run]:
+def _latch_run(cell: Cell, corner: Corner, arc: DelayArc, stored: int, slew: float, load: float) -> Run:
+    """One transient of a latch delay entry over the stored level `stored`.
+
+    An enable arc (rising_edge) writes the other level: the related pin closes the latch after the
+    initial write, D moves, and the related pin opens it again. A combinational arc moves D while the
+    latch is open.
+    """
+    r = ramp(slew * NS)
+    t_in = _start(cell) + r / 2
+    t_end = t_in + r / 2 + (arc.settle_ns or cell.delays.settle_ns) * NS
+    levels = logic.literals(arc.when) if arc.when else {}
+    if arc.timing_type == "rising_edge":
+        waves = latch_waves(cell, stored, levels, 1 - stored, gate=arc.related)
+        waves[arc.related].edges.append(Edge(t_in, r, 1))
+        label = f"{cell.data}={1 - stored}"
+    elif arc.timing_type == "combinational" and arc.related == cell.data:
+        waves = {pin: Wave(level) for pin, level in levels.items()}
+        waves[cell.data] = Wave(stored, [Edge(t_in, r, 1 - stored)])
+        label = f"{cell.data} {'rise' if stored == 0 else 'fall'}"
+    else:
+        raise CharError(f"{cell.name}: no latch stimulus for {arc.timing_type} from {arc.related}")
+    missing = set(cell.inputs) - set(waves)
+    if missing:
+        raise CharError(f"{cell.name}: `when` {arc.when!r} of {arc.related} leaves {', '.join(sorted(missing))} free")
+    final, before = _output_levels(cell, 1 - stored), _output_levels(cell, stored)
+    outputs = {pin: "rise" if final[pin] else "fall" for pin in cell.outputs if final[pin] != before[pin]}
+    point = Point(label, waves, t_end, t_in, [Check(node(pin), level) for pin, level in final.items()],
+                  entry=f"{arc.related} {arc.timing_type} when {arc.when} slew {slew:g} ns load {load:g} pF",
+                  params={"cload": load * PF})
+    for pin, edge in outputs.items():
+        point.extra += _crossings(pin.lower(), pin, edge, corner.vdd, t_in - r / 2)
+    return Run(point, arc, label, slew, load, t_in, outputs)
+
+
+def delay_runs(cell: Cell, corner: Corner, arc: DelayArc, slew: float, load: float) -> list[Run]:
     """The transients of one table entry at input transition `slew` (ns) and load `load` (pF)."""
+    if cell.storage == "latch":
+        return [_latch_run(cell, corner, arc, stored, slew, load) for stored in (0, 1)]
+    related, timing_type = arc.related, arc.timing_type
     edge_level, _, _ = EVENTS[timing_type]
     r = ramp(slew * NS)
     t_in = _start() + r / 2
@@ -81,7 +119,7 @@ def delay_runs(cell: Cell, corner: Corner, related: str, timing_type: str, slew:
                       params={"cload": load * PF})
         for pin, edge in outputs.items():
             point.extra += _crossings(pin.lower(), pin, edge, corner.vdd, t_in - r / 2)
-        runs.append(Run(point, related, timing_type, label, slew, load, t_in, outputs))
+        runs.append(Run(point, arc, label, slew, load, t_in, outputs))
     return runs
 
 
@@ -124,24 +162,29 @@ def tables(cell: Cell, runs: list[Run], values: list[dict[str, float]], vdd: flo
     found: dict[tuple, list[Edgeval]] = {}
     for run, got in zip(runs, values):
         for pin, value in read_run(run, got, vdd).items():
-            key = (pin, run.related, run.timing_type, run.outputs[pin], run.slew, run.load)
+            key = (pin, run.arc, run.outputs[pin], run.slew, run.load)
             found.setdefault(key, []).append(value)
 
     groups = []
-    for related, timing_type in cell.delays.arcs:
+    for arc in cell.delays.arcs:
+        related, timing_type = arc.related, arc.timing_type
         for pin in cell.outputs:
-            edges = sorted({k[3] for k in found if k[:3] == (pin, related, timing_type)})
+            edges = sorted({k[2] for k in found if k[:2] == (pin, arc)})
             if not edges:
                 raise CharError(f"{cell.name}: no {timing_type} edge of {pin} from {related}")
             # the inverted output falls where Q rises, so its preset arc is a clear arc
             kind, sense = timing_type, EVENTS[timing_type][2]
-            if timing_type != "rising_edge" and cell.outputs[pin] == "IQ_N":
+            if timing_type in ("preset", "clear") and cell.outputs[pin] == "IQ_N":
                 kind = "clear" if timing_type == "preset" else "preset"
                 sense = "positive_unate" if sense == "negative_unate" else "negative_unate"
+            if timing_type == "combinational" and cell.outputs[pin] == "IQ_N":
+                sense = "negative_unate"
             group = {"pin": pin, "related_pin": related, "timing_type": kind, "timing_sense": sense,
                      "index_1": list(slews), "index_2": list(loads), "states": {}}
+            if arc.when:
+                group["when"], group["sdf_cond"] = arc.when, arc.sdf_cond
             for edge in edges:
-                picked = [[slowest(found[(pin, related, timing_type, edge, s, c)]) for c in loads] for s in slews]
+                picked = [[slowest(found[(pin, arc, edge, s, c)]) for c in loads] for s in slews]
                 group[f"cell_{edge}"] = [[e.delay for e in row] for row in picked]
                 group[f"{edge}_transition"] = [[e.transition for e in row] for row in picked]
                 group["states"][edge] = sorted({e.state for row in picked for e in row})
@@ -158,9 +201,11 @@ def capacitance_points(cell: Cell) -> list[tuple[str, str, Point]]:
     end in, while the charge is taken over the ramp and CAPACITANCE_WINDOW after it.
     """
     r = ramp(cell.delays.capacitance_slew_ns * NS)
-    t_in = _start() + r / 2
+    t_in = _start(cell) + r / 2
     t_charge = t_in + r / 2 + CAPACITANCE_WINDOW
     t_end = t_in + r / 2 + cell.delays.settle_ns * NS
+    if cell.storage == "latch":
+        return _latch_capacitance_points(cell, r, t_in, t_charge, t_end)
     still = {cell.clock: 0, cell.data: 0, cell.set_pin: 1, cell.reset_pin: 1}
     out = []
     for pin in cell.inputs:
@@ -172,6 +217,31 @@ def capacitance_points(cell: Cell) -> list[tuple[str, str, Point]]:
             waves[pin] = Wave(before, [Edge(t_in, r, after)])
             q = 1 if pin == cell.set_pin else 0
             checks = [Check(node(output), level) for output, level in _output_levels(cell, q).items()]
+            point = Point(f"{pin} {edge}", waves, t_end, t_in, checks, entry=f"capacitance of {pin}, {edge}",
+                          extra=[("charge", f"integ i(v{node(pin)}) from={t_in - r / 2:.6e} to={t_charge:.6e}")])
+            out.append((pin, edge, point))
+    return out
+
+
+def _latch_capacitance_points(cell: Cell, r: float, t_in: float, t_charge: float,
+                              t_end: float) -> list[tuple[str, str, Point]]:
+    """Capacitance points of a latch holding 0 with every input low, so that no edge opens it.
+
+    A falling pin first rises at SIDE_TIME, the enable pin after the initial write closed the latch.
+    """
+    out = []
+    for pin in cell.inputs:
+        for edge, (before, after) in (("rise", (0, 1)), ("fall", (1, 0))):
+            still = {other: 0 for other in cell.inputs if other not in (cell.clock, cell.data)}
+            if pin != cell.clock:
+                still[pin] = before
+            waves = latch_waves(cell, 0, still, before if pin == cell.data else 0)
+            # the enable pin rises again halfway to its own fall
+            if pin == cell.clock and before == 1:
+                closed = waves[pin].edges[0].t
+                waves[pin].edges.append(Edge(closed + (t_in - closed) / 2, ramp(INIT_SLEW), 1))
+            waves[pin].edges.append(Edge(t_in, r, after))
+            checks = [Check(node(output), level) for output, level in _output_levels(cell, 0).items()]
             point = Point(f"{pin} {edge}", waves, t_end, t_in, checks, entry=f"capacitance of {pin}, {edge}",
                           extra=[("charge", f"integ i(v{node(pin)}) from={t_in - r / 2:.6e} to={t_charge:.6e}")])
             out.append((pin, edge, point))

@@ -29,6 +29,10 @@ TOP_SDC = CASES / "strobe_top.sdc"
 
 VARIANTS = (("strobe_incident_pin", "u_pin"), ("strobe_incident_arc", "u_arc"), ("strobe_incident_setup", "u_setup"))
 PINS = tuple(f"{instance}/STROBE" for _, instance in VARIANTS)
+# instances of strobe_top outside the study: the own strobe latch, whose mode pins open it and
+# carry no clock, is timed by `make sdf` and its tests
+OTHER_INSTANCES = ("u_cap",)
+UNCLOCKED = re.compile(r"^Warning: There are (\d+) unclocked register/latch pins\.$")
 READ_LIMIT_NS = 142.457
 PROGRAM_LIMIT_NS = 11000.0
 PULSE_NS = 114.0
@@ -104,10 +108,21 @@ def worst(checks: dict[str, Check | None]) -> tuple[str, Check] | None:
 
 
 def refuse_messages(text: str, source: str) -> None:
-    """Raise on the first line of OpenSTA output that starts with Error or Warning."""
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith(("Error", "Warning")):
-            raise IncidentError(f"{source}:{number}: OpenSTA reported: {line}")
+    """Raise on the first line of OpenSTA output that starts with Error or Warning.
+
+    The one warning passed over is check_setup's list of unclocked latch pins, when every pin it
+    lists belongs to an instance outside the study.
+    """
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        if not line.startswith(("Error", "Warning")):
+            continue
+        match = UNCLOCKED.match(line)
+        if match:
+            listed = [pin.strip() for pin in lines[number:number + int(match.group(1))]]
+            if all(pin.split("/")[0] in OTHER_INSTANCES for pin in listed):
+                continue
+        raise IncidentError(f"{source}:{number}: OpenSTA reported: {line}")
 
 
 def parse_annotated(lines: list[str], start: int, stop: int, source: str) -> dict[str, dict[str, bool]]:
@@ -236,6 +251,8 @@ def parse_output(text: str, source: str) -> Run:
         if not match:
             raise IncidentError(f"{source}:{number}: garbled min pulse width row: {line!r}")
         pin, edge = match.group(1), match.group(2)
+        if pin.split("/")[0] in OTHER_INSTANCES:
+            continue
         if pin not in PINS:
             raise IncidentError(f"{source}:{number}: {pin} is not a STROBE pin of the case")
         if edge != "high":
@@ -305,6 +322,8 @@ def _strobe_lines(sdf: SdfFile) -> dict[str, list[tuple[int, WidthLine]]]:
     for cell in sdf.cells:
         for check in cell.checks:
             if check.kind != "WIDTH" or check.ports[0].name.split("/")[-1] != "STROBE":
+                continue
+            if cell.instance in OTHER_INSTANCES:
                 continue
             where = f"{sdf.source}:{check.line}"
             text = lines[check.line - 1].strip()

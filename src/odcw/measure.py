@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field, replace
 
+from . import logic
 from .config import Arc, Cell
 
 RAMP_PER_SLEW = 1 / 0.6       # 20-80% slew -> 0-100% ramp
@@ -14,6 +15,8 @@ REFERENCE_WIDTHS = 2          # a reference point moves its event this many brac
 INIT_RELEASE = 0.2e-9         # 50% time of the release that fixes the stored level
 INIT_SLEW = 0.01e-9           # slew of that release
 INIT_SETTLE = 0.5e-9          # wait before the first event's ramp
+SIDE_TIME = 0.4e-9            # 50% time of a latch's side-pin and D edges after its initial write
+LATCH_SETTLE = 4e-9           # a latch's wait before the first event's ramp
 
 
 def ramp(slew: float) -> float:
@@ -82,6 +85,37 @@ def _init(cell: Cell, stored: int) -> dict[str, Wave]:
     return {hold: Wave(0, [Edge(INIT_RELEASE, r, 1)]), other: Wave(1)}
 
 
+def opens(cell: Cell, levels: dict[str, int]) -> bool:
+    """True when the latch is open at these pin levels."""
+    return bool(logic.value(cell.latch["enable"], levels))
+
+
+def latch_waves(cell: Cell, stored: int, levels: dict[str, int], data: int, gate: str | None = None) -> dict[str, Wave]:
+    """Waves that write `stored` into a latch from t = 0 and close it with `gate` (the enable pin by
+    default) falling at INIT_RELEASE, then move the side pins to `levels` and D to `data` at SIDE_TIME.
+
+    The write goes through the side levels of `levels` where they open the latch with `gate` high,
+    else through the cell's open levels. The caller adds the edges of the event itself.
+    """
+    gate = gate or cell.clock
+    r = ramp(INIT_SLEW)
+    sides = {pin: level for pin, level in levels.items() if pin not in (gate, cell.data)}
+    start = {cell.clock: 1, **sides, gate: 1}
+    if not opens(cell, start):
+        start = {cell.clock: 1, **cell.open_levels, gate: 1}
+        if not opens(cell, start):
+            raise ValueError(f"{cell.name}: neither the levels {levels} nor the open levels open the latch")
+    waves = {gate: Wave(1, [Edge(INIT_RELEASE, r, 0)]), cell.data: Wave(stored)}
+    for pin, level in start.items():
+        waves.setdefault(pin, Wave(level))
+    for pin, level in sides.items():
+        if waves[pin].v0 != level:
+            waves[pin].edges.append(Edge(SIDE_TIME, r, level))
+    if data != stored:
+        waves[cell.data].edges.append(Edge(SIDE_TIME, r, data))
+    return waves
+
+
 def _outputs(cell: Cell, q: int, standing: bool = False) -> list[Check]:
     checks = []
     for pin, function in cell.outputs.items():
@@ -91,8 +125,12 @@ def _outputs(cell: Cell, q: int, standing: bool = False) -> list[Check]:
     return checks
 
 
-def _start() -> float:
-    return INIT_RELEASE + ramp(INIT_SLEW) / 2 + INIT_SETTLE
+def _start(cell: Cell | None = None) -> float:
+    """Start of the first event's ramp. A latch waits longer, because the write that stores its first
+    level kicks the storage node past its rail, and a delay measured before the node has relaxed
+    comes out about 5% long."""
+    wait = LATCH_SETTLE if cell is not None and cell.storage == "latch" else INIT_SETTLE
+    return INIT_RELEASE + ramp(INIT_SLEW) / 2 + wait
 
 
 def clock_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
@@ -123,6 +161,37 @@ def async_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
         waves[cell.clock] = Wave(clk)
         t_end = t1 + width + r / 2 + cell.settle_ns * 1e-9
         points.append(Point(f"CLK={clk}", waves, t_end, t1, _outputs(cell, value)))
+    return points
+
+
+def enable_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
+    """Points of a latch enable high (low) pulse of 50% width `width` at the side levels of the arc's
+    `when`.
+
+    High: the pulse writes the other level, writing 0 and writing 1, and the outputs and the stored
+    node end at the written level. Low: the enable is high before and after the pulse, with D at the
+    stored level, and the outputs never cross half the swing and end at their rails.
+    """
+    r = ramp(slew)
+    levels = logic.literals(arc.when)
+    points = []
+    for level in (0, 1):
+        t_open = _start(cell) + r / 2
+        if arc.sense == "high":
+            waves = latch_waves(cell, 1 - level, levels, level)
+            waves[cell.clock].edges += [Edge(t_open, r, 1), Edge(t_open + width, r, 0)]
+            t_end = t_open + width + r / 2 + cell.settle_ns * 1e-9
+            points.append(Point(f"write {level}", waves, t_end, t_open, _outputs(cell, level)))
+            continue
+
+        # open, then the low pulse; the latch ends open, so its storage node follows D through the
+        # mode's write path and only the outputs are judged
+        waves = latch_waves(cell, level, levels, level)
+        t_close = t_open + r + INIT_SETTLE
+        waves[cell.clock].edges += [Edge(t_open, r, 1), Edge(t_close, r, 0), Edge(t_close + width, r, 1)]
+        t_end = t_close + width + r / 2 + cell.settle_ns * 1e-9
+        checks = [c for c in _outputs(cell, level, standing=True) if c.standing]
+        points.append(Point(f"hold {level}", waves, t_end, t_close - r / 2, checks))
     return points
 
 
@@ -259,6 +328,8 @@ def points_for(cell: Cell, arc: Arc, index: tuple[float, ...], value: float, ref
         return clock_pulse(cell, arc, index[0], value)
     if arc.cls == "async_pulse":
         return async_pulse(cell, arc, index[0], value)
+    if arc.cls == "enable_pulse":
+        return enable_pulse(cell, arc, index[0], value)
     if arc.cls == "recovery":
         return recovery(cell, arc, index[0], index[1], value, refs)
     if arc.cls == "removal":
@@ -272,7 +343,7 @@ def points_for(cell: Cell, arc: Arc, index: tuple[float, ...], value: float, ref
 
 def floor(arc: Arc, index: tuple[float, ...]) -> float | None:
     """The narrowest full-swing pulse at this slew (its 0-100% ramp), or None where the class has no floor."""
-    if arc.cls in ("clock_pulse", "async_pulse"):
+    if arc.cls in ("clock_pulse", "async_pulse", "enable_pulse"):
         return ramp(index[0])
     return None
 

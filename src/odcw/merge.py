@@ -120,12 +120,17 @@ def main(argv: Sequence[str] | None = None) -> int:
                                  description="Merge per-cell Liberty files of one corner into one library.")
     ap.add_argument("out", type=Path, help="output Liberty file")
     ap.add_argument("inputs", type=Path, nargs="+", help="per-cell Liberty files of one corner")
-    ap.add_argument("--library-name", help="library name; default: the one name all inputs share")
+    ap.add_argument("--library-name", help="library name; default: the one name all inputs share, less "
+                                               "the __<cell> that odcw char appends")
     args = ap.parse_args(argv)
     try:
         name = args.library_name
         if name is None:
-            names = {read.text(read.load(p).args[0]) for p in args.inputs}
+            names = set()
+            for path in args.inputs:
+                library = read.load(path)
+                name, cells = read.text(library.args[0]), list(read.cells(library))
+                names.add(name.removesuffix(f"__{cells[0]}") if len(cells) == 1 else name)
             if len(names) != 1:
                 raise ValueError(f"inputs have different library names {sorted(names)}; give --library-name")
             name = names.pop()

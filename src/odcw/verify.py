@@ -133,6 +133,60 @@ def record_tables(record: dict, cell: Cell) -> dict[str, tuple[str, Table]]:
     return out
 
 
+WRITTEN_TOLERANCE = 1e-9   # ns; the writer prints ten decimals at least
+
+
+def written_differences(lib_path: Path, cell: Cell, record: dict, tables: dict[str, tuple[str, Table]]) -> list[str]:
+    """Where the written Liberty of a cell differs from its record: every met table, found by pin,
+    related_pin, timing_type and `when`, must hold the record's index and values, and a pulse table's
+    pin-level min_pulse_width the largest of them that is not edge-limited (none where all are)."""
+    from .liberty import read
+
+    if not lib_path.is_file():
+        return [f"{lib_path}: not found"]
+    try:
+        library = read.load(lib_path)
+        cell_group = read.cell(library, cell.name)
+    except (read.LibertyReadError, KeyError, ValueError) as exc:
+        return [f"{lib_path}: {exc}"]
+    limited = {tuple(e["key"]): e["edge_limited"] for e in record["entries"]}
+    out = []
+    for name, arc in arc_map(cell).items():
+        status, table = tables[name]
+        if status != "met":
+            continue
+        where = f"{name} ({arc.pin} {arc.timing_type} from {arc.related}, when {arc.when})"
+        groups = [g for g in read.timing_groups(read.pin(cell_group, arc.pin), library, related_pin=arc.related,
+                                                timing_type=arc.timing_type) if g.when == arc.when]
+        found = groups[0].tables.get(f"{arc.edge}_constraint") if len(groups) == 1 else None
+        if found is None:
+            out.append(f"{where}: no {arc.edge}_constraint in the written Liberty")
+            continue
+        axes_pairs = [(found.index_1, table.index_1)] + ([] if table.index_2 is None else [(found.index_2, table.index_2)])
+        if any(a is None or len(a) != len(b) or max(abs(x - y) for x, y in zip(a, b)) > WRITTEN_TOLERANCE
+               for a, b in axes_pairs):
+            out.append(f"{where}: {arc.edge}_constraint index differs from the record")
+            continue
+        written, kept = found.values.ravel().tolist(), [float(v) for v in table.values.ravel()]
+        worst = max(abs(x - y) for x, y in zip(written, kept))
+        if worst > WRITTEN_TOLERANCE:
+            out.append(f"{where}: {arc.edge}_constraint differs from the record by up to {worst * 1000:.3f} ps")
+            continue
+        if arc.two_axes:
+            continue
+
+        # pin-level value of a pulse table
+        free = [v for x, v in zip(table.index_1, kept) if not limited[(name, float(x))]]
+        key = "constraint_high" if arc.edge == "rise" else "constraint_low"
+        pin_level = [getattr(m, key) for m in read.min_pulse_width_groups(read.pin(cell_group, arc.pin))
+                     if m.when == arc.when]
+        want = max(free) if free else None
+        got = pin_level[0] if pin_level else None
+        if (got is None) != (want is None) or (got is not None and abs(got - want) > WRITTEN_TOLERANCE):
+            out.append(f"{where}: pin-level {key} is {got}, the record's largest width that is not edge-limited {want}")
+    return out
+
+
 def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache | None,
                 max_step: str | None = None) -> tuple[list[Row], dict, dict]:
     """Rows of the gate with their outcomes, the run counts and the record's tables; `max_step` caps
@@ -150,6 +204,12 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
         raise CharError(f"{path}: {exc.args[0]}") from exc
     except CharError as exc:
         raise CharError(f"{path}: {exc}") from exc
+
+    # the written library must say what the record says
+    lib_path = path.with_suffix(".lib")
+    differences = written_differences(lib_path, cell, record, tables)
+    if differences:
+        raise CharError(f"{lib_path}: the written Liberty differs from the record: " + "; ".join(differences))
 
     # add the off-grid points of every written table, none simulated before
     simulated = {tuple(e["key"]) for e in (*record["entries"], *record.get("midpoints", []))}

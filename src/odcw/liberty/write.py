@@ -38,22 +38,25 @@ TIMING_TYPES = {
 #: but does not use it: `report_check_types -min_pulse_width` takes the timing () groups only.
 WRITE_PIN_MIN_PULSE_WIDTH = True
 
-_TOP_KEYS = {"cell", "corner", "area", "pins", "pg_pins", "ff", "constraints"}
-_TOP_OPTIONAL = {"comment", "delays"}
+_TOP_KEYS = {"cell", "corner", "area", "pins", "pg_pins", "constraints"}
+_TOP_OPTIONAL = {"comment", "delays", "ff", "latch"}
 _CORNER_KEYS = {"name", "process", "vdd", "temp"}
 _PIN_KEYS = {"name", "direction", "clock", "function", "capacitance", "rise_capacitance", "fall_capacitance",
              "max_capacitance"}
 _CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 #: delay timing_type -> timing_sense values it may carry
 DELAY_TYPES = {"rising_edge": ("non_unate",), "preset": ("negative_unate", "positive_unate"),
-               "clear": ("negative_unate", "positive_unate")}
+               "clear": ("negative_unate", "positive_unate"),
+               "combinational": ("positive_unate", "negative_unate")}
 _DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 _DELAY_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2"}
+_DELAY_OPTIONAL = {"when", "sdf_cond"}
 _PG_PIN_KEYS = {"name", "pg_type", "voltage_name", "related_bias_pin", "physical_connection"}
 _PG_TYPES = {"primary_power", "primary_ground", "backup_power", "backup_ground",
              "internal_power", "internal_ground", "pwell", "nwell", "deepnwell", "deeppwell"}
 _FF_REQUIRED = {"names", "clocked_on", "next_state"}
 _FF_OPTIONAL = {"clear", "preset", "clear_preset_var1", "clear_preset_var2"}
+_LATCH_REQUIRED = {"names", "enable", "data_in"}
 _CLEAR_PRESET_VARS = {"L", "H", "N", "T", "X"}
 _CON_REQUIRED = {"pin", "related_pin", "timing_type", "index_1"}
 _CON_OPTIONAL = {"when", "sdf_cond", "index_2", "rise_constraint", "fall_constraint",
@@ -247,6 +250,16 @@ def _ff(ff: dict, where: str) -> Group:
     return Group("ff", [EscapedString(names[0]), EscapedString(names[1])], attrs)
 
 
+def _latch(latch: dict, where: str) -> Group:
+    _keys(latch, _LATCH_REQUIRED, set(), where)
+    names = latch["names"]
+    if (not isinstance(names, (list, tuple)) or len(names) != 2
+            or not all(isinstance(n, str) and n for n in names) or names[0] == names[1]):
+        _fail(where, f"names must be two different variable names, got {names!r}")
+    attrs = [Attribute(k, EscapedString(_string(latch, k, where))) for k in ("enable", "data_in")]
+    return Group("latch", [EscapedString(names[0]), EscapedString(names[1])], attrs)
+
+
 def _constraint(con: dict, cell: str, pin_names: set[str], i: int
                 ) -> tuple[str, Group, Group | None, list[tuple[int, int | None]]]:
     """One constraint -> (pin, timing group, pin-level min_pulse_width group or None, table shapes).
@@ -330,15 +343,14 @@ def _constraint(con: dict, cell: str, pin_names: set[str], i: int
             if (not isinstance(flags, (list, tuple)) or len(flags) != n
                     or not all(isinstance(f, bool) for f in flags)):
                 _fail(where, f"{limited} must be {n} booleans, got {flags!r}")
+            # a table whose every entry is edge-limited gives no pin-level value
             free = [v for v, f in zip(vals, flags) if not f]
-            if not free:
-                _fail(where, f"every {k} entry is edge-limited; no pin-level "
-                             f"{'constraint_high' if k.startswith('rise') else 'constraint_low'}")
-            pin_mpw["constraint_high" if k.startswith("rise") else "constraint_low"] = max(free)
+            if free:
+                pin_mpw["constraint_high" if k.startswith("rise") else "constraint_low"] = max(free)
     timing = Group("timing", [], attrs, tables)
 
     mpw = None
-    if dims == 1 and WRITE_PIN_MIN_PULSE_WIDTH:
+    if dims == 1 and WRITE_PIN_MIN_PULSE_WIDTH and pin_mpw:
         m_attrs = [Attribute(k, pin_mpw[k]) for k in ("constraint_high", "constraint_low") if k in pin_mpw]
         for k in ("when", "sdf_cond"):
             if k in con:
@@ -352,7 +364,9 @@ def _delay(group: dict, cell: str, outputs: set[str], inputs: set[str], i: int) 
     where = (f"cell {cell}, pin {group.get('pin')}, timing ({group.get('timing_type')}, related_pin "
              f"{group.get('related_pin')}, delays[{i}])" if isinstance(group, dict) else f"cell {cell}, delays[{i}]")
     _mapping(group, where)
-    _keys(group, _DELAY_KEYS, set(_DELAY_TABLES), where)
+    _keys(group, _DELAY_KEYS, set(_DELAY_TABLES) | _DELAY_OPTIONAL, where)
+    if ("when" in group) != ("sdf_cond" in group):
+        _fail(where, "when and sdf_cond go together")
     pin, related = _string(group, "pin", where), _string(group, "related_pin", where)
     ttype, sense = _string(group, "timing_type", where), _string(group, "timing_sense", where)
     if pin not in outputs:
@@ -383,6 +397,7 @@ def _delay(group: dict, cell: str, outputs: set[str], inputs: set[str], i: int) 
                                         Attribute("values", [_row(r) for r in rows])]))
     attrs = [Attribute("related_pin", EscapedString(related)), Attribute("timing_sense", EscapedString(sense)),
              Attribute("timing_type", EscapedString(ttype))]
+    attrs += [Attribute(k, EscapedString(_string(group, k, where))) for k in ("when", "sdf_cond") if k in group]
     return pin, Group("timing", [], attrs, tables), (len(slews), len(loads))
 
 
@@ -425,7 +440,12 @@ def build_library(result: dict) -> Group:
         if need not in pg_names:
             _fail(where, f"no pg_pin {need} (related_power_pin / related_ground_pin)")
 
-    ff = _ff(_mapping(result["ff"], f"{where}, ff"), f"{where}, ff")
+    if ("ff" in result) == ("latch" in result):
+        _fail(where, "give exactly one of ff and latch")
+    if "ff" in result:
+        storage = _ff(_mapping(result["ff"], f"{where}, ff"), f"{where}, ff")
+    else:
+        storage = _latch(_mapping(result["latch"], f"{where}, latch"), f"{where}, latch")
 
     # pins
     pin_list = result["pins"]
@@ -495,20 +515,23 @@ def build_library(result: dict) -> Group:
     inputs = {name for name, g in pins.items() if g["direction"].value == "input"}
     for i, group in enumerate(result.get("delays", [])):
         pin, timing, shape = _delay(group, cell, outputs, inputs, i)
-        key = (pin, group["related_pin"], group["timing_type"])
+        key = (pin, group["related_pin"], group["timing_type"], group.get("when"))
         if key in seen:
-            _fail(f"cell {cell}, pin {pin}", f"two delay groups of related_pin {key[1]} and timing_type {key[2]}")
+            _fail(f"cell {cell}, pin {pin}", f"two delay groups of related_pin {key[1]}, timing_type {key[2]} "
+                                             f"and when {key[3]!r}")
         seen.add(key)
         pins[pin].groups.append(timing)
         if shape not in delay_shapes:
             delay_shapes.append(shape)
 
     cell_group = Group("cell", [EscapedString(cell)], [Attribute("area", area)],
-                       [ff, *pg_groups, *pins.values()])
+                       [storage, *pg_groups, *pins.values()])
     attrs, groups = _header(corner)
     templates = [_template(n, m) for n, m in sorted(shapes, key=lambda s: (s[1] is not None, s[0], s[1] or 0))]
     templates += [_delay_template(n, m) for n, m in sorted(delay_shapes)]
-    return Group("library", [EscapedString(f"odcw__{cname}")], attrs, [*groups, *templates, cell_group])
+    # each cell's own library takes the cell in its name, because OpenSTA warns on two libraries of
+    # one name, and `make lib` names the merged one
+    return Group("library", [EscapedString(f"odcw__{cname}__{cell}")], attrs, [*groups, *templates, cell_group])
 
 
 # --------------------------------------------------------------------------- text

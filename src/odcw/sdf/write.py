@@ -10,7 +10,7 @@ from pathlib import Path
 
 from odcw import sta
 from odcw.sdf import read
-from odcw.sdf.checks import CheckError, Expected, Library, Slew, cell_checks, load_libraries
+from odcw.sdf.checks import CheckError, Expected, Library, Slew, cell_checks, lib_files, load_libraries
 
 __all__ = ["SdfWriteError", "PinSlews", "run_opensta", "parse_slews", "timing_lines", "rewrite", "write_sdf"]
 
@@ -191,6 +191,8 @@ def write_sdf(libs: list[Path], verilog: Path, out: Path, top: str | None = None
     for path in paths.values():
         path.unlink(missing_ok=True)
 
+    # a folder stands for its *.lib files, in OpenSTA as in the checks
+    libs = lib_files(libs)
     library = load_libraries(libs)
     slews = run_opensta(libs, verilog, top, sdc, paths["opensta"])
     opensta = read.load(paths["opensta"])

@@ -1,0 +1,52 @@
+* odcw_strbcap_1: strobe-capture latch with a fast read gate and a long-channel program gate.
+* Own netlist, drawn for odcondwidth. Devices: sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt.
+* Pin order (kit style): inputs STROBE D RDEN PGMEN, supplies VGND VNB VPB VPWR, outputs Q Q_N.
+* RDEN and PGMEN both high is illegal.
+.subckt odcw_strbcap_1 STROBE D RDEN PGMEN VGND VNB VPB VPWR Q Q_N
+* input inverter: db = !D
+XDI1 db D VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XDI2 db D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15
+* read enable: en_rd_b = !(STROBE&RDEN), en_rd = !en_rd_b
+XRN1 en_rd_b STROBE rn1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XRN2 rn1 RDEN VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XRP1 en_rd_b STROBE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XRP2 en_rd_b RDEN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XRI1 en_rd en_rd_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XRI2 en_rd en_rd_b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* program enable: en_pgm_b = !(STROBE&PGMEN), en_pgm = !en_pgm_b
+XPN1 en_pgm_b STROBE pn1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPN2 pn1 PGMEN VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPP1 en_pgm_b STROBE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XPP2 en_pgm_b PGMEN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XPI1 en_pgm en_pgm_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPI2 en_pgm en_pgm_b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* read transmission gate, open while en_rd is high: db -> x
+XRT1 x en_rd db VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XRT2 x en_rd_b db VPB sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15
+* program transmission gate, open while en_pgm is high: db -> x
+* Its channel length sets the program-mode STROBE width.
+XPT1 x en_pgm db VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4.5
+XPT2 x en_pgm_b db VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4.5
+* storage capacitance on x, an nfet and a pfet so that one is inverted at either level
+* It keeps the channel charge that the program gate draws from x when it opens well below the
+* inverter threshold, so an open over unchanged data cannot flip the stored level.
+XCN VGND x VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=1
+XCP VPWR x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=1
+* forward inverter: y = !x
+XFI1 y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XFI2 y x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* keeper, on while en_rd and en_pgm are both low: x = !y
+* It is cut during every write, because a keeper that fights the long program gate makes the
+* write time climb steeply with its length and fail outright at slow corners.
+XKN1 x en_rd_b kn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKN2 kn1 en_pgm_b kn2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKN3 kn2 y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKP1 x en_rd kp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XKP2 kp1 en_pgm kp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XKP3 kp2 y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* outputs: Q = !x, Q_N = !y
+XQ1 Q x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XQ2 Q x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XQN1 Q_N y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XQN2 Q_N y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends odcw_strbcap_1

@@ -1,0 +1,72 @@
+"""Planted faults: each patch applies to a copy and is caught there."""
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from odcw import char, config, refine, verify
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+CORNER = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
+
+
+def copy_of_source(tmp_path: Path, patch: Path | None = None) -> Path:
+    """A copy of src/, with `patch` applied; patch(1) must take every hunk."""
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    if patch is not None:
+        done = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=tmp_path,
+                              capture_output=True, text=True, timeout=60)
+        assert done.returncode == 0, done.stdout + done.stderr
+    return tmp_path / "src"
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
+def test_patch_says_so_and_applies(patch, tmp_path):
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    copy_of_source(tmp_path, patch)
+
+
+def latch_record(cell: config.Cell) -> tuple[dict, dict]:
+    """A result and a record of the strobe cell with unequal widths, each low width edge-limited."""
+    grids = {}
+    for k, arc in enumerate(cell.arcs):
+        axis = char.axes(arc)[0]
+        low = arc.sense == "low"
+        values = {(x,): refine.Value(1.5 * x / 0.9 if low else 0.2 + k + 0.01 * i, edge_limited=low)
+                  for i, x in enumerate(axis)}
+        grids[arc.name] = refine.Grid([axis], values)
+        grids[arc.name].status = "met"
+    entries = [{"key": [name, *p], "index_ns": list(p), "value_ns": v.value, "edge_limited": v.edge_limited}
+               for name, g in grids.items() for p, v in g.values.items()]
+    record = {"entries": entries, "tables": {n: {"status": "met", "axes_ns": g.axes} for n, g in grids.items()}}
+    return char.result_dict(cell, CORNER, grids), record
+
+
+@pytest.mark.parametrize("planted", [False, True])
+def test_strobe_swap_is_found_by_the_written_library_check(tmp_path, planted):
+    cell = config.load_cells(ROOT / "cellset.yaml")["odcw_strbcap_1"]
+    result, record = latch_record(cell)
+    patch = ROOT / "tests" / "faults" / "strobe_high_low_swap.patch"
+    source = copy_of_source(tmp_path, patch if planted else None)
+
+    # write the library with the copy's writer
+    (tmp_path / "result.json").write_text(json.dumps(result))
+    lib = tmp_path / "odcw_strbcap_1.lib"
+    script = ("import json, sys; from odcw.liberty.write import write_cell_lib; "
+              "write_cell_lib(json.load(open(sys.argv[1])), sys.argv[2], 'fault test')")
+    done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "result.json"), str(lib)],
+                          env={"PYTHONPATH": str(source), "PATH": "/usr/bin:/bin"}, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+
+    # compare it with the record, as odcw verify does before it simulates
+    found = verify.written_differences(lib, cell, record, verify.record_tables(record, cell))
+    print("\n".join(found) or "no difference")
+    if planted:
+        assert len(found) == 4 and all("differs from the record" in f for f in found)
+    else:
+        assert found == []

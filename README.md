@@ -29,10 +29,11 @@ checks that the table separates passing from failing stimuli.
 | timed-path gate | `python3 -m odcw.timedpath` (`make timed-path`) | reports/timed-path-<corner>.md, exit 1 on a miss |
 | sign-off | `signoff run signoff/odcw.toml` | the verdict on its last line |
 
-The method is built for the first cell, odcw_dfsr_1, at tt_025C_1v80, hot_low_supply and
-cold_high_supply. This is a D
-flip-flop with active-low asynchronous SET_B and RESET_B and its own transistor netlist. Every other
-part of the specification stands in signoff/pending, one row each. The findings of the reviews of the
+Two cells are built, each with its own transistor netlist, at tt_025C_1v80, hot_low_supply and
+cold_high_supply. odcw_dfsr_1 is a D flip-flop with active-low asynchronous SET_B and RESET_B.
+odcw_strbcap_1 is the strobe-capture latch of the incident: one STROBE pin whose least high width
+depends on the mode, read fast (RDEN) or program slow (PGMEN). Every other part of the specification
+stands in signoff/pending, one row each. The findings of the reviews of the
 design, each with the test or run that holds it, are listed in doc/design_review.rst.
 
 ### Cell netlists
@@ -69,6 +70,58 @@ extraction and the one with the rule 1.4% (worst -7.2%, a CLK->Q fall at 10 ps a
 was derived on that same cell, so this is how well it reproduces its own source. It is a figure, not a
 gate.
 
+### The strobe-capture cell
+
+odcw_strbcap_1 (pins STROBE D RDEN PGMEN, VGND VNB VPB VPWR, Q Q_N) is a latch that is open while
+STROBE & (RDEN | PGMEN), with data_in D, Q = IQ and Q_N = IQ_N. RDEN and PGMEN both high is illegal,
+and with both low the latch holds whatever STROBE does. D reaches the storage node x through an input
+inverter, and one of two write paths drives x from there:
+
+| mode | `when` (sdf_cond) | write path |
+|---|---|---|
+| read | RDEN&!PGMEN (strobe_rd) | a transmission gate of minimum length (n 1.26 um, p 2.52 um wide) |
+| program | !RDEN&PGMEN (strobe_pgm) | a transmission gate of L 4.5 um and W 0.42 um |
+
+The keeper of x is a clocked inverter that is cut while either path is open, so the long gate never
+fights it and the program width is set by the long gate alone. x also carries a storage capacitance
+(an nfet and a pfet gate of 1 x 1 um), so that the channel charge that the long gate draws from x when
+it opens stays far from the inverter threshold. Without it, a STROBE pulse in program mode over
+unchanged data flipped Q at hot_low_supply (doc/design_review.rst, F45). The drawn netlist is
+cells/schematic/odcw_strbcap_1.spice (32 devices), and `make netlists` writes cells/odcw_strbcap_1.spice.
+cells/odcw_strbcap_1.v is its Verilog model. Each sdf_cond is a wire equal to its `when`, with a
+`$width` on each mode and edge and a conditional IOPATH for each delay arc.
+
+At tt_025C_1v80 and a 10 ps STROBE slew the program-mode high width is 4022.5 ps and the read-mode
+one 179.0 ps, a ratio of 22.5. The program width lies between 2 and 10 ns and the read width below
+300 ps there, as the specification asks. Figures of every corner are in the Figures section.
+tests/cases/strbcap_write_probe.sp is a second route to these widths: it bisects both widths in
+ngspice's own control language on four instances of the cell, and `python3
+tests/cases/strbcap_write_probe.py` runs it at the three corners, with a 20 ns STROBE pulse at RDEN
+and PGMEN low (the latch must hold) and the program-mode delays. At tt_025C_1v80 its widths agree with
+the library within 2.5 ps (tests/test_built_figures.py::test_strobe_widths_second_route).
+
+The Liberty writes `latch ("IQ","IQ_N")` with enable "STROBE&(RDEN|PGMEN)" and data_in D, the STROBE
+widths as two timing groups (one a mode, rise_constraint for the high and fall_constraint for the low
+width) and as two pin-level `min_pulse_width` groups with the same `when` and sdf_cond, delay and
+transition tables for every mode, pin capacitances and pg_pin groups:
+
+| related pin | timing_type | `when` | sdf_cond |
+|---|---|---|---|
+| STROBE | rising_edge | RDEN&!PGMEN, !RDEN&PGMEN | strobe_rd, strobe_pgm |
+| RDEN | rising_edge | STROBE&!PGMEN | rden_open |
+| PGMEN | rising_edge | STROBE&!RDEN | pgmen_open |
+| D | combinational | STROBE&RDEN&!PGMEN, STROBE&!RDEN&PGMEN | d_rd, d_pgm |
+
+A STROBE low pulse disturbs nothing, so its table is the edge-limited floor (slew/0.6) at every entry
+and the pin-level groups state constraint_high only. A program-mode delay moves about five times from
+cold_high_supply to hot_low_supply, so no single Verilog specify value lies in every corner's table,
+and those paths carry min:typ:max in the model (F47).
+
+signoff/odcw.toml runs the cell at every corner with `legal = "!(RDEN & PGMEN)"` and `step_ns = 40`.
+Its logic check holds each input vector that long, which is above the slowest program write plus
+STROBE->Q of any corner: at hot_low_supply the program width is at most 8.16 ns and STROBE->Q at most
+13.99 ns (1.5 ns slew, 0.17 pF), 22.15 ns together.
+
 ## Set-up on a fresh machine
 
 The main job characterises the default cell set (cellset.yaml) at the default corners (tt_025C_1v80,
@@ -91,7 +144,7 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
 - `sta` (OpenSTA 3.1.0) and `yosys`, with which the Liberty tests read every written library and
   Yosys maps a design onto it. `odcw sdf`
   and the incident study run `sta -no_init -exit` on the Tcl scripts in sta/.
-- `iverilog`, with which signoff's logic check simulates cells/odcw_dfsr_1.v.
+- `iverilog`, with which signoff's logic check simulates the Verilog models in cells/.
 - `signoff`, the project's sign-off command, run as `signoff run signoff/odcw.toml` (`make signoff`).
   Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
   that every failed item stands in signoff/pending, and it is not signed off.
@@ -206,6 +259,25 @@ reset, so an asynchronous width differs between the two clock levels. At tt_025C
 a 300 ps RESET_B pulse resets the flip-flop with CLK low only
 (tests/test_built_figures.py::test_reset_width_differs_by_clock_level, doc/design_review.rst row 2R-4).
 
+A latch has no set or reset, so a point of odcw_strbcap_1 stores its first level through the open
+latch. From 0 the side pins hold the levels of the point's `when`, or RDEN high where those levels do
+not open the latch with STROBE high, and D holds the level to store, so the operating point at t = 0
+already holds it. STROBE (RDEN, PGMEN for the arcs they open) falls at 0.2 ns with a 10 ps slew, the
+side pins and D move to the point's levels at 0.4 ns, and the first event's ramp starts at about
+4.2 ns. The 4 ns wait lets the storage node relax from the charge that the closing write gate kicks
+onto it; with 0.5 ns, as the flip-flop's points have, a program-mode delay came out 5% to 7% long
+(doc/design_review.rst, F46).
+
+| constraint | points of one probe | a point passes when |
+|---|---|---|
+| STROBE high width, `when` RDEN&!PGMEN or !RDEN&PGMEN | D = L after the latch stored !L, then STROBE rises and falls after the width at the side levels of the `when`. One point writes L = 0 and one writes L = 1. | Q = L and the storage node ends at !L |
+| STROBE low width, same groups | STROBE rises over the stored level with D at that level, stays high 0.5 ns past its ramp, then falls and rises after the width. One point for each level. | Q and Q_N never cross half the swing and end at their rails |
+
+Nothing in the cell disturbs the stored level during a STROBE low pulse with D unchanged, so every low
+width is the edge-limited floor, and the pin-level group carries no constraint_low. The low pulse
+still earns its runs: each one opens the program path again over unchanged data, which is the case
+that flipped the first drawn netlist (F45).
+
 The clock widths, D setup and D hold carry `when` "SET_B&RESET_B". The recovery and removal arcs of RESET_B carry `when`
 "SET_B&D" and those of SET_B carry "RESET_B&!D", which are the side-pin levels that the decks hold
 (tests/test_side_states.py).
@@ -214,6 +286,7 @@ The clock widths, D setup and D hold carry `when` "SET_B&RESET_B". The recovery 
 
 Every point ends with Q, Q_N and the inner node of the slave latch within 10% of their rails, 2 ns
 after the last event, read with `meas tran ... find v(node) at=t`. A width point needs nothing more.
+The strobe cell reads its outputs and its storage node 3 ns after the last event.
 
 Recovery, removal, setup and hold bound the delay that a timed path sees downstream, so a value in
 the library is never a release or data time at which CLK->Q is pushed out without limit. Each table
@@ -416,7 +489,12 @@ does.
 
 ### The unseen-point gate
 
-`odcw verify` reads the value V of every entry from build/lib/<corner>/<cell>.json. Fresh runs at
+`odcw verify` first compares the written build/lib/<corner>/<cell>.lib with the characterisation
+record build/lib/<corner>/<cell>.json: every table that the record meets must stand in the Liberty
+under its pin, related_pin, timing_type and `when`, with the same index and values (within 1e-9 ns),
+and each pin-level min_pulse_width must hold the largest value that is not edge-limited. Any
+difference stops the gate before it simulates, so a writer that swaps or drops a table cannot pass
+(tests/test_verify_written.py). It then reads the value V of every entry from the record. Fresh runs at
 V + (res + 5 ps) must pass and runs at V - (res + 5 ps) must fail, with every point of the probe. The
 times must be absent from the search's probe log, so a time that stands in the log is moved 0.1 ps
 further from V. An edge-limited entry has no narrower full-swing pulse, so only its must-pass side
@@ -557,8 +635,8 @@ tests/cases/strobe_incident.lib writes the incident's STROBE pin three ways. Two
 groups, `when` "RDEN&!PGMEN" (sdf_cond check_read_start, 142.457 ns) and "!RDEN&PGMEN"
 (check_pgm_start, 11000 ns), stand as pin-level groups (strobe_incident_pin), as timing groups alone
 (strobe_incident_arc), and as timing groups beside a setup arc (strobe_incident_setup).
-tests/cases/strobe_top.v places the three on one STROBE port beside odcw_dfsr_1, and
-tests/cases/strobe_top.sdc drives STROBE with a 114 ns high pulse. The study (`make incident`) times the
+tests/cases/strobe_top.v places the three on one STROBE port beside odcw_dfsr_1 and the own strobe
+latch odcw_strbcap_1 (u_cap), and tests/cases/strobe_top.sdc drives STROBE with a 114 ns high pulse. The study (`make incident`) times the
 design in five runs of OpenSTA and writes reports/incident-opensta.md.
 
 Run: `python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report
@@ -588,6 +666,28 @@ Liberty at the recorded slews, which checks the project's table lookup against O
 fault tests/faults/sdf_merge.patch makes the writer give every WIDTH line of a pin and edge the bounding
 pair (142.4570::11000.0000), and `make sdf` then fails on the merge fingerprint.
 
+The study passes over u_cap: its mode pins open the latch and carry no clock, so check_setup lists
+them as unclocked, and the study accepts that one warning only when every pin it lists is u_cap's.
+OpenSTA treats the real cell as it treats strobe_incident_arc. report_check_types requires 0.0000 ns
+of a STROBE high pulse on u_cap, though both its timing groups and its pin-level groups are written,
+and write_sdf gives it one WIDTH an edge without COND (doc/design_review.rst, F50). The SDF of the
+strobe cell at hot_low_supply, from its own per-cell library:
+
+    odcw sdf --lib tests/cases/strobe_incident.lib build/lib/hot_low_supply \
+      --verilog tests/cases/strobe_top.v --out build/sdf/hot/strobe_top.sdf
+
+writes for u_cap, at OpenSTA's STROBE slew of 0.05 ns:
+
+    (WIDTH (COND strobe_rd (posedge STROBE)) (0.2980::0.2980))
+    (WIDTH (COND strobe_rd (negedge STROBE)) (0.0833::0.0833))
+    (WIDTH (COND strobe_pgm (posedge STROBE)) (8.1478::8.1478))
+    (WIDTH (COND strobe_pgm (negedge STROBE)) (0.0833::0.0833))
+
+while OpenSTA's own file holds `(WIDTH (posedge STROBE) (0.0000::0.0000))` and the same for negedge.
+`odcw audit-sdf` with the same libraries, netlist and slews finds nothing in the 24 lines of the own
+file (24 equal to the Liberty) and 18 findings in OpenSTA's, 6 of them on u_cap (conditions dropped on
+both edges, and the four COND lines missing). Run on 2026-12-20.
+
 ## Consumers
 
 ### The timed-path gate
@@ -612,16 +712,20 @@ are mapped. The last one is written as Yosys's `$_DFFSR_PNN_` cell, because the 
 one always block leaves `$_ANDNOT_` and `$_NOT_` cells that a library of one flip-flop cannot map
 (signoff/pending). Active-high set or reset and a falling clock need an inverter cell, which the
 library does not have. The test records what Yosys does with each of them (tests/cases/dffsr_unserved.v).
-Note that dfflibmap ignores `clear_preset_var1` and `clear_preset_var2`, so it would map a flop in
+The libraries also hold odcw_strbcap_1, which Yosys imports and leaves alone, as no Yosys latch type
+has an enable of three pins. Note that dfflibmap ignores `clear_preset_var1` and `clear_preset_var2`, so it would map a flop in
 which reset wins onto a cell in which set wins without a warning.
 
 ## Figures
 
 Run: `rm -rf build && make all JOBS=8` on 2026-12-20, 8 cores, ngspice 45, cold cache, at the three
-corners, on the netlist with junctions and wiring (cells/odcw_dfsr_1.spice), then `make bench`. It took
-23 min 2 s of wall time, and ended `SIGNOFF PASS odcw`. Values in ps at the smallest index transitions
-(10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
-lib/odcw__cold_high_supply.lib, the committed samples of that run.
+corners, on the netlists with junctions and wiring (cells/odcw_dfsr_1.spice, cells/odcw_strbcap_1.spice),
+then `make bench`. It took 33 min 57 s of wall time. Its sign-off failed only on the rebuilt check,
+because lib/ still held the samples of an earlier build of the strobe cell; `make samples` and `make
+signoff` then ended `SIGNOFF PASS odcw`. Values in ps at the smallest index transitions (10 ps). The
+full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
+lib/odcw__cold_high_supply.lib, the committed samples of that run. The tables of odcw_dfsr_1 are the
+same as in the run before, as none of its decks changed.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
@@ -659,6 +763,73 @@ window in ps, with the count of shared points:
 
 The RESET_B window is widest at a slow CLK and a fast RESET_B, where the reset release pushes out
 CLK->Q over a long stretch of the clock ramp.
+
+### The strobe-capture cell
+
+STROBE widths of odcw_strbcap_1 in ps, same run, read from the tables at each STROBE slew. A read-mode
+high width of 833.3 or 2500 ps and every low width are edge-limited (slew/0.6):
+
+| corner | STROBE slew (ns) | read high (ps) | program high (ps) | program / read | low, both modes (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.01 | 179.0 | 4022.5 | 22.5 | 16.7, 16.7 |
+| tt_025C_1v80 | 0.1 | 180.8 | 4013.0 | 22.2 | 166.7, 166.7 |
+| tt_025C_1v80 | 0.5 | 833.3 | 3912.5 | 4.7 | 833.3, 833.3 |
+| tt_025C_1v80 | 1.5 | 2500.0 | 3643.5 | 1.5 | 2500.0, 2500.0 |
+| hot_low_supply | 0.01 | 297.1 | 8158.2 | 27.5 | 16.7, 16.7 |
+| hot_low_supply | 0.1 | 299.1 | 8134.7 | 27.2 | 166.7, 166.7 |
+| hot_low_supply | 0.5 | 833.3 | 8017.7 | 9.6 | 833.3, 833.3 |
+| hot_low_supply | 1.5 | 2500.0 | 7680.2 | 3.1 | 2500.0, 2500.0 |
+| cold_high_supply | 0.01 | 115.6 | 2136.7 | 18.5 | 16.7, 16.7 |
+| cold_high_supply | 0.1 | 166.7 | 2125.7 | 12.8 | 166.7, 166.7 |
+| cold_high_supply | 0.5 | 833.3 | 2006.7 | 2.4 | 833.3, 833.3 |
+| cold_high_supply | 1.5 | 2500.0 | 2500.0 | 1.0 | 2500.0, 2500.0 |
+
+At cold_high_supply and 1.5 ns the program width is edge-limited too.
+
+Second route, `python3 tests/cases/strbcap_write_probe.py` on 2026-12-20 (its own deck, bisection in
+ngspice's control language, 2 fF loads). Its widths lie within 4.2 ps of the tables above, and its
+program-mode delays within 8 ps of the tables below:
+
+| corner | read width at 10 ps (ns) | program width at 10 ps, 1.5 ns (ns) | RDEN = PGMEN = 0, 20 ns STROBE pulse | largest move of x (V) | program STROBE->Q rise, fall (ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.179 | 4.020, 3.643 | holds | 0.012 | 2.680, 3.963 |
+| hot_low_supply | 0.297 | 8.154, 7.678 | holds | 0.012 | 4.687, 7.463 |
+| cold_high_supply | 0.115 | 2.135, 2.500 (floor) | holds | 0.009 | 1.621, 2.165 |
+
+Delays in ps at 10 ps input
+transition and 2 fF (read from the tables), the slower of the two side states where D is free:
+
+| corner | arc | when | Q rise | Q fall | Q_N rise | Q_N fall |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | STROBE->Q (rising_edge) | RDEN&!PGMEN | 229 | 253 | 358 | 319 |
+| tt_025C_1v80 | STROBE->Q (rising_edge) | !RDEN&PGMEN | 2678 | 3960 | 4744 | 2970 |
+| tt_025C_1v80 | RDEN->Q (rising_edge) | STROBE&!PGMEN | 233 | 256 | 361 | 322 |
+| tt_025C_1v80 | PGMEN->Q (rising_edge) | STROBE&!RDEN | 2682 | 3962 | 4746 | 2973 |
+| tt_025C_1v80 | D->Q (combinational) | STROBE&RDEN&!PGMEN | 133 | 187 | 293 | 222 |
+| tt_025C_1v80 | D->Q (combinational) | STROBE&!RDEN&PGMEN | 2869 | 4429 | 5212 | 3157 |
+| hot_low_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 365 | 401 | 568 | 506 |
+| hot_low_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 4694 | 7458 | 9204 | 5193 |
+| hot_low_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 371 | 407 | 575 | 512 |
+| hot_low_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 4700 | 7462 | 9208 | 5199 |
+| hot_low_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 208 | 283 | 451 | 349 |
+| hot_low_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 5075 | 8376 | 10133 | 5569 |
+| cold_high_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 161 | 172 | 251 | 218 |
+| cold_high_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 1620 | 2165 | 2554 | 1776 |
+| cold_high_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 163 | 175 | 253 | 220 |
+| cold_high_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 1622 | 2166 | 2555 | 1778 |
+| cold_high_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 94 | 134 | 214 | 151 |
+| cold_high_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 1714 | 2408 | 2797 | 1867 |
+
+Input capacitance (the larger of rise and fall):
+
+| corner | STROBE (fF) | D (fF) | RDEN (fF) | PGMEN (fF) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 2.24 | 4.09 | 1.44 | 1.54 |
+| hot_low_supply | 2.22 | 4.05 | 1.41 | 1.52 |
+| cold_high_supply | 2.28 | 4.19 | 1.48 | 1.59 |
+
+The long gate sets every program-mode delay, so PGMEN->Q equals STROBE->Q within a few ps. D->Q in
+program mode, with STROBE already high, is 5% to 12% slower than STROBE->Q.
 
 ### Junctions and wiring: before and after
 
@@ -721,7 +892,7 @@ Input capacitance in fF (rise_capacitance, fall_capacitance):
 
 signoff's arcs check compared each delay and transition table at one grid point and one point between
 (5% or 2 ps), each capacitance (charge over swing), and each constraint at one grid point, and passed
-143 of 143 items over the three corners. The project's own second routes are a one-point deck with a
+449 of 449 items over the three corners and both cells. The project's own second routes are a one-point deck with a
 `.meas` of the same CLK->Q crossing and a reading of its waveform (377.9 against 377.7 ps, 84.9
 against 85.2 ps, tests/test_delay.py), and an AC sweep of the D and CLK input capacitance over the
 bias, which agrees within 2.72% (D fall; the test's bound is 3%, tests/test_pin_capacitance.py).
@@ -735,9 +906,12 @@ largest errors were +1.5% at tt_025C_1v80, +1.3% at hot_low_supply and +1.1% at 
 on the CLK->Q fall of ff1, where OpenSTA is the later. reports/timed-path-<corner>.md lists every
 arrival.
 
-The delay and capacitance decks took 498 transient runs and 149.8, 122.1 and 120.7 CPU-s at the three
-corners, within their limit of 600 runs. With the constraints and the unseen-point gate, a cell-corner
-took 1016.6, 1204.9 and 1008.8 CPU-s.
+The delay and capacitance decks of odcw_dfsr_1 took 498 transient runs (3675 simulated ns) and
+124.0, 129.6 and 124.6 CPU-s at the three corners, within their limits of 600 runs and 4500 ns. With
+the constraints and the unseen-point gate, a cell-corner took 1072.5, 1296.1 and 1052.0 CPU-s. Those
+of odcw_strbcap_1 took 596 runs (12071 ns, as a program-mode point runs 25 ns past its edge) and
+344.2, 344.6 and 321.1 CPU-s, within 700 runs and 14000 ns, and 494.7, 541.1 and 484.0 CPU-s a
+cell-corner with the rest.
 
 ### Grids before and after the refinement
 
@@ -768,12 +942,14 @@ error is largest in the first interval of the CLK slew (10 to 500 ps), where the
 
 Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 523 of 523
 points met at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at hot_low_supply (342 and
-276) and 515 of 515 at cold_high_supply (284 and 231; the table left out is not gated). The reports
-list each table and its refinement, and every miss in full.
+276) and 515 of 515 at cold_high_supply (284 and 231; the table left out is not gated) for odcw_dfsr_1,
+and 58 of 58 (22 and 36), 55 of 55 (21 and 34) and 64 of 64 (24 and 40) for odcw_strbcap_1, whose
+written libraries equal their records. The reports list each table and its refinement, and every miss
+in full.
 
 The same gate with ngspice's step capped at 3 ps, `odcw verify --corner tt_025C_1v80 -j 8 --max-step 3p
---report reports/verify-step-tt_025C_1v80.md` on the same libraries, met 523 of 523 points, so no
-written value rests on the 10 ps step.
+--report reports/verify-step-tt_025C_1v80.md` on the libraries of odcw_dfsr_1, met 523 of 523 points,
+so no written value rests on the 10 ps step. It has not been run on the strobe cell.
 
 One second-route test misses. tests/test_built_figures.py runs its own deck at an off-grid point of
 the last interval of each RESET_B recovery table, and at hot_low_supply (CLK 1.325 ns, RESET_B
@@ -807,30 +983,42 @@ its V - (res + 5 ps) is narrower than the floor.
 These draws ran on the libraries of 2026-12-19, before the bounded-delay criterion, the setup and
 hold tables and the junctions. On the present libraries (the run of the Figures, 2026-12-20, on the
 netlist with junctions and wiring), `odcw draw --seed 4242
---per-arc 8 -j 8 --report reports/draw-C.md` found 0 survivors of 96 points at tt_025C_1v80, 0 of 96 at
-hot_low_supply and 0 of 88 at cold_high_supply, whose left-out hold table is not drawn.
+--per-arc 8 -j 8 --report reports/draw-C.md` found 0 survivors of 128 points at tt_025C_1v80, 0 of
+128 at hot_low_supply and 0 of 120 at cold_high_supply, whose left-out hold table is not drawn. Each
+count holds 32 points of the strobe cell's four width tables.
 
 ### Cost
 
 Bench, same run (`make bench`, char and verify together; the delay decks are in the Delays section).
-A check run belongs to a refinement point that stayed a check, and a gate run to `odcw verify`:
+A check run belongs to a refinement point that stayed a check, and a gate run to `odcw verify`.
+Simulated ns is the transient time of every run, cached runs included:
 
-| corner | entries | transient runs | runs an entry | references | check runs | gate runs | CPU-s | CPU-s an entry |
-|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 293 | 5103 | 17.4 | 68 | 1444 | 1195 | 866.8 | 2.96 |
-| hot_low_supply | 342 | 6004 | 17.6 | 74 | 1729 | 1413 | 1082.8 | 3.17 |
-| cold_high_supply | 293 | 5201 | 17.8 | 64 | 1561 | 1164 | 888.2 | 3.03 |
+| cell | corner | entries | transient runs | runs an entry | simulated ns | references | check runs | gate runs | CPU-s | CPU-s an entry |
+|---|---|---|---|---|---|---|---|---|---|---|
+| odcw_dfsr_1 | tt_025C_1v80 | 293 | 5103 | 17.4 | 21846 | 68 | 1444 | 1195 | 948.5 | 3.24 |
+| odcw_dfsr_1 | hot_low_supply | 342 | 6004 | 17.6 | 26290 | 74 | 1729 | 1413 | 1166.5 | 3.41 |
+| odcw_dfsr_1 | cold_high_supply | 293 | 5201 | 17.8 | 21756 | 64 | 1561 | 1164 | 927.4 | 3.17 |
+| odcw_strbcap_1 | tt_025C_1v80 | 22 | 462 | 21.0 | 4914 | 0 | 52 | 164 | 150.5 | 6.84 |
+| odcw_strbcap_1 | hot_low_supply | 21 | 472 | 22.5 | 5869 | 0 | 62 | 158 | 196.5 | 9.35 |
+| odcw_strbcap_1 | cold_high_supply | 24 | 492 | 20.5 | 4783 | 0 | 56 | 176 | 162.9 | 6.79 |
 
-The search of the entries themselves took 2391, 2785 and 2406 runs, 8.2, 8.1 and 8.2 an entry. The
-first entry of each table searches a class bracket of 1.5 ns in about 13 probes, and the others start
-from a neighbour. The pairs about an interpolated limit cut the runs of the search at tt_025C_1v80 by
-10.5% against bisection alone, on the bare netlist (5147 to 4607 runs of `odcw char`, F40).
+The CPU seconds of this run are about 9% above those of the run before on the same netlist
+(866.8 at tt_025C_1v80), as other work shared the cores. The search of the entries themselves (runs
+less references, check runs, gate runs and retries) took 2386, 2782 and 2401 runs for odcw_dfsr_1,
+8.1, 8.1 and 8.2 an entry, and 246, 252 and 260 for odcw_strbcap_1, 11.2, 12.0 and 10.8 an entry.
+The first entry of each table searches a class bracket of 1.5 ns in about 13 probes (the program-mode
+high width a bracket of 8 ns), and the others start from a neighbour. The pairs about an interpolated
+limit cut the runs of the search at tt_025C_1v80 by 10.5% against bisection alone, on the bare
+netlist (5147 to 4607 runs of `odcw char`, F40). A high-width probe measures no margin, so the strobe cell's
+searches are bisections.
 
-The checks of the refinement and the unseen-point gate take 9.0, 9.2 and 9.3 runs an entry by
-themselves, so the target of 8 runs and 1.8 CPU-s an entry, verification included, cannot be met
-while each of them stands. It stays in signoff/pending (plan:search/cost-per-entry). Each cell-corner
-stays within its limit of 7000 runs (doc/design_review.rst, F38). 5, 3 and 6 points of the search
-and 5, 3 and 5 of the gate needed a retry after "Timestep too small".
+The checks of the refinement and the unseen-point gate take 9.0 to 10.5 runs an entry by themselves,
+so the target of 8 runs and 1.8 CPU-s an entry, verification included, cannot be met while each of
+them stands. It stays in signoff/pending (plan:search/cost-per-entry). A program-mode point of the
+strobe cell spans up to about 20 ns, so its cost is bounded by simulated ns as well as by runs. Each
+cell-corner stays within its limits, 7000 runs and 30000 ns for odcw_dfsr_1 (doc/design_review.rst,
+F38), 600 runs and 7000 ns for odcw_strbcap_1. 5, 3 and 6 points of the flip-flop's search and 5, 3
+and 5 of its gate needed a retry after "Timestep too small", and none of the latch's.
 
 Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19 (bare netlist): one
 deck of 1 point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s
@@ -838,9 +1026,11 @@ after one model load.
 
 ### Sign-off
 
-Sign-off, same run: `signoff run signoff/odcw.toml` ended `SIGNOFF PASS odcw`. The checks lock
-(2 of 2), rebuilt (3 of 3), liberty (22 of 22), arcs (143 of 143), logic (12 of 12) and faults (2 of
-2) passed. The arcs items include the delay, transition and capacitance tables and the setup, hold,
+Sign-off, same run, after `make samples`: `signoff run signoff/odcw.toml` ended `SIGNOFF PASS odcw`.
+The checks lock (2 of 2), rebuilt (3 of 3), liberty (32 of 32), arcs (449 of 449), logic (24 of 24)
+and faults (3 of 3) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and
+the liberty check notes that the strobe cell has no setup or hold of D yet (plan:tables/odcw_strbcap_1
+in signoff/pending). The arcs items include the delay, transition and capacitance tables and the setup, hold,
 recovery and removal tables ("works at its value, disturbed 30% short") at every corner. reference is
 N/A because the kit ships no Liberty of the own cells at any of the three corners. signoff's arcs
 check does not simulate min_pulse_width entries, so the written widths are checked by the
@@ -849,25 +1039,33 @@ unseen-point gate and the project's tests only.
 The planted fault tests/faults/recovery_removal_swap.patch (recovery and removal swapped in the
 written Liberty) fails signoff's arcs check, as it must. The second fault,
 tests/faults/sdf_merge.patch, makes `odcw sdf` write the bounding pair on every WIDTH line of a pin
-and edge, and its command `make sdf` then exits 2 and prints the merge fingerprint.
+and edge, and its command `make sdf` then exits 2 and prints the merge fingerprint. The third,
+tests/faults/strobe_high_low_swap.patch, makes the Liberty writer swap the STROBE high and low widths
+of odcw_strbcap_1, in the timing groups and so in the pin-level groups. signoff's arcs check cannot
+see it, as it simulates no min_pulse_width, so the fault runs `make verify`, whose written-library
+check stops with "the written Liberty differs from the record". The arcs part stands in
+signoff/pending as fault:strobe-high-low-swap/arcs, a tool row (doc/design_review.rst, F48).
 
 ## Layout
 
     cells/schematic/          drawn netlists (sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt, bare w and l), kit pin order
-    cells/odcw_dfsr_1.spice   the netlist that is characterised: the schematic with junctions and wiring (make netlists)
-    cells/odcw_dfsr_1.v       Verilog model, with named conditions (sdf_cond wires) in its specify block
+    cells/<cell>.spice        the netlist that is characterised: the schematic with junctions and wiring (make netlists)
+    cells/<cell>.v            Verilog model, with named conditions (sdf_cond wires) in its specify block
+                              (odcw_dfsr_1, odcw_strbcap_1)
     cellset.yaml corners.yaml cells, arcs, grids and limits by count, and the project corners
     src/odcw/                 config, corners, measure (stimuli, criteria), deck (+ decks/*.sp), spice,
                               cache, kit, search, refine, char, delay, verify, draw, bench, merge, pending,
                               table, liberty/, sdf/ (lark grammar, reader, checks, writer, audit,
                               netlist), incident (the OpenSTA study), timedpath (the timed-path gate),
-                              geometry (junction rule and wiring), movement (first entries of two libraries)
+                              geometry (junction rule and wiring), movement (first entries of two libraries),
+                              logic (Liberty expressions: `when`, latch enable, `legal`)
     sta/                      Tcl for OpenSTA: write_sdf.tcl (odcw sdf), strobe_case.tcl (the study),
                               timed_path.tcl (the timed-path gate)
     signoff/                  odcw.toml, kitgeometry.toml (extracts the kit's dfrtp_1), pending, and the locked
                               limits files odcw.limits.toml and calib.limits.toml (the calibration library, not built yet)
-    tests/                    pytest tests, with their inputs in tests/cases, files taken from elsewhere in
-                              tests/fixtures and planted bugs in tests/faults
+    tests/                    pytest tests, with their inputs in tests/cases (strbcap_write_probe.sp and .py: the
+                              strobe cell's width probe), files taken from elsewhere in tests/fixtures and
+                              planted bugs in tests/faults
     reports/                  verify, draw and timed-path reports, the geometry check and movement, the corners
                               table and the incident study, each naming its command and date
     lib/                      committed samples of the merged library of each built corner (written by make lib, copied by make samples)

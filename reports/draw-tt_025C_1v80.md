@@ -1,11 +1,11 @@
 # draw: tt_025C_1v80
 
-Made by `odcw draw --corner tt_025C_1v80 --seed 4242 --per-arc 8 -j 8 --report reports/draw-tt_025C_1v80.md` on 2026-12-20 (tt, 1.8 V, 25 C).
+Made by `odcw draw --seed 4242 --per-arc 8 -j 8 --corner tt_025C_1v80 --report reports/draw-tt_025C_1v80.md` on 2026-12-20 (tt, 1.8 V, 25 C).
 Each point runs V + (res + 5 ps), which must pass, and V - (res + 5 ps), which must fail,
 V being the written table's interpolation there. A survivor breaks either side. This is a
 score, not a gate.
 
-0 of 96 points off by more than res + 5 ps, 0 on the unsafe side (V + (res + 5 ps) fails).
+0 of 128 points off by more than res + 5 ps, 0 on the unsafe side (V + (res + 5 ps) fails).
 
 | cell | arc | slews (ns) | V (ps) | V+ passes | V- fails |
 |---|---|---|---|---|---|
@@ -105,3 +105,35 @@ score, not a gate.
 | odcw_dfsr_1 | hold_fall/D | 0.4571, 0.2769 | -9.7 | yes | yes |
 | odcw_dfsr_1 | hold_fall/D | 0.0679, 0.7382 | -214.2 | yes | yes |
 | odcw_dfsr_1 | hold_fall/D | 0.6319, 0.5298 | -66.1 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_rd | 1.0078 | 1679.7 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_rd | 1.2905 | 2150.8 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_rd | 1.0463 | 1743.8 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_rd | 0.824 | 1373.3 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_rd | 0.9205 | 1534.2 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_rd | 0.8942 | 1490.3 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_rd | 0.0181 | 179.1 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_rd | 1.2087 | 2014.5 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_rd | 0.9973 | 1662.2 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_rd | 0.3832 | 638.7 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_rd | 1.1008 | 1834.7 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_rd | 0.6459 | 1076.5 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_rd | 0.5665 | 944.2 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_rd | 0.0858 | 143.0 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_rd | 0.9277 | 1546.2 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_rd | 1.1706 | 1951.0 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_pgm | 0.9584 | 3772.6 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_pgm | 1.4747 | 3649.4 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_pgm | 0.7559 | 3829.1 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_pgm | 1.4303 | 3659.8 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_pgm | 0.4424 | 3930.6 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_pgm | 0.9896 | 3763.9 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_pgm | 1.0632 | 3746.1 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_high/STROBE/strobe_pgm | 1.2666 | 3698.3 | yes | yes |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_pgm | 0.8426 | 1404.3 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_pgm | 0.5427 | 904.5 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_pgm | 0.5465 | 910.8 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_pgm | 0.1107 | 184.5 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_pgm | 1.0985 | 1830.8 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_pgm | 1.4707 | 2451.2 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_pgm | 0.5345 | 890.8 | yes | n/a (below slew/0.6) |
+| odcw_strbcap_1 | enable_pulse_low/STROBE/strobe_pgm | 1.4268 | 2378.0 | yes | n/a (below slew/0.6) |
