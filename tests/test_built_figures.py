@@ -241,3 +241,72 @@ def test_strobe_widths_second_route(tmp_path):
             written = tables[cond].at(slew_ns)
             print(f"{mode} at {slew_ns} ns: library {written * 1000:.1f} ps, probe {measured * 1000:.1f} ps")
             assert abs(measured - written) <= 0.006
+
+
+def strobe_library(corner):
+    path = ROOT / "build" / "lib" / corner / "odcw_strbcap_1.lib"
+    assert path.is_file(), f"{path} missing: run `make all` first"
+    library = read.load(path)
+    return library, read.cell(library, "odcw_strbcap_1")
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_strobe_delays_differ_by_mode(corner):
+    """Both modes' STROBE->Q tables are written, and at the 10 ps entry they differ by more than 5%."""
+    library, cell = strobe_library(corner)
+    for output in ("Q", "Q_N"):
+        groups = {g.sdf_cond: g for g in read.timing_groups(read.pin(cell, output), library, related_pin="STROBE")}
+        assert set(groups) == {"strobe_rd", "strobe_pgm"}
+        for table in ("cell_rise", "cell_fall"):
+            read_mode, program = (groups[c].tables[table].values[0][0] for c in ("strobe_rd", "strobe_pgm"))
+            print(f"{corner} STROBE->{output} {table} at 10 ps: read {read_mode:.4f} ns, program {program:.4f} ns")
+            assert program > 1.05 * read_mode
+
+
+def _program_width_deck(process, vdd, temp, width_ns, level):
+    """One STROBE high pulse of `width_ns` in program mode, writing `level` over the other one, as
+    the characterisation's points do: the operating point stores !level through the open program
+    path, STROBE falls at 0.2 ns, D moves at 0.4 ns, and STROBE rises at 4.2 ns with a 10 ps slew."""
+    ramp = 0.01 / 0.6
+    t_rise = 4.2 + ramp / 2
+    t_fall = t_rise + width_ns
+    d0, d1 = (1 - level) * vdd, level * vdd
+    end = t_fall + ramp / 2 + 3.0
+    return "\n".join([
+        "* second route: one program-mode STROBE width point of odcw_strbcap_1, written out in the test",
+        kit.model_header(process),
+        f'.include "{ROOT / "cells" / "odcw_strbcap_1.spice"}"',
+        ".option seed=1", f".temp {temp}",
+        f"VP vp 0 {vdd}", "VG vg 0 0", "VR rden 0 0", f"VM pgmen 0 {vdd}",
+        f"VS strobe 0 PWL(0 {vdd} {0.2 - ramp / 2:.6f}n {vdd} {0.2 + ramp / 2:.6f}n 0 {t_rise - ramp / 2:.6f}n 0 "
+        f"{t_rise + ramp / 2:.6f}n {vdd} {t_fall - ramp / 2:.6f}n {vdd} {t_fall + ramp / 2:.6f}n 0)",
+        f"VD d 0 PWL(0 {d0} {0.4 - ramp / 2:.6f}n {d0} {0.4 + ramp / 2:.6f}n {d1})",
+        "X1 strobe d rden pgmen vg vg vp vp q qn odcw_strbcap_1",
+        "CQ q 0 2f", "CQN qn 0 2f",
+        ".control", f"tran 10p {end + 0.05:.6f}n",
+        f"meas tran qend find v(q) at={end:.6f}n", 'echo "ODCW 0 qend $&qend"',
+        f"meas tran qnend find v(qn) at={end:.6f}n", 'echo "ODCW 0 qnend $&qnend"',
+        f"meas tran xend find v(x1.x) at={end:.6f}n", 'echo "ODCW 0 xend $&xend"',
+        'echo "ODCW END"', ".endc", ".end"])
+
+
+@pytest.mark.spice
+def test_program_width_one_point_deck(tmp_path):
+    """The program-mode high width at tt_025C_1v80 and 10 ps: a pulse 2% longer writes both levels,
+    one 2% shorter fails to write one of them."""
+    library, cell = strobe_library("tt_025C_1v80")
+    pin = read.pin(cell, "STROBE")
+    group = next(g for g in read.timing_groups(pin, library, timing_type="min_pulse_width") if g.sdf_cond == "strobe_pgm")
+    width = group.tables["rise_constraint"].values[0]
+    process, vdd, temp = CORNERS["tt_025C_1v80"]
+
+    def writes(scale, level):
+        got = spice.run(_program_width_deck(process, vdd, temp, width * scale, level), tmp_path / f"{scale}-{level}")[0]
+        high, low = 0.9 * vdd, 0.1 * vdd
+        ok = (got["qend"] > high and got["qnend"] < low and got["xend"] < low) if level else \
+             (got["qend"] < low and got["qnend"] > high and got["xend"] > high)
+        print(f"width {width * scale * 1000:.1f} ps writing {level}: Q {got['qend']:.3f} V, x {got['xend']:.3f} V")
+        return ok
+
+    assert writes(1.02, 0) and writes(1.02, 1)
+    assert not (writes(0.98, 0) and writes(0.98, 1))

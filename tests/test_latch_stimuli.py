@@ -175,3 +175,26 @@ def test_capacitance_points_never_open_the_latch(tmp_path):
         assert p.waves[pin].edges[-1].level == (1 if edge == "rise" else 0)
         for name, w in p.waves.items():
             w.check(name)
+
+
+def test_write_unfinished_at_the_read_fails(tmp_path):
+    """A program write that is still moving x when the end state is read fails the point."""
+    cell = latch(tmp_path)
+    point = measure.enable_pulse(cell, arc("high", PROGRAM), 0.01e-9, 3e-9)[0]
+    names = measure.expected_names(point)
+    done = {name: value for name, value in zip(names, (0.0, 1.8, 1.8))}
+    moving = dict(done, e2=0.9)
+    assert measure.passes(point, done, 1.8)
+    assert not measure.passes(point, moving, 1.8)
+
+
+def test_program_entry_that_never_writes_is_an_error_naming_it(tmp_path):
+    """A program width beyond every widened bracket is an error that names its entry, never a value."""
+    from odcw import char, search
+    cell = latch(tmp_path, arcs=[{"class": "enable_pulse", "pin": "STROBE", "sense": "high", "when": PROGRAM,
+                                  "sdf_cond": "strobe_pgm", "slews": [0.01], "bracket_ns": [1.0, 9.0]}])
+    (program,) = cell.arcs
+    entry = char.new_entry(cell, program, (program.name, 0.01))
+    with pytest.raises(search.SearchError, match=r"enable_pulse_high/STROBE/strobe_pgm.*does not bracket"):
+        search.bisect([entry], lambda probes: [False for _ in probes], cell.max_rounds, cell.widenings)
+    assert entry.value is None
