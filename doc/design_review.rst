@@ -719,3 +719,14 @@ design, add its rows here.
      - ``tests/test_sdf_write.py::test_strobe_cell_widths_keep_their_modes``,
        ``tests/test_sdf_audit.py::test_opensta_drops_the_conditions``,
        ``tests/test_incident.py::test_unclocked_pin_of_a_studied_instance_fails``
+   * - F51
+     - ``odcw sdf --lib build/lib/hot_low_supply`` passed the folder itself to OpenSTA's
+       ``read_liberty``, which stopped on a syntax error, and with the folder's files named instead
+       OpenSTA warned that library odcw__hot_low_supply already exists, as every per-cell library of a
+       corner bore that one name.
+     - medium
+     - ``odcw sdf`` expands a folder into its *.lib files for OpenSTA as for its own checks, and each
+       per-cell library is named odcw__<corner>__<cell>. ``make lib`` names the merged library, and
+       ``python3 -m odcw.merge`` without ``--library-name`` drops the ``__<cell>`` suffix.
+     - ``tests/test_sdf_write.py::test_folder_of_libraries``, ``tests/test_merge.py::test_main_cli``;
+       run: the command above (README, The incident case)
