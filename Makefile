@@ -2,6 +2,7 @@
 #   make all        characterise, merge, verify, SDF, timed path at every built corner, then sign off (the main job)
 #   make char       odcw char for each corner of CORNERS (cached: a warm run simulates nothing)
 #   make lib        merge build/lib/<corner>/*.lib into build/lib/odcw__<corner>.lib
+#   make lint       odcw lint-lib on each merged library and on tests/cases/strobe_incident.lib
 #   make verify     the unseen-point gate: odcw verify for each corner, reports/verify-<corner>.md
 #   make sdf        odcw sdf on tests/cases/strobe_top.v, then odcw audit-sdf on its SDF and on OpenSTA's
 #   make timed-path OpenSTA's arrivals through three odcw_dfsr_1 against ngspice, within 10% (a CI gate)
@@ -15,8 +16,8 @@ JOBS ?= $(shell nproc)
 # the tree's own source, also in a copy of the project (signoff plants faults in one)
 ODCW ?= PYTHONPATH=$(CURDIR)/src python3 -m odcw.cli
 
-.PHONY: all char lib verify sdf signoff bench corners samples netlists test clean incident timed-path
-all: char lib verify sdf timed-path signoff
+.PHONY: all char lib lint verify sdf signoff bench corners samples netlists test clean incident timed-path
+all: char lib lint verify sdf timed-path signoff
 
 char:
 	@for c in $(CORNERS); do $(ODCW) char --corner $$c -j $(JOBS) || exit 1; done
@@ -26,6 +27,12 @@ lib:
 	  ls build/lib/$$c/*.lib >/dev/null 2>&1 || { echo "make lib: no per-cell library in build/lib/$$c (run make char)"; exit 1; }; \
 	  $(ODCW) merge build/lib/odcw__$$c.lib build/lib/$$c/*.lib --library odcw__$$c --generator "make lib" || exit 1; \
 	  echo "build/lib/odcw__$$c.lib"; done
+
+# `when`, sdf_cond against the Verilog wires, deck levels, pin-level widths and step_ns
+lint:
+	@for c in $(CORNERS); do $(ODCW) lint-lib build/lib/odcw__$$c.lib --verilog cells --records build/lib/$$c \
+	  --signoff signoff/odcw.toml || exit 1; done
+	$(ODCW) lint-lib tests/cases/strobe_incident.lib --verilog tests/cases/strobe_incident.v
 
 verify:
 	@for c in $(CORNERS); do $(ODCW) verify --corner $$c -j $(JOBS) --report reports/verify-$$c.md || exit 1; done

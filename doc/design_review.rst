@@ -19,10 +19,12 @@ design, add its rows here.
        ``$width(posedge STROBE &&& <wire>)`` names a wire, so a simulator annotates no COND WIDTH
        and an audit that compares strings passes.
      - high
-     - Each ``sdf_cond`` is a named condition. cells/odcw_dfsr_1.v declares each as a wire equal to
-       its ``when`` (``sr_idle``, ``rst_d1``, ``set_d0``). The lint-lib rule that checks this is not
-       built yet (``plan:command/lint-lib``).
-     - No test yet. The lint-lib rule would hold it.
+     - Each ``sdf_cond`` is a named condition. cells/odcw_dfsr_1.v and cells/odcw_strbcap_1.v declare
+       each as a wire equal to its ``when``. ``odcw lint-lib --verilog`` compares every sdf_cond with
+       its wire by truth table, and ``make lint`` runs it on every written library.
+     - ``tests/test_lint.py::test_sdf_cond_against_the_wires``, ``::test_swapped_sdf_cond_is_found``,
+       ``tests/test_faults.py::test_sdf_cond_swap_is_found_by_lint``; the planted fault
+       tests/faults/sdf_cond_swap.patch (signoff's faults check)
    * - O2
      - SDF WIDTH is taken from the pin-level scalar, the largest table value. With a kit-shaped
        table (0.154, 0.833, 2.5 ns) the SDF holds 2.5 ns where OpenSTA requires 0.154 ns at 10 ps.
@@ -212,9 +214,11 @@ design, add its rows here.
        to 10 ns. The vector changes before the master is written, and logic fails in program mode.
      - medium
      - ``step_ns = 40`` for odcw_strbcap_1 in signoff/odcw.toml, above its slowest program write
-       plus STROBE->Q at hot_low_supply (README, The strobe-capture cell). The lint-lib check of
-       ``step_ns`` against the built library is not built yet (``plan:command/lint-lib``).
-     - Run: signoff's logic check of the strobe cell, program mode included.
+       plus STROBE->Q at hot_low_supply (README, The strobe-capture cell). ``odcw lint-lib --signoff``
+       checks it against each built library: it must exceed the largest high width plus the largest
+       delay of the cell.
+     - ``tests/test_lint.py::test_step_ns_just_past_the_slowest_write``; run: signoff's logic check
+       of the strobe cell, program mode included, and ``make lint``.
    * - S4
      - Program points span about 20 ns (about 2 CPU-s each). About 78 program entries a corner at 8
        runs take about 3,700 CPU-s at three corners where 420 were budgeted, and ``odcw bench``

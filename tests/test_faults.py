@@ -30,6 +30,19 @@ def test_patch_says_so_and_applies(patch, tmp_path):
     copy_of_source(tmp_path, patch)
 
 
+def written_by(source: Path, result: dict, tmp_path: Path) -> Path:
+    """The strobe cell's library as the Liberty writer of the copy `source` writes it."""
+    (tmp_path / "result.json").write_text(json.dumps(result))
+    lib = tmp_path / "odcw_strbcap_1.lib"
+    script = ("import json, sys; from odcw.liberty.write import write_cell_lib; "
+              "write_cell_lib(json.load(open(sys.argv[1])), sys.argv[2], 'fault test')")
+    done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "result.json"), str(lib)],
+                          env={"PYTHONPATH": str(source), "PATH": "/usr/bin:/bin"}, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return lib
+
+
 def latch_record(cell: config.Cell) -> tuple[dict, dict]:
     """A result and a record of the strobe cell with unequal widths, each low width edge-limited."""
     grids = {}
@@ -53,15 +66,7 @@ def test_strobe_swap_is_found_by_the_written_library_check(tmp_path, planted):
     patch = ROOT / "tests" / "faults" / "strobe_high_low_swap.patch"
     source = copy_of_source(tmp_path, patch if planted else None)
 
-    # write the library with the copy's writer
-    (tmp_path / "result.json").write_text(json.dumps(result))
-    lib = tmp_path / "odcw_strbcap_1.lib"
-    script = ("import json, sys; from odcw.liberty.write import write_cell_lib; "
-              "write_cell_lib(json.load(open(sys.argv[1])), sys.argv[2], 'fault test')")
-    done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "result.json"), str(lib)],
-                          env={"PYTHONPATH": str(source), "PATH": "/usr/bin:/bin"}, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
+    lib = written_by(source, result, tmp_path)
 
     # compare it with the record, as odcw verify does before it simulates
     found = verify.written_differences(lib, cell, record, verify.record_tables(record, cell))
@@ -70,3 +75,24 @@ def test_strobe_swap_is_found_by_the_written_library_check(tmp_path, planted):
         assert len(found) == 4 and all("differs from the record" in f for f in found)
     else:
         assert found == []
+
+
+@pytest.mark.parametrize("planted", [False, True])
+def test_sdf_cond_swap_is_found_by_lint(tmp_path, planted):
+    from odcw import lint
+
+    cell = config.load_cells(ROOT / "cellset.yaml")["odcw_strbcap_1"]
+    result, _ = latch_record(cell)
+    patch = ROOT / "tests" / "faults" / "sdf_cond_swap.patch"
+    source = copy_of_source(tmp_path, patch if planted else None)
+
+    lib = written_by(source, result, tmp_path)
+
+    # lint it against the cell's Verilog model
+    findings, _ = lint.lint([lib], verilog=[ROOT / "cells"])
+    print("\n".join(findings) or "no finding")
+    if planted:
+        # two timing groups and two pin-level groups of STROBE; this result has no delay groups
+        assert len(findings) == 4 and all("differs from its when" in f for f in findings)
+    else:
+        assert findings == []

@@ -404,6 +404,25 @@ def result_dict(cell: Cell, corner: Corner, grids: dict[str, refine.Grid], delay
     return result
 
 
+def deck_levels(cell: Cell, corner: Corner, searched: dict, refs: dict) -> dict:
+    """The side-pin levels that the decks hold at each arc's event, one set a point of the arc's
+    first entry, for the `when` check of odcw lint-lib."""
+    out = {"constraints": [], "delays": []}
+    for arc in cell.arcs:
+        key = next((k for k, e in searched.items() if k[0] == arc.name and e.value is not None), None)
+        if key is None:
+            continue
+        points = measure.points_for(cell, arc, slews(key), searched[key].value, refs.get(reference_key(key)))
+        out["constraints"].append({"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type,
+                                   "when": arc.when, "levels": [measure.levels_at(p, p.t_watch, (arc.pin, arc.related))
+                                                                for p in points]})
+    for arc in cell.delays.arcs if cell.delays else ():
+        runs = delay.delay_runs(cell, corner, arc, cell.delays.slews[0], cell.delays.loads_pf[0])
+        out["delays"].append({"related_pin": arc.related, "timing_type": arc.timing_type, "when": arc.when,
+                              "levels": [measure.levels_at(r.point, r.t_in, (arc.related,)) for r in runs]})
+    return out
+
+
 def check_windows(runner: Runner, cell: Cell, arcs: dict[str, Arc], requests: list, searched: dict,
                   stats: Stats) -> list:
     """Probe the two ends of each request's window in one round.
@@ -595,7 +614,8 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     record = {"result": result,
               "entries": [logged(e) for key, e in searched.items() if key in on_grid],
               "midpoints": [logged(e) for key, e in searched.items() if key not in on_grid],
-              "tables": {name: table_record(g, bound[name], resolution[name]) for name, g in grids.items()}}
+              "tables": {name: table_record(g, bound[name], resolution[name]) for name, g in grids.items()},
+              "deck_levels": deck_levels(cell, corner, searched, runner.refs)}
     if delays:
         record["delay_states"] = [{"pin": g["pin"], "related_pin": g["related_pin"], "timing_type": g["timing_type"],
                                    "slowest": g["states"]} for g in delays]

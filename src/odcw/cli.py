@@ -11,7 +11,7 @@ from .cache import Cache
 from .errors import OdcwError
 
 # commands not built yet: each stands in signoff/pending and exits 2
-NOT_BUILT = ("lint-lib", "calib")
+NOT_BUILT = ("calib",)
 
 
 def _cmd_corners(args) -> int:
@@ -151,6 +151,23 @@ def _cmd_audit_sdf(args) -> int:
     return 0 if result.clean else 1
 
 
+def _cmd_lint_lib(args) -> int:
+    from .lint import LintError, lint
+    try:
+        findings, notes = lint([Path(p) for p in args.libs], [Path(p) for p in args.verilog] if args.verilog else None,
+                               [Path(p) for p in args.records] if args.records else None,
+                               Path(args.signoff) if args.signoff else None)
+    except LintError as exc:
+        print(f"odcw lint-lib: error: {exc}", file=sys.stderr)
+        return 2
+    for line in findings:
+        print(f"odcw lint-lib: {line}")
+    for line in notes:
+        print(f"odcw lint-lib: note: {line}")
+    print(f"odcw lint-lib: {len(findings)} finding(s) in {', '.join(args.libs)}")
+    return 1 if findings else 0
+
+
 def _cmd_merge(args) -> int:
     from .merge import merge
     merge([Path(p) for p in args.inputs], Path(args.out), args.library, args.generator)
@@ -232,6 +249,13 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--slews", help="out.slews.json of odcw sdf: read each table at the pin's slew")
     p.add_argument("--json", action="store_true")
     p.set_defaults(func=_cmd_audit_sdf)
+
+    p = sub.add_parser("lint-lib", help="`when`, sdf_cond, deck levels, pin-level widths and step_ns of Liberty files")
+    p.add_argument("libs", nargs="+")
+    p.add_argument("--verilog", nargs="+", help="Verilog models, files or folders: each sdf_cond must be a wire")
+    p.add_argument("--records", nargs="+", help="folders of the cells' char records (<cell>.json)")
+    p.add_argument("--signoff", help="signoff configuration whose [[cell]] step_ns is checked")
+    p.set_defaults(func=_cmd_lint_lib)
 
     for name in NOT_BUILT:
         p = sub.add_parser(name, help="not built yet (signoff/pending)")

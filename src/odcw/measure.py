@@ -85,6 +85,21 @@ def _init(cell: Cell, stored: int) -> dict[str, Wave]:
     return {hold: Wave(0, [Edge(INIT_RELEASE, r, 1)]), other: Wave(1)}
 
 
+def levels_at(point: Point, t: float, leave: tuple[str, ...] = ()) -> dict[str, int]:
+    """The level each input of a point has reached at time t (an edge counts from its 50% time),
+    the pins of `leave` left out."""
+    out = {}
+    for pin, wave in point.waves.items():
+        if pin in leave:
+            continue
+        level = wave.v0
+        for edge in wave.edges:
+            if edge.t <= t and edge.level is not None:
+                level = edge.level
+        out[pin] = level
+    return out
+
+
 def opens(cell: Cell, levels: dict[str, int]) -> bool:
     """True when the latch is open at these pin levels."""
     return bool(logic.value(cell.latch["enable"], levels))

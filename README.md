@@ -21,6 +21,7 @@ checks that the table separates passing from failing stimuli.
 | shipped corners | `odcw corners` | a table of the kit's Liberty headers and of corners.yaml against them |
 | characterise | `odcw char` | build/lib/<corner>/<cell>.lib, with .json and .stats.json |
 | merge | `odcw merge` (`make lib`) | build/lib/odcw__<corner>.lib |
+| lint | `odcw lint-lib` (`make lint`) | one line a finding, exit 1 on any |
 | unseen-point gate | `odcw verify` | reports/verify-<corner>.md |
 | random draw (a score) | `odcw draw` | survivors and a count, optionally a report |
 | SDF | `odcw sdf` (`make sdf`) | out.sdf, with OpenSTA's own out.opensta.sdf and out.slews.json beside it |
@@ -159,6 +160,8 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
     odcw bench --corner tt_025C_1v80 --corner hot_low_supply      # counts of the last char and verify runs
     odcw bench --corner tt_025C_1v80 --points-timing              # one deck of 1 point against one of 20
     odcw merge build/lib/odcw__tt_025C_1v80.lib build/lib/tt_025C_1v80/*.lib --library odcw__tt_025C_1v80
+    odcw lint-lib build/lib/odcw__tt_025C_1v80.lib --verilog cells --records build/lib/tt_025C_1v80 \
+        --signoff signoff/odcw.toml                                           # exit 1 on a finding
     odcw sdf --lib tests/cases/strobe_incident.lib build/lib/odcw__tt_025C_1v80.lib \
         --verilog tests/cases/strobe_top.v --out build/sdf/strobe_top.sdf        # SDC: strobe_top.sdc beside it
     odcw audit-sdf build/sdf/strobe_top.sdf --lib tests/cases/strobe_incident.lib \
@@ -169,11 +172,11 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
         --report reports/timed-path-tt_025C_1v80.md                              # exit 1 when a row misses
     python3 -m odcw.pending signoff/pending                       # prints the list, fails on a broken rule
 
-`make char`, `make lib`, `make verify`, `make signoff` and `make bench` do the same for every corner of
+`make char`, `make lib`, `make lint`, `make verify`, `make signoff` and `make bench` do the same for every corner of
 `CORNERS` (the three project corners by default) with `JOBS` ngspice processes (nproc by
 default). After a change of the libraries, you run `make samples` to copy the merged libraries to lib/,
 the committed samples that signoff's rebuilt check compares with a fresh build. CI never runs it.
-`odcw lint-lib` and `calib` are not built yet. Each exits 2 and stands in signoff/pending.
+`odcw calib` is not built yet. It exits 2 and stands in signoff/pending.
 
 `odcw char` fails on a missing or garbled cellset.yaml, corners.yaml or netlist, an unknown
 corner, a failed ngspice run, an unread measure, or a bracket that does not bracket after its counted
@@ -547,6 +550,26 @@ lib/ holds a committed copy of each merged library, so that you can read the lib
 You refresh it with `make samples` after a change that moves the libraries. signoff's `rebuilt` check
 compares every file of lib/ with the one that `make lib` has just built, and fails where a Liberty
 figure differs by more than 1%.
+
+### Lint of the written library
+
+`odcw lint-lib LIB... [--verilog PATH...] [--records DIR...] [--signoff FILE]` reads Liberty files and
+prints one line a finding, naming cell, pin and group. It exits 1 on any finding and 2 on an input it
+cannot read, a garbled `when` included. `make lint` runs it on each merged library, with cells/ as the
+Verilog, build/lib/<corner> as the records and signoff/odcw.toml, and on
+tests/cases/strobe_incident.lib with its own Verilog. `make all` runs it after `make lib`.
+
+| rule | a finding when |
+|---|---|
+| exclusive conditions | two groups of one pin, kind, timing_type and related_pin can hold at once, by truth table over the pins their `when` names (a group without `when` overlaps any other) |
+| sdf_cond is a wire | with `--verilog`: the cell's Verilog module has no wire of that name, or its expression differs from the group's `when` in a row of the truth table |
+| deck levels | with `--records`: a `when` is false at the side-pin levels that the decks held at the event, as `odcw char` records them in <cell>.json |
+| pin-level widths | a pin-level constraint_high (constraint_low) differs from the largest entry of its timing group's rise (fall) table that is not edge-limited, or stands where every entry is |
+| step_ns | with `--signoff`: a cell's `step_ns` does not exceed its largest high width plus its largest delay |
+
+A rule whose input is not given is named in a note line, never passed in silence. signoff does not
+read sdf_cond, so the planted fault tests/faults/sdf_cond_swap.patch (the strobe cell's two modes
+swap their sdf_cond) runs `make lint`, which reports each swapped group.
 
 ### The pending list
 
@@ -1028,7 +1051,8 @@ after one model load.
 
 Sign-off, same run, after `make samples`: `signoff run signoff/odcw.toml` ended `SIGNOFF PASS odcw`.
 The checks lock (2 of 2), rebuilt (3 of 3), liberty (32 of 32), arcs (449 of 449), logic (24 of 24)
-and faults (3 of 3) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and
+and faults (3 of 3) passed. A later `make signoff` on the same build, with the sdf_cond fault added,
+ended `SIGNOFF PASS odcw` with faults 4 of 4. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and
 the liberty check notes that the strobe cell has no setup or hold of D yet (plan:tables/odcw_strbcap_1
 in signoff/pending). The arcs items include the delay, transition and capacitance tables and the setup, hold,
 recovery and removal tables ("works at its value, disturbed 30% short") at every corner. reference is
