@@ -80,11 +80,11 @@ def test_sdf_cond_against_the_wires(tmp_path):
     lib = write(tmp_path, result())
     assert found(lib, verilog=[ROOT / "cells"]) == []
 
-    # a missing wire and a wire one row of the truth table off
-    model = models(tmp_path, "  wire strobe_rd = RDEN & !PGMEN;\n  wire strobe_pgm = !RDEN | PGMEN;")
+    # a wire one row of the truth table off (RDEN=0 PGMEN=0), and a missing wire
+    model = models(tmp_path, "  wire strobe_rd = RDEN & !PGMEN;\n  wire strobe_pgm = ~RDEN;")
     findings = found(lib, verilog=[model])
-    assert len(findings) == 2 and all("wire strobe_pgm = !RDEN | PGMEN differs from its when !RDEN&PGMEN" in f
-                                      for f in findings)
+    assert len(findings) == 2 and all("wire strobe_pgm = !RDEN differs from its when !RDEN&PGMEN at RDEN=0 PGMEN=0"
+                                      in f for f in findings)
     model = models(tmp_path, "  wire strobe_rd = RDEN && !PGMEN;")
     findings = found(lib, verilog=[model])
     assert len(findings) == 2 and all("sdf_cond strobe_pgm names no wire" in f for f in findings)

@@ -87,7 +87,7 @@ The keeper of x is a clocked inverter that is cut while either path is open, so 
 fights it and the program width is set by the long gate alone. x also carries a storage capacitance
 (an nfet and a pfet gate of 1 x 1 um), so that the channel charge that the long gate draws from x when
 it opens stays far from the inverter threshold. Without it, a STROBE pulse in program mode over
-unchanged data flipped Q at hot_low_supply (doc/design_review.rst, F45). The drawn netlist is
+unchanged data flipped Q at tt_025C_1v80 (doc/design_review.rst, F45). The drawn netlist is
 cells/schematic/odcw_strbcap_1.spice (32 devices), and `make netlists` writes cells/odcw_strbcap_1.spice.
 cells/odcw_strbcap_1.v is its Verilog model. Each sdf_cond is a wire equal to its `when`, with a
 `$width` on each mode and edge and a conditional IOPATH for each delay arc.
