@@ -38,17 +38,14 @@ def latch(tmp_path: Path, **change):
     return config.load_cells(cellset(tmp_path, **change))["odcw_strbcap_1"]
 
 
-def level_at(wave: measure.Wave, t: float) -> int:
-    """The level a wave has reached at time t (edges count from their 50% time)."""
-    level = wave.v0
-    for e in wave.edges:
-        if e.t <= t:
-            level = e.level
-    return level
+levels_at = measure.levels_at
 
 
-def levels_at(point: measure.Point, t: float) -> dict[str, int]:
-    return {pin: level_at(w, t) for pin, w in point.waves.items()}
+def test_levels_at_counts_an_edge_from_its_half_time():
+    wave = measure.Wave(0, [measure.Edge(1e-9, 1e-10, 1), measure.Edge(2e-9, 1e-10, 0)])
+    point = measure.Point("p", {"A": wave, "B": measure.Wave(1)}, 3e-9, 0.0, [])
+    assert [levels_at(point, t)["A"] for t in (0.99e-9, 1e-9, 1.99e-9, 2e-9)] == [0, 1, 1, 0]
+    assert levels_at(point, 0.0, ("A",)) == {"B": 1}
 
 
 def edge_times(point: measure.Point) -> list[float]:
@@ -96,7 +93,7 @@ def test_high_pulse_writes_the_other_level_in_its_mode(tmp_path, when):
         strobe = p.waves["STROBE"]
         assert strobe.v0 == 1 and [e.level for e in strobe.edges] == [0, 1, 0]
         assert strobe.edges[2].t - strobe.edges[1].t == pytest.approx(width)
-        assert p.waves["D"].v0 == 1 - level and level_at(p.waves["D"], strobe.edges[1].t) == level
+        assert p.waves["D"].v0 == 1 - level and levels_at(p, strobe.edges[1].t)["D"] == level
 
         # open at t = 0, closed before the pulse, open in the arc's mode during it
         assert measure.opens(cell, levels_at(p, 0.0))

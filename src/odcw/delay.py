@@ -85,13 +85,20 @@ def _latch_run(cell: Cell, corner: Corner, arc: DelayArc, stored: int, slew: flo
     missing = set(cell.inputs) - set(waves)
     if missing:
         raise CharError(f"{cell.name}: `when` {arc.when!r} of {arc.related} leaves {', '.join(sorted(missing))} free")
-    final, before = _output_levels(cell, 1 - stored), _output_levels(cell, stored)
+    entry = f"{arc.related} {arc.timing_type} when {arc.when} slew {slew:g} ns load {load:g} pF"
+    return _run(cell, corner, arc, label, waves, stored, 1 - stored, entry, slew, load, t_in, t_end)
+
+
+def _run(cell: Cell, corner: Corner, arc: DelayArc, label: str, waves: dict[str, Wave], stored: int, q: int,
+         entry: str, slew: float, load: float, t_in: float, t_end: float) -> Run:
+    """The run of `waves`, whose event at t_in moves IQ from `stored` to `q`: the outputs' end levels
+    and the 20, 50 and 80% crossings of each output that moves."""
+    final, before = _output_levels(cell, q), _output_levels(cell, stored)
     outputs = {pin: "rise" if final[pin] else "fall" for pin in cell.outputs if final[pin] != before[pin]}
     point = Point(label, waves, t_end, t_in, [Check(node(pin), level) for pin, level in final.items()],
-                  entry=f"{arc.related} {arc.timing_type} when {arc.when} slew {slew:g} ns load {load:g} pF",
-                  params={"cload": load * PF})
+                  entry=entry, params={"cload": load * PF})
     for pin, edge in outputs.items():
-        point.extra += _crossings(pin.lower(), pin, edge, corner.vdd, t_in - r / 2)
+        point.extra += _crossings(pin.lower(), pin, edge, corner.vdd, t_in - ramp(slew * NS) / 2)
     return Run(point, arc, label, slew, load, t_in, outputs)
 
 
@@ -111,15 +118,8 @@ def delay_runs(cell: Cell, corner: Corner, arc: DelayArc, slew: float, load: flo
             waves.setdefault(pin, Wave(level))
         waves[related] = Wave(1 - edge_level, [Edge(t_in, r, edge_level)])
         q = levels[cell.data] if timing_type == "rising_edge" else 1 - stored
-        final = _output_levels(cell, q)
-        before = _output_levels(cell, stored)
-        outputs = {pin: "rise" if final[pin] else "fall" for pin in cell.outputs if final[pin] != before[pin]}
-        point = Point(label, waves, t_end, t_in, [Check(node(pin), level) for pin, level in final.items()],
-                      entry=f"{related} {timing_type} slew {slew:g} ns load {load:g} pF",
-                      params={"cload": load * PF})
-        for pin, edge in outputs.items():
-            point.extra += _crossings(pin.lower(), pin, edge, corner.vdd, t_in - r / 2)
-        runs.append(Run(point, arc, label, slew, load, t_in, outputs))
+        entry = f"{related} {timing_type} slew {slew:g} ns load {load:g} pF"
+        runs.append(_run(cell, corner, arc, label, waves, stored, q, entry, slew, load, t_in, t_end))
     return runs
 
 
@@ -216,11 +216,17 @@ def capacitance_points(cell: Cell) -> list[tuple[str, str, Point]]:
                 waves.setdefault(other, Wave(level))
             waves[pin] = Wave(before, [Edge(t_in, r, after)])
             q = 1 if pin == cell.set_pin else 0
-            checks = [Check(node(output), level) for output, level in _output_levels(cell, q).items()]
-            point = Point(f"{pin} {edge}", waves, t_end, t_in, checks, entry=f"capacitance of {pin}, {edge}",
-                          extra=[("charge", f"integ i(v{node(pin)}) from={t_in - r / 2:.6e} to={t_charge:.6e}")])
-            out.append((pin, edge, point))
+            out.append((pin, edge, _charge_point(cell, pin, edge, waves, q, r, t_in, t_charge, t_end)))
     return out
+
+
+def _charge_point(cell: Cell, pin: str, edge: str, waves: dict[str, Wave], q: int, r: float, t_in: float,
+                  t_charge: float, t_end: float) -> Point:
+    """A capacitance point: the charge drawn through the pin's source over its ramp, and the outputs
+    at the levels of IQ = q at the end."""
+    checks = [Check(node(output), level) for output, level in _output_levels(cell, q).items()]
+    return Point(f"{pin} {edge}", waves, t_end, t_in, checks, entry=f"capacitance of {pin}, {edge}",
+                 extra=[("charge", f"integ i(v{node(pin)}) from={t_in - r / 2:.6e} to={t_charge:.6e}")])
 
 
 def _latch_capacitance_points(cell: Cell, r: float, t_in: float, t_charge: float,
@@ -241,10 +247,7 @@ def _latch_capacitance_points(cell: Cell, r: float, t_in: float, t_charge: float
                 closed = waves[pin].edges[0].t
                 waves[pin].edges.append(Edge(closed + (t_in - closed) / 2, ramp(INIT_SLEW), 1))
             waves[pin].edges.append(Edge(t_in, r, after))
-            checks = [Check(node(output), level) for output, level in _output_levels(cell, 0).items()]
-            point = Point(f"{pin} {edge}", waves, t_end, t_in, checks, entry=f"capacitance of {pin}, {edge}",
-                          extra=[("charge", f"integ i(v{node(pin)}) from={t_in - r / 2:.6e} to={t_charge:.6e}")])
-            out.append((pin, edge, point))
+            out.append((pin, edge, _charge_point(cell, pin, edge, waves, 0, r, t_in, t_charge, t_end)))
     return out
 
 

@@ -5,7 +5,7 @@ import json
 import re
 import tomllib
 from dataclasses import dataclass
-from itertools import combinations, product
+from itertools import combinations
 from pathlib import Path
 
 from . import logic
@@ -57,14 +57,16 @@ def _pins(text: str, where: str) -> list[str]:
         raise LintError(f"{where}: `when` {text!r}: {exc}") from exc
 
 
+def _first_row(first: str, second: str, names: list[str], pick) -> dict[str, int] | None:
+    """The first row of the truth table over `names` where pick(first's value, second's) holds."""
+    a, b = logic.truth_table(first, names), logic.truth_table(second, names)
+    return next((dict(zip(names, row)) for row in a if pick(a[row], b[row])), None)
+
+
 def overlap(first: str, second: str, where: str) -> dict[str, int] | None:
     """Pin levels at which both conditions hold, or None where they exclude each other."""
     names = list(dict.fromkeys(_pins(first, where) + _pins(second, where)))
-    for levels in product((0, 1), repeat=len(names)):
-        at = dict(zip(names, levels))
-        if logic.value(first, at) and logic.value(second, at):
-            return at
-    return None
+    return _first_row(first, second, names, lambda x, y: x and y)
 
 
 def exclusive(cell: str, found: list[Group]) -> list[str]:
@@ -126,9 +128,7 @@ def wires_match(cell: str, found: list[Group], wires: dict[str, dict[str, str]] 
             continue
         try:
             names = list(dict.fromkeys(_pins(g.when, where) + logic.pins(expression)))
-            differ = next((dict(zip(names, levels)) for levels in product((0, 1), repeat=len(names))
-                           if logic.value(g.when, dict(zip(names, levels)))
-                           != logic.value(expression, dict(zip(names, levels)))), None)
+            differ = _first_row(g.when, expression, names, lambda x, y: x != y)
         except logic.ExpressionError as exc:
             out.append(f"{where}: wire {g.sdf_cond} = {expression} is not readable: {exc}")
             continue
@@ -152,8 +152,9 @@ def deck_levels_hold(cell: str, found: list[Group], record: dict | None) -> list
         where = f"{cell} {g.pin} {g.name()}"
         rows = [r for r in kept["constraints"] if (r["pin"], r["related_pin"], r["timing_type"], r["when"])
                 == (g.pin, g.related, g.timing_type, g.when)]
+        # the inverted output's preset arc is written as a clear arc, and the other way round
         rows += [r for r in kept["delays"] if (r["related_pin"], r["when"]) == (g.related, g.when)
-                 and g.timing_type in (r["timing_type"], "preset", "clear")]
+                 and (r["timing_type"] == g.timing_type or {r["timing_type"], g.timing_type} == {"preset", "clear"})]
         if not rows:
             out.append(f"{where}: no deck levels recorded for it")
             continue

@@ -231,12 +231,18 @@ def _pg_pin(pg: dict, where: str) -> Group:
     return Group("pg_pin", [EscapedString(name)], attrs)
 
 
-def _ff(ff: dict, where: str) -> Group:
-    _keys(ff, _FF_REQUIRED, _FF_OPTIONAL, where)
-    names = ff["names"]
+def _names(group: dict, where: str) -> list[str]:
+    """The two state variables of an ff or latch group."""
+    names = group["names"]
     if (not isinstance(names, (list, tuple)) or len(names) != 2
             or not all(isinstance(n, str) and n for n in names) or names[0] == names[1]):
         _fail(where, f"names must be two different variable names, got {names!r}")
+    return list(names)
+
+
+def _ff(ff: dict, where: str) -> Group:
+    _keys(ff, _FF_REQUIRED, _FF_OPTIONAL, where)
+    names = _names(ff, where)
     attrs = []
     for k in ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
         if k in ff:
@@ -252,10 +258,7 @@ def _ff(ff: dict, where: str) -> Group:
 
 def _latch(latch: dict, where: str) -> Group:
     _keys(latch, _LATCH_REQUIRED, set(), where)
-    names = latch["names"]
-    if (not isinstance(names, (list, tuple)) or len(names) != 2
-            or not all(isinstance(n, str) and n for n in names) or names[0] == names[1]):
-        _fail(where, f"names must be two different variable names, got {names!r}")
+    names = _names(latch, where)
     attrs = [Attribute(k, EscapedString(_string(latch, k, where))) for k in ("enable", "data_in")]
     return Group("latch", [EscapedString(names[0]), EscapedString(names[1])], attrs)
 
