@@ -1,45 +1,96 @@
 # odcondwidth: per-cell libraries -> one library per corner, verification, sign-off.
-#   make all        characterise, merge, verify, SDF, timed path at every built corner, then sign off (the main job)
-#   make char       odcw char for each corner of CORNERS (cached: a warm run simulates nothing)
+#   make all        the full build: every cell at every corner, lint, verify, SDF, timed paths, sign-off
+#   make ci         CI's fixed sample: the same flow on SAMPLE_CORNERS, signed off by signoff/sample.toml
+#   make char       odcw char, one target a cell-corner (cached: a warm run simulates nothing)
 #   make lib        merge build/lib/<corner>/*.lib into build/lib/odcw__<corner>.lib
 #   make lint       odcw lint-lib on each merged library and on tests/cases/strobe_incident.lib
-#   make verify     the unseen-point gate: odcw verify for each corner, reports/verify-<corner>.md
-#   make sdf        odcw sdf on tests/cases/strobe_top.v, then odcw audit-sdf on its SDF and on OpenSTA's
+#   make verify     the unseen-point gate, one target a cell-corner, reports/verify-<corner>-<cell>.md
+#   make sdf        odcw sdf on tests/cases/strobe_top.v at SDF_CORNER, then odcw audit-sdf on both SDF files
 #   make timed-path OpenSTA's arrivals through three odcw_dfsr_1 against ngspice, within 10% (a CI gate)
-#   make signoff    signoff run signoff/odcw.toml (only a last line SIGNOFF PASS is signed off)
-#   make bench      counts and CPU seconds of the last char and verify runs
+#   make signoff    signoff run $(SIGNOFF) (only a last line SIGNOFF PASS is signed off)
+#   make bench      counts, CPU and wall seconds of the last char and verify runs
 #   make corners    odcw corners on the kit, written to reports/corners-sky130A.txt
-#   make samples    copy the merged libraries to lib/, the committed samples that signoff compares
+#   make samples    after make all: copy the merged libraries to lib/ and write lib/SOURCES
 #   make netlists   junction geometry and wiring on cells/schematic/*.spice, written to cells/ (committed)
-CORNERS ?= tt_025C_1v80 hot_low_supply cold_high_supply
+
+# cells and corners, each list longest first (make bench's CPU-s)
+CELLS ?= odcw_dfsr_1 odcw_strbcap_1
+CORNERS ?= hot_low_supply tt_025C_1v80 cold_high_supply
 JOBS ?= $(shell nproc)
+SIGNOFF ?= signoff/odcw.toml
+# configurations of the full build, whose verdicts lib/SOURCES holds
+FULL_SIGNOFF = signoff/odcw.toml
+
+# CI's fixed sample, stated once: RUN=sample sets it for every step and every [[fault]] of sample.toml
+SAMPLE_CORNERS = hot_low_supply
+ifeq ($(RUN),sample)
+override CORNERS := $(SAMPLE_CORNERS)
+override SIGNOFF := signoff/sample.toml
+endif
+SDF_CORNER = hot_low_supply
+
 # the tree's own source, also in a copy of the project (signoff plants faults in one)
 ODCW ?= PYTHONPATH=$(CURDIR)/src python3 -m odcw.cli
+PYTHON ?= PYTHONPATH=$(CURDIR)/src python3
 
-.PHONY: all char lib lint verify sdf signoff bench corners samples netlists test clean incident timed-path
-all: char lib lint verify sdf timed-path signoff
+# Each cell-corner is one char target (its per-cell library, remade when a source changes) and one
+# verify target. It gets JOBS / (cell-corners) ngspice workers, the remainder going to the longest
+# ones and at least one each. A cell-corner's verify runs after its char, so never more workers than
+# JOBS run at once; where there are more cell-corners than JOBS, make -j JOBS runs JOBS of them.
+MAKEFLAGS += -j$(JOBS) --no-print-directory
+CELL_CORNERS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(cell)/$(corner)))
+COUNT := $(words $(CELL_CORNERS))
+workers = $(shell n=$$(( $(JOBS) / $(COUNT) + ( $(1) <= $(JOBS) % $(COUNT) ) )); echo $$(( n > 0 ? n : 1 )))
+DEPENDS := $(shell find src/odcw -name '*.py' -o -name '*.sp' -o -name '*.lark') cellset.yaml corners.yaml
+CHAR_FILES := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/lib/$(corner)/$(cell).lib))
+VERIFY_TARGETS := $(addprefix verify/,$(CELL_CORNERS))
+MERGED := $(foreach corner,$(CORNERS),build/lib/odcw__$(corner).lib)
+TIMED_TARGETS := $(addprefix timed-path/,$(CORNERS))
 
-char:
-	@for c in $(CORNERS); do $(ODCW) char --corner $$c -j $(JOBS) || exit 1; done
+.PHONY: all ci flow char lib lint verify sdf signoff bench corners samples netlists test clean incident timed-path \
+        $(VERIFY_TARGETS) $(TIMED_TARGETS)
 
-lib:
-	@for c in $(CORNERS); do \
-	  ls build/lib/$$c/*.lib >/dev/null 2>&1 || { echo "make lib: no per-cell library in build/lib/$$c (run make char)"; exit 1; }; \
-	  $(ODCW) merge build/lib/odcw__$$c.lib build/lib/$$c/*.lib --library odcw__$$c --generator "make lib" || exit 1; \
-	  echo "build/lib/odcw__$$c.lib"; done
+all: flow
+
+ci:
+	@$(MAKE) flow RUN=sample
+
+flow: $(VERIFY_TARGETS) lint sdf $(TIMED_TARGETS)
+	signoff run $(SIGNOFF)
+
+char: $(CHAR_FILES)
+verify: $(VERIFY_TARGETS)
+timed-path: $(TIMED_TARGETS)
+
+# characterise and verify one cell-corner: cell, corner, its place in CELL_CORNERS
+cell_of = $(firstword $(subst /, ,$(word $(1),$(CELL_CORNERS))))
+corner_of = $(lastword $(subst /, ,$(word $(1),$(CELL_CORNERS))))
+define cell_corner
+build/lib/$(2)/$(1).lib: $(DEPENDS) cells/$(1).spice
+	$$(ODCW) char --corner $(2) --cell $(1) -j $(call workers,$(3))
+
+verify/$(1)/$(2): build/lib/$(2)/$(1).lib
+	$$(ODCW) verify --corner $(2) --cell $(1) -j $(call workers,$(3)) --report reports/verify-$(2)-$(1).md
+endef
+$(foreach n,$(shell seq 1 $(COUNT)),$(eval $(call cell_corner,$(call cell_of,$(n)),$(call corner_of,$(n)),$(n))))
+
+# merge each corner's per-cell libraries; build/lib/corners names the corners built, for the tests
+$(MERGED): build/lib/odcw__%.lib: $(foreach cell,$(CELLS),build/lib/%/$(cell).lib)
+	$(ODCW) merge $@ $^ --library odcw__$* --generator "make lib"
+
+lib: $(MERGED)
+	@echo $(CORNERS) | tr ' ' '\n' > build/lib/corners
+	@echo "make lib: $(MERGED)"
 
 # `when`, sdf_cond against the Verilog wires, deck levels, pin-level widths and step_ns
-lint:
+lint: lib
 	@for c in $(CORNERS); do $(ODCW) lint-lib build/lib/odcw__$$c.lib --verilog cells --records build/lib/$$c \
-	  --signoff signoff/odcw.toml || exit 1; done
+	  --signoff $(SIGNOFF) || exit 1; done
 	$(ODCW) lint-lib tests/cases/strobe_incident.lib --verilog tests/cases/strobe_incident.v
 
-verify:
-	@for c in $(CORNERS); do $(ODCW) verify --corner $$c -j $(JOBS) --report reports/verify-$$c.md || exit 1; done
-
 # the writer's SDF must audit clean; OpenSTA's own is audited into a report (findings exit 1, errors 2)
-SDF_LIBS ?= tests/cases/strobe_incident.lib build/lib/odcw__tt_025C_1v80.lib
-sdf:
+SDF_LIBS = tests/cases/strobe_incident.lib build/lib/$(SDF_CORNER)
+sdf: $(foreach cell,$(CELLS),build/lib/$(SDF_CORNER)/$(cell).lib)
 	$(ODCW) sdf --lib $(SDF_LIBS) --verilog tests/cases/strobe_top.v --out build/sdf/strobe_top.sdf
 	$(ODCW) audit-sdf build/sdf/strobe_top.sdf --lib $(SDF_LIBS) --verilog tests/cases/strobe_top.v \
 	  --slews build/sdf/strobe_top.slews.json
@@ -48,8 +99,13 @@ sdf:
 	  status=$$?; cat build/sdf/strobe_top.opensta.audit.txt; \
 	  if [ $$status -gt 1 ]; then echo "make sdf: the audit of OpenSTA's SDF did not run"; exit 1; fi
 
+# OpenSTA's arrivals through odcw_dfsr_1 against one ngspice run, reports/timed-path-<corner>.md;
+# its ngspice run waits for the gate's, so the workers stay within JOBS
+$(TIMED_TARGETS): timed-path/%: build/lib/odcw__%.lib | $(VERIFY_TARGETS)
+	$(PYTHON) -m odcw.timedpath --corner $* --lib $< --report reports/timed-path-$*.md
+
 signoff:
-	signoff run signoff/odcw.toml
+	signoff run $(SIGNOFF)
 
 bench:
 	$(ODCW) bench $(foreach c,$(CORNERS),--corner $(c))
@@ -58,29 +114,23 @@ corners:
 	@{ echo "# Generated by \`make corners\` (odcw corners --kit sky130A --corners corners.yaml) on $$(date -u +%F)"; \
 	  $(ODCW) corners --kit sky130A --corners corners.yaml; } > reports/corners-sky130A.txt && echo reports/corners-sky130A.txt
 
-# run by you after a change of the libraries, never by CI: signoff's rebuilt check compares lib/ with a fresh build
+# run by you after make all, never by CI: refused unless each full configuration signed off; CI checks
+# lib/SOURCES against the tree, and signoff's rebuilt check compares lib/ with a fresh build
 samples:
-	@mkdir -p lib
-	@for c in $(CORNERS); do \
-	  test -f build/lib/odcw__$$c.lib || { echo "make samples: build/lib/odcw__$$c.lib missing (run make lib)"; exit 1; }; \
-	  cp build/lib/odcw__$$c.lib lib/odcw__$$c.lib && echo "lib/odcw__$$c.lib"; done
+	$(PYTHON) -m odcw.sources write lib/SOURCES $(foreach f,$(FULL_SIGNOFF),--signoff $(f)) \
+	  $(foreach c,$(CORNERS),--lib build/lib/odcw__$(c).lib)
 
 # run by you after a change of a schematic, never by CI: a test compares cells/ with the generator's output
 netlists:
 	@for f in cells/schematic/*.spice; do \
-	  PYTHONPATH=$(CURDIR)/src python3 -m odcw.geometry apply $$f --out cells/$$(basename $$f) || exit 1; done
+	  $(PYTHON) -m odcw.geometry apply $$f --out cells/$$(basename $$f) || exit 1; done
 
 test:
 	python3 -m pytest -q
 
 # the STROBE incident case in OpenSTA: case analysis, its own SDF read back, the groups in the other order
 incident:
-	PYTHONPATH=$(CURDIR)/src python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md
-
-# OpenSTA's arrivals through odcw_dfsr_1 against one ngspice run, reports/timed-path-<corner>.md
-timed-path:
-	@for c in $(CORNERS); do PYTHONPATH=$(CURDIR)/src python3 -m odcw.timedpath --corner $$c \
-	  --lib build/lib/odcw__$$c.lib --report reports/timed-path-$$c.md || exit 1; done
+	$(PYTHON) -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md
 
 clean:
 	rm -rf build/lib build/run build/signoff

@@ -63,6 +63,11 @@ def _cmd_verify(args) -> int:
     from .verify import verify_corner
     corner = config.corner(Path(args.corners), args.corner)
     cells = config.load_cells(Path(args.cells))
+    unknown = [n for n in args.cell or [] if n not in cells]
+    if unknown:
+        raise config.ConfigError(f"{args.cells}: unknown cell {', '.join(unknown)}")
+    if args.cell:
+        cells = {name: cell for name, cell in cells.items() if name in args.cell}
     cache = None if args.no_cache else Cache(Path(args.build) / "cache", spice.version())
     ok = verify_corner(cells, corner, Path(args.build), args.jobs, cache, Path(args.report) if args.report else None,
                        Path(args.pending), args.max_step)
@@ -202,7 +207,8 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("verify", help="unseen-point gate: fresh runs at V +- (res + 5 ps) of every entry")
     common(p)
     p.add_argument("--corner", required=True)
-    p.add_argument("--report", help="write a markdown report here (reports/verify-<corner>.md)")
+    p.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    p.add_argument("--report", help="write a markdown report here (reports/verify-<corner>-<cell>.md)")
     p.add_argument("--pending", default="signoff/pending", help="the pending list, where each missed table stands")
     p.add_argument("--max-step", help="cap ngspice's time step (e.g. 3p) to see that the gate holds at a finer "
                                       "step; writes no counts for bench")
