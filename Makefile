@@ -15,10 +15,11 @@
 
 # cells and corners, each list longest first (make bench's CPU-s)
 CELLS ?= odcw_dfsr_1 odcw_strbcap_1
-CORNERS ?= hot_low_supply tt_025C_1v80 cold_high_supply
+FULL_CORNERS = hot_low_supply tt_025C_1v80 cold_high_supply
+CORNERS ?= $(FULL_CORNERS)
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff/odcw.toml
-# configurations of the full build, whose verdicts lib/SOURCES holds
+# configurations of the full build, whose verdicts lib/SOURCES holds; CI checks it against the tree
 FULL_SIGNOFF = signoff/odcw.toml
 
 # CI's fixed sample, stated once: RUN=sample sets it for every step and every [[fault]] of sample.toml
@@ -47,7 +48,7 @@ VERIFY_TARGETS := $(addprefix verify/,$(CELL_CORNERS))
 MERGED := $(foreach corner,$(CORNERS),build/lib/odcw__$(corner).lib)
 TIMED_TARGETS := $(addprefix timed-path/,$(CORNERS))
 
-.PHONY: all ci flow char lib lint verify sdf signoff bench corners samples netlists test clean incident timed-path \
+.PHONY: all ci flow char lib lint verify sdf signoff sources bench corners samples netlists test clean incident timed-path \
         $(VERIFY_TARGETS) $(TIMED_TARGETS)
 
 all: flow
@@ -107,6 +108,10 @@ $(TIMED_TARGETS): timed-path/%: build/lib/odcw__%.lib | $(VERIFY_TARGETS)
 signoff:
 	signoff run $(SIGNOFF)
 
+# lib/SOURCES against the tree: the files that differ, and each full configuration's verdict
+sources:
+	$(PYTHON) -m odcw.sources check lib/SOURCES $(foreach f,$(FULL_SIGNOFF),--signoff $(f))
+
 bench:
 	$(ODCW) bench $(foreach c,$(CORNERS),--corner $(c))
 
@@ -117,8 +122,9 @@ corners:
 # run by you after make all, never by CI: refused unless each full configuration signed off; CI checks
 # lib/SOURCES against the tree, and signoff's rebuilt check compares lib/ with a fresh build
 samples:
+	@test "$(RUN)" != sample || { echo "make samples: the samples come from the full build (make all), not RUN=sample"; exit 1; }
 	$(PYTHON) -m odcw.sources write lib/SOURCES $(foreach f,$(FULL_SIGNOFF),--signoff $(f)) \
-	  $(foreach c,$(CORNERS),--lib build/lib/odcw__$(c).lib)
+	  $(foreach c,$(FULL_CORNERS),--lib build/lib/odcw__$(c).lib)
 
 # run by you after a change of a schematic, never by CI: a test compares cells/ with the generator's output
 netlists:

@@ -33,7 +33,8 @@ def test_garbled_key_fails(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["odcw:arcs", "odcw:arcs:recovery/RESET_B/rise", "calib:reference",
-                                 "odcw:verify:odcw_dfsr_1", "odcw:timed-path"])
+                                 "odcw:verify:odcw_dfsr_1", "odcw:timed-path", "sample:arcs:pulse/CLK/rise",
+                                 "calib-sample:reference:tt_025C_1v80", "*:arcs", "nokit-sample:reference"])
 def test_accuracy_checks_fail(tmp_path, key):
     assert pending.problems(_rows(tmp_path, f"{key}  measured 7% off\n"))
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -49,15 +50,38 @@ def delay_row(char: dict, cell: Cell) -> dict | None:
             "cpu_seconds": delays["cpu_seconds"]}
 
 
+def span(stats: dict, name: str) -> tuple[float, float]:
+    """Wall-clock start and end of one run, in epoch seconds."""
+    missing = [key for key in ("wall_start", "wall_end") if key not in stats]
+    if missing:
+        raise KeyError(f"{name} lacks {', '.join(missing)}")
+    start, end = stats["wall_start"], stats["wall_end"]
+    for key, value in (("wall_start", start), ("wall_end", end)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name}: {key} is {value!r}, not a time")
+    if end < start:
+        raise ValueError(f"{name}: wall_end {end} is before wall_start {start}")
+    return float(start), float(end)
+
+
+def busy(cpu_seconds: float, wall_seconds: float) -> float | None:
+    """CPU-s over wall seconds, the average number of busy workers, or None over no wall time."""
+    return cpu_seconds / wall_seconds if wall_seconds > 0 else None
+
+
+def ratio_text(ratio: float | None) -> str:
+    return "n/a (no wall time)" if ratio is None else f"{ratio:.2f}"
+
+
 def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: bool = False) -> int:
     """Print the counts of every cell-corner and return the exit code.
 
-    The code is 1 when a stats file is missing or unreadable, or when a cell-corner needs more
-    transient runs than its `run_limit` or more simulated ns than its `simulated_ns_limit`, cached
-    runs included, and 0 otherwise.
+    The code is 1 when a stats file is missing or unreadable, or lacks its wall_start and wall_end
+    or ends before it starts, or when a cell-corner needs more transient runs than its `run_limit`
+    or more simulated ns than its `simulated_ns_limit`, cached runs included, and 0 otherwise.
     """
     # read and sum the stats files
-    rows, status = [], 0
+    rows, status, unread = [], 0, 0
     for corner in corners:
         for name, cell in cells.items():
             folder = build / "lib" / corner.name
@@ -65,25 +89,40 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
             missing = [str(p) for p in paths if not p.is_file()]
             if missing:
                 print(f"odcw bench: error: {name} at {corner.name}: missing {', '.join(missing)}", file=sys.stderr)
-                status = 1
+                status, unread = 1, unread + 1
                 continue
             try:
                 char, verify = (json.loads(p.read_text()) for p in paths)
                 row = combine(char, verify)
                 delays = delay_row(char, cell)
+                spans = span(char, paths[0].name), span(verify, paths[1].name)
             except (KeyError, ValueError) as exc:
                 print(f"odcw bench: error: {name} at {corner.name}: {exc}", file=sys.stderr)
-                status = 1
+                status, unread = 1, unread + 1
                 continue
             row |= {"cell": name, "corner": corner.name, "run_limit": cell.run_limit,
                     "ns_limit": cell.simulated_ns_limit, "delays": delays}
+
+            # add the CPU-s of constraints, delays and verify, and the wall seconds of char and verify
+            cpu = row["cpu_seconds"] + (delays["cpu_seconds"] if delays else 0.0)
+            wall = sum(end - start for start, end in spans)
+            row |= {"total_cpu_seconds": cpu, "wall_seconds": wall, "busy_workers": busy(cpu, wall),
+                    "wall_start": min(start for start, _ in spans), "wall_end": max(end for _, end in spans)}
             row["over_limit"] = row["runs_needed"] > cell.run_limit or row["ns_needed"] > cell.simulated_ns_limit
             status |= int(row["over_limit"]) | int(bool(delays and delays["over_limit"]))
             rows.append(row)
 
-    # print the table
+    # sum the whole run, from the earliest start to the latest end, once every cell-corner is read
+    run = None
+    if rows and not unread:
+        cpu = sum(r["total_cpu_seconds"] for r in rows)
+        start, end = min(r["wall_start"] for r in rows), max(r["wall_end"] for r in rows)
+        run = {"cell_corner_count": len(rows), "total_cpu_seconds": cpu, "wall_start": start, "wall_end": end,
+               "wall_seconds": end - start, "busy_workers": busy(cpu, end - start)}
+
+    # print the tables
     if as_json:
-        print(json.dumps(rows, indent=1))
+        print(json.dumps({"cell_corners": rows, "run": run}, indent=1))
     else:
         print("| cell | corner | entries | rounds | transient runs (simulated + cached) / limit | runs an entry | "
               "simulated ns / limit | references | check runs | gate runs | decks | model loads | CPU-s | "
@@ -110,6 +149,20 @@ def bench(cells: dict[str, Cell], corners: list[Corner], build: Path, as_json: b
                 print(f"| {r['cell']} | {r['corner']} | {d['entries']} | {d['runs_needed']} / {d['run_limit']}{flag} | "
                       f"{d['ns_needed']:.0f} / {d['ns_limit']} | {d['decks']} | {d['cpu_seconds']:.1f} | "
                       f"{r['cpu_seconds'] + d['cpu_seconds']:.1f} |")
+        if rows:
+            print("\n| cell | corner | CPU-s (constraints, delays and verify) | wall s (char + verify) | "
+                  "CPU-s / wall s (busy workers) |")
+            print("|---|---|---|---|---|")
+            for r in rows:
+                print(f"| {r['cell']} | {r['corner']} | {r['total_cpu_seconds']:.1f} | {r['wall_seconds']:.1f} | "
+                      f"{ratio_text(r['busy_workers'])} |")
+        if run:
+            average = ("no average over zero wall seconds" if run["busy_workers"] is None
+                       else f"{run['busy_workers']:.2f} busy workers on average")
+            print(f"\nWhole run ({run['cell_corner_count']} cell-corners): {run['total_cpu_seconds']:.1f} CPU-s over "
+                  f"{run['wall_seconds']:.1f} wall s from the earliest start to the latest end, {average}.")
+        elif rows:
+            print(f"\nWhole run: not summed, as {unread} cell-corner{'s' if unread > 1 else ''} could not be read.")
     return status
 
 

@@ -63,6 +63,31 @@ def _refs(lines: list[str], base: Path) -> list[tuple[Path, str | None]]:
     return out
 
 
+def included(deck_text: str, base: Path):
+    """(file, section or None, bytes) of every file a deck includes, recursively, in ngspice's order.
+
+    A relative include is resolved against the folder of the file that names it (the deck's is
+    `base`). Of `.lib <file> <section>` only that section's includes are followed. Raises CacheError
+    on a missing include.
+    """
+    seen: set[tuple[Path, str | None]] = set()
+    pending = _refs(deck_text.splitlines(), base)
+    pending.reverse()
+    while pending:
+        path, section = pending.pop()
+        if (path, section) in seen:
+            continue
+        seen.add((path, section))
+        if not path.is_file():
+            raise CacheError(f"included file {path} not found")
+        data = path.read_bytes()
+        yield path, section, data
+        lines = data.decode("utf-8", errors="replace").splitlines()
+        if section is not None:
+            lines = _section(lines, section, path)
+        pending.extend(reversed(_refs(lines, path.parent)))
+
+
 class Cache:
     """JSON results at <root>/<key>.json, for the simulator whose version line is `simulator`."""
 
@@ -87,25 +112,10 @@ class Cache:
         h.update(b"\0deck\0")
         h.update(deck_text.encode())
         base = Path(workdir) if workdir is not None else Path.cwd()
-        seen: set[tuple[Path, str | None]] = set()
-        pending = _refs(deck_text.splitlines(), base)
-        pending.reverse()
-        while pending:
-            path, section = pending.pop()
-            if (path, section) in seen:
-                continue
-            seen.add((path, section))
-            if not path.is_file():
-                raise CacheError(f"included file {path} not found")
-            data = path.read_bytes()
+        for path, section, data in included(deck_text, base):
             # the path as written, normalised: a relative include names the same file in any copy of the project
             h.update(f"\0file\0{os.path.normpath(path)}\0{section or ''}\0".encode())
             h.update(hashlib.sha256(data).digest())
-            lines = data.decode("utf-8", errors="replace").splitlines()
-            if section is not None:
-                lines = _section(lines, section, path)
-            children = _refs(lines, path.parent)
-            pending.extend(reversed(children))
         return h.hexdigest()
 
     def path(self, key: str) -> Path:

@@ -556,7 +556,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     arcs = arc_map(cell)
     searched: dict[tuple, Entry] = {}
     search_stats = Stats()
-    start = time.monotonic()
+    start, wall_start = time.monotonic(), time.time()
 
     def search(batch: list[Entry]) -> None:
         try:
@@ -619,7 +619,8 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     if delays:
         record["delay_states"] = [{"pin": g["pin"], "related_pin": g["related_pin"], "timing_type": g["timing_type"],
                                    "slowest": g["states"]} for g in delays]
-    stats = runner.stats.as_dict() | {"wall_seconds": time.monotonic() - start, "run_limit": cell.run_limit,
+    stats = runner.stats.as_dict() | {"wall_seconds": time.monotonic() - start, "wall_start": wall_start,
+                                      "wall_end": time.time(), "run_limit": cell.run_limit,
                                       "simulated_ns_limit": cell.simulated_ns_limit}
     if delay_stats:
         stats["delays"] = delay_stats

@@ -223,7 +223,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--report", help="write a markdown report here")
     p.set_defaults(func=_cmd_draw)
 
-    p = sub.add_parser("bench", help="per cell-corner counts of the last char and verify runs")
+    p = sub.add_parser("bench", help="per cell-corner counts, CPU and wall seconds of the last char and verify runs")
     common(p, jobs=False)
     p.add_argument("--corner", action="append")
     p.add_argument("--json", action="store_true")

@@ -6,7 +6,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-SIGNOFF_NAMES = ("odcw", "calib")
 ACCURACY_CHECKS = ("arcs", "reference")
 GATES = ("verify", "timed-path", "timed_path")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*./-]+(:\S+)?$")
@@ -52,7 +51,8 @@ def problems(rows: list[Row]) -> list[str]:
             out.append(f"line {row.line}: {row.key} stands twice")
         seen.add(row.key)
         words = re.split(r"[:/]", row.key.lower())
-        if name in SIGNOFF_NAMES and check in ACCURACY_CHECKS:
+        # an accuracy check never stands on the list, whatever the configuration's name
+        if check in ACCURACY_CHECKS:
             out.append(f"line {row.line}: {row.key}: an accuracy check ({check}) never stands on the list")
         if name != "plan" and any(g in words for g in GATES):
             out.append(f"line {row.line}: {row.key}: a gate ({', '.join(g for g in GATES if g in words)}) never stands on the list")

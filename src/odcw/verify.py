@@ -5,6 +5,7 @@ import datetime
 import json
 import shlex
 import sys
+import time
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
@@ -331,12 +332,14 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
         print(f"odcw verify: error: {exc}", file=sys.stderr)
         return False
     for name, cell in cells.items():
+        wall_start = time.time()
         try:
             rows, stats, tables = verify_cell(cell, corner, build, jobs, cache, max_step)
         except (OdcwError, SpiceError, ValueError) as exc:
             print(f"odcw verify: error: {name} at {corner.name}: {exc}", file=sys.stderr)
             ok = False
             continue
+        stats |= {"wall_start": wall_start, "wall_end": time.time()}
         if max_step is None:
             (build / "lib" / corner.name / f"{name}.verify.stats.json").write_text(json.dumps(stats, indent=1) + "\n")
         per_cell[name] = (rows, stats, tables)

@@ -1,0 +1,78 @@
+"""The two runs of the flow: make all and CI's sample."""
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from odcw import config
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = list(config.load_corners(ROOT / "corners.yaml"))
+SAMPLE = ["hot_low_supply"]
+FAULTS = tomllib.loads((ROOT / "signoff" / "sample.toml").read_text())["fault"]
+
+
+def dry_run(*words: str, jobs: int = 2) -> str:
+    """The commands of a make run, every target remade (-B), none run (-n)."""
+    done = subprocess.run(["make", "-n", "-B", f"JOBS={jobs}", *words], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    print(done.stdout)
+    return done.stdout
+
+
+def named_corners(text: str) -> set[str]:
+    return {c for c in CORNERS if re.search(rf"\b{c}\b", text)}
+
+
+def test_ci_names_the_sample_corner_only():
+    out = dry_run("ci")
+    assert named_corners(out) == set(SAMPLE)
+    assert "signoff run signoff/sample.toml" in out and "signoff/odcw.toml" not in out
+
+
+def test_full_build_names_every_corner_and_signs_off_whole():
+    out = dry_run("all")
+    assert named_corners(out) == set(CORNERS)
+    assert "signoff run signoff/odcw.toml" in out
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[f.get("name", Path(f["patch"]).stem) for f in FAULTS])
+def test_sample_faults_pass_the_sample(fault):
+    for key in ("build", "command"):
+        if key in fault:
+            assert fault[key].startswith("make ") and "RUN=sample" in fault[key].split()
+            assert named_corners(dry_run(*fault[key].split()[1:])) <= set(SAMPLE)
+
+
+def test_sample_has_every_fault_of_the_full_build():
+    full = tomllib.loads((ROOT / "signoff" / "odcw.toml").read_text())["fault"]
+    assert [f["patch"] for f in FAULTS] == [f["patch"] for f in full]
+
+
+@pytest.mark.parametrize("jobs, cell_corners, workers", [
+    (8, 6, [2, 2, 1, 1, 1, 1]),     # the full build on 8 cores: the remainder to the longest
+    (2, 6, [1, 1, 1, 1, 1, 1]),     # fewer cores than cell-corners: make -j 2 runs two at once
+    (2, 2, [1, 1]),                 # CI's sample on 2 cores
+    (7, 2, [4, 3]),
+])
+def test_workers_never_exceed_cores(jobs, cell_corners, workers):
+    run = "ci" if cell_corners == 2 else "all"
+    out = dry_run(run, jobs=jobs)
+    got = [int(w) for w in re.findall(r"odcw\.cli char .* -j (\d+)", out)]
+    assert got == workers
+    assert sum(got) <= jobs or all(w == 1 for w in got)
+
+
+def test_longest_cell_corner_starts_first():
+    out = dry_run("all")
+    first = re.search(r"odcw\.cli char --corner (\S+) --cell (\S+)", out)
+    assert first.groups() == ("hot_low_supply", "odcw_dfsr_1")
+
+
+def test_make_cells_are_the_cellset():
+    text = (ROOT / "Makefile").read_text()
+    listed = re.search(r"^CELLS \?= (.+)$", text, re.M).group(1).split()
+    assert sorted(listed) == sorted(config.load_cells(ROOT / "cellset.yaml"))
