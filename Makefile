@@ -35,13 +35,11 @@ ODCW ?= PYTHONPATH=$(CURDIR)/src python3 -m odcw.cli
 PYTHON ?= PYTHONPATH=$(CURDIR)/src python3
 
 # Each cell-corner is one char target (its per-cell library, remade when a source changes) and one
-# verify target. It gets JOBS / (cell-corners) ngspice workers, the remainder going to the longest
-# ones and at least one each. A cell-corner's verify runs after its char, so never more workers than
-# JOBS run at once; where there are more cell-corners than JOBS, make -j JOBS runs JOBS of them.
+# verify target, run side by side by make -j JOBS, the longest first. A target runs its first ngspice
+# worker on its own job slot and takes free slots of make's jobserver for more, up to JOBS, so the
+# cores go to whichever targets are still running and never more than JOBS jobs run at once.
 MAKEFLAGS += -j$(JOBS) --no-print-directory
 CELL_CORNERS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(cell)/$(corner)))
-COUNT := $(words $(CELL_CORNERS))
-workers = $(shell n=$$(( $(JOBS) / $(COUNT) + ( $(1) <= $(JOBS) % $(COUNT) ) )); echo $$(( n > 0 ? n : 1 )))
 DEPENDS := $(shell find src/odcw -name '*.py' -o -name '*.sp' -o -name '*.lark') cellset.yaml corners.yaml
 CHAR_FILES := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/lib/$(corner)/$(cell).lib))
 VERIFY_TARGETS := $(addprefix verify/,$(CELL_CORNERS))
@@ -63,17 +61,15 @@ char: $(CHAR_FILES)
 verify: $(VERIFY_TARGETS)
 timed-path: $(TIMED_TARGETS)
 
-# characterise and verify one cell-corner: cell, corner, its place in CELL_CORNERS
-cell_of = $(firstword $(subst /, ,$(word $(1),$(CELL_CORNERS))))
-corner_of = $(lastword $(subst /, ,$(word $(1),$(CELL_CORNERS))))
+# characterise and verify one cell-corner: cell, corner
 define cell_corner
 build/lib/$(2)/$(1).lib: $(DEPENDS) cells/$(1).spice
-	$$(ODCW) char --corner $(2) --cell $(1) -j $(call workers,$(3))
+	$$(ODCW) char --corner $(2) --cell $(1) -j $(JOBS)
 
 verify/$(1)/$(2): build/lib/$(2)/$(1).lib
-	$$(ODCW) verify --corner $(2) --cell $(1) -j $(call workers,$(3)) --report reports/verify-$(2)-$(1).md
+	$$(ODCW) verify --corner $(2) --cell $(1) -j $(JOBS) --report reports/verify-$(2)-$(1).md
 endef
-$(foreach n,$(shell seq 1 $(COUNT)),$(eval $(call cell_corner,$(call cell_of,$(n)),$(call corner_of,$(n)),$(n))))
+$(foreach cc,$(CELL_CORNERS),$(eval $(call cell_corner,$(firstword $(subst /, ,$(cc))),$(lastword $(subst /, ,$(cc))))))
 
 # merge each corner's per-cell libraries; build/lib/corners names the corners built, for the tests
 $(MERGED): build/lib/odcw__%.lib: $(foreach cell,$(CELLS),build/lib/%/$(cell).lib)
@@ -101,7 +97,7 @@ sdf: $(foreach cell,$(CELLS),build/lib/$(SDF_CORNER)/$(cell).lib)
 	  if [ $$status -gt 1 ]; then echo "make sdf: the audit of OpenSTA's SDF did not run"; exit 1; fi
 
 # OpenSTA's arrivals through odcw_dfsr_1 against one ngspice run, reports/timed-path-<corner>.md;
-# its ngspice run waits for the gate's, so the workers stay within JOBS
+# its ngspice run waits for the gate's
 $(TIMED_TARGETS): timed-path/%: build/lib/odcw__%.lib | $(VERIFY_TARGETS)
 	$(PYTHON) -m odcw.timedpath --corner $* --lib $< --report reports/timed-path-$*.md
 

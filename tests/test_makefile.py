@@ -52,18 +52,12 @@ def test_sample_has_every_fault_of_the_full_build():
     assert [f["patch"] for f in FAULTS] == [f["patch"] for f in full]
 
 
-@pytest.mark.parametrize("jobs, cell_corners, workers", [
-    (8, 6, [2, 2, 1, 1, 1, 1]),     # the full build on 8 cores: the remainder to the longest
-    (2, 6, [1, 1, 1, 1, 1, 1]),     # fewer cores than cell-corners: make -j 2 runs two at once
-    (2, 2, [1, 1]),                 # CI's sample on 2 cores
-    (7, 2, [4, 3]),
-])
-def test_workers_never_exceed_cores(jobs, cell_corners, workers):
-    run = "ci" if cell_corners == 2 else "all"
+@pytest.mark.parametrize("run, jobs", [("all", 8), ("all", 2), ("ci", 2)])
+def test_each_target_is_capped_at_the_cores(run, jobs):
+    # a target takes more workers than its own slot only from make's jobserver (tests/test_jobserver.py)
     out = dry_run(run, jobs=jobs)
-    got = [int(w) for w in re.findall(r"odcw\.cli char .* -j (\d+)", out)]
-    assert got == workers
-    assert sum(got) <= jobs or all(w == 1 for w in got)
+    caps = re.findall(r"odcw\.cli (?:char|verify) .*-j (\d+)", out)
+    assert caps and set(caps) == {str(jobs)}
 
 
 def test_longest_cell_corner_starts_first():

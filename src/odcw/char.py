@@ -11,7 +11,7 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import deck, delay, kit, measure, refine, spice
+from . import deck, delay, jobserver, kit, measure, refine, spice
 from .cache import Cache
 from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
@@ -147,7 +147,8 @@ def floor_ns(arc: Arc):
 
 @dataclass
 class Runner:
-    """Runs batches of points: one deck per template kind, split over `jobs` workers."""
+    """Runs batches of points: one deck per template kind, split over at most `jobs` workers (under
+    make, the recipe's own job slot and the free ones it can take)."""
     cell: Cell
     corner: Corner
     workdir: Path
@@ -210,8 +211,8 @@ class Runner:
         workers = -(-len(points) // CHUNK)
         chunks = [(k, points[k::workers]) for k in range(workers)]
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        outs = Parallel(n_jobs=min(self.jobs, len(chunks)), backend="threading")(
-            delayed(self._run_one)(kind, k, c) for k, c in chunks)
+        with jobserver.workers(jobserver.shared(), min(self.jobs, len(chunks))) as busy:
+            outs = Parallel(n_jobs=busy, backend="threading")(delayed(self._run_one)(kind, k, c) for k, c in chunks)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.stats.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
