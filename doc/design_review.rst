@@ -267,8 +267,8 @@ design, add its rows here.
      - high
      - measure.py runs each SET_B and RESET_B width probe at CLK low and at CLK high, and it passes
        only if both pass. ``odcw verify`` runs both levels at V ± (res + 5 ps).
-     - ``tests/test_built_figures.py::test_reset_width_differs_by_clock_level`` (a 300 ps RESET_B
-       pulse resets with CLK low only),
+     - ``tests/test_built_figures.py::test_reset_width_differs_by_clock_level`` (a 480 ps RESET_B
+       pulse resets with CLK low only, on the netlist with junctions and wiring),
        ``tests/test_side_states.py::test_async_width_probes_both_clock_levels``.
    * - F1
      - spice.py's error scan matched ``Error`` on any line, so a deck whose title line holds the
@@ -734,3 +734,63 @@ design, add its rows here.
        ``python3 -m odcw.merge`` without ``--library-name`` drops the ``__<cell>`` suffix.
      - ``tests/test_sdf_write.py::test_folder_of_libraries``, ``tests/test_merge.py::test_main_cli``;
        run: the command above (README, The incident case)
+   * - F52
+     - F48 said that signoff's arcs check simulates no min_pulse_width, so the strobe cell's swapped
+       high and low widths could not fail it. Its note names only the pin-level groups: the timing
+       groups are simulated (items ``pulse/STROBE-...@!RDEN&PGMEN/rise``), and with the swap the
+       program-mode high width is written at the floor of the low one.
+     - medium
+     - The fault tests/faults/strobe_high_low_swap.patch takes ``fails = "arcs"`` in signoff/odcw.toml
+       and signoff/sample.toml, with the ``make verify`` form kept as a second ``[[fault]]``
+       (strobe_high_low_swap_verify). The tool row fault:strobe-high-low-swap/arcs is removed.
+     - Run: ``make all`` (signoff's faults check, both faults caught), ``make ci`` (the same in
+       sample.toml)
+   * - Q2
+     - Steps of the flow that named tt_025C_1v80 or every corner (SDF_LIBS, ``make bench``, tests of
+       built figures, the ``[[fault]]`` builds over the default corners) fail on a clone that builds
+       hot_low_supply only, and a fault copy would characterise the other corners from a cold cache.
+     - high
+     - The sample is stated once in the Makefile (``SAMPLE_CORNERS``); ``RUN=sample`` sets the
+       corners and the signoff configuration of every step, and every ``[[fault]]`` of
+       signoff/sample.toml passes it. ``make sdf`` takes ``SDF_CORNER`` (hot_low_supply) in both
+       runs. ``make lib`` writes build/lib/corners, from which the tests that read a build take their
+       corners; conftest prints them.
+     - ``tests/test_makefile.py::test_ci_names_the_sample_corner_only``,
+       ``::test_sample_faults_pass_the_sample``, ``::test_sample_has_every_fault_of_the_full_build``,
+       ``tests/test_built_corners.py``
+   * - Q3
+     - A full build that ends SIGNOFF FAIL could still be copied to lib/, and CI, rebuilding
+       hot_low_supply only, would pass with a library of another corner that was never judged. A hash
+       of the sources alone also misses the simulator and the model files.
+     - high
+     - ``make samples`` (``python3 -m odcw.sources write``) refuses unless each full configuration's
+       report.json says PASS and lists the very libraries it copies among its inputs. lib/SOURCES
+       holds the verdicts, ngspice's version line and one sha256 a file of src/odcw, cells/, the yaml
+       files, the committed libraries and the kit files that the decks include. CI runs ``make
+       sources`` first, which names each file that differs and fails.
+     - ``tests/test_sources.py`` (a FAIL and an OPEN report refused, a missing, garbled and stale
+       report refused, a changed, added and removed file named, an edited sample library named, an
+       unchanged tree passes, the committed lib/SOURCES against the tree)
+   * - Q4
+     - CI characterised both own cells at all three corners, one cell-corner at a time: 59.3 minutes
+       on 2 cores at the specification's 60, with the strobe cell's checks, the pulse latch and
+       calibration still to come.
+     - high
+     - CI builds the fixed sample. Each cell-corner is one char and one verify target under
+       ``make -j JOBS``, the longest first. A first form gave each target JOBS / (cell-corners)
+       workers for its whole run. On 8 cores from a cold cache the strobe cell's three targets ended
+       after 11 to 12 minutes and left their cores idle, while odcw_dfsr_1 at tt_025C_1v80 took
+       834 s for 1210 CPU-s of char on its 2 workers. Now a target runs its first ngspice on its own
+       job slot and takes free slots of make's jobserver for a batch of several decks, up to JOBS,
+       and gives them back after the batch. The timed paths and signoff wait for every verify
+       target.
+     - ``tests/test_jobserver.py`` (slots taken and given back, after an error too, two recipes of
+       ``make -j3`` sharing three slots), ``tests/test_makefile.py::test_each_target_is_capped_at_the_cores``,
+       ``::test_longest_cell_corner_starts_first``; run: the cold ``make all`` of 2026-12-20 (README, Run times)
+   * - Q5
+     - The pending guard refused accuracy rows only under the names odcw and calib, so a
+       ``sample:arcs:...`` row passed it and signoff would end OPEN, which CI accepts.
+     - high
+     - The guard refuses an arcs or reference row under any configuration's name.
+     - ``tests/test_pending.py::test_accuracy_checks_fail`` (``sample:arcs:...``,
+       ``calib-sample:reference:...``, ``*:arcs`` and others)

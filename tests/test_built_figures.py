@@ -5,31 +5,29 @@ from pathlib import Path
 
 import pytest
 
+from conftest import built_corner, built_corners, built_file, first_built_corner
 from odcw import config, kit, spice
 from odcw.liberty import read
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = config.load_cells(ROOT / "cellset.yaml")["odcw_dfsr_1"]
 ARCS = {arc.name: arc for arc in CELL.arcs}
-CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "hot_low_supply": ("ss", 1.6, 125),
-           "cold_high_supply": ("ff", 1.98, -40)}
 
 
 def record(corner):
     # read what `make all` built: a missing file fails, never a skip
-    path = ROOT / "build" / "lib" / corner / "odcw_dfsr_1.json"
-    assert path.is_file(), f"{path} missing: run `make all` first"
-    return json.loads(path.read_text())
+    return json.loads(built_file(corner, "odcw_dfsr_1.json").read_text())
 
 
 def entry(rec, key):
     return next(e for e in rec["entries"] if e["key"] == key)
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", built_corners())
 def test_bench_counts_from_probe_log(corner):
+    built_corner(corner)
     rec = record(corner)
-    stats = json.loads((ROOT / "build" / "lib" / corner / "odcw_dfsr_1.stats.json").read_text())
+    stats = json.loads(built_file(corner, "odcw_dfsr_1.stats.json").read_text())
     # a pulse probe runs both stored levels or both CLK levels, any other probe one point
     searched = rec["entries"] + rec["midpoints"]
     from_log = sum(len(e["probes_ns"]) * (2 if ARCS[e["key"][0]].cls.endswith("pulse") else 1) for e in searched)
@@ -84,9 +82,10 @@ def _recovery_takes(process, vdd, temp, folder, times, clk=0.01, reset=0.01):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", built_corners())
 def test_recovery_entry_second_route(corner, tmp_path):
-    process, vdd, temp = CORNERS[corner]
+    conditions = built_corner(corner)
+    process, vdd, temp = conditions.process, conditions.vdd, conditions.temp
     e = entry(record(corner), ["recovery/RESET_B", 0.01, 0.01])
     v = e["value_ns"]
     d = (e["resolution_ps"] + 5) / 1000
@@ -99,7 +98,7 @@ def test_recovery_entry_second_route(corner, tmp_path):
 MISS = ("listed miss (case:built-figures/recovery-between-entries-hot in signoff/pending): V + 6 ps fails with d_ref "
         "taken at this point's RESET_B transition")
 BETWEEN = [pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=MISS))
-           if corner == "hot_low_supply" else corner for corner in CORNERS]
+           if corner == "hot_low_supply" else corner for corner in built_corners()]
 
 
 @pytest.mark.spice
@@ -107,8 +106,9 @@ BETWEEN = [pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=MISS
 def test_recovery_between_entries_second_route(corner, tmp_path):
     # the written table read back from the Liberty, interpolated off its grid in both axes, in the
     # last interval of each; a deck written out here must take D at V + 6 ps and miss it at V - 6 ps
-    process, vdd, temp = CORNERS[corner]
-    library = read.load(ROOT / "build" / "lib" / corner / "odcw_dfsr_1.lib")
+    conditions = built_corner(corner)
+    process, vdd, temp = conditions.process, conditions.vdd, conditions.temp
+    library = read.load(built_file(corner, "odcw_dfsr_1.lib"))
     pin = read.pin(read.cell(library, "odcw_dfsr_1"), "RESET_B")
     (group,) = read.timing_groups(pin, library, related_pin="CLK", timing_type="recovery_rising")
     table = group.tables["rise_constraint"].lookup()
@@ -120,23 +120,24 @@ def test_recovery_between_entries_second_route(corner, tmp_path):
     assert takes == {"plus": True, "minus": False}, (v, takes)
 
 
-def _setup_deck(d_before_ns, level, deadline_ns=None):
-    """tt, 10 ps slews: the flop stores !level, D changes to `level` `d_before_ns` before CLK rises."""
+def _setup_deck(corner, d_before_ns, level, deadline_ns=None):
+    """10 ps slews: the flop stores !level, D changes to `level` `d_before_ns` before CLK rises."""
+    vdd = corner.vdd
     r = 0.01 / 0.6
     t_clk, t_d = 4.0, 4.0 - d_before_ns
-    stored = "VS s 0 PWL(0 0 {a}n 0 {b}n 1.8)" if level == 0 else "VR r 0 PWL(0 0 {a}n 0 {b}n 1.8)"
-    other = "VR r 0 1.8" if level == 0 else "VS s 0 1.8"
+    stored = "VS s 0 PWL(0 0 {a}n 0 {b}n {vdd})" if level == 0 else "VR r 0 PWL(0 0 {a}n 0 {b}n {vdd})"
+    other = f"VR r 0 {vdd}" if level == 0 else f"VS s 0 {vdd}"
     edge = "rise" if level else "fall"
     late = (f"meas tran qdl find v(q) at={deadline_ns:.6f}n" if deadline_ns is not None
-            else f"meas tran qdl when v(q)=0.9 {edge}=1 td=3.5n")
+            else f"meas tran qdl when v(q)={vdd / 2} {edge}=1 td=3.5n")
     return "\n".join([
         "* second route: D setup of odcw_dfsr_1, written out in the test",
-        kit.model_header("tt"),
+        kit.model_header(corner.process),
         f'.include "{ROOT / "cells" / "odcw_dfsr_1.spice"}"',
-        ".option seed=1", ".temp 25", "VP vp 0 1.8", "VG vg 0 0",
-        stored.format(a=f"{0.2 - r / 2:.6f}", b=f"{0.2 + r / 2:.6f}"), other,
-        f"VD d 0 PWL(0 {1.8 * (1 - level)} {t_d - r / 2:.6f}n {1.8 * (1 - level)} {t_d + r / 2:.6f}n {1.8 * level})",
-        f"VC c 0 PWL(0 0 {t_clk - r / 2:.6f}n 0 {t_clk + r / 2:.6f}n 1.8)",
+        ".option seed=1", f".temp {corner.temp}", f"VP vp 0 {vdd}", "VG vg 0 0",
+        stored.format(a=f"{0.2 - r / 2:.6f}", b=f"{0.2 + r / 2:.6f}", vdd=vdd), other,
+        f"VD d 0 PWL(0 {vdd * (1 - level)} {t_d - r / 2:.6f}n {vdd * (1 - level)} {t_d + r / 2:.6f}n {vdd * level})",
+        f"VC c 0 PWL(0 0 {t_clk - r / 2:.6f}n 0 {t_clk + r / 2:.6f}n {vdd})",
         "X1 c d r s vg vg vp vp q qn odcw_dfsr_1",
         "CQ q 0 2f", "CQN qn 0 2f",
         ".control", "tran 10p 7n",
@@ -146,25 +147,29 @@ def _setup_deck(d_before_ns, level, deadline_ns=None):
 
 
 @pytest.mark.spice
+@pytest.mark.parametrize("corner", built_corners())
 @pytest.mark.parametrize("sense, level", [("rise", 1), ("fall", 0)])
-def test_setup_entry_second_route(sense, level, tmp_path):
+def test_setup_entry_second_route(sense, level, corner, tmp_path):
     """The written setup at 10 ps slews against decks written out here, at V + 2 ps and V - 2 ps."""
-    v = entry(record("tt_025C_1v80"), [f"setup_{sense}/D", 0.01, 0.01])["value_ns"]
-    ref = spice.run(_setup_deck(3.0, level), tmp_path / "ref")[0]
+    conditions = built_corner(corner)
+    vdd = conditions.vdd
+    v = entry(record(corner), [f"setup_{sense}/D", 0.01, 0.01])["value_ns"]
+    ref = spice.run(_setup_deck(conditions, 3.0, level), tmp_path / "ref")[0]
     deadline = 4.0 + 1.1 * (ref["qdl"] * 1e9 - 4.0)
     ok = {}
     for name, t in (("plus", v + 0.002), ("minus", v - 0.002)):
-        got = spice.run(_setup_deck(t, level, deadline), tmp_path / name)[0]
-        ends = got["qend"] > 1.62 if level else got["qend"] < 0.18
-        past = got["qdl"] > 0.9 if level else got["qdl"] < 0.9
+        got = spice.run(_setup_deck(conditions, t, level, deadline), tmp_path / name)[0]
+        ends = got["qend"] > 0.9 * vdd if level else got["qend"] < 0.1 * vdd
+        past = got["qdl"] > vdd / 2 if level else got["qdl"] < vdd / 2
         ok[name] = ends and past
-    print(f"setup of D {sense} at 10 ps slews: V {v * 1000:.1f} ps, {ok}")
+    print(f"{corner}: setup of D {sense} at 10 ps slews: V {v * 1000:.1f} ps, {ok}")
     assert ok == {"plus": True, "minus": False}
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", built_corners())
 def test_recovery_removal_window_is_open(corner):
     # recovery + removal of each pin and setup + hold of each D edge, at every point both tables hold
+    built_corner(corner)
     entries = {tuple(e["key"]): e["value_ns"] for e in record(corner)["entries"]}
     pairs = [("recovery/RESET_B", "removal/RESET_B"), ("recovery/SET_B", "removal/SET_B"),
              ("setup_rise/D", "hold_rise/D"), ("setup_fall/D", "hold_fall/D")]
@@ -177,33 +182,52 @@ def test_recovery_removal_window_is_open(corner):
         print(f"{corner}: {first} + {second} > 0 at all {len(shared)} points the two tables share")
 
 
-def _width_deck(clk, width_ns):
-    """tt: Q set to 1 by SET_B from 0; D = 1; CLK held at `clk`; RESET_B low pulse of 50% width `width_ns` (10 ps slew)."""
+def _width_deck(corner, clk, width_ns):
+    """Q set to 1 by SET_B from 0; D = 1; CLK held at `clk`; RESET_B low pulse of 50% width `width_ns` (10 ps slew)."""
+    vdd = corner.vdd
     r = 0.01 / 0.6
     t1 = 1.0
+    stop = max(4.0, t1 + width_ns + 2.0)
     return "\n".join([
         "* RESET_B width at one CLK level, written out in the test",
-        kit.model_header("tt"),
+        kit.model_header(corner.process),
         f'.include "{ROOT / "cells" / "odcw_dfsr_1.spice"}"',
-        ".option seed=1", ".temp 25",
-        "VP vp 0 1.8", "VG vg 0 0", "VD d 0 1.8", f"VC c 0 {1.8 * clk}",
-        f"VS s 0 PWL(0 0 {0.2 - r / 2:.6f}n 0 {0.2 + r / 2:.6f}n 1.8)",
-        f"VR r 0 PWL(0 1.8 {t1 - r / 2:.6f}n 1.8 {t1 + r / 2:.6f}n 0 {t1 + width_ns - r / 2:.6f}n 0 {t1 + width_ns + r / 2:.6f}n 1.8)",
+        ".option seed=1", f".temp {corner.temp}",
+        f"VP vp 0 {vdd}", "VG vg 0 0", f"VD d 0 {vdd}", f"VC c 0 {vdd * clk}",
+        f"VS s 0 PWL(0 0 {0.2 - r / 2:.6f}n 0 {0.2 + r / 2:.6f}n {vdd})",
+        f"VR r 0 PWL(0 {vdd} {t1 - r / 2:.6f}n {vdd} {t1 + r / 2:.6f}n 0 {t1 + width_ns - r / 2:.6f}n 0 "
+        f"{t1 + width_ns + r / 2:.6f}n {vdd})",
         "X1 c d r s vg vg vp vp q qn odcw_dfsr_1",
         "CQ q 0 2f", "CQN qn 0 2f",
-        ".control", "tran 10p 4n",
-        "meas tran qend find v(q) at=3.9n", 'echo "ODCW 0 qend $&qend"',
+        ".control", f"tran 10p {stop:g}n",
+        f"meas tran qend find v(q) at={stop - 0.1:g}n", 'echo "ODCW 0 qend $&qend"',
         'echo "ODCW END"', ".endc", ".end"])
+
+
+def _resets(corner, clk, width_ns, folder):
+    return spice.run(_width_deck(corner, clk, width_ns), folder)[0]["qend"] < 0.1 * corner.vdd
 
 
 @pytest.mark.spice
 def test_reset_width_differs_by_clock_level(tmp_path):
     # 450 ps resets at CLK low and 400 ps at neither, on the netlist with junctions and wiring
-    reset = {clk: spice.run(_width_deck(clk, 0.480), tmp_path / f"clk{clk}")[0]["qend"] < 0.18 for clk in (0, 1)}
+    tt = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
+    reset = {clk: _resets(tt, clk, 0.480, tmp_path / f"clk{clk}") for clk in (0, 1)}
+    print(f"tt_025C_1v80: a 480 ps RESET_B pulse resets at CLK {reset}")
     assert reset == {0: True, 1: False}, "a 480 ps RESET_B pulse resets with CLK low only"
-    written = entry(record("tt_025C_1v80"), ["async_pulse/RESET_B", 0.01])["value_ns"]
-    assert written > 0.480
-    assert all(spice.run(_width_deck(clk, written + 0.006), tmp_path / f"w{clk}")[0]["qend"] < 0.18 for clk in (0, 1))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner", built_corners())
+def test_written_reset_width_resets_at_both_clock_levels(corner, tmp_path):
+    conditions = built_corner(corner)
+    written = entry(record(corner), ["async_pulse/RESET_B", 0.01])["value_ns"]
+    print(f"{corner}: RESET_B width at 10 ps {written * 1000:.1f} ps")
+
+    # at tt the width must clear the 480 ps that resets with CLK low only
+    if corner == "tt_025C_1v80":
+        assert written > 0.480
+    assert all(_resets(conditions, clk, written + 0.006, tmp_path / f"w{clk}") for clk in (0, 1))
 
 
 def _probe_module():
@@ -215,13 +239,16 @@ def _probe_module():
     return module
 
 
+# The probe deck runs for minutes, so it runs at the first built corner only.
 @pytest.mark.spice
-def test_strobe_widths_second_route(tmp_path):
-    """The STROBE high widths of odcw_strbcap_1 at tt_025C_1v80, as the library holds them and as the
-    write probe deck bisects them in ngspice's own control language, within res + 5 ps."""
+@pytest.mark.parametrize("corner", first_built_corner())
+def test_strobe_widths_second_route(corner, tmp_path):
+    """The STROBE high widths of odcw_strbcap_1, as the library holds them and as the write probe
+    deck bisects them in ngspice's own control language, within res + 5 ps."""
+    conditions = built_corner(corner)
+    library = read.load(built_file(corner, "odcw_strbcap_1.lib"))
     probe = _probe_module()
-    corner = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
-    (tmp_path / "probe.sp").write_text(probe.corner_deck(corner, probe.NETLIST))
+    (tmp_path / "probe.sp").write_text(probe.corner_deck(conditions, probe.NETLIST))
     (tmp_path / ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
     import subprocess
     done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=1800)
@@ -229,9 +256,6 @@ def test_strobe_widths_second_route(tmp_path):
     found = probe.results(done.stdout + done.stderr)
 
     # the library's tables at the probe's slews
-    path = ROOT / "build" / "lib" / "tt_025C_1v80" / "odcw_strbcap_1.lib"
-    assert path.is_file(), f"{path} missing: run `make all` first"
-    library = read.load(path)
     pin = read.pin(read.cell(library, "odcw_strbcap_1"), "STROBE")
     tables = {g.sdf_cond: g.tables["rise_constraint"].lookup()
               for g in read.timing_groups(pin, library, timing_type="min_pulse_width")}
@@ -239,20 +263,19 @@ def test_strobe_widths_second_route(tmp_path):
         for slew, slew_ns in (("10p", 0.01), ("1.5n", 1.5)):
             measured = found[f"width {mode} {slew}"][0] * 1e9
             written = tables[cond].at(slew_ns)
-            print(f"{mode} at {slew_ns} ns: library {written * 1000:.1f} ps, probe {measured * 1000:.1f} ps")
+            print(f"{corner}: {mode} at {slew_ns} ns: library {written * 1000:.1f} ps, probe {measured * 1000:.1f} ps")
             assert abs(measured - written) <= 0.006
 
 
 def strobe_library(corner):
-    path = ROOT / "build" / "lib" / corner / "odcw_strbcap_1.lib"
-    assert path.is_file(), f"{path} missing: run `make all` first"
-    library = read.load(path)
+    library = read.load(built_file(corner, "odcw_strbcap_1.lib"))
     return library, read.cell(library, "odcw_strbcap_1")
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", built_corners())
 def test_strobe_delays_differ_by_mode(corner):
     """Both modes' STROBE->Q tables are written, and at the 10 ps entry they differ by more than 5%."""
+    built_corner(corner)
     library, cell = strobe_library(corner)
     for output in ("Q", "Q_N"):
         groups = {g.sdf_cond: g for g in read.timing_groups(read.pin(cell, output), library, related_pin="STROBE")}
@@ -291,21 +314,23 @@ def _program_width_deck(process, vdd, temp, width_ns, level):
 
 
 @pytest.mark.spice
-def test_program_width_one_point_deck(tmp_path):
-    """The program-mode high width at tt_025C_1v80 and 10 ps: a pulse 2% longer writes both levels,
-    one 2% shorter fails to write one of them."""
-    library, cell = strobe_library("tt_025C_1v80")
+@pytest.mark.parametrize("corner", built_corners())
+def test_program_width_one_point_deck(corner, tmp_path):
+    """The program-mode high width at 10 ps: a pulse 2% longer writes both levels, one 2% shorter
+    fails to write one of them."""
+    conditions = built_corner(corner)
+    process, vdd, temp = conditions.process, conditions.vdd, conditions.temp
+    library, cell = strobe_library(corner)
     pin = read.pin(cell, "STROBE")
     group = next(g for g in read.timing_groups(pin, library, timing_type="min_pulse_width") if g.sdf_cond == "strobe_pgm")
     width = group.tables["rise_constraint"].values[0]
-    process, vdd, temp = CORNERS["tt_025C_1v80"]
 
     def writes(scale, level):
         got = spice.run(_program_width_deck(process, vdd, temp, width * scale, level), tmp_path / f"{scale}-{level}")[0]
         high, low = 0.9 * vdd, 0.1 * vdd
         ok = (got["qend"] > high and got["qnend"] < low and got["xend"] < low) if level else \
              (got["qend"] < low and got["qnend"] > high and got["xend"] > high)
-        print(f"width {width * scale * 1000:.1f} ps writing {level}: Q {got['qend']:.3f} V, x {got['xend']:.3f} V")
+        print(f"{corner}: width {width * scale * 1000:.1f} ps writing {level}: Q {got['qend']:.3f} V, x {got['xend']:.3f} V")
         return ok
 
     assert writes(1.02, 0) and writes(1.02, 1)

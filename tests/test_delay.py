@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import built_corner, built_corners, built_file
 from odcw import config, delay, kit, spice
 from odcw.config import DelayArc
 from odcw.errors import CharError
@@ -145,11 +146,12 @@ def test_delay_table_off_grid(tmp_path):
 # a second simulation at one point
 
 @pytest.mark.spice
-def test_clock_to_q_against_a_one_point_deck(tmp_path):
+@pytest.mark.parametrize("name", built_corners())
+def test_clock_to_q_against_a_one_point_deck(name, tmp_path):
     """CLK->Q rise at 53.13 ps and 3.49 fF against a plain deck and a reading of its waveform."""
-    lib_path = ROOT / "build" / "lib" / "tt_025C_1v80" / "odcw_dfsr_1.lib"
-    assert lib_path.is_file(), f"{lib_path} missing: run `make all` first"
-    lib = read.load(lib_path)
+    corner = built_corner(name)
+    vdd = corner.vdd
+    lib = read.load(built_file(name, "odcw_dfsr_1.lib"))
     group = next(g for g in read.timing_groups(read.pin(read.cell(lib, "odcw_dfsr_1"), "Q"), lib)
                  if g.related_pin == "CLK")
     slew, load = 0.05313, 0.00349
@@ -161,21 +163,21 @@ def test_clock_to_q_against_a_one_point_deck(tmp_path):
     ramp = slew / 0.6
     deck = tmp_path / "one.sp"
     deck.write_text(f"""* CLK->Q rise of odcw_dfsr_1, one point
-{kit.model_header("tt")}
+{kit.model_header(corner.process)}
 .include "{ROOT / 'cells' / 'odcw_dfsr_1.spice'}"
 .option seed=1
-.temp 25
-VPWR vpwr 0 1.8
+.temp {corner.temp:g}
+VPWR vpwr 0 {vdd:g}
 VGND vgnd 0 0
-VD d 0 1.8
-VS set_b 0 1.8
-VR reset_b 0 PWL(0 0 1n 0 1.01n 1.8)
-VC clk 0 PWL(0 0 {2 - ramp / 2}n 0 {2 + ramp / 2}n 1.8)
+VD d 0 {vdd:g}
+VS set_b 0 {vdd:g}
+VR reset_b 0 PWL(0 0 1n 0 1.01n {vdd:g})
+VC clk 0 PWL(0 0 {2 - ramp / 2}n 0 {2 + ramp / 2}n {vdd:g})
 X1 clk d reset_b set_b vgnd vgnd vpwr vpwr q qn odcw_dfsr_1
 CQ q 0 {load}p
 CQN qn 0 {load}p
 .tran 1p 5n
-.meas tran delay trig v(clk) val=0.9 rise=1 targ v(q) val=0.9 rise=1
+.meas tran delay trig v(clk) val={vdd / 2:g} rise=1 targ v(q) val={vdd / 2:g} rise=1
 .control
 set num_threads=1
 run
@@ -197,8 +199,8 @@ wrdata {tmp_path / 'q.txt'} v(q)
         k = np.nonzero((volts[:-1] < level) & (volts[1:] >= level) & (time[1:] > 2e-9))[0][0]
         return time[k] + (level - volts[k]) / (volts[k + 1] - volts[k]) * (time[k + 1] - time[k])
 
-    second_slew = (crossing(0.8 * 1.8) - crossing(0.2 * 1.8)) / NS
-    print(f"table {table_delay * 1000:.1f} ps, {table_slew * 1000:.1f} ps; one-point deck "
+    second_slew = (crossing(0.8 * vdd) - crossing(0.2 * vdd)) / NS
+    print(f"{name}: table {table_delay * 1000:.1f} ps, {table_slew * 1000:.1f} ps; one-point deck "
           f"{second_delay * 1000:.1f} ps, {second_slew * 1000:.1f} ps")
 
     # a 10-90% slew would be about a third larger, a swapped edge tens of ps away

@@ -6,14 +6,13 @@ from pathlib import Path
 
 import pytest
 
+from conftest import built_corner, built_corners, built_file
 from odcw import incident
 from odcw.incident import Check, IncidentError, Width
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-BUILT = ROOT / "build" / "lib" / "odcw__tt_025C_1v80.lib"
-# the committed sample stands in while build/ holds no merged library
-LIB = BUILT if BUILT.is_file() else ROOT / "lib" / "odcw__tt_025C_1v80.lib"
+COMMITTED = ROOT / "lib" / "odcw__tt_025C_1v80.lib"
 INSTANCES = ["u_arc", "u_pin", "u_setup"]
 INCIDENT_TEXT = (CASES / "strobe_incident.lib").read_text()
 
@@ -22,15 +21,31 @@ def recorded(name: str) -> str:
     return (CASES / f"incident_sta_{name}.txt").read_text()
 
 
+def merged_library(corner: str) -> Path:
+    built_corner(corner)
+    return built_file(f"odcw__{corner}.lib")
+
+
+# Run the study once for each built corner and keep it for the module. The study is run inside
+# the test, so that an unbuilt library fails the test rather than erring in a fixture.
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    print(f"running the study on {LIB}")
-    return incident.study(LIB, tmp_path_factory.mktemp("incident"))
+def studies(tmp_path_factory):
+    done = {}
+
+    def study(corner):
+        if corner not in done:
+            lib = merged_library(corner)
+            print(f"running the study on {lib}")
+            done[corner] = incident.study(lib, tmp_path_factory.mktemp(f"incident-{corner}"))
+        return done[corner]
+    return study
 
 
 # live study
 
-def test_each_variant_ran_in_each_run(runs):
+@pytest.mark.parametrize("corner", built_corners())
+def test_each_variant_ran_in_each_run(studies, corner):
+    runs = studies(corner)
     assert [run.number for run in runs] == [1, 2, 3, 4, 5]
     assert [run.case_analysis for run in runs] == [False, True, False, False, False]
     assert [run.sdf_in is not None for run in runs] == [False, False, True, True, False]
@@ -42,7 +57,9 @@ def test_each_variant_ran_in_each_run(runs):
         assert sorted(run.groups) == INSTANCES
 
 
-def test_sdf_runs_read_each_variant(runs):
+@pytest.mark.parametrize("corner", built_corners())
+def test_sdf_runs_read_each_variant(studies, corner):
+    runs = studies(corner)
     written, swapped = runs[2], runs[3]
     assert written.sdf_in.name == "strobe_top.sdf" and written.sdf_in.parent.name == "odcw_sdf"
     assert swapped.sdf_in.parent.name == "sdf_swapped"
@@ -51,20 +68,26 @@ def test_sdf_runs_read_each_variant(runs):
         assert swapped.read_lines[instance] == written.read_lines[instance][::-1]
 
 
-def test_library_run_ran_each_variant(runs):
+@pytest.mark.parametrize("corner", built_corners())
+def test_library_run_ran_each_variant(studies, corner):
+    runs = studies(corner)
     for instance in INSTANCES:
         assert [width.cond for width in runs[0].groups[instance]] == ["check_read_start", "check_pgm_start"]
         assert runs[4].groups[instance] == runs[0].groups[instance][::-1]
 
 
-def test_setup_variant_has_a_width_check(runs):
+@pytest.mark.parametrize("corner", built_corners())
+def test_setup_variant_has_a_width_check(studies, corner):
+    runs = studies(corner)
     for run in runs:
         if run.sdf_in is None:
             check = run.checks["u_setup/STROBE"]
             assert check is not None and check.required > 0
 
 
-def test_report_names_every_variant(runs):
+@pytest.mark.parametrize("corner", built_corners())
+def test_report_names_every_variant(studies, corner):
+    runs = studies(corner)
     text = incident.render(runs, "python3 -m odcw.incident --report x.md", "3.1.0", "2026-01-01")
     for cell, _ in incident.VARIANTS:
         assert text.count(f"| {cell} |") == 6
@@ -73,15 +96,16 @@ def test_report_names_every_variant(runs):
 
 
 def test_main_fails_without_sta(tmp_path, capsys):
-    code = incident.main(["--lib", str(LIB), "--report", str(tmp_path / "r.md"), "--sta", str(tmp_path / "nokit-sta")])
+    code = incident.main(["--lib", str(COMMITTED), "--report", str(tmp_path / "r.md"), "--sta", str(tmp_path / "nokit-sta")])
     assert code == 1 and "is not on PATH" in capsys.readouterr().err
     assert not (tmp_path / "r.md").exists()
 
 
-def test_warning_of_opensta_fails(tmp_path):
+@pytest.mark.parametrize("corner", built_corners())
+def test_warning_of_opensta_fails(corner, tmp_path):
     """Negative control: OpenSTA warns on an unknown timing_type in the odcw library."""
     lib = tmp_path / "warned.lib"
-    lib.write_text(LIB.read_text().replace('"removal_rising"', '"nokit_rising"', 1))
+    lib.write_text(merged_library(corner).read_text().replace('"removal_rising"', '"nokit_rising"', 1))
     with pytest.raises(IncidentError, match=r"sta.out:\d+: OpenSTA reported: Warning"):
         incident.study(lib, tmp_path / "work")
 

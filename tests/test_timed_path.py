@@ -5,15 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from odcw import timedpath
-from odcw.config import Corner
+from conftest import built_corner, built_file, first_built_corner
+from odcw import config, timedpath
 from odcw.timedpath import Probe, Result, Row, TimedPathError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-BUILT = ROOT / "build" / "lib" / "odcw__tt_025C_1v80.lib"
 COMMITTED = ROOT / "lib" / "odcw__tt_025C_1v80.lib"
-TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+TT = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
 
 
 def recorded(name: str) -> str:
@@ -256,7 +255,7 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     for name, code in (("sta_tables", 0), ("sta_no_tables", 1)):
         monkeypatch.setattr(timedpath, "run_gate", lambda *args, name=name: result(sta_report(name)))
         report = tmp_path / f"{name}.md"
-        assert timedpath.main(["--corner", "tt_025C_1v80", "--lib", str(BUILT), "--report", str(report)]) == code
+        assert timedpath.main(["--corner", "tt_025C_1v80", "--lib", str(COMMITTED), "--report", str(report)]) == code
         assert "| ff3/Q | fall | RESET_B |" in report.read_text()
     monkeypatch.undo()
 
@@ -270,10 +269,16 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     assert code == 2 and "library not found" in capsys.readouterr().err and not report.exists()
 
 
+# The deck of three flops is long, so the gate runs here at the first built corner only. make
+# timed-path runs it at every corner of the build.
 @pytest.mark.spice
-def test_gate_runs_at_tt(tmp_path):
+@pytest.mark.parametrize("corner", first_built_corner())
+def test_gate_runs_at_first_built_corner(corner, tmp_path):
+    built_corner(corner)
+    lib = built_file(f"odcw__{corner}.lib")
+
     # a library without the delay tables fails here, never an expected failure
-    assert not timedpath.missing_delay_data(BUILT), f"{BUILT} lacks delay data: run `make all` first"
-    result = timedpath.run_gate("tt_025C_1v80", BUILT, tmp_path)
+    assert not timedpath.missing_delay_data(lib), f"{lib} lacks delay data: run `make all` first"
+    result = timedpath.run_gate(corner, lib, tmp_path)
     found = {(row.pin, row.edge) for row in result.rows if row.sta is not None and row.spice is not None}
     assert found == set(required())

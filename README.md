@@ -22,7 +22,7 @@ checks that the table separates passing from failing stimuli.
 | characterise | `odcw char` | build/lib/<corner>/<cell>.lib, with .json and .stats.json |
 | merge | `odcw merge` (`make lib`) | build/lib/odcw__<corner>.lib |
 | lint | `odcw lint-lib` (`make lint`) | one line a finding, exit 1 on any |
-| unseen-point gate | `odcw verify` | reports/verify-<corner>.md |
+| unseen-point gate | `odcw verify` | reports/verify-<corner>-<cell>.md |
 | random draw (a score) | `odcw draw` | survivors and a count, optionally a report |
 | SDF | `odcw sdf` (`make sdf`) | out.sdf, with OpenSTA's own out.opensta.sdf and out.slews.json beside it |
 | SDF audit | `odcw audit-sdf` | one line a finding, exit 1 on any |
@@ -99,7 +99,9 @@ tests/cases/strbcap_write_probe.sp is a second route to these widths: it bisects
 ngspice's own control language on four instances of the cell, and `python3
 tests/cases/strbcap_write_probe.py` runs it at the three corners, with a 20 ns STROBE pulse at RDEN
 and PGMEN low (the latch must hold) and the program-mode delays. At tt_025C_1v80 its widths agree with
-the library within 2.5 ps (tests/test_built_figures.py::test_strobe_widths_second_route).
+the library within 2.5 ps. tests/test_built_figures.py::test_strobe_widths_second_route runs it at
+the first built corner, hot_low_supply in both runs of the flow, where the program width differed by
+4.3 ps on 2026-12-20, within its bound of 6 ps.
 
 The Liberty writes `latch ("IQ","IQ_N")` with enable "STROBE&(RDEN|PGMEN)" and data_in D, the STROBE
 widths as two timing groups (one a mode, rise_constraint for the high and fall_constraint for the low
@@ -125,17 +127,79 @@ STROBE->Q of any corner: at hot_low_supply the program width is at most 8.16 ns 
 
 ## Set-up on a fresh machine
 
-The main job characterises the default cell set (cellset.yaml) at the default corners (tt_025C_1v80,
-hot_low_supply and cold_high_supply), then merges and verifies the libraries, writes and audits the
-SDF of tests/cases/strobe_top.v, runs the timed-path gate at every corner, and signs off. To run it, type:
+The main job is the full build. It characterises every cell of cellset.yaml at every corner of
+corners.yaml (hot_low_supply, tt_025C_1v80 and cold_high_supply), then merges, lints and verifies
+the libraries, writes and audits the SDF of tests/cases/strobe_top.v, runs the timed-path gate at
+every corner, and signs off with signoff/odcw.toml. To run it, type:
 
     python3 -m pip install -e ".[test]" && make all
 
-The tests use pytest. The ngspice tests read what `make all` built, so you run them after the main job:
+The tests use pytest. The ngspice tests read what the last build made, so you run them after it:
 
     python3 -m pip install -e ".[test]" && make test
 
-`.ci/run` runs both with an empty HOME and prints signoff/pending.
+`.ci/run` installs what these use, prints signoff/pending, checks lib/SOURCES against the tree, runs
+CI's sample of the flow (`make ci`) and then the test command, with an empty HOME.
+
+## The two runs of the flow
+
+The flow runs in two forms, which differ only in the corners they take:
+
+| run | command | builds | signed off by | run by |
+|---|---|---|---|---|
+| full build | `make all` | every cell at the three corners | signoff/odcw.toml | you, after a change under src/odcw, cells/ or the yaml files |
+| CI's sample | `make ci` | every cell at hot_low_supply | signoff/sample.toml | `.ci/run` |
+
+The sample is stated once in the Makefile (`SAMPLE_CORNERS`), and `RUN=sample` passes it to every
+step: `make ci` is `make flow RUN=sample`, and every `[[fault]]` of signoff/sample.toml builds and
+runs with `RUN=sample`, so CI neither builds nor reads another corner. hot_low_supply is the corner of
+the specification's own commands and the slowest one. `make sdf` writes the SDF on it in both runs.
+
+After a full build that ends `SIGNOFF PASS`, you run `make samples`. It copies the merged libraries
+to lib/ and writes lib/SOURCES, which holds the verdict of every full configuration, ngspice's
+version line and one sha256 a file of src/odcw, cells/, cellset.yaml, corners.yaml, the committed
+libraries and the kit files that the decks include. It refuses unless each full configuration's
+build/signoff/<name>/report.json says PASS and judged the very libraries it copies. CI starts with
+`make sources`, which names every file that differs from lib/SOURCES and then fails, and
+sample.toml's rebuilt check compares CI's fresh hot_low_supply library with the committed one. So
+after a change under src/odcw, cells/ or the yaml files you run `make all` and `make samples` before
+you commit. With a warm cache `make all` simulates nothing but signoff's own runs.
+
+Each cell-corner is one char target, its per-cell library, which is remade when a source changes,
+and one verify target. make runs them side by side with `-j JOBS` (nproc by default). A cell-corner
+gets JOBS divided by the number of cell-corners as its ngspice workers, at least one, and the
+remainder goes to the longest cell-corners, which start first. A verify target starts after its own
+char target, and the timed paths and signoff wait for every verify target, so no more than JOBS
+ngspice processes run at once. No deck depends on the worker count, as a deck holds at most 16
+points.
+
+### Run times
+
+The full build, `rm -rf build && make all` under `/usr/bin/time` on 2026-12-20 (commit 115d4f1, 8
+cores, a cold cache), took 20 min 39 s and ended `SIGNOFF PASS odcw`. Its char and verify targets
+ran from the first start to the last end in 968 s with 6221 CPU-s, 6.42 busy workers on average
+(`make bench`). signoff/odcw.toml took about 4 min after them, 219 s of it in the faults check. The
+target of 20 minutes is missed by 39 s, and the miss stands in signoff/pending
+(flow:full-build/8-cores). odcw_dfsr_1 at hot_low_supply bounds the build: it took 967 s for
+1564 CPU-s, 1.62 busy workers, because its 108 rounds of search run one after another and most of
+them hold one or two decks. The strobe cell's targets ended after 5 to 12 minutes.
+
+| cell | corner | CPU-s (char, delays, verify) | wall s | busy workers |
+|---|---|---|---|---|
+| odcw_dfsr_1 | hot_low_supply | 1563.8 | 967.3 | 1.62 |
+| odcw_dfsr_1 | tt_025C_1v80 | 1392.3 | 723.3 | 1.92 |
+| odcw_dfsr_1 | cold_high_supply | 1430.0 | 828.9 | 1.73 |
+| odcw_strbcap_1 | hot_low_supply | 691.1 | 701.0 | 0.99 |
+| odcw_strbcap_1 | tt_025C_1v80 | 624.4 | 589.1 | 1.06 |
+| odcw_strbcap_1 | cold_high_supply | 519.6 | 321.3 | 1.62 |
+
+The strobe cell's targets at hot_low_supply and tt_025C_1v80 kept about one worker busy (0.99 and
+1.06). Most of their time is one batch of 38 delay decks, and a batch takes only the slots that are
+free when it starts, which the flip-flop's targets held then. An earlier form of the Makefile gave each target a fixed share of the cores for
+its whole run (2, 2, 1, 1, 1 and 1 workers on 8 cores). It left three cores idle once the strobe
+cell's targets ended, and it was stopped after 16 minutes with odcw_dfsr_1 still running at two
+corners.
+
 
 ## Tools the project needs
 
@@ -146,7 +210,8 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
   Yosys maps a design onto it. `odcw sdf`
   and the incident study run `sta -no_init -exit` on the Tcl scripts in sta/.
 - `iverilog`, with which signoff's logic check simulates the Verilog models in cells/.
-- `signoff`, the project's sign-off command, run as `signoff run signoff/odcw.toml` (`make signoff`).
+- `signoff`, the project's sign-off command, run as `signoff run signoff/odcw.toml` (`make signoff`)
+  on the full build and as `signoff run signoff/sample.toml` on CI's sample.
   Its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
   that every failed item stands in signoff/pending, and it is not signed off.
 
@@ -155,6 +220,7 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
     odcw corners --kit sky130A --corners corners.yaml              # shipped corners; --json for scripts
     odcw char --cells cellset.yaml --corner hot_low_supply -j 2   # build/lib/<corner>/<cell>.lib, .json, .stats.json
     odcw verify --corner hot_low_supply -j 2 --report reports/verify-hot_low_supply.md   # the unseen-point gate
+    odcw verify --corner hot_low_supply --cell odcw_strbcap_1 --report reports/verify-hot_low_supply-odcw_strbcap_1.md
     odcw draw --corner tt_025C_1v80 --seed 7 --per-arc 4 -j 2    # off-grid points against the written tables
     odcw draw --corner tt_025C_1v80 --seed 0 --points tests/cases/review_draw_unsafe.yaml   # listed points
     odcw bench --corner tt_025C_1v80 --corner hot_low_supply      # counts of the last char and verify runs
@@ -171,11 +237,12 @@ The tests use pytest. The ngspice tests read what `make all` built, so you run t
     python3 -m odcw.timedpath --corner tt_025C_1v80 --lib build/lib/odcw__tt_025C_1v80.lib \
         --report reports/timed-path-tt_025C_1v80.md                              # exit 1 when a row misses
     python3 -m odcw.pending signoff/pending                       # prints the list, fails on a broken rule
+    python3 -m odcw.sources check lib/SOURCES --signoff signoff/odcw.toml   # exit 1, naming each file that differs
 
 `make char`, `make lib`, `make lint`, `make verify`, `make signoff` and `make bench` do the same for every corner of
-`CORNERS` (the three project corners by default) with `JOBS` ngspice processes (nproc by
-default). After a change of the libraries, you run `make samples` to copy the merged libraries to lib/,
-the committed samples that signoff's rebuilt check compares with a fresh build. CI never runs it.
+`CORNERS` (the three project corners by default, or the sample's with `RUN=sample`) with `JOBS`
+ngspice processes in all (nproc by default). `make samples` and `make sources` are described under
+The two runs of the flow. CI never runs `make samples`.
 `odcw calib` is not built yet. It exits 2 and stands in signoff/pending.
 
 `odcw char` fails on a missing or garbled cellset.yaml, corners.yaml or netlist, an unknown
@@ -259,7 +326,7 @@ every point, which is 0.5 ns after the end of the initial release of a width poi
 
 Because D holds the opposite level, a master that is open to D (CLK low) works against the set or
 reset, so an asynchronous width differs between the two clock levels. At tt_025C_1v80 and 10 ps slew,
-a 300 ps RESET_B pulse resets the flip-flop with CLK low only
+a 480 ps RESET_B pulse resets the flip-flop (with junctions and wiring) with CLK low only
 (tests/test_built_figures.py::test_reset_width_differs_by_clock_level, doc/design_review.rst row 2R-4).
 
 A latch has no set or reset, so a point of odcw_strbcap_1 stores its first level through the open
@@ -578,8 +645,8 @@ built yet. Each row holds a key (NAME:CHECK[:ITEM]) and a reason. `python3 -m od
 signoff/pending` prints the list and fails (exit 1) in any of these cases:
 
 - A row has no reason, its key is not NAME:CHECK[:ITEM], or its key stands twice.
-- A row of a signoff configuration (NAME odcw or calib) names an accuracy check, which is arcs (delay,
-  slew and constraints against ngspice) or reference (the kit median).
+- A row names an accuracy check, which is arcs (delay, slew and constraints against ngspice) or
+  reference (the kit median), under any configuration's name (odcw, sample, calib or another).
 - A row names the verify gate or the timed-path gate, except a `plan:` row. These gates fail CI when
   they are missed and never stand on the list.
 - A `plan:` row, which stands for a part not built yet, has a reason that does not start with
@@ -748,7 +815,8 @@ because lib/ still held the samples of an earlier build of the strobe cell; `mak
 signoff` then ended `SIGNOFF PASS odcw`. Values in ps at the smallest index transitions (10 ps). The
 full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
 lib/odcw__cold_high_supply.lib, the committed samples of that run. The tables of odcw_dfsr_1 are the
-same as in the run before, as none of its decks changed.
+same as in the run before, as none of its decks changed. The cold `make all` of commit 115d4f1 (Run
+times) wrote the same three libraries byte for byte, and its unseen-point gate met the same counts.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
@@ -963,7 +1031,8 @@ On the width tables the large errors lie in the interval that holds the kink, wh
 width meets slew/0.6, and the interpolation there is too wide (pessimistic). On the 2-D tables the
 error is largest in the first interval of the CLK slew (10 to 500 ps), where the limit bends most.
 
-Unseen-point gate, same run (`odcw verify --corner C -j 8 --report reports/verify-C.md`): 523 of 523
+Unseen-point gate, same run (`odcw verify --corner C --cell X --report reports/verify-C-X.md`, one
+make target a cell-corner): 523 of 523
 points met at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at hot_low_supply (342 and
 276) and 515 of 515 at cold_high_supply (284 and 231; the table left out is not gated) for odcw_dfsr_1,
 and 58 of 58 (22 and 36), 55 of 55 (21 and 34) and 64 of 64 (24 and 40) for odcw_strbcap_1, whose
@@ -1049,26 +1118,28 @@ after one model load.
 
 ### Sign-off
 
-Sign-off, same run, after `make samples`: `signoff run signoff/odcw.toml` ended `SIGNOFF PASS odcw`.
-The checks lock (2 of 2), rebuilt (3 of 3), liberty (32 of 32), arcs (449 of 449), logic (24 of 24)
-and faults (3 of 3) passed. A later `make signoff` on the same build, with the sdf_cond fault added,
-ended `SIGNOFF PASS odcw` with faults 4 of 4. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and
-the liberty check notes that the strobe cell has no setup or hold of D yet (plan:tables/odcw_strbcap_1
-in signoff/pending). The arcs items include the delay, transition and capacitance tables and the setup, hold,
-recovery and removal tables ("works at its value, disturbed 30% short") at every corner. reference is
-N/A because the kit ships no Liberty of the own cells at any of the three corners. signoff's arcs
-check does not simulate min_pulse_width entries, so the written widths are checked by the
-unseen-point gate and the project's tests only.
+Sign-off of the full build, the cold `make all` of 2026-12-20 (see Run times): `signoff run
+signoff/odcw.toml` ended `SIGNOFF PASS odcw`. The checks lock (2 of 2), rebuilt (3 of 3), liberty
+(32 of 32), arcs (449 of 449), logic (24 of 24) and faults (5 of 5) passed. The logic check ran
+odcw_strbcap_1 with its `legal` and `step_ns`, and the liberty check notes that the strobe cell has
+no setup or hold of D yet (plan:tables/odcw_strbcap_1 in signoff/pending) and that the hold of a
+rising D of odcw_dfsr_1 is left out at cold_high_supply. The arcs items include the delay,
+transition and capacitance tables, the setup, hold, recovery and removal tables and the timing-group
+widths ("works at its value, disturbed 30% short") at every corner. Its note "entry types that are
+not simulated: min_pulse_width" names the pin-level groups, which the unseen-point gate and the
+project's tests check. reference is N/A because the kit ships no Liberty of the own cells at any of
+the three corners.
 
-The planted fault tests/faults/recovery_removal_swap.patch (recovery and removal swapped in the
-written Liberty) fails signoff's arcs check, as it must. The second fault,
-tests/faults/sdf_merge.patch, makes `odcw sdf` write the bounding pair on every WIDTH line of a pin
-and edge, and its command `make sdf` then exits 2 and prints the merge fingerprint. The third,
-tests/faults/strobe_high_low_swap.patch, makes the Liberty writer swap the STROBE high and low widths
-of odcw_strbcap_1, in the timing groups and so in the pin-level groups. signoff's arcs check cannot
-see it, as it simulates no min_pulse_width, so the fault runs `make verify`, whose written-library
-check stops with "the written Liberty differs from the record". The arcs part stands in
-signoff/pending as fault:strobe-high-low-swap/arcs, a tool row (doc/design_review.rst, F48).
+The planted faults, each a patch on a copy of the project:
+
+| fault | what it plants | caught by |
+|---|---|---|
+| tests/faults/recovery_removal_swap.patch | recovery and removal swapped in the written Liberty | arcs (removal of RESET_B at tt_025C_1v80: the cell still fails at -304.6 ps where the table gives -329.9 ps) |
+| tests/faults/sdf_merge.patch | `odcw sdf` writes the bounding pair on every WIDTH line of a pin and edge | `make sdf`, which exits 2 and prints the merge fingerprint |
+| tests/faults/strobe_high_low_swap.patch | the STROBE high and low widths of odcw_strbcap_1 swapped, in the timing groups and so in the pin-level groups | arcs (program-mode high width at tt_025C_1v80: 16.67 ps in the table, the cell still fails at 171.8 ps), and `make verify`, whose written-library check stops with "the written Liberty differs from the record" |
+| tests/faults/sdf_cond_swap.patch | the sdf_cond of the strobe cell's two modes swapped | `make lint`, "differs from its when" |
+
+signoff/sample.toml plants the same faults in CI's sample, each build and command with `RUN=sample`.
 
 ## Layout
 
@@ -1082,15 +1153,17 @@ signoff/pending as fault:strobe-high-low-swap/arcs, a tool row (doc/design_revie
                               table, liberty/, sdf/ (lark grammar, reader, checks, writer, audit,
                               netlist), incident (the OpenSTA study), timedpath (the timed-path gate),
                               geometry (junction rule and wiring), movement (first entries of two libraries),
-                              logic (Liberty expressions: `when`, latch enable, `legal`)
+                              logic (Liberty expressions: `when`, latch enable, `legal`), jobserver (make's job
+                              slots), sources (lib/SOURCES)
     sta/                      Tcl for OpenSTA: write_sdf.tcl (odcw sdf), strobe_case.tcl (the study),
                               timed_path.tcl (the timed-path gate)
-    signoff/                  odcw.toml, kitgeometry.toml (extracts the kit's dfrtp_1), pending, and the locked
-                              limits files odcw.limits.toml and calib.limits.toml (the calibration library, not built yet)
+    signoff/                  odcw.toml (the full build), sample.toml (CI's sample), kitgeometry.toml (extracts the
+                              kit's dfrtp_1), pending, and the locked limits files odcw.limits.toml, sample.limits.toml
+                              and calib.limits.toml (the calibration library, not built yet)
     tests/                    pytest tests, with their inputs in tests/cases (strbcap_write_probe.sp and .py: the
                               strobe cell's width probe), files taken from elsewhere in tests/fixtures and
                               planted bugs in tests/faults
-    reports/                  verify, draw and timed-path reports, the geometry check and movement, the corners
+    reports/                  verify (one a corner and cell), draw and timed-path reports, the geometry check and movement, the corners
                               table and the incident study, each naming its command and date
-    lib/                      committed samples of the merged library of each built corner (written by make lib, copied by make samples)
+    lib/                      committed samples of the merged library of each corner and lib/SOURCES (make samples)
     doc/design_review.rst     findings of the reviews of the design, each with its test or run

@@ -1,6 +1,6 @@
 # verify: tt_025C_1v80
 
-Made by `odcw verify --corner tt_025C_1v80 -j 8 --report reports/verify-tt_025C_1v80.md` on 2026-12-20 (tt, 1.8 V, 25 C).
+Made by `odcw verify --corner tt_025C_1v80 --cell odcw_dfsr_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_dfsr_1.md` on 2026-12-20 (tt, 1.8 V, 25 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-523 points, 523 met, 0 missed. Runs: 1194 transient runs, 1 from cache, 80 decks, 206.1 CPU-s.
+523 points, 523 met, 0 missed. Runs: 1194 transient runs, 1 from cache, 80 decks, 238.5 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -29,15 +29,4 @@ must-pass side only, as no narrower full-swing pulse exists.
 | setup_fall/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -26.6 | 69/69 | 30/30 | 20/20 |
 | hold_rise/D | 5 x 6 | met after 2 passes, 5 points added | 14/16, +18.2 | 69/69 | 30/30 | 20/20 |
 | hold_fall/D | 5 x 6 | met after 2 passes, 5 points added | 11/16, +16.7 | 69/69 | 30/30 | 20/20 |
-
-## odcw_strbcap_1
-
-58 points, 58 met, 0 missed. Runs: 164 transient runs, 0 from cache, 11 decks, 43.6 CPU-s.
-
-| arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
-|---|---|---|---|---|---|---|
-| enable_pulse_high/STROBE/strobe_rd | 7 | met after 1 pass, 3 points added | 2/4, -11.6 | 6/6 | 7/7 | 12/12 |
-| enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
-| enable_pulse_high/STROBE/strobe_pgm | 7 | met after 2 passes, 2 points added | 1/4, -17.0 | 6/6 | 7/7 | 12/12 |
-| enable_pulse_low/STROBE/strobe_pgm | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 

@@ -1,6 +1,6 @@
 # verify: hot_low_supply
 
-Made by `odcw verify --corner hot_low_supply -j 8 --report reports/verify-hot_low_supply.md` on 2026-12-20 (ss, 1.6 V, 125 C).
+Made by `odcw verify --corner hot_low_supply --cell odcw_dfsr_1 -j 8 --report reports/verify-hot_low_supply-odcw_dfsr_1.md` on 2026-12-20 (ss, 1.6 V, 125 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-618 points, 618 met, 0 missed. Runs: 1412 transient runs, 1 from cache, 92 decks, 257.0 CPU-s.
+618 points, 618 met, 0 missed. Runs: 1412 transient runs, 1 from cache, 92 decks, 325.6 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -29,15 +29,4 @@ must-pass side only, as no narrower full-swing pulse exists.
 | setup_fall/D | 7 x 5 | met after 2 passes, 6 points added | 12/16, -19.5 | 82/82 | 35/35 | 24/24 |
 | hold_rise/D | 7 x 6 | met after 2 passes, 7 points added | 14/16, +21.2 | 101/101 | 42/42 | 30/30 |
 | hold_fall/D | 5 x 6 | met after 2 passes, 5 points added | 12/16, -16.5 | 69/69 | 30/30 | 20/20 |
-
-## odcw_strbcap_1
-
-55 points, 55 met, 0 missed. Runs: 158 transient runs, 0 from cache, 10 decks, 59.8 CPU-s.
-
-| arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
-|---|---|---|---|---|---|---|
-| enable_pulse_high/STROBE/strobe_rd | 7 | met after 1 pass, 3 points added | 2/4, -91.0 | 6/6 | 7/7 | 12/12 |
-| enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
-| enable_pulse_high/STROBE/strobe_pgm | 6 | met after 1 pass, 1 point added | 1/4, -16.5 | 5/5 | 6/6 | 10/10 |
-| enable_pulse_low/STROBE/strobe_pgm | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 

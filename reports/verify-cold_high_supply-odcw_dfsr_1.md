@@ -1,6 +1,6 @@
 # verify: cold_high_supply
 
-Made by `odcw verify --corner cold_high_supply -j 8 --report reports/verify-cold_high_supply.md` on 2026-12-20 (ff, 1.98 V, -40 C).
+Made by `odcw verify --corner cold_high_supply --cell odcw_dfsr_1 -j 8 --report reports/verify-cold_high_supply-odcw_dfsr_1.md` on 2026-12-20 (ff, 1.98 V, -40 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-515 points, 515 met, 0 missed. Runs: 1164 transient runs, 0 from cache, 80 decks, 213.1 CPU-s.
+515 points, 515 met, 0 missed. Runs: 1164 transient runs, 0 from cache, 80 decks, 279.3 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -29,15 +29,4 @@ must-pass side only, as no narrower full-swing pulse exists.
 | setup_fall/D | 7 x 5 | met after 3 passes, 6 points added | 14/16, -28.0 | 82/82 | 35/35 | 24/24 |
 | hold_rise/D | 3 x 3 | **missed** after 0 passes: left out of the library (80.3 ps passes and 91.3 ps fails at [0.5, 1.0] ns) | 0/0 | 0/0 | n/a | n/a |
 | hold_fall/D | 6 x 6 | met after 2 passes, 6 points added | 11/16, +18.6 | 85/85 | 36/36 | 25/25 |
-
-## odcw_strbcap_1
-
-64 points, 64 met, 0 missed. Runs: 176 transient runs, 0 from cache, 11 decks, 60.3 CPU-s.
-
-| arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
-|---|---|---|---|---|---|---|
-| enable_pulse_high/STROBE/strobe_rd | 7 | met after 1 pass, 3 points added | 2/4, -33.7 | 6/6 | 7/7 | 12/12 |
-| enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
-| enable_pulse_high/STROBE/strobe_pgm | 9 | met after 1 pass, 4 points added | 2/5, -435.2 | 8/8 | 9/9 | 16/16 |
-| enable_pulse_low/STROBE/strobe_pgm | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 

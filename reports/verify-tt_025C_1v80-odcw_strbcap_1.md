@@ -1,0 +1,24 @@
+# verify: tt_025C_1v80
+
+Made by `odcw verify --corner tt_025C_1v80 --cell odcw_strbcap_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_strbcap_1.md` on 2026-12-20 (tt, 1.8 V, 25 C).
+
+Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
+fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
+at times absent from the search's probe log.
+Gate between entries: the same two runs at the table's own interpolation V, at slews never
+simulated before (the quarter points of every interval of a pulse table, the centre of every
+cell of a recovery or removal table).
+A pulse point whose V - (res + 5 ps) is narrower than its full-swing floor (slew/0.6) runs the
+must-pass side only, as no narrower full-swing pulse exists.
+
+## odcw_strbcap_1
+
+58 points, 58 met, 0 missed. Runs: 164 transient runs, 0 from cache, 11 decks, 59.3 CPU-s.
+
+| arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
+|---|---|---|---|---|---|---|
+| enable_pulse_high/STROBE/strobe_rd | 7 | met after 1 pass, 3 points added | 2/4, -11.6 | 6/6 | 7/7 | 12/12 |
+| enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
+| enable_pulse_high/STROBE/strobe_pgm | 7 | met after 2 passes, 2 points added | 1/4, -17.0 | 6/6 | 7/7 | 12/12 |
+| enable_pulse_low/STROBE/strobe_pgm | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
+
