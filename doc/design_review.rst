@@ -794,3 +794,17 @@ design, add its rows here.
      - The guard refuses an arcs or reference row under any configuration's name.
      - ``tests/test_pending.py::test_accuracy_checks_fail`` (``sample:arcs:...``,
        ``calib-sample:reference:...``, ``*:arcs`` and others)
+   * - F53
+     - The first clean-clone run of ``.ci/run`` on the sample ended ``SIGNOFF FAIL sample`` on the
+       liberty check: it holds every specify delay of the Verilog models (min, typ and max alike) to
+       the range of the tables of the configuration's own corners, and sample.toml names
+       hot_low_supply only. The models carry values for all three corners (CLK => Q of odcw_dfsr_1
+       0.5 ns against 0.5387 to 2.764 ns at hot_low_supply; min:typ:max on the strobe cell's program
+       paths, F47).
+     - medium
+     - Not a fault of the models, and they are not changed for the sample. The two specify items
+       stand in signoff/pending as sample:liberty:<cell>/specify rows (tool), so the sample ends
+       ``SIGNOFF OPEN sample``, which CI accepts as no accuracy check stands open. signoff/odcw.toml
+       judges the same values against all three corners, and its PASS, which lib/SOURCES holds and
+       ``make sources`` checks, stands in.
+     - Run: ``.ci/run`` on a clean clone of 6bd9f91 (failed), then on the commit after it

@@ -1140,6 +1140,11 @@ The planted faults, each a patch on a copy of the project:
 | tests/faults/sdf_cond_swap.patch | the sdf_cond of the strobe cell's two modes swapped | `make lint`, "differs from its when" |
 
 signoff/sample.toml plants the same faults in CI's sample, each build and command with `RUN=sample`.
+The sample ends `SIGNOFF OPEN sample`, not PASS. signoff's liberty check holds every specify delay
+of the Verilog models (min, typ and max alike) to the tables of the configuration's own corners, and
+the models carry values for all three corners, so the fast-corner values lie below hot_low_supply's
+tables. The two specify items stand in signoff/pending as tool rows, and the full build's PASS, which
+judges them against all three corners and which lib/SOURCES holds, stands in.
 
 ## Layout
 
