@@ -786,7 +786,7 @@ design, add its rows here.
        target.
      - ``tests/test_jobserver.py`` (slots taken and given back, after an error too, two recipes of
        ``make -j3`` sharing three slots), ``tests/test_makefile.py::test_each_target_is_capped_at_the_cores``,
-       ``::test_longest_cell_corner_starts_first``; run: the cold ``make all`` of 2026-12-20 (README, Run times)
+       ``::test_longest_cell_corner_starts_first``; runs: the cold ``make all`` of 2026-12-20 (20 min 39 s on 8 cores) and ``.ci/run`` on a clean clone of 4266e76 pinned to 2 cores (27 min 16 s), README, Run times
    * - Q5
      - The pending guard refused accuracy rows only under the names odcw and calib, so a
        ``sample:arcs:...`` row passed it and signoff would end OPEN, which CI accepts.
@@ -807,4 +807,4 @@ design, add its rows here.
        ``SIGNOFF OPEN sample``, which CI accepts as no accuracy check stands open. signoff/odcw.toml
        judges the same values against all three corners, and its PASS, which lib/SOURCES holds and
        ``make sources`` checks, stands in.
-     - Run: ``.ci/run`` on a clean clone of 6bd9f91 (failed), then on the commit after it
+     - Runs: ``.ci/run`` on a clean clone of 6bd9f91 (failed on it), then of 4266e76 (passed, ``SIGNOFF OPEN sample``)

@@ -200,6 +200,23 @@ its whole run (2, 2, 1, 1, 1 and 1 workers on 8 cores). It left three cores idle
 cell's targets ended, and it was stopped after 16 minutes with odcw_dfsr_1 still running at two
 corners.
 
+CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 4266e76 on
+2026-12-20 (2 cores, a cold cache), passed in 27 min 16 s. `make ci` ended `SIGNOFF OPEN sample`
+with only the two specify rows open (see Sign-off), and the tests gave 937 passed and 1 xfailed (the
+listed miss).
+
+| step | s |
+|---|---|
+| install | 10 |
+| pending list | 0 |
+| lib/SOURCES | 1 |
+| `make ci` (char and verify 1189, then lint, SDF, timed path and signoff/sample.toml) | 1383 |
+| `make bench RUN=sample` | 1 |
+| `make test` | 240 |
+
+Its char and verify took 2190 CPU-s, 1.84 busy workers on average: odcw_dfsr_1 1491.0 CPU-s in
+1188.1 s and odcw_strbcap_1 698.8 CPU-s in 710.1 s.
+
 
 ## Tools the project needs
 
