@@ -60,8 +60,27 @@ def test_outside_make_the_count_is_as_given():
         assert busy == 4
 
 
-def test_missing_fifo_is_no_jobserver(tmp_path):
-    assert jobserver.JobServer.from_environment({"MAKEFLAGS": f"--jobserver-auth=fifo:{tmp_path / 'nokit'}"}) is None
+def test_unusable_jobserver_lends_no_slot(tmp_path):
+    # make names a jobserver that this process cannot open: only the recipe's own slot
+    for flags in (f"--jobserver-auth=fifo:{tmp_path / 'nokit'}", "--jobserver-auth=987,988"):
+        server = jobserver.JobServer.from_environment({"MAKEFLAGS": flags})
+        assert server is not None
+        with jobserver.workers(server, 8) as busy:
+            assert busy == 1
+
+
+def test_inherited_pipe_stays_blocking_for_make():
+    read_fd, write_fd = os.pipe()
+    try:
+        os.write(write_fd, b"++")
+        server = jobserver.JobServer.from_environment({"MAKEFLAGS": f"-j3 --jobserver-auth={read_fd},{write_fd}"})
+        with jobserver.workers(server, 8) as busy:
+            assert busy == 3
+        assert os.get_blocking(read_fd)
+        assert free_slots(server) == 2
+    finally:
+        os.close(read_fd)
+        os.close(write_fd)
 
 
 def test_two_recipes_share_make_slots(tmp_path):
