@@ -808,3 +808,13 @@ design, add its rows here.
        judges the same values against all three corners, and its PASS, which lib/SOURCES holds and
        ``make sources`` checks, stands in.
      - Runs: ``.ci/run`` on a clean clone of 6bd9f91 (failed on it), then of 4266e76 (passed, ``SIGNOFF OPEN sample``)
+   * - F54
+     - The jobserver client set O_NONBLOCK on a pipe descriptor inherited from an older make, which
+       changes make's own reads of that pipe, and a jobserver that make named but this process could
+       not open counted as no make at all, so each target side by side would have run JOBS workers.
+     - medium
+     - An inherited pipe is opened anew through /proc/self/fd, and a jobserver that cannot be opened
+       lends no slot, so such a target runs one worker. make 4.4 on this machine passes a FIFO, which
+       neither case touches.
+     - ``tests/test_jobserver.py::test_inherited_pipe_stays_blocking_for_make``,
+       ``::test_unusable_jobserver_lends_no_slot``
