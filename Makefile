@@ -22,12 +22,21 @@ SIGNOFF ?= signoff/odcw.toml
 # configurations of the full build, whose verdicts lib/SOURCES holds; CI checks it against the tree
 FULL_SIGNOFF = signoff/odcw.toml
 
-# CI's fixed sample, stated once: RUN=sample sets it for every step and every [[fault]] of sample.toml
+# CI's fixed sample, stated once: RUN=sample sets it for every step and every [[fault]] of sample.toml.
+# The strobe cell's setup and hold tables cost about 4,900 CPU-s at hot_low_supply, over CI's time on
+# two cores, so the sample leaves them out (CELL:CLASS); the full build's PASS in lib/SOURCES stands in.
 SAMPLE_CORNERS = hot_low_supply
+SAMPLE_LEAVE_OUT = odcw_strbcap_1:setup odcw_strbcap_1:hold
+LEAVE_OUT ?=
+LIB_GENERATOR = make lib
 ifeq ($(RUN),sample)
 override CORNERS := $(SAMPLE_CORNERS)
 override SIGNOFF := signoff/sample.toml
+override LEAVE_OUT := $(SAMPLE_LEAVE_OUT)
+override LIB_GENERATOR := make lib RUN=sample
 endif
+# --leave-out flags of one cell
+leave_flags = $(foreach x,$(filter $(1):%,$(2)),--leave-out $(lastword $(subst :, ,$(x))))
 SDF_CORNER = hot_low_supply
 
 # the tree's own source, also in a copy of the project (signoff plants faults in one)
@@ -46,7 +55,7 @@ VERIFY_TARGETS := $(addprefix verify/,$(CELL_CORNERS))
 MERGED := $(foreach corner,$(CORNERS),build/lib/odcw__$(corner).lib)
 TIMED_TARGETS := $(addprefix timed-path/,$(CORNERS))
 
-.PHONY: all ci flow char lib lint verify sdf signoff sources bench corners samples netlists test clean incident timed-path \
+.PHONY: all ci flow char lib lint verify sdf signoff sources bench corners samples netlists test clean incident timed-path FORCE \
         $(VERIFY_TARGETS) $(TIMED_TARGETS)
 
 all: flow
@@ -61,19 +70,25 @@ char: $(CHAR_FILES)
 verify: $(VERIFY_TARGETS)
 timed-path: $(TIMED_TARGETS)
 
-# characterise and verify one cell-corner: cell, corner
+# characterise and verify one cell-corner: cell, corner. The .leave file holds the classes left
+# out and changes only when they do, so a switch between the two runs characterises again.
 define cell_corner
-build/lib/$(2)/$(1).lib: $(DEPENDS) cells/$(1).spice
-	$$(ODCW) char --corner $(2) --cell $(1) -j $(JOBS)
+build/lib/$(2)/$(1).leave: FORCE
+	@mkdir -p $$(@D); echo '$(call leave_flags,$(1),$(LEAVE_OUT))' > $$@.new; \
+	  cmp -s $$@.new $$@ && rm $$@.new || mv $$@.new $$@
+
+build/lib/$(2)/$(1).lib: $(DEPENDS) cells/$(1).spice build/lib/$(2)/$(1).leave
+	$$(ODCW) char --corner $(2) --cell $(1) -j $(JOBS) $(call leave_flags,$(1),$(LEAVE_OUT))
 
 verify/$(1)/$(2): build/lib/$(2)/$(1).lib
-	$$(ODCW) verify --corner $(2) --cell $(1) -j $(JOBS) --report reports/verify-$(2)-$(1).md
+	$$(ODCW) verify --corner $(2) --cell $(1) -j $(JOBS) --report reports/verify-$(2)-$(1).md \
+	  $(call leave_flags,$(1),$(LEAVE_OUT))
 endef
 $(foreach cc,$(CELL_CORNERS),$(eval $(call cell_corner,$(firstword $(subst /, ,$(cc))),$(lastword $(subst /, ,$(cc))))))
 
 # merge each corner's per-cell libraries; build/lib/corners names the corners built, for the tests
 $(MERGED): build/lib/odcw__%.lib: $(foreach cell,$(CELLS),build/lib/%/$(cell).lib)
-	$(ODCW) merge $@ $^ --library odcw__$* --generator "make lib"
+	$(ODCW) merge $@ $^ --library odcw__$* --generator "$(LIB_GENERATOR)"
 
 lib: $(MERGED)
 	@echo $(CORNERS) | tr ' ' '\n' > build/lib/corners
@@ -119,8 +134,14 @@ corners:
 # lib/SOURCES against the tree, and signoff's rebuilt check compares lib/ with a fresh build
 samples:
 	@test "$(RUN)" != sample || { echo "make samples: the samples come from the full build (make all), not RUN=sample"; exit 1; }
+	@for c in $(SAMPLE_CORNERS); do for cell in $(CELLS); do \
+	  $(ODCW) lib-subset --corner $$c --cell $$cell --out build/lib/sample/$$c/$$cell.lib \
+	    $$(echo '$(SAMPLE_LEAVE_OUT)' | tr ' ' '\n' | sed -n "s/^$$cell:/--leave-out /p") || exit 1; done; \
+	  $(ODCW) merge build/lib/sample/odcw__$$c.lib $(foreach cell,$(CELLS),build/lib/sample/$$c/$(cell).lib) \
+	    --library odcw__$$c --generator "make lib RUN=sample" || exit 1; done
 	$(PYTHON) -m odcw.sources write lib/SOURCES $(foreach f,$(FULL_SIGNOFF),--signoff $(f)) \
-	  $(foreach c,$(FULL_CORNERS),--lib build/lib/odcw__$(c).lib)
+	  $(foreach c,$(FULL_CORNERS),--lib build/lib/odcw__$(c).lib) \
+	  $(foreach c,$(SAMPLE_CORNERS),--sample build/lib/sample/odcw__$(c).lib)
 
 # run by you after a change of a schematic, never by CI: a test compares cells/ with the generator's output
 netlists:

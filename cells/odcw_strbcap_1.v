@@ -12,12 +12,14 @@ module odcw_strbcap_1 (STROBE, D, RDEN, PGMEN, Q, Q_N);
   reg notifier;
 
   // named conditions: sdf_cond of the Liberty groups
-  wire strobe_rd = RDEN & !PGMEN;           // STROBE width and STROBE->Q, when "RDEN&!PGMEN"
-  wire strobe_pgm = !RDEN & PGMEN;          // STROBE width and STROBE->Q, when "!RDEN&PGMEN"
-  wire rden_open = STROBE & !PGMEN;         // RDEN->Q, when "STROBE&!PGMEN"
-  wire pgmen_open = STROBE & !RDEN;         // PGMEN->Q, when "STROBE&!RDEN"
+  wire strobe_rd = RDEN & !PGMEN;           // STROBE width, STROBE->Q and D against STROBE, when "RDEN&!PGMEN"
+  wire strobe_pgm = !RDEN & PGMEN;          // STROBE width, STROBE->Q and D against STROBE, when "!RDEN&PGMEN"
+  wire rden_open = STROBE & !PGMEN;         // RDEN->Q and D against RDEN, when "STROBE&!PGMEN"
+  wire pgmen_open = STROBE & !RDEN;         // PGMEN->Q and D against PGMEN, when "STROBE&!RDEN"
   wire d_rd = STROBE & RDEN & !PGMEN;       // D->Q, when "STROBE&RDEN&!PGMEN"
   wire d_pgm = STROBE & !RDEN & PGMEN;      // D->Q, when "STROBE&!RDEN&PGMEN"
+  wire pgmen_low = !PGMEN;                  // RDEN against STROBE, when "!PGMEN"
+  wire rden_low = !RDEN;                    // PGMEN against STROBE, when "!RDEN"
 
   always @(STROBE or RDEN or PGMEN or D)
     if (STROBE && (RDEN || PGMEN)) iq = D;
@@ -45,6 +47,21 @@ module odcw_strbcap_1 (STROBE, D, RDEN, PGMEN, Q, Q_N);
     $width(negedge STROBE &&& strobe_rd, 0, 0, notifier);
     $width(posedge STROBE &&& strobe_pgm, 0, 0, notifier);
     $width(negedge STROBE &&& strobe_pgm, 0, 0, notifier);
+
+    // D against each closing edge, and each mode pin against STROBE; a limit that no one value
+    // keeps inside every corner's table is min:typ:max (cold_high_supply, tt_025C_1v80, hot_low_supply)
+    $setuphold(negedge STROBE &&& strobe_rd, posedge D &&& strobe_rd, -0.186, 0.217, notifier);
+    $setuphold(negedge STROBE &&& strobe_rd, negedge D &&& strobe_rd, 0.284, -0.052, notifier);
+    $setuphold(negedge STROBE &&& strobe_pgm, posedge D &&& strobe_pgm, 1.114:2.057:3.872, -0.893:-1.697:-3.265, notifier);
+    $setuphold(negedge STROBE &&& strobe_pgm, negedge D &&& strobe_pgm, 2.311:4.343:8.745, -1.49:-2.862:-5.642, notifier);
+    $setuphold(negedge RDEN &&& rden_open, posedge D &&& rden_open, -0.204, 0.236, notifier);
+    $setuphold(negedge RDEN &&& rden_open, negedge D &&& rden_open, 0.251, -0.031, notifier);
+    $setuphold(negedge PGMEN &&& pgmen_open, posedge D &&& pgmen_open, 1.092:2.028:3.837, -0.871:-1.669:-3.231, notifier);
+    $setuphold(negedge PGMEN &&& pgmen_open, negedge D &&& pgmen_open, 2.295:4.319:8.714, -1.477:-2.844:-5.618, notifier);
+    $hold(posedge STROBE &&& pgmen_low, negedge RDEN &&& pgmen_low, 0.138:0.259:0.461, notifier);
+    $setup(posedge RDEN &&& pgmen_low, negedge STROBE &&& pgmen_low, 0.14:0.283:0.501, notifier);
+    $hold(posedge STROBE &&& rden_low, negedge PGMEN &&& rden_low, 1.941:3.809:7.898, notifier);
+    $setup(posedge PGMEN &&& rden_low, negedge STROBE &&& rden_low, 1.952:3.823:7.904, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -135,7 +135,9 @@ design, add its rows here.
      - Not built yet (``plan:cell/odcw_strbcap_1``). The program path is sized for 2 to 10 ns
        widths, and each template is budgeted by its span. Resolution is set per arc class
        (``resolution_ps`` in cellset.yaml).
-     - No test yet. The strobe cell's bench run would hold it (``plan:tables/odcw_strbcap_1``).
+     - Run: ``make bench`` after ``make all`` of 2026-12-20 (README, Cost). A program-mode point of the
+       strobe cell spans up to about 30 ns, and odcw_strbcap_1 ran 13865 to 18121 transient runs and
+       105603 to 147768 simulated ns a corner with its setup and hold tables (limits 20000 and 170000).
    * - B5
      - Model loads were left out of the budget. 469 decks at 10 s take 78 minutes alone, and CI
        would overrun 120 minutes on 2 cores.
@@ -152,11 +154,13 @@ design, add its rows here.
      - high
      - d_ref runs from the event of each reference point (``t_watch``): the CLK edge of a flip-flop,
        and for a latch the data event. The reference event stands two bracket widths away (3 ns at
-       the present brackets). No latch is characterised yet (``plan:cell/odcw_strbcap_1``,
-       ``plan:calib/sky130_fd_sc_hd__dlxtp_1``, ``plan:calib/sky130_fd_sc_hd__dlrtp_4``), so only a
-       recorded latch waveform holds it.
+       the present brackets, 32 ns for the program-mode setup of the strobe latch). The strobe
+       latch's setup of D against its three closing edges takes D->Q from the D edge, keyed by D's
+       transition. The kit latches are not characterised yet
+       (``plan:calib/sky130_fd_sc_hd__dlxtp_1``, ``plan:calib/sky130_fd_sc_hd__dlrtp_4``).
      - ``tests/test_criteria.py::test_reference_from_the_data_event_of_a_latch``,
-       ``::test_reference_points_move_the_event_two_bracket_widths``
+       ``::test_reference_points_move_the_event_two_bracket_widths``,
+       ``tests/test_latch_setup_hold.py``, ``tests/test_latch_setup_second.py``
    * - C2
      - The hold rule "never more than 10% from the old rail" fails every probe where Q is written
        0->1 at the edge, so every hold entry widens out to an error. A first build of the new rule
@@ -205,10 +209,11 @@ design, add its rows here.
      - Mode-pin setup to STROBE rise in an ff clocked on !STROBE. Nothing stores at STROBE rise, so
        signoff finds no race and the own bench's ``lo`` never fails.
      - high
-     - Not built yet (``plan:tables/odcw_strbcap_1``). Each mode pin gets hold against STROBE rise
-       and setup against STROBE fall per mode. D gets setup/hold against each closing edge (STROBE,
-       RDEN and PGMEN fall).
-     - No test yet. The strobe cell's setup/hold tables would hold it.
+     - Each mode pin gets hold against STROBE rise and setup against STROBE fall in its mode
+       (F56). D gets setup and hold against each closing edge (STROBE fall per mode, RDEN and PGMEN
+       fall).
+     - Run: ``signoff run signoff/odcw.toml`` of 2026-12-20, whose arcs check simulates each of these
+       groups at every corner (README, Sign-off); ``tests/test_runt_enable.py``
    * - S3
      - Signoff's logic step is max(2 ns, 4 x cell + 5 x transition), while a program write takes 2
        to 10 ns. The vector changes before the master is written, and logic fails in program mode.
@@ -235,10 +240,10 @@ design, add its rows here.
        edge, lets setup drift to the metastable point.
      - high
      - The reference follows the storage group: CLK->Q from the edge for an ff, D->Q from the data
-       event for a latch. The setup and hold tables of odcw_dfsr_1 take CLK->Q from the edge; those of
-       the strobe latch are not built yet (``plan:tables/odcw_strbcap_1``).
-     - ``tests/test_built_figures.py::test_setup_entry_second_route`` (odcw_dfsr_1); none yet for the
-       latch.
+       event for a latch. The setup and hold tables of odcw_dfsr_1 take CLK->Q from the edge, and those
+       of the strobe latch D->Q from the D edge.
+     - ``tests/test_built_figures.py::test_setup_entry_second_route`` (odcw_dfsr_1),
+       ``tests/test_latch_setup_second.py`` (the strobe latch)
    * - 2R-1
      - SET_B and RESET_B recovery/removal conditions were the wrong way round (RESET_B ``when`` !D,
        SET_B ``when`` D). The decks release RESET_B with D = 1 and SET_B with D = 0, the only
@@ -252,15 +257,16 @@ design, add its rows here.
      - STROBE->Q delay is written once for both modes, so one mode is timed with the other's
        delay.
      - high
-     - Not built yet (``plan:cell/odcw_strbcap_1``, ``plan:tables/odcw_strbcap_1``). STROBE->Q and
-       D->Q delay per mode, each with its ``when`` and ``sdf_cond``.
+     - STROBE->Q and D->Q delay per mode, each with its ``when`` and ``sdf_cond`` (README, The
+       strobe-capture cell).
      - No test yet. The strobe cell's delay tables would hold it.
    * - 2R-3
      - Mode-pin setup/hold against one STROBE edge only lets a runt internal strobe pass.
      - high
-     - Not built yet (``plan:cell/odcw_strbcap_1``). RDEN and PGMEN get setup to STROBE rise and
-       hold to STROBE fall, for both directions of each mode pin.
-     - No test yet. The strobe cell's setup/hold tables would hold it.
+     - RDEN and PGMEN get hold against STROBE rise and setup against STROBE fall, in the two
+       directions that make a short enable. The other two directions store the same level in either
+       order and have no table (F56).
+     - ``tests/test_runt_enable.py``, ``tests/test_mode_pin_directions.py``
    * - 2R-4
      - The asynchronous pulse width is taken at one clock level. At tt_025C_1v80 and 10 ps slew
        RESET_B needs 280 ps with CLK low and 340 ps with CLK high (SET_B 130 ps and 110 ps).
@@ -818,3 +824,87 @@ design, add its rows here.
        neither case touches.
      - ``tests/test_jobserver.py::test_inherited_pipe_stays_blocking_for_make``,
        ``::test_unusable_jobserver_lends_no_slot``
+   * - F55
+     - The strobe cell's D setup and hold against its three closing edges and the mode-pin tables
+       (20 tables) took 4862 CPU-s of characterisation at hot_low_supply (734 entries, 11753
+       transient runs, 21.6 min on 6 workers), against about 1,700 CPU-s expected for the sample
+       (Q4). With their unseen-point gate, CI's sample on two cores would take well over an hour,
+       past the specification's 60 minutes.
+     - high
+     - The sample leaves these two classes of odcw_strbcap_1 out (``SAMPLE_LEAVE_OUT`` in the
+       Makefile, ``--leave-out`` of ``odcw char`` and ``odcw verify``). The full build
+       characterises, verifies and signs them off at every corner, and lib/SOURCES holds its PASS.
+       ``make samples`` writes lib/sample/odcw__hot_low_supply.lib from the full build's records
+       (``odcw lib-subset``, no new simulation), and sample.toml's rebuilt check compares CI's fresh
+       library with it. The cost stands in signoff/pending (flow:ci-sample/odcw_strbcap_1-setup-hold)
+       until cost work in the method brings the tables back into the sample.
+     - ``tests/test_makefile.py::test_sample_leaves_out_the_strobe_setup_and_hold_only``,
+       ``::test_samples_writes_the_sample_library_with_the_same_leave_out``,
+       ``tests/test_sources.py::test_sample_library_is_copied_and_checked``,
+       ``tests/test_latch_setup_hold.py::test_subset_equals_the_library_of_the_reduced_cell``
+   * - F56
+     - A mode pin that rises after STROBE rises, or falls before STROBE falls, stores the same level
+       in either order of the two edges, so a table in that direction has no limit to find, and
+       signoff's arcs check fails such a group ("by the function it is the other edge of STROBE
+       that stores").
+     - medium
+     - Each mode pin gets the two directions that make a short enable: hold_rising with a
+       fall_constraint (the pin falls after STROBE rises) and setup_falling with a rise_constraint
+       (the pin rises before STROBE falls). The other two are measured, not written.
+     - ``tests/test_mode_pin_directions.py`` (both orders 10 and 100 ps apart, both levels, both
+       modes, at the first built corner)
+   * - F57
+     - OpenSTA 3.1.0 times a min_pulse_width arc only on a pin that is the reference of a setup or
+       hold check (``makePortInstanceEdges`` marks check pins by ``isTimingCheckBetween``), so with
+       the earlier library STROBE's width was required as 0.000 ns. It also takes the first width arc
+       of the pin whatever its ``when`` and the case analysis (``Graph::minPulseWidthArc``), so a
+       read-mode STROBE is held to the program-mode width.
+     - medium
+     - Not a fault of the library. D's setup and hold against STROBE make STROBE a check reference,
+       so OpenSTA now times its width, at the program-mode value. The runt-enable case (a 20 ns
+       STROBE with RDEN falling 50 ps after it rises) is reported by RDEN's hold check, while the
+       width check passes.
+     - ``tests/test_runt_enable.py`` (OpenSTA's report and a SPICE run of the case)
+   * - F58
+     - A latch's hold window taken from the closing edge + 1.1 d_ref, as for the flip-flop, starts
+       nanoseconds after the close in program mode, so it would pass a glitch that D sends through
+       the slow gate before the close.
+     - medium
+     - The hold of D against a closing edge watches Q and Q_N from the start of the first of the two
+       ramps, as Q already holds its level in the open latch. Setup uses d_ref = D->Q from the D
+       edge (review C1) with the latch held open from the operating point.
+     - ``tests/test_latch_setup_hold.py`` (stimuli and windows)
+   * - F59
+     - D's setup against a closing edge falls out of one route only.
+     - medium
+     - tests/test_latch_setup_second.py writes its own deck and bisects the setup of a rising D at
+       10 ps transitions against each closing edge. At hot_low_supply its values agree with the
+       library within 1 ps (-40.8, 4090.2, -55.5 and 4069.1 ps against -41.3, 4090.8, -55.5 and
+       4068.4 ps). A falling D, and a rising D in program mode, are set by the storage node's end
+       state 3 ns after the close (the keeper pulls a weak level slowly), not by Q's deadline.
+     - ``tests/test_latch_setup_second.py``
+   * - F60
+     - A mode-pin point judged only by its end state does not look for a glitch after a clean write.
+     - low
+     - None. The outputs move during a write, so no window before the end can be glitch-free, and a
+       short enable that fails to write is caught by the end state, where the keeper has restored
+       the old level.
+     - ``tests/test_runt_enable.py`` (the 50 ps runt is not written)
+   * - F61
+     - The unseen-point gate of odcw_strbcap_1 at tt_025C_1v80 missed one of 1533 points: the setup
+       of a falling D against STROBE in read mode at 1.5 ns STROBE and 10 ps D transition, where the
+       table holds -109.7 ps, fails at V + 6 ps (-103.7 ps) as well as at V - 6 ps. A sweep at the
+       same 10 ps time step passes at -106 and -102 ps and fails at -103.7 ps (Q 3 mV short of half
+       the swing at the deadline). With ngspice's step capped at 2 ps every point from -110.5 ps up
+       passes and d_ref moves from 188.0 to 189.3 ps, so the miss is the deadline read between time
+       points, not the cell.
+     - medium
+     - The table is left out of that corner's library (``left_out`` of the cell in cellset.yaml) and
+       stands in signoff/pending as a grid row with its measured error. ``odcw verify`` still runs
+       its gate and fails once every point of it passes, so the row and the entry go together. A
+       finer step for the latch's read-mode points, which would cost about three times the CPU of
+       those points, was not run.
+     - ``tests/test_verify_between.py::test_left_out_table_needs_its_pending_row``,
+       ``::test_left_out_table_that_passes_every_gate_point_goes_back``,
+       ``::test_left_out_table_is_not_written``, ``::test_garbled_left_out_fails``; run: ``make all``
+       of 2026-12-20 (the gate's report reports/verify-tt_025C_1v80-odcw_strbcap_1.md)

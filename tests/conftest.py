@@ -87,6 +87,15 @@ def built_file(*parts: str) -> Path:
     return path
 
 
+def committed_library(corner: str) -> Path:
+    """lib/odcw__<corner>.lib, the full build's library, which must exist. CI's sample builds the
+    strobe cell without its setup and hold tables, so tests of those read this file, which `make
+    sources` checks against lib/SOURCES."""
+    path = ROOT / "lib" / f"odcw__{corner}.lib"
+    assert path.is_file(), f"{path} is missing: run `make all` and `make samples` first"
+    return path
+
+
 def pytest_report_header():
     if BUILD_PROBLEM:
         return f"built corners: none, {BUILD_PROBLEM}"

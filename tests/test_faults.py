@@ -47,6 +47,13 @@ def latch_record(cell: config.Cell) -> tuple[dict, dict]:
     """A result and a record of the strobe cell with unequal widths, each low width edge-limited."""
     grids = {}
     for k, arc in enumerate(cell.arcs):
+        if arc.two_axes:
+            axes = char.axes(arc)
+            values = {(x, y): refine.Value(0.1 + k + 0.01 * i + 0.001 * j) for i, x in enumerate(axes[0])
+                      for j, y in enumerate(axes[1])}
+            grids[arc.name] = refine.Grid(axes, values)
+            grids[arc.name].status = "met"
+            continue
         axis = char.axes(arc)[0]
         low = arc.sense == "low"
         values = {(x,): refine.Value(1.5 * x / 0.9 if low else 0.2 + k + 0.01 * i, edge_limited=low)
@@ -92,7 +99,8 @@ def test_sdf_cond_swap_is_found_by_lint(tmp_path, planted):
     findings, _ = lint.lint([lib], verilog=[ROOT / "cells"])
     print("\n".join(findings) or "no finding")
     if planted:
-        # two timing groups and two pin-level groups of STROBE; this result has no delay groups
-        assert len(findings) == 4 and all("differs from its when" in f for f in findings)
+        # two width groups and two pin-level groups of STROBE, and D's setup and hold against STROBE
+        # in each mode; this result has no delay groups
+        assert len(findings) == 8 and all("differs from its when" in f for f in findings)
     else:
         assert findings == []

@@ -8,7 +8,8 @@ from odcw import char, cli, config, lint, refine
 from odcw.liberty.write import write_cell_lib
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = config.load_cells(ROOT / "cellset.yaml")["odcw_strbcap_1"]
+# the strobe cell's widths, its setup and hold tables left out
+CELL = config.leave_out(config.load_cells(ROOT / "cellset.yaml")["odcw_strbcap_1"], ["setup", "hold"])
 CORNER = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
 READ, PROGRAM = "RDEN&!PGMEN", "!RDEN&PGMEN"
 

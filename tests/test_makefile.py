@@ -70,3 +70,17 @@ def test_make_cells_are_the_cellset():
     text = (ROOT / "Makefile").read_text()
     listed = re.search(r"^CELLS \?= (.+)$", text, re.M).group(1).split()
     assert sorted(listed) == sorted(config.load_cells(ROOT / "cellset.yaml"))
+
+
+def test_sample_leaves_out_the_strobe_setup_and_hold_only():
+    out = dry_run("ci")
+    flagged = [line for line in out.splitlines() if re.search(r"odcw\.cli (?:char|verify) ", line) and "--leave-out" in line]
+    assert flagged and all("--cell odcw_strbcap_1" in line for line in flagged)
+    assert all(line.split().count("--leave-out") == 2 and "setup" in line and "hold" in line for line in flagged)
+    assert "--leave-out" not in dry_run("all")
+
+
+def test_samples_writes_the_sample_library_with_the_same_leave_out():
+    out = dry_run("samples")
+    assert "lib-subset" in out and "--sample build/lib/sample/odcw__hot_low_supply.lib" in out
+    assert 'make lib RUN=sample' in out and 'make lib RUN=sample' in dry_run("lib", "RUN=sample")

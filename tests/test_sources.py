@@ -131,3 +131,19 @@ def test_missing_and_garbled_sources_fail(tmp_path):
 def test_committed_sources_match_the_tree():
     problems = sources.check(ROOT / "lib" / "SOURCES", [Path("signoff/odcw.toml")], ROOT)
     assert problems == [], "\n".join(problems) + "\nrun make all and make samples"
+
+
+def test_sample_library_is_copied_and_checked(tmp_path):
+    root = project(tmp_path)
+    sample = root / "build" / "lib" / "sample" / "odcw__hot_low_supply.lib"
+    sample.parent.mkdir(parents=True)
+    sample.write_text("library (odcw__hot_low_supply) { sample }\n")
+    sources.write(root / "lib" / "SOURCES", [Path("signoff/odcw.toml")], [root / LIB], root, samples=[sample])
+    assert (root / "lib" / "sample" / "odcw__hot_low_supply.lib").read_text() == sample.read_text()
+    assert check(root) == []
+
+    # an edited or a stray sample library is named
+    (root / "lib" / "sample" / "odcw__hot_low_supply.lib").write_text("edited\n")
+    (root / "lib" / "sample" / "odcw__tt_025C_1v80.lib").write_text("stray\n")
+    assert check(root) == ["lib/sample/odcw__hot_low_supply.lib: differs from SOURCES",
+                           "lib/sample/odcw__tt_025C_1v80.lib: not in SOURCES"]

@@ -195,3 +195,47 @@ def test_record_with_an_axis_short_fails(monkeypatch, tmp_path):
 def test_grid_row_keeps_the_pending_rules(tmp_path):
     key = f"grid:odcw_dfsr_1:{CORNER.name}/{REC}"
     assert pending.problems(listed(tmp_path, f"{key} missed: +8.4 ps at 0.255, 0.01 ns after 4 passes\n")) == []
+
+
+def test_left_out_table_needs_its_pending_row(tmp_path):
+    key = f"grid:odcw_dfsr_1:{CORNER.name}/{REC}"
+    tables = record(status="left out")["tables"]
+    (problem,) = verify.pending_problems("odcw_dfsr_1", CORNER.name, tables, listed(tmp_path, "plan:x not built yet: y\n"))
+    assert "left out after a gate miss" in problem and key in problem
+    assert verify.pending_problems("odcw_dfsr_1", CORNER.name, tables, listed(tmp_path, f"{key} missed: gate\n")) == []
+
+
+@pytest.mark.parametrize("outcomes, stale", [((True, True), True), ((True, False), False), ((False, True), False)])
+def test_left_out_table_that_passes_every_gate_point_goes_back(outcomes, stale):
+    tables = record(status="left out")["tables"]
+    rows = [verify.Row((REC, 0.01, 0.01), [0.01, 0.01], 0.0, 6e-12, -6e-12, plus_ok=ok, minus_failed=True)
+            for ok in outcomes]
+    problems = verify.left_out_problems("odcw_dfsr_1", CORNER.name, tables, rows)
+    assert bool(problems) == stale
+    assert verify.left_out_problems("odcw_dfsr_1", CORNER.name, record()["tables"], rows) == []
+
+
+def test_left_out_table_is_not_written(tmp_path):
+    grids = {}
+    for arc in CELL.arcs:
+        axes = char.axes(arc)
+        grids[arc.name] = refine.Grid(axes, {p: refine.Value(0.1) for p in product(*axes)})
+        grids[arc.name].status = "left out" if arc.name == REC else "met"
+    result = char.result_dict(CELL, CORNER, grids)
+    assert not any(g["timing_type"] == "recovery_rising" and g["pin"] == "RESET_B" for g in result["constraints"])
+
+
+@pytest.mark.parametrize("rows, message", [
+    ({"tt_025C_1v80": ["recovery/NOPE"]}, "no table of the cell"),
+    ({"tt_025C_1v80": "recovery/RESET_B"}, "list of table names"),
+    (["recovery/RESET_B"], "map a corner"),
+])
+def test_garbled_left_out_fails(tmp_path, rows, message):
+    import yaml
+    data = yaml.safe_load((ROOT / "cellset.yaml").read_text())
+    data["cells"]["odcw_dfsr_1"]["left_out"] = rows
+    data["cells"]["odcw_dfsr_1"]["netlist"] = str(ROOT / "cells" / "odcw_dfsr_1.spice")
+    path = tmp_path / "cellset.yaml"
+    path.write_text(yaml.safe_dump({"defaults": data["defaults"], "cells": {"odcw_dfsr_1": data["cells"]["odcw_dfsr_1"]}}))
+    with pytest.raises(config.ConfigError, match=message):
+        config.load_cells(path)

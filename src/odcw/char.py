@@ -49,10 +49,28 @@ def latch_header(cell: Cell, corner: Corner) -> str:
         "half the swing. Nothing in the cell disturbs the stored level there, so each low entry is the",
         "edge-limited floor and the pin-level group states no constraint_low. A width equal to slew/0.6",
         "is the narrowest full-swing pulse (edge-limited), not a cell limit.",
+    ]
+    if any(arc.cls in ("setup", "hold") for arc in cell.arcs):
+        lines += [
+            f"setup_falling and hold_falling of {data}, one group a closing pin and `when`: the latch is open",
+            f"from the operating point at t = 0 with {data} at one level, {data} moves t before (setup) or after",
+            f"(hold) the closing pin's 50% fall, and the side pins hold the `when`. Setup (rise_constraint:",
+            f"{data} rises): Q is past 50% by the {data} edge + 1.1 d_ref and ends within 10% of its rail;",
+            f"d_ref is {data}->Q from the {data} edge with the close two bracket widths later, at each",
+            f"{data} transition of the table. Hold (rise_constraint: {data} rises after the close, so Q",
+            "holds 0): Q and Q_N never move more than 10% of the swing from the start of the first ramp.",
+            f"hold_rising and setup_falling of a mode pin against {enable} (fall_constraint: the pin falls",
+            f"t after {enable} rises; rise_constraint: it rises t before {enable} falls): the latch stores",
+            "one level and D holds the other; the short enable the two edges make must write D, writing 0",
+            "and writing 1, with the outputs and the stored node within 10% of their rails at the end. The",
+            f"other direction of each mode pin has no limit, since {enable} and the pin in either order",
+            "store the same level.",
+        ]
+    lines += [
         "Resolution (ps): " + ", ".join(f"{k} {v:g}" for k, v in cell.resolution_ps.items()) + ".",
         "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
         "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint or a pulse table's kink",
-        f"(at most {cell.refine_passes} passes), so every table carries its own index_1.",
+        f"(at most {cell.refine_passes} passes), so every table carries its own index.",
     ]
     if cell.delays:
         lines += [
@@ -245,9 +263,17 @@ def slews(key: tuple) -> tuple[float, ...]:
     return tuple(x * NS for x in key[1:])
 
 
-def reference_key(key: tuple) -> tuple:
-    """The d_ref of an entry depends on its related pin's transition only: (arc name, related slew)."""
-    return key[:2]
+def reference_key(key: tuple, arc: Arc) -> tuple:
+    """The d_ref of an entry depends on one transition: a flip-flop's on its related pin's (CLK->Q),
+    (arc name, related slew); a latch's on D's (D->Q from the data event), (arc name, None, D slew)."""
+    return (key[0], None, key[2]) if arc.latch and arc.two_axes else key[:2]
+
+
+def reference_index(ref: tuple, arc: Arc) -> tuple[float, float]:
+    """Transitions (s) of a reference point: the keyed one, and the table's first of the other axis."""
+    if arc.latch:
+        return arc.slews[0] * NS, ref[2] * NS
+    return ref[1] * NS, arc.constrained_slews[0] * NS
 
 
 def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
@@ -258,16 +284,17 @@ def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
     every entry of one related transition shares the result.
     """
     wanted = []
-    for ref in dict.fromkeys(reference_key(key) for key in keys):
+    for ref in dict.fromkeys(reference_key(key, arcs[key[0]]) for key in keys):
         arc = arcs[ref[0]]
         if ref in runner.refs or not arc.two_axes:
             continue
-        index = (ref[1] * NS, arc.constrained_slews[0] * NS)
+        index = reference_index(ref, arc)
         points = measure.reference_points(runner.cell, arc, index, runner.corner.vdd)
         if not points:
             continue
         for p in points:
-            p.entry = f"{ref[0]} at related transition {ref[1]:g} ns, reference"
+            p.entry = (f"{ref[0]} at constrained transition {ref[2]:g} ns, reference" if arc.latch
+                       else f"{ref[0]} at related transition {ref[1]:g} ns, reference")
         wanted.append((ref, arc, points))
     by_kind: dict[str, list] = {}
     for ref, arc, points in wanted:
@@ -293,7 +320,7 @@ def evaluate_probes(runner: Runner, arcs: dict[str, Arc], batch, scores: bool = 
     spans = []
     for key, value in batch:
         arc = arcs[key[0]]
-        points = measure.points_for(runner.cell, arc, slews(key), value, runner.refs.get(reference_key(key)))
+        points = measure.points_for(runner.cell, arc, slews(key), value, runner.refs.get(reference_key(key, arc)))
         for p in points:
             p.entry = f"{key[0]}{list(key[1:])} at {value / PS:.3f} ps"
         kind = deck.template_name(arc.cls)
@@ -346,11 +373,12 @@ def delay_tables(runner: Runner, cell: Cell, corner: Corner) -> tuple[list[dict]
 
 def result_dict(cell: Cell, corner: Corner, grids: dict[str, refine.Grid], delays: list[dict] | None = None,
                 capacitances: dict[str, dict] | None = None) -> dict:
-    """The cell-corner result in the shape liberty/write.py takes (times in ns); a missed table is left out."""
+    """The cell-corner result in the shape liberty/write.py takes (times in ns); a table that is not met
+    (missed by the refinement, or left out after a gate miss) is left out."""
     constraints = []
     for arc in cell.arcs:
         grid = grids[arc.name]
-        if grid.status == "missed":
+        if grid.status != "met":
             continue
         group = {"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type}
         if arc.when:
@@ -413,7 +441,7 @@ def deck_levels(cell: Cell, corner: Corner, searched: dict, refs: dict) -> dict:
         key = next((k for k, e in searched.items() if k[0] == arc.name and e.value is not None), None)
         if key is None:
             continue
-        points = measure.points_for(cell, arc, slews(key), searched[key].value, refs.get(reference_key(key)))
+        points = measure.points_for(cell, arc, slews(key), searched[key].value, refs.get(reference_key(key, arc)))
         out["constraints"].append({"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type,
                                    "when": arc.when, "levels": [measure.levels_at(p, p.t_watch, (arc.pin, arc.related))
                                                                 for p in points]})
@@ -591,6 +619,11 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
         raise CharError(f"{cell.name} at {corner.name}: {exc}") from exc
     runner.stats.rounds = search_stats.rounds
     runner.stats.entries = sum(len(g.points()) for g in grids.values())
+
+    # leave out the tables that missed the unseen-point gate at this corner
+    for name in cell.left_out.get(corner.name, ()):
+        if grids[name].status == "met":
+            grids[name].status = "left out"
     runner.stats.midpoints = len(searched) - runner.stats.entries
 
     # delays, transitions and input capacitances, counted apart from the constraints
@@ -608,7 +641,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     per_probe = {name: 2 if arc.cls.endswith("pulse") else 1 for name, arc in arcs.items()}
     runner.stats.check_runs = sum(len(e.probes) * per_probe[key[0]] for key, e in searched.items() if key not in on_grid)
     def logged(e: Entry) -> dict:
-        refs = runner.refs.get(reference_key(e.key))
+        refs = runner.refs.get(reference_key(e.key, arcs[e.key[0]]))
         return entry_record(e) | ({"reference_ps": {label: {k: v / PS for k, v in times.items()}
                                                       for label, times in refs.items()}} if refs else {})
 
@@ -629,3 +662,26 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     (out_dir / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
     (out_dir / f"{cell.name}.stats.json").write_text(json.dumps(stats, indent=1) + "\n")
     return {"lib": lib_path, "stats": stats, "record": record}
+
+
+def write_subset(cell: Cell, corner: Corner, record_path: Path, lib_path: Path) -> None:
+    """Write a cell's library from its char record, keeping the constraint groups of `cell`'s arcs
+    only: the library that `odcw char` writes for that cell, without simulating again.
+
+    Raises CharError for a missing record or a record that lacks a kept table.
+    """
+    from .liberty import write as lib_write
+
+    if not record_path.is_file():
+        raise CharError(f"{record_path}: no characterisation record of {cell.name} at {corner.name}")
+    result = json.loads(record_path.read_text())["result"]
+
+    # keep the groups of the kept arcs
+    kept = {(arc.pin, arc.related, arc.timing_type, arc.when) for arc in cell.arcs}
+    groups = [g for g in result["constraints"]
+              if (g["pin"], g["related_pin"], g["timing_type"], g.get("when")) in kept]
+    missing = kept - {(g["pin"], g["related_pin"], g["timing_type"], g.get("when")) for g in groups}
+    if missing:
+        raise CharError(f"{record_path}: no group of {sorted(missing, key=str)}")
+    lib_path.parent.mkdir(parents=True, exist_ok=True)
+    lib_write.write_cell_lib(result | {"constraints": groups}, lib_path, header_comment(cell, corner))

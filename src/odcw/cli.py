@@ -40,7 +40,7 @@ def _cmd_char(args) -> int:
     failed = []
     for name in names:
         try:
-            out = characterise(cells[name], corner, Path(args.build) / "lib" / corner.name,
+            out = characterise(config.leave_out(cells[name], args.leave_out), corner, Path(args.build) / "lib" / corner.name,
                                Path(args.build) / "run", args.jobs, cache)
         except OdcwError as exc:
             print(f"odcw char: error: {exc}", file=sys.stderr)
@@ -68,6 +68,7 @@ def _cmd_verify(args) -> int:
         raise config.ConfigError(f"{args.cells}: unknown cell {', '.join(unknown)}")
     if args.cell:
         cells = {name: cell for name, cell in cells.items() if name in args.cell}
+    cells = {name: config.leave_out(cell, args.leave_out) for name, cell in cells.items()}
     cache = None if args.no_cache else Cache(Path(args.build) / "cache", spice.version())
     ok = verify_corner(cells, corner, Path(args.build), args.jobs, cache, Path(args.report) if args.report else None,
                        Path(args.pending), args.max_step)
@@ -173,6 +174,19 @@ def _cmd_lint_lib(args) -> int:
     return 1 if findings else 0
 
 
+def _cmd_lib_subset(args) -> int:
+    from .char import write_subset
+    corner = config.corner(Path(args.corners), args.corner)
+    cells = config.load_cells(Path(args.cells))
+    if args.cell not in cells:
+        raise config.ConfigError(f"{args.cells}: unknown cell {args.cell}")
+    record = Path(args.build) / "lib" / corner.name / f"{args.cell}.json"
+    write_subset(config.leave_out(cells[args.cell], args.leave_out), corner, record, Path(args.out))
+    print(f"{args.out}: {args.cell} at {corner.name} from {record}" +
+          (f", {', '.join(args.leave_out)} left out" if args.leave_out else ""))
+    return 0
+
+
 def _cmd_merge(args) -> int:
     from .merge import merge
     merge([Path(p) for p in args.inputs], Path(args.out), args.library, args.generator)
@@ -198,11 +212,24 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--json", action="store_true", help="one JSON object instead of the tables")
     p.set_defaults(func=_cmd_corners)
 
+    def leave(p):
+        p.add_argument("--leave-out", action="append", default=[], metavar="CLASS",
+                       help="leave the arcs of this class out, as CI's sample does (repeatable)")
+
     p = sub.add_parser("char", help="characterise constraints: build/lib/<corner>/<cell>.lib")
     common(p)
     p.add_argument("--corner", required=True)
     p.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    leave(p)
     p.set_defaults(func=_cmd_char)
+
+    p = sub.add_parser("lib-subset", help="a cell's library from its char record with arc classes left out")
+    common(p, jobs=False)
+    p.add_argument("--corner", required=True)
+    p.add_argument("--cell", required=True)
+    p.add_argument("--out", required=True)
+    leave(p)
+    p.set_defaults(func=_cmd_lib_subset)
 
     p = sub.add_parser("verify", help="unseen-point gate: fresh runs at V +- (res + 5 ps) of every entry")
     common(p)
@@ -212,6 +239,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--pending", default="signoff/pending", help="the pending list, where each missed table stands")
     p.add_argument("--max-step", help="cap ngspice's time step (e.g. 3p) to see that the gate holds at a finer "
                                       "step; writes no counts for bench")
+    leave(p)
     p.set_defaults(func=_cmd_verify)
 
     p = sub.add_parser("draw", help="random off-grid points against the written tables: a score, never a gate")

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import yaml
@@ -38,12 +38,15 @@ class Arc:
     sdf_cond: str | None = None
     sense: str | None = None                 # clock_pulse: "high" or "low"; setup, hold: D's edge, "rise" or "fall"
     bracket_ns: tuple[float, float] | None = None    # first bracket of the table, in place of its class's
+    related_edge: str = "rise"               # setup, hold: the related pin's edge, "rise" or "fall"
+    latch: bool = False                      # an arc of a latch cell, named by its sdf_cond
 
     @property
     def timing_type(self) -> str:
+        if self.cls in ("setup", "hold"):
+            return f"{self.cls}_{'rising' if self.related_edge == 'rise' else 'falling'}"
         return {"clock_pulse": "min_pulse_width", "async_pulse": "min_pulse_width", "enable_pulse": "min_pulse_width",
-                "recovery": "recovery_rising", "removal": "removal_rising",
-                "setup": "setup_rising", "hold": "hold_rising"}[self.cls]
+                "recovery": "recovery_rising", "removal": "removal_rising"}[self.cls]
 
     @property
     def edge(self) -> str:
@@ -65,7 +68,7 @@ class Arc:
     def name(self) -> str:
         """The table's name; a latch enable's width names its condition, as each mode has its own."""
         sense = f"_{self.sense}" if self.sense else ""
-        mode = f"/{self.sdf_cond}" if self.cls == "enable_pulse" else ""
+        mode = f"/{self.sdf_cond}" if self.cls == "enable_pulse" or self.latch else ""
         return f"{self.cls}{sense}/{self.pin}{mode}"
 
 
@@ -122,6 +125,7 @@ class Cell:
     latch: dict | None = None         # Liberty latch group: enable, data_in
     open_levels: dict = field(default_factory=dict)   # side pins that open a latch with its enable high
     legal: str | None = None          # allowed input levels
+    left_out: dict = field(default_factory=dict)      # corner -> names of tables left out after a gate miss
 
     @property
     def storage(self) -> str:
@@ -219,7 +223,7 @@ def _grid(row: dict, key: str, where: str) -> tuple[float, ...]:
     return tuple(out)
 
 
-def _arc(row: dict, where: str, pins: set[str]) -> Arc:
+def _arc(row: dict, where: str, pins: set[str], latch: bool = False, data: str | None = None) -> Arc:
     cls = _get(row, "class", str, where)
     if cls not in ARC_CLASSES:
         raise ConfigError(f"{where}: unknown class {cls!r} (known: {', '.join(ARC_CLASSES)})")
@@ -237,12 +241,25 @@ def _arc(row: dict, where: str, pins: set[str]) -> Arc:
     if cls == "enable_pulse" and (sense not in ("high", "low") or row.get("when") is None):
         raise ConfigError(f"{where}: enable_pulse needs `sense: high` or `sense: low` and a `when`")
     when, sdf_cond = _condition(row, where, pins)
+    related_edge = row.get("edge", "rise")
+    if related_edge not in ("rise", "fall") or ("edge" in row and cls not in ("setup", "hold")):
+        raise ConfigError(f"{where}: `edge` is the related pin's edge of a setup or hold, `rise` or `fall`")
+    if latch and cls in ("setup", "hold"):
+        if when is None:
+            raise ConfigError(f"{where}: a latch's {cls} needs a `when` and its `sdf_cond`, which name the table")
+
+        # D closes on the related pin's fall; a mode pin's hold follows the enable's rise, its setup the fall
+        due = "fall" if pin == data or cls == "setup" else "rise"
+        if related_edge != due:
+            raise ConfigError(f"{where}: a latch's {cls} of {pin} is timed from the {due} of {related}, "
+                              f"so it needs `edge: {due}`")
     constrained = _grid(row, "constrained_slews", where) if cls in ("recovery", "removal", "setup", "hold") else ()
     bracket = row.get("bracket_ns")
     if bracket is not None:
         bracket = _bracket(bracket, f"{where}: `bracket_ns`")
     return Arc(cls=cls, pin=pin, related=related, slews=_grid(row, "slews", where),
-               constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense, bracket_ns=bracket)
+               constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense, bracket_ns=bracket,
+               related_edge=related_edge, latch=latch)
 
 
 def _condition(row: dict, where: str, pins: set[str]) -> tuple[str | None, str | None]:
@@ -360,6 +377,21 @@ def _latch(row: dict, where: str, inputs: set[str], role: dict) -> tuple[dict | 
     return {"enable": enable, "data_in": data_in}, {p: int(v) for p, v in levels.items()}, legal
 
 
+def _left_out(rows, where: str, names: set[str]) -> dict[str, tuple[str, ...]]:
+    """Tables left out of a corner's library after a gate miss, {corner: [table name, ...]}."""
+    if not isinstance(rows, dict):
+        raise ConfigError(f"{where} must map a corner to a list of table names")
+    out = {}
+    for corner, tables in rows.items():
+        if not isinstance(tables, list) or not tables or not all(isinstance(t, str) for t in tables):
+            raise ConfigError(f"{where}.{corner} must be a list of table names")
+        unknown = [t for t in tables if t not in names]
+        if unknown:
+            raise ConfigError(f"{where}.{corner}: {', '.join(unknown)} is no table of the cell")
+        out[str(corner)] = tuple(tables)
+    return out
+
+
 def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
     path = Path(path)
     root = Path(root) if root else path.parent
@@ -411,10 +443,12 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             raise ConfigError(f"{where}.refine: `passes` must be a whole number from 0, got {passes!r}")
         if _get(refine, "bracket_ps", float, f"{where}.refine") <= 0:
             raise ConfigError(f"{where}.refine: `bracket_ps` must be above 0 ps")
-        arcs = tuple(_arc(a, f"{where}.arcs[{i}]", set(inputs)) for i, a in enumerate(_get(row, "arcs", list, where)))
+        arcs = tuple(_arc(a, f"{where}.arcs[{i}]", set(inputs), latch is not None, role["data"])
+                     for i, a in enumerate(_get(row, "arcs", list, where)))
         if not arcs:
             raise ConfigError(f"{where}: no arc to characterise")
         delays = _delays(_get(row, "delays", dict, where), f"{where}.delays", set(inputs)) if "delays" in row else None
+        left_out = _left_out(row.get("left_out", {}), f"{where}.left_out", {arc.name for arc in arcs})
         cells[name] = Cell(
             name=name, netlist=netlist, verilog=root / _get(row, "verilog", str, where), ports=ports,
             inputs=inputs, outputs=dict(outputs), clock=role.get("clock", role.get("enable")), data=role["data"],
@@ -429,7 +463,19 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             simulated_ns_limit=_get(row, "simulated_ns_limit", int, where),
             bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in SEARCH_CLASSES},
             refine_passes=passes, refine_bracket_ps=float(refine["bracket_ps"]), delays=delays,
-            latch=latch, open_levels=open_levels, legal=legal)
+            latch=latch, open_levels=open_levels, legal=legal, left_out=left_out)
     if not cells:
         raise ConfigError(f"{path}: no cell")
     return cells
+
+
+def leave_out(cell: Cell, classes: list[str] | tuple[str, ...]) -> Cell:
+    """The cell with the arcs of `classes` left out, as CI's sample builds it. Raises ConfigError for
+    an unknown class or one that leaves no arc."""
+    unknown = [c for c in classes if c not in ARC_CLASSES]
+    if unknown:
+        raise ConfigError(f"{cell.name}: unknown arc class {', '.join(unknown)} (known: {', '.join(ARC_CLASSES)})")
+    kept = tuple(arc for arc in cell.arcs if arc.cls not in classes)
+    if not kept:
+        raise ConfigError(f"{cell.name}: leaving out {', '.join(classes)} leaves no arc to characterise")
+    return replace(cell, arcs=kept)

@@ -17,6 +17,7 @@ INIT_SLEW = 0.01e-9           # slew of that release
 INIT_SETTLE = 0.5e-9          # wait before the first event's ramp
 SIDE_TIME = 0.4e-9            # 50% time of a latch's side-pin and D edges after its initial write
 LATCH_SETTLE = 4e-9           # a latch's wait before the first event's ramp
+OPEN_START = 0.5e-9           # start of the first ramp of a latch held open from the operating point
 
 
 def ramp(slew: float) -> float:
@@ -295,14 +296,135 @@ def hold(cell: Cell, arc: Arc, clock_slew: float, data_slew: float, t: float, re
     return [Point(label, waves, t_end, t_clk, checks)]
 
 
+def latch_open_levels(cell: Cell, arc: Arc) -> dict[str, int]:
+    """Input levels that hold a latch open with the arc's closing pin high: the `when` and the closing
+    pin high, other pins at the cell's open levels. Raises ValueError where the closing pin's fall
+    does not close the latch there."""
+    levels = {**cell.open_levels, cell.clock: 1, **logic.literals(arc.when), arc.related: 1}
+    if not opens(cell, levels) or opens(cell, {**levels, arc.related: 0}):
+        raise ValueError(f"{cell.name} {arc.name}: at {levels} a fall of {arc.related} does not close the latch")
+    return levels
+
+
+def _closing(cell: Cell, arc: Arc, close_slew: float, data_slew: float, offset: float, level: int,
+             stored: int) -> tuple[dict, float, float, float]:
+    """Waves of a latch held open from the operating point with D at `stored`, D moving to `level`
+    at t_close + offset and the closing pin falling at t_close; with t_close, t_data and the end of
+    the events."""
+    rc, rd = ramp(close_slew), ramp(data_slew)
+    base = OPEN_START + max(rc, rd) / 2
+    t_close = base + max(-offset, 0.0)
+    t_data = t_close + offset
+    waves = {pin: Wave(level_) for pin, level_ in latch_open_levels(cell, arc).items() if pin != cell.data}
+    waves[arc.related] = Wave(1, [Edge(t_close, rc, 0)])
+    waves[cell.data] = Wave(stored, [Edge(t_data, rd, level)])
+    return waves, t_close, t_data, max(t_close + rc / 2, t_data + rd / 2)
+
+
+def latch_setup(cell: Cell, arc: Arc, close_slew: float, data_slew: float, t: float, refs: dict) -> list[Point]:
+    """The point of a D edge (the arc's sense) `t` before the closing pin falls, the latch open from
+    the start over the other level: Q takes D, past 50% within 1.1 d_ref of the D edge, d_ref being
+    D->Q with the latch open (review C1), and ends within 10% of its rail."""
+    level = 1 if arc.sense == "rise" else 0
+    label = f"write {level}"
+    waves, _, t_data, t_last = _closing(cell, arc, close_slew, data_slew, -t, level, 1 - level)
+    due = deadline(t_data, refs[label]["half"])
+    checks = [replace(c, deadline=due) if c.node == _q(cell) else c for c in _outputs(cell, level)]
+    return [Point(label, waves, max(t_last, due) + cell.settle_ns * 1e-9, t_data, checks)]
+
+
+def latch_hold(cell: Cell, arc: Arc, close_slew: float, data_slew: float, t: float) -> list[Point]:
+    """The point of a D edge (the arc's sense) `t` after the closing pin falls, the latch open from
+    the start at the other level: Q and Q_N never move more than 10% of the swing from the level D
+    held at the close, from the start of the first of the two ramps, and end there."""
+    level = 0 if arc.sense == "rise" else 1
+    waves, t_close, t_data, t_last = _closing(cell, arc, close_slew, data_slew, t, 1 - level, level)
+    watch = min(t_close - ramp(close_slew) / 2, t_data - ramp(data_slew) / 2)
+    checks = [replace(c, band=GLITCH_BAND) if c.standing else c for c in _outputs(cell, level, standing=True)]
+    return [Point(f"hold {level}", waves, t_last + cell.settle_ns * 1e-9, watch, checks)]
+
+
+def _closed_before(cell: Cell, arc: Arc, waves: dict[str, Wave], t: float) -> None:
+    """Raises ValueError unless the latch is closed at time t with the `when` holding, and the enable
+    high opens it with the mode pin high and not with the mode pin low, at legal levels."""
+    levels = levels_at(Point("", waves, t, t, []), t)
+    both = {**levels, arc.pin: 1, arc.related: 1}
+    if (opens(cell, levels) or not logic.value(arc.when, levels) or not opens(cell, both)
+            or opens(cell, {**both, arc.pin: 0}) or (cell.legal and not logic.value(cell.legal, both))):
+        raise ValueError(f"{cell.name} {arc.name}: at {levels} the mode pin and {arc.related} do not open "
+                         f"and close the latch under `when` {arc.when}")
+
+
+def mode_setup(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: float) -> list[Point]:
+    """Points of a mode pin rising `t` before the enable falls, the latch closed by the mode pin
+    until then, one writing 0 and one writing 1: the short enable they make writes D cleanly, and
+    the outputs and the stored node end within 10% of the new rails."""
+    re_, rp = ramp(enable_slew), ramp(pin_slew)
+    points = []
+    for level in (0, 1):
+        waves = latch_waves(cell, 1 - level, logic.literals(arc.when), level, gate=arc.pin)
+        t_open = _start(cell) + max(re_, rp) / 2 + max(-t, 0.0)
+        t_close = t_open + t
+        _closed_before(cell, arc, waves, min(t_open, t_close) - max(re_, rp) / 2)
+        waves[arc.pin].edges.append(Edge(t_open, rp, 1))
+        waves[arc.related].edges.append(Edge(t_close, re_, 0))
+        t_end = max(t_open + rp / 2, t_close + re_ / 2) + cell.settle_ns * 1e-9
+        points.append(Point(f"write {level}", waves, t_end, min(t_open, t_close), _outputs(cell, level)))
+    return points
+
+
+def mode_hold(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: float) -> list[Point]:
+    """Points of a mode pin falling `t` after the enable rises, the latch closed by the enable until
+    then, one writing 0 and one writing 1: the short enable they make writes D cleanly, and the
+    outputs and the stored node end within 10% of the new rails."""
+    re_, rp = ramp(enable_slew), ramp(pin_slew)
+    points = []
+    for level in (0, 1):
+        levels = {**logic.literals(arc.when), arc.pin: 1}
+        waves = latch_waves(cell, 1 - level, levels, level, gate=arc.related)
+        t_open = _start(cell) + max(re_, rp) / 2 + max(-t, 0.0)
+        t_close = t_open + t
+        _closed_before(cell, arc, waves, min(t_open, t_close) - max(re_, rp) / 2)
+        waves[arc.related].edges.append(Edge(t_open, re_, 1))
+        waves[arc.pin].edges.append(Edge(t_close, rp, 0))
+        t_end = max(t_open + re_ / 2, t_close + rp / 2) + cell.settle_ns * 1e-9
+        points.append(Point(f"write {level}", waves, t_end, min(t_open, t_close), _outputs(cell, level)))
+    return points
+
+
+def latch_reference_points(cell: Cell, arc: Arc, index: tuple[float, ...], vdd: float) -> list[Point]:
+    """Points that measure d_ref of a latch's D setup: D->Q from the D edge with the latch open, the
+    close REFERENCE_WIDTHS bracket widths later."""
+    low, high = arc.bracket_ns or cell.bracket_ns[arc.cls]
+    away = (high - low) * REFERENCE_WIDTHS * 1e-9
+    late = {f"write {level}": {"half": 0.0, "rail": 0.0} for level in (0, 1)}
+    out = []
+    for p in latch_setup(cell, arc, index[0], index[1], away, late):
+        q = next(c for c in p.checks if c.node == _q(cell))
+        edge = "rise" if q.level == 1 else "fall"
+        start = p.t_watch - ramp(index[1]) / 2
+        rail = (1 - GLITCH_BAND) * vdd if q.level == 1 else GLITCH_BAND * vdd
+        extra = [crossing("half", q.node, 0.5 * vdd, edge, start), crossing("rail", q.node, rail, edge, start)]
+        out.append(Point(p.label, p.waves, p.t_end, p.t_watch, [Check(c.node, c.level) for c in p.checks],
+                         extra=extra))
+    return out
+
+
+def is_mode_pin(cell: Cell, arc: Arc) -> bool:
+    """A latch's setup or hold of a pin of its enable other than the enable pin: a mode pin."""
+    return cell.storage == "latch" and arc.cls in ("setup", "hold") and arc.pin != cell.data
+
+
 def reference_points(cell: Cell, arc: Arc, index: tuple[float, ...], vdd: float) -> list[Point]:
     """Points that measure d_ref, CLK->Q from the edge, with the constrained event REFERENCE_WIDTHS
     bracket widths away.
 
     Each point's label is the label of the probe point that uses its d_ref. Removal needs none.
     """
-    if arc.cls not in ("recovery", "setup", "hold"):
+    if arc.cls not in ("recovery", "setup", "hold") or is_mode_pin(cell, arc):
         return []
+    if cell.storage == "latch":
+        return latch_reference_points(cell, arc, index, vdd) if arc.cls == "setup" else []
     low, high = cell.bracket_ns[arc.cls]
     away = (high - low) * REFERENCE_WIDTHS * 1e-9
     late = {label: {"half": 0.0, "rail": 0.0} for label in ("take D", "write 0", "write 1")}
@@ -349,6 +471,12 @@ def points_for(cell: Cell, arc: Arc, index: tuple[float, ...], value: float, ref
         return recovery(cell, arc, index[0], index[1], value, refs)
     if arc.cls == "removal":
         return removal(cell, arc, index[0], index[1], value)
+    if is_mode_pin(cell, arc):
+        return (mode_setup if arc.cls == "setup" else mode_hold)(cell, arc, index[0], index[1], value)
+    if cell.storage == "latch" and arc.cls == "setup":
+        return latch_setup(cell, arc, index[0], index[1], value, refs)
+    if cell.storage == "latch" and arc.cls == "hold":
+        return latch_hold(cell, arc, index[0], index[1], value)
     if arc.cls == "setup":
         return setup(cell, arc, index[0], index[1], value, refs)
     if arc.cls == "hold":

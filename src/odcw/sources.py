@@ -131,16 +131,18 @@ def parse(text: str, where: str) -> tuple[dict[str, str], str, dict[str, str]]:
     return verdicts, simulator, files
 
 
-def write(out: Path, configurations: list[Path], built: list[Path], root: Path = ROOT) -> None:
-    """Copy the built libraries to lib/ and write SOURCES, once every full configuration signed off."""
+def write(out: Path, configurations: list[Path], built: list[Path], root: Path = ROOT,
+          samples: list[Path] = ()) -> None:
+    """Copy the built libraries to lib/, CI's sample libraries to lib/sample/, and write SOURCES, once
+    every full configuration signed off."""
     verdicts = {c.as_posix(): verdict(report_of(c, root), built, root) for c in configurations}
     folder = out.parent
-    folder.mkdir(parents=True, exist_ok=True)
     copies = []
-    for lib in built:
-        shutil.copyfile(lib, folder / lib.name)
-        copies.append(folder / lib.name)
-        print(f"odcw sources: {_shown(folder / lib.name, root)}")
+    for lib, into in [(lib, folder) for lib in built] + [(lib, folder / "sample") for lib in samples]:
+        into.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(lib, into / lib.name)
+        copies.append(into / lib.name)
+        print(f"odcw sources: {_shown(into / lib.name, root)}")
     out.write_text(render(verdicts, spice.version(), digests(root, copies)))
     print(f"odcw sources: {_shown(out, root)}: {len(verdicts)} verdicts, {len(copies)} libraries")
 
@@ -162,7 +164,7 @@ def check(path: Path, configurations: list[Path], root: Path = ROOT) -> list[str
     out += [f"{p}: differs from SOURCES" for p in sorted(files) if p in now and now[p] != files[p]]
     out += [f"{p}: in SOURCES, missing from the tree" for p in sorted(files) if p not in now]
     out += [f"{p}: not in SOURCES" for p in sorted(now) if p not in files]
-    out += [f"{p.relative_to(root).as_posix()}: not in SOURCES" for p in sorted((root / "lib").glob("*.lib"))
+    out += [f"{p.relative_to(root).as_posix()}: not in SOURCES" for p in sorted((root / "lib").rglob("*.lib"))
             if p.relative_to(root).as_posix() not in files]
     return out
 
@@ -174,13 +176,15 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("out")
     p.add_argument("--signoff", action="append", required=True, help="a full configuration that must have signed off")
     p.add_argument("--lib", action="append", required=True, help="a built library to commit")
+    p.add_argument("--sample", action="append", default=[], help="a library of CI's sample, to lib/sample/")
     p = sub.add_parser("check", help="exit 1, naming each file, unless the tree matches lib/SOURCES")
     p.add_argument("path")
     p.add_argument("--signoff", action="append", required=True, help="a full configuration whose PASS it must hold")
     args = parser.parse_args(argv)
     try:
         if args.command == "write":
-            write(Path(args.out), [Path(c) for c in args.signoff], [Path(p).resolve() for p in args.lib])
+            write(Path(args.out), [Path(c) for c in args.signoff], [Path(p).resolve() for p in args.lib],
+                  samples=[Path(p).resolve() for p in args.sample])
             return 0
         problems = check(Path(args.path), [Path(c) for c in args.signoff])
     except (SourcesError, config.ConfigError, kit.KitError, spice.SpiceError, OSError) as exc:

@@ -200,7 +200,8 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
     try:
         tables = record_tables(record, cell)
         written = {name for name, (status, _) in tables.items() if status == "met"}
-        rows = plan({"entries": [e for e in record["entries"] if e["key"][0] in written]}, arcs)
+        gated = {name for name, (status, _) in tables.items() if status in ("met", "left out")}
+        rows = plan({"entries": [e for e in record["entries"] if e["key"][0] in gated]}, arcs)
     except KeyError as exc:
         raise CharError(f"{path}: {exc.args[0]}") from exc
     except CharError as exc:
@@ -212,9 +213,10 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
     if differences:
         raise CharError(f"{lib_path}: the written Liberty differs from the record: " + "; ".join(differences))
 
-    # add the off-grid points of every written table, none simulated before
+    # add the off-grid points of every written table and every one left out after a gate miss, which
+    # is run again to see whether it passes now
     simulated = {tuple(e["key"]) for e in (*record["entries"], *record.get("midpoints", []))}
-    for name in sorted(written):
+    for name in sorted(gated):
         table = tables[name][1]
         grid = [list(table.index_1)] + ([] if table.index_2 is None else [list(table.index_2)])
         res = cell.resolution_ps["pulse" if arcs[name].cls.endswith("pulse") else arcs[name].cls]
@@ -242,7 +244,8 @@ def run_rows(runner: Runner, arcs: dict[str, Arc], rows: list[Row]) -> None:
 
 
 def pending_problems(cell: str, corner: str, tables: dict, rows: list[pending.Row]) -> list[str]:
-    """A missed table without its pending row, or a row of a table that now meets the bound."""
+    """A missed or left-out table without its pending row, or a row of a table that now meets the bound
+    and is written."""
     out = []
     listed = {row.key: row for row in rows}
     for name, table in tables.items():
@@ -250,8 +253,21 @@ def pending_problems(cell: str, corner: str, tables: dict, rows: list[pending.Ro
         if table["status"] == "missed" and key not in listed:
             why = table.get("note") or f"{table['worst_error_ps']:+.1f} ps at {table['worst_at_ns']} ns"
             out.append(f"{cell} {name} at {corner} missed the bound between grid points ({why}) and has no row {key}")
-        if table["status"] != "missed" and key in listed:
+        if table["status"] == "left out" and key not in listed:
+            out.append(f"{cell} {name} at {corner} is left out after a gate miss (cellset.yaml) and has no row {key}")
+        if table["status"] == "met" and key in listed:
             out.append(f"{key} stands in the pending list, but the table meets the bound")
+    return out
+
+
+def left_out_problems(cell: str, corner: str, tables: dict, rows: list[Row]) -> list[str]:
+    """A table left out after a gate miss whose every gate point now passes, so it goes back in."""
+    out = []
+    for name, table in tables.items():
+        mine = [r for r in rows if r.key[0] == name]
+        if table["status"] == "left out" and mine and all(r.ok for r in mine):
+            out.append(f"{cell} {name} at {corner} is left out after a gate miss, but every gate point passes now: "
+                       f"take it out of left_out in cellset.yaml and its row out of the pending list")
     return out
 
 
@@ -301,7 +317,9 @@ def report(corner: Corner, per_cell: dict, command: str, max_step: str | None = 
             state = {"met": f"met after {t['passes']} pass{'es' if t['passes'] != 1 else ''}, "
                             f"{added} point{'s' if added != 1 else ''} added",
                      "missed": f"**missed** after {t['passes']} passes: left out of the library"
-                               + (f" ({t['note']})" if t.get("note") else "")}[t["status"]]
+                               + (f" ({t['note']})" if t.get("note") else ""),
+                     "left out": f"met after {t['passes']} passes, **left out** of the library after a gate "
+                                 f"miss (cellset.yaml)"}[t["status"]]
             first, last = _checks(t, 0), _checks(t, -1)
             grid = [r for r in rows if r.key[0] == arc and r.on_grid]
             between = [r for r in rows if r.key[0] == arc and not r.on_grid]
@@ -309,12 +327,14 @@ def report(corner: Corner, per_cell: dict, command: str, max_step: str | None = 
                          f"{_sides(between) if between else 'n/a'} |")
         lines.append("")
         if misses:
-            lines += ["Misses:", "", "| arc | point (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |",
+            lines += ["Misses (a table left out of the library is marked so):", "",
+                      "| arc | point (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |",
                       "|---|---|---|---|---|---|---|"]
             for r in misses:
                 minus = "n/a" if r.minus is None else f"{r.minus / PS:.1f}"
                 failed = "n/a" if r.minus is None else ("yes" if r.minus_failed else "**no**")
-                lines.append(f"| {r.key[0]} | {', '.join(f'{x:g}' for x in r.index_ns)} | {r.value / PS:.1f} | "
+                left = " (left out)" if tables[r.key[0]]["status"] == "left out" else ""
+                lines.append(f"| {r.key[0]}{left} | {', '.join(f'{x:g}' for x in r.index_ns)} | {r.value / PS:.1f} | "
                              f"{r.plus / PS:.1f} | {'yes' if r.plus_ok else '**no**'} | {minus} | {failed} |")
             lines.append("")
     return "\n".join(lines)
@@ -343,6 +363,11 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
         if max_step is None:
             (build / "lib" / corner.name / f"{name}.verify.stats.json").write_text(json.dumps(stats, indent=1) + "\n")
         per_cell[name] = (rows, stats, tables)
+        left = {arc for arc, table in tables.items() if table["status"] == "left out"}
+        for r in rows:
+            if r.key[0] in left and not r.ok:
+                print(f"odcw verify: listed miss {name} {r.key} V={r.value / PS:.1f} ps (left out of the library)")
+        rows = [r for r in rows if r.key[0] not in left]
         misses = [r for r in rows if not r.ok]
         grid = sum(1 for r in rows if r.on_grid)
         print(f"odcw verify: {name} at {corner.name}: {len(rows) - len(misses)}/{len(rows)} points met "
@@ -352,8 +377,9 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
                   f"V+ {'passes' if r.plus_ok else 'fails'}, V- {'n/a' if r.minus is None else ('fails' if r.minus_failed else 'passes')}")
         ok &= not misses
 
-        # each missed table stands in the pending list
-        for problem in pending_problems(name, corner.name, tables, listed):
+        # each missed or left-out table stands in the pending list, and none passes the gate unseen
+        for problem in pending_problems(name, corner.name, tables, listed) + \
+                left_out_problems(name, corner.name, tables, per_cell[name][0]):
             print(f"odcw verify: error: {pending_path}: {problem}", file=sys.stderr)
             ok = False
     if report_path is not None and per_cell:

@@ -1,7 +1,7 @@
 # odcondwidth (`odcw`)
 
 odcw is a Python 3.11 characteriser for sky130 mode-pin cells. It re-measures the min_pulse_width,
-recovery and removal constraints of the project's own cells in ngspice, at corners that the shipped
+recovery, removal, setup and hold constraints of the project's own cells in ngspice, at corners that the shipped
 sky130_fd_sc_hd Liberty lacks, together with the delay, transition and input capacitance tables that a
 timed path needs, and writes Liberty that OpenSTA and Yosys read. It also writes SDF with
 one COND WIDTH line for each sdf_cond, and it audits any SDF for the parallel-arc merge, in which two
@@ -115,6 +115,29 @@ transition tables for every mode, pin capacitances and pg_pin groups:
 | PGMEN | rising_edge | STROBE&!RDEN | pgmen_open |
 | D | combinational | STROBE&RDEN&!PGMEN, STROBE&!RDEN&PGMEN | d_rd, d_pgm |
 
+Each of the three pins can close the latch, so D has a setup and a hold against each closing edge,
+and each mode pin is timed against STROBE so that no short enable can pass unseen. Every group has a
+3 x 3 starting grid over the related and the constrained pin's transition (0.01, 0.5 and 1.5 ns), to
+which the refinement adds points:
+
+| pin | related pin | timing_type | tables | `when` (sdf_cond) |
+|---|---|---|---|---|
+| D | STROBE | setup_falling, hold_falling | rise_constraint, fall_constraint | RDEN&!PGMEN (strobe_rd), !RDEN&PGMEN (strobe_pgm) |
+| D | RDEN | setup_falling, hold_falling | rise_constraint, fall_constraint | STROBE&!PGMEN (rden_open) |
+| D | PGMEN | setup_falling, hold_falling | rise_constraint, fall_constraint | STROBE&!RDEN (pgmen_open) |
+| RDEN | STROBE | hold_rising | fall_constraint | !PGMEN (pgmen_low) |
+| RDEN | STROBE | setup_falling | rise_constraint | !PGMEN (pgmen_low) |
+| PGMEN | STROBE | hold_rising | fall_constraint | !RDEN (rden_low) |
+| PGMEN | STROBE | setup_falling | rise_constraint | !RDEN (rden_low) |
+
+A mode pin that falls shortly after STROBE rises, or rises shortly before STROBE falls, opens the
+latch for a short time, which the hold_rising fall_constraint and the setup_falling rise_constraint
+bound. The other direction of each pin has no table. A mode pin that rises after STROBE rises only
+opens the latch later, and one that falls before STROBE falls only closes it earlier, so both orders
+of the two edges store the same level. tests/test_mode_pin_directions.py runs both orders 10 and 100
+ps apart, writing 0 and 1 in each mode, and every run stores D. signoff's arcs check would fail a
+table in that direction, because by the function the other edge of STROBE is the one that stores.
+
 A STROBE low pulse disturbs nothing, so its table is the edge-limited floor (slew/0.6) at every entry
 and the pin-level groups state constraint_high only. A program-mode delay moves about five times from
 cold_high_supply to hot_low_supply, so no single Verilog specify value lies in every corner's table,
@@ -148,20 +171,29 @@ The flow runs in two forms, which differ only in the corners they take:
 | run | command | builds | signed off by | run by |
 |---|---|---|---|---|
 | full build | `make all` | every cell at the three corners | signoff/odcw.toml | you, after a change under src/odcw, cells/ or the yaml files |
-| CI's sample | `make ci` | every cell at hot_low_supply | signoff/sample.toml | `.ci/run` |
+| CI's sample | `make ci` | every cell at hot_low_supply, the strobe cell without its setup and hold tables | signoff/sample.toml | `.ci/run` |
 
-The sample is stated once in the Makefile (`SAMPLE_CORNERS`), and `RUN=sample` passes it to every
-step: `make ci` is `make flow RUN=sample`, and every `[[fault]]` of signoff/sample.toml builds and
+The sample is stated once in the Makefile (`SAMPLE_CORNERS` and `SAMPLE_LEAVE_OUT`), and `RUN=sample`
+passes it to every step: `make ci` is `make flow RUN=sample`, and every `[[fault]]` of signoff/sample.toml builds and
 runs with `RUN=sample`, so CI neither builds nor reads another corner. hot_low_supply is the corner of
 the specification's own commands and the slowest one. `make sdf` writes the SDF on it in both runs.
+
+The strobe cell's setup and hold tables are left out of the sample because of their cost. At
+hot_low_supply their characterisation alone took 4862 CPU-s (734 entries, 11753 transient runs), which
+would put CI on two cores well past an hour. `odcw char` and `odcw verify` take `--leave-out setup
+--leave-out hold` for that cell in the sample, and the full build characterises, verifies and signs
+off these tables at every corner.
 
 After a full build that ends `SIGNOFF PASS`, you run `make samples`. It copies the merged libraries
 to lib/ and writes lib/SOURCES, which holds the verdict of every full configuration, ngspice's
 version line and one sha256 a file of src/odcw, cells/, cellset.yaml, corners.yaml, the committed
 libraries and the kit files that the decks include. It refuses unless each full configuration's
-build/signoff/<name>/report.json says PASS and judged the very libraries it copies. CI starts with
-`make sources`, which names every file that differs from lib/SOURCES and then fails, and
-sample.toml's rebuilt check compares CI's fresh hot_low_supply library with the committed one. So
+build/signoff/<name>/report.json says PASS and judged the very libraries it copies. It also writes
+lib/sample/odcw__hot_low_supply.lib, the library that CI's sample builds, from the full build's
+records with `odcw lib-subset` (the same tables, the left-out groups dropped, and the header comment
+of the reduced cell), without simulating again. CI starts with `make sources`, which names every
+file that differs from lib/SOURCES and then fails, and sample.toml's rebuilt check compares CI's
+fresh hot_low_supply library with lib/sample/odcw__hot_low_supply.lib. So
 after a change under src/odcw, cells/ or the yaml files you run `make all` and `make samples` before
 you commit. With a warm cache `make all` simulates nothing but signoff's own runs.
 
@@ -199,6 +231,15 @@ free when it starts, which the flip-flop's targets held then. An earlier form of
 its whole run (2, 2, 1, 1, 1 and 1 workers on 8 cores). It left three cores idle once the strobe
 cell's targets ended, and it was stopped after 16 minutes with odcw_dfsr_1 still running at two
 corners.
+
+The strobe cell's setup and hold tables were added after that run, and the full build was not timed
+again from a cold cache. Their characterisation on 2026-12-20 took 4862 CPU-s at hot_low_supply (21
+min 37 s on 6 workers), and 5396 and 3865 CPU-s at tt_025C_1v80 and cold_high_supply, which ran side
+by side under `make -j7` in 30 min 52 s. The unseen-point gate of the cell took 1270 CPU-s at
+hot_low_supply (11 min 56 s on 2 workers). With the run above, a cold full build now holds more than
+21,600 CPU-s before the gates of the other two corners are counted, more than three times as much,
+and the 20-minute target stands further off
+(flow:full-build/8-cores in signoff/pending).
 
 CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 4266e76 on
 2026-12-20 (2 cores, a cold cache), passed in 27 min 16 s. `make ci` ended `SIGNOFF OPEN sample`
@@ -243,6 +284,9 @@ Its char and verify took 2190 CPU-s, 1.84 busy workers on average: odcw_dfsr_1 1
     odcw bench --corner tt_025C_1v80 --corner hot_low_supply      # counts of the last char and verify runs
     odcw bench --corner tt_025C_1v80 --points-timing              # one deck of 1 point against one of 20
     odcw merge build/lib/odcw__tt_025C_1v80.lib build/lib/tt_025C_1v80/*.lib --library odcw__tt_025C_1v80
+    odcw char --corner hot_low_supply --cell odcw_strbcap_1 --leave-out setup --leave-out hold   # as CI's sample
+    odcw lib-subset --corner hot_low_supply --cell odcw_strbcap_1 --leave-out setup --leave-out hold \
+        --out build/lib/sample/hot_low_supply/odcw_strbcap_1.lib             # from the record, no simulation
     odcw lint-lib build/lib/odcw__tt_025C_1v80.lib --verilog cells --records build/lib/tt_025C_1v80 \
         --signoff signoff/odcw.toml                                           # exit 1 on a finding
     odcw sdf --lib tests/cases/strobe_incident.lib build/lib/odcw__tt_025C_1v80.lib \
@@ -389,6 +433,21 @@ this reference:
 | hold | the same, and Q never leaves 10% of that rail from the edge + 1.1 times the reference's time to reach it |
 | removal | Q and Q_N never move more than 10% of the swing from their levels, from the start of the CLK ramp (min and max over the window) |
 
+A latch is transparent before its closing edge, so Q follows D there and the close itself moves no
+output. Its points start from the operating point with the latch open and D at the old level, which
+needs no write and no settling time. d_ref is D->Q, measured from the 50% D edge with the close two
+bracket widths later, at the table's first related transition and each D transition.
+
+| class (latch) | a point passes when |
+|---|---|
+| setup of D | Q is past 50% towards the new level at the D edge + 1.1 d_ref, and Q, Q_N and x end within 10% of their rails |
+| hold of D | Q and Q_N never move more than 10% of the swing from the level D held at the close, from the start of the first ramp |
+| mode pin hold, setup | the short enable writes D, writing 0 and writing 1, and Q, Q_N and x end within 10% of the new rails |
+
+The hold window of a latch starts at the first ramp, not at the edge + 1.1 d_ref as for the
+flip-flop, because Q already holds its level when the latch closes. A later window would pass a
+glitch that D sends through the slow program gate before the close.
+
 A reference whose Q does not end at its level, or whose crossings are missing or out of order, stops
 `odcw char` with the entry. No crossing is measured on a probe, so no measure can be missing on the
 failing side.
@@ -526,6 +585,9 @@ states how its constraints were measured.
 | SET_B, RESET_B removal | SET_B, RESET_B | CLK | `removal_rising` | `rise_constraint` | related and constrained pin transition |
 | D setup (D rising, falling) | D | CLK | `setup_rising` | `rise_constraint`, `fall_constraint` | related and constrained pin transition |
 | D hold (D rising, falling after the edge) | D | CLK | `hold_rising` | `rise_constraint`, `fall_constraint` | related and constrained pin transition |
+| D setup and hold against a latch's closing edge | D | STROBE, RDEN, PGMEN | `setup_falling`, `hold_falling` | `rise_constraint`, `fall_constraint` | related and constrained pin transition |
+| mode pin hold against STROBE rise | RDEN, PGMEN | STROBE | `hold_rising` | `fall_constraint` | related and constrained pin transition |
+| mode pin setup against STROBE fall | RDEN, PGMEN | STROBE | `setup_falling` | `rise_constraint` | related and constrained pin transition |
 
 The CLK high and low widths share one timing group, as do the two edges of D's setup and of its
 hold, and every group carries the `when` and `sdf_cond` of its arc in cellset.yaml. Every table states its own `index_1` (and `index_2`), and the
@@ -670,7 +732,10 @@ signoff/pending` prints the list and fails (exit 1) in any of these cases:
   `not built yet:`.
 
 A table that the refinement could not bring within the bound stands as
-`grid:<cell>:<corner>/<arc>`, and `odcw verify` checks these rows against the built tables.
+`grid:<cell>:<corner>/<arc>`, and `odcw verify` checks these rows against the built tables. A table
+whose unseen-point gate misses is left out of that corner's library by the cell's `left_out` in
+cellset.yaml and stands as a grid row too. `odcw verify` still runs its gate, reports its misses as
+listed, and fails once every point of it passes, so that you put the table back.
 
 A missing file fails too, so the list is empty only when the file exists and holds no row.
 
@@ -939,6 +1004,60 @@ Input capacitance (the larger of rise and fall):
 The long gate sets every program-mode delay, so PGMEN->Q equals STROBE->Q within a few ps. D->Q in
 program mode, with STROBE already high, is 5% to 12% slower than STROBE->Q.
 
+### Setup and hold of the strobe-capture cell
+
+Run: `odcw char` of odcw_strbcap_1 on 2026-12-20 at the three corners (hot_low_supply alone on 6
+workers, then tt_025C_1v80 and cold_high_supply side by side under `make -j7`), then `make all`, whose
+char targets were cache hits. Values in ps at 10 ps transitions of both pins, read from the tables. A
+negative setup means that D may still move after the closing edge, and a negative hold that it may
+move before it:
+
+| constraint (ps) | D edge | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|---|
+| D setup, STROBE fall, read | rise | -38.4 | -41.3 | -32.1 |
+| D setup, STROBE fall, read | fall | left out | 177.5 | 78.6 |
+| D hold, STROBE fall, read | rise | 65.2 | 85.3 | 50.2 |
+| D hold, STROBE fall, read | fall | -28.4 | -98.5 | -18.1 |
+| D setup, STROBE fall, program | rise | 2304.7 | 4090.8 | 1354.5 |
+| D setup, STROBE fall, program | fall | 4486.3 | 8965.8 | 2380.9 |
+| D hold, STROBE fall, program | rise | -1952.8 | -3489.1 | -1141.6 |
+| D hold, STROBE fall, program | fall | -2927.8 | -5737.5 | -1511.1 |
+| D setup, RDEN fall | rise | -48.3 | -55.5 | -38.6 |
+| D setup, RDEN fall | fall | 109.4 | 170.2 | 72.0 |
+| D hold, RDEN fall | rise | 77.2 | 102.9 | 58.5 |
+| D hold, RDEN fall | fall | -15.7 | -85.5 | -10.3 |
+| D setup, PGMEN fall | rise | 2289.1 | 4068.4 | 1343.8 |
+| D setup, PGMEN fall | fall | 4464.8 | 8932.6 | 2367.2 |
+| D hold, PGMEN fall | rise | -1937.1 | -3466.8 | -1130.4 |
+| D hold, PGMEN fall | fall | -2913.2 | -5714.8 | -1502.9 |
+
+The mode pins, from their hold_rising fall_constraint and setup_falling rise_constraint tables:
+
+| constraint (ps) | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|
+| RDEN hold after STROBE rise (RDEN falls) | 173.1 | 290.3 | 110.1 |
+| RDEN setup before STROBE fall (RDEN rises) | 182.6 | 303.5 | 118.2 |
+| PGMEN hold after STROBE rise (PGMEN falls) | 4000.9 | 8140.9 | 2122.8 |
+| PGMEN setup before STROBE fall (PGMEN rises) | 4024.0 | 8162.2 | 2137.5 |
+
+Each mode pin needs about the STROBE high width of its mode (179.0 and 4022.5 ps at tt_025C_1v80),
+as the short enable it makes must write the storage node. Every table met the bound between its
+points, after two to four passes of the refinement. The setup of a falling D against STROBE in read
+mode is left out of the tt_025C_1v80 library, because one point of its unseen-point gate missed
+(F61 in doc/design_review.rst), and it stands in signoff/pending:
+
+| corner | tables met | entries | index sizes |
+|---|---|---|---|
+| tt_025C_1v80 | 20 of 20 | 858 | 30 to 81 |
+| hot_low_supply | 20 of 20 | 713 | 20 to 63 |
+| cold_high_supply | 20 of 20 | 604 | 20 to 42 |
+
+tests/test_latch_setup_second.py bisects the setup of a rising D against each closing edge in its own
+deck and agrees with these tables within 1 ps at hot_low_supply. In read mode the setup of a rising D
+is negative, because the input inverter and the read gate carry a rising D to x faster than the gate
+closes. A falling D, and a rising D in program mode, are set by the storage node's end state 3 ns
+after the close, where the keeper pulls a weak level to the rail slowly, rather than by Q's deadline.
+
 ### Junctions and wiring: before and after
 
 The run above is on the netlist that `make netlists` writes. The last run on the bare
@@ -1054,11 +1173,15 @@ points met at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at h
 276) and 515 of 515 at cold_high_supply (284 and 231; the table left out is not gated) for odcw_dfsr_1,
 and 58 of 58 (22 and 36), 55 of 55 (21 and 34) and 64 of 64 (24 and 40) for odcw_strbcap_1, whose
 written libraries equal their records. The reports list each table and its refinement, and every miss
-in full.
+in full. With its setup and hold tables, the gate of odcw_strbcap_1 met 1263 of 1263 points at
+hot_low_supply (734 grid entries, 529 between them) and 1073 of 1073 at cold_high_supply (628 and
+445). At tt_025C_1v80 it met 1532 of 1533. The one miss (F61) leaves its table out of that corner's
+library, and the 1420 points of the tables written all met.
 
 The same gate with ngspice's step capped at 3 ps, `odcw verify --corner tt_025C_1v80 -j 8 --max-step 3p
 --report reports/verify-step-tt_025C_1v80.md` on the libraries of odcw_dfsr_1, met 523 of 523 points,
-so no written value rests on the 10 ps step. It has not been run on the strobe cell.
+so no written value rests on the 10 ps step. It has not been run on the strobe cell, whose one gate
+miss at tt_025C_1v80 does rest on the 10 ps step (F61).
 
 One second-route test misses. tests/test_built_figures.py runs its own deck at an off-grid point of
 the last interval of each RESET_B recovery table, and at hot_low_supply (CLK 1.325 ns, RESET_B
@@ -1111,6 +1234,16 @@ Simulated ns is the transient time of every run, cached runs included:
 | odcw_strbcap_1 | hot_low_supply | 21 | 472 | 22.5 | 5869 | 0 | 62 | 158 | 196.5 | 9.35 |
 | odcw_strbcap_1 | cold_high_supply | 24 | 492 | 20.5 | 4783 | 0 | 56 | 176 | 162.9 | 6.79 |
 
+With its setup and hold tables, `make bench` after the `make all` of 2026-12-20 (every run a cache
+hit, so the counts stand and the CPU seconds are those of the characterisation runs named under Run
+times):
+
+| cell | corner | entries | transient runs | runs an entry | simulated ns | references | check runs | gate runs |
+|---|---|---|---|---|---|---|---|---|
+| odcw_strbcap_1 | tt_025C_1v80 | 880 | 18121 | 20.6 | 147768 | 98 | 4717 | 3812 |
+| odcw_strbcap_1 | hot_low_supply | 734 | 15175 | 20.7 | 142186 | 92 | 3920 | 3108 |
+| odcw_strbcap_1 | cold_high_supply | 628 | 13865 | 22.1 | 105603 | 74 | 3218 | 2824 |
+
 The CPU seconds of this run are about 9% above those of the run before on the same netlist
 (866.8 at tt_025C_1v80), as other work shared the cores. The search of the entries themselves (runs
 less references, check runs, gate runs and retries) took 2386, 2782 and 2401 runs for odcw_dfsr_1,
@@ -1126,7 +1259,7 @@ so the target of 8 runs and 1.8 CPU-s an entry, verification included, cannot be
 them stands. It stays in signoff/pending (plan:search/cost-per-entry). A program-mode point of the
 strobe cell spans up to about 20 ns, so its cost is bounded by simulated ns as well as by runs. Each
 cell-corner stays within its limits, 7000 runs and 30000 ns for odcw_dfsr_1 (doc/design_review.rst,
-F38), 600 runs and 7000 ns for odcw_strbcap_1. 5, 3 and 6 points of the flip-flop's search and 5, 3
+F38), 20000 runs and 170000 ns for odcw_strbcap_1. 5, 3 and 6 points of the flip-flop's search and 5, 3
 and 5 of its gate needed a retry after "Timestep too small", and none of the latch's.
 
 Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19 (bare netlist): one
@@ -1135,12 +1268,13 @@ after one model load.
 
 ### Sign-off
 
-Sign-off of the full build, the cold `make all` of 2026-12-20 (see Run times): `signoff run
-signoff/odcw.toml` ended `SIGNOFF PASS odcw`. The checks lock (2 of 2), rebuilt (3 of 3), liberty
-(32 of 32), arcs (449 of 449), logic (24 of 24) and faults (5 of 5) passed. The logic check ran
-odcw_strbcap_1 with its `legal` and `step_ns`, and the liberty check notes that the strobe cell has
-no setup or hold of D yet (plan:tables/odcw_strbcap_1 in signoff/pending) and that the hold of a
-rising D of odcw_dfsr_1 is left out at cold_high_supply. The arcs items include the delay,
+Sign-off of the full build, `signoff run signoff/odcw.toml` on 2026-12-20 after `make all` with the
+strobe cell's setup and hold tables and the merged libraries copied to lib/, ended `SIGNOFF PASS
+odcw` in 8 min 10 s. The checks lock (2 of 2), rebuilt (3 of 3), liberty (32 of 32), arcs (508 of
+508), logic (24 of 24) and faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its
+`legal` and `step_ns`, and the liberty check notes that the hold of a rising D of odcw_dfsr_1 is left
+out at cold_high_supply. The arcs check simulated each of the strobe cell's 20 setup and hold groups
+at every corner, working at its value and disturbed 30% short of it. The arcs items include the delay,
 transition and capacitance tables, the setup, hold, recovery and removal tables and the timing-group
 widths ("works at its value, disturbed 30% short") at every corner. Its note "entry types that are
 not simulated: min_pulse_width" names the pin-level groups, which the unseen-point gate and the

@@ -1,6 +1,6 @@
 # verify: cold_high_supply
 
-Made by `odcw verify --corner cold_high_supply --cell odcw_strbcap_1 -j 8 --report reports/verify-cold_high_supply-odcw_strbcap_1.md` on 2026-12-20 (ff, 1.98 V, -40 C).
+Made by `odcw verify --corner cold_high_supply --cell odcw_strbcap_1 -j 6 --report reports/verify-cold_high_supply-odcw_strbcap_1.md` on 2026-12-21 (ff, 1.98 V, -40 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-64 points, 64 met, 0 missed. Runs: 176 transient runs, 0 from cache, 11 decks, 82.3 CPU-s.
+1073 points, 1073 met, 0 missed. Runs: 0 transient runs, 2824 from cache, 179 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -21,4 +21,24 @@ must-pass side only, as no narrower full-swing pulse exists.
 | enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 | enable_pulse_high/STROBE/strobe_pgm | 9 | met after 1 pass, 4 points added | 2/5, -435.2 | 8/8 | 9/9 | 16/16 |
 | enable_pulse_low/STROBE/strobe_pgm | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
+| setup_rise/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 12/16, -13.1 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 12/16, -13.0 | 56/56 | 25/25 | 16/16 |
+| hold_rise/D/strobe_rd | 5 x 6 | met after 2 passes, 5 points added | 12/16, -13.4 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 13/16, +13.2 | 56/56 | 25/25 | 16/16 |
+| setup_rise/D/strobe_pgm | 5 x 5 | met after 2 passes, 4 points added | 10/16, +13.0 | 56/56 | 25/25 | 16/16 |
+| setup_fall/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 9/16, -20.0 | 85/85 | 36/36 | 25/25 |
+| hold_rise/D/strobe_pgm | 6 x 6 | met after 3 passes, 6 points added | 11/16, -12.8 | 85/85 | 36/36 | 25/25 |
+| hold_fall/D/strobe_pgm | 4 x 5 | met after 2 passes, 3 points added | 7/16, +12.6 | 43/43 | 20/20 | 12/12 |
+| setup_rise/D/rden_open | 6 x 5 | met after 2 passes, 5 points added | 13/16, -13.1 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/rden_open | 5 x 5 | met after 1 pass, 4 points added | 12/16, -13.0 | 56/56 | 25/25 | 16/16 |
+| hold_rise/D/rden_open | 5 x 6 | met after 2 passes, 5 points added | 12/16, -12.7 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D/rden_open | 5 x 5 | met after 1 pass, 4 points added | 12/16, +13.3 | 56/56 | 25/25 | 16/16 |
+| setup_rise/D/pgmen_open | 5 x 5 | met after 2 passes, 4 points added | 10/16, -13.0 | 56/56 | 25/25 | 16/16 |
+| setup_fall/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 9/16, -20.0 | 69/69 | 30/30 | 20/20 |
+| hold_rise/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 9/16, +13.5 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D/pgmen_open | 4 x 5 | met after 2 passes, 3 points added | 7/16, +12.7 | 43/43 | 20/20 | 12/12 |
+| hold_fall/RDEN/pgmen_low | 6 x 7 | met after 3 passes, 7 points added | 11/16, +19.0 | 101/101 | 42/42 | 30/30 |
+| setup_rise/RDEN/pgmen_low | 7 x 6 | met after 3 passes, 7 points added | 13/16, -20.0 | 101/101 | 42/42 | 30/30 |
+| hold_fall/PGMEN/rden_low | 6 x 6 | met after 2 passes, 6 points added | 12/16, -20.0 | 85/85 | 36/36 | 25/25 |
+| setup_rise/PGMEN/rden_low | 6 x 7 | met after 2 passes, 7 points added | 13/16, -20.0 | 101/101 | 42/42 | 30/30 |
 

@@ -1,6 +1,6 @@
 # verify: hot_low_supply
 
-Made by `odcw verify --corner hot_low_supply --cell odcw_strbcap_1 -j 8 --report reports/verify-hot_low_supply-odcw_strbcap_1.md` on 2026-12-20 (ss, 1.6 V, 125 C).
+Made by `odcw verify --corner hot_low_supply --cell odcw_strbcap_1 -j 6 --report reports/verify-hot_low_supply-odcw_strbcap_1.md` on 2026-12-21 (ss, 1.6 V, 125 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-55 points, 55 met, 0 missed. Runs: 158 transient runs, 0 from cache, 10 decks, 78.7 CPU-s.
+1263 points, 1263 met, 0 missed. Runs: 0 transient runs, 3108 from cache, 197 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -21,4 +21,24 @@ must-pass side only, as no narrower full-swing pulse exists.
 | enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 | enable_pulse_high/STROBE/strobe_pgm | 6 | met after 1 pass, 1 point added | 1/4, -16.5 | 5/5 | 6/6 | 10/10 |
 | enable_pulse_low/STROBE/strobe_pgm | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
+| setup_rise/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 11/16, -22.3 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/strobe_rd | 9 x 7 | met after 2 passes, 10 points added | 12/16, -19.7 | 158/158 | 63/63 | 48/48 |
+| hold_rise/D/strobe_rd | 6 x 6 | met after 2 passes, 6 points added | 13/16, +21.3 | 85/85 | 36/36 | 25/25 |
+| hold_fall/D/strobe_rd | 4 x 6 | met after 2 passes, 4 points added | 10/16, -18.6 | 53/53 | 24/24 | 15/15 |
+| setup_rise/D/strobe_pgm | 5 x 6 | met after 2 passes, 5 points added | 12/16, -19.5 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 16/16, -20.0 | 85/85 | 36/36 | 25/25 |
+| hold_rise/D/strobe_pgm | 5 x 6 | met after 2 passes, 5 points added | 12/16, +20.5 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 15/16, +28.9 | 85/85 | 36/36 | 25/25 |
+| setup_rise/D/rden_open | 6 x 6 | met after 2 passes, 6 points added | 10/16, -23.8 | 85/85 | 36/36 | 25/25 |
+| setup_fall/D/rden_open | 9 x 7 | met after 3 passes, 10 points added | 12/16, +19.0 | 158/158 | 63/63 | 48/48 |
+| hold_rise/D/rden_open | 6 x 6 | met after 2 passes, 6 points added | 13/16, +21.4 | 85/85 | 36/36 | 25/25 |
+| hold_fall/D/rden_open | 6 x 6 | met after 2 passes, 6 points added | 9/16, +18.9 | 85/85 | 36/36 | 25/25 |
+| setup_rise/D/pgmen_open | 5 x 6 | met after 2 passes, 5 points added | 12/16, -19.0 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/pgmen_open | 6 x 7 | met after 3 passes, 7 points added | 11/16, +17.5 | 101/101 | 42/42 | 30/30 |
+| hold_rise/D/pgmen_open | 4 x 6 | met after 2 passes, 4 points added | 12/16, +19.3 | 53/53 | 24/24 | 15/15 |
+| hold_fall/D/pgmen_open | 5 x 6 | met after 2 passes, 5 points added | 15/16, +25.2 | 69/69 | 30/30 | 20/20 |
+| hold_fall/RDEN/pgmen_low | 6 x 7 | met after 3 passes, 7 points added | 13/16, -45.0 | 101/101 | 42/42 | 30/30 |
+| setup_rise/RDEN/pgmen_low | 9 x 5 | met after 3 passes, 8 points added | 16/16, -54.0 | 108/108 | 45/45 | 32/32 |
+| hold_fall/PGMEN/rden_low | 4 x 5 | met after 2 passes, 3 points added | 9/16, -30.0 | 43/43 | 20/20 | 12/12 |
+| setup_rise/PGMEN/rden_low | 6 x 4 | met after 2 passes, 4 points added | 9/16, -33.0 | 53/53 | 24/24 | 15/15 |
 

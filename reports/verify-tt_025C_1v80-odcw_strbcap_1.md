@@ -1,6 +1,6 @@
 # verify: tt_025C_1v80
 
-Made by `odcw verify --corner tt_025C_1v80 --cell odcw_strbcap_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_strbcap_1.md` on 2026-12-20 (tt, 1.8 V, 25 C).
+Made by `odcw verify --corner tt_025C_1v80 --cell odcw_strbcap_1 -j 6 --report reports/verify-tt_025C_1v80-odcw_strbcap_1.md` on 2026-12-21 (tt, 1.8 V, 25 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-58 points, 58 met, 0 missed. Runs: 164 transient runs, 0 from cache, 11 decks, 59.3 CPU-s.
+1533 points, 1532 met, 1 missed. Runs: 0 transient runs, 3812 from cache, 246 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -21,4 +21,30 @@ must-pass side only, as no narrower full-swing pulse exists.
 | enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 | enable_pulse_high/STROBE/strobe_pgm | 7 | met after 2 passes, 2 points added | 1/4, -17.0 | 6/6 | 7/7 | 12/12 |
 | enable_pulse_low/STROBE/strobe_pgm | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
+| setup_rise/D/strobe_rd | 7 x 6 | met after 2 passes, 7 points added | 14/16, -17.4 | 101/101 | 42/42 | 30/30 |
+| setup_fall/D/strobe_rd | 8 x 8 | met after 3 passes, **left out** of the library after a gate miss (cellset.yaml) | 13/16, -22.1 | 161/161 | 63/64 | 49/49 |
+| hold_rise/D/strobe_rd | 6 x 7 | met after 2 passes, 7 points added | 12/16, +17.1 | 101/101 | 42/42 | 30/30 |
+| hold_fall/D/strobe_rd | 5 x 6 | met after 2 passes, 5 points added | 13/16, -14.1 | 69/69 | 30/30 | 20/20 |
+| setup_rise/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 8/16, -16.0 | 85/85 | 36/36 | 25/25 |
+| setup_fall/D/strobe_pgm | 7 x 6 | met after 2 passes, 7 points added | 13/16, -31.5 | 101/101 | 42/42 | 30/30 |
+| hold_rise/D/strobe_pgm | 6 x 7 | met after 3 passes, 7 points added | 12/16, +16.3 | 101/101 | 42/42 | 30/30 |
+| hold_fall/D/strobe_pgm | 7 x 6 | met after 2 passes, 7 points added | 12/16, +21.7 | 101/101 | 42/42 | 30/30 |
+| setup_rise/D/rden_open | 7 x 6 | met after 2 passes, 7 points added | 14/16, -18.4 | 101/101 | 42/42 | 30/30 |
+| setup_fall/D/rden_open | 9 x 9 | met after 4 passes, 12 points added | 14/16, -24.1 | 208/208 | 81/81 | 64/64 |
+| hold_rise/D/rden_open | 6 x 6 | met after 2 passes, 6 points added | 12/16, +18.3 | 85/85 | 36/36 | 25/25 |
+| hold_fall/D/rden_open | 5 x 6 | met after 2 passes, 5 points added | 13/16, +14.8 | 69/69 | 30/30 | 20/20 |
+| setup_rise/D/pgmen_open | 6 x 6 | met after 2 passes, 6 points added | 8/16, -17.0 | 85/85 | 36/36 | 25/25 |
+| setup_fall/D/pgmen_open | 7 x 6 | met after 2 passes, 7 points added | 10/16, -31.5 | 101/101 | 42/42 | 30/30 |
+| hold_rise/D/pgmen_open | 7 x 6 | met after 2 passes, 7 points added | 12/16, +17.0 | 101/101 | 42/42 | 30/30 |
+| hold_fall/D/pgmen_open | 6 x 6 | met after 2 passes, 6 points added | 12/16, +22.1 | 85/85 | 36/36 | 25/25 |
+| hold_fall/RDEN/pgmen_low | 5 x 7 | met after 3 passes, 6 points added | 13/16, -26.0 | 82/82 | 35/35 | 24/24 |
+| setup_rise/RDEN/pgmen_low | 8 x 5 | met after 3 passes, 7 points added | 16/16, -28.0 | 95/95 | 40/40 | 28/28 |
+| hold_fall/PGMEN/rden_low | 8 x 7 | met after 2 passes, 9 points added | 13/16, -31.0 | 139/139 | 56/56 | 42/42 |
+| setup_rise/PGMEN/rden_low | 7 x 6 | met after 2 passes, 7 points added | 16/16, -31.5 | 101/101 | 42/42 | 30/30 |
+
+Misses (a table left out of the library is marked so):
+
+| arc | point (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |
+|---|---|---|---|---|---|---|
+| setup_fall/D/strobe_rd (left out) | 1.5, 0.01 | -109.7 | -103.7 | **no** | -115.7 | yes |
 
