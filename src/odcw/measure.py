@@ -359,35 +359,30 @@ def mode_setup(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: flo
     """Points of a mode pin rising `t` before the enable falls, the latch closed by the mode pin
     until then, one writing 0 and one writing 1: the short enable they make writes D cleanly, and
     the outputs and the stored node end within 10% of the new rails."""
-    re_, rp = ramp(enable_slew), ramp(pin_slew)
-    points = []
-    for level in (0, 1):
-        waves = latch_waves(cell, 1 - level, logic.literals(arc.when), level, gate=arc.pin)
-        t_open = _start(cell) + max(re_, rp) / 2 + max(-t, 0.0)
-        t_close = t_open + t
-        _closed_before(cell, arc, waves, min(t_open, t_close) - max(re_, rp) / 2)
-        waves[arc.pin].edges.append(Edge(t_open, rp, 1))
-        waves[arc.related].edges.append(Edge(t_close, re_, 0))
-        t_end = max(t_open + rp / 2, t_close + re_ / 2) + cell.settle_ns * 1e-9
-        points.append(Point(f"write {level}", waves, t_end, min(t_open, t_close), _outputs(cell, level)))
-    return points
+    return _short_enable(cell, arc, (arc.pin, pin_slew), (arc.related, enable_slew), t)
 
 
 def mode_hold(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: float) -> list[Point]:
     """Points of a mode pin falling `t` after the enable rises, the latch closed by the enable until
     then, one writing 0 and one writing 1: the short enable they make writes D cleanly, and the
     outputs and the stored node end within 10% of the new rails."""
-    re_, rp = ramp(enable_slew), ramp(pin_slew)
+    return _short_enable(cell, arc, (arc.related, enable_slew), (arc.pin, pin_slew), t)
+
+
+def _short_enable(cell: Cell, arc: Arc, opener: tuple[str, float], closer: tuple[str, float],
+                  t: float) -> list[Point]:
+    """Points of one pin (name, transition) opening the latch and another closing it `t` later,
+    after a write that the opener closed, writing 0 and writing 1."""
+    (first, r_open), (second, r_close) = ((pin, ramp(slew)) for pin, slew in (opener, closer))
     points = []
     for level in (0, 1):
-        levels = {**logic.literals(arc.when), arc.pin: 1}
-        waves = latch_waves(cell, 1 - level, levels, level, gate=arc.related)
-        t_open = _start(cell) + max(re_, rp) / 2 + max(-t, 0.0)
+        waves = latch_waves(cell, 1 - level, {**logic.literals(arc.when), second: 1}, level, gate=first)
+        t_open = _start(cell) + max(r_open, r_close) / 2 + max(-t, 0.0)
         t_close = t_open + t
-        _closed_before(cell, arc, waves, min(t_open, t_close) - max(re_, rp) / 2)
-        waves[arc.related].edges.append(Edge(t_open, re_, 1))
-        waves[arc.pin].edges.append(Edge(t_close, rp, 0))
-        t_end = max(t_open + re_ / 2, t_close + rp / 2) + cell.settle_ns * 1e-9
+        _closed_before(cell, arc, waves, min(t_open, t_close) - max(r_open, r_close) / 2)
+        waves[first].edges.append(Edge(t_open, r_open, 1))
+        waves[second].edges.append(Edge(t_close, r_close, 0))
+        t_end = max(t_open + r_open / 2, t_close + r_close / 2) + cell.settle_ns * 1e-9
         points.append(Point(f"write {level}", waves, t_end, min(t_open, t_close), _outputs(cell, level)))
     return points
 
@@ -398,11 +393,17 @@ def latch_reference_points(cell: Cell, arc: Arc, index: tuple[float, ...], vdd: 
     low, high = arc.bracket_ns or cell.bracket_ns[arc.cls]
     away = (high - low) * REFERENCE_WIDTHS * 1e-9
     late = {f"write {level}": {"half": 0.0, "rail": 0.0} for level in (0, 1)}
+    return _references(cell, latch_setup(cell, arc, index[0], index[1], away, late), index[1], vdd)
+
+
+def _references(cell: Cell, points: list[Point], slew: float, vdd: float) -> list[Point]:
+    """The probe points as reference points: end states only, and Q's crossings of 50% and of 10%
+    from its rail, searched from the start of the ramp (of transition `slew`) at t_watch."""
     out = []
-    for p in latch_setup(cell, arc, index[0], index[1], away, late):
+    for p in points:
         q = next(c for c in p.checks if c.node == _q(cell))
         edge = "rise" if q.level == 1 else "fall"
-        start = p.t_watch - ramp(index[1]) / 2
+        start = p.t_watch - ramp(slew) / 2
         rail = (1 - GLITCH_BAND) * vdd if q.level == 1 else GLITCH_BAND * vdd
         extra = [crossing("half", q.node, 0.5 * vdd, edge, start), crossing("rail", q.node, rail, edge, start)]
         out.append(Point(p.label, p.waves, p.t_end, p.t_watch, [Check(c.node, c.level) for c in p.checks],
@@ -429,16 +430,7 @@ def reference_points(cell: Cell, arc: Arc, index: tuple[float, ...], vdd: float)
     away = (high - low) * REFERENCE_WIDTHS * 1e-9
     late = {label: {"half": 0.0, "rail": 0.0} for label in ("take D", "write 0", "write 1")}
     probe = {"recovery": recovery, "setup": setup, "hold": hold}[arc.cls]
-    out = []
-    for p in probe(cell, arc, index[0], index[1], away, late):
-        q = next(c for c in p.checks if c.node == _q(cell))
-        edge = "rise" if q.level == 1 else "fall"
-        start = p.t_watch - ramp(index[0]) / 2
-        rail = (1 - GLITCH_BAND) * vdd if q.level == 1 else GLITCH_BAND * vdd
-        extra = [crossing("half", q.node, 0.5 * vdd, edge, start), crossing("rail", q.node, rail, edge, start)]
-        out.append(Point(p.label, p.waves, p.t_end, p.t_watch, [Check(c.node, c.level) for c in p.checks],
-                         extra=extra))
-    return out
+    return _references(cell, probe(cell, arc, index[0], index[1], away, late), index[0], vdd)
 
 
 def reference_delays(points: list[Point], values: list[dict[str, float]], vdd: float, entry: str) -> dict[str, dict]:

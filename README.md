@@ -1317,9 +1317,10 @@ judges them against all three corners and which lib/SOURCES holds, stands in.
                               kit's dfrtp_1), pending, and the locked limits files odcw.limits.toml, sample.limits.toml
                               and calib.limits.toml (the calibration library, not built yet)
     tests/                    pytest tests, with their inputs in tests/cases (strbcap_write_probe.sp and .py: the
-                              strobe cell's width probe), files taken from elsewhere in tests/fixtures and
-                              planted bugs in tests/faults
+                              strobe cell's width probe; runt_enable.*: the short-enable case in OpenSTA), files
+                              taken from elsewhere in tests/fixtures and planted bugs in tests/faults
     reports/                  verify (one a corner and cell), draw and timed-path reports, the geometry check and movement, the corners
                               table and the incident study, each naming its command and date
-    lib/                      committed samples of the merged library of each corner and lib/SOURCES (make samples)
+    lib/                      committed samples of the merged library of each corner and lib/SOURCES (make samples);
+                              lib/sample/ holds the library of CI's sample, written from the full build's records
     doc/design_review.rst     findings of the reviews of the design, each with its test or run
