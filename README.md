@@ -241,6 +241,13 @@ hot_low_supply (11 min 56 s on 2 workers). With the run above, a cold full build
 and the 20-minute target stands further off
 (flow:full-build/8-cores in signoff/pending).
 
+CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 644fb74 on
+2026-12-21 (2 cores, a cold cache), passed in 33 min 19 s, with the strobe cell's setup and hold
+tables left out of the sample. `make ci` took 1642 s and ended `SIGNOFF OPEN sample` with only the two
+specify rows open, its rebuilt check equal to lib/sample/odcw__hot_low_supply.lib, and `make test`
+took 344 s (1051 passed, 1 xfailed). The run before it, described next, had no setup and hold tables
+of the strobe cell.
+
 CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 4266e76 on
 2026-12-20 (2 cores, a cold cache), passed in 27 min 16 s. `make ci` ended `SIGNOFF OPEN sample`
 with only the two specify rows open (see Sign-off), and the tests gave 937 passed and 1 xfailed (the
