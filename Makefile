@@ -27,13 +27,14 @@ FULL_SIGNOFF = signoff/odcw.toml
 # two cores, so the sample leaves them out (CELL:CLASS); the full build's PASS in lib/SOURCES stands in.
 SAMPLE_CORNERS = hot_low_supply
 SAMPLE_LEAVE_OUT = odcw_strbcap_1:setup odcw_strbcap_1:hold
+SAMPLE_LIB_GENERATOR = make lib RUN=sample
 LEAVE_OUT ?=
 LIB_GENERATOR = make lib
 ifeq ($(RUN),sample)
 override CORNERS := $(SAMPLE_CORNERS)
 override SIGNOFF := signoff/sample.toml
 override LEAVE_OUT := $(SAMPLE_LEAVE_OUT)
-override LIB_GENERATOR := make lib RUN=sample
+override LIB_GENERATOR := $(SAMPLE_LIB_GENERATOR)
 endif
 # --leave-out flags of one cell
 leave_flags = $(foreach x,$(filter $(1):%,$(2)),--leave-out $(lastword $(subst :, ,$(x))))
@@ -134,11 +135,10 @@ corners:
 # lib/SOURCES against the tree, and signoff's rebuilt check compares lib/ with a fresh build
 samples:
 	@test "$(RUN)" != sample || { echo "make samples: the samples come from the full build (make all), not RUN=sample"; exit 1; }
-	@for c in $(SAMPLE_CORNERS); do for cell in $(CELLS); do \
-	  $(ODCW) lib-subset --corner $$c --cell $$cell --out build/lib/sample/$$c/$$cell.lib \
-	    $$(echo '$(SAMPLE_LEAVE_OUT)' | tr ' ' '\n' | sed -n "s/^$$cell:/--leave-out /p") || exit 1; done; \
-	  $(ODCW) merge build/lib/sample/odcw__$$c.lib $(foreach cell,$(CELLS),build/lib/sample/$$c/$(cell).lib) \
-	    --library odcw__$$c --generator "make lib RUN=sample" || exit 1; done
+	$(foreach c,$(SAMPLE_CORNERS),$(foreach cell,$(CELLS),$(ODCW) lib-subset --corner $(c) --cell $(cell) \
+	  --out build/lib/sample/$(c)/$(cell).lib $(call leave_flags,$(cell),$(SAMPLE_LEAVE_OUT)) && ) \
+	  $(ODCW) merge build/lib/sample/odcw__$(c).lib $(foreach cell,$(CELLS),build/lib/sample/$(c)/$(cell).lib) \
+	  --library odcw__$(c) --generator "$(SAMPLE_LIB_GENERATOR)" && ) true
 	$(PYTHON) -m odcw.sources write lib/SOURCES $(foreach f,$(FULL_SIGNOFF),--signoff $(f)) \
 	  $(foreach c,$(FULL_CORNERS),--lib build/lib/odcw__$(c).lib) \
 	  $(foreach c,$(SAMPLE_CORNERS),--sample build/lib/sample/odcw__$(c).lib)

@@ -131,6 +131,14 @@ def test_related_edge_that_the_stimulus_does_not_use_fails(tmp_path, row):
 
 # D setup and hold against each closing edge
 
+def events(p: measure.Point, arc, closing: str, t: float) -> tuple[measure.Edge, measure.Edge]:
+    """The one edge of the closing pin and the one edge of D in a point."""
+    (close,) = p.waves[closing].edges
+    (data,) = p.waves["D"].edges
+    print(f"{arc.name} at {t / NS:g} ns: {closing} {close.t / NS:.3f} ns, D {data.t / NS:.3f} ns")
+    return close, data
+
+
 @pytest.mark.parametrize("t", OFFSETS)
 @pytest.mark.parametrize("sense", ["rise", "fall"])
 @pytest.mark.parametrize("condition", CLOSING)
@@ -138,9 +146,7 @@ def test_setup_moves_d_before_the_close(condition, sense, t):
     arc, closing = ARCS[f"setup_{sense}/D/{condition}"], CLOSING[condition]
     level = 1 if sense == "rise" else 0
     (p,) = measure.latch_setup(LATCH, arc, 0.1 * NS, 0.5 * NS, t, REFS)
-    (close,) = p.waves[closing].edges
-    (data,) = p.waves["D"].edges
-    print(f"{arc.name} at {t / NS:g} ns: D {data.t / NS:.3f} ns, {closing} {close.t / NS:.3f} ns")
+    close, data = events(p, arc, closing, t)
 
     # check the two events
     assert p.label == f"write {level}"
@@ -180,9 +186,7 @@ def test_hold_moves_d_after_the_close(condition, sense, t):
     arc, closing = ARCS[f"hold_{sense}/D/{condition}"], CLOSING[condition]
     level = 0 if sense == "rise" else 1
     (p,) = measure.latch_hold(LATCH, arc, 0.1 * NS, 0.5 * NS, t)
-    (close,) = p.waves[closing].edges
-    (data,) = p.waves["D"].edges
-    print(f"{arc.name} at {t / NS:g} ns: {closing} {close.t / NS:.3f} ns, D {data.t / NS:.3f} ns")
+    close, data = events(p, arc, closing, t)
 
     # check the two events
     assert p.label == f"hold {level}"
@@ -240,31 +244,21 @@ def check_mode_point(p: measure.Point, arc, level: int, t: float) -> None:
     check_waves(p)
 
 
+# hold: STROBE rises, then the mode pin falls; setup: the mode pin rises, then STROBE falls
+@pytest.mark.parametrize("kind, builder, opens_first", [("hold_fall", measure.mode_hold, "STROBE"),
+                                                        ("setup_rise", measure.mode_setup, "mode")])
 @pytest.mark.parametrize("t", OFFSETS)
 @pytest.mark.parametrize("pin", MODES)
-def test_mode_hold_falls_after_strobe_rises(pin, t):
-    arc = ARCS[f"hold_fall/{pin}/{MODES[pin]}"]
-    points = measure.mode_hold(LATCH, arc, 0.1 * NS, 0.5 * NS, t)
+def test_mode_pin_edge_is_t_from_strobe(pin, t, kind, builder, opens_first):
+    arc = ARCS[f"{kind}/{pin}/{MODES[pin]}"]
+    points = builder(LATCH, arc, 0.1 * NS, 0.5 * NS, t)
     assert [p.label for p in points] == ["write 0", "write 1"]
     for level, p in enumerate(points):
         mode, strobe = p.waves[pin].edges[-1], p.waves["STROBE"].edges[-1]
+        first, second = (strobe, mode) if opens_first == "STROBE" else (mode, strobe)
         print(f"{arc.name} {p.label} at {t / NS:g} ns: STROBE {strobe.t / NS:.3f} ns, {pin} {mode.t / NS:.3f} ns")
-        assert (strobe.level, mode.level) == (1, 0)
-        assert mode.t - strobe.t == pytest.approx(t)
-        check_mode_point(p, arc, level, t)
-
-
-@pytest.mark.parametrize("t", OFFSETS)
-@pytest.mark.parametrize("pin", MODES)
-def test_mode_setup_rises_before_strobe_falls(pin, t):
-    arc = ARCS[f"setup_rise/{pin}/{MODES[pin]}"]
-    points = measure.mode_setup(LATCH, arc, 0.1 * NS, 0.5 * NS, t)
-    assert [p.label for p in points] == ["write 0", "write 1"]
-    for level, p in enumerate(points):
-        mode, strobe = p.waves[pin].edges[-1], p.waves["STROBE"].edges[-1]
-        print(f"{arc.name} {p.label} at {t / NS:g} ns: {pin} {mode.t / NS:.3f} ns, STROBE {strobe.t / NS:.3f} ns")
-        assert (mode.level, strobe.level) == (1, 0)
-        assert strobe.t - mode.t == pytest.approx(t)
+        assert (first.level, second.level) == (1, 0)
+        assert second.t - first.t == pytest.approx(t)
         check_mode_point(p, arc, level, t)
 
 

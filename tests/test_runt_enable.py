@@ -146,12 +146,17 @@ def parse_widths(text: str) -> list[dict[str, float | str]]:
     return checks
 
 
-@pytest.mark.parametrize("name", first_built_corner())
-def test_opensta_reports_the_rden_hold(name, tmp_path):
-    built_corner(name)
-    library = committed_library(name)
+@pytest.fixture(scope="module", params=first_built_corner())
+def opensta(request, tmp_path_factory):
+    """The committed library of the first built corner and OpenSTA's report sections on it, run once."""
+    built_corner(request.param)
+    library = committed_library(request.param)
+    return library, run_sta(library, tmp_path_factory.mktemp("sta"))
+
+
+def test_opensta_reports_the_rden_hold(opensta):
+    library, sections = opensta
     hold = rden_hold(library)
-    sections = run_sta(library, tmp_path / "sta")
 
     # check that the library check reaches the timing graph
     edges = sections["edges"]
@@ -168,12 +173,9 @@ def test_opensta_reports_the_rden_hold(name, tmp_path):
     assert path["slack"] < 0 and path["verdict"] == "VIOLATED"
 
 
-@pytest.mark.parametrize("name", first_built_corner())
-def test_opensta_passes_the_strobe_width(name, tmp_path):
-    built_corner(name)
-    library = committed_library(name)
+def test_opensta_passes_the_strobe_width(opensta):
+    library, sections = opensta
     widths = strobe_widths(library)
-    sections = run_sta(library, tmp_path / "sta")
 
     # find the high-pulse check
     checks = parse_widths(sections["width"])
