@@ -6,15 +6,16 @@
 #   make lint       odcw lint-lib on each merged library and on tests/cases/strobe_incident.lib
 #   make verify     the unseen-point gate, one target a cell-corner, reports/verify-<corner>-<cell>.md
 #   make sdf        odcw sdf on tests/cases/strobe_top.v at SDF_CORNER, then odcw audit-sdf on both SDF files
-#   make timed-path OpenSTA's arrivals through three odcw_dfsr_1 against ngspice, within 10% (a CI gate)
+#   make timed-path OpenSTA's arrivals through odcw_dfsr_1 and odcw_plat_1 against ngspice, within 10% (a CI gate)
 #   make signoff    signoff run $(SIGNOFF) (only a last line SIGNOFF PASS is signed off)
 #   make bench      counts, CPU and wall seconds of the last char and verify runs
 #   make corners    odcw corners on the kit, written to reports/corners-sky130A.txt
 #   make samples    after make all: copy the merged libraries to lib/ and write lib/SOURCES
+#   make plat-chain after make samples: two odcw_plat_1 back to back in OpenSTA, reports/plat-chain.md
 #   make netlists   junction geometry and wiring on cells/schematic/*.spice, written to cells/ (committed)
 
 # cells and corners, each list longest first (make bench's CPU-s)
-CELLS ?= odcw_dfsr_1 odcw_strbcap_1
+CELLS ?= odcw_dfsr_1 odcw_strbcap_1 odcw_plat_1
 FULL_CORNERS = hot_low_supply tt_025C_1v80 cold_high_supply
 CORNERS ?= $(FULL_CORNERS)
 JOBS ?= $(shell nproc)
@@ -23,10 +24,11 @@ SIGNOFF ?= signoff/odcw.toml
 FULL_SIGNOFF = signoff/odcw.toml
 
 # CI's fixed sample, stated once: RUN=sample sets it for every step and every [[fault]] of sample.toml.
-# The strobe cell's setup and hold tables cost about 4,900 CPU-s at hot_low_supply, over CI's time on
-# two cores, so the sample leaves them out (CELL:CLASS); the full build's PASS in lib/SOURCES stands in.
+# The setup and hold tables of the strobe cell and the pulse latch cost thousands of CPU-s at
+# hot_low_supply, over CI's time on two cores, so the sample leaves them out (CELL:CLASS); the full
+# build's PASS in lib/SOURCES stands in.
 SAMPLE_CORNERS = hot_low_supply
-SAMPLE_LEAVE_OUT = odcw_strbcap_1:setup odcw_strbcap_1:hold
+SAMPLE_LEAVE_OUT = odcw_strbcap_1:setup odcw_strbcap_1:hold odcw_plat_1:setup odcw_plat_1:hold
 SAMPLE_LIB_GENERATOR = make lib RUN=sample
 LEAVE_OUT ?=
 LIB_GENERATOR = make lib
@@ -56,7 +58,8 @@ VERIFY_TARGETS := $(addprefix verify/,$(CELL_CORNERS))
 MERGED := $(foreach corner,$(CORNERS),build/lib/odcw__$(corner).lib)
 TIMED_TARGETS := $(addprefix timed-path/,$(CORNERS))
 
-.PHONY: all ci flow char lib lint verify sdf signoff sources bench corners samples netlists test clean incident timed-path FORCE \
+.PHONY: all ci flow char lib lint verify sdf signoff sources bench corners samples netlists test clean incident timed-path \
+        plat-chain FORCE \
         $(VERIFY_TARGETS) $(TIMED_TARGETS)
 
 all: flow
@@ -112,7 +115,7 @@ sdf: $(foreach cell,$(CELLS),build/lib/$(SDF_CORNER)/$(cell).lib)
 	  status=$$?; cat build/sdf/strobe_top.opensta.audit.txt; \
 	  if [ $$status -gt 1 ]; then echo "make sdf: the audit of OpenSTA's SDF did not run"; exit 1; fi
 
-# OpenSTA's arrivals through odcw_dfsr_1 against one ngspice run, reports/timed-path-<corner>.md;
+# OpenSTA's arrivals through odcw_dfsr_1 and odcw_plat_1 against one ngspice run, reports/timed-path-<corner>.md;
 # its ngspice run waits for the gate's
 $(TIMED_TARGETS): timed-path/%: build/lib/odcw__%.lib | $(VERIFY_TARGETS)
 	$(PYTHON) -m odcw.timedpath --corner $* --lib $< --report reports/timed-path-$*.md
@@ -154,6 +157,10 @@ test:
 # the STROBE incident case in OpenSTA: case analysis, its own SDF read back, the groups in the other order
 incident:
 	$(PYTHON) -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md
+
+# two odcw_plat_1 back to back in OpenSTA at every corner of the committed libraries, after make samples
+plat-chain:
+	$(PYTHON) -m odcw.platchain $(foreach c,$(FULL_CORNERS),--lib lib/odcw__$(c).lib) --report reports/plat-chain.md
 
 clean:
 	rm -rf build/lib build/run build/signoff

@@ -908,3 +908,108 @@ design, add its rows here.
        ``::test_left_out_table_that_passes_every_gate_point_goes_back``,
        ``::test_left_out_table_is_not_written``, ``::test_garbled_left_out_fails``; run: ``make all``
        of 2026-12-20 (the gate's report reports/verify-tt_025C_1v80-odcw_strbcap_1.md)
+   * - P1
+     - CLK drove the pulse latch's NAND and its inverter chain directly. On a slow CLK ramp the
+       chain's first inverter trips before the NAND's CLK input does, so the internal pulse shrank
+       with the CLK slew and nothing was captured at 1.5 ns at tt_025C_1v80.
+     - high
+     - cells/odcw_plat_1.spice buffers CLK with two inverters, and the NAND and the five-inverter
+       chain both take the buffered clock. The pulse p (50% to 50%) is 357.2, 536.7 and 239.1 ps at
+       tt_025C_1v80, hot_low_supply and cold_high_supply at 10 ps, and moves by at most 0.11% up to
+       1.5 ns.
+     - ``tests/test_plat_cell.py`` (P1, the probe deck tests/cases/plat_pulse_probe.sp at every
+       corner and CLK slew)
+   * - P2
+     - A chain sized at one corner leaves too little pulse at another, because the write of x and
+       the chain scale differently with the corner.
+     - high
+     - The chain is sized so that the pulse is at least twice the write of x (from p's 50% rise to x
+       within 10% of its new rail, the slower direction) at every corner and CLK slew of the width
+       index. With the drawn geometry the ratio is 2.86, 3.07 and 2.37 at tt_025C_1v80,
+       hot_low_supply and cold_high_supply, and cold_high_supply sets the chain (write 103.8 ps, pulse
+       239.1 ps), not hot_low_supply as an earlier probe netlist suggested. The chain's devices are
+       L = 0.21 um.
+     - ``tests/test_plat_cell.py`` (P2 at all twelve points; the planted fault
+       tests/faults/plat_chain_cut.patch, two stages cut, gives 1.32 to 1.87 and is caught)
+   * - P3
+     - A width written by the settle criterion leaves CLK->Q pushed out at that width, and neither
+       the gate nor signoff's 30%-short probe shows it.
+     - medium
+     - None to the criterion, which defines the width by the stored node settling. ``odcw verify``
+       measures each width table's output delay with a pulse at its written value and after a pulse
+       2 ns longer, at the first slew, and prints both in its report. For odcw_plat_1 at
+       tt_025C_1v80 the CLK low width pushes CLK->Q out by 1.64 times and the high width by 1.07
+       times; for odcw_dfsr_1 at hot_low_supply the RESET_B width by 1.50 and the SET_B width by 1.76
+       times. It gates nothing.
+     - ``tests/test_pushout.py`` (the delay read by the deck's measure against the 50% crossing of
+       the raw vectors that the same deck saves, within 1 ps, on both cells); the verify reports
+   * - P4
+     - A transmission gate on pin D shares charge with the D net, so a cell driven by a real gate
+       writes later than one driven by an ideal ramp.
+     - high
+     - D reaches the gate through an input inverter (n 1.3 um, p 2.0 um).
+     - ``tests/test_plat_cell.py`` (P4: an inverter of the kit's inv_1 sizes drives D through 1 fF,
+       and the cell writes at its written CLK high width at every corner)
+   * - F62
+     - A flop without set and reset had no stimulus that stores the level a point starts from.
+     - high
+     - Such a flop stores it with a CLK pulse at 0.2 ns (1 ns high) over D at that level. D then
+       moves to the event's first level at 1.5 ns, and the event starts at 2.71 ns. The flip-flop's
+       decks are unchanged, and a warm run of odcw_dfsr_1 simulated nothing.
+     - ``tests/test_pulsed_flop.py``
+   * - F63
+     - At ngspice's 10 ps step a hold point of odcw_plat_1 near its limit read Q 94 mV apart for two
+       D times 0.04 ps apart (hot_low_supply, 1.5 ns CLK and 1.25 ns D transition), so the bisection
+       and the gate's window checks disagreed. With the step capped at 1 ps the reads follow D
+       smoothly.
+     - high
+     - cellset.yaml caps the cell's step at 2.5 ps (``max_step``), in characterisation and in the
+       gate. At 2.5 ps the reads stay within 15 mV of those at 1 ps there. A cap of 2 ps and of
+       2.5 ps each stopped some points on "Timestep too small" at the start of a PWL ramp, so a
+       capped deck's retries shrink the cap to 0.96 and 0.8 of it besides the tran step. Every
+       second route of the cell uses the same cap: at the written CLK high width, a deck at the
+       10 ps step with no cap does not write at tt_025C_1v80 and cold_high_supply, and one with the
+       cap does.
+     - ``tests/test_pulsed_flop.py::test_retry_cap_shrinks_a_cap_only``; run: ``odcw char`` of the
+       cell at the three corners, 2026-12-21
+   * - F64
+     - The hold table of a rising D of odcw_plat_1 missed its refinement at tt_025C_1v80 (off by up
+       to 5.4 ps at the last of 4 passes, near 0.21 ns CLK and 1.5 ns D transition; 6 passes left
+       7.3 ps) and at cold_high_supply (a window check at 1.25 ns CLK and 1.5 ns D transition passes
+       at 725.1 ps and fails at 736.1 ps). There the D ramp of 2.5 ns starts before the CLK edge, Q's
+       arrival at its rail, not a glitch, decides the point, and it moves by only 0.12 ps for each ps
+       of D, so noise of a few ps in Q's arrival flips points over tens of ps.
+     - medium
+     - The table is left out of those two libraries and stands in signoff/pending with its measured
+       error. OpenSTA then checks the hold of a falling D only at those corners. The hold of a
+       falling D and both tables at hot_low_supply are written.
+     - run: ``odcw char`` of 2026-12-21; the records build/lib/<corner>/odcw_plat_1.json
+   * - F65
+     - The setup and hold tables of odcw_plat_1 at hot_low_supply, at the 2.5 ps step cap, cost
+       more than CI's two cores can add to the sample.
+     - medium
+     - CI's sample leaves them out, as it does the strobe cell's (``SAMPLE_LEAVE_OUT``). The full
+       build characterises, verifies and signs them off, and lib/SOURCES holds its verdict.
+     - ``tests/test_makefile.py::test_sample_leaves_out_the_strobe_and_plat_setup_and_hold_only``
+   * - F66
+     - Two odcw_plat_1 back to back with no logic between fail hold at every corner in OpenSTA: the
+       hold requirement of a pulse latch is about 1.4 to 1.7 times its own CLK->Q.
+     - medium
+     - None to the cell or its criteria: the hold follows from the pulse that P2 requires. The
+       study reports the hold slack, the setup slack and the hold to CLK->Q ratio of each corner, and
+       a design that chains these latches needs hold buffering between them.
+     - ``tests/test_plat_chain.py`` (the hold slack against the library's own tables by hand within
+       1 ps); run: ``make plat-chain`` (reports/plat-chain.md)
+   * - F67
+     - The unseen-point gate of odcw_plat_1 at tt_025C_1v80 missed 2 of the points of the hold table
+       of a falling D, both at 1.375 ns D transition. At 0.0406 ns CLK transition V + 6 ps fails with
+       Q 1 mV inside its band at the start of the glitch window. That window starts at 1.1 times the
+       reference's time to the rail, and a reference of the same stimulus measured in another deck
+       came out 1.1 ps later, with which the point passes by 27 mV. At the hold limit Q is still
+       settling into its band there, so about 1 ps of noise in the reference decides the point.
+     - medium
+     - The table is left out of that corner's library and stands in signoff/pending with its
+       measured error, so the tt_025C_1v80 library holds no hold table of odcw_plat_1 (F64 left out
+       the other). A reference measured once and shared by the characterisation and the gate would
+       remove the noise between them; it was not built.
+     - run: ``make verify`` of 2026-12-21 (reports/verify-tt_025C_1v80-odcw_plat_1.md)

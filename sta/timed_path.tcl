@@ -1,4 +1,4 @@
-# Timed path of odcw_dfsr_1 in OpenSTA
+# Timed path of path_top in OpenSTA
 
 # check the caller's settings
 if {![info exists timed_path_lib]} {
@@ -109,14 +109,13 @@ foreach start [all_registers -clock_pins] {
 foreach start [all_inputs -no_clocks] {
   lappend starts [list $start port]
 }
-set flops {}
-foreach cell [get_cells -filter "ref_name == odcw_dfsr_1"] {
-  lappend flops [get_full_name $cell]
+set instances {}
+foreach cell [get_cells *] {
+  lappend instances [get_full_name $cell]
 }
-set flops [lsort $flops]
-foreach flop $flops {
+foreach instance [lsort $instances] {
   foreach port {D Q} {
-    set pin [get_pins $flop/$port]
+    set pin [get_pins $instance/$port]
     foreach rf {rise fall} {
       set found 0
       foreach item $starts {
@@ -131,12 +130,12 @@ foreach flop $flops {
         # Paths to several endpoints share the arrival at the pin, so only one line is printed.
         foreach entry [lsort -unique $arrivals] {
           lassign $entry name value
-          puts "timed_path: arrival $flop/$port $rf $name [get_full_name $start] $value"
+          puts "timed_path: arrival $instance/$port $rf $name [get_full_name $start] $value"
           incr found
         }
       }
       if {$found == 0} {
-        puts "timed_path: none $flop/$port $rf"
+        puts "timed_path: none $instance/$port $rf"
       }
     }
   }

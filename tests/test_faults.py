@@ -27,6 +27,8 @@ def copy_of_source(tmp_path: Path, patch: Path | None = None) -> Path:
 @pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
 def test_patch_says_so_and_applies(patch, tmp_path):
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    # plat_chain_cut.patch plants its fault in a cell netlist
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
     copy_of_source(tmp_path, patch)
 
 

@@ -72,10 +72,11 @@ def test_make_cells_are_the_cellset():
     assert sorted(listed) == sorted(config.load_cells(ROOT / "cellset.yaml"))
 
 
-def test_sample_leaves_out_the_strobe_setup_and_hold_only():
+def test_sample_leaves_out_the_strobe_and_plat_setup_and_hold_only():
     out = dry_run("ci")
     flagged = [line for line in out.splitlines() if re.search(r"odcw\.cli (?:char|verify) ", line) and "--leave-out" in line]
-    assert flagged and all("--cell odcw_strbcap_1" in line for line in flagged)
+    cells = {re.search(r"--cell (\S+)", line).group(1) for line in flagged}
+    assert cells == {"odcw_strbcap_1", "odcw_plat_1"}
     assert all(line.split().count("--leave-out") == 2 and "setup" in line and "hold" in line for line in flagged)
     assert "--leave-out" not in dry_run("all")
 

@@ -1,4 +1,4 @@
-"""Timed-path gate of odcw_dfsr_1."""
+"""Timed-path gate of path_top."""
 
 import re
 from pathlib import Path
@@ -49,24 +49,30 @@ def with_arrival(text: str, pin: str, edge: str, path: str, ns: float | None) ->
 def test_recorded_opensta_output_parses():
     report = sta_report()
     print(f"{len(report.arrivals)} arrivals read")
-    assert report.clock == timedpath.Clock("clk", 10.0, 0.0, 5.0, 0.1, 0.1, True)
+    assert report.clocks == {name: timedpath.Clock(name, 10.0, 0.0, 5.0, 0.1, 0.1, True) for name in ("clk", "clkp")}
     assert report.inputs["d"] == timedpath.Input(0.2, 0.2, 0.5, 0.5)
     assert report.inputs["sb"].delay("fall") == 0.4 and report.inputs["rb"].delay("fall") == 0.3
-    assert report.loads == {"q": 0.01}
-    assert len(report.arrivals) == 15 and not report.none
-    assert report.arrivals[("ff2/Q", "rise", "SET_B")] == timedpath.Arrival("ff2/Q", "rise", "SET_B", "sb", 0.74126)
+    assert report.loads == {"q": 0.01, "qp": 0.01}
+    assert len(report.arrivals) == 20 and not report.none
+    assert report.arrivals[("ff2/Q", "rise", "SET_B")] == timedpath.Arrival("ff2/Q", "rise", "SET_B", "sb", 0.884739)
     assert report.arrivals[("ff3/Q", "fall", "RESET_B")].start == "rb"
     assert report.arrivals[("ff3/D", "fall", "CLK")].start == "ff2/CLK"
+
+    # pl1/D is the net q, and pl1/Q starts at the plat's own clock pin
+    for edge, path in (("rise", "CLK"), ("fall", "CLK"), ("fall", "RESET_B")):
+        assert report.values()[("pl1/D", edge, path)] == report.values()[("ff3/Q", edge, path)]
+    assert report.arrivals[("pl1/Q", "rise", "CLK")].start == "pl1/CLK"
+    assert report.arrivals[("pl1/Q", "fall", "CLK")].start == "pl1/CLK"
 
 
 def test_library_without_delay_tables_leaves_pins_without_arrival():
     report = sta_report("sta_no_tables")
     assert sorted(report.arrivals) == [("ff1/D", "fall", "input"), ("ff1/D", "rise", "input")]
-    assert len(report.none) == 10
+    assert len(report.none) == 14 and ("pl1/Q", "rise") in report.none
 
 
 def test_garbled_opensta_line_fails():
-    with pytest.raises(TimedPathError, match=r"timed_path_sta_garbled.txt:22: garbled timed_path line"):
+    with pytest.raises(TimedPathError, match=r"timed_path_sta_garbled.txt:24: garbled timed_path line"):
         sta_report("sta_garbled")
 
 
@@ -74,6 +80,9 @@ def test_garbled_opensta_line_fails():
     (lambda text: text.replace("timed_path: end\n", ""), "no 'timed_path: end' line"),
     (lambda text: text.replace("timed_path: load", "Warning: nokit pin\ntimed_path: load"), "OpenSTA reported: Warning"),
     (lambda text: text.replace(" ideal", " propagated"), "must be ideal and rise at 0 ns"),
+    (lambda text: text.replace("clkp 10.000000 0.000000", "clkp 10.000000 1.000000"), "clock clkp must be ideal"),
+    (lambda text: text.replace("clock clkp", "clock clk"), "clock clk given twice"),
+    (lambda text: re.sub(r"^timed_path: clock .*\n", "", text, flags=re.M), "no 'timed_path: clock' line"),
     (lambda text: text.replace("ff1/D rise input d 0.500000", "ff1/D rise input d 0.5x"), "garbled timed_path line"),
     (lambda text: text.replace("timed_path: end", "timed_path: none ff3/Q fall\ntimed_path: end"),
      "ff3/Q fall has a second line"),
@@ -88,11 +97,13 @@ def test_unusable_opensta_output_fails(change, message):
 def test_recorded_ngspice_output_parses():
     arrivals = spice_arrivals()
     print(f"{len(arrivals)} crossings read")
-    assert len(arrivals) == 18
+    assert len(arrivals) == 24
     slowest = timedpath.slowest(arrivals)
-    assert len(slowest) == 15
+    assert len(slowest) == 20
     assert slowest[("ff1/D", "rise", "input")] == pytest.approx(0.5, abs=1e-9)
-    assert slowest[("ff3/Q", "fall", "RESET_B")] == pytest.approx(0.3 + 0.6233, abs=1e-6)
+    assert slowest[("ff3/Q", "fall", "RESET_B")] == pytest.approx(0.3 + 0.8966, abs=1e-6)
+    assert slowest[("pl1/D", "fall", "RESET_B")] == slowest[("ff3/Q", "fall", "RESET_B")]
+    assert slowest[("pl1/Q", "rise", "CLK")] == pytest.approx(0.3915, abs=1e-6)
 
 
 def test_missing_crossing_fails_naming_pin_and_event():
@@ -109,7 +120,7 @@ def test_missing_value_fails_naming_pin_and_event():
 
 
 def test_crossing_outside_its_window_fails():
-    text = recorded("spice_tt").replace("ODCW 0 at_ff1_q_rise_clk_7 3.72242E-08", "ODCW 0 at_ff1_q_rise_clk_7 4.2E-08")
+    text = recorded("spice_tt").replace("ODCW 0 at_ff1_q_rise_clk_7 3.73612E-08", "ODCW 0 at_ff1_q_rise_clk_7 4.2E-08")
     with pytest.raises(TimedPathError, match=r"ff1/Q rise crosses 50% at 42.0000 ns, outside the window of clk rise"):
         timedpath.read_spice(text, "moved.txt", timeline())
 
@@ -127,36 +138,42 @@ def test_recorded_numbers_pass():
     rows = timedpath.compare(sta_report().values(), timedpath.slowest(spice_arrivals()), required())
     for row in rows:
         print(f"{row.pin} {row.edge} {row.path}: {row.verdict}")
-    assert len(rows) == 15 and timedpath.gate_passes(rows)
+    assert len(rows) == 20 and timedpath.gate_passes(rows)
+    assert [row.pin for row in rows[-5:]] == ["pl1/D"] * 3 + ["pl1/Q"] * 2
 
 
+@pytest.mark.parametrize("key", [("ff3/Q", "fall", "CLK"), ("pl1/Q", "rise", "CLK")])
 @pytest.mark.parametrize("factor, passes", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
-def test_limit_is_ten_percent_of_ngspice_both_ways(factor, passes):
+def test_limit_is_ten_percent_of_ngspice_both_ways(key, factor, passes):
     spice = timedpath.slowest(spice_arrivals())
     text = recorded("sta_tables")
     for (pin, edge, path), value in spice.items():
-        scale = factor if (pin, edge, path) == ("ff3/Q", "fall", "CLK") else 1.0
+        scale = factor if (pin, edge, path) == key else 1.0
         text = with_arrival(text, pin, edge, path, value * scale)
     rows = timedpath.compare(timedpath.parse_sta(text, "scaled.txt").values(), spice, required())
-    row = next(row for row in rows if (row.pin, row.edge, row.path) == ("ff3/Q", "fall", "CLK"))
-    print(f"OpenSTA at {factor} x ngspice: {row.verdict}")
+    row = next(row for row in rows if (row.pin, row.edge, row.path) == key)
+    print(f"{' '.join(key)}: OpenSTA at {factor} x ngspice: {row.verdict}")
     assert row.passed is passes and timedpath.gate_passes(rows) is passes
     assert all(other.passed for other in rows if other is not row)
 
 
-def test_pin_missing_from_opensta_fails():
-    text = with_arrival(recorded("sta_tables"), "ff2/Q", "rise", "SET_B", None)
+@pytest.mark.parametrize("key", [("ff2/Q", "rise", "SET_B"), ("pl1/Q", "fall", "CLK")])
+def test_pin_missing_from_opensta_fails(key):
+    text = with_arrival(recorded("sta_tables"), *key, None)
     rows = timedpath.compare(timedpath.parse_sta(text, "cut.txt").values(), timedpath.slowest(spice_arrivals()),
                              required())
-    row = next(row for row in rows if (row.pin, row.edge, row.path) == ("ff2/Q", "rise", "SET_B"))
+    row = next(row for row in rows if (row.pin, row.edge, row.path) == key)
+    print(f"{' '.join(key)}: {row.verdict}")
     assert row.verdict == "fail (no OpenSTA arrival)" and not timedpath.gate_passes(rows)
 
 
-def test_pin_missing_from_ngspice_fails():
+@pytest.mark.parametrize("key", [("ff3/Q", "fall", "RESET_B"), ("pl1/Q", "rise", "CLK")])
+def test_pin_missing_from_ngspice_fails(key):
     spice = timedpath.slowest(spice_arrivals())
-    del spice[("ff3/Q", "fall", "RESET_B")]
+    del spice[key]
     rows = timedpath.compare(sta_report().values(), spice, required())
-    row = next(row for row in rows if (row.pin, row.edge, row.path) == ("ff3/Q", "fall", "RESET_B"))
+    row = next(row for row in rows if (row.pin, row.edge, row.path) == key)
+    print(f"{' '.join(key)}: {row.verdict}")
     assert row.verdict == "fail (no ngspice arrival)" and not timedpath.gate_passes(rows)
 
 
@@ -171,7 +188,7 @@ def test_pin_missing_from_both_sides_fails():
 
 def test_library_without_delay_tables_fails_the_gate():
     rows = timedpath.compare(sta_report("sta_no_tables").values(), timedpath.slowest(spice_arrivals()), required())
-    assert sum(not row.passed for row in rows) == 13 and not timedpath.gate_passes(rows)
+    assert sum(not row.passed for row in rows) == 18 and not timedpath.gate_passes(rows)
 
 
 def test_no_rows_never_pass():
@@ -179,19 +196,47 @@ def test_no_rows_never_pass():
     assert not Row("ff1/Q", "rise", "CLK", 0.0, 0.0).passed
 
 
+# library
+
+PLAT_WITHOUT_TABLES = """library (nokit) {
+  cell ("odcw_plat_1") {
+    pin ("CLK") { direction : input; capacitance : 0.0013; }
+    pin ("D") { direction : input; }
+    pin ("Q") { direction : output; }
+  }
+}
+"""
+
+
+def test_missing_cells_tables_and_capacitances_are_listed(tmp_path):
+    path = tmp_path / "plat.lib"
+    path.write_text(PLAT_WITHOUT_TABLES)
+    missing = timedpath.missing_delay_data(path)
+    print(f"missing: {', '.join(missing)}")
+    assert missing == ["cell odcw_dfsr_1", "odcw_plat_1 CLK->Q cell_rise", "odcw_plat_1 CLK->Q cell_fall",
+                       "odcw_plat_1 capacitance of D"]
+    path.write_text("library (nokit) {\n  cell (")
+    with pytest.raises(TimedPathError, match="plat.lib"):
+        timedpath.missing_delay_data(path)
+
+
 # netlist and deck
 
 def test_netlist_is_read_with_constants_on_the_rails():
     netlist = timedpath.read_netlist(timedpath.VERILOG)
-    assert netlist.inputs == ("clk", "d", "sb", "rb") and netlist.outputs == ("q",)
+    assert netlist.inputs == ("clk", "clkp", "d", "sb", "rb") and netlist.outputs == ("q", "qp")
     assert netlist.instances["ff2"] == {"CLK": "clk", "D": "q1", "RESET_B": "vpwr", "SET_B": "sb", "Q": "q2",
                                         "Q_N": "q2_n"}
-    assert netlist.driver("q2") == "ff2/Q"
+    assert netlist.instances["pl1"] == {"CLK": "clkp", "D": "q", "Q": "qp"}
+    assert netlist.census() == "3 odcw_dfsr_1, 1 odcw_plat_1"
+    assert netlist.driver("q2") == "ff2/Q" and netlist.driver("qp") == "pl1/Q"
 
 
 @pytest.mark.parametrize("statement, message", [
     ("odcw_dfsr_1 ff4 (clk, d, rb, sb, q, q_n);", "garbled connection"),
-    ("nokit_buf u1 (.A(d), .X(q));", "is not a declaration or an odcw_dfsr_1 instance"),
+    ("nokit_buf u1 (.A(d), .X(q));", "is not a declaration or an instance of odcw_dfsr_1 or odcw_plat_1"),
+    ("odcw_plat_1 pl2 (.CLK(clkp), .D(q), .Q(q1), .Q_N(q_n));", "every pin of odcw_plat_1 expected"),
+    ("odcw_plat_1 pl2 (.CLK(clkp), .D(q));", "every pin of odcw_plat_1 expected"),
     ("assign q1 = d;", "is not a declaration"),
 ])
 def test_garbled_netlist_fails(tmp_path, statement, message):
@@ -208,6 +253,15 @@ def test_stimulus_must_start_each_probe_at_its_port():
         timedpath.plan(netlist, sta_report(), wrong)
     with pytest.raises(TimedPathError, match="port clk has two rise edges in a row"):
         timedpath.plan(netlist, sta_report(), (("clk", "rise", ()), ("clk", "rise", ())))
+    with pytest.raises(TimedPathError, match="pl1/Q rise through CLK starts at pl1/CLK on net clkp, not at port clk"):
+        timedpath.plan(netlist, sta_report(), (("clk", "rise", (("pl1/Q", "rise", "CLK"),)),))
+
+
+def test_reset_of_the_plat_driver_is_probed_at_each_level_of_its_clock():
+    probes = [probe for probe in timeline().probes if probe.path == "RESET_B"]
+    print(", ".join(f"{probe.pin} {probe.state}" for probe in probes))
+    assert [(probe.pin, probe.event, probe.state) for probe in probes] == [
+        ("ff3/Q", 24, "CLK low"), ("pl1/D", 24, "CLK low"), ("ff3/Q", 27, "CLK high"), ("pl1/D", 27, "CLK high")]
 
 
 def test_deck_ramps_and_load():
@@ -215,12 +269,15 @@ def test_deck_ramps_and_load():
     plan = timeline()
     text = timedpath.deck_text(netlist, sta_report(), plan, TT, "* models\n")
     assert "PULSE" not in text.upper()
-    for line in (".option seed=1", ".temp 25", ".param vdd=1.8", "Cq q 0 0.01p",
-                 "Xff2 clk q1 vpwr sb vgnd vgnd vpwr vpwr q2 q2_n odcw_dfsr_1"):
+    for line in (".option seed=1", ".temp 25", ".param vdd=1.8", "Cq q 0 0.01p", "Cqp qp 0 0.01p",
+                 "Xff2 clk q1 vpwr sb vgnd vgnd vpwr vpwr q2 q2_n odcw_dfsr_1",
+                 "Xpl1 clkp q vgnd vgnd vpwr vpwr qp odcw_plat_1",
+                 f'.include "{ROOT / "cells" / "odcw_dfsr_1.spice"}"',
+                 f'.include "{ROOT / "cells" / "odcw_plat_1.spice"}"'):
         assert line in text.split("\n")
 
     # read the ramps back from the PWL sources
-    for port, slew in (("d", 0.2), ("sb", 0.2), ("rb", 0.2), ("clk", 0.1)):
+    for port, slew in (("d", 0.2), ("sb", 0.2), ("rb", 0.2), ("clk", 0.1), ("clkp", 0.1)):
         source = next(line for line in text.split("\n") if line.startswith(f"V{port} {port} 0 PWL("))
         words = source[source.index("(") + 1:-1].split()
         times = [float(word) for word in words[2::2]]
@@ -234,9 +291,26 @@ def test_deck_ramps_and_load():
     assert d_ramp == pytest.approx(0.3333e-9, abs=1e-13)
 
 
+def test_deck_fails_on_a_cell_netlist_with_other_ports(tmp_path):
+    netlist = timedpath.read_netlist(timedpath.VERILOG)
+    for cell in ("odcw_dfsr_1", "odcw_plat_1"):
+        (tmp_path / f"{cell}.spice").write_text((ROOT / "cells" / f"{cell}.spice").read_text())
+    plat = tmp_path / "odcw_plat_1.spice"
+    plat.write_text(plat.read_text().replace(".subckt odcw_plat_1 CLK D VGND VNB VPB VPWR Q",
+                                             ".subckt odcw_plat_1 CLK D VGND VNB VPB VPWR Q Q_N"))
+    with pytest.raises(TimedPathError, match="odcw_plat_1 has ports CLK D VGND VNB VPB VPWR Q Q_N"):
+        timedpath.deck_text(netlist, sta_report(), timeline(), TT, "* models\n", tmp_path)
+    plat.unlink()
+    with pytest.raises(TimedPathError, match="netlist of odcw_plat_1 not found"):
+        timedpath.deck_text(netlist, sta_report(), timeline(), TT, "* models\n", tmp_path)
+
+
 # runs
 
 def test_opensta_runs_on_the_committed_library(tmp_path):
+    # check first that the library holds both cells, which it does once `make samples` has copied it
+    absent = [item for item in timedpath.missing_delay_data(COMMITTED) if item.startswith("cell ")]
+    assert not absent, f"{COMMITTED} lacks {', '.join(absent)}: run `make all` and `make samples` first"
     report = timedpath.run_sta(COMMITTED, tmp_path)
     print(f"OpenSTA: {len(report.arrivals)} arrivals, {len(report.none)} pins without one")
     for pin, edge in required():
@@ -256,7 +330,7 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
         monkeypatch.setattr(timedpath, "run_gate", lambda *args, name=name: result(sta_report(name)))
         report = tmp_path / f"{name}.md"
         assert timedpath.main(["--corner", "tt_025C_1v80", "--lib", str(COMMITTED), "--report", str(report)]) == code
-        assert "| ff3/Q | fall | RESET_B |" in report.read_text()
+        assert "| ff3/Q | fall | RESET_B |" in report.read_text() and "| pl1/Q | rise | CLK |" in report.read_text()
     monkeypatch.undo()
 
     # stop on a missing OpenSTA and a missing library

@@ -1,4 +1,4 @@
-"""Yosys mapping onto odcw_dfsr_1."""
+"""Yosys mapping onto the odcw flops."""
 
 import os
 import re
@@ -19,11 +19,22 @@ UNSERVED = CASES / "dffsr_unserved.v"
 CORNERS = ["tt_025C_1v80", "hot_low_supply", "cold_high_supply"]
 LIBS = {corner: ROOT / "lib" / f"odcw__{corner}.lib" for corner in CORNERS}
 CELL = "odcw_dfsr_1"
+PLAT = "odcw_plat_1"
 # the committed libraries also hold the strobe latch, whose enable no Yosys latch type matches
-LIBRARY_CELLS = ["odcw_dfsr_1", "odcw_strbcap_1"]
+LIBRARY_CELLS = ["odcw_dfsr_1", "odcw_strbcap_1", "odcw_plat_1"]
 TOP = "dffsr_design"
 # q_plain, q_reset, q_set and u_both
 FLOPS = 4
+# the Yosys type each flop of the committed libraries matches directly
+FLOP_CELLS = {CELL: "$_DFFSR_PNN_", PLAT: "$_DFF_P_"}
+# the recorded yosys_stat_ logs read a library of odcw_dfsr_1 alone
+DFSR_ALONE = {CELL: "$_DFFSR_PNN_"}
+# q_plain becomes the pulse latch, the other three flops odcw_dfsr_1
+DESIGN_CELLS = {CELL: 3, PLAT: 1}
+PLAT_DESIGN = CASES / "plat_design.v"
+PLAT_TOP = "plat_design"
+# q_plain and u_both
+PLAT_DESIGN_CELLS = {CELL: 1, PLAT: 1}
 
 PASS = re.compile(r"^\d+(?:\.\d+)*\. (.+)$")
 MESSAGE = re.compile(r"^(?:ABC: |\*\* cmd |\S+:\d+:\d+: )?(?:warning|error)\b", re.IGNORECASE)
@@ -59,7 +70,7 @@ class YosysLog:
     imported: list[int]
     dfflibmap: int | None
     matches: list[tuple[str, str]]
-    mapped: dict[str, int]
+    mapped: dict[str, dict[str, int]]      # library cell -> Yosys type -> count
     stats: list[Stat]
 
     def before_mapping(self) -> Stat | None:
@@ -134,7 +145,7 @@ def read_log(text: str, source: str) -> YosysLog:
     imported = []
     dfflibmap = None
     matches = []
-    mapped: dict[str, int] = {}
+    mapped: dict[str, dict[str, int]] = {}
     stats = []
     index = 0
     while index < len(lines):
@@ -156,8 +167,9 @@ def read_log(text: str, source: str) -> YosysLog:
             imported.append(int(match.group(1)))
         elif match := DIRECT_MATCH.match(line):
             matches.append((match.group(1), match.group(2)))
-        elif (match := MAPPED.match(line)) and match.group(3) == CELL:
-            mapped[match.group(2)] = mapped.get(match.group(2), 0) + int(match.group(1))
+        elif match := MAPPED.match(line):
+            types = mapped.setdefault(match.group(3), {})
+            types[match.group(2)] = types.get(match.group(2), 0) + int(match.group(1))
     return YosysLog(source, complete, messages, imported, dfflibmap, matches, mapped, stats)
 
 
@@ -165,11 +177,14 @@ def describe(cells: dict[str, int]) -> str:
     return ", ".join(f"{count} {name}" for name, count in sorted(cells.items())) or "none"
 
 
-def check_mapped(text: str, source: str, top: str, flops: int, cells: int = len(LIBRARY_CELLS)) -> YosysLog:
-    """Raise YosysOutputError unless every flop of `top` became odcw_dfsr_1 and nothing else is left;
-    read_liberty must import `cells` cell types."""
+def check_mapped(text: str, source: str, top: str, expected: dict[str, int],
+                 library: dict[str, str] = FLOP_CELLS, cells: int = len(LIBRARY_CELLS)) -> YosysLog:
+    """Raise YosysOutputError unless the flops of `top` became the library cells of `expected`, so
+    many of each, and nothing else is left. dfflibmap must find the direct matches of `library`
+    (cell -> Yosys type), and read_liberty must import `cells` cell types."""
     log = read_log(text, source)
     faults = []
+    flops = sum(expected.values())
 
     # check the run and the library
     if not log.complete:
@@ -179,10 +194,12 @@ def check_mapped(text: str, source: str, top: str, flops: int, cells: int = len(
         faults.append(f"read_liberty imported {log.imported} cell types, expected [{cells}]")
     if log.dfflibmap is None:
         faults.append("no DFFLIBMAP pass")
-    elif log.matches != [(CELL, "$_DFFSR_PNN_")]:
-        faults.append(f"dfflibmap matched {log.matches}, expected {CELL} for $_DFFSR_PNN_ alone")
-    if sum(log.mapped.values()) != flops:
-        faults.append(f"dfflibmap mapped {describe(log.mapped)} to {CELL}, expected {flops} flops")
+    elif sorted(log.matches) != sorted(library.items()):
+        faults.append(f"dfflibmap matched {log.matches}, expected {sorted(library.items())}")
+    for name in sorted(set(expected) | set(log.mapped)):
+        mapped = log.mapped.get(name, {})
+        if sum(mapped.values()) != expected.get(name, 0):
+            faults.append(f"dfflibmap mapped {describe(mapped)} to {name}, expected {expected.get(name, 0)} flops")
 
     # count the flops before mapping
     before = log.before_mapping()
@@ -205,16 +222,20 @@ def check_mapped(text: str, source: str, top: str, flops: int, cells: int = len(
     else:
         if after.module != top:
             faults.append(f"line {after.line}: stat of module {after.module}, expected {top}")
-        if CELL not in after.cells:
-            faults.append(f"line {after.line}: no {CELL} line in the stat section")
-        elif after.cells[CELL] != flops:
-            faults.append(f"line {after.line}: {after.cells[CELL]} {CELL} cells, expected {flops}")
-        left = {name: count for name, count in after.cells.items() if name != CELL}
+        for name, count in sorted(expected.items()):
+            if name not in after.cells:
+                faults.append(f"line {after.line}: no {name} line in the stat section")
+            elif after.cells[name] != count:
+                faults.append(f"line {after.line}: {after.cells[name]} {name} cells, expected {count}")
+        left = {name: count for name, count in after.cells.items() if name not in expected}
         flops_left = {name: count for name, count in left.items() if FLOP_TYPE.match(name)}
+        cells_left = {name: count for name, count in left.items() if name in LIBRARY_CELLS}
         if flops_left:
             faults.append(f"line {after.line}: flops left unmapped: {describe(flops_left)}")
-        if len(left) > len(flops_left):
-            other = {name: count for name, count in left.items() if name not in flops_left}
+        if cells_left:
+            faults.append(f"line {after.line}: library cells not expected: {describe(cells_left)}")
+        if len(left) > len(flops_left) + len(cells_left):
+            other = {name: count for name, count in left.items() if name not in (*flops_left, *cells_left)}
             faults.append(f"line {after.line}: cells the library cannot map: {describe(other)}")
 
     if faults:
@@ -252,18 +273,23 @@ def map_script(lib: Path, design: Path, top: str, mapping: tuple[str, ...] = (),
             f"synth -top {top}", f"dfflibmap -liberty {yosys_path(lib)}", *mapping, "opt_clean", *checks, "stat"]
 
 
-def recorded(name: str) -> str:
-    return (CASES / f"yosys_stat_{name}.txt").read_text()
+def recorded(name: str, prefix: str = "yosys_stat") -> str:
+    return (CASES / f"{prefix}_{name}.txt").read_text()
+
+
+def drives(cell: str, pin: str, wire: str) -> str:
+    """Select assertion that the output `pin` of a `cell` instance drives `wire`."""
+    return f"select -assert-count 1 t:{cell} %co:+[{pin}] w:{wire} %i"
 
 
 # committed libraries
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_library_holds_one_flop(corner):
+def test_library_holds_two_flops(corner):
     """dfflibmap ignores clear_preset_var1, so reset winning as in $_DFFSR_PNN_ is checked here."""
     library = read.load(LIBS[corner])
     assert list(read.cells(library)) == LIBRARY_CELLS
-    assert [name for name in LIBRARY_CELLS if read.cell(library, name).get_groups("ff")] == [CELL]
+    assert [name for name in LIBRARY_CELLS if read.cell(library, name).get_groups("ff")] == list(FLOP_CELLS)
     groups = read.cell(library, CELL).get_groups("ff")
     assert len(groups) == 1 and [read.text(a) for a in groups[0].args] == ["IQ", "IQ_N"]
     ff = {key: read.text(groups[0][key]) for key in
@@ -274,13 +300,44 @@ def test_library_holds_one_flop(corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_every_flop_becomes_the_cell(corner, tmp_path):
-    run = run_yosys(map_script(LIBS[corner], DESIGN, TOP), tmp_path)
+def test_pulse_latch_is_a_plain_flop(corner):
+    library = read.load(LIBS[corner])
+    cell = read.cell(library, PLAT)
+    groups = cell.get_groups("ff")
+    assert len(groups) == 1 and [read.text(a) for a in groups[0].args] == ["IQ", "IQ_N"]
+    ff = {key: read.text(groups[0][key]) for key in
+          ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")}
+    print(f"{corner}: {PLAT} ff {ff}, pins {list(read.pins(cell))}")
+    assert ff == {"clocked_on": "CLK", "next_state": "D", "clear": None, "preset": None,
+                  "clear_preset_var1": None, "clear_preset_var2": None}
+    assert list(read.pins(cell)) == ["CLK", "D", "Q"]
+    assert read.text(read.pin(cell, "Q")["function"]) == "IQ"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_flop_is_mapped(corner, tmp_path):
+    """q_plain takes the pulse latch, the flops with a set or a reset odcw_dfsr_1."""
+    checks = (drives(PLAT, "Q", "q_plain"), drives(CELL, "Q", "q_reset"), drives(CELL, "Q", "q_set"))
+    run = run_yosys(map_script(LIBS[corner], DESIGN, TOP, checks=checks), tmp_path)
     assert run.returncode == 0, f"{run.path}: Yosys exited {run.returncode}"
-    log = check_mapped(run.text, str(run.path), TOP, FLOPS)
+    log = check_mapped(run.text, str(run.path), TOP, DESIGN_CELLS)
     print(f"{corner}: before dfflibmap {describe(log.before_mapping().cells)}")
-    print(f"{corner}: dfflibmap matched {log.matches}, mapped {describe(log.mapped)} to {CELL}")
+    print(f"{corner}: dfflibmap matched {log.matches}, mapped {log.mapped}")
     print(f"{corner}: after mapping {describe(log.after_mapping().cells)}, no warning or error")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_plain_flop_becomes_the_pulse_latch(corner, tmp_path):
+    """Yosys stops on a select assertion if a flop went to the other cell."""
+    checks = (drives(PLAT, "Q", "q_plain"), drives(CELL, "Q", "q_both"))
+    run = run_yosys(map_script(LIBS[corner], PLAT_DESIGN, PLAT_TOP, checks=checks), tmp_path)
+    assert run.returncode == 0, f"{run.path}: Yosys exited {run.returncode}"
+    log = check_mapped(run.text, str(run.path), PLAT_TOP, PLAT_DESIGN_CELLS)
+    print(f"{corner}: before dfflibmap {describe(log.before_mapping().cells)}")
+    print(f"{corner}: dfflibmap matched {log.matches}, mapped {log.mapped}")
+    assert log.before_mapping().cells == {"$_DFFSR_PNN_": 1, "$_DFF_P_": 1}
+    assert log.mapped == {PLAT: {"$_DFF_P_": 1}, CELL: {"$_DFFSR_PNN_": 1}}
+    print(f"{corner}: after mapping {describe(log.after_mapping().cells)}, q_plain on {PLAT}, q_both on {CELL}")
 
 
 # forms the cell cannot serve alone, as Yosys 0.69 handles them
@@ -357,7 +414,7 @@ def test_dfflibmap_ignores_clear_preset_var1(tmp_path):
     lib.write_text(text.replace('clear_preset_var1 : "L"', 'clear_preset_var1 : "H"'))
     run = run_yosys(map_script(lib, DESIGN, TOP), tmp_path / "run")
     assert run.returncode == 0
-    check_mapped(run.text, str(run.path), TOP, FLOPS)
+    check_mapped(run.text, str(run.path), TOP, DESIGN_CELLS)
 
 
 # failed runs
@@ -368,14 +425,14 @@ def test_library_error_fails(tmp_path):
     run = run_yosys(map_script(lib, DESIGN, TOP), tmp_path / "run")
     assert run.returncode == 1
     with pytest.raises(YosysOutputError, match="Missing or invalid direction for pin CLK on cell odcw_dfsr_1"):
-        check_mapped(run.text, str(run.path), TOP, FLOPS)
+        check_mapped(run.text, str(run.path), TOP, DESIGN_CELLS)
 
 
 def test_missing_library_fails(tmp_path):
     run = run_yosys(map_script(tmp_path / "nokit.lib", DESIGN, TOP), tmp_path / "run")
     assert run.returncode == 1
     with pytest.raises(YosysOutputError, match=r"Yosys reported: ERROR: .*nokit\.lib"):
-        check_mapped(run.text, str(run.path), TOP, FLOPS)
+        check_mapped(run.text, str(run.path), TOP, DESIGN_CELLS)
 
 
 def test_missing_yosys_fails(tmp_path):
@@ -386,55 +443,84 @@ def test_missing_yosys_fails(tmp_path):
 # recorded output
 
 def test_recorded_mapping_counts():
-    log = check_mapped(recorded("mapped"), "yosys_stat_mapped.txt", TOP, FLOPS, cells=1)
+    log = check_mapped(recorded("mapped"), "yosys_stat_mapped.txt", TOP, {CELL: FLOPS}, DFSR_ALONE, cells=1)
     assert log.before_mapping().cells == {"$_DFFSR_PNN_": 1, "$_DFF_PN0_": 1, "$_DFF_PN1_": 1, "$_DFF_P_": 1}
-    assert log.mapped == {"$_DFFSR_PNN_": 4}
+    assert log.mapped == {CELL: {"$_DFFSR_PNN_": 4}}
     assert log.after_mapping().cells == {CELL: 4}
 
 
 @pytest.mark.parametrize("flops", [FLOPS + 1, FLOPS - 1])
 def test_one_flop_more_or_less_fails(flops):
     with pytest.raises(YosysOutputError, match=rf"4 {CELL} cells, expected {flops}"):
-        check_mapped(recorded("mapped"), "yosys_stat_mapped.txt", TOP, flops, cells=1)
+        check_mapped(recorded("mapped"), "yosys_stat_mapped.txt", TOP, {CELL: flops}, DFSR_ALONE, cells=1)
 
 
 def test_unmapped_flops_fail():
     message = (r"no DFFLIBMAP pass[\s\S]*no odcw_dfsr_1 line in the stat section[\s\S]*"
                r"flops left unmapped: 1 \$_DFFSR_PNN_, 1 \$_DFF_PN0_, 1 \$_DFF_PN1_, 1 \$_DFF_P_")
     with pytest.raises(YosysOutputError, match=message):
-        check_mapped(recorded("unmapped"), "yosys_stat_unmapped.txt", TOP, FLOPS, cells=1)
+        check_mapped(recorded("unmapped"), "yosys_stat_unmapped.txt", TOP, {CELL: FLOPS}, DFSR_ALONE, cells=1)
 
 
 def test_log_without_final_stat_fails():
     with pytest.raises(YosysOutputError, match="no stat section after DFFLIBMAP"):
-        check_mapped(recorded("no_stat"), "yosys_stat_no_stat.txt", TOP, FLOPS, cells=1)
+        check_mapped(recorded("no_stat"), "yosys_stat_no_stat.txt", TOP, {CELL: FLOPS}, DFSR_ALONE, cells=1)
 
 
 def test_gates_and_warnings_left_fail():
     message = (r"Yosys reported: Warning: Complex async reset[\s\S]*"
                r"cells the library cannot map: 1 \$_ANDNOT_, 1 \$_NOT_")
     with pytest.raises(YosysOutputError, match=message):
-        check_mapped(recorded("both_behavioural"), "yosys_stat_both_behavioural.txt", "dffsr_both_behavioural", 1, cells=1)
+        check_mapped(recorded("both_behavioural"), "yosys_stat_both_behavioural.txt", "dffsr_both_behavioural",
+                     {CELL: 1}, DFSR_ALONE, cells=1)
 
 
 def test_garbled_stat_fails():
     with pytest.raises(YosysOutputError, match=r"yosys_stat_garbled\.txt:\d+: unparsed line"):
-        check_mapped(recorded("garbled"), "yosys_stat_garbled.txt", TOP, FLOPS, cells=1)
+        check_mapped(recorded("garbled"), "yosys_stat_garbled.txt", TOP, {CELL: FLOPS}, DFSR_ALONE, cells=1)
 
 
 def test_cell_types_must_add_up():
     text = recorded("mapped")
     last = text.rindex("        4 cells\n")
     with pytest.raises(YosysOutputError, match="stat counts 5 cells in dffsr_design, but its cell types add up to 4"):
-        check_mapped(text[:last] + "        5 cells\n" + text[last + 16:], "edited", TOP, FLOPS, cells=1)
+        check_mapped(text[:last] + "        5 cells\n" + text[last + 16:], "edited", TOP, {CELL: FLOPS}, DFSR_ALONE,
+                     cells=1)
 
 
 def test_truncated_or_empty_log_fails():
     text = recorded("mapped")
     cut = text[:text.rindex(f"        4   {CELL}")]
     with pytest.raises(YosysOutputError, match="stat counts 4 cells in dffsr_design, but its cell types add up to 0"):
-        check_mapped(cut, "cut", TOP, FLOPS, cells=1)
+        check_mapped(cut, "cut", TOP, {CELL: FLOPS}, DFSR_ALONE, cells=1)
     with pytest.raises(YosysOutputError, match="log ends before 'End of script.'"):
-        check_mapped(text[:text.index("End of script.")], "cut", TOP, FLOPS, cells=1)
+        check_mapped(text[:text.index("End of script.")], "cut", TOP, {CELL: FLOPS}, DFSR_ALONE, cells=1)
     with pytest.raises(YosysOutputError, match="no DFFLIBMAP pass"):
-        check_mapped("", "empty", TOP, FLOPS, cells=1)
+        check_mapped("", "empty", TOP, {CELL: FLOPS}, DFSR_ALONE, cells=1)
+
+
+# recorded output of plat_design
+
+def test_recorded_plat_mapping():
+    log = check_mapped(recorded("mapped", "yosys_plat"), "yosys_plat_mapped.txt", PLAT_TOP, PLAT_DESIGN_CELLS)
+    print(f"matched {log.matches}, mapped {log.mapped}")
+    assert log.before_mapping().cells == {"$_DFFSR_PNN_": 1, "$_DFF_P_": 1}
+    assert log.mapped == {PLAT: {"$_DFF_P_": 1}, CELL: {"$_DFFSR_PNN_": 1}}
+    assert log.after_mapping().cells == PLAT_DESIGN_CELLS
+
+
+def test_plain_flop_on_the_set_reset_flop_fails():
+    """Recorded at a library without the pulse latch, where dfflegalize ties SET_B and RESET_B of
+    odcw_dfsr_1 high for q_plain."""
+    message = (r"dfflibmap matched \[\('odcw_dfsr_1', '\$_DFFSR_PNN_'\)\], expected[\s\S]*"
+               r"dfflibmap mapped 2 \$_DFFSR_PNN_ to odcw_dfsr_1, expected 1 flops[\s\S]*"
+               r"dfflibmap mapped none to odcw_plat_1, expected 1 flops[\s\S]*"
+               r"2 odcw_dfsr_1 cells, expected 1[\s\S]*no odcw_plat_1 line in the stat section")
+    with pytest.raises(YosysOutputError, match=message):
+        check_mapped(recorded("on_dfsr", "yosys_plat"), "yosys_plat_on_dfsr.txt", PLAT_TOP, PLAT_DESIGN_CELLS, cells=2)
+
+
+@pytest.mark.parametrize("latches", [2, 0])
+def test_one_pulse_latch_more_or_less_fails(latches):
+    with pytest.raises(YosysOutputError, match=rf"1 {PLAT} cells, expected {latches}"):
+        check_mapped(recorded("mapped", "yosys_plat"), "yosys_plat_mapped.txt", PLAT_TOP, {CELL: 1, PLAT: latches})

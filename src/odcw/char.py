@@ -31,7 +31,7 @@ def _opening(cell: Cell, corner: Corner) -> list[str]:
         "Models: the FET files of the corner's section of sky130A libs.tech/combined/sky130.lib.spice.",
         "Stimuli: PWL ramps rail to rail in slew/0.6 (slew = 20-80%), edge times at 50% of vdd.",
         f"Outputs loaded with {cell.load_pf:g} pF; end state read {cell.settle_ns:g} ns after the last event.",
-    ]
+    ] + ([f"ngspice's own time step is capped at {cell.max_step} in every deck of the cell."] if cell.max_step else [])
 
 
 def latch_header(cell: Cell, corner: Corner) -> str:
@@ -85,9 +85,50 @@ def latch_header(cell: Cell, corner: Corner) -> str:
     return "\n".join(lines)
 
 
+def pulsed_header(cell: Cell, corner: Corner) -> str:
+    """The Liberty header comment of a flop without set and reset (a pulse latch)."""
+    clock, data = cell.clock, cell.data
+    lines = _opening(cell, corner) + [
+        f"Each point stores a level with a {clock} pulse at 0.2 ns ({measure.CLOCK_STORE_HIGH * 1e9:g} ns high, {data} at that",
+        f"level), moves {data} to its first level of the event at {measure.CLOCK_STORE_DATA * 1e9:g} ns and waits until",
+        f"{measure._start(cell) * 1e9:.3g} ns before the first event's ramp.",
+        "Pass: Q and the storage node end within 10% of their rails. Each value is the least passing one",
+        "found by bisection (res below).",
+        f"min_pulse_width: 50% width of a full-swing trapezoid. {clock} high (rise_constraint): {clock} low, a high",
+        f"pulse that must write the new {data}. {clock} low (fall_constraint): {clock} high, a low pulse, then the rise",
+        f"that must capture the new {data}. Writing 0 and writing 1 must both pass. A width equal to slew/0.6",
+        "is the narrowest full-swing pulse (edge-limited), not a cell limit.",
+        f"d_ref: {clock}->Q from the 50% {clock} edge, measured with {data} two bracket widths away, at each",
+        "related pin transition and the first constrained transition of the table, and shared by the",
+        "table's entries of that related transition. Push-out bound 10%, glitch bound 10% of the swing.",
+        f"setup_rising of {data} (rise_constraint: {data} rises, fall_constraint: {data} falls): {data} changes t before",
+        f"{clock} rises, over the other stored level, and Q is past 50% by the edge + 1.1 d_ref. t may be",
+        f"negative, because the internal pulse still writes a {data} that comes after the edge.",
+        f"hold_rising of {data} (rise_constraint: {data} rises after the edge, so Q holds 0): Q takes the level",
+        f"{data} held at the edge as for setup, and stays within 10% of its rail from 1.1 times the",
+        "reference's time to reach it.",
+        "Resolution (ps): " + ", ".join(f"{k} {v:g}" for k, v in cell.resolution_ps.items()) + ".",
+        "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
+        "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint, a cell centre or a pulse",
+        f"table's kink (at most {cell.refine_passes} passes), so every table carries its own index_1 and index_2.",
+    ]
+    if cell.delays:
+        lines += [
+            "cell_rise, cell_fall: 50% of the related pin's edge to 50% of the output; rise_transition,",
+            "fall_transition: its 20-80% time; outputs loaded with the index_2 load; the slower of",
+            f"{data} high and {data} low.",
+            f"capacitance: charge drawn from the driving source over the swing of a {cell.delays.capacitance_slew_ns:g} ns",
+            f"ramp, the other input still at 0 and the storage node at 0; capacitance is the larger of",
+            "rise_capacitance and fall_capacitance.",
+        ]
+    return "\n".join(lines)
+
+
 def header_comment(cell: Cell, corner: Corner) -> str:
     if cell.storage == "latch":
         return latch_header(cell, corner)
+    if cell.set_pin is None:
+        return pulsed_header(cell, corner)
     lines = _opening(cell, corner) + [
         "Pass: Q, Q_N and the slave node end within 10% of their rails. Each value is the least",
         "passing one found by bisection (res below).",
@@ -188,7 +229,8 @@ class Runner:
             failed = [i for i, values in out["result"].items() if spice.FAILED in values]
             if not failed:
                 break
-            again = self._run_deck(kind, folder.with_name(f"{folder.name}-retry{retry}"), [points[i] for i in failed], step)
+            again = self._run_deck(kind, folder.with_name(f"{folder.name}-retry{retry}"), [points[i] for i in failed], step,
+                                   deck.retry_cap(self.max_step, retry))
             self.stats.retried_points += len(failed)
             out["tran"] += again["tran"]
             out["extra_decks"].append(again)
@@ -199,14 +241,16 @@ class Runner:
         failed = [i for i, values in out["result"].items() if spice.FAILED in values]
         if failed:
             labels = ", ".join(f"{i} ({points[i].label})" for i in failed)
+            caps = f" and step caps {', '.join(deck.retry_cap(self.max_step, k) for k in range(len(deck.RETRY_STEPS)))}" if self.max_step else ""
             raise CharError(f"{out['deck']}: points {labels}: Timestep too small after {len(deck.RETRY_STEPS)} retries "
-                            f"with tran steps {', '.join(deck.RETRY_STEPS)}")
+                            f"with tran steps {', '.join(deck.RETRY_STEPS)}{caps}")
         return out
 
-    def _run_deck(self, kind: str, folder: Path, points: list[measure.Point], step: str) -> dict:
+    def _run_deck(self, kind: str, folder: Path, points: list[measure.Point], step: str,
+                  cap: str | None = None) -> dict:
         folder.mkdir(parents=True, exist_ok=True)
         text = deck.render(self.cell, self.corner, kind, points, self.models,
-                           netlist=os.path.relpath(self.cell.netlist, folder), step=step, max_step=self.max_step)
+                           netlist=os.path.relpath(self.cell.netlist, folder), step=step, max_step=cap or self.max_step)
         try:
             result, cached = spice.run_cached(text, folder, cache=self.cache, point_failures=True)
         except spice.SpiceError as exc:
@@ -581,7 +625,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
             stale.unlink()
 
     # search every entry of the starting grids
-    runner = Runner(cell, corner, run_dir / corner.name / cell.name, jobs, cache)
+    runner = Runner(cell, corner, run_dir / corner.name / cell.name, jobs, cache, max_step=cell.max_step)
     arcs = arc_map(cell)
     searched: dict[tuple, Entry] = {}
     search_stats = Stats()
@@ -629,7 +673,8 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     # delays, transitions and input capacitances, counted apart from the constraints
     delays = capacitances = delay_stats = None
     if cell.delays:
-        delay_runner = Runner(cell, corner, run_dir / corner.name / cell.name / "delay", jobs, cache)
+        delay_runner = Runner(cell, corner, run_dir / corner.name / cell.name / "delay", jobs, cache,
+                              max_step=cell.max_step)
         delays, capacitances = delay_tables(delay_runner, cell, corner)
         delay_stats = delay_runner.stats.as_dict() | {
             "entries": sum(len(g["index_1"]) * len(g["index_2"]) * sum(k.startswith("cell_") for k in g) for g in delays),

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -126,6 +127,7 @@ class Cell:
     open_levels: dict = field(default_factory=dict)   # side pins that open a latch with its enable high
     legal: str | None = None          # allowed input levels
     left_out: dict = field(default_factory=dict)      # corner -> names of tables left out after a gate miss
+    max_step: str | None = None       # cap of ngspice's own time step in every deck of the cell, e.g. "2p"
 
     @property
     def storage(self) -> str:
@@ -421,7 +423,10 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
         roles = _get(row, "roles", dict, where)
         if ("ff" in row) == ("latch" in row):
             raise ConfigError(f"{where}: give exactly one of `ff` and `latch`")
-        keys = ("clock", "data", "set", "reset") if "ff" in row else ("enable", "data")
+        # a flop's set and reset pins go together; a flop without them stores by CLK alone
+        keys = ("clock", "data") if "ff" in row else ("enable", "data")
+        if "ff" in row and ("set" in roles or "reset" in roles):
+            keys += ("set", "reset")
         role = {key: _get(roles, key, str, f"{where}.roles") for key in keys}
         for key, pin in role.items():
             if pin not in inputs:
@@ -447,14 +452,20 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
                      for i, a in enumerate(_get(row, "arcs", list, where)))
         if not arcs:
             raise ConfigError(f"{where}: no arc to characterise")
+        released = [arc.name for arc in arcs if arc.cls in ("async_pulse", "recovery", "removal")]
+        if "ff" in row and "set" not in role and released:
+            raise ConfigError(f"{where}: {', '.join(released)} need the set and reset roles, which the cell has not")
         delays = _delays(_get(row, "delays", dict, where), f"{where}.delays", set(inputs)) if "delays" in row else None
         left_out = _left_out(row.get("left_out", {}), f"{where}.left_out", {arc.name for arc in arcs})
+        max_step = row.get("max_step")
+        if max_step is not None and (not isinstance(max_step, str) or not re.fullmatch(r"\d+(\.\d+)?[pf]", max_step)):
+            raise ConfigError(f"{where}: `max_step` must be a time in ps or fs such as 2p, got {max_step!r}")
         cells[name] = Cell(
             name=name, netlist=netlist, verilog=root / _get(row, "verilog", str, where), ports=ports,
             inputs=inputs, outputs=dict(outputs), clock=role.get("clock", role.get("enable")), data=role["data"],
             set_pin=role.get("set"), reset_pin=role.get("reset"), state_node=_get(row, "state_node", str, where),
             ff=_get(row, "ff", dict, where) if latch is None else None,
-            both_active=_get(row, "both_active", dict, where) if latch is None else {},
+            both_active=_get(row, "both_active", dict, where) if "set" in role else {},
             area=_get(row, "area", float, where), load_pf=_get(row, "load_pf", float, where),
             settle_ns=_get(row, "settle_ns", float, where),
             resolution_ps={k: float(res[k]) for k in SEARCH_CLASSES},
@@ -463,7 +474,7 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             simulated_ns_limit=_get(row, "simulated_ns_limit", int, where),
             bracket_ns={k: (float(brackets[k][0]), float(brackets[k][1])) for k in SEARCH_CLASSES},
             refine_passes=passes, refine_bracket_ps=float(refine["bracket_ps"]), delays=delays,
-            latch=latch, open_levels=open_levels, legal=legal, left_out=left_out)
+            latch=latch, open_levels=open_levels, legal=legal, left_out=left_out, max_step=max_step)
     if not cells:
         raise ConfigError(f"{path}: no cell")
     return cells

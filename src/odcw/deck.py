@@ -10,10 +10,25 @@ from .measure import Edge, Point, Wave, measures, node
 
 TRAN_STEP = "10p"
 RETRY_STEPS = ("5p", "2p")   # steps of the retries after "Timestep too small"
+RETRY_CAP_SHARES = (0.96, 0.8)   # a capped deck's retries also shrink the cap by these shares
 MAX_STEP = r"\d+(\.\d+)?[pf]"   # a cap of ngspice's own step, in ps or fs
 PAD_RAMP = 10e-12
 FLAT_TOP = 1e-15       # least time between two ramps of one PWL (s)
 DIGITS = ".9e"         # times to 1e-18 s near 1 ns, so no rounding reverses two breakpoints
+
+
+def retry_cap(max_step: str | None, retry: int) -> str | None:
+    """The step cap of a retry, in fs: the deck's cap times its share, or None for an uncapped deck.
+
+    ngspice stops on "Timestep too small" where a PWL corner falls just past a time point, and which
+    corners do depends on the cap, so a capped deck's retry moves its cap as well as its step.
+    """
+    if max_step is None:
+        return None
+    if not re.fullmatch(MAX_STEP, max_step):
+        raise ValueError(f"largest time step {max_step!r} is not a time in ps or fs such as 3p")
+    femto = float(max_step[:-1]) * (1000 if max_step.endswith("p") else 1)
+    return f"{femto * RETRY_CAP_SHARES[retry]:.0f}f"
 
 
 def template_name(arc_class: str) -> str:

@@ -7,7 +7,7 @@ from itertools import product
 from . import logic
 from .config import Cell, Corner, DelayArc
 from .errors import CharError
-from .measure import INIT_SLEW, Check, Edge, Point, Wave, _init, _start, crossing, latch_waves, node, passes, ramp
+from .measure import INIT_SLEW, Check, Edge, Point, Wave, _init, _start, crossing, drive, latch_waves, node, passes, ramp
 
 NS = 1e-9
 PF = 1e-12
@@ -54,7 +54,8 @@ def side_states(cell: Cell, related: str, timing_type: str) -> list[tuple[str, d
     clear may come at either CLK level and either D, and each of the four is run.
     """
     if timing_type == "rising_edge":
-        return [(f"D={d}", {cell.data: d, cell.set_pin: 1, cell.reset_pin: 1}, 1 - d) for d in (1, 0)]
+        idle = {pin: 1 for pin in (cell.set_pin, cell.reset_pin) if pin is not None}
+        return [(f"D={d}", {cell.data: d, **idle}, 1 - d) for d in (1, 0)]
     other = cell.reset_pin if related == cell.set_pin else cell.set_pin
     stored = 0 if timing_type == "preset" else 1
     return [(f"CLK={clk} D={d}", {cell.clock: clk, cell.data: d, other: 1}, stored)
@@ -109,14 +110,14 @@ def delay_runs(cell: Cell, corner: Corner, arc: DelayArc, slew: float, load: flo
     related, timing_type = arc.related, arc.timing_type
     edge_level, _, _ = EVENTS[timing_type]
     r = ramp(slew * NS)
-    t_in = _start() + r / 2
+    t_in = _start(cell) + r / 2
     t_end = t_in + r / 2 + cell.delays.settle_ns * NS
     runs = []
     for label, levels, stored in side_states(cell, related, timing_type):
-        waves = _init(cell, stored)
+        waves = _init(cell, stored, data=levels.get(cell.data))
         for pin, level in levels.items():
             waves.setdefault(pin, Wave(level))
-        waves[related] = Wave(1 - edge_level, [Edge(t_in, r, edge_level)])
+        drive(waves, related, Wave(1 - edge_level, [Edge(t_in, r, edge_level)]))
         q = levels[cell.data] if timing_type == "rising_edge" else 1 - stored
         entry = f"{related} {timing_type} slew {slew:g} ns load {load:g} pF"
         runs.append(_run(cell, corner, arc, label, waves, stored, q, entry, slew, load, t_in, t_end))
@@ -206,15 +207,16 @@ def capacitance_points(cell: Cell) -> list[tuple[str, str, Point]]:
     t_end = t_in + r / 2 + cell.delays.settle_ns * NS
     if cell.storage == "latch":
         return _latch_capacitance_points(cell, r, t_in, t_charge, t_end)
-    still = {cell.clock: 0, cell.data: 0, cell.set_pin: 1, cell.reset_pin: 1}
+    still = {cell.clock: 0, cell.data: 0, **{p: 1 for p in (cell.set_pin, cell.reset_pin) if p is not None}}
     out = []
     for pin in cell.inputs:
         for edge, (before, after) in (("rise", (0, 1)), ("fall", (1, 0))):
             released = pin in (cell.set_pin, cell.reset_pin) and edge == "rise"
-            waves = {} if released else _init(cell, 1 if pin == cell.reset_pin else 0)
+            ends = {"clock": before if pin == cell.clock else 0, "data": before if pin == cell.data else 0}
+            waves = {} if released else _init(cell, 1 if pin == cell.reset_pin else 0, **ends)
             for other, level in still.items():
-                waves.setdefault(other, Wave(level))
-            waves[pin] = Wave(before, [Edge(t_in, r, after)])
+                waves.setdefault(other, Wave(before if other == pin else level))
+            drive(waves, pin, Wave(before, [Edge(t_in, r, after)]))
             q = 1 if pin == cell.set_pin else 0
             out.append((pin, edge, _charge_point(cell, pin, edge, waves, q, r, t_in, t_charge, t_end)))
     return out

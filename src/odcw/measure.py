@@ -18,6 +18,9 @@ INIT_SETTLE = 0.5e-9          # wait before the first event's ramp
 SIDE_TIME = 0.4e-9            # 50% time of a latch's side-pin and D edges after its initial write
 LATCH_SETTLE = 4e-9           # a latch's wait before the first event's ramp
 OPEN_START = 0.5e-9           # start of the first ramp of a latch held open from the operating point
+CLOCK_STORE_HIGH = 1.0e-9     # a flop without set and reset: CLK high time of the pulse that stores a level
+CLOCK_STORE_DATA = 1.5e-9     # then D's move to its first level of the event (50% time)
+CLOCK_STORE_SETTLE = 2.5e-9   # and the wait before the first event's ramp
 
 
 def ramp(slew: float) -> float:
@@ -79,11 +82,33 @@ def node(pin: str) -> str:
     return pin.lower()
 
 
-def _init(cell: Cell, stored: int) -> dict[str, Wave]:
-    """Set and reset waves that hold `stored` from 0 and release it at INIT_RELEASE."""
+def _init(cell: Cell, stored: int, clock: int = 0, data: int | None = None) -> dict[str, Wave]:
+    """Waves that store `stored` by INIT_RELEASE: set and reset waves that hold it from 0 and release
+    it then, or, on a flop without them, a CLK pulse rising then over D at `stored`.
+
+    On such a flop CLK ends at `clock` and D moves to `data` at CLOCK_STORE_DATA; the caller adds
+    the event's edges with drive().
+    """
     r = ramp(INIT_SLEW)
+    if cell.set_pin is None:
+        falls = [Edge(INIT_RELEASE + CLOCK_STORE_HIGH, r, 0)] if clock == 0 else []
+        moves = [Edge(CLOCK_STORE_DATA, r, data)] if data is not None and data != stored else []
+        return {cell.clock: Wave(0, [Edge(INIT_RELEASE, r, 1), *falls]), cell.data: Wave(stored, moves)}
     hold, other = (cell.set_pin, cell.reset_pin) if stored == 1 else (cell.reset_pin, cell.set_pin)
     return {hold: Wave(0, [Edge(INIT_RELEASE, r, 1)]), other: Wave(1)}
+
+
+def drive(waves: dict[str, Wave], pin: str, wave: Wave) -> None:
+    """Give `pin` the wave, or append its edges to the pin's wave from _init, which must end at its
+    starting level."""
+    if pin not in waves:
+        waves[pin] = wave
+        return
+    before = waves[pin]
+    level = before.edges[-1].level if before.edges else before.v0
+    if level != wave.v0:
+        raise ValueError(f"{pin} ends its storing wave at {level}, and the event starts it at {wave.v0}")
+    before.edges += wave.edges
 
 
 def levels_at(point: Point, t: float, leave: tuple[str, ...] = ()) -> dict[str, int]:
@@ -144,8 +169,13 @@ def _outputs(cell: Cell, q: int, standing: bool = False) -> list[Check]:
 def _start(cell: Cell | None = None) -> float:
     """Start of the first event's ramp. A latch waits longer, because the write that stores its first
     level kicks the storage node past its rail, and a delay measured before the node has relaxed
-    comes out about 5% long."""
-    wait = LATCH_SETTLE if cell is not None and cell.storage == "latch" else INIT_SETTLE
+    comes out about 5% long. A flop without set and reset waits for the pulse that stores its level
+    and for D's move."""
+    wait = INIT_SETTLE
+    if cell is not None and cell.storage == "latch":
+        wait = LATCH_SETTLE
+    elif cell is not None and cell.set_pin is None:
+        wait = CLOCK_STORE_SETTLE
     return INIT_RELEASE + ramp(INIT_SLEW) / 2 + wait
 
 
@@ -154,11 +184,12 @@ def clock_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
     r = ramp(slew)
     points = []
     for level in (0, 1):
-        t1 = _start() + r / 2
+        t1 = _start(cell) + r / 2
         high = arc.sense == "high"
-        waves = _init(cell, 1 - level)
-        waves[cell.data] = Wave(level)
-        waves[cell.clock] = Wave(0 if high else 1, [Edge(t1, r, 1 if high else 0), Edge(t1 + width, r, 0 if high else 1)])
+        waves = _init(cell, 1 - level, clock=0 if high else 1, data=level)
+        drive(waves, cell.data, Wave(level))
+        drive(waves, cell.clock, Wave(0 if high else 1, [Edge(t1, r, 1 if high else 0),
+                                                          Edge(t1 + width, r, 0 if high else 1)]))
         t_end = t1 + width + r / 2 + cell.settle_ns * 1e-9
         points.append(Point(f"write {level}", waves, t_end, t1, _outputs(cell, level)))
     return points
@@ -229,12 +260,12 @@ def _data_change(cell: Cell, clock_slew: float, data_slew: float, offset: float,
                  stored: int) -> tuple[dict, float, float]:
     """Waves of a D edge to `level` at t_clk + offset over a stored level, with t_clk and the end time."""
     rc, rd = ramp(clock_slew), ramp(data_slew)
-    base = _start() + max(rc, rd) / 2
+    base = _start(cell) + max(rc, rd) / 2
     t_clk = base + max(-offset, 0.0)
     t_data = t_clk + offset
-    waves = _init(cell, stored)
-    waves[cell.data] = Wave(1 - level, [Edge(t_data, rd, level)])
-    waves[cell.clock] = Wave(0, [Edge(t_clk, rc, 1)])
+    waves = _init(cell, stored, data=1 - level)
+    drive(waves, cell.data, Wave(1 - level, [Edge(t_data, rd, level)]))
+    drive(waves, cell.clock, Wave(0, [Edge(t_clk, rc, 1)]))
     t_end = max(t_clk + rc / 2, t_data + rd / 2) + cell.settle_ns * 1e-9
     return waves, t_clk, t_end
 

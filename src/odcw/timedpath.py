@@ -1,4 +1,4 @@
-"""Timed-path gate of odcw_dfsr_1."""
+"""Timed-path gate of path_top."""
 from __future__ import annotations
 
 import argparse
@@ -8,6 +8,7 @@ import re
 import shlex
 import shutil
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,11 +25,9 @@ SCRIPT = ROOT / "sta" / "timed_path.tcl"
 CASES = ROOT / "tests" / "cases"
 VERILOG = CASES / "path_top.v"
 SDC = CASES / "path_top.sdc"
-NETLIST = ROOT / "cells" / "odcw_dfsr_1.spice"
+CELL_DIR = ROOT / "cells"
 CORNERS = ROOT / "corners.yaml"
-CELL = "odcw_dfsr_1"
 TOP = "path_top"
-PINS = ("CLK", "D", "RESET_B", "SET_B", "Q", "Q_N")
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 CONSTANTS = {"1'b1": "vpwr", "1'b0": "vgnd"}
 LIMIT = 0.10
@@ -38,10 +37,32 @@ FIRST_EVENT = 2e-9
 EDGES = ("rise", "fall")
 PATHS = ("CLK", "SET_B", "RESET_B", "input")
 
+
+@dataclass(frozen=True)
+class Cell:
+    pins: tuple[str, ...]          # every pin but the supplies
+    outputs: tuple[str, ...]
+    arcs: tuple[tuple[str, str, tuple[str, ...]], ...]     # delay arcs to Q: related pin, timing_type, tables
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return tuple(pin for pin in self.pins if pin not in self.outputs)
+
+
+# list the pins and delay arcs of each cell that path_top may hold
+CELLS = {
+    "odcw_dfsr_1": Cell(("CLK", "D", "RESET_B", "SET_B", "Q", "Q_N"), ("Q", "Q_N"),
+                        (("CLK", "rising_edge", ("cell_rise", "cell_fall")), ("SET_B", "preset", ("cell_rise",)),
+                         ("RESET_B", "clear", ("cell_fall",)))),
+    "odcw_plat_1": Cell(("CLK", "D", "Q"), ("Q",), (("CLK", "rising_edge", ("cell_rise", "cell_fall")),)),
+}
+
 # Each event is a port, its edge and the arrivals it launches as (pin, edge, path). Three clock
 # cycles with d low flush the flops, then d toggles through the chain.
 # Pulse sb and rb once with CLK low and once with CLK high, because the library's preset and clear
 # tables hold the slower CLK level and OpenSTA's arrival is compared with the slower of the two.
+# Clock pl1 on its own port clkp, 10 ns after the clk edge that moves q, because ff3 can change q
+# inside the pulse of a shared clock edge and pl1 would then take the new q in the same cycle.
 SEQUENCE = (
     ("clk", "rise", ()), ("clk", "fall", ()),
     ("clk", "rise", ()), ("clk", "fall", ()),
@@ -52,11 +73,12 @@ SEQUENCE = (
     ("clk", "rise", (("ff2/Q", "rise", "CLK"), ("ff3/D", "rise", "CLK"))),
     ("clk", "fall", ()),
     ("d", "fall", (("ff1/D", "fall", "input"),)),
-    ("clk", "rise", (("ff1/Q", "fall", "CLK"), ("ff2/D", "fall", "CLK"), ("ff3/Q", "rise", "CLK"))),
+    ("clk", "rise", (("ff1/Q", "fall", "CLK"), ("ff2/D", "fall", "CLK"), ("ff3/Q", "rise", "CLK"),
+                     ("pl1/D", "rise", "CLK"))),
     ("clk", "fall", ()),
     ("clk", "rise", (("ff2/Q", "fall", "CLK"), ("ff3/D", "fall", "CLK"))),
     ("clk", "fall", ()),
-    ("clk", "rise", (("ff3/Q", "fall", "CLK"),)),
+    ("clk", "rise", (("ff3/Q", "fall", "CLK"), ("pl1/D", "fall", "CLK"))),
     ("clk", "fall", ()),
     ("sb", "fall", (("ff2/Q", "rise", "SET_B"), ("ff3/D", "rise", "SET_B"))),
     ("sb", "rise", ()),
@@ -64,12 +86,20 @@ SEQUENCE = (
     ("sb", "fall", (("ff2/Q", "rise", "SET_B"), ("ff3/D", "rise", "SET_B"))),
     ("sb", "rise", ()),
     ("clk", "fall", ()),
-    ("rb", "fall", (("ff3/Q", "fall", "RESET_B"),)),
+    ("rb", "fall", (("ff3/Q", "fall", "RESET_B"), ("pl1/D", "fall", "RESET_B"))),
     ("rb", "rise", ()),
     ("clk", "rise", ()),
-    ("rb", "fall", (("ff3/Q", "fall", "RESET_B"),)),
+    ("rb", "fall", (("ff3/Q", "fall", "RESET_B"), ("pl1/D", "fall", "RESET_B"))),
     ("rb", "rise", ()),
     ("clk", "fall", ()),
+
+    # load pl1 with the low q, set ff2 to raise q, take it in pl1, then lower q and take that
+    ("clkp", "rise", ()), ("clkp", "fall", ()),
+    ("sb", "fall", ()), ("sb", "rise", ()),
+    ("clk", "rise", ()), ("clk", "fall", ()),
+    ("clkp", "rise", (("pl1/Q", "rise", "CLK"),)), ("clkp", "fall", ()),
+    ("clk", "rise", ()), ("clk", "fall", ()),
+    ("clkp", "rise", (("pl1/Q", "fall", "CLK"),)), ("clkp", "fall", ()),
 )
 
 PREFIX = "timed_path: "
@@ -135,7 +165,7 @@ class StaReport:
     library: str = ""
     verilog: str = ""
     sdc: str = ""
-    clock: Clock | None = None
+    clocks: dict[str, Clock] = field(default_factory=dict)
     inputs: dict[str, Input] = field(default_factory=dict)
     loads: dict[str, float] = field(default_factory=dict)       # pin and wire load (pF)
     arrivals: dict[Key, Arrival] = field(default_factory=dict)
@@ -148,7 +178,6 @@ class StaReport:
 def parse_sta(text: str, source: str) -> StaReport:
     """Read the output of sta/timed_path.tcl; an Error or Warning line or an unread line is an error."""
     report = StaReport()
-    clocks = []
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{source}:{number}"
@@ -170,8 +199,10 @@ def parse_sta(text: str, source: str) -> StaReport:
                 raise TimedPathError(f"{where}: {kind} given twice")
             setattr(report, kind, values[0])
         elif kind == "clock":
+            if values[0] in report.clocks:
+                raise TimedPathError(f"{where}: clock {values[0]} given twice")
             numbers = [_finite(value, where) for value in values[1:6]]
-            clocks.append(Clock(values[0], *numbers, ideal=values[6] == "ideal"))
+            report.clocks[values[0]] = Clock(values[0], *numbers, ideal=values[6] == "ideal")
         elif kind == "input":
             if values[0] in report.inputs:
                 raise TimedPathError(f"{where}: input {values[0]} given twice")
@@ -204,13 +235,12 @@ def parse_sta(text: str, source: str) -> StaReport:
     for kind in ("library", "verilog", "sdc"):
         if not getattr(report, kind):
             raise TimedPathError(f"{source}: no 'timed_path: {kind}' line")
-    if len(clocks) != 1:
-        raise TimedPathError(f"{source}: {len(clocks)} clocks reported, exactly one expected")
-    clock = clocks[0]
-    if not clock.ideal or clock.rise != 0.0:
-        raise TimedPathError(f"{source}: clock {clock.name} must be ideal and rise at 0 ns "
-                             f"({'ideal' if clock.ideal else 'propagated'}, rises at {clock.rise:g} ns)")
-    report.clock = clock
+    if not report.clocks:
+        raise TimedPathError(f"{source}: no 'timed_path: clock' line")
+    for clock in report.clocks.values():
+        if not clock.ideal or clock.rise != 0.0:
+            raise TimedPathError(f"{source}: clock {clock.name} must be ideal and rise at 0 ns "
+                                 f"({'ideal' if clock.ideal else 'propagated'}, rises at {clock.rise:g} ns)")
     if not report.inputs:
         raise TimedPathError(f"{source}: no 'timed_path: input' line")
     return report
@@ -247,6 +277,7 @@ class Netlist:
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     instances: dict[str, dict[str, str]]      # instance -> cell pin -> net, or vpwr/vgnd for a constant
+    cells: dict[str, str]                     # instance -> cell
 
     def net(self, pin: str) -> str:
         instance, port = pin.split("/")
@@ -258,15 +289,20 @@ class Netlist:
         """The instance output pin or input port that drives a net."""
         if net in self.inputs:
             return net
-        found = [f"{name}/{port}" for name, pins in self.instances.items() for port in ("Q", "Q_N")
-                 if pins[port] == net]
+        found = [f"{name}/{port}" for name, pins in self.instances.items()
+                 for port in CELLS[self.cells[name]].outputs if pins[port] == net]
         if len(found) != 1:
             raise TimedPathError(f"net {net} of {TOP} has {len(found)} drivers")
         return found[0]
 
     def flop_pins(self) -> list[tuple[str, str]]:
-        """Every (pin, edge) whose arrival the gate compares: D and Q of each flop, rise and fall."""
+        """Every (pin, edge) whose arrival the gate compares: D and Q of each instance, rise and fall."""
         return [(f"{name}/{port}", edge) for name in sorted(self.instances) for port in ("D", "Q") for edge in EDGES]
+
+    def census(self) -> str:
+        """The instances counted by cell, as in `3 odcw_dfsr_1, 1 odcw_plat_1`."""
+        counts = Counter(self.cells.values())
+        return ", ".join(f"{counts[cell]} {cell}" for cell in sorted(counts))
 
 
 _NAME = r"[A-Za-z_][A-Za-z0-9_]*"
@@ -274,14 +310,14 @@ _CONNECTION = re.compile(rf"^\.({_NAME})\s*\(\s*({_NAME}|1'b[01])\s*\)$")
 
 
 def read_netlist(path: Path) -> Netlist:
-    """The ports and odcw_dfsr_1 instances of path_top; anything else in the file is an error."""
+    """The ports and cell instances of path_top; anything else in the file is an error."""
     text = Path(path).read_text()
     text = re.sub(r"//[^\n]*", " ", re.sub(r"/\*.*?\*/", " ", text, flags=re.S))
     match = re.fullmatch(rf"\s*module\s+{TOP}\s*\(([^)]*)\)\s*;(.*)\bendmodule\s*", text, re.S)
     if match is None:
         raise TimedPathError(f"{path}: expected exactly one module {TOP}")
     ports = [word.strip() for word in match.group(1).split(",")]
-    inputs, outputs, wires, instances = [], [], set(), {}
+    inputs, outputs, wires, instances, cells = [], [], set(), {}, {}
     for statement in (part.strip() for part in match.group(2).split(";")):
         if not statement:
             continue
@@ -298,9 +334,10 @@ def read_netlist(path: Path) -> Netlist:
 
         # read an instance with named connections
         found = re.fullmatch(rf"({_NAME})\s+({_NAME})\s*\((.*)\)", statement, re.S)
-        if found is None or found.group(1) != CELL:
-            raise TimedPathError(f"{path}: statement `{statement}` is not a declaration or an {CELL} instance")
-        name = found.group(2)
+        if found is None or found.group(1) not in CELLS:
+            raise TimedPathError(f"{path}: statement `{statement}` is not a declaration or an instance of "
+                                 f"{' or '.join(CELLS)}")
+        cell, name = found.groups()[:2]
         pins = {}
         for item in found.group(3).split(","):
             connection = _CONNECTION.match(item.strip())
@@ -312,21 +349,23 @@ def read_netlist(path: Path) -> Netlist:
             if net not in CONSTANTS and net not in wires:
                 raise TimedPathError(f"{path}: {name}: net {net} is not declared")
             pins[pin] = CONSTANTS.get(net, net)
-        if sorted(pins) != sorted(PINS):
-            raise TimedPathError(f"{path}: {name} connects {' '.join(sorted(pins))}, every pin of {CELL} expected")
+        if sorted(pins) != sorted(CELLS[cell].pins):
+            raise TimedPathError(f"{path}: {name} connects {' '.join(sorted(pins))}, every pin of {cell} expected "
+                                 f"({' '.join(sorted(CELLS[cell].pins))})")
         if name in instances:
             raise TimedPathError(f"{path}: instance {name} appears twice")
         instances[name] = pins
+        cells[name] = cell
 
     # check the ports and the net names ngspice will see
     if sorted(ports) != sorted(inputs + outputs):
         raise TimedPathError(f"{path}: port list {ports} does not match the inputs and outputs declared")
     if not instances:
-        raise TimedPathError(f"{path}: no {CELL} instance")
+        raise TimedPathError(f"{path}: no cell instance")
     nets = wires | set(SUPPLIES.values())
     if len({net.lower() for net in nets}) != len(nets) or wires & set(SUPPLIES.values()):
         raise TimedPathError(f"{path}: net names clash once lowered for ngspice or with the rails vpwr and vgnd")
-    return Netlist(tuple(inputs), tuple(outputs), instances)
+    return Netlist(tuple(inputs), tuple(outputs), instances, cells)
 
 
 # ngspice side
@@ -393,17 +432,22 @@ def _launch_pin(netlist: Netlist, pin: str, path: str) -> str:
 
 def plan(netlist: Netlist, report: StaReport, sequence: tuple = SEQUENCE) -> Plan:
     """Times of every event of the stimulus and the probe of every arrival it launches."""
-    clock = report.clock
     events, probes, delays = [], [], {}
     t = FIRST_EVENT
-    level = "low"
     last: dict[str, str] = {}
+
+    # start each port at the level before its first edge, as its PWL source does
+    levels: dict[str, str] = {}
+    for port, edge, _ in sequence:
+        levels.setdefault(port, "low" if edge == "rise" else "high")
+
     for index, (port, edge, launched) in enumerate(sequence):
         if last.get(port) == edge:
             raise TimedPathError(f"event {index} of the stimulus: port {port} has two {edge} edges in a row")
         last[port] = edge
-        if port == clock.name:
-            level = "high" if edge == "rise" else "low"
+        levels[port] = "high" if edge == "rise" else "low"
+        if port in report.clocks:
+            clock = report.clocks[port]
             slew = clock.slew_rise if edge == "rise" else clock.slew_fall
         elif port in report.inputs:
             slew = report.inputs[port].slew(edge)
@@ -422,7 +466,13 @@ def plan(netlist: Netlist, report: StaReport, sequence: tuple = SEQUENCE) -> Pla
             if source != port:
                 raise TimedPathError(f"{pin} {pin_edge} through {path} starts at {launch} on net {source}, "
                                      f"not at port {port}")
-            state = f"CLK {level}" if path in ("SET_B", "RESET_B") else ""
+            state = ""
+            if path in ("SET_B", "RESET_B"):
+                clock_net = netlist.net(f"{launch.split('/')[0]}/CLK")
+                if clock_net not in levels:
+                    raise TimedPathError(f"{launch} of {pin} {pin_edge} is on a flop whose CLK ({clock_net}) "
+                                         f"has no event in the stimulus")
+                state = f"CLK {levels[clock_net]}"
             probes.append(Probe(pin, pin_edge, path, index, netlist.net(pin).lower(), state))
         t += SLOT
     return Plan(tuple(events), tuple(probes), t, delays)
@@ -437,14 +487,23 @@ def _source(port: str, events: list[Event]) -> str:
 
 
 def deck_text(netlist: Netlist, report: StaReport, timeline: Plan, corner: Corner, models: str,
-              cell_netlist: Path = NETLIST) -> str:
+              cell_dir: Path = CELL_DIR) -> str:
     """The ngspice deck of path_top: one transient and a 50% crossing for every probe."""
-    ports = subckt_ports(Path(cell_netlist).read_text(), CELL)
-    if ports is None:
-        raise TimedPathError(f"{cell_netlist}: no `.subckt {CELL}`")
-    if sorted(ports) != sorted(PINS + tuple(SUPPLIES)):
-        raise TimedPathError(f"{cell_netlist}: {CELL} has ports {' '.join(ports)}")
     half = f"{corner.vdd / 2:.6g}"
+
+    # read the subckt ports of each cell from cells/<cell>.spice
+    includes, subckts = [], {}
+    for cell in sorted(set(netlist.cells.values())):
+        path = (Path(cell_dir) / f"{cell}.spice").resolve()
+        if not path.is_file():
+            raise TimedPathError(f"{path}: netlist of {cell} not found")
+        ports = subckt_ports(path.read_text(), cell)
+        if ports is None:
+            raise TimedPathError(f"{path}: no `.subckt {cell}`")
+        if sorted(ports) != sorted(CELLS[cell].pins + tuple(SUPPLIES)):
+            raise TimedPathError(f"{path}: {cell} has ports {' '.join(ports)}")
+        includes.append(f'.include "{path}"')
+        subckts[cell] = ports
 
     # drive every input port
     sources = []
@@ -454,12 +513,12 @@ def deck_text(netlist: Netlist, report: StaReport, timeline: Plan, corner: Corne
             raise TimedPathError(f"input port {port} has no event in the stimulus")
         sources.append(_source(port, events))
 
-    # place the flops and the loads
+    # place the cells and the loads
     instances = []
     for name in sorted(netlist.instances):
-        pins = netlist.instances[name]
-        nodes = [SUPPLIES[port] if port in SUPPLIES else pins[port].lower() for port in ports]
-        instances.append(f"X{name} {' '.join(nodes)} {CELL}")
+        pins, cell = netlist.instances[name], netlist.cells[name]
+        nodes = [SUPPLIES[port] if port in SUPPLIES else pins[port].lower() for port in subckts[cell]]
+        instances.append(f"X{name} {' '.join(nodes)} {cell}")
     loads = []
     for port in netlist.outputs:
         if port not in report.loads:
@@ -480,11 +539,11 @@ def deck_text(netlist: Netlist, report: StaReport, timeline: Plan, corner: Corne
                          f'echo "ODCW 0 delay_{probe.name} $&delay_{probe.name}"']
 
     return "\n".join([
-        f"* odcw timed path deck: {TOP}, three {CELL} at {corner.name} ({corner.process}, {corner.vdd:g} V, "
-        f"{corner.temp:g} C)",
-        "* load models and cell",
+        f"* odcw timed path deck: {TOP}, {netlist.census()} at {corner.name} ({corner.process}, "
+        f"{corner.vdd:g} V, {corner.temp:g} C)",
+        "* load models and cells",
         models.rstrip("\n"),
-        f'.include "{Path(cell_netlist).resolve()}"',
+        *includes,
         "* set seed, temperature and supply",
         ".option seed=1",
         f".temp {corner.temp:g}",
@@ -493,7 +552,7 @@ def deck_text(netlist: Netlist, report: StaReport, timeline: Plan, corner: Corne
         "VVPWR vpwr 0 'vdd'",
         "VVGND vgnd 0 0",
         *sources,
-        "* place the flops and the load",
+        "* place the cells and the loads",
         *instances,
         *loads,
         "* run the stimulus once",
@@ -566,28 +625,36 @@ def slowest(arrivals: dict[Probe, float]) -> dict[Key, float]:
 
 # library
 
-DELAY_ARCS = (("CLK", "rising_edge", ("cell_rise", "cell_fall")), ("SET_B", "preset", ("cell_rise",)),
-              ("RESET_B", "clear", ("cell_fall",)))
+def missing_delay_data(lib: Path, cells: list[str] | None = None) -> list[str]:
+    """The cells, delay tables of Q and input capacitances that the library lacks for this gate.
 
-
-def missing_delay_data(lib: Path) -> list[str]:
-    """The delay tables of Q and the input capacitances that the library lacks for this gate."""
+    `cells` defaults to the cells of path_top.
+    """
     from .liberty import read as liberty_read
 
+    if cells is None:
+        cells = sorted(set(read_netlist(VERILOG).cells.values()))
     try:
-        library = liberty_read.load(lib, only_cells=[CELL])
-        cell = liberty_read.cell(library, CELL)
+        library = liberty_read.load(lib, only_cells=cells)
+        found = liberty_read.cells(library)
         missing = []
-        for related, timing_type, tables in DELAY_ARCS:
-            groups = liberty_read.timing_groups(liberty_read.pin(cell, "Q"), library, related_pin=related,
-                                                timing_type=timing_type)
-            for table in tables:
-                if not any(table in group.tables for group in groups):
-                    missing.append(f"{related}->Q {table}")
-        for name in ("CLK", "D", "RESET_B", "SET_B"):
-            if liberty_read.pin(cell, name).get("capacitance") is None:
-                missing.append(f"capacitance of {name}")
-    except (liberty_read.LibertyReadError, AssertionError) as exc:
+        for name in cells:
+            if name not in found:
+                missing.append(f"cell {name}")
+                continue
+
+            # check each delay arc to Q and each input capacitance
+            cell = found[name]
+            for related, timing_type, tables in CELLS[name].arcs:
+                groups = liberty_read.timing_groups(liberty_read.pin(cell, "Q"), library, related_pin=related,
+                                                    timing_type=timing_type)
+                for table in tables:
+                    if not any(table in group.tables for group in groups):
+                        missing.append(f"{name} {related}->Q {table}")
+            for pin in CELLS[name].inputs:
+                if liberty_read.pin(cell, pin).get("capacitance") is None:
+                    missing.append(f"{name} capacitance of {pin}")
+    except (liberty_read.LibertyReadError, AssertionError, KeyError) as exc:
         raise TimedPathError(f"{lib}: {exc}") from exc
     return missing
 
@@ -662,9 +729,8 @@ def _pair(rise: float, fall: float) -> str:
 def render(result: Result, command: str, date: str, versions: tuple[str, str], lib: str) -> str:
     """The markdown report of one corner."""
     corner, report, rows = result.corner, result.report, result.rows
-    clock = report.clock
-    settings = [f"| clock | {clock.name}, ideal, period {clock.period:g} ns, rising at 0 ns |",
-                f"| clock transition | {_pair(clock.slew_rise, clock.slew_fall)} |"]
+    settings = [f"| clock {name} | ideal, period {clock.period:g} ns, rising at 0 ns, transition "
+                f"{_pair(clock.slew_rise, clock.slew_fall)} |" for name, clock in sorted(report.clocks.items())]
     for port, value in sorted(report.inputs.items()):
         settings.append(f"| input {port} | transition {_pair(value.slew_rise, value.slew_fall)}, "
                         f"input delay {_pair(value.delay_rise, value.delay_fall)} |")
@@ -679,10 +745,12 @@ def render(result: Result, command: str, date: str, versions: tuple[str, str], l
         f"Made by `{command}` on {date} with OpenSTA {versions[0]} and {versions[1]} "
         f"({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).",
         "",
-        f"The design is tests/cases/path_top.v, three {CELL} in a chain on one clock. ff1 takes port d, ff2",
-        "takes the Q of ff1, ff3 takes the Q of ff2 and drives port q. Port sb drives the SET_B of ff2 and",
-        "port rb the RESET_B of ff3. The other SET_B and RESET_B pins are tied to constant 1, which the",
-        "ngspice deck connects to VPWR. tests/cases/path_top.sdc sets the bench, and the table below is",
+        "The design is tests/cases/path_top.v. Three odcw_dfsr_1 form a chain on clock clk: ff1 takes",
+        "port d, ff2 takes the Q of ff1, and ff3 takes the Q of ff2 and drives port q. Port sb drives the",
+        "SET_B of ff2 and port rb the RESET_B of ff3. The other SET_B and RESET_B pins are tied to constant",
+        "1, which the ngspice deck connects to VPWR. The pulse latch pl1 (odcw_plat_1) takes q as D and",
+        "drives port qp. It is clocked from its own port clkp, which the SDC defines as a second clock with",
+        "the period and waveform of clk. tests/cases/path_top.sdc sets the bench, and the table below is",
         "what OpenSTA reports back from it:",
         "",
         "| setting | value |",
@@ -693,13 +761,18 @@ def render(result: Result, command: str, date: str, versions: tuple[str, str], l
         "pin, rise and fall, for each path that reaches the pin: CLK, SET_B or RESET_B, or `input` where",
         "a port drives the pin. Paths through preset and clear arcs are enabled for this.",
         "",
-        "One ngspice run of the same netlist, built from cells/odcw_dfsr_1.spice, drives every port with",
-        "PWL ramps whose 20-80% time is the transition above, 5 ns apart. d toggles through the chain on",
-        "clock edges. sb and rb are each pulsed low once with CLK low and once with CLK high, and the",
-        "slower of the two is compared, as OpenSTA's arrival is the worst over the CLK level. Each arrival",
-        "is the 50% crossing of the pin, taken from the 50% time of the clock edge that launched it, or",
-        "from the edge of d, sb or rb less its input delay. Note that port d drives ff1/D directly, so",
-        "both sides give ff1/D exactly the input delay of d. A row passes when",
+        "One ngspice run of the same netlist, built from cells/odcw_dfsr_1.spice and",
+        "cells/odcw_plat_1.spice, drives every port with PWL ramps whose 20-80% time is the transition",
+        "above, 5 ns apart. d toggles through the chain on clk edges. sb and rb are each pulsed low once",
+        "with CLK low and once with CLK high, and the slower of the two is compared, as OpenSTA's arrival",
+        "is the worst over the CLK level. After that, one clkp pulse loads pl1 with a low q, and two",
+        "more take a high q and a low q, each 10 ns after the clk edge that moved q. pl1 has its own",
+        "clock port because its internal pulse (about 240 to 540 ps over the corners) can outlast the",
+        "CLK->Q of ff3. On a shared clk edge, pl1 could then take the new q in the same cycle, and its",
+        "CLK->Q arrival would not be defined. Each arrival is the 50% crossing of the pin, taken from the",
+        "50% time of the clock edge that launched it, or from the edge of d, sb or rb less its input",
+        "delay. Note that port d drives ff1/D directly, so both sides give ff1/D exactly the input delay",
+        "of d, and that pl1/D is the net q, so its rows repeat those of ff3/Q. A row passes when",
         f"|OpenSTA - ngspice| <= {LIMIT:.0%} of ngspice. The gate passes when every row passes and no pin",
         "or edge is missing from either side.",
         "",
@@ -773,13 +846,14 @@ def run_gate(corner_name: str, lib: Path, work: Path, sta: str = "sta") -> Resul
     for row in rows:
         print(f"odcw timedpath: {corner.name}: {row.pin} {row.edge} {row.path}: OpenSTA {_ps(row.sta)} ps, "
               f"ngspice {_ps(row.spice)} ps, {row.verdict}", flush=True)
-    missing = missing_delay_data(Path(lib)) if any(row.sta is None for row in rows) else []
+    missing = missing_delay_data(Path(lib), sorted(set(netlist.cells.values()))) if any(
+        row.sta is None for row in rows) else []
     return Result(corner, report, probes, rows, missing)
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m odcw.timedpath",
-                                     description="timed-path gate: OpenSTA arrivals through odcw_dfsr_1 "
+                                     description="timed-path gate: OpenSTA arrivals through path_top "
                                                  "against one ngspice run")
     parser.add_argument("--corner", required=True, help="a corner of corners.yaml")
     parser.add_argument("--lib", required=True, help="odcw library of the corner (build/lib/odcw__<corner>.lib)")

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import measure, pending, refine
+from . import measure, pending, pushout, refine
 from .cache import Cache
 from .char import MARGIN_PS, NS, PS, Runner, arc_map, axes, evaluate_probes
 from .config import Arc, Cell, Corner
@@ -227,7 +227,7 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
         rows += off_grid_rows(arcs[name], table, points, res)
 
     folder = build / "run" / corner.name / (f"{cell.name}.verify" + (f"-step-{max_step}" if max_step else ""))
-    runner = Runner(cell, corner, folder, jobs, cache, max_step=max_step)
+    runner = Runner(cell, corner, folder, jobs, cache, max_step=max_step or cell.max_step)
     run_rows(runner, arcs, rows)
     return rows, runner.stats.as_dict(), record["tables"]
 
@@ -287,7 +287,8 @@ def _checks(table: dict, when: int) -> str:
     return f"{len(checks) - len(off)}/{len(checks)}"
 
 
-def report(corner: Corner, per_cell: dict, command: str, max_step: str | None = None) -> str:
+def report(corner: Corner, per_cell: dict, command: str, max_step: str | None = None,
+           widths: dict[str, str] | None = None) -> str:
     today = datetime.date.today().isoformat()
     lines = [f"# verify: {corner.name}", "",
              f"Made by `{command}` on {today} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).", ""]
@@ -337,6 +338,8 @@ def report(corner: Corner, per_cell: dict, command: str, max_step: str | None = 
                 lines.append(f"| {r.key[0]}{left} | {', '.join(f'{x:g}' for x in r.index_ns)} | {r.value / PS:.1f} | "
                              f"{r.plus / PS:.1f} | {'yes' if r.plus_ok else '**no**'} | {minus} | {failed} |")
             lines.append("")
+        if widths and name in widths:
+            lines += [widths[name], ""]
     return "\n".join(lines)
 
 
@@ -345,7 +348,7 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
                   max_step: str | None = None) -> bool:
     """Run the gate of every cell and return whether all of it met. With `max_step` the run checks the
     time step, so it writes no counts for bench."""
-    per_cell, ok = {}, True
+    per_cell, widths, ok = {}, {}, True
     try:
         listed = pending.read(pending_path)
     except pending.PendingError as exc:
@@ -355,14 +358,25 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
         wall_start = time.time()
         try:
             rows, stats, tables = verify_cell(cell, corner, build, jobs, cache, max_step)
+            wall_end = time.time()
+
+            # CLK->Q at each written width, reported beside the gate and left out of its counts
+            written = [arc for arc, table in tables.items() if table["status"] == "met"]
+            pushed = pushout.cell_rows(cell, corner, build / "lib" / corner.name / f"{name}.lib", written,
+                                       build / "run" / corner.name / f"{name}.verify" / "pushout", jobs, cache,
+                                       max_step)
         except (OdcwError, SpiceError, ValueError) as exc:
             print(f"odcw verify: error: {name} at {corner.name}: {exc}", file=sys.stderr)
             ok = False
             continue
-        stats |= {"wall_start": wall_start, "wall_end": time.time()}
+        stats |= {"wall_start": wall_start, "wall_end": wall_end}
         if max_step is None:
             (build / "lib" / corner.name / f"{name}.verify.stats.json").write_text(json.dumps(stats, indent=1) + "\n")
         per_cell[name] = (rows, stats, tables)
+        widths[name] = pushout.section(pushed)
+        for row in pushed:
+            print(f"odcw verify: {name} {row.table} at {row.written / PS:.1f} ps: Q at {row.delay / PS:.1f} ps, "
+                  f"{row.settled / PS:.1f} ps after the long pulse ({row.ratio:.3f}, {row.launched_by})")
         left = {arc for arc, table in tables.items() if table["status"] == "left out"}
         for r in rows:
             if r.key[0] in left and not r.ok:
@@ -386,5 +400,5 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
         command = "odcw verify " + " ".join(shlex.quote(a) for a in sys.argv[2:]) if sys.argv[1:2] == ["verify"] else \
             f"odcw verify --corner {corner.name}"
         report_path.parent.mkdir(parents=True, exist_ok=True)
-        report_path.write_text(report(corner, per_cell, command, max_step) + "\n")
+        report_path.write_text(report(corner, per_cell, command, max_step, widths) + "\n")
     return ok

@@ -1,6 +1,7 @@
-// Flip-flops mapped onto odcw_dfsr_1
+// Flip-flops mapped onto odcw_dfsr_1 and odcw_plat_1
 
-// The odcw library holds odcw_dfsr_1 alone, a rising-edge flop with active-low SET_B and RESET_B.
+// The odcw library holds two flops: odcw_dfsr_1, a rising-edge flop with active-low SET_B and
+// RESET_B, and odcw_plat_1, a pulse latch with no set or reset, which takes the plain flop.
 // An active-high set or reset, or a falling clock, needs an inverter in front of the cell, and the
 // library has none. Those forms are kept in dffsr_unserved.v, and test_yosys_map.py records what
 // Yosys makes of them.

@@ -30,11 +30,12 @@ checks that the table separates passing from failing stimuli.
 | timed-path gate | `python3 -m odcw.timedpath` (`make timed-path`) | reports/timed-path-<corner>.md, exit 1 on a miss |
 | sign-off | `signoff run signoff/odcw.toml` | the verdict on its last line |
 
-Two cells are built, each with its own transistor netlist, at tt_025C_1v80, hot_low_supply and
+Three cells are built, each with its own transistor netlist, at tt_025C_1v80, hot_low_supply and
 cold_high_supply. odcw_dfsr_1 is a D flip-flop with active-low asynchronous SET_B and RESET_B.
 odcw_strbcap_1 is the strobe-capture latch of the incident: one STROBE pin whose least high width
-depends on the mode, read fast (RDEN) or program slow (PGMEN). Every other part of the specification
-stands in signoff/pending, one row each. The findings of the reviews of the
+depends on the mode, read fast (RDEN) or program slow (PGMEN). odcw_plat_1 is a pulse latch, a latch
+that an internal pulse opens after each CLK rise, which Liberty models as a positive-edge flip-flop.
+Every other part of the specification stands in signoff/pending, one row each. The findings of the reviews of the
 design, each with the test or run that holds it, are listed in doc/design_review.rst.
 
 ### Cell netlists
@@ -148,6 +149,54 @@ Its logic check holds each input vector that long, which is above the slowest pr
 STROBE->Q of any corner: at hot_low_supply the program width is at most 8.16 ns and STROBE->Q at most
 13.99 ns (1.5 ns slew, 0.17 pF), 22.15 ns together.
 
+### The pulse latch
+
+odcw_plat_1 (pins CLK D, VGND VNB VPB VPWR, Q) is a transparent latch that the cell opens for a short
+internal pulse after each CLK rise. Seen from its pins it is a positive-edge flip-flop, so the Liberty
+writes `ff ("IQ","IQ_N")` with clocked_on CLK and next_state D, and Q = IQ. Yosys maps a plain
+`$_DFF_P_` onto it, and OpenSTA times it with setup and hold against the CLK rise.
+
+| net | made by | role |
+|---|---|---|
+| ckb, ck | two inverters on CLK | the buffered clock, so that the pulse does not follow the CLK slew |
+| dl1 to dl5 | five inverters of L 0.21 um on ck | the delayed, inverted clock |
+| pb, p | NAND of ck and dl5, then an inverter | the internal pulse, high from a CLK rise until the chain turns |
+| db | an inverter on D (n 1.3 um, p 2.0 um) | the data, so that the write does not depend on the cell that drives D |
+| x | a transmission gate from db, open while p is high | the storage node, which holds IQ_N |
+| y | an inverter on x | the keeper's input |
+| | a clocked inverter from y to x, cut while p is high | the keeper |
+
+The drawn netlist is cells/schematic/odcw_plat_1.spice (32 devices), and `make netlists` writes
+cells/odcw_plat_1.spice. cells/odcw_plat_1.v is its Verilog model, an edge-triggered flop with a
+CLK->Q IOPATH, a `$setuphold` of D against posedge CLK and a `$width` of CLK high and low.
+
+The internal pulse sets every constraint. The hold is about the pulse and is large, and the setup is
+negative, because a D that arrives during the pulse is still written. A CLK high pulse shorter than
+the chain cuts the internal pulse short, which sets the CLK high width. A short CLK low pulse leaves
+the chain no time to turn back, so the next rise makes a short pulse or none, which sets the CLK low
+width. Each low-width point is a low pulse followed by the rise that must capture a new D.
+
+The chain is sized so that the pulse is at least twice the time the gate needs to write x at every
+corner and every CLK slew of the width index. The write time runs from p's 50% rise to x within 10%
+of its new rail, the slower of the two directions. tests/cases/plat_pulse_probe.sp measures both, and
+`python3 tests/cases/plat_pulse_probe.py` prints them for every corner (see Figures). cold_high_supply,
+not hot_low_supply, sets the chain, at a ratio of 2.37.
+
+The stimuli of a flop without set and reset store each point's first level with a CLK pulse at
+0.2 ns (1 ns high) over D at that level. D then moves to the level the event starts from at 1.5 ns,
+and the event starts at 2.71 ns. The cell's decks cap ngspice's own step at 2.5 ps (`max_step` in
+cellset.yaml). Near the hold limit a D edge races the closing pulse, and at the 10 ps step two points
+0.04 ps apart read Q 94 mV apart, while at a 1 ps or 2.5 ps cap the reads follow D smoothly (F63 in
+doc/design_review.rst).
+
+The Liberty holds the CLK widths as timing groups (rise_constraint for high, fall_constraint for
+low) and as pin-level `min_pulse_width` groups, setup_rising and hold_rising of D against CLK on
+refined grids over the CLK and the D transition, CLK->Q cell_rise, cell_fall and transition tables
+over the 7 x 7 grid, pin capacitances and pg_pin groups. Setup and hold keep the flip-flop's
+criteria, with CLK->Q from the edge as the reference. The hold table of a rising D missed its
+refinement at tt_025C_1v80 and cold_high_supply, so it is left out of those two libraries and stands
+in signoff/pending (F64). At those corners OpenSTA checks the hold of a falling D only.
+
 ## Set-up on a fresh machine
 
 The main job is the full build. It characterises every cell of cellset.yaml at every corner of
@@ -171,18 +220,19 @@ The flow runs in two forms, which differ only in the corners they take:
 | run | command | builds | signed off by | run by |
 |---|---|---|---|---|
 | full build | `make all` | every cell at the three corners | signoff/odcw.toml | you, after a change under src/odcw, cells/ or the yaml files |
-| CI's sample | `make ci` | every cell at hot_low_supply, the strobe cell without its setup and hold tables | signoff/sample.toml | `.ci/run` |
+| CI's sample | `make ci` | every cell at hot_low_supply, the strobe cell and the pulse latch without their setup and hold tables | signoff/sample.toml | `.ci/run` |
 
 The sample is stated once in the Makefile (`SAMPLE_CORNERS` and `SAMPLE_LEAVE_OUT`), and `RUN=sample`
 passes it to every step: `make ci` is `make flow RUN=sample`, and every `[[fault]]` of signoff/sample.toml builds and
 runs with `RUN=sample`, so CI neither builds nor reads another corner. hot_low_supply is the corner of
 the specification's own commands and the slowest one. `make sdf` writes the SDF on it in both runs.
 
-The strobe cell's setup and hold tables are left out of the sample because of their cost. At
-hot_low_supply their characterisation alone took 4862 CPU-s (734 entries, 11753 transient runs), which
-would put CI on two cores well past an hour. `odcw char` and `odcw verify` take `--leave-out setup
---leave-out hold` for that cell in the sample, and the full build characterises, verifies and signs
-off these tables at every corner.
+The setup and hold tables of the strobe cell and of the pulse latch are left out of the sample
+because of their cost. At hot_low_supply the strobe cell's characterisation alone took 4862 CPU-s
+(734 entries, 11753 transient runs), which would put CI on two cores well past an hour. The pulse
+latch's tables need about 2,500 transient runs at its 2.5 ps step cap, about 1 CPU-s each, before
+the gate. `odcw char` and `odcw verify` take `--leave-out setup --leave-out hold` for those two cells
+in the sample, and the full build characterises, verifies and signs off these tables at every corner.
 
 After a full build that ends `SIGNOFF PASS`, you run `make samples`. It copies the merged libraries
 to lib/ and writes lib/SOURCES, which holds the verdict of every full configuration, ngspice's
@@ -240,6 +290,14 @@ hot_low_supply (11 min 56 s on 2 workers). With the run above, a cold full build
 21,600 CPU-s before the gates of the other two corners are counted, more than three times as much,
 and the 20-minute target stands further off
 (flow:full-build/8-cores in signoff/pending).
+
+The pulse latch was added after that. Its last `odcw char` runs on 2026-12-21, at the cell's 2.5 ps
+step cap and side by side on 8 cores, simulated 1458, 2477 and 1778 transient runs in 1488, 2395 and
+1690 CPU-s at hot_low_supply, tt_025C_1v80 and cold_high_supply, and took the rest of their runs
+(1088, 990 and 929) from the cache of the runs that had stopped on "Timestep too small" before the
+retries shrank the cap. Its delay and capacitance decks took 102 runs and about 144 CPU-s a corner.
+The CPU of its unseen-point gate was not kept, as the `make all` that wrote its reports found every
+run in the cache.
 
 CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 644fb74 on
 2026-12-21 (2 cores, a cold cache), passed in 33 min 19 s, with the strobe cell's setup and hold
@@ -872,28 +930,46 @@ both edges, and the four COND lines missing). Run on 2026-12-20.
 ### The timed-path gate
 
 tests/cases/path_top.v chains three odcw_dfsr_1 on one clock (ff1 -> ff2 -> ff3), with the SET_B of
-ff2 on port sb and the RESET_B of ff3 on port rb, and tests/cases/path_top.sdc gives it a 0.1 ns clock
-transition, 0.2 ns input transitions, input delays and a 0.01 pF load on q, none of them an index
-point. sta/timed_path.tcl prints every rise and fall arrival that OpenSTA computes at each D and Q pin,
+ff2 on port sb and the RESET_B of ff3 on port rb, and a pulse latch pl1 (odcw_plat_1) takes ff3's Q
+and drives port qp. pl1 has its own clock port clkp, with the same period and transition. Its internal
+pulse can outlast ff3's CLK->Q, so on the shared edge it could take the new Q in the same cycle, and
+the bench pulses clkp 10 ns after the clk edge that moved Q instead. tests/cases/path_top.sdc gives
+it a 0.1 ns clock transition, 0.2 ns input transitions, input delays and a 0.01 pF load on q and qp,
+none of them an index point. sta/timed_path.tcl prints every rise and fall arrival that OpenSTA computes at each D and Q pin,
 with the arc it came through. It sets `sta_preset_clear_arcs_enabled`, without which OpenSTA leaves the
 SET_B and RESET_B arcs out of every arrival. One ngspice run of the same netlist, built from
-cells/odcw_dfsr_1.spice with the same ramps, measures each arrival as a 50% crossing. A SET_B or
+cells/odcw_dfsr_1.spice and cells/odcw_plat_1.spice with the same ramps, measures each arrival as a
+50% crossing. A SET_B or
 RESET_B pulse is run at CLK low and at CLK high, and the slower one is compared, because the table
 holds the slowest side state. Every arrival must lie within 10% of ngspice, and a pin or edge missing
 from either side fails the gate. `make all` runs it at every corner, so a miss fails CI.
 
 ### Yosys
 
-tests/test_yosys_map.py maps tests/cases/dffsr_design.v onto each written library with `dfflibmap
--liberty` and checks from Yosys's `stat` that every flip-flop became odcw_dfsr_1, with no warning. A
-flop with no set or reset, one with an active-low reset, one with an active-low set and one with both
-are mapped. The last one is written as Yosys's `$_DFFSR_PNN_` cell, because the same flop written as
-one always block leaves `$_ANDNOT_` and `$_NOT_` cells that a library of one flip-flop cannot map
-(signoff/pending). Active-high set or reset and a falling clock need an inverter cell, which the
-library does not have. The test records what Yosys does with each of them (tests/cases/dffsr_unserved.v).
-The libraries also hold odcw_strbcap_1, which Yosys imports and leaves alone, as no Yosys latch type
-has an enable of three pins. Note that dfflibmap ignores `clear_preset_var1` and `clear_preset_var2`, so it would map a flop in
-which reset wins onto a cell in which set wins without a warning.
+tests/test_yosys_map.py maps two designs onto each written library with `dfflibmap -liberty` and
+checks from Yosys's `stat` which cell each flip-flop became, with no warning. In
+tests/cases/plat_design.v a plain rising-edge flop (`$_DFF_P_`) becomes odcw_plat_1 and a flop with
+active-low set and reset becomes odcw_dfsr_1. Yosys finds odcw_plat_1 a direct match for `$_DFF_P_`
+and odcw_dfsr_1 one for `$_DFFSR_PNN_` only, so the choice does not rest on the area, which is 0 for
+every cell. In tests/cases/dffsr_design.v the flop with no set or reset becomes odcw_plat_1, and the
+ones with an active-low reset, an active-low set and both become odcw_dfsr_1. The last one is written
+as Yosys's `$_DFFSR_PNN_` cell, because the same flop written as one always block leaves `$_ANDNOT_` and
+`$_NOT_` cells that a library without logic cells cannot map (signoff/pending). Active-high set or
+reset and a falling clock need an inverter cell, which the library does not have. The test records
+what Yosys does with each of them (tests/cases/dffsr_unserved.v). The libraries also hold
+odcw_strbcap_1, which Yosys imports and leaves alone, as no Yosys latch type has an enable of three
+pins. Note that dfflibmap ignores `clear_preset_var1` and `clear_preset_var2`, so it would map a flop
+in which reset wins onto a cell in which set wins without a warning.
+
+### Two pulse latches back to back
+
+`make plat-chain` runs `python3 -m odcw.platchain` on the committed library of each corner and
+writes reports/plat-chain.md. tests/cases/plat_chain.v places two odcw_plat_1 on one ideal clock with
+plat1/Q driving plat2/D directly, and sta/plat_chain.tcl prints OpenSTA's hold (min) and setup (max)
+path from plat1/CLK to plat2/D for each edge of D. Two pulse latches can stand back to back without a
+delay only while the hold requirement stays below CLK->Q, so the report gives the hold slack, the
+setup slack and the ratio of the hold requirement to CLK->Q at every corner. An edge of D whose hold
+table a library lacks is not timed there, and the report says so.
 
 ## Figures
 
@@ -1065,6 +1141,93 @@ is negative, because the input inverter and the read gate carry a rising D to x 
 closes. A falling D, and a rising D in program mode, are set by the storage node's end state 3 ns
 after the close, where the keeper pulls a weak level to the rail slowly, rather than by Q's deadline.
 
+### The pulse latch
+
+Run: `python3 tests/cases/plat_pulse_probe.py` on 2026-12-21, the probe deck of the internal pulse p
+(50% to 50%) and the write of x (from p's 50% rise to x within 10% of its new rail, the slower
+direction), with the committed netlist:
+
+| corner | CLK slew (ns) | internal pulse (ps) | write of x (ps) | pulse / write |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.01 | 357.2 | 128.2 | 2.86 |
+| tt_025C_1v80 | 0.1 | 357.2 | 128.2 | 2.86 |
+| tt_025C_1v80 | 0.5 | 357.1 | 128.2 | 2.86 |
+| tt_025C_1v80 | 1.5 | 356.9 | 128.2 | 2.86 |
+| hot_low_supply | 0.01 | 536.7 | 178.7 | 3.07 |
+| hot_low_supply | 0.1 | 536.7 | 178.7 | 3.07 |
+| hot_low_supply | 0.5 | 536.6 | 178.7 | 3.07 |
+| hot_low_supply | 1.5 | 536.5 | 178.7 | 3.07 |
+| cold_high_supply | 0.01 | 239.1 | 103.8 | 2.37 |
+| cold_high_supply | 0.1 | 239.1 | 103.8 | 2.37 |
+| cold_high_supply | 0.5 | 239.1 | 103.8 | 2.37 |
+| cold_high_supply | 1.5 | 238.9 | 103.8 | 2.37 |
+
+Run: `odcw char` of odcw_plat_1 on 2026-12-21 at the three corners, then `make all`, whose char
+targets were cache hits. Values in ps at 10 ps transitions of every pin (CLK->Q at 0.5 fF), read
+from the records:
+
+| figure (ps) | tt_025C_1v80 | hot_low_supply | cold_high_supply |
+|---|---|---|---|
+| CLK high width | 128.1 | 209.7 | 93.5 |
+| CLK low width | 198.2 | 292.3 | 129.0 |
+| D setup, D rises | -240.2 | -377.0 | -173.7 |
+| D setup, D falls | -206.7 | -323.0 | -151.1 |
+| D hold, D rises | 522.8 (left out) | 791.6 | 363.8 (left out) |
+| D hold, D falls | 465.4 | 666.8 | 326.0 |
+| CLK->Q, Q rises | 284.5 | 446.4 | 205.0 |
+| CLK->Q, Q falls | 280.2 | 438.6 | 200.0 |
+| hold of a falling D / CLK->Q | 1.66 | 1.52 | 1.63 |
+
+The hold is about one and a half times CLK->Q at every corner, and the setup is negative by about
+the time the pulse takes to start and the gate to write x. The hold tables of a rising D at
+tt_025C_1v80 and cold_high_supply missed their bound between grid points and are left out of those
+libraries (F64), and the hold table of a falling D at tt_025C_1v80 missed 2 of its gate points and is
+left out too (F67), so the tt_025C_1v80 library holds no hold table of the cell. The entries above are
+the records'.
+
+The unseen-point gate (`make all` of 2026-12-21, reports/verify-<corner>-odcw_plat_1.md) met 321 of
+321 points at hot_low_supply and 324 of 324 at cold_high_supply. At tt_025C_1v80 it met 313 of 315:
+both misses lie in the hold table of a falling D, at 1.375 ns D transition, which is left out.
+
+CLK->Q at the written width, from the same run's verify reports. Each row is the slower of writing 0
+and writing 1 at the first slew (10 ps), with the pulse at the table's written value and 2 ns longer:
+
+| cell | table | corner | written width (ps) | CLK->Q at it (ps) | after the long pulse (ps) | ratio |
+|---|---|---|---|---|---|---|
+| odcw_plat_1 | CLK high | tt_025C_1v80 | 128.1 | 311.7 | 292.3 | 1.066 |
+| odcw_plat_1 | CLK low | tt_025C_1v80 | 198.2 | 478.6 | 292.3 | 1.637 |
+| odcw_plat_1 | CLK high | hot_low_supply | 209.7 | 485.0 | 456.3 | 1.063 |
+| odcw_plat_1 | CLK low | hot_low_supply | 292.3 | 740.9 | 456.3 | 1.624 |
+| odcw_plat_1 | CLK high | cold_high_supply | 93.5 | 218.5 | 209.3 | 1.044 |
+| odcw_plat_1 | CLK low | cold_high_supply | 129.0 | 328.9 | 209.3 | 1.572 |
+| odcw_dfsr_1 | CLK high | tt_025C_1v80 | 366.2 | 378.7 | 378.7 | 1.000 |
+| odcw_dfsr_1 | CLK low | tt_025C_1v80 | 217.4 | 811.2 | 377.6 | 2.148 |
+| odcw_dfsr_1 | SET_B low (SET_B->Q) | tt_025C_1v80 | 188.6 | 571.3 | 333.1 | 1.715 |
+| odcw_dfsr_1 | RESET_B low (RESET_B->Q) | tt_025C_1v80 | 526.6 | 1049.0 | 685.0 | 1.531 |
+| odcw_dfsr_1 | CLK high | hot_low_supply | 681.2 | 710.8 | 711.0 | 1.000 |
+| odcw_dfsr_1 | CLK low | hot_low_supply | 351.8 | 1114.8 | 707.8 | 1.575 |
+| odcw_dfsr_1 | SET_B low (SET_B->Q) | hot_low_supply | 299.0 | 982.5 | 557.8 | 1.761 |
+| odcw_dfsr_1 | RESET_B low (RESET_B->Q) | hot_low_supply | 852.1 | 1852.0 | 1234.3 | 1.500 |
+| odcw_dfsr_1 | CLK high | cold_high_supply | 203.9 | 224.9 | 225.0 | 1.000 |
+| odcw_dfsr_1 | CLK low | cold_high_supply | 147.3 | 331.9 | 215.9 | 1.537 |
+| odcw_dfsr_1 | SET_B low (SET_B->Q) | cold_high_supply | 134.8 | 299.2 | 225.1 | 1.329 |
+| odcw_dfsr_1 | RESET_B low (RESET_B->Q) | cold_high_supply | 354.7 | 439.1 | 406.3 | 1.081 |
+
+A low width leaves CLK->Q pushed out by half again or more, because the settle criterion lets the
+stored node arrive late, while the flip-flop's high width costs nothing. tests/test_pushout.py reads
+the same 50% crossing from the raw vectors that each one-point deck saves and agrees within 1 ps.
+
+Two pulse latches back to back, `make plat-chain` on 2026-12-21 (reports/plat-chain.md, OpenSTA 3.1.0,
+0.1 ns clock transition):
+
+| corner | hold edge of D | hold slack (ns) | hold requirement (ns) | CLK->Q (ns) | hold / CLK->Q | setup slack (ns) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | none (no hold table) | not timed | | 0.336 | | 9.893 |
+| hot_low_supply | rise | -0.279 | 0.804 | 0.525 | 1.531 | 9.833 |
+| cold_high_supply | fall (no table of a rising D) | -0.097 | 0.337 | 0.239 | 1.406 | 9.927 |
+
+Two of these latches cannot stand back to back without delay between them (F66).
+
 ### Junctions and wiring: before and after
 
 The run above is on the netlist that `make netlists` writes. The last run on the bare
@@ -1135,10 +1298,10 @@ bare netlist, found every delay within 2.3% of bilinear interpolation, and every
 3.3% except SET_B->Q rise_transition (3 centres, up to 11.5%, 3.5 ps, where the slowest side state
 changes between the grid points). It has not been run again on the netlist with junctions.
 
-The timed-path gate (`make timed-path`, same run) met every one of its 15 arrivals at each corner. The
-largest errors were +1.5% at tt_025C_1v80, +1.3% at hot_low_supply and +1.1% at cold_high_supply, all
-on the CLK->Q fall of ff1, where OpenSTA is the later. reports/timed-path-<corner>.md lists every
-arrival.
+The timed-path gate met every one of its 20 arrivals at each corner in the `make all` of 2026-12-21,
+the four at pl1 (odcw_plat_1) included. The largest errors were +1.5% at tt_025C_1v80, +1.3% at
+hot_low_supply and +1.1% at cold_high_supply, all on the CLK->Q fall of ff1, where OpenSTA is the
+later. reports/timed-path-<corner>.md lists every arrival.
 
 The delay and capacitance decks of odcw_dfsr_1 took 498 transient runs (3675 simulated ns) and
 124.0, 129.6 and 124.6 CPU-s at the three corners, within their limits of 600 runs and 4500 ns. With
@@ -1275,18 +1438,19 @@ after one model load.
 
 ### Sign-off
 
-Sign-off of the full build, `signoff run signoff/odcw.toml` on 2026-12-20 after `make all` with the
-strobe cell's setup and hold tables and the merged libraries copied to lib/, ended `SIGNOFF PASS
-odcw` in 8 min 10 s. The checks lock (2 of 2), rebuilt (3 of 3), liberty (32 of 32), arcs (508 of
-508), logic (24 of 24) and faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its
-`legal` and `step_ns`, and the liberty check notes that the hold of a rising D of odcw_dfsr_1 is left
-out at cold_high_supply. The arcs check simulated each of the strobe cell's 20 setup and hold groups
-at every corner, working at its value and disturbed 30% short of it. The arcs items include the delay,
-transition and capacitance tables, the setup, hold, recovery and removal tables and the timing-group
-widths ("works at its value, disturbed 30% short") at every corner. Its note "entry types that are
-not simulated: min_pulse_width" names the pin-level groups, which the unseen-point gate and the
-project's tests check. reference is N/A because the kit ships no Liberty of the own cells at any of
-the three corners.
+Sign-off of the full build, `signoff run signoff/odcw.toml` on 2026-12-21 after `make all` with the
+pulse latch and the merged libraries copied to lib/, ended `SIGNOFF PASS odcw` in 10 min 36 s. The
+checks lock (2 of 2), rebuilt (3 of 3), liberty (42 of 42), arcs (553 of 553), logic (30 of 30) and
+faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and the
+liberty check notes the hold tables that the libraries leave out: a rising D of odcw_dfsr_1 at
+cold_high_supply, and of odcw_plat_1 a rising D at tt_025C_1v80 and cold_high_supply and a falling D
+at tt_025C_1v80. The arcs check simulated every setup and hold group of the strobe cell and the
+pulse latch at every corner, working at its value and disturbed 30% short of it. The arcs items
+include the delay, transition and capacitance tables, the setup, hold, recovery and removal tables
+and the timing-group widths ("works at its value, disturbed 30% short") at every corner. Its note
+"entry types that are not simulated: min_pulse_width" names the pin-level groups, which the
+unseen-point gate and the project's tests check. reference is N/A because the kit ships no Liberty
+of the own cells at any of the three corners.
 
 The planted faults, each a patch on a copy of the project:
 
@@ -1309,25 +1473,28 @@ judges them against all three corners and which lib/SOURCES holds, stands in.
     cells/schematic/          drawn netlists (sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt, bare w and l), kit pin order
     cells/<cell>.spice        the netlist that is characterised: the schematic with junctions and wiring (make netlists)
     cells/<cell>.v            Verilog model, with named conditions (sdf_cond wires) in its specify block
-                              (odcw_dfsr_1, odcw_strbcap_1)
+                              (odcw_dfsr_1, odcw_strbcap_1, odcw_plat_1)
     cellset.yaml corners.yaml cells, arcs, grids and limits by count, and the project corners
     src/odcw/                 config, corners, measure (stimuli, criteria), deck (+ decks/*.sp), spice,
                               cache, kit, search, refine, char, delay, verify, draw, bench, merge, pending,
                               table, liberty/, sdf/ (lark grammar, reader, checks, writer, audit,
                               netlist), incident (the OpenSTA study), timedpath (the timed-path gate),
+                              platchain (two pulse latches back to back in OpenSTA), pushout (CLK->Q at the
+                              written width),
                               geometry (junction rule and wiring), movement (first entries of two libraries),
                               logic (Liberty expressions: `when`, latch enable, `legal`), jobserver (make's job
                               slots), sources (lib/SOURCES)
     sta/                      Tcl for OpenSTA: write_sdf.tcl (odcw sdf), strobe_case.tcl (the study),
-                              timed_path.tcl (the timed-path gate)
+                              timed_path.tcl (the timed-path gate), plat_chain.tcl (make plat-chain)
     signoff/                  odcw.toml (the full build), sample.toml (CI's sample), kitgeometry.toml (extracts the
                               kit's dfrtp_1), pending, and the locked limits files odcw.limits.toml, sample.limits.toml
                               and calib.limits.toml (the calibration library, not built yet)
     tests/                    pytest tests, with their inputs in tests/cases (strbcap_write_probe.sp and .py: the
-                              strobe cell's width probe; runt_enable.*: the short-enable case in OpenSTA), files
+                              strobe cell's width probe; plat_pulse_probe.sp and .py: the pulse latch's pulse
+                              and write; runt_enable.*: the short-enable case in OpenSTA), files
                               taken from elsewhere in tests/fixtures and planted bugs in tests/faults
     reports/                  verify (one a corner and cell), draw and timed-path reports, the geometry check and movement, the corners
-                              table and the incident study, each naming its command and date
+                              table, the incident study and the pulse-latch chain, each naming its command and date
     lib/                      committed samples of the merged library of each corner and lib/SOURCES (make samples);
                               lib/sample/ holds the library of CI's sample, written from the full build's records
     doc/design_review.rst     findings of the reviews of the design, each with its test or run

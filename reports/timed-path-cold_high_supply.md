@@ -1,33 +1,41 @@
 # Timed path: cold_high_supply
 
-Made by `python3 -m odcw.timedpath --corner cold_high_supply --lib build/lib/odcw__cold_high_supply.lib --report reports/timed-path-cold_high_supply.md` on 2026-12-20 with OpenSTA 3.1.0 and ngspice-45 (ff, 1.98 V, -40 C).
+Made by `python3 -m odcw.timedpath --corner cold_high_supply --lib build/lib/odcw__cold_high_supply.lib --report reports/timed-path-cold_high_supply.md` on 2026-12-21 with OpenSTA 3.1.0 and ngspice-45 (ff, 1.98 V, -40 C).
 
-The design is tests/cases/path_top.v, three odcw_dfsr_1 in a chain on one clock. ff1 takes port d, ff2
-takes the Q of ff1, ff3 takes the Q of ff2 and drives port q. Port sb drives the SET_B of ff2 and
-port rb the RESET_B of ff3. The other SET_B and RESET_B pins are tied to constant 1, which the
-ngspice deck connects to VPWR. tests/cases/path_top.sdc sets the bench, and the table below is
+The design is tests/cases/path_top.v. Three odcw_dfsr_1 form a chain on clock clk: ff1 takes
+port d, ff2 takes the Q of ff1, and ff3 takes the Q of ff2 and drives port q. Port sb drives the
+SET_B of ff2 and port rb the RESET_B of ff3. The other SET_B and RESET_B pins are tied to constant
+1, which the ngspice deck connects to VPWR. The pulse latch pl1 (odcw_plat_1) takes q as D and
+drives port qp. It is clocked from its own port clkp, which the SDC defines as a second clock with
+the period and waveform of clk. tests/cases/path_top.sdc sets the bench, and the table below is
 what OpenSTA reports back from it:
 
 | setting | value |
 |---|---|
-| clock | clk, ideal, period 10 ns, rising at 0 ns |
-| clock transition | 0.1 ns |
+| clock clk | ideal, period 10 ns, rising at 0 ns, transition 0.1 ns |
+| clock clkp | ideal, period 10 ns, rising at 0 ns, transition 0.1 ns |
 | input d | transition 0.2 ns, input delay 0.5 ns |
 | input rb | transition 0.2 ns, input delay 0.3 ns |
 | input sb | transition 0.2 ns, input delay 0.4 ns |
 | output q | load 0.01 pF |
+| output qp | load 0.01 pF |
 
 sta/timed_path.tcl reads build/lib/odcw__cold_high_supply.lib and prints the arrival that OpenSTA computes at every D and Q
 pin, rise and fall, for each path that reaches the pin: CLK, SET_B or RESET_B, or `input` where
 a port drives the pin. Paths through preset and clear arcs are enabled for this.
 
-One ngspice run of the same netlist, built from cells/odcw_dfsr_1.spice, drives every port with
-PWL ramps whose 20-80% time is the transition above, 5 ns apart. d toggles through the chain on
-clock edges. sb and rb are each pulsed low once with CLK low and once with CLK high, and the
-slower of the two is compared, as OpenSTA's arrival is the worst over the CLK level. Each arrival
-is the 50% crossing of the pin, taken from the 50% time of the clock edge that launched it, or
-from the edge of d, sb or rb less its input delay. Note that port d drives ff1/D directly, so
-both sides give ff1/D exactly the input delay of d. A row passes when
+One ngspice run of the same netlist, built from cells/odcw_dfsr_1.spice and
+cells/odcw_plat_1.spice, drives every port with PWL ramps whose 20-80% time is the transition
+above, 5 ns apart. d toggles through the chain on clk edges. sb and rb are each pulsed low once
+with CLK low and once with CLK high, and the slower of the two is compared, as OpenSTA's arrival
+is the worst over the CLK level. After that, one clkp pulse loads pl1 with a low q, and two
+more take a high q and a low q, each 10 ns after the clk edge that moved q. pl1 has its own
+clock port because its internal pulse (about 240 to 540 ps over the corners) can outlast the
+CLK->Q of ff3. On a shared clk edge, pl1 could then take the new q in the same cycle, and its
+CLK->Q arrival would not be defined. Each arrival is the 50% crossing of the pin, taken from the
+50% time of the clock edge that launched it, or from the edge of d, sb or rb less its input
+delay. Note that port d drives ff1/D directly, so both sides give ff1/D exactly the input delay
+of d, and that pl1/D is the net q, so its rows repeat those of ff3/Q. A row passes when
 |OpenSTA - ngspice| <= 10% of ngspice. The gate passes when every row passes and no pin
 or edge is missing from either side.
 
@@ -58,9 +66,14 @@ be used. OpenSTA's output and the ngspice deck and log are kept in build/run/tim
 | ff3/D | rise | CLK | 244.4 | 244.1 | +0.2 | pass |
 | ff3/D | rise | SET_B | 730.1 | 731.1 | -0.1 | pass |
 | ff3/D | fall | CLK | 233.1 | 230.7 | +1.0 | pass |
-| ff3/Q | rise | CLK | 321.6 | 322.3 | -0.2 | pass |
-| ff3/Q | fall | CLK | 310.3 | 312.0 | -0.6 | pass |
-| ff3/Q | fall | RESET_B | 856.3 | 854.2 | +0.2 | pass |
+| ff3/Q | rise | CLK | 351.5 | 354.7 | -0.9 | pass |
+| ff3/Q | fall | CLK | 333.8 | 333.5 | +0.1 | pass |
+| ff3/Q | fall | RESET_B | 881.4 | 877.5 | +0.4 | pass |
+| pl1/D | rise | CLK | 351.5 | 354.7 | -0.9 | pass |
+| pl1/D | fall | CLK | 333.8 | 333.5 | +0.1 | pass |
+| pl1/D | fall | RESET_B | 881.4 | 877.5 | +0.4 | pass |
+| pl1/Q | rise | CLK | 290.2 | 292.0 | -0.6 | pass |
+| pl1/Q | fall | CLK | 259.9 | 261.6 | -0.7 | pass |
 
 The gate passes.
 
@@ -74,5 +87,7 @@ The ngspice arrival of the table above is the greater of these.
 | ff2/Q | rise | SET_B | high | 731.1 |
 | ff3/D | rise | SET_B | low | 697.5 |
 | ff3/D | rise | SET_B | high | 731.1 |
-| ff3/Q | fall | RESET_B | low | 685.9 |
-| ff3/Q | fall | RESET_B | high | 854.2 |
+| ff3/Q | fall | RESET_B | low | 702.4 |
+| ff3/Q | fall | RESET_B | high | 877.5 |
+| pl1/D | fall | RESET_B | low | 702.4 |
+| pl1/D | fall | RESET_B | high | 877.5 |

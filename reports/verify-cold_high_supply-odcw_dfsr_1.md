@@ -1,6 +1,6 @@
 # verify: cold_high_supply
 
-Made by `odcw verify --corner cold_high_supply --cell odcw_dfsr_1 -j 8 --report reports/verify-cold_high_supply-odcw_dfsr_1.md` on 2026-12-20 (ff, 1.98 V, -40 C).
+Made by `odcw verify --corner cold_high_supply --cell odcw_dfsr_1 -j 8 --report reports/verify-cold_high_supply-odcw_dfsr_1.md` on 2026-12-21 (ff, 1.98 V, -40 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-515 points, 515 met, 0 missed. Runs: 1164 transient runs, 0 from cache, 80 decks, 279.3 CPU-s.
+515 points, 515 met, 0 missed. Runs: 0 transient runs, 1164 from cache, 80 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -29,4 +29,21 @@ must-pass side only, as no narrower full-swing pulse exists.
 | setup_fall/D | 7 x 5 | met after 3 passes, 6 points added | 14/16, -28.0 | 82/82 | 35/35 | 24/24 |
 | hold_rise/D | 3 x 3 | **missed** after 0 passes: left out of the library (80.3 ps passes and 91.3 ps fails at [0.5, 1.0] ns) | 0/0 | 0/0 | n/a | n/a |
 | hold_fall/D | 6 x 6 | met after 2 passes, 6 points added | 11/16, +18.6 | 85/85 | 36/36 | 25/25 |
+
+### CLK->Q at the written width
+
+Each width table's written value at its first slew is run again, beside the same point with
+the pulse 2 ns longer. The delay runs from 50% of the edge that launches Q's change
+(the CLK or latch enable rise that starts a high pulse or ends a low one, the SET_B or RESET_B
+fall that starts its pulse) to 50% of Q. A row holds the slower of the table's points (writing 0
+and writing 1, or CLK low and CLK high), and the push-out ratio is its delay at the written width
+over its delay after the long pulse. A latch's low enable pulse writes nothing, so it has no row.
+The figure is reported and gates nothing.
+
+| table | slew (ns) | written width (ps) | delay at the written width (ps) | delay after the long pulse (ps) | push-out ratio | launched by |
+|---|---|---|---|---|---|---|
+| clock_pulse_high/CLK | 0.01 | 203.9 | 224.9 | 225.0 | 1.000 | CLK rise starting the pulse, write 1, Q rise |
+| clock_pulse_low/CLK | 0.01 | 147.3 | 331.9 | 215.9 | 1.537 | CLK rise ending the pulse, write 0, Q fall |
+| async_pulse/SET_B | 0.01 | 134.8 | 299.2 | 225.1 | 1.329 | SET_B fall, CLK=0, Q rise |
+| async_pulse/RESET_B | 0.01 | 354.7 | 439.1 | 406.3 | 1.081 | RESET_B fall, CLK=1, Q fall |
 

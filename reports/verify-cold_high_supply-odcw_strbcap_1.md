@@ -1,6 +1,6 @@
 # verify: cold_high_supply
 
-Made by `odcw verify --corner cold_high_supply --cell odcw_strbcap_1 -j 6 --report reports/verify-cold_high_supply-odcw_strbcap_1.md` on 2026-12-21 (ff, 1.98 V, -40 C).
+Made by `odcw verify --corner cold_high_supply --cell odcw_strbcap_1 -j 8 --report reports/verify-cold_high_supply-odcw_strbcap_1.md` on 2026-12-21 (ff, 1.98 V, -40 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -41,4 +41,19 @@ must-pass side only, as no narrower full-swing pulse exists.
 | setup_rise/RDEN/pgmen_low | 7 x 6 | met after 3 passes, 7 points added | 13/16, -20.0 | 101/101 | 42/42 | 30/30 |
 | hold_fall/PGMEN/rden_low | 6 x 6 | met after 2 passes, 6 points added | 12/16, -20.0 | 85/85 | 36/36 | 25/25 |
 | setup_rise/PGMEN/rden_low | 6 x 7 | met after 2 passes, 7 points added | 13/16, -20.0 | 101/101 | 42/42 | 30/30 |
+
+### CLK->Q at the written width
+
+Each width table's written value at its first slew is run again, beside the same point with
+the pulse 2 ns longer. The delay runs from 50% of the edge that launches Q's change
+(the CLK or latch enable rise that starts a high pulse or ends a low one, the SET_B or RESET_B
+fall that starts its pulse) to 50% of Q. A row holds the slower of the table's points (writing 0
+and writing 1, or CLK low and CLK high), and the push-out ratio is its delay at the written width
+over its delay after the long pulse. A latch's low enable pulse writes nothing, so it has no row.
+The figure is reported and gates nothing.
+
+| table | slew (ns) | written width (ps) | delay at the written width (ps) | delay after the long pulse (ps) | push-out ratio | launched by |
+|---|---|---|---|---|---|---|
+| enable_pulse_high/STROBE/strobe_rd | 0.01 | 115.6 | 174.6 | 172.9 | 1.010 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/STROBE/strobe_pgm | 0.01 | 2136.7 | 2166.6 | 2166.1 | 1.000 | STROBE rise starting the pulse, write 0, Q fall |
 

@@ -1,6 +1,6 @@
 # verify: hot_low_supply
 
-Made by `odcw verify --corner hot_low_supply --cell odcw_dfsr_1 -j 8 --report reports/verify-hot_low_supply-odcw_dfsr_1.md` on 2026-12-20 (ss, 1.6 V, 125 C).
+Made by `odcw verify --corner hot_low_supply --cell odcw_dfsr_1 -j 8 --report reports/verify-hot_low_supply-odcw_dfsr_1.md` on 2026-12-21 (ss, 1.6 V, 125 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-618 points, 618 met, 0 missed. Runs: 1412 transient runs, 1 from cache, 92 decks, 325.6 CPU-s.
+618 points, 618 met, 0 missed. Runs: 0 transient runs, 1413 from cache, 92 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -29,4 +29,21 @@ must-pass side only, as no narrower full-swing pulse exists.
 | setup_fall/D | 7 x 5 | met after 2 passes, 6 points added | 12/16, -19.5 | 82/82 | 35/35 | 24/24 |
 | hold_rise/D | 7 x 6 | met after 2 passes, 7 points added | 14/16, +21.2 | 101/101 | 42/42 | 30/30 |
 | hold_fall/D | 5 x 6 | met after 2 passes, 5 points added | 12/16, -16.5 | 69/69 | 30/30 | 20/20 |
+
+### CLK->Q at the written width
+
+Each width table's written value at its first slew is run again, beside the same point with
+the pulse 2 ns longer. The delay runs from 50% of the edge that launches Q's change
+(the CLK or latch enable rise that starts a high pulse or ends a low one, the SET_B or RESET_B
+fall that starts its pulse) to 50% of Q. A row holds the slower of the table's points (writing 0
+and writing 1, or CLK low and CLK high), and the push-out ratio is its delay at the written width
+over its delay after the long pulse. A latch's low enable pulse writes nothing, so it has no row.
+The figure is reported and gates nothing.
+
+| table | slew (ns) | written width (ps) | delay at the written width (ps) | delay after the long pulse (ps) | push-out ratio | launched by |
+|---|---|---|---|---|---|---|
+| clock_pulse_high/CLK | 0.01 | 681.2 | 710.8 | 711.0 | 1.000 | CLK rise starting the pulse, write 0, Q fall |
+| clock_pulse_low/CLK | 0.01 | 351.8 | 1114.8 | 707.8 | 1.575 | CLK rise ending the pulse, write 0, Q fall |
+| async_pulse/SET_B | 0.01 | 299.0 | 982.5 | 557.8 | 1.761 | SET_B fall, CLK=0, Q rise |
+| async_pulse/RESET_B | 0.01 | 852.1 | 1852.0 | 1234.3 | 1.500 | RESET_B fall, CLK=1, Q fall |
 

@@ -1,6 +1,6 @@
 # verify: hot_low_supply
 
-Made by `odcw verify --corner hot_low_supply --cell odcw_strbcap_1 -j 6 --report reports/verify-hot_low_supply-odcw_strbcap_1.md` on 2026-12-21 (ss, 1.6 V, 125 C).
+Made by `odcw verify --corner hot_low_supply --cell odcw_strbcap_1 -j 8 --report reports/verify-hot_low_supply-odcw_strbcap_1.md` on 2026-12-21 (ss, 1.6 V, 125 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -41,4 +41,19 @@ must-pass side only, as no narrower full-swing pulse exists.
 | setup_rise/RDEN/pgmen_low | 9 x 5 | met after 3 passes, 8 points added | 16/16, -54.0 | 108/108 | 45/45 | 32/32 |
 | hold_fall/PGMEN/rden_low | 4 x 5 | met after 2 passes, 3 points added | 9/16, -30.0 | 43/43 | 20/20 | 12/12 |
 | setup_rise/PGMEN/rden_low | 6 x 4 | met after 2 passes, 4 points added | 9/16, -33.0 | 53/53 | 24/24 | 15/15 |
+
+### CLK->Q at the written width
+
+Each width table's written value at its first slew is run again, beside the same point with
+the pulse 2 ns longer. The delay runs from 50% of the edge that launches Q's change
+(the CLK or latch enable rise that starts a high pulse or ends a low one, the SET_B or RESET_B
+fall that starts its pulse) to 50% of Q. A row holds the slower of the table's points (writing 0
+and writing 1, or CLK low and CLK high), and the push-out ratio is its delay at the written width
+over its delay after the long pulse. A latch's low enable pulse writes nothing, so it has no row.
+The figure is reported and gates nothing.
+
+| table | slew (ns) | written width (ps) | delay at the written width (ps) | delay after the long pulse (ps) | push-out ratio | launched by |
+|---|---|---|---|---|---|---|
+| enable_pulse_high/STROBE/strobe_rd | 0.01 | 297.1 | 415.9 | 402.5 | 1.033 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/STROBE/strobe_pgm | 0.01 | 8158.2 | 7466.8 | 7466.8 | 1.000 | STROBE rise starting the pulse, write 0, Q fall |
 

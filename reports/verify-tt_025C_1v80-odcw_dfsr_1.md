@@ -1,6 +1,6 @@
 # verify: tt_025C_1v80
 
-Made by `odcw verify --corner tt_025C_1v80 --cell odcw_dfsr_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_dfsr_1.md` on 2026-12-20 (tt, 1.8 V, 25 C).
+Made by `odcw verify --corner tt_025C_1v80 --cell odcw_dfsr_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_dfsr_1.md` on 2026-12-21 (tt, 1.8 V, 25 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-523 points, 523 met, 0 missed. Runs: 1194 transient runs, 1 from cache, 80 decks, 238.5 CPU-s.
+523 points, 523 met, 0 missed. Runs: 0 transient runs, 1195 from cache, 80 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -29,4 +29,21 @@ must-pass side only, as no narrower full-swing pulse exists.
 | setup_fall/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -26.6 | 69/69 | 30/30 | 20/20 |
 | hold_rise/D | 5 x 6 | met after 2 passes, 5 points added | 14/16, +18.2 | 69/69 | 30/30 | 20/20 |
 | hold_fall/D | 5 x 6 | met after 2 passes, 5 points added | 11/16, +16.7 | 69/69 | 30/30 | 20/20 |
+
+### CLK->Q at the written width
+
+Each width table's written value at its first slew is run again, beside the same point with
+the pulse 2 ns longer. The delay runs from 50% of the edge that launches Q's change
+(the CLK or latch enable rise that starts a high pulse or ends a low one, the SET_B or RESET_B
+fall that starts its pulse) to 50% of Q. A row holds the slower of the table's points (writing 0
+and writing 1, or CLK low and CLK high), and the push-out ratio is its delay at the written width
+over its delay after the long pulse. A latch's low enable pulse writes nothing, so it has no row.
+The figure is reported and gates nothing.
+
+| table | slew (ns) | written width (ps) | delay at the written width (ps) | delay after the long pulse (ps) | push-out ratio | launched by |
+|---|---|---|---|---|---|---|
+| clock_pulse_high/CLK | 0.01 | 366.2 | 378.7 | 378.7 | 1.000 | CLK rise starting the pulse, write 0, Q fall |
+| clock_pulse_low/CLK | 0.01 | 217.4 | 811.2 | 377.6 | 2.148 | CLK rise ending the pulse, write 0, Q fall |
+| async_pulse/SET_B | 0.01 | 188.6 | 571.3 | 333.1 | 1.715 | SET_B fall, CLK=0, Q rise |
+| async_pulse/RESET_B | 0.01 | 526.6 | 1049.0 | 685.0 | 1.531 | RESET_B fall, CLK=1, Q fall |
 

@@ -1,6 +1,6 @@
 # verify: tt_025C_1v80
 
-Made by `odcw verify --corner tt_025C_1v80 --cell odcw_strbcap_1 -j 6 --report reports/verify-tt_025C_1v80-odcw_strbcap_1.md` on 2026-12-21 (tt, 1.8 V, 25 C).
+Made by `odcw verify --corner tt_025C_1v80 --cell odcw_strbcap_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_strbcap_1.md` on 2026-12-21 (tt, 1.8 V, 25 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -47,4 +47,19 @@ Misses (a table left out of the library is marked so):
 | arc | point (ns) | V (ps) | V+ (ps) | passes | V- (ps) | fails |
 |---|---|---|---|---|---|---|
 | setup_fall/D/strobe_rd (left out) | 1.5, 0.01 | -109.7 | -103.7 | **no** | -115.7 | yes |
+
+### CLK->Q at the written width
+
+Each width table's written value at its first slew is run again, beside the same point with
+the pulse 2 ns longer. The delay runs from 50% of the edge that launches Q's change
+(the CLK or latch enable rise that starts a high pulse or ends a low one, the SET_B or RESET_B
+fall that starts its pulse) to 50% of Q. A row holds the slower of the table's points (writing 0
+and writing 1, or CLK low and CLK high), and the push-out ratio is its delay at the written width
+over its delay after the long pulse. A latch's low enable pulse writes nothing, so it has no row.
+The figure is reported and gates nothing.
+
+| table | slew (ns) | written width (ps) | delay at the written width (ps) | delay after the long pulse (ps) | push-out ratio | launched by |
+|---|---|---|---|---|---|---|
+| enable_pulse_high/STROBE/strobe_rd | 0.01 | 179.0 | 262.0 | 253.7 | 1.033 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/STROBE/strobe_pgm | 0.01 | 4022.5 | 3964.8 | 3964.8 | 1.000 | STROBE rise starting the pulse, write 0, Q fall |
 
