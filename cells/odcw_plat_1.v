@@ -16,7 +16,8 @@ module odcw_plat_1 (CLK, D, Q);
   assign Q = iq;
 
   specify
-    // One delay or limit inside every corner's table range; an SDF annotates the real ones.
+    // One delay or limit inside the range of the three corners' tables taken together; an SDF
+    // annotates the real ones.
     (CLK => Q) = (0.5, 0.5);
     $width(posedge CLK, 0, 0, notifier);
     $width(negedge CLK, 0, 0, notifier);

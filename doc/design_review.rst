@@ -966,12 +966,15 @@ design, add its rows here.
      - cellset.yaml caps the cell's step at 2.5 ps (``max_step``), in characterisation and in the
        gate. At 2.5 ps the reads stay within 15 mV of those at 1 ps there. A cap of 2 ps and of
        2.5 ps each stopped some points on "Timestep too small" at the start of a PWL ramp, so a
-       capped deck's retries shrink the cap to 0.96 and 0.8 of it besides the tran step. Every
-       second route of the cell uses the same cap: at the written CLK high width, a deck at the
-       10 ps step with no cap does not write at tt_025C_1v80 and cold_high_supply, and one with the
-       cap does.
-     - ``tests/test_pulsed_flop.py::test_retry_cap_shrinks_a_cap_only``; run: ``odcw char`` of the
-       cell at the three corners, 2026-12-21
+       capped deck's retries shrink the cap to 0.96 and 0.88 of it besides the tran step. The
+       second routes of the cell's widths, setup and hold, the push-out decks and ``odcw draw`` use
+       the same cap, and ``odcw verify --max-step`` keeps the finer of the two. At the written CLK
+       high width a deck at the 10 ps step with no cap does not write at tt_025C_1v80 and
+       cold_high_supply, and one with the cap does. The timed-path deck has no cap, as its rows
+       through the cell agree within 0.7%.
+     - ``tests/test_pulsed_flop.py::test_retry_cap_shrinks_a_cap_only``,
+       ``::test_runner_keeps_the_cell_cap_and_shrinks_it_on_retry``, ``::test_finer_cap_in_both_orders``;
+       run: ``odcw char`` of the cell at the three corners, 2026-12-21
    * - F64
      - The hold table of a rising D of odcw_plat_1 missed its refinement at tt_025C_1v80 (off by up
        to 5.4 ps at the last of 4 passes, near 0.21 ns CLK and 1.5 ns D transition; 6 passes left
@@ -981,8 +984,8 @@ design, add its rows here.
        of D, so noise of a few ps in Q's arrival flips points over tens of ps.
      - medium
      - The table is left out of those two libraries and stands in signoff/pending with its measured
-       error. OpenSTA then checks the hold of a falling D only at those corners. The hold of a
-       falling D and both tables at hot_low_supply are written.
+       error. The hold of a falling D is written at cold_high_supply, and OpenSTA checks that edge
+       alone there. Both tables are written at hot_low_supply.
      - run: ``odcw char`` of 2026-12-21; the records build/lib/<corner>/odcw_plat_1.json
    * - F65
      - The setup and hold tables of odcw_plat_1 at hot_low_supply, at the 2.5 ps step cap, cost
@@ -992,8 +995,10 @@ design, add its rows here.
        build characterises, verifies and signs them off, and lib/SOURCES holds its verdict.
      - ``tests/test_makefile.py::test_sample_leaves_out_the_strobe_and_plat_setup_and_hold_only``
    * - F66
-     - Two odcw_plat_1 back to back with no logic between fail hold at every corner in OpenSTA: the
-       hold requirement of a pulse latch is about 1.4 to 1.7 times its own CLK->Q.
+     - Two odcw_plat_1 back to back with no logic between fail hold in OpenSTA at hot_low_supply
+       (-0.279 ns) and cold_high_supply (-0.097 ns). The hold requirement of the cell is about 1.4
+       to 1.7 times its own CLK->Q. tt_025C_1v80 holds no hold table of the cell, so it is not
+       timed there.
      - medium
      - None to the cell or its criteria: the hold follows from the pulse that P2 requires. The
        study reports the hold slack, the setup slack and the hold to CLK->Q ratio of each corner, and
@@ -1003,7 +1008,7 @@ design, add its rows here.
    * - F67
      - The unseen-point gate of odcw_plat_1 at tt_025C_1v80 missed 2 of the points of the hold table
        of a falling D, both at 1.375 ns D transition. At 0.0406 ns CLK transition V + 6 ps fails with
-       Q 1 mV inside its band at the start of the glitch window. That window starts at 1.1 times the
+       Q 1 mV short of its 10% band at the start of the glitch window. That window starts at 1.1 times the
        reference's time to the rail, and a reference of the same stimulus measured in another deck
        came out 1.1 ps later, with which the point passes by 27 mV. At the hold limit Q is still
        settling into its band there, so about 1 ps of noise in the reference decides the point.

@@ -139,7 +139,7 @@ def test_hold_with_no_edge_timed_is_reported_as_not_timed():
     row = Result(TT, "lib/odcw__tt_025C_1v80.lib", result)
     text = platchain.render([row], [], "python3 -m odcw.platchain", "2026-01-01", "3.1.0")
     print(text[text.index("| corner |"):])
-    assert "| tt_025C_1v80 | lib/odcw__tt_025C_1v80.lib | none | not timed |" in text
+    assert "| tt_025C_1v80 | lib/odcw__tt_025C_1v80.lib | none | not timed | 9.833 | no table | - | - |" in text
     assert "- tt_025C_1v80: no hold of D rise, hold of D fall" in text and "The hold check fails" not in text
 
 
@@ -202,6 +202,23 @@ def test_setup_slack_must_add_up(edge):
 
 
 # arithmetic
+
+@pytest.mark.parametrize("ps, passes", [(0.9, True), (1.1, False), (-1.1, False)])
+def test_clk_to_q_must_meet_the_arrival(ps, passes):
+    """The design has no wire delay, so a CLK->Q off by more than 1 ps from the arrival at D fails,
+    slack and all moved with it, in both directions."""
+    good = recorded("good")
+    clk_to_q = float(re.search(r"^plat_chain: hold_fall_clk_to_q (\S+)$", good, re.M).group(1))
+    text = with_value(good, "hold_fall_clk_to_q", f"{clk_to_q + ps / 1000:.6f}")
+    slack = float(re.search(r"^plat_chain: hold_fall_slack (\S+)$", good, re.M).group(1))
+    text = with_value(text, "hold_fall_slack", f"{slack:.6f}")
+    print(f"CLK->Q moved by {ps} ps")
+    if passes:
+        platchain.parse_sta(text, "edited")
+    else:
+        with pytest.raises(PlatChainError, match="where the design has no wire delay"):
+            platchain.parse_sta(text, "edited")
+
 
 def test_hand_worked_hold_and_setup():
     """CLK->Q 0.600 ns, wire 0.020 ns, hold 0.450 ns: slack 0.170 ns, ratio 0.750. Setup 0.287 ns

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from odcw import config, deck, delay, measure
+from odcw import char, config, deck, delay, measure, spice
 from odcw.errors import ConfigError
 from odcw.measure import Edge, Wave, ramp
 
@@ -175,8 +175,48 @@ def test_capacitance_points_hold_zero():
 # retries of a capped deck
 
 def test_retry_cap_shrinks_a_cap_only():
-    assert [deck.retry_cap("2.5p", k) for k in range(len(deck.RETRY_STEPS))] == ["2400f", "2000f"]
-    assert deck.retry_cap("500f", 1) == "400f"
+    caps = [deck.retry_cap("2.5p", k) for k in range(len(deck.RETRY_STEPS))]
+    print(f"retry caps of 2.5p: {caps}")
+    assert caps == ["2400f", "2200f"]
+    assert deck.retry_cap("500f", 1) == "440f"
     assert deck.retry_cap(None, 0) is None
     with pytest.raises(ValueError, match="not a time"):
         deck.retry_cap("2.5", 0)
+
+
+@pytest.mark.parametrize("first, second, finer", [("3p", "2.5p", "2.5p"), ("2.5p", "3p", "2.5p"),
+                                                  ("2400f", "2.5p", "2400f"), ("2.5p", "2400f", "2400f"),
+                                                  (None, "2.5p", "2.5p"), ("3p", None, "3p"), (None, None, None)])
+def test_finer_cap_in_both_orders(first, second, finer):
+    assert deck.finer_cap(first, second) == finer
+
+
+def test_runner_keeps_the_cell_cap_and_shrinks_it_on_retry(monkeypatch, tmp_path):
+    """The first deck carries the cell's cap; a point stopped by "Timestep too small" is run again
+    with the smaller step and the shrunk cap."""
+    decks = []
+
+    def run_cached(text, folder, cache=None, point_failures=False):
+        decks.append(text)
+        stopped = len(decks) == 1
+        return {"0": {spice.FAILED: 1.0} if stopped else {"e0": 0.0}}, False
+
+    monkeypatch.setattr(spice, "run_cached", run_cached)
+    corner = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
+    runner = char.Runner(PLAT, corner, tmp_path, 1, None, max_step=PLAT.max_step)
+    point = measure.points_for(PLAT, ARCS["clock_pulse_high/CLK"], (0.01 * NS,), 0.3 * NS)[:1]
+    runner._run_one("pulse", 0, point)
+    trans = [next(line for line in text.splitlines() if line.startswith("tran ")) for text in decks]
+    print(trans)
+    assert trans[0].endswith(f" 0 {PLAT.max_step}") and trans[0].startswith(f"tran {deck.TRAN_STEP} ")
+    assert trans[1].startswith(f"tran {deck.RETRY_STEPS[0]} ") and trans[1].endswith(" 0 2400f")
+
+
+def test_char_and_verify_runners_take_the_cell_cap():
+    """Every Runner that char, verify and draw build for a cell passes the cell's cap."""
+    for name in ("char.py", "verify.py", "draw.py"):
+        text = (ROOT / "src" / "odcw" / name).read_text()
+        calls = text.count("Runner(cell, corner,")
+        capped = text.count("max_step=cell.max_step") + text.count("max_step=finer_cap(max_step, cell.max_step)")
+        print(f"{name}: {calls} Runner calls, {capped} with the cell's cap")
+        assert calls and calls == capped

@@ -303,10 +303,12 @@ def second_route(cell_name: str, library: Path, tmp_path: Path) -> None:
         assert abs(got - samples) < 1 * PS
 
 
+@pytest.mark.spice
 def test_second_route_of_the_pulse_latch(tmp_path):
     # needs odcw_plat_1 in the committed library, after make all and make samples
     second_route("odcw_plat_1", committed_library(HOT.name), tmp_path)
 
 
+@pytest.mark.spice
 def test_second_route_of_the_flop(tmp_path):
     second_route("odcw_dfsr_1", committed_library(HOT.name), tmp_path)

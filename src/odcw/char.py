@@ -89,9 +89,10 @@ def pulsed_header(cell: Cell, corner: Corner) -> str:
     """The Liberty header comment of a flop without set and reset (a pulse latch)."""
     clock, data = cell.clock, cell.data
     lines = _opening(cell, corner) + [
-        f"Each point stores a level with a {clock} pulse at 0.2 ns ({measure.CLOCK_STORE_HIGH * 1e9:g} ns high, {data} at that",
-        f"level), moves {data} to its first level of the event at {measure.CLOCK_STORE_DATA * 1e9:g} ns and waits until",
-        f"{measure._start(cell) * 1e9:.3g} ns before the first event's ramp.",
+        f"Each point stores a level with a {clock} rise at 0.2 ns over {data} at that level. {clock} falls",
+        f"{measure.CLOCK_STORE_HIGH * 1e9:g} ns later, or stays high where the event starts with {clock} high. {data} moves",
+        f"to the event's first level at {measure.CLOCK_STORE_DATA * 1e9:g} ns, and the first event's ramp starts at",
+        f"{measure._start(cell) * 1e9:.3g} ns.",
         "Pass: Q and the storage node end within 10% of their rails. Each value is the least passing one",
         "found by bisection (res below).",
         f"min_pulse_width: 50% width of a full-swing trapezoid. {clock} high (rise_constraint): {clock} low, a high",
@@ -118,7 +119,7 @@ def pulsed_header(cell: Cell, corner: Corner) -> str:
             "fall_transition: its 20-80% time; outputs loaded with the index_2 load; the slower of",
             f"{data} high and {data} low.",
             f"capacitance: charge drawn from the driving source over the swing of a {cell.delays.capacitance_slew_ns:g} ns",
-            f"ramp, the other input still at 0 and the storage node at 0; capacitance is the larger of",
+            f"ramp, the other input still at 0 and the flop storing 0; capacitance is the larger of",
             "rise_capacitance and fall_capacitance.",
         ]
     return "\n".join(lines)

@@ -423,7 +423,7 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
         roles = _get(row, "roles", dict, where)
         if ("ff" in row) == ("latch" in row):
             raise ConfigError(f"{where}: give exactly one of `ff` and `latch`")
-        # a flop's set and reset pins go together; a flop without them stores by CLK alone
+        # take set and reset together or not at all
         keys = ("clock", "data") if "ff" in row else ("enable", "data")
         if "ff" in row and ("set" in roles or "reset" in roles):
             keys += ("set", "reset")

@@ -10,11 +10,24 @@ from .measure import Edge, Point, Wave, measures, node
 
 TRAN_STEP = "10p"
 RETRY_STEPS = ("5p", "2p")   # steps of the retries after "Timestep too small"
-RETRY_CAP_SHARES = (0.96, 0.8)   # a capped deck's retries also shrink the cap by these shares
+RETRY_CAP_SHARES = (0.96, 0.88)   # a capped deck's retries also shrink the cap by these shares
 MAX_STEP = r"\d+(\.\d+)?[pf]"   # a cap of ngspice's own step, in ps or fs
 PAD_RAMP = 10e-12
 FLAT_TOP = 1e-15       # least time between two ramps of one PWL (s)
 DIGITS = ".9e"         # times to 1e-18 s near 1 ns, so no rounding reverses two breakpoints
+
+
+def _femto(max_step: str) -> float:
+    if not re.fullmatch(MAX_STEP, max_step):
+        raise ValueError(f"largest time step {max_step!r} is not a time in ps or fs such as 3p")
+    return float(max_step[:-1]) * (1000 if max_step.endswith("p") else 1)
+
+
+def finer_cap(first: str | None, second: str | None) -> str | None:
+    """The finer of two step caps, either of which may be None (no cap)."""
+    if first is None or second is None:
+        return first or second
+    return first if _femto(first) <= _femto(second) else second
 
 
 def retry_cap(max_step: str | None, retry: int) -> str | None:
@@ -25,10 +38,7 @@ def retry_cap(max_step: str | None, retry: int) -> str | None:
     """
     if max_step is None:
         return None
-    if not re.fullmatch(MAX_STEP, max_step):
-        raise ValueError(f"largest time step {max_step!r} is not a time in ps or fs such as 3p")
-    femto = float(max_step[:-1]) * (1000 if max_step.endswith("p") else 1)
-    return f"{femto * RETRY_CAP_SHARES[retry]:.0f}f"
+    return f"{_femto(max_step) * RETRY_CAP_SHARES[retry]:.0f}f"
 
 
 def template_name(arc_class: str) -> str:

@@ -124,7 +124,8 @@ def run(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int, cache: C
             continue
 
         # run V + (res + 5 ps) and V - (res + 5 ps) of each
-        runner = Runner(cell, corner, build / "run" / corner.name / f"{name}.draw-{seed}", jobs, cache)
+        runner = Runner(cell, corner, build / "run" / corner.name / f"{name}.draw-{seed}", jobs, cache,
+                        max_step=cell.max_step)
         run_rows(runner, arcs, rows)
         drawn += [Drawn(name, row) for row in rows]
     return drawn, left_out

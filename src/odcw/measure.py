@@ -18,9 +18,9 @@ INIT_SETTLE = 0.5e-9          # wait before the first event's ramp
 SIDE_TIME = 0.4e-9            # 50% time of a latch's side-pin and D edges after its initial write
 LATCH_SETTLE = 4e-9           # a latch's wait before the first event's ramp
 OPEN_START = 0.5e-9           # start of the first ramp of a latch held open from the operating point
-CLOCK_STORE_HIGH = 1.0e-9     # a flop without set and reset: CLK high time of the pulse that stores a level
-CLOCK_STORE_DATA = 1.5e-9     # then D's move to its first level of the event (50% time)
-CLOCK_STORE_SETTLE = 2.5e-9   # and the wait before the first event's ramp
+CLOCK_STORE_HIGH = 1.0e-9     # CLK high time of the pulse that stores a level in a flop without set and reset
+CLOCK_STORE_DATA = 1.5e-9     # 50% time of D's move after that pulse, to the event's first level
+CLOCK_STORE_SETTLE = 2.5e-9   # wait after INIT_RELEASE before the first event's ramp of such a flop
 
 
 def ramp(slew: float) -> float:

@@ -143,6 +143,21 @@ def check_slacks(chain: Chain, source: str) -> None:
                                      f"{TOLERANCE * 1000:g} ps")
 
 
+
+def check_wires(chain: Chain, source: str) -> None:
+    """Raise PlatChainError where D's arrival differs from plat1's CLK->Q by more than 1 ps.
+
+    tests/cases/plat_chain.sdc sets no wire load, so D arrives as plat1's Q changes, and a CLK->Q
+    read off the wrong pin would show as a wire delay.
+    """
+    for check, found in (("hold", chain.holds), ("setup", chain.setups)):
+        for edge, path in found.items():
+            if abs(path.wire) > TOLERANCE:
+                raise PlatChainError(f"{source}: the {check} path of D {edge} arrives {path.arrival:.6f} ns, "
+                                     f"{path.wire * 1000:.1f} ps from plat1's CLK->Q {path.clk_to_q:.6f} ns, "
+                                     "where the design has no wire delay")
+
+
 # OpenSTA output
 
 def parse_sta(text: str, source: str) -> Chain:
@@ -191,6 +206,7 @@ def parse_sta(text: str, source: str) -> Chain:
         raise PlatChainError(f"{source}: OpenSTA timed no edge of plat2/D for setup")
     chain = Chain(found["library"][0], found["verilog"][0], found["sdc"][0], clock, checks["hold"], checks["setup"])
     check_slacks(chain, source)
+    check_wires(chain, source)
     return chain
 
 
@@ -278,7 +294,7 @@ def render(results: list[Result], failures: list[Failure], command: str, date: s
         chain = result.chain
         if chain.hold is None:
             rows.append(f"| {result.corner.name} | {result.lib} | none | not timed | {_ns(chain.setup.slack)} | "
-                        f"no table | {_ns(chain.setup.clk_to_q)} | - |")
+                        "no table | - | - |")
             continue
         rows.append(f"| {result.corner.name} | {result.lib} | {chain.hold.edge} | {_ns(chain.hold.slack)} | "
                     f"{_ns(chain.setup.slack)} | {_ns(chain.hold.requirement)} | {_ns(chain.hold.clk_to_q)} | "

@@ -152,8 +152,8 @@ def _run_one(cell: Cell, corner: Corner, run: Run, folder: Path, models: str, ca
     "Timestep too small" as the characterisation does, and return its delay."""
     folder.mkdir(parents=True, exist_ok=True)
     names = measure.expected_names(run.point)
-    cap = max_step or cell.max_step
-    steps = [(deck.TRAN_STEP, cap)] + [(step, deck.retry_cap(cap, k) or cap) for k, step in enumerate(deck.RETRY_STEPS)]
+    cap = deck.finer_cap(max_step, cell.max_step)
+    steps = [(deck.TRAN_STEP, cap)] + [(step, deck.retry_cap(cap, k)) for k, step in enumerate(deck.RETRY_STEPS)]
     for step, step_cap in steps:
         # remove the last samples, so a file present always belongs to the run just made
         (folder / RAW_FILE).unlink(missing_ok=True)

@@ -61,8 +61,8 @@ CELLS = {
 # cycles with d low flush the flops, then d toggles through the chain.
 # Pulse sb and rb once with CLK low and once with CLK high, because the library's preset and clear
 # tables hold the slower CLK level and OpenSTA's arrival is compared with the slower of the two.
-# Clock pl1 on its own port clkp, 10 ns after the clk edge that moves q, because ff3 can change q
-# inside the pulse of a shared clock edge and pl1 would then take the new q in the same cycle.
+# Clock pl1 on its own port clkp, 10 ns after the clk edge that moves q, because pl1's hold exceeds
+# ff3's CLK->Q at some corners and on a shared edge pl1 would then take the new q in the same cycle.
 SEQUENCE = (
     ("clk", "rise", ()), ("clk", "fall", ()),
     ("clk", "rise", ()), ("clk", "fall", ()),
@@ -767,9 +767,9 @@ def render(result: Result, command: str, date: str, versions: tuple[str, str], l
         "with CLK low and once with CLK high, and the slower of the two is compared, as OpenSTA's arrival",
         "is the worst over the CLK level. After that, one clkp pulse loads pl1 with a low q, and two",
         "more take a high q and a low q, each 10 ns after the clk edge that moved q. pl1 has its own",
-        "clock port because its internal pulse (about 240 to 540 ps over the corners) can outlast the",
-        "CLK->Q of ff3. On a shared clk edge, pl1 could then take the new q in the same cycle, and its",
-        "CLK->Q arrival would not be defined. Each arrival is the 50% crossing of the pin, taken from the",
+        "clock port because it holds its D open past the CLK edge by its hold requirement, which exceeds",
+        "the CLK->Q of ff3 at some corners. On a shared clk edge, pl1 could then take the new q in the",
+        "same cycle, and its CLK->Q arrival would not be defined. Each arrival is the 50% crossing of the pin, taken from the",
         "50% time of the clock edge that launched it, or from the edge of d, sb or rb less its input",
         "delay. Note that port d drives ff1/D directly, so both sides give ff1/D exactly the input delay",
         "of d, and that pl1/D is the net q, so its rows repeat those of ff3/Q. A row passes when",

@@ -13,6 +13,7 @@ from pathlib import Path
 from . import measure, pending, pushout, refine
 from .cache import Cache
 from .char import MARGIN_PS, NS, PS, Runner, arc_map, axes, evaluate_probes
+from .deck import finer_cap
 from .config import Arc, Cell, Corner
 from .errors import CharError, OdcwError
 from .refine import key as index_key
@@ -227,7 +228,7 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
         rows += off_grid_rows(arcs[name], table, points, res)
 
     folder = build / "run" / corner.name / (f"{cell.name}.verify" + (f"-step-{max_step}" if max_step else ""))
-    runner = Runner(cell, corner, folder, jobs, cache, max_step=max_step or cell.max_step)
+    runner = Runner(cell, corner, folder, jobs, cache, max_step=finer_cap(max_step, cell.max_step))
     run_rows(runner, arcs, rows)
     return rows, runner.stats.as_dict(), record["tables"]
 
@@ -293,7 +294,8 @@ def report(corner: Corner, per_cell: dict, command: str, max_step: str | None = 
     lines = [f"# verify: {corner.name}", "",
              f"Made by `{command}` on {today} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).", ""]
     if max_step:
-        lines += [f"ngspice's time step was capped at {max_step}, where the characterisation lets it reach 10 ps.", ""]
+        lines += [f"ngspice's time step was capped at {max_step}, or at a cell's own cap where that is finer; the",
+                  "characterisation lets it reach 10 ps or the cell's cap.", ""]
     lines += [
              "Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)",
              "fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),",
@@ -360,7 +362,7 @@ def verify_corner(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int
             rows, stats, tables = verify_cell(cell, corner, build, jobs, cache, max_step)
             wall_end = time.time()
 
-            # CLK->Q at each written width, reported beside the gate and left out of its counts
+            # time CLK->Q at each written width, beside the gate and out of its counts
             written = [arc for arc, table in tables.items() if table["status"] == "met"]
             pushed = pushout.cell_rows(cell, corner, build / "lib" / corner.name / f"{name}.lib", written,
                                        build / "run" / corner.name / f"{name}.verify" / "pushout", jobs, cache,

@@ -18,7 +18,7 @@
 .temp 25
 .option seed=1
 
-* stimulus timing (s): a 10 ps CLK pulse at 0.3 ns stores the old level, D moves at 2 ns, and
+* stimulus timing (s): a 1 ns CLK pulse with 10 ps edges at 0.3 ns stores the old level, D moves at 2 ns, and
 * the measured CLK rise has its 50% point at 5 ns
 .param slew=10p
 .param ramp='slew/0.6' fast='10p/0.6' rise=5n

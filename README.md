@@ -187,7 +187,7 @@ The stimuli of a flop without set and reset store each point's first level with 
 and the event starts at 2.71 ns. The cell's decks cap ngspice's own step at 2.5 ps (`max_step` in
 cellset.yaml). Near the hold limit a D edge races the closing pulse, and at the 10 ps step two points
 0.04 ps apart read Q 94 mV apart, while at a 1 ps or 2.5 ps cap the reads follow D smoothly (F63 in
-doc/design_review.rst).
+doc/design_review.rst). `odcw verify --max-step` keeps the finer of its own cap and the cell's.
 
 The Liberty holds the CLK widths as timing groups (rise_constraint for high, fall_constraint for
 low) and as pin-level `min_pulse_width` groups, setup_rising and hold_rising of D against CLK on
@@ -195,7 +195,9 @@ refined grids over the CLK and the D transition, CLK->Q cell_rise, cell_fall and
 over the 7 x 7 grid, pin capacitances and pg_pin groups. Setup and hold keep the flip-flop's
 criteria, with CLK->Q from the edge as the reference. The hold table of a rising D missed its
 refinement at tt_025C_1v80 and cold_high_supply, so it is left out of those two libraries and stands
-in signoff/pending (F64). At those corners OpenSTA checks the hold of a falling D only.
+in signoff/pending (F64). The hold table of a falling D at tt_025C_1v80 missed its unseen-point gate
+and is left out as well (F67). OpenSTA therefore checks the hold of a falling D only at
+cold_high_supply, and no hold of the cell at tt_025C_1v80.
 
 ## Set-up on a fresh machine
 
@@ -931,9 +933,10 @@ both edges, and the four COND lines missing). Run on 2026-12-20.
 
 tests/cases/path_top.v chains three odcw_dfsr_1 on one clock (ff1 -> ff2 -> ff3), with the SET_B of
 ff2 on port sb and the RESET_B of ff3 on port rb, and a pulse latch pl1 (odcw_plat_1) takes ff3's Q
-and drives port qp. pl1 has its own clock port clkp, with the same period and transition. Its internal
-pulse can outlast ff3's CLK->Q, so on the shared edge it could take the new Q in the same cycle, and
-the bench pulses clkp 10 ns after the clk edge that moved Q instead. tests/cases/path_top.sdc gives
+and drives port qp. pl1 has its own clock port clkp, with the same period and transition. pl1's
+hold requirement exceeds ff3's CLK->Q at tt_025C_1v80 and cold_high_supply (522.8 against 500.4 ps
+and 363.8 against 351.5 ps), so on a shared edge it could take the new Q in the same cycle, and the
+bench pulses clkp 10 ns after the clk edge that moved Q instead. tests/cases/path_top.sdc gives
 it a 0.1 ns clock transition, 0.2 ns input transitions, input delays and a 0.01 pF load on q and qp,
 none of them an index point. sta/timed_path.tcl prints every rise and fall arrival that OpenSTA computes at each D and Q pin,
 with the arc it came through. It sets `sta_preset_clear_arcs_enabled`, without which OpenSTA leaves the
@@ -1173,7 +1176,7 @@ from the records:
 | D setup, D rises | -240.2 | -377.0 | -173.7 |
 | D setup, D falls | -206.7 | -323.0 | -151.1 |
 | D hold, D rises | 522.8 (left out) | 791.6 | 363.8 (left out) |
-| D hold, D falls | 465.4 | 666.8 | 326.0 |
+| D hold, D falls | 465.4 (left out) | 666.8 | 326.0 |
 | CLK->Q, Q rises | 284.5 | 446.4 | 205.0 |
 | CLK->Q, Q falls | 280.2 | 438.6 | 200.0 |
 | hold of a falling D / CLK->Q | 1.66 | 1.52 | 1.63 |
@@ -1189,8 +1192,9 @@ The unseen-point gate (`make all` of 2026-12-21, reports/verify-<corner>-odcw_pl
 321 points at hot_low_supply and 324 of 324 at cold_high_supply. At tt_025C_1v80 it met 313 of 315:
 both misses lie in the hold table of a falling D, at 1.375 ns D transition, which is left out.
 
-CLK->Q at the written width, from the same run's verify reports. Each row is the slower of writing 0
-and writing 1 at the first slew (10 ps), with the pulse at the table's written value and 2 ns longer:
+CLK->Q at the written width, from the same run's verify reports. Each row is the slower point of
+its table at the first slew (10 ps), writing 0 or writing 1 for a CLK width and CLK low or high for
+a SET_B or RESET_B width, with the pulse at the table's written value and 2 ns longer:
 
 | cell | table | corner | written width (ps) | CLK->Q at it (ps) | after the long pulse (ps) | ratio |
 |---|---|---|---|---|---|---|
@@ -1215,7 +1219,8 @@ and writing 1 at the first slew (10 ps), with the pulse at the table's written v
 
 A low width leaves CLK->Q pushed out by half again or more, because the settle criterion lets the
 stored node arrive late, while the flip-flop's high width costs nothing. tests/test_pushout.py reads
-the same 50% crossing from the raw vectors that each one-point deck saves and agrees within 1 ps.
+the 50% crossing of the CLK high decks of both cells at hot_low_supply from the raw vectors that each
+deck saves, and agrees with the deck's own measure within 1 ps.
 
 Two pulse latches back to back, `make plat-chain` on 2026-12-21 (reports/plat-chain.md, OpenSTA 3.1.0,
 0.1 ns clock transition):
@@ -1299,7 +1304,8 @@ bare netlist, found every delay within 2.3% of bilinear interpolation, and every
 changes between the grid points). It has not been run again on the netlist with junctions.
 
 The timed-path gate met every one of its 20 arrivals at each corner in the `make all` of 2026-12-21,
-the four at pl1 (odcw_plat_1) included. The largest errors were +1.5% at tt_025C_1v80, +1.3% at
+the five at pl1 (odcw_plat_1) included: three at its D, which is ff3's Q, and its CLK->Q rise and
+fall. The largest errors were +1.5% at tt_025C_1v80, +1.3% at
 hot_low_supply and +1.1% at cold_high_supply, all on the CLK->Q fall of ff1, where OpenSTA is the
 later. reports/timed-path-<corner>.md lists every arrival.
 
