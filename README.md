@@ -301,6 +301,15 @@ retries shrank the cap. Its delay and capacitance decks took 102 runs and about 
 The CPU of its unseen-point gate was not kept, as the `make all` that wrote its reports found every
 run in the cache.
 
+CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 4e10ef8 on
+2026-12-21 (2 cores, a cold cache), with the pulse latch and with the setup and hold tables of the
+strobe cell and the pulse latch left out of the sample, passed in 45 min 17 s. `make ci` took 2212 s
+and ended `SIGNOFF OPEN sample` with only the two specify rows open, and `make test` took 493 s (1204
+passed, 1 xfailed). odcw_dfsr_1 at hot_low_supply bounded the flow again, 1883 s of char and verify
+at 1.05 busy workers, while odcw_plat_1 took 446 CPU-s and 456 s beside it. The same flow on the
+commit before, 25cf05f, took 1751 s for `make ci`, and its odcw_dfsr_1 took 1699 CPU-s against 1970
+CPU-s here for the same runs, so the machine ran about 16% slower during this run.
+
 CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 644fb74 on
 2026-12-21 (2 cores, a cold cache), passed in 33 min 19 s, with the strobe cell's setup and hold
 tables left out of the sample. `make ci` took 1642 s and ended `SIGNOFF OPEN sample` with only the two
@@ -364,6 +373,9 @@ Its char and verify took 2190 CPU-s, 1.84 busy workers on average: odcw_dfsr_1 1
     python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md
     python3 -m odcw.timedpath --corner tt_025C_1v80 --lib build/lib/odcw__tt_025C_1v80.lib \
         --report reports/timed-path-tt_025C_1v80.md                              # exit 1 when a row misses
+    python3 -m odcw.platchain --lib lib/odcw__tt_025C_1v80.lib --lib lib/odcw__hot_low_supply.lib \
+        --lib lib/odcw__cold_high_supply.lib --report reports/plat-chain.md    # make plat-chain
+    python3 tests/cases/plat_pulse_probe.py                       # the pulse latch's pulse and write of x
     python3 -m odcw.pending signoff/pending                       # prints the list, fails on a broken rule
     python3 -m odcw.sources check lib/SOURCES --signoff signoff/odcw.toml   # exit 1, naming each file that differs
 
