@@ -215,6 +215,20 @@ def written_high_width(corner: str) -> float:
     return float(table.values[0]) * 1e-9
 
 
+def deck_head(title: str, corner: config.Corner, params: str) -> list[str]:
+    """Title, models, the cell, corner settings, the ramp and CLK rise parameters and the supplies."""
+    return [
+        f"* {NAME}: {title}",
+        kit.model_header(corner.process).rstrip("\n"),
+        f'.include "{NETLIST}"',
+        ".option seed=1",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g} ramp={RAMP:.6e} rise={T_CLK:.6e} {params}",
+        "Vvpwr vpwr 0 'vdd'",
+        "Vvgnd vgnd 0 0",
+    ]
+
+
 def driven_point(width: float) -> Point:
     """x and Q of both cells at their new rails, read as a width point reads them."""
     t_end = T_CLK + width + RAMP / 2 + CELL.settle_ns * 1e-9
@@ -227,15 +241,8 @@ def driven_deck(corner: config.Corner, width: float) -> str:
     kit's inv_1 sizes through 1 fF, then a CLK high pulse of `width`."""
     (wn, ln), (wp, lp) = INV_1["nfet"], INV_1["pfet"]
     t_end = driven_point(width).t_end
-    lines = [
-        f"* {NAME}: D driven by an inverter of sky130_fd_sc_hd__inv_1 sizes, CLK high {width * 1e12:.2f} ps",
-        kit.model_header(corner.process).rstrip("\n"),
-        f'.include "{NETLIST}"',
-        ".option seed=1",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} ramp={RAMP:.6e} rise={T_CLK:.6e} width={width:.6e}",
-        "Vvpwr vpwr 0 'vdd'",
-        "Vvgnd vgnd 0 0",
+    lines = deck_head(f"D driven by an inverter of sky130_fd_sc_hd__inv_1 sizes, CLK high {width * 1e12:.2f} ps",
+                      corner, f"width={width:.6e}") + [
         "",
         "* store the old level with a CLK pulse, then rise at 5 ns for the width",
         "Vclk clk 0 PWL(0 0 '0.3n-ramp/2' 0 '0.3n+ramp/2' 'vdd' '1.3n-ramp/2' 'vdd' '1.3n+ramp/2' 0",
@@ -402,15 +409,7 @@ def constraint_deck(corner: config.Corner, entry: Entry, runs: list[tuple[float,
     """One run for each (t, measures) of `runs`: D stores the old level under a CLK pulse, moves as
     d_edges gives, and CLK rises at T_CLK with 10 ps slews."""
     old, new = entry.stored, 1 - entry.stored
-    lines = [
-        f"* second simulation: {entry.timing_type} {entry.table} of D, {NAME}",
-        kit.model_header(corner.process).rstrip("\n"),
-        f'.include "{NETLIST}"',
-        ".option seed=1",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} ramp={RAMP:.6e} rise={T_CLK:.6e} edge1=1n edge2=2n",
-        "Vvpwr vpwr 0 'vdd'",
-        "Vvgnd vgnd 0 0",
+    lines = deck_head(f"second simulation: {entry.timing_type} {entry.table} of D", corner, "edge1=1n edge2=2n") + [
         "",
         "* store the old level with a CLK pulse, then rise at 5 ns and stay high",
         "Vclk clk 0 PWL(0 0 '0.3n-ramp/2' 0 '0.3n+ramp/2' 'vdd' '1.3n-ramp/2' 'vdd' '1.3n+ramp/2' 0",

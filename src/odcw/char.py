@@ -85,6 +85,16 @@ def latch_header(cell: Cell, corner: Corner) -> str:
     return "\n".join(lines)
 
 
+def _flop_grid_lines(cell: Cell) -> list[str]:
+    """The resolution and index lines of a flop's Liberty header comment."""
+    return [
+        "Resolution (ps): " + ", ".join(f"{k} {v:g}" for k, v in cell.resolution_ps.items()) + ".",
+        "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
+        "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint, a cell centre or a pulse",
+        f"table's kink (at most {cell.refine_passes} passes), so every table carries its own index_1 and index_2.",
+    ]
+
+
 def pulsed_header(cell: Cell, corner: Corner) -> str:
     """The Liberty header comment of a flop without set and reset (a pulse latch)."""
     clock, data = cell.clock, cell.data
@@ -108,18 +118,14 @@ def pulsed_header(cell: Cell, corner: Corner) -> str:
         f"hold_rising of {data} (rise_constraint: {data} rises after the edge, so Q holds 0): Q takes the level",
         f"{data} held at the edge as for setup, and stays within 10% of its rail from 1.1 times the",
         "reference's time to reach it.",
-        "Resolution (ps): " + ", ".join(f"{k} {v:g}" for k, v in cell.resolution_ps.items()) + ".",
-        "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
-        "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint, a cell centre or a pulse",
-        f"table's kink (at most {cell.refine_passes} passes), so every table carries its own index_1 and index_2.",
-    ]
+    ] + _flop_grid_lines(cell)
     if cell.delays:
         lines += [
             "cell_rise, cell_fall: 50% of the related pin's edge to 50% of the output; rise_transition,",
             "fall_transition: its 20-80% time; outputs loaded with the index_2 load; the slower of",
             f"{data} high and {data} low.",
             f"capacitance: charge drawn from the driving source over the swing of a {cell.delays.capacitance_slew_ns:g} ns",
-            f"ramp, the other input still at 0 and the flop storing 0; capacitance is the larger of",
+            "ramp, the other input still at 0 and the flop storing 0; capacitance is the larger of",
             "rise_capacitance and fall_capacitance.",
         ]
     return "\n".join(lines)
@@ -149,11 +155,7 @@ def header_comment(cell: Cell, corner: Corner) -> str:
         "hold_rising of D (rise_constraint: D rises after the edge, so Q holds 0): Q takes the level D held",
         "at the edge as for setup, and stays within 10% of its rail from 1.1 times the reference's time",
         "to reach it.",
-        "Resolution (ps): " + ", ".join(f"{k} {v:g}" for k, v in cell.resolution_ps.items()) + ".",
-        "Index: each table starts on the cellset.yaml grid and gains points where its interpolation, as",
-        "OpenSTA does it, is off by more than res + 5 ps at an interval midpoint, a cell centre or a pulse",
-        f"table's kink (at most {cell.refine_passes} passes), so every table carries its own index_1 and index_2.",
-    ]
+    ] + _flop_grid_lines(cell)
     if cell.delays:
         lines += [
             "cell_rise, cell_fall: 50% of the related pin's edge to 50% of the output; rise_transition,",

@@ -18,11 +18,16 @@ T_RECORD = 4.8e-9             # first recorded time
 GENERATOR = "tests/cases/make_plat_waveforms.py"
 
 # The cell stops writing x between these two widths at this corner and slew.
-WIDTHS_PS = {"short": 209, "long": 210}
+WIDTHS_PS = {"short": 208, "long": 209}
 
 
 def settle() -> float:
     return config.load_cells(ROOT / "cellset.yaml")[CELL].settle_ns * 1e-9
+
+
+def step_cap() -> str:
+    """The cell's own cap of ngspice's step, as its decks run."""
+    return config.load_cells(ROOT / "cellset.yaml")[CELL].max_step
 
 
 def end_time(width: float) -> float:
@@ -51,7 +56,7 @@ def deck(width: float) -> str:
         "Cq q 0 2f",
         "",
         ".control",
-        f"tran 10p {stop:.6e} {T_RECORD:.6e}",
+        f"tran 10p {stop:.6e} {T_RECORD:.6e} {step_cap()}",
         "wrdata x.txt v(xdut.x)",
         ".endc",
         ".end",
