@@ -571,9 +571,8 @@ design, add its rows here.
      - A reference run for every entry doubled the runs of the refinement (1192 reference points
        at tt_025C_1v80, one for each entry and midpoint).
      - medium
-     - d_ref depends on the CLK transition only, because the reference event stands two bracket
-       widths (3 ns) from the edge. It is run once for each CLK transition of a table, at the
-       table's first constrained transition, and shared by the entries of that transition.
+     - Replaced by F68: CLK->Q moves with the transition of an event 3 ns away (F44), so every
+       entry and check point runs its own reference.
      - ``tests/test_built_figures.py::test_bench_counts_from_probe_log``,
        ``tests/test_criteria.py::test_reference_points_move_the_event_two_bracket_widths``
    * - F38
@@ -652,12 +651,9 @@ design, add its rows here.
        and 1.5 ns early, so the difference persists). The 4.5 ps earlier deadline moves the
        recovery limit there by more than 6 ps.
      - medium
-     - None yet. A reference for each pair of transitions would follow the entry's own release, at
-       about one more run for every entry and check point. The second-route test that found it
-       stays in as a listed miss (``case:built-figures/recovery-between-entries-hot`` in
-       signoff/pending), marked to fail CI once it passes.
-     - ``tests/test_built_figures.py::test_recovery_between_entries_second_route[hot_low_supply]``
-       (listed miss); run: that test's deck with RESET_B at 0.01 and 1.35 ns, 3, 2 and 1.5 ns early
+     - Fixed by F68.
+     - ``tests/test_built_figures.py::test_recovery_between_entries_second_route[hot_low_supply]``;
+       run: that test's deck with RESET_B at 0.01 and 1.35 ns, 3, 2 and 1.5 ns early
    * - F45
      - The first drawn strobe cell opened its program path with a transmission gate of L 12 um and
        cut the keeper while the gate was open. The gate's channel charge is drawn from the storage
@@ -1018,3 +1014,10 @@ design, add its rows here.
        the other). A reference measured once and shared by the characterisation and the gate would
        remove the noise between them; it was not built.
      - run: ``make verify`` of 2026-12-21 (reports/verify-tt_025C_1v80-odcw_plat_1.md)
+   * - F68
+     - RESET_B recovery of odcw_dfsr_1, tt_025C_1v80, CLK 0.242 ns, RESET_B 1.375 ns: 19.2 ps
+       written, 29.5 ps needed.
+     - high
+     - d_ref at each entry's own transitions. The run limits of odcw_dfsr_1 and odcw_strbcap_1 are
+       raised for the added references.
+     - ``tests/test_reference_per_entry.py``

@@ -80,17 +80,17 @@ def status(tmp_path):
 
 
 def test_limit_exactly_met(tmp_path):
-    # 6480 + 300 + 200 + 20 = 7000 = run_limit
-    assert CELLS["odcw_dfsr_1"].run_limit == 7000
-    write(tmp_path, 6480, 200)
+    # 7980 + 300 + 200 + 20 = 8500 = run_limit
+    assert CELLS["odcw_dfsr_1"].run_limit == 8500
+    write(tmp_path, 7980, 200)
     assert status(tmp_path) == 0
 
 
 def test_one_run_over_limit(tmp_path, capsys):
-    write(tmp_path, 6480, 201)
+    write(tmp_path, 7980, 201)
     assert status(tmp_path) == 1
-    # 6480 + 300 + 201 + 20 = 7001: the table row is flagged
-    assert "6681 + 320 / 7000 **over**" in capsys.readouterr().out
+    # 7980 + 300 + 201 + 20 = 8501: the table row is flagged
+    assert "8181 + 320 / 8500 **over**" in capsys.readouterr().out
 
 
 def test_simulated_ns_exactly_at_and_one_over_limit(tmp_path, capsys):

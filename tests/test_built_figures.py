@@ -31,9 +31,9 @@ def test_bench_counts_from_probe_log(corner):
     # a pulse probe runs both stored levels or both CLK levels, any other probe one point
     searched = rec["entries"] + rec["midpoints"]
     from_log = sum(len(e["probes_ns"]) * (2 if ARCS[e["key"][0]].cls.endswith("pulse") else 1) for e in searched)
-    # a reference runs one point for each CLK transition of a recovery, setup or hold table, and a
-    # point run again after "Timestep too small" counts once more
-    references = {(e["key"][0], e["key"][1]) for e in searched if "reference_ps" in e}
+    # a reference runs one point for each entry and midpoint of a recovery, setup or hold table, and
+    # a point run again after "Timestep too small" counts once more
+    references = {tuple(e["key"]) for e in searched if "reference_ps" in e}
     assert stats["references"] == len(references)
     assert stats["transient_runs"] + stats["transient_runs_cached"] == (from_log + stats["retried_points"]
                                                                         + stats["references"])
@@ -93,16 +93,8 @@ def test_recovery_entry_second_route(corner, tmp_path):
     assert takes == {"plus": True, "minus": False}, (v, takes)
 
 
-# A listed miss (signoff/pending, case:built-figures/recovery-between-entries-hot): this deck takes
-# d_ref at the point's own RESET_B transition, the library at 0.01 ns
-MISS = ("listed miss (case:built-figures/recovery-between-entries-hot in signoff/pending): V + 6 ps fails with d_ref "
-        "taken at this point's RESET_B transition")
-BETWEEN = [pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=MISS))
-           if corner == "hot_low_supply" else corner for corner in built_corners()]
-
-
 @pytest.mark.spice
-@pytest.mark.parametrize("corner", BETWEEN)
+@pytest.mark.parametrize("corner", built_corners())
 def test_recovery_between_entries_second_route(corner, tmp_path):
     # the written table read back from the Liberty, interpolated off its grid in both axes, in the
     # last interval of each; a deck written out here must take D at V + 6 ps and miss it at V - 6 ps

@@ -319,23 +319,35 @@ def test_hold_and_mode_pins_take_no_reference():
 
 
 def test_reference_keys():
+    # a latch's reference runs at the entry's own pair, the close and D transitions
     arc = ARCS["setup_rise/D/strobe_pgm"]
     ref = char.reference_key((arc.name, 0.5, 1.5), arc)
-    assert ref == (arc.name, None, 1.5)
-    assert char.reference_key((arc.name, 0.01, 1.5), arc) == ref
-
-    # run the latch reference at the first close transition
+    assert ref == (arc.name, 0.5, 1.5)
+    assert char.reference_key((arc.name, 0.01, 1.5), arc) != ref
     index = char.reference_index(ref, arc)
-    assert index == pytest.approx((arc.slews[0] * NS, 1.5 * NS))
+    assert index == pytest.approx((0.5 * NS, 1.5 * NS))
     (p,) = measure.reference_points(LATCH, arc, index, VDD)
     assert p.waves["D"].edges[0].ramp == pytest.approx(ramp(1.5 * NS))
+    assert p.waves[CLOSING["strobe_pgm"]].edges[0].ramp == pytest.approx(ramp(0.5 * NS))
 
-    # check the flip-flop and a one-axis key
+    # check the flip-flop, in both orders of unequal transitions, and a one-axis key
     flop = FLOP_ARCS["setup_rise/D"]
-    assert char.reference_key((flop.name, 0.5, 1.5), flop) == (flop.name, 0.5)
-    assert char.reference_index((flop.name, 0.5), flop) == pytest.approx((0.5 * NS, flop.constrained_slews[0] * NS))
+    for related, constrained in ((0.5, 1.5), (1.5, 0.5)):
+        ref = char.reference_key((flop.name, related, constrained), flop)
+        assert ref == (flop.name, related, constrained)
+        assert char.reference_index(ref, flop) == pytest.approx((related * NS, constrained * NS))
     pulse = ARCS["enable_pulse_high/STROBE/strobe_rd"]
     assert char.reference_key((pulse.name, 0.1), pulse) == (pulse.name, 0.1)
+
+
+def test_flop_reference_takes_the_entry_constrained_transition():
+    flop = FLOP_ARCS["recovery/RESET_B"]
+    key = (flop.name, 0.242, 1.375)
+    (p,) = measure.reference_points(FLOP, flop, char.reference_index(char.reference_key(key, flop), flop), VDD)
+    (release,) = p.waves["RESET_B"].edges
+    (clk,) = p.waves["CLK"].edges
+    assert release.ramp == pytest.approx(ramp(1.375 * NS))
+    assert clk.ramp == pytest.approx(ramp(0.242 * NS))
 
 
 # garbled or missing input

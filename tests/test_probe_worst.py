@@ -16,7 +16,7 @@ class FakeRunner:
     def __init__(self, verdicts):
         self.cell, self.corner, self.verdicts = CELL, CORNER, list(verdicts)
         self.stats = char.RunStats()
-        self.refs = {("recovery/RESET_B", 0.01): {"take D": {"half": 0.3e-9, "rail": 0.4e-9}}}
+        self.refs = {("recovery/RESET_B", 0.01, 0.01): {"take D": {"half": 0.3e-9, "rail": 0.4e-9}}}
 
     def run(self, kind, points):
         out = []

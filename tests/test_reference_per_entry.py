@@ -11,13 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
 
 
-# A listed miss (signoff/pending, case:reference-per-entry/recovery-slow-release-tt)
-MISS = ("listed miss (case:reference-per-entry/recovery-slow-release-tt in signoff/pending): the library takes "
-        "d_ref at a 0.01 ns release for every RESET_B transition")
-
-
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason=MISS)
 def test_recovery_at_a_slow_release_against_the_written_table(tmp_path):
     # read the committed table off its grid: CLK 0.242 ns, RESET_B 1.375 ns
     corner = config.corner(ROOT / "corners.yaml", CORNER)

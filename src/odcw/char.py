@@ -56,8 +56,8 @@ def latch_header(cell: Cell, corner: Corner) -> str:
             f"from the operating point at t = 0 with {data} at one level, {data} moves t before (setup) or after",
             f"(hold) the closing pin's 50% fall, and the side pins hold the `when`. Setup (rise_constraint:",
             f"{data} rises): Q is past 50% by the {data} edge + 1.1 d_ref and ends within 10% of its rail;",
-            f"d_ref is {data}->Q from the {data} edge with the close two bracket widths later, at each",
-            f"{data} transition of the table. Hold (rise_constraint: {data} rises after the close, so Q",
+            f"d_ref is {data}->Q from the {data} edge with the close two bracket widths later, at the",
+            f"entry's own transitions. Hold (rise_constraint: {data} rises after the close, so Q",
             "holds 0): Q and Q_N never move more than 10% of the swing from the start of the first ramp.",
             f"hold_rising and setup_falling of a mode pin against {enable} (fall_constraint: the pin falls",
             f"t after {enable} rises; rise_constraint: it rises t before {enable} falls): the latch stores",
@@ -109,9 +109,8 @@ def pulsed_header(cell: Cell, corner: Corner) -> str:
         f"pulse that must write the new {data}. {clock} low (fall_constraint): {clock} high, a low pulse, then the rise",
         f"that must capture the new {data}. Writing 0 and writing 1 must both pass. A width equal to slew/0.6",
         "is the narrowest full-swing pulse (edge-limited), not a cell limit.",
-        f"d_ref: {clock}->Q from the 50% {clock} edge, measured with {data} two bracket widths away, at each",
-        "related pin transition and the first constrained transition of the table, and shared by the",
-        "table's entries of that related transition. Push-out bound 10%, glitch bound 10% of the swing.",
+        f"d_ref: {clock}->Q from the 50% {clock} edge, measured with {data} two bracket widths away, at the",
+        "entry's own related and constrained transitions. Push-out bound 10%, glitch bound 10% of the swing.",
         f"setup_rising of {data} (rise_constraint: {data} rises, fall_constraint: {data} falls): {data} changes t before",
         f"{clock} rises, over the other stored level, and Q is past 50% by the edge + 1.1 d_ref. t may be",
         f"negative, because the internal pulse still writes a {data} that comes after the edge.",
@@ -144,9 +143,8 @@ def header_comment(cell: Cell, corner: Corner) -> str:
         "with CLK low and CLK high, D at the other level, both must pass. A width equal to slew/0.6 is",
         "the narrowest full-swing pulse (edge-limited), not a cell limit.",
         "d_ref: CLK->Q from the 50% CLK edge, measured with the constrained event two bracket widths",
-        "away, at each related pin transition and the first constrained transition of the table, and",
-        "shared by the table's entries of that related transition. Push-out bound 10%, glitch bound 10%",
-        "of the swing.",
+        "away, at the entry's own related and constrained transitions. Push-out bound 10%, glitch bound",
+        "10% of the swing.",
         "recovery_rising: SET_B (RESET_B) released t before CLK rises, D at the other level: Q takes D,",
         "past 50% by the edge + 1.1 d_ref, and ends within 10% of its rail.",
         "removal_rising: released t after CLK rises: Q and Q_N never move more than 10% of the swing.",
@@ -217,7 +215,7 @@ class Runner:
     jobs: int
     cache: Cache | None
     stats: RunStats = field(default_factory=RunStats)
-    refs: dict = field(default_factory=dict)      # (arc, related slew) -> {point label: {"half", "rail"} (s)}
+    refs: dict = field(default_factory=dict)      # entry key -> {point label: {"half", "rail"} (s)}
     max_step: str | None = None                   # a cap of ngspice's own time step, e.g. "3p"
 
     def __post_init__(self):
@@ -311,24 +309,22 @@ def slews(key: tuple) -> tuple[float, ...]:
 
 
 def reference_key(key: tuple, arc: Arc) -> tuple:
-    """The d_ref of an entry depends on one transition: a flip-flop's on its related pin's (CLK->Q),
-    (arc name, related slew); a latch's on D's (D->Q from the data event), (arc name, None, D slew)."""
-    return (key[0], None, key[2]) if arc.latch and arc.two_axes else key[:2]
+    """The d_ref of an entry is measured at the entry's own pair of transitions, so the key is the
+    entry key itself."""
+    return tuple(key)
 
 
 def reference_index(ref: tuple, arc: Arc) -> tuple[float, float]:
-    """Transitions (s) of a reference point: the keyed one, and the table's first of the other axis."""
-    if arc.latch:
-        return arc.slews[0] * NS, ref[2] * NS
-    return ref[1] * NS, arc.constrained_slews[0] * NS
+    """Transitions (s) of a reference point: the entry's related and constrained transitions."""
+    return ref[1] * NS, ref[2] * NS
 
 
 def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
     """Measure d_ref for every entry key that needs one and has none yet, in one batch a template.
 
-    The constrained event of a reference point stands two bracket widths from the edge, so its own
-    transition does not reach the edge; it is run at the arc's first constrained transition, and
-    every entry of one related transition shares the result.
+    The constrained event of a reference point stands two bracket widths from the edge, at the
+    entry's own transitions. A flip-flop's CLK->Q still moves a few ps with the transition of an
+    event that far away, so no entry borrows another's reference.
     """
     wanted = []
     for ref in dict.fromkeys(reference_key(key, arcs[key[0]]) for key in keys):
@@ -340,8 +336,7 @@ def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
         if not points:
             continue
         for p in points:
-            p.entry = (f"{ref[0]} at constrained transition {ref[2]:g} ns, reference" if arc.latch
-                       else f"{ref[0]} at related transition {ref[1]:g} ns, reference")
+            p.entry = f"{ref[0]}{list(ref[1:])}, reference"
         wanted.append((ref, arc, points))
     by_kind: dict[str, list] = {}
     for ref, arc, points in wanted:

@@ -49,7 +49,7 @@ least of both edges. Every time is in ns.
 | corner | library | hold edge | hold slack | setup slack | hold requirement | CLK->Q | hold / CLK->Q |
 |---|---|---|---|---|---|---|---|
 | hot_low_supply | lib/odcw__hot_low_supply.lib | rise | -0.279 | 9.833 | 0.804 | 0.525 | 1.531 |
-| tt_025C_1v80 | lib/odcw__tt_025C_1v80.lib | none | not timed | 9.893 | no table | 0.336 | - |
+| tt_025C_1v80 | lib/odcw__tt_025C_1v80.lib | none | not timed | 9.893 | no table | - | - |
 | cold_high_supply | lib/odcw__cold_high_supply.lib | fall | -0.097 | 9.927 | 0.337 | 0.239 | 1.406 |
 
 Some libraries lack constraint tables of plat2/D, and OpenSTA times no path of those edges:

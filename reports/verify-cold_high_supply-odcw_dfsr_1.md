@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-515 points, 515 met, 0 missed. Runs: 0 transient runs, 1164 from cache, 80 decks, 0.0 CPU-s.
+526 points, 526 met, 0 missed. Runs: 1470 transient runs, 0 from cache, 103 decks, 363.6 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -21,13 +21,13 @@ must-pass side only, as no narrower full-swing pulse exists.
 | clock_pulse_low/CLK | 9 | met after 1 pass, 5 points added | 3/4, -9.8 | 8/8 | 9/9 | 16/16 |
 | async_pulse/SET_B | 9 | met after 1 pass, 5 points added | 3/4, -19.1 | 8/8 | 9/9 | 16/16 |
 | async_pulse/RESET_B | 8 | met after 1 pass, 4 points added | 2/4, -96.0 | 7/7 | 8/8 | 14/14 |
-| recovery/RESET_B | 7 x 7 | met after 3 passes, 8 points added | 13/16, -37.1 | 120/120 | 49/49 | 36/36 |
+| recovery/RESET_B | 7 x 7 | met after 3 passes, 8 points added | 13/16, -37.4 | 120/120 | 49/49 | 36/36 |
 | removal/RESET_B | 6 x 4 | met after 2 passes, 4 points added | 9/16, +21.0 | 53/53 | 24/24 | 15/15 |
-| recovery/SET_B | 6 x 6 | met after 2 passes, 6 points added | 12/16, -22.6 | 85/85 | 36/36 | 25/25 |
+| recovery/SET_B | 6 x 6 | met after 2 passes, 6 points added | 12/16, -22.4 | 85/85 | 36/36 | 25/25 |
 | removal/SET_B | 6 x 6 | met after 2 passes, 6 points added | 12/16, +18.8 | 85/85 | 36/36 | 25/25 |
-| setup_rise/D | 6 x 6 | met after 2 passes, 6 points added | 12/16, -19.9 | 85/85 | 36/36 | 25/25 |
-| setup_fall/D | 7 x 5 | met after 3 passes, 6 points added | 14/16, -28.0 | 82/82 | 35/35 | 24/24 |
-| hold_rise/D | 3 x 3 | **missed** after 0 passes: left out of the library (80.3 ps passes and 91.3 ps fails at [0.5, 1.0] ns) | 0/0 | 0/0 | n/a | n/a |
+| setup_rise/D | 7 x 6 | met after 3 passes, 7 points added | 12/16, -19.9 | 101/101 | 42/42 | 30/30 |
+| setup_fall/D | 7 x 5 | met after 3 passes, 6 points added | 14/16, -28.1 | 82/82 | 35/35 | 24/24 |
+| hold_rise/D | 9 x 9 | **missed** after 2 passes: left out of the library (25.3 ps passes and 36.3 ps fails at [0.875, 0.3775] ns) | 11/16, +26.3 | 30/56 | n/a | n/a |
 | hold_fall/D | 6 x 6 | met after 2 passes, 6 points added | 11/16, +18.6 | 85/85 | 36/36 | 25/25 |
 
 ### CLK->Q at the written width

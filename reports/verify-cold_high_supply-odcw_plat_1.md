@@ -13,13 +13,13 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_plat_1
 
-324 points, 324 met, 0 missed. Runs: 2 transient runs, 725 from cache, 50 decks, 3.1 CPU-s.
+324 points, 324 met, 0 missed. Runs: 965 transient runs, 1 from cache, 69 decks, 850.8 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
 | clock_pulse_high/CLK | 6 | met after 1 pass, 2 points added | 2/4, -38.4 | 5/5 | 6/6 | 10/10 |
 | clock_pulse_low/CLK | 8 | met after 1 pass, 4 points added | 2/4, -15.1 | 7/7 | 8/8 | 14/14 |
-| setup_rise/D | 9 x 6 | met after 3 passes, 9 points added | 13/16, -27.2 | 133/133 | 54/54 | 40/40 |
+| setup_rise/D | 9 x 6 | met after 3 passes, 9 points added | 13/16, -27.3 | 133/133 | 54/54 | 40/40 |
 | setup_fall/D | 8 x 5 | met after 3 passes, 7 points added | 15/16, -31.6 | 95/95 | 40/40 | 28/28 |
 | hold_rise/D | 5 x 5 | **missed** after 1 passes: left out of the library (725.1 ps passes and 736.1 ps fails at [1.25, 1.5] ns) | 9/16, -18.4 | 7/16 | n/a | n/a |
 | hold_fall/D | 10 x 7 | met after 4 passes, 11 points added | 8/16, -41.4 | 177/177 | 70/70 | 54/54 |

@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-1073 points, 1073 met, 0 missed. Runs: 0 transient runs, 2824 from cache, 179 decks, 0.0 CPU-s.
+1073 points, 1073 met, 0 missed. Runs: 3125 transient runs, 0 from cache, 198 decks, 1103.7 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|

@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-618 points, 618 met, 0 missed. Runs: 0 transient runs, 1413 from cache, 92 decks, 0.0 CPU-s.
+618 points, 618 met, 0 missed. Runs: 1736 transient runs, 0 from cache, 118 decks, 435.5 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -21,14 +21,14 @@ must-pass side only, as no narrower full-swing pulse exists.
 | clock_pulse_low/CLK | 9 | met after 2 passes, 5 points added | 2/4, -96.1 | 8/8 | 9/9 | 16/16 |
 | async_pulse/SET_B | 9 | met after 1 pass, 5 points added | 3/4, -83.7 | 9/9 | 9/9 | 16/16 |
 | async_pulse/RESET_B | 7 | met after 1 pass, 3 points added | 2/4, -212.3 | 6/6 | 7/7 | 12/12 |
-| recovery/RESET_B | 9 x 7 | met after 3 passes, 10 points added | 16/16, -31.3 | 158/158 | 63/63 | 48/48 |
+| recovery/RESET_B | 9 x 7 | met after 3 passes, 10 points added | 16/16, -30.7 | 158/158 | 63/63 | 48/48 |
 | removal/RESET_B | 7 x 7 | met after 3 passes, 8 points added | 14/16, +22.0 | 120/120 | 49/49 | 36/36 |
 | recovery/SET_B | 6 x 5 | met after 2 passes, 5 points added | 14/16, -18.9 | 69/69 | 30/30 | 20/20 |
 | removal/SET_B | 5 x 6 | met after 2 passes, 5 points added | 14/16, +17.0 | 69/69 | 30/30 | 20/20 |
-| setup_rise/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -20.5 | 69/69 | 30/30 | 20/20 |
+| setup_rise/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -19.8 | 69/69 | 30/30 | 20/20 |
 | setup_fall/D | 7 x 5 | met after 2 passes, 6 points added | 12/16, -19.5 | 82/82 | 35/35 | 24/24 |
-| hold_rise/D | 7 x 6 | met after 2 passes, 7 points added | 14/16, +21.2 | 101/101 | 42/42 | 30/30 |
-| hold_fall/D | 5 x 6 | met after 2 passes, 5 points added | 12/16, -16.5 | 69/69 | 30/30 | 20/20 |
+| hold_rise/D | 7 x 6 | met after 2 passes, 7 points added | 14/16, +21.0 | 101/101 | 42/42 | 30/30 |
+| hold_fall/D | 5 x 6 | met after 2 passes, 5 points added | 12/16, -16.7 | 69/69 | 30/30 | 20/20 |
 
 ### CLK->Q at the written width
 

@@ -13,13 +13,13 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_plat_1
 
-321 points, 321 met, 0 missed. Runs: 0 transient runs, 725 from cache, 50 decks, 0.0 CPU-s.
+321 points, 321 met, 0 missed. Runs: 955 transient runs, 2 from cache, 65 decks, 871.4 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
 | clock_pulse_high/CLK | 7 | met after 1 pass, 3 points added | 2/4, -37.8 | 6/6 | 7/7 | 12/12 |
 | clock_pulse_low/CLK | 7 | met after 1 pass, 3 points added | 2/4, -92.0 | 7/7 | 7/7 | 12/12 |
-| setup_rise/D | 9 x 5 | met after 3 passes, 8 points added | 13/16, -22.9 | 108/108 | 45/45 | 32/32 |
+| setup_rise/D | 9 x 5 | met after 3 passes, 8 points added | 13/16, -22.8 | 108/108 | 45/45 | 32/32 |
 | setup_fall/D | 8 x 4 | met after 2 passes, 6 points added | 12/16, -26.2 | 73/73 | 32/32 | 21/21 |
 | hold_rise/D | 6 x 9 | met after 4 passes, 9 points added | 14/16, -65.5 | 133/133 | 54/54 | 40/40 |
 | hold_fall/D | 5 x 7 | met after 3 passes, 6 points added | 13/16, -41.8 | 82/82 | 35/35 | 24/24 |

@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-1263 points, 1263 met, 0 missed. Runs: 0 transient runs, 3108 from cache, 197 decks, 0.0 CPU-s.
+1276 points, 1276 met, 0 missed. Runs: 3621 transient runs, 0 from cache, 230 decks, 1497.4 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -22,7 +22,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 | enable_pulse_high/STROBE/strobe_pgm | 6 | met after 1 pass, 1 point added | 1/4, -16.5 | 5/5 | 6/6 | 10/10 |
 | enable_pulse_low/STROBE/strobe_pgm | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 | setup_rise/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 11/16, -22.3 | 69/69 | 30/30 | 20/20 |
-| setup_fall/D/strobe_rd | 9 x 7 | met after 2 passes, 10 points added | 12/16, -19.7 | 158/158 | 63/63 | 48/48 |
+| setup_fall/D/strobe_rd | 10 x 7 | met after 3 passes, 11 points added | 12/16, -19.7 | 177/177 | 70/70 | 54/54 |
 | hold_rise/D/strobe_rd | 6 x 6 | met after 2 passes, 6 points added | 13/16, +21.3 | 85/85 | 36/36 | 25/25 |
 | hold_fall/D/strobe_rd | 4 x 6 | met after 2 passes, 4 points added | 10/16, -18.6 | 53/53 | 24/24 | 15/15 |
 | setup_rise/D/strobe_pgm | 5 x 6 | met after 2 passes, 5 points added | 12/16, -19.5 | 69/69 | 30/30 | 20/20 |

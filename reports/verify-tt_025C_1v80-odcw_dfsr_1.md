@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-523 points, 523 met, 0 missed. Runs: 0 transient runs, 1195 from cache, 80 decks, 0.0 CPU-s.
+523 points, 523 met, 0 missed. Runs: 1488 transient runs, 0 from cache, 105 decks, 372.9 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -23,10 +23,10 @@ must-pass side only, as no narrower full-swing pulse exists.
 | async_pulse/RESET_B | 6 | met after 1 pass, 2 points added | 2/4, -34.6 | 5/5 | 6/6 | 10/10 |
 | recovery/RESET_B | 8 x 6 | met after 2 passes, 8 points added | 13/16, -36.9 | 117/117 | 48/48 | 35/35 |
 | removal/RESET_B | 6 x 4 | met after 2 passes, 4 points added | 10/16, +20.0 | 53/53 | 24/24 | 15/15 |
-| recovery/SET_B | 7 x 6 | met after 2 passes, 7 points added | 15/16, -21.2 | 101/101 | 42/42 | 30/30 |
+| recovery/SET_B | 7 x 6 | met after 2 passes, 7 points added | 15/16, -21.1 | 101/101 | 42/42 | 30/30 |
 | removal/SET_B | 5 x 6 | met after 2 passes, 5 points added | 13/16, +18.0 | 69/69 | 30/30 | 20/20 |
 | setup_rise/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -21.1 | 69/69 | 30/30 | 20/20 |
-| setup_fall/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -26.6 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D | 6 x 5 | met after 2 passes, 5 points added | 14/16, -26.7 | 69/69 | 30/30 | 20/20 |
 | hold_rise/D | 5 x 6 | met after 2 passes, 5 points added | 14/16, +18.2 | 69/69 | 30/30 | 20/20 |
 | hold_fall/D | 5 x 6 | met after 2 passes, 5 points added | 11/16, +16.7 | 69/69 | 30/30 | 20/20 |
 

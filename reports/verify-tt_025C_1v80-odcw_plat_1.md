@@ -13,14 +13,14 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_plat_1
 
-315 points, 313 met, 2 missed. Runs: 2 transient runs, 700 from cache, 47 decks, 2.5 CPU-s.
+315 points, 313 met, 2 missed. Runs: 940 transient runs, 0 from cache, 67 decks, 835.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
 | clock_pulse_high/CLK | 7 | met after 1 pass, 3 points added | 2/4, -28.7 | 6/6 | 7/7 | 12/12 |
 | clock_pulse_low/CLK | 7 | met after 1 pass, 3 points added | 2/4, -32.0 | 6/6 | 7/7 | 12/12 |
-| setup_rise/D | 7 x 7 | met after 2 passes, 8 points added | 15/16, -33.8 | 120/120 | 49/49 | 36/36 |
-| setup_fall/D | 9 x 6 | met after 3 passes, 9 points added | 13/16, -32.8 | 133/133 | 54/54 | 40/40 |
+| setup_rise/D | 7 x 7 | met after 2 passes, 8 points added | 15/16, -33.9 | 120/120 | 49/49 | 36/36 |
+| setup_fall/D | 9 x 6 | met after 3 passes, 9 points added | 13/16, -32.9 | 133/133 | 54/54 | 40/40 |
 | hold_rise/D | 9 x 10 | **missed** after 4 passes: left out of the library | 13/16, -26.3 | 231/233 | n/a | n/a |
 | hold_fall/D | 7 x 8 | met after 3 passes, **left out** of the library after a gate miss (cellset.yaml) | 12/16, -43.1 | 139/139 | 56/56 | 40/42 |
 

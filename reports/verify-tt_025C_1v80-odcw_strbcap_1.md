@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-1533 points, 1532 met, 1 missed. Runs: 0 transient runs, 3812 from cache, 246 decks, 0.0 CPU-s.
+1516 points, 1515 met, 1 missed. Runs: 4331 transient runs, 0 from cache, 278 decks, 1625.7 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 | hold_rise/D/strobe_pgm | 6 x 7 | met after 3 passes, 7 points added | 12/16, +16.3 | 101/101 | 42/42 | 30/30 |
 | hold_fall/D/strobe_pgm | 7 x 6 | met after 2 passes, 7 points added | 12/16, +21.7 | 101/101 | 42/42 | 30/30 |
 | setup_rise/D/rden_open | 7 x 6 | met after 2 passes, 7 points added | 14/16, -18.4 | 101/101 | 42/42 | 30/30 |
-| setup_fall/D/rden_open | 9 x 9 | met after 4 passes, 12 points added | 14/16, -24.1 | 208/208 | 81/81 | 64/64 |
+| setup_fall/D/rden_open | 9 x 8 | met after 3 passes, 11 points added | 14/16, -24.0 | 183/183 | 72/72 | 56/56 |
 | hold_rise/D/rden_open | 6 x 6 | met after 2 passes, 6 points added | 12/16, +18.3 | 85/85 | 36/36 | 25/25 |
 | hold_fall/D/rden_open | 5 x 6 | met after 2 passes, 5 points added | 13/16, +14.8 | 69/69 | 30/30 | 20/20 |
 | setup_rise/D/pgmen_open | 6 x 6 | met after 2 passes, 6 points added | 8/16, -17.0 | 85/85 | 36/36 | 25/25 |
