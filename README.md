@@ -230,10 +230,10 @@ runs with `RUN=sample`, so CI neither builds nor reads another corner. hot_low_s
 the specification's own commands and the slowest one. `make sdf` writes the SDF on it in both runs.
 
 The setup and hold tables of the strobe cell and of the pulse latch are left out of the sample
-because of their cost. At hot_low_supply the strobe cell's characterisation alone took 4862 CPU-s
-(734 entries, 11753 transient runs), which would put CI on two cores well past an hour. The pulse
-latch's tables need about 2,500 transient runs at its 2.5 ps step cap, about 1 CPU-s each, before
-the gate. `odcw char` and `odcw verify` take `--leave-out setup --leave-out hold` for those two cells
+because of their cost. At hot_low_supply the strobe cell's characterisation alone took 5322 CPU-s
+in the cold full build of 2026-12-21 (741 entries, 12873 transient runs), which would put CI on two
+cores well past an hour. The pulse latch's took 3003 transient runs and 2868 CPU-s at its 2.5 ps step
+cap, before the gate. `odcw char` and `odcw verify` take `--leave-out setup --leave-out hold` for those two cells
 in the sample, and the full build characterises, verifies and signs off these tables at every corner.
 
 After a full build that ends `SIGNOFF PASS`, you run `make samples`. It copies the merged libraries
@@ -259,47 +259,28 @@ points.
 
 ### Run times
 
-The full build, `rm -rf build && make all` under `/usr/bin/time` on 2026-12-20 (commit 115d4f1, 8
-cores, a cold cache), took 20 min 39 s and ended `SIGNOFF PASS odcw`. Its char and verify targets
-ran from the first start to the last end in 968 s with 6221 CPU-s, 6.42 busy workers on average
-(`make bench`). signoff/odcw.toml took about 4 min after them, 219 s of it in the faults check. The
-target of 20 minutes is missed by 39 s, and the miss stands in signoff/pending
-(flow:full-build/8-cores). odcw_dfsr_1 at hot_low_supply bounds the build: it took 967 s for
-1564 CPU-s, 1.62 busy workers, because its 108 rounds of search run one after another and most of
-them hold one or two decks. The strobe cell's targets ended after 5 to 12 minutes.
+The full build, `rm -rf build && make all JOBS=8` under `/usr/bin/time` on 2026-12-21 (the sources of
+commit 53c1ac5, 8 cores), took 1 h 36 min 29 s and ended `SIGNOFF PASS odcw`. Its cache started with
+the first decks of an earlier run of the same sources, stopped after a few minutes, and 1936 of its
+85698 constraint runs came from it, so the build was cold but for about 2% of its runs. Its char and
+verify targets ran from the first start to the last end in 5312 s with 38355 CPU-s, 7.22 busy workers
+on average (`make bench`). The timed paths, lint, SDF and signoff/odcw.toml took about 8 min after
+them, 415 s of it in signoff's faults check. The target of 20 minutes is missed by far, and the miss
+stands in signoff/pending (flow:full-build/8-cores). The strobe cell's setup and hold tables and the
+pulse latch at its 2.5 ps step cap hold most of the CPU, and the strobe cell at cold_high_supply ended
+last:
 
 | cell | corner | CPU-s (char, delays, verify) | wall s | busy workers |
 |---|---|---|---|---|
-| odcw_dfsr_1 | hot_low_supply | 1563.8 | 967.3 | 1.62 |
-| odcw_dfsr_1 | tt_025C_1v80 | 1392.3 | 723.3 | 1.92 |
-| odcw_dfsr_1 | cold_high_supply | 1430.0 | 828.9 | 1.73 |
-| odcw_strbcap_1 | hot_low_supply | 691.1 | 701.0 | 0.99 |
-| odcw_strbcap_1 | tt_025C_1v80 | 624.4 | 589.1 | 1.06 |
-| odcw_strbcap_1 | cold_high_supply | 519.6 | 321.3 | 1.62 |
-
-The strobe cell's targets at hot_low_supply and tt_025C_1v80 kept about one worker busy (0.99 and
-1.06). Most of their time is one batch of 38 delay decks, and a batch takes only the slots that are
-free when it starts, which the flip-flop's targets held then. An earlier form of the Makefile gave each target a fixed share of the cores for
-its whole run (2, 2, 1, 1, 1 and 1 workers on 8 cores). It left three cores idle once the strobe
-cell's targets ended, and it was stopped after 16 minutes with odcw_dfsr_1 still running at two
-corners.
-
-The strobe cell's setup and hold tables were added after that run, and the full build was not timed
-again from a cold cache. Their characterisation on 2026-12-20 took 4862 CPU-s at hot_low_supply (21
-min 37 s on 6 workers), and 5396 and 3865 CPU-s at tt_025C_1v80 and cold_high_supply, which ran side
-by side under `make -j7` in 30 min 52 s. The unseen-point gate of the cell took 1270 CPU-s at
-hot_low_supply (11 min 56 s on 2 workers). With the run above, a cold full build now holds more than
-21,600 CPU-s before the gates of the other two corners are counted, more than three times as much,
-and the 20-minute target stands further off
-(flow:full-build/8-cores in signoff/pending).
-
-The pulse latch was added after that. Its last `odcw char` runs on 2026-12-21, at the cell's 2.5 ps
-step cap and side by side on 8 cores, simulated 1458, 2477 and 1778 transient runs in 1488, 2395 and
-1690 CPU-s at hot_low_supply, tt_025C_1v80 and cold_high_supply, and took the rest of their runs
-(1088, 990 and 929) from the cache of the runs that had stopped on "Timestep too small" before the
-retries shrank the cap. Its delay and capacitance decks took 102 runs and about 144 CPU-s a corner.
-The CPU of its unseen-point gate was not kept, as the `make all` that wrote its reports found every
-run in the cache.
+| odcw_dfsr_1 | hot_low_supply | 1939.2 | 2001.8 | 0.97 |
+| odcw_dfsr_1 | tt_025C_1v80 | 1639.1 | 1692.8 | 0.97 |
+| odcw_dfsr_1 | cold_high_supply | 2019.8 | 2038.9 | 0.99 |
+| odcw_strbcap_1 | hot_low_supply | 7250.3 | 5129.8 | 1.41 |
+| odcw_strbcap_1 | tt_025C_1v80 | 7570.3 | 4787.8 | 1.58 |
+| odcw_strbcap_1 | cold_high_supply | 5472.8 | 5310.0 | 1.03 |
+| odcw_plat_1 | hot_low_supply | 3859.9 | 3904.5 | 0.99 |
+| odcw_plat_1 | tt_025C_1v80 | 4767.0 | 4631.9 | 1.03 |
+| odcw_plat_1 | cold_high_supply | 3836.7 | 3786.4 | 1.01 |
 
 CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 4e10ef8 on
 2026-12-21 (2 cores, a cold cache), with the pulse latch and with the setup and hold tables of the
@@ -501,10 +482,10 @@ The strobe cell reads its outputs and its storage node 3 ns after the last event
 Recovery, removal, setup and hold bound the delay that a timed path sees downstream, so a value in
 the library is never a release or data time at which CLK->Q is pushed out without limit. Each table
 entry first has a reference: the same point with its event two bracket widths (3 ns) away from the
-edge, where the event cannot disturb the capture. Its Q crossings give d_ref, CLK->Q from the 50%
-edge, and the time Q takes to reach 10% of its rail. The reference runs at the entry's CLK transition
-and the arc's first constrained transition, and the entries of one CLK transition share it. Against
-this reference:
+edge, where the event does not race the capture. Its Q crossings give d_ref, CLK->Q from the 50%
+edge, and the time Q takes to reach 10% of its rail. The reference runs at the entry's own CLK and
+constrained transitions, because CLK->Q still moves a few ps with the transition of a release or D
+edge 3 ns away. Against this reference:
 
 | class | a point passes when |
 |---|---|
@@ -515,7 +496,7 @@ this reference:
 A latch is transparent before its closing edge, so Q follows D there and the close itself moves no
 output. Its points start from the operating point with the latch open and D at the old level, which
 needs no write and no settling time. d_ref is D->Q, measured from the 50% D edge with the close two
-bracket widths later, at the table's first related transition and each D transition.
+bracket widths later, at the entry's own closing and D transitions.
 
 | class (latch) | a point passes when |
 |---|---|
@@ -573,7 +554,7 @@ The limits of the search are set in cellset.yaml for each cell:
 | `max_rounds` | 24 | rounds of one search, bracket rounds included |
 | `refine.passes` | 4 | times a table's index may gain points before the table is a miss |
 | `refine.bracket_ps` | 32 | bracket of a new point, about its guess or beyond a window that failed (ps) |
-| `run_limit` | 7000 | transient runs of a cell-corner, references, refinement, verification and retries included |
+| `run_limit` | 7000 (odcw_dfsr_1 8500, odcw_strbcap_1 23000) | transient runs of a cell-corner, references, refinement, verification and retries included |
 | `settle_ns` | 2 | settle window after the last event (ns) |
 | `load_pf` | 0.002 | load on every output (pF) |
 
@@ -988,15 +969,10 @@ table a library lacks is not timed there, and the report says so.
 
 ## Figures
 
-Run: `rm -rf build && make all JOBS=8` on 2026-12-20, 8 cores, ngspice 45, cold cache, at the three
-corners, on the netlists with junctions and wiring (cells/odcw_dfsr_1.spice, cells/odcw_strbcap_1.spice),
-then `make bench`. It took 33 min 57 s of wall time. Its sign-off failed only on the rebuilt check,
-because lib/ still held the samples of an earlier build of the strobe cell; `make samples` and `make
-signoff` then ended `SIGNOFF PASS odcw`. Values in ps at the smallest index transitions (10 ps). The
-full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
-lib/odcw__cold_high_supply.lib, the committed samples of that run. The tables of odcw_dfsr_1 are the
-same as in the run before, as none of its decks changed. The cold `make all` of commit 115d4f1 (Run
-times) wrote the same three libraries byte for byte, and its unseen-point gate met the same counts.
+Run: the cold `make all` of 2026-12-21 (Run times), 8 cores, ngspice 45, at the three corners, on
+the netlists with junctions and wiring, then `make bench` and `make samples`. Values in ps at the
+smallest index transitions (10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib,
+lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the committed samples of that run.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
@@ -1016,9 +992,9 @@ times) wrote the same three libraries byte for byte, and its unseen-point gate m
 Widths at 0.5 and 1.5 ns slew are edge-limited (833.3 and 2500 ps), except RESET_B at 0.5 ns at
 tt_025C_1v80 (869.3 ps) and hot_low_supply (1207.1 ps). The pin-level min_pulse_width groups hold the
 largest entry that is not edge-limited (RESET_B at hot_low_supply: 1527.9 ps at 912.3 ps slew). The
-hold table of a rising D at cold_high_supply is left out of the library: at 0.5 ns CLK and 1.0 ns D
-transition its refinement found 80.3 ps passing and 91.3 ps failing, so the limit is not one crossing
-there (grid:odcw_dfsr_1:cold_high_supply/hold_rise/D in signoff/pending).
+hold table of a rising D at cold_high_supply is left out of the library: after two passes, at 0.875 ns
+CLK and 0.3775 ns D transition, its refinement found 25.3 ps passing and 36.3 ps failing, so the limit
+is not one crossing there (grid:odcw_dfsr_1:cold_high_supply/hold_rise/D in signoff/pending).
 
 With Q bounded to a 10% push-out and a 10% glitch, recovery + removal is the window in which a release
 disturbs the flip-flop, and it is open at every point that both tables hold, as is setup + hold of
@@ -1027,10 +1003,10 @@ window in ps, with the count of shared points:
 
 | window | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
-| RESET_B recovery + removal | 13.2 to 470.5 (24) | 32.6 to 613.5 (42) | 7.5 to 336.6 (24) |
-| SET_B recovery + removal | 27.7 to 73.3 (30) | 40.7 to 110.4 (25) | 18.8 to 35.5 (36) |
-| D setup + hold, D rise | 109.1 to 347.5 (25) | 191.4 to 462.4 (30) | n/a (hold left out) |
-| D setup + hold, D fall | 147.3 to 321.0 (25) | 212.3 to 416.7 (25) | 95.9 to 246.9 (30) |
+| RESET_B recovery + removal | 13.2 to 488.6 (24) | 32.6 to 637.8 (42) | 7.5 to 350.5 (24) |
+| SET_B recovery + removal | 27.7 to 76.6 (30) | 40.7 to 115.2 (25) | 18.8 to 36.4 (36) |
+| D setup + hold, D rise | 109.1 to 347.9 (25) | 191.4 to 465.9 (30) | n/a (hold left out) |
+| D setup + hold, D fall | 147.3 to 322.2 (25) | 212.3 to 418.3 (25) | 95.9 to 247.6 (30) |
 
 The RESET_B window is widest at a slow CLK and a fast RESET_B, where the reset release pushes out
 CLK->Q over a long stretch of the clock ramp.
@@ -1139,15 +1115,16 @@ The mode pins, from their hold_rising fall_constraint and setup_falling rise_con
 | PGMEN setup before STROBE fall (PGMEN rises) | 4024.0 | 8162.2 | 2137.5 |
 
 Each mode pin needs about the STROBE high width of its mode (179.0 and 4022.5 ps at tt_025C_1v80),
-as the short enable it makes must write the storage node. Every table met the bound between its
-points, after two to four passes of the refinement. The setup of a falling D against STROBE in read
-mode is left out of the tt_025C_1v80 library, because one point of its unseen-point gate missed
-(F61 in doc/design_review.rst), and it stands in signoff/pending:
+as the short enable it makes must write the storage node. The cold `make all` of 2026-12-21 (Run
+times) wrote the same values. In it every table met the bound between its points, after one to three
+passes of the refinement. The setup of a falling D against STROBE in read mode is left out of the
+tt_025C_1v80 library, because one point of its unseen-point gate missed (F61 in
+doc/design_review.rst), and it stands in signoff/pending:
 
 | corner | tables met | entries | index sizes |
 |---|---|---|---|
-| tt_025C_1v80 | 20 of 20 | 858 | 30 to 81 |
-| hot_low_supply | 20 of 20 | 713 | 20 to 63 |
+| tt_025C_1v80 | 20 of 20 | 849 | 30 to 72 |
+| hot_low_supply | 20 of 20 | 720 | 20 to 70 |
 | cold_high_supply | 20 of 20 | 604 | 20 to 42 |
 
 tests/test_latch_setup_second.py bisects the setup of a rising D against each closing edge in its own
@@ -1200,9 +1177,9 @@ libraries (F64), and the hold table of a falling D at tt_025C_1v80 missed 2 of i
 left out too (F67), so the tt_025C_1v80 library holds no hold table of the cell. The entries above are
 the records'.
 
-The unseen-point gate (`make all` of 2026-12-21, reports/verify-<corner>-odcw_plat_1.md) met 321 of
-321 points at hot_low_supply and 324 of 324 at cold_high_supply. At tt_025C_1v80 it met 313 of 315:
-both misses lie in the hold table of a falling D, at 1.375 ns D transition, which is left out.
+The unseen-point gate (the cold `make all` of 2026-12-21, reports/verify-<corner>-odcw_plat_1.md) met
+321 of 321 points at hot_low_supply and 324 of 324 at cold_high_supply. At tt_025C_1v80 it met 313 of
+315: both misses lie in the hold table of a falling D, at 1.375 ns D transition, which is left out.
 
 CLK->Q at the written width, from the same run's verify reports. Each row is the slower point of
 its table at the first slew (10 ps), writing 0 or writing 1 for a CLK width and CLK low or high for
@@ -1333,8 +1310,8 @@ cell-corner with the rest.
 Each cell holds the index length after the refinement, then the checks on the cellset.yaml grid (the
 first pass) that were off by more than the window, of all checks, and the worst of them in ps. The
 checks are the interval midpoints, the cell centres of the 2-D tables and the kinks of the width
-tables. Every table but one met the bound, after one or two passes (widths) or two or three (the 2-D
-tables).
+tables, from the cold `make all` of 2026-12-21. Every table but one met the bound, after one or two
+passes (widths) or two or three (the 2-D tables).
 
 | table of odcw_dfsr_1 | cellset grid | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|---|
@@ -1342,42 +1319,40 @@ tables).
 | CLK low width | 4 | 7; 2/4, -47.2 | 9; 2/4, -96.1 | 9; 3/4, -9.8 |
 | SET_B low width | 4 | 9; 3/4, -46.1 | 9; 3/4, -83.7 | 9; 3/4, -19.1 |
 | RESET_B low width | 4 | 6; 2/4, -34.6 | 7; 2/4, -212.3 | 8; 2/4, -96.0 |
-| RESET_B recovery | 3 x 3 | 8 x 6; 13/16, -36.9 | 9 x 7; 16/16, -31.3 | 7 x 7; 13/16, -37.1 |
+| RESET_B recovery | 3 x 3 | 8 x 6; 13/16, -36.9 | 9 x 7; 16/16, -30.7 | 7 x 7; 13/16, -37.4 |
 | RESET_B removal | 3 x 3 | 6 x 4; 10/16, +20.0 | 7 x 7; 14/16, +22.0 | 6 x 4; 9/16, +21.0 |
-| SET_B recovery | 3 x 3 | 7 x 6; 15/16, -21.2 | 6 x 5; 14/16, -18.9 | 6 x 6; 12/16, -22.6 |
+| SET_B recovery | 3 x 3 | 7 x 6; 15/16, -21.1 | 6 x 5; 14/16, -18.9 | 6 x 6; 12/16, -22.4 |
 | SET_B removal | 3 x 3 | 5 x 6; 13/16, +18.0 | 5 x 6; 14/16, +17.0 | 6 x 6; 12/16, +18.8 |
-| D setup, D rise | 3 x 3 | 6 x 5; 14/16, -21.1 | 6 x 5; 14/16, -20.5 | 6 x 6; 12/16, -19.9 |
-| D setup, D fall | 3 x 3 | 6 x 5; 14/16, -26.6 | 7 x 5; 12/16, -19.5 | 7 x 5; 14/16, -28.0 |
-| D hold, D rise | 3 x 3 | 5 x 6; 14/16, +18.2 | 7 x 6; 14/16, +21.2 | 3 x 3, missed in its first pass |
-| D hold, D fall | 3 x 3 | 5 x 6; 11/16, +16.7 | 5 x 6; 12/16, -16.5 | 6 x 6; 11/16, +18.6 |
+| D setup, D rise | 3 x 3 | 6 x 5; 14/16, -21.1 | 6 x 5; 14/16, -19.8 | 7 x 6; 12/16, -19.9 |
+| D setup, D fall | 3 x 3 | 6 x 5; 14/16, -26.7 | 7 x 5; 12/16, -19.5 | 7 x 5; 14/16, -28.1 |
+| D hold, D rise | 3 x 3 | 5 x 6; 14/16, +18.2 | 7 x 6; 14/16, +21.0 | 9 x 9; 11/16, +26.3, missed after 2 passes |
+| D hold, D fall | 3 x 3 | 5 x 6; 11/16, +16.7 | 5 x 6; 12/16, -16.7 | 6 x 6; 11/16, +18.6 |
 
 On the width tables the large errors lie in the interval that holds the kink, where the cell's own
 width meets slew/0.6, and the interpolation there is too wide (pessimistic). On the 2-D tables the
 error is largest in the first interval of the CLK slew (10 to 500 ps), where the limit bends most.
 
-Unseen-point gate, same run (`odcw verify --corner C --cell X --report reports/verify-C-X.md`, one
-make target a cell-corner): 523 of 523
-points met at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at hot_low_supply (342 and
-276) and 515 of 515 at cold_high_supply (284 and 231; the table left out is not gated) for odcw_dfsr_1,
-and 58 of 58 (22 and 36), 55 of 55 (21 and 34) and 64 of 64 (24 and 40) for odcw_strbcap_1, whose
-written libraries equal their records. The reports list each table and its refinement, and every miss
-in full. With its setup and hold tables, the gate of odcw_strbcap_1 met 1263 of 1263 points at
-hot_low_supply (734 grid entries, 529 between them) and 1073 of 1073 at cold_high_supply (628 and
-445). At tt_025C_1v80 it met 1532 of 1533. The one miss (F61) leaves its table out of that corner's
-library, and the 1420 points of the tables written all met.
+Unseen-point gate of the cold `make all` of 2026-12-21 (Run times), `odcw verify --corner C --cell X
+--report reports/verify-C-X.md`, one make target a cell-corner: for odcw_dfsr_1 523 of 523 points met
+at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at hot_low_supply (342 and 276) and
+526 of 526 at cold_high_supply (290 and 236; the table left out is not gated). The gate of
+odcw_strbcap_1 met 1276 of 1276 points at hot_low_supply (741 grid entries, 535 between them) and 1073
+of 1073 at cold_high_supply (628 and 445). At tt_025C_1v80 it met 1515 of 1516. The one miss (F61)
+leaves its table out of that corner's library, and the 1403 points of the tables written all met.
+Every written library equals its record. The reports list each table and its refinement, and every
+miss in full.
 
 The same gate with ngspice's step capped at 3 ps, `odcw verify --corner tt_025C_1v80 -j 8 --max-step 3p
 --report reports/verify-step-tt_025C_1v80.md` on the libraries of odcw_dfsr_1, met 523 of 523 points,
 so no written value rests on the 10 ps step. It has not been run on the strobe cell, whose one gate
 miss at tt_025C_1v80 does rest on the 10 ps step (F61).
 
-One second-route test misses. tests/test_built_figures.py runs its own deck at an off-grid point of
-the last interval of each RESET_B recovery table, and at hot_low_supply (CLK 1.325 ns, RESET_B
-1.35 ns) V + 6 ps fails in it. Its deck takes d_ref at the point's own RESET_B transition (961.1 ps),
-where the library takes it at 0.01 ns (965.1 ps), and the 4.5 ps earlier deadline moves the limit by
-more than 6 ps there. A run of odcw's own probes (char.evaluate_probes) at that point failed at V - 6 ps and
-passed at V and V + 6 ps. The test stays in as a listed miss (case:built-figures/recovery-between-entries-hot in signoff/pending,
-doc/design_review.rst F44).
+A second route checks the recovery tables between their entries. tests/test_built_figures.py runs
+its own deck, with d_ref taken at the point's own transitions, at an off-grid point of the last
+interval of each RESET_B recovery table (at hot_low_supply CLK 1.325 ns, RESET_B 1.35 ns and V
+-361.6 ps), and tests/test_reference_per_entry.py at CLK 0.242 ns and RESET_B 1.375 ns of the
+committed tt_025C_1v80 library (V 31.0 ps, where a bisection in the same deck puts the limit at
+29.5 ps). Each takes D at V + 6 ps and misses it at V - 6 ps.
 
 ### The random draw
 
@@ -1409,46 +1384,40 @@ count holds 32 points of the strobe cell's four width tables.
 
 ### Cost
 
-Bench, same run (`make bench`, char and verify together; the delay decks are in the Delays section).
-A check run belongs to a refinement point that stayed a check, and a gate run to `odcw verify`.
-Simulated ns is the transient time of every run, cached runs included:
+Bench of the cold `make all` of 2026-12-21 (Run times), `make bench`, char and verify together (the
+delay decks are in the Delays section). A reference run measures the d_ref of one entry, check or
+gate point, a check run belongs to a refinement point that stayed a check, and a gate run to `odcw
+verify`. Simulated ns is the transient time of every run, cached runs included:
 
 | cell | corner | entries | transient runs | runs an entry | simulated ns | references | check runs | gate runs | CPU-s | CPU-s an entry |
 |---|---|---|---|---|---|---|---|---|---|---|
-| odcw_dfsr_1 | tt_025C_1v80 | 293 | 5103 | 17.4 | 21846 | 68 | 1444 | 1195 | 948.5 | 3.24 |
-| odcw_dfsr_1 | hot_low_supply | 342 | 6004 | 17.6 | 26290 | 74 | 1729 | 1413 | 1166.5 | 3.41 |
-| odcw_dfsr_1 | cold_high_supply | 293 | 5201 | 17.8 | 21756 | 64 | 1561 | 1164 | 927.4 | 3.17 |
-| odcw_strbcap_1 | tt_025C_1v80 | 22 | 462 | 21.0 | 4914 | 0 | 52 | 164 | 150.5 | 6.84 |
-| odcw_strbcap_1 | hot_low_supply | 21 | 472 | 22.5 | 5869 | 0 | 62 | 158 | 196.5 | 9.35 |
-| odcw_strbcap_1 | cold_high_supply | 24 | 492 | 20.5 | 4783 | 0 | 56 | 176 | 162.9 | 6.79 |
+| odcw_dfsr_1 | tt_025C_1v80 | 293 | 6053 | 20.7 | 28457 | 704 | 1448 | 1488 | 1505.5 | 5.14 |
+| odcw_dfsr_1 | hot_low_supply | 342 | 7035 | 20.6 | 33562 | 778 | 1731 | 1736 | 1778.8 | 5.20 |
+| odcw_dfsr_1 | cold_high_supply | 371 | 7647 | 20.6 | 35372 | 960 | 2360 | 1470 | 1867.0 | 5.03 |
+| odcw_strbcap_1 | tt_025C_1v80 | 871 | 19727 | 22.6 | 181491 | 1294 | 4664 | 4331 | 7202.9 | 8.27 |
+| odcw_strbcap_1 | hot_low_supply | 741 | 16840 | 22.7 | 172687 | 1150 | 3970 | 3621 | 6819.4 | 9.20 |
+| odcw_strbcap_1 | cold_high_supply | 628 | 14835 | 23.6 | 127771 | 742 | 3218 | 3125 | 5080.2 | 8.09 |
+| odcw_plat_1 | tt_025C_1v80 | 263 | 5244 | 19.9 | 36274 | 874 | 1522 | 940 | 4663.3 | 17.73 |
+| odcw_plat_1 | hot_low_supply | 180 | 4028 | 22.4 | 28625 | 562 | 1005 | 957 | 3739.7 | 20.78 |
+| odcw_plat_1 | cold_high_supply | 203 | 4289 | 21.1 | 29487 | 650 | 1208 | 966 | 3723.8 | 18.34 |
 
-With its setup and hold tables, `make bench` after the `make all` of 2026-12-20 (every run a cache
-hit, so the counts stand and the CPU seconds are those of the characterisation runs named under Run
-times):
+The search of the entries themselves (runs less references, check runs, gate runs and retries) took
+7.6 to 8.1 runs an entry for odcw_dfsr_1, 10.8 to 12.3 for odcw_strbcap_1 and 7.0 to 8.2 for
+odcw_plat_1. The first entry of each table searches a class bracket of 1.5 ns in about 13 probes (the
+program-mode high width a bracket of 8 ns), and the others start from a neighbour. The pairs about an
+interpolated limit cut the runs of the search at tt_025C_1v80 by 10.5% against bisection alone, on the
+bare netlist (5147 to 4607 runs of `odcw char`, F40). A high-width probe measures no margin, so the
+strobe cell's searches are bisections.
 
-| cell | corner | entries | transient runs | runs an entry | simulated ns | references | check runs | gate runs |
-|---|---|---|---|---|---|---|---|---|
-| odcw_strbcap_1 | tt_025C_1v80 | 880 | 18121 | 20.6 | 147768 | 98 | 4717 | 3812 |
-| odcw_strbcap_1 | hot_low_supply | 734 | 15175 | 20.7 | 142186 | 92 | 3920 | 3108 |
-| odcw_strbcap_1 | cold_high_supply | 628 | 13865 | 22.1 | 105603 | 74 | 3218 | 2824 |
-
-The CPU seconds of this run are about 9% above those of the run before on the same netlist
-(866.8 at tt_025C_1v80), as other work shared the cores. The search of the entries themselves (runs
-less references, check runs, gate runs and retries) took 2386, 2782 and 2401 runs for odcw_dfsr_1,
-8.1, 8.1 and 8.2 an entry, and 246, 252 and 260 for odcw_strbcap_1, 11.2, 12.0 and 10.8 an entry.
-The first entry of each table searches a class bracket of 1.5 ns in about 13 probes (the program-mode
-high width a bracket of 8 ns), and the others start from a neighbour. The pairs about an interpolated
-limit cut the runs of the search at tt_025C_1v80 by 10.5% against bisection alone, on the bare
-netlist (5147 to 4607 runs of `odcw char`, F40). A high-width probe measures no margin, so the strobe cell's
-searches are bisections.
-
-The checks of the refinement and the unseen-point gate take 9.0 to 10.5 runs an entry by themselves,
-so the target of 8 runs and 1.8 CPU-s an entry, verification included, cannot be met while each of
-them stands. It stays in signoff/pending (plan:search/cost-per-entry). A program-mode point of the
-strobe cell spans up to about 20 ns, so its cost is bounded by simulated ns as well as by runs. Each
-cell-corner stays within its limits, 7000 runs and 30000 ns for odcw_dfsr_1 (doc/design_review.rst,
-F38), 20000 runs and 170000 ns for odcw_strbcap_1. 5, 3 and 6 points of the flip-flop's search and 5, 3
-and 5 of its gate needed a retry after "Timestep too small", and none of the latch's.
+The references, the checks of the refinement and the unseen-point gate take 11.3 to 14.0 runs an
+entry by themselves, so the target of 8 runs and 1.8 CPU-s an entry, verification included, cannot
+be met while each of them stands. It stays in signoff/pending (plan:search/cost-per-entry). A
+program-mode point of the strobe cell spans up to about 20 ns, and a program-mode reference, whose
+close stands 32 ns after the D edge, about 36 ns, so its cost is bounded by simulated ns as well as
+by runs. Each cell-corner stays within its limits: 8500 runs and
+40000 ns for odcw_dfsr_1, 23000 runs and 205000 ns for odcw_strbcap_1, and 7000 runs and 40000 ns for
+odcw_plat_1 (doc/design_review.rst, F38 and F68). 18 to 26 points a cell-corner of odcw_dfsr_1, 10 to
+24 of odcw_strbcap_1 and 32 to 47 of odcw_plat_1 needed a retry after "Timestep too small".
 
 Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19 (bare netlist): one
 deck of 1 point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s
@@ -1456,10 +1425,10 @@ after one model load.
 
 ### Sign-off
 
-Sign-off of the full build, `signoff run signoff/odcw.toml` on 2026-12-21 after `make all` with the
-pulse latch and the merged libraries copied to lib/, ended `SIGNOFF PASS odcw` in 10 min 36 s. The
-checks lock (2 of 2), rebuilt (3 of 3), liberty (42 of 42), arcs (553 of 553), logic (30 of 30) and
-faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and the
+Sign-off of the full build, `signoff run signoff/odcw.toml` at the end of the cold `make all` of
+2026-12-21 (Run times), with the merged libraries copied to lib/ before it started, ended `SIGNOFF
+PASS odcw` in about 8 min. The checks lock (2 of 2), rebuilt (3 of 3), liberty (42 of 42), arcs (553
+of 553), logic (30 of 30) and faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and the
 liberty check notes the hold tables that the libraries leave out: a rising D of odcw_dfsr_1 at
 cold_high_supply, and of odcw_plat_1 a rising D at tt_025C_1v80 and cold_high_supply and a falling D
 at tt_025C_1v80. The arcs check simulated every setup and hold group of the strobe cell and the
@@ -1474,7 +1443,7 @@ The planted faults, each a patch on a copy of the project:
 
 | fault | what it plants | caught by |
 |---|---|---|
-| tests/faults/recovery_removal_swap.patch | recovery and removal swapped in the written Liberty | arcs (removal of RESET_B at tt_025C_1v80: the cell still fails at -304.6 ps where the table gives -329.9 ps) |
+| tests/faults/recovery_removal_swap.patch | recovery and removal swapped in the written Liberty | arcs (removal of RESET_B at tt_025C_1v80, CLK 1 ns and RESET_B 132.5 ps: the cell still fails at -304 ps where the table gives -329.2 ps) |
 | tests/faults/sdf_merge.patch | `odcw sdf` writes the bounding pair on every WIDTH line of a pin and edge | `make sdf`, which exits 2 and prints the merge fingerprint |
 | tests/faults/strobe_high_low_swap.patch | the STROBE high and low widths of odcw_strbcap_1 swapped, in the timing groups and so in the pin-level groups | arcs (program-mode high width at tt_025C_1v80: 16.67 ps in the table, the cell still fails at 171.8 ps), and `make verify`, whose written-library check stops with "the written Liberty differs from the record" |
 | tests/faults/sdf_cond_swap.patch | the sdf_cond of the strobe cell's two modes swapped | `make lint`, "differs from its when" |
