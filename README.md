@@ -282,38 +282,23 @@ last:
 | odcw_plat_1 | tt_025C_1v80 | 4767.0 | 4631.9 | 1.03 |
 | odcw_plat_1 | cold_high_supply | 3836.7 | 3786.4 | 1.01 |
 
-CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 4e10ef8 on
-2026-12-21 (2 cores, a cold cache), with the pulse latch and with the setup and hold tables of the
-strobe cell and the pulse latch left out of the sample, passed in 45 min 17 s. `make ci` took 2212 s
-and ended `SIGNOFF OPEN sample` with only the two specify rows open, and `make test` took 493 s (1204
-passed, 1 xfailed). odcw_dfsr_1 at hot_low_supply bounded the flow again, 1883 s of char and verify
-at 1.05 busy workers, while odcw_plat_1 took 446 CPU-s and 456 s beside it. The same flow on the
-commit before, 25cf05f, took 1751 s for `make ci`, and its odcw_dfsr_1 took 1699 CPU-s against 1970
-CPU-s here for the same runs, so the machine ran about 16% slower during this run.
-
-CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 644fb74 on
-2026-12-21 (2 cores, a cold cache), passed in 33 min 19 s, with the strobe cell's setup and hold
-tables left out of the sample. `make ci` took 1642 s and ended `SIGNOFF OPEN sample` with only the two
-specify rows open, its rebuilt check equal to lib/sample/odcw__hot_low_supply.lib, and `make test`
-took 344 s (1051 passed, 1 xfailed). The run before it, described next, had no setup and hold tables
-of the strobe cell.
-
-CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 4266e76 on
-2026-12-20 (2 cores, a cold cache), passed in 27 min 16 s. `make ci` ended `SIGNOFF OPEN sample`
-with only the two specify rows open (see Sign-off), and the tests gave 937 passed and 1 xfailed (the
-listed miss).
+CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 53c1ac5 on
+2026-12-21 (2 cores, a cold cache), passed in 35 min 38 s. `make ci` ended `SIGNOFF OPEN sample`
+with only the two specify rows open (see Sign-off), its rebuilt check equal to
+lib/sample/odcw__hot_low_supply.lib, and the tests gave 1207 passed.
 
 | step | s |
 |---|---|
-| install | 10 |
-| pending list | 0 |
-| lib/SOURCES | 1 |
-| `make ci` (char and verify 1189, then lint, SDF, timed path and signoff/sample.toml) | 1383 |
+| install | 11 |
+| pending list | 1 |
+| lib/SOURCES | 0 |
+| `make ci` (char and verify 1528, then lint, SDF, timed path and signoff/sample.toml) | 1785 |
 | `make bench RUN=sample` | 1 |
-| `make test` | 240 |
+| `make test` | 341 |
 
-Its char and verify took 2190 CPU-s, 1.84 busy workers on average: odcw_dfsr_1 1491.0 CPU-s in
-1188.1 s and odcw_strbcap_1 698.8 CPU-s in 710.1 s.
+Its char and verify took 2844 CPU-s, 1.86 busy workers on average. odcw_dfsr_1 at hot_low_supply
+bounded the flow with 1862 CPU-s, and its 778 references, one for each entry, check and gate point,
+are 11% of its 7035 transient runs.
 
 
 ## Tools the project needs
