@@ -261,8 +261,9 @@ points.
 
 The full build, `rm -rf build && make all JOBS=8` under `/usr/bin/time` on 2026-12-21 (the sources of
 commit 53c1ac5, 8 cores), took 1 h 36 min 29 s and ended `SIGNOFF PASS odcw`. Its cache started with
-the first decks of an earlier run of the same sources, stopped after a few minutes, and 1936 of its
-85698 constraint runs came from it, so the build was cold but for about 2% of its runs. Its char and
+the first decks of a run of commit ffdfe71, stopped after a few minutes, and the 1936 of its 85698
+constraint runs whose decks were the same came from it, so the build was cold but for about 2% of its
+runs. Its char and
 verify targets ran from the first start to the last end in 5312 s with 38355 CPU-s, 7.22 busy workers
 on average (`make bench`). The timed paths, lint, SDF and signoff/odcw.toml took about 8 min after
 them, 415 s of it in signoff's faults check. The target of 20 minutes is missed by far, and the miss
