@@ -93,22 +93,30 @@ def test_recovery_entry_second_route(corner, tmp_path):
     assert takes == {"plus": True, "minus": False}, (v, takes)
 
 
+def recovery_table(path):
+    """The RESET_B recovery_rising rise_constraint table of odcw_dfsr_1 in a written library."""
+    library = read.load(path)
+    pin = read.pin(read.cell(library, "odcw_dfsr_1"), "RESET_B")
+    (group,) = read.timing_groups(pin, library, related_pin="CLK", timing_type="recovery_rising")
+    return group.tables["rise_constraint"].lookup()
+
+
+def recovery_takes_around(conditions, folder, table, clk, reset):
+    """Whether Q takes D at the table's V + 6 ps and V - 6 ps at (clk, reset) ns, d_ref at that point."""
+    v = table.at(clk, reset)
+    print(f"{conditions.name}: CLK {clk:.4f} ns, RESET_B {reset:.4f} ns, V {v * 1000:.1f} ps")
+    return v, _recovery_takes(conditions.process, conditions.vdd, conditions.temp, folder,
+                              {"plus": v + 0.006, "minus": v - 0.006}, clk, reset)
+
+
 @pytest.mark.spice
 @pytest.mark.parametrize("corner", built_corners())
 def test_recovery_between_entries_second_route(corner, tmp_path):
     # the written table read back from the Liberty, interpolated off its grid in both axes, in the
     # last interval of each; a deck written out here must take D at V + 6 ps and miss it at V - 6 ps
-    conditions = built_corner(corner)
-    process, vdd, temp = conditions.process, conditions.vdd, conditions.temp
-    library = read.load(built_file(corner, "odcw_dfsr_1.lib"))
-    pin = read.pin(read.cell(library, "odcw_dfsr_1"), "RESET_B")
-    (group,) = read.timing_groups(pin, library, related_pin="CLK", timing_type="recovery_rising")
-    table = group.tables["rise_constraint"].lookup()
+    table = recovery_table(built_file(corner, "odcw_dfsr_1.lib"))
     (c0, c1), (r0, r1) = table.index_1[-2:], table.index_2[-2:]
-    clk, reset = c0 + 0.3 * (c1 - c0), r0 + 0.7 * (r1 - r0)
-    v = table.at(clk, reset)
-    print(f"{corner}: CLK {clk:.4f} ns, RESET_B {reset:.4f} ns, V {v * 1000:.1f} ps")
-    takes = _recovery_takes(process, vdd, temp, tmp_path, {"plus": v + 0.006, "minus": v - 0.006}, clk, reset)
+    v, takes = recovery_takes_around(built_corner(corner), tmp_path, table, c0 + 0.3 * (c1 - c0), r0 + 0.7 * (r1 - r0))
     assert takes == {"plus": True, "minus": False}, (v, takes)
 
 
