@@ -679,7 +679,8 @@ design, add its rows here.
        signoff's arcs check failed.
      - medium
      - A latch waits 4 ns after the close before its first event (``measure.LATCH_SETTLE``). The
-       same entry then gives 2869.6 ps. The wait is in the Liberty header comment.
+       same entry then gives 2869.6 ps. The wait is in the Liberty header comment. The program
+       mode's writes follow its settling low width instead (F69).
      - Run: ``signoff run signoff/odcw.toml`` (arcs, every delay and transition table of the strobe
        cell at three corners).
    * - F47
@@ -899,7 +900,8 @@ design, add its rows here.
        stands in signoff/pending as a grid row with its measured error. ``odcw verify`` still runs
        its gate and fails once every point of it passes, so the row and the entry go together. A
        finer step for the latch's read-mode points, which would cost about three times the CPU of
-       those points, was not run.
+       those points, was not run. Since the 10 ns end-state read (F70) every gate point passes, and
+       the table is written again.
      - ``tests/test_verify_between.py::test_left_out_table_needs_its_pending_row``,
        ``::test_left_out_table_that_passes_every_gate_point_goes_back``,
        ``::test_left_out_table_is_not_written``, ``::test_garbled_left_out_fails``; run: ``make all``
@@ -1021,3 +1023,14 @@ design, add its rows here.
      - d_ref at each entry's own transitions. The run limits of odcw_dfsr_1 and odcw_strbcap_1 are
        raised for the added references.
      - ``tests/test_reference_per_entry.py``
+   * - F69
+     - odcw_strbcap_1, tt_025C_1v80: a program STROBE pulse 0.614 ns after a close needs 4040.6 ps,
+       4022.5 ps written.
+     - high
+     - Keeper inner nodes rest at rails. Program writes follow a low width that lets x settle.
+     - ``tests/test_strobe_after_close.py``
+   * - F70
+     - odcw_strbcap_1 at hot_low_supply: a 3 ns end-state read set program widths 227 ps long.
+     - high
+     - End states read 10 ns after the last event. Run limits raised for the longer runs.
+     - ``tests/test_strobe_read_time.py``

@@ -10,7 +10,8 @@ from odcw import config, kit, spice
 from odcw.liberty import read
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = config.load_cells(ROOT / "cellset.yaml")["odcw_dfsr_1"]
+CELLS = config.load_cells(ROOT / "cellset.yaml")
+CELL = CELLS["odcw_dfsr_1"]
 ARCS = {arc.name: arc for arc in CELL.arcs}
 
 
@@ -286,15 +287,18 @@ def test_strobe_delays_differ_by_mode(corner):
             assert program > 1.05 * read_mode
 
 
-def _program_width_deck(process, vdd, temp, width_ns, level):
+def _program_width_deck(process, vdd, temp, width_ns, level, low_ns):
     """One STROBE high pulse of `width_ns` in program mode, writing `level` over the other one, as
     the characterisation's points do: the operating point stores !level through the open program
-    path, STROBE falls at 0.2 ns, D moves at 0.4 ns, and STROBE rises at 4.2 ns with a 10 ps slew."""
+    path, STROBE falls at 0.2 ns and rises `low_ns` (the written low width) later with a 10 ps slew,
+    D reaches `level` 7 ps before that rise's ramp starts, and the end state is read 10 ns after the
+    close."""
     ramp = 0.01 / 0.6
-    t_rise = 4.2 + ramp / 2
+    t_rise = 0.2 + low_ns
     t_fall = t_rise + width_ns
+    t_data = t_rise - ramp - 0.007
     d0, d1 = (1 - level) * vdd, level * vdd
-    end = t_fall + ramp / 2 + 3.0
+    end = t_fall + ramp / 2 + CELLS["odcw_strbcap_1"].settle_ns
     return "\n".join([
         "* second route: one program-mode STROBE width point of odcw_strbcap_1, written out in the test",
         kit.model_header(process),
@@ -303,7 +307,7 @@ def _program_width_deck(process, vdd, temp, width_ns, level):
         f"VP vp 0 {vdd}", "VG vg 0 0", "VR rden 0 0", f"VM pgmen 0 {vdd}",
         f"VS strobe 0 PWL(0 {vdd} {0.2 - ramp / 2:.6f}n {vdd} {0.2 + ramp / 2:.6f}n 0 {t_rise - ramp / 2:.6f}n 0 "
         f"{t_rise + ramp / 2:.6f}n {vdd} {t_fall - ramp / 2:.6f}n {vdd} {t_fall + ramp / 2:.6f}n 0)",
-        f"VD d 0 PWL(0 {d0} {0.4 - ramp / 2:.6f}n {d0} {0.4 + ramp / 2:.6f}n {d1})",
+        f"VD d 0 PWL(0 {d0} {t_data - ramp / 2:.6f}n {d0} {t_data + ramp / 2:.6f}n {d1})",
         "X1 strobe d rden pgmen vg vg vp vp q qn odcw_strbcap_1",
         "CQ q 0 2f", "CQN qn 0 2f",
         ".control", f"tran 10p {end + 0.05:.6f}n",
@@ -323,10 +327,11 @@ def test_program_width_one_point_deck(corner, tmp_path):
     library, cell = strobe_library(corner)
     pin = read.pin(cell, "STROBE")
     group = next(g for g in read.timing_groups(pin, library, timing_type="min_pulse_width") if g.sdf_cond == "strobe_pgm")
-    width = group.tables["rise_constraint"].values[0]
+    width, low_width = group.tables["rise_constraint"].values[0], group.tables["fall_constraint"].values[0]
 
     def writes(scale, level):
-        got = spice.run(_program_width_deck(process, vdd, temp, width * scale, level), tmp_path / f"{scale}-{level}")[0]
+        deck = _program_width_deck(process, vdd, temp, width * scale, level, low_width)
+        got = spice.run(deck, tmp_path / f"{scale}-{level}")[0]
         high, low = 0.9 * vdd, 0.1 * vdd
         ok = (got["qend"] > high and got["qnend"] < low and got["xend"] < low) if level else \
              (got["qend"] < low and got["qnend"] > high and got["xend"] > high)
@@ -335,3 +340,65 @@ def test_program_width_one_point_deck(corner, tmp_path):
 
     assert writes(1.02, 0) and writes(1.02, 1)
     assert not (writes(0.98, 0) and writes(0.98, 1))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner", built_corners())
+def test_program_low_width_second_route(corner, tmp_path):
+    """The program-mode STROBE low width at 10 ps: after STROBE closes the latch over each level,
+    the last time x leaves its 10% band about the rail, measured in a deck written out here."""
+    conditions = built_corner(corner)
+    vdd = conditions.vdd
+    library, cell = strobe_library(corner)
+    pin = read.pin(cell, "STROBE")
+    group = next(g for g in read.timing_groups(pin, library, timing_type="min_pulse_width") if g.sdf_cond == "strobe_pgm")
+    written = group.tables["fall_constraint"].lookup().at(0.01)
+
+    # store Q = 0 (x0 at vdd) and Q = 1 (x1 at 0) through the open program path, then close
+    ramp = 0.01 / 0.6
+    t_close, stop = 0.5, 12.5
+    bands = {0: (0.9 * vdd, 1.1 * vdd), 1: (-0.1 * vdd, 0.1 * vdd)}
+    lines = [
+        "* second route: program-mode STROBE low width of odcw_strbcap_1, written out in the test",
+        kit.model_header(conditions.process),
+        f'.include "{ROOT / "cells" / "odcw_strbcap_1.spice"}"',
+        ".option seed=1", f".temp {conditions.temp}",
+        f"VP vp 0 {vdd}", "VG vg 0 0", "VR rden 0 0", f"VM pgmen 0 {vdd}",
+        "VD0 d0 0 0", f"VD1 d1 0 {vdd}",
+        f"VS strobe 0 PWL(0 {vdd} {t_close - ramp / 2:.6f}n {vdd} {t_close + ramp / 2:.6f}n 0)",
+        "X0 strobe d0 rden pgmen vg vg vp vp q0 qn0 odcw_strbcap_1",
+        "X1 strobe d1 rden pgmen vg vg vp vp q1 qn1 odcw_strbcap_1",
+        "CQ0 q0 0 2f", "CQN0 qn0 0 2f", "CQ1 q1 0 2f", "CQN1 qn1 0 2f",
+        ".control", f"tran 10p {stop}n"]
+
+    # find the last exit of each x from its band, 0 where x never leaves it
+    for level, (lower, upper) in bands.items():
+        x = f"v(x{level}.x)"
+        lines += [
+            f"let last{level} = 0",
+            f"meas tran low{level} min {x} from={t_close}n to={stop}n",
+            f"meas tran high{level} max {x} from={t_close}n to={stop}n",
+            f"meas tran end{level} find {x} at={stop}n",
+            f"if low{level} lt {lower:.6f}",
+            f"  meas tran below{level} when {x}={lower:.6f} rise=last",
+            f"  let last{level} = below{level}",
+            "end",
+            f"if high{level} gt {upper:.6f}",
+            f"  meas tran above{level} when {x}={upper:.6f} fall=last",
+            f"  if above{level} gt last{level}",
+            f"    let last{level} = above{level}",
+            "  end",
+            "end",
+            *(f'echo "ODCW 0 {name}{level} $&{name}{level}"' for name in ("low", "high", "end", "last"))]
+    lines += ['echo "ODCW END"', ".endc", ".end"]
+    got = spice.run("\n".join(lines), tmp_path)[0]
+
+    # take the later exit, from STROBE's 50% fall, floored at the ramp
+    for level, (lower, upper) in bands.items():
+        print(f"{corner}: x{level} from {got[f'low{level}']:.3f} V to {got[f'high{level}']:.3f} V, "
+              f"last exit {got[f'last{level}'] * 1e9:.4f} ns")
+        assert lower <= got[f"end{level}"] <= upper, (level, got[f"end{level}"])
+    measured = max(ramp, *(got[f"last{level}"] * 1e9 - t_close for level in bands))
+    bound = CELLS["odcw_strbcap_1"].resolution_ps["pulse"] + 5
+    print(f"{corner}: program low width at 10 ps: library {written * 1000:.1f} ps, deck {measured * 1000:.1f} ps")
+    assert abs(measured - written) * 1000 <= bound

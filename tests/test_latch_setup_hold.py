@@ -24,6 +24,12 @@ CLOSING = {"strobe_rd": "STROBE", "strobe_pgm": "STROBE", "rden_open": "RDEN", "
 MODES = {"RDEN": "pgmen_low", "PGMEN": "rden_low"}
 OFFSETS = (0.3 * NS, -0.2 * NS)
 REFS = {"write 0": {"half": 0.25 * NS, "rail": 0.4 * NS}, "write 1": {"half": 0.2 * NS, "rail": 0.3 * NS}}
+AFTER = {"after close": {"low": 0.6 * NS}}
+
+
+def after(arc) -> dict | None:
+    """The low width of an `after_low` arc's points."""
+    return AFTER if arc.after_low else None
 D_SETUP = {"class": "setup", "pin": "D", "related": "STROBE", "edge": "fall", "sense": "rise",
            "when": "RDEN&!PGMEN", "sdf_cond": "strobe_rd", "slews": [0.01, 0.5], "constrained_slews": [0.01, 0.5]}
 PULSE = {"class": "enable_pulse", "pin": "STROBE", "sense": "high", "when": "RDEN&!PGMEN", "sdf_cond": "strobe_rd",
@@ -251,7 +257,7 @@ def check_mode_point(p: measure.Point, arc, level: int, t: float) -> None:
 @pytest.mark.parametrize("pin", MODES)
 def test_mode_pin_edge_is_t_from_strobe(pin, t, kind, builder, opens_first):
     arc = ARCS[f"{kind}/{pin}/{MODES[pin]}"]
-    points = builder(LATCH, arc, 0.1 * NS, 0.5 * NS, t)
+    points = builder(LATCH, arc, 0.1 * NS, 0.5 * NS, t, after(arc))
     assert [p.label for p in points] == ["write 0", "write 1"]
     for level, p in enumerate(points):
         mode, strobe = p.waves[pin].edges[-1], p.waves["STROBE"].edges[-1]
@@ -276,12 +282,12 @@ def test_mode_when_that_keeps_the_latch_open_fails(builder, name, when):
 @pytest.mark.parametrize("name, builder", [
     ("setup_fall/D/rden_open", lambda arc, index, t: measure.latch_setup(LATCH, arc, *index, t, REFS)),
     ("hold_rise/D/pgmen_open", lambda arc, index, t: measure.latch_hold(LATCH, arc, *index, t)),
-    ("setup_rise/PGMEN/rden_low", lambda arc, index, t: measure.mode_setup(LATCH, arc, *index, t)),
+    ("setup_rise/PGMEN/rden_low", lambda arc, index, t: measure.mode_setup(LATCH, arc, *index, t, AFTER)),
     ("hold_fall/RDEN/pgmen_low", lambda arc, index, t: measure.mode_hold(LATCH, arc, *index, t)),
 ])
 def test_points_for_picks_the_latch_builder(name, builder):
     arc, index = ARCS[name], (0.01 * NS, 0.5 * NS)
-    assert measure.points_for(LATCH, arc, index, 0.2 * NS, REFS) == builder(arc, index, 0.2 * NS)
+    assert measure.points_for(LATCH, arc, index, 0.2 * NS, {**REFS, **AFTER}) == builder(arc, index, 0.2 * NS)
 
 
 @pytest.mark.parametrize("sense", ["rise", "fall"])

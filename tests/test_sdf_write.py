@@ -41,10 +41,9 @@ def test_incident_audits_clean(incident):
     slews = {name: entry.pins for name, entry in load_slews(incident["slews"]).items()}
     result = audit.audit(read.load(incident["sdf"]), library, instances(CASES / "strobe_top.v"), slews)
     assert result.clean, audit.render(result)
-    # 20 lines of the incident variants and odcw_dfsr_1, 4 STROBE widths of odcw_strbcap_1, and its 15
-    # SETUP and HOLD lines of D and 4 of the mode pins (the setup of a falling D against STROBE in
-    # read mode is left out of the tt_025C_1v80 library)
-    assert result.exact == result.lines == 43
+    # 20 lines of the incident variants and odcw_dfsr_1, 4 STROBE widths of odcw_strbcap_1, and its 16
+    # SETUP and HOLD lines of D and 4 of the mode pins
+    assert result.exact == result.lines == 44
 
 
 def test_strobe_cell_widths_keep_their_modes(incident):

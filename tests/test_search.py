@@ -295,3 +295,16 @@ def test_known_end_is_not_probed_again_after_a_widening():
     bisect([e], fake({KEY: 1.5}, calls), 60, 4)
     assert calls[0] == [(KEY, 0.0), (KEY, 1.0)] and calls[1] == [(KEY, 2.0)]
     assert 1.5 <= e.value <= 1.51
+
+
+@pytest.mark.parametrize("above_floor_ps, hi_ps", [(1.3, 865.3), (17.0, 850.3), (15.0, 865.3)])
+def test_floor_that_cuts_most_of_a_bracket_keeps_its_width(above_floor_ps, hi_ps):
+    # a bracket about a guess, 32 ps wide, whose top stands just above the floor
+    floor = 833.3 * PS
+    e = Entry(key=KEY, lo=floor + (above_floor_ps - 32) * PS, hi=floor + above_floor_ps * PS, resolution=1 * PS,
+              floor=floor, grow=True)
+    first = []
+    bisect([e], lambda probes: first.append(list(probes)) or [v >= 1005 * PS for _, v in probes], 60, 6)
+    print(f"{above_floor_ps} ps above the floor: first probes {[v / PS for _, v in first[0]]}, value {e.value / PS:.1f} ps")
+    assert sorted(v for _, v in first[0]) == pytest.approx([floor, hi_ps * PS])
+    assert 1005 * PS <= e.value <= 1006 * PS

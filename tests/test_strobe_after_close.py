@@ -83,21 +83,13 @@ def voltages(got, label):
                      for name, signal in (("Q", "q"), ("Q_N", "qn"), ("x", "x")))
 
 
-# listed misses (signoff/pending, case:strobe-after-close/...)
-SHORT_LOW = pytest.mark.xfail(strict=True, reason=(
-    "listed miss (case:strobe-after-close/program-pulse-short-low in signoff/pending): the program low "
-    "width is the edge floor, and the high width holds only after a low time that lets x relax"))
-LONG_CLOSE = pytest.mark.xfail(strict=True, reason=(
-    "listed miss (case:strobe-after-close/pgmen-setup-long-close in signoff/pending): the keeper's inner "
-    "nodes drift while the latch stays closed, and the setup holds only 4 ns after a close"))
-CLOSES = [pytest.param("tt_025C_1v80", 0.614, 0, marks=SHORT_LOW), ("tt_025C_1v80", 0.614, 1),
-          pytest.param("cold_high_supply", 0.394, 0, marks=SHORT_LOW), ("cold_high_supply", 0.394, 1),
-          *((corner, 12.0, level) for corner in ("tt_025C_1v80", "cold_high_supply", "hot_low_supply")
-            for level in (0, 1))]
+CLOSES = [("tt_025C_1v80", 0.614), ("cold_high_supply", 0.394),
+          ("tt_025C_1v80", 12.0), ("cold_high_supply", 12.0), ("hot_low_supply", 12.0)]
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("corner, low_ns, level", CLOSES)
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("corner, low_ns", CLOSES)
 def test_program_pulse_after_a_close(corner, low_ns, level, tmp_path):
     conditions = corner_conditions(corner)
     high_width, low_width = strobe_program_widths(corner)
@@ -129,33 +121,51 @@ def test_program_pulse_after_a_close(corner, low_ns, level, tmp_path):
         f"{corner}: a {width:.4f} ns pulse {low_eff:.4f} ns after a close does not write {level}")
 
 
-@pytest.mark.spice
-@pytest.mark.parametrize("level", [pytest.param(0, marks=LONG_CLOSE), 1])
-def test_pgmen_setup_after_a_long_close(level, tmp_path):
-    corner, strobe_slew, pgmen_slew = "tt_025C_1v80", 0.173, 0.029
+def pgmen_reopens(level, closed_ns, strobe_slew, pgmen_slew, data_ns, folder):
+    """Whether a program write that PGMEN closed at 0.2 ns, STROBE high throughout, is followed by a
+    write of `level` when PGMEN opens the latch `closed_ns` later and STROBE falls the written
+    setup_falling + 6 ps after that (tt_025C_1v80)."""
+    corner = "tt_025C_1v80"
     conditions = corner_conditions(corner)
     setup = pgmen_setup(corner).at(strobe_slew, pgmen_slew)
 
-    # open the latch with PGMEN after 12 ns closed
-    pgmen_rise = 12.2
+    # close with PGMEN, reopen with PGMEN, close with STROBE
+    pgmen_rise = 0.2 + closed_ns
     strobe_fall = pgmen_rise + setup + MARGIN_NS
     drives = {
         "strobe": (1, [(strobe_fall, 0, strobe_slew)]),
-        "d": (1 - level, [(0.4, level)]),
+        "d": (1 - level, [(data_ns, level)]),
         "rden": (0, []),
         "pgmen": (1, [(0.2, 0), (pgmen_rise, 1, pgmen_slew)]),
     }
     reads = {"before": pgmen_rise - pgmen_slew / 0.6 / 2, "end": strobe_fall + SETTLE_NS}
 
     # run and read both states
-    title = f"PGMEN setup after a long close, {CELL} at {corner}"
-    got = spice.run(deck(conditions, drives, reads, title), tmp_path)[0]
-    print(f"{corner}: STROBE {strobe_slew} ns, PGMEN {pgmen_slew} ns, setup {setup:.4f} ns, "
-          f"STROBE falls {setup + MARGIN_NS:.4f} ns after PGMEN rises, writing {level}")
+    title = f"PGMEN setup after a {closed_ns:g} ns close, {CELL} at {corner}"
+    got = spice.run(deck(conditions, drives, reads, title), folder)[0]
+    print(f"{corner}: PGMEN closed {closed_ns:g} ns, STROBE {strobe_slew} ns, PGMEN {pgmen_slew} ns, setup "
+          f"{setup:.4f} ns, STROBE falls {setup + MARGIN_NS:.4f} ns after PGMEN rises, writing {level}")
     print(f"  before PGMEN rises: {voltages(got, 'before')}")
     print(f"  end: {voltages(got, 'end')}")
 
     # check the closed latch held, then the write
     assert stored(got, "before", conditions.vdd) == 1 - level, f"the closed latch did not hold {1 - level}"
-    assert stored(got, "end", conditions.vdd) == level, (
-        f"{corner}: PGMEN {setup + MARGIN_NS:.4f} ns before STROBE falls does not write {level}")
+    return stored(got, "end", conditions.vdd) == level
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("level", [0, 1])
+def test_pgmen_setup_after_a_long_close(level, tmp_path):
+    assert pgmen_reopens(level, 12.0, 0.173, 0.029, 0.4, tmp_path), f"PGMEN after a 12 ns close does not write {level}"
+
+
+# listed miss (signoff/pending, case:strobe-after-close/pgmen-short-close)
+SHORT_CLOSE = pytest.mark.xfail(strict=True, reason=(
+    "listed miss (case:strobe-after-close/pgmen-short-close in signoff/pending): the library states no "
+    "PGMEN low width, and PGMEN can reopen a program write before x has relaxed from its close"))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("level", [pytest.param(0, marks=SHORT_CLOSE), 1])
+def test_pgmen_setup_after_a_short_close(level, tmp_path):
+    assert pgmen_reopens(level, 0.3, 0.01, 0.01, 0.3, tmp_path), f"PGMEN after a 0.3 ns close does not write {level}"

@@ -15,7 +15,8 @@ WORKERS = 4
 
 def least_width(conditions, low_ns, level, read_ns, folder):
     """The least program pulse in SHORT_NS to LONG_NS that writes `level`, read `read_ns` after its close.
-    The pulse rises `low_ns` after a close, and D reaches `level` as its ramp starts."""
+    The pulse rises `low_ns` after a close, and D reaches `level` 7 ps before its ramp starts, as in
+    the characterisation."""
     runs = []
 
     def writes(width):
@@ -23,7 +24,7 @@ def least_width(conditions, low_ns, level, read_ns, folder):
         close = rise + width
         drives = {
             "strobe": (1, [(0.2, 0), (rise, 1), (close, 0)]),
-            "d": (1 - level, [(rise - SLEW_NS / 0.6, level)]),
+            "d": (1 - level, [(rise - SLEW_NS / 0.6 - 0.007, level)]),
             "rden": (0, []),
             "pgmen": (1, []),
         }
@@ -49,13 +50,7 @@ def least_width(conditions, low_ns, level, read_ns, folder):
     return long
 
 
-# listed miss (signoff/pending, case:strobe-read-time/program-width-hot)
-MISS = ("listed miss (case:strobe-read-time/program-width-hot in signoff/pending): the library reads the end "
-        "state 3 ns after the close, while x is still moving at hot_low_supply")
-
-
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason=MISS)
 def test_program_width_settles_before_the_read(tmp_path):
     conditions = corner_conditions(CORNER)
     high_width, low_width = strobe_program_widths(CORNER)

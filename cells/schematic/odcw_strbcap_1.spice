@@ -38,12 +38,15 @@ XFI2 y x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * keeper, on while en_rd and en_pgm are both low: x = !y
 * It is cut during every write, because a keeper that fights the long program gate makes the
 * write time climb steeply with its length and fail outright at slow corners.
-XKN1 x en_rd_b kn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* The y device sits next to x and the enable devices next to the rails, so every inner node of
+* the stack rests at a rail while the latch is closed and has no stale charge to give x at the
+* next write.
+XKN1 x y kn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XKN2 kn1 en_pgm_b kn2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XKN3 kn2 y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XKP1 x en_rd kp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XKN3 kn2 en_rd_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKP1 x y kp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XKP2 kp1 en_pgm kp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XKP3 kp2 y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XKP3 kp2 en_rd VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * outputs: Q = !x, Q_N = !y
 XQ1 Q x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XQ2 Q x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15

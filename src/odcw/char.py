@@ -46,10 +46,24 @@ def latch_header(cell: Cell, corner: Corner) -> str:
         f"min_pulse_width of {enable}, one group a `when`: high (rise_constraint) writes the other level",
         "through the path the mode selects, writing 0 and writing 1 must both pass. Low (fall_constraint):",
         f"{enable} high before and after the pulse, {data} at the stored level, and Q and Q_N never cross",
-        "half the swing. Nothing in the cell disturbs the stored level there, so each low entry is the",
-        "edge-limited floor and the pin-level group states no constraint_low. A width equal to slew/0.6",
-        "is the narrowest full-swing pulse (edge-limited), not a cell limit.",
+        "half the swing. Nothing in the cell disturbs the stored level there, so a low width with no",
+        "further check below is the edge-limited floor, and its pin-level group states no constraint_low.",
+        "A width equal to slew/0.6 is the narrowest full-swing pulse (edge-limited), not a cell limit.",
     ]
+    for low in (arc for arc in cell.arcs if arc.settles):
+        lines += [
+            f"The low width when {low.when} also closes the latch over each level and holds it closed. The",
+            "close kicks the storage node past its rail, and the node must stay within 10% of the rail, on",
+            "either side, from the end of the pulse. In place of the wait above, these tables follow that",
+            "low width:",
+            *(f"  {arc.name}" for arc in cell.arcs if arc.after_low == low.name),
+            f"In their points the latch is open over the other level from t = 0 and {enable} closes it. The",
+            f"opening edge comes the written low width at {enable}'s transition later, either {enable} rising",
+            f"or the mode pin rising once {enable} is high again after the mode pin fell. {data} reaches its",
+            f"new level {measure.EDGE_GAP * 1e12:g} ps before the first ramp of the write starts, and ramps of",
+            f"different pins that follow each other stand {measure.EDGE_GAP * 1e12:g} ps apart. The {enable} index of",
+            "these tables also holds every point of the low width's index, whose kinks they share.",
+        ]
     if any(arc.cls in ("setup", "hold") for arc in cell.arcs):
         lines += [
             f"setup_falling and hold_falling of {data}, one group a closing pin and `when`: the latch is open",
@@ -200,6 +214,31 @@ def axes(arc: Arc) -> list[list[float]]:
     return [list(arc.slews)]
 
 
+def phases(cell: Cell) -> list[list[Arc]]:
+    """The cell's arcs in the order they are measured: the low widths that `after_low` tables name,
+    then the rest."""
+    first = {arc.after_low for arc in cell.arcs if arc.after_low}
+    out = [[arc for arc in cell.arcs if arc.name in first], [arc for arc in cell.arcs if arc.name not in first]]
+    return [phase for phase in out if phase]
+
+
+def start_axes(arc: Arc, low_axes: dict[str, list[float]]) -> list[list[float]]:
+    """The starting index of an arc's table; an `after_low` table's first axis also holds every
+    point of its low width's index within its range (`low_axes`: table name -> first axis, ns).
+
+    Such a table follows the low width, which is interpolated between its own points, so a kink of
+    the low width, where the settling time meets the edge floor, is a kink of the table too.
+    """
+    start = axes(arc)
+    if not arc.after_low:
+        return start
+    if arc.after_low not in low_axes:
+        raise CharError(f"{arc.name}: no index of {arc.after_low} yet")
+    first = start[0]
+    shared = {refine.key(x) for x in low_axes[arc.after_low] if first[0] <= x <= first[-1]}
+    return [sorted(set(first) | shared), *start[1:]]
+
+
 def floor_ns(arc: Arc):
     """The edge-limited floor of a pulse table as a function of its slew (ns), or None."""
     return (lambda s: measure.ramp(s)) if arc.cls.endswith("pulse") else None
@@ -216,6 +255,7 @@ class Runner:
     cache: Cache | None
     stats: RunStats = field(default_factory=RunStats)
     refs: dict = field(default_factory=dict)      # entry key -> {point label: {"half", "rail"} (s)}
+    low_widths: dict = field(default_factory=dict)  # `settles` table name -> its low width (ns) at a slew (ns)
     max_step: str | None = None                   # a cap of ngspice's own time step, e.g. "3p"
 
     def __post_init__(self):
@@ -329,6 +369,12 @@ def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
     wanted = []
     for ref in dict.fromkeys(reference_key(key, arcs[key[0]]) for key in keys):
         arc = arcs[ref[0]]
+
+        # an `after_low` entry takes its low width from the written table at the enable's transition
+        if arc.after_low and ref not in runner.refs:
+            if arc.after_low not in runner.low_widths:
+                raise CharError(f"{runner.cell.name} {arc.name}: no low width of {arc.after_low} yet")
+            runner.refs[ref] = {"after close": {"low": runner.low_widths[arc.after_low](ref[1]) * NS}}
         if ref in runner.refs or not arc.two_axes:
             continue
         index = reference_index(ref, arc)
@@ -639,26 +685,42 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
             raise CharError(f"{cell.name} at {corner.name}: ngspice failed: {exc}") from exc
         searched.update((e.key, e) for e in batch)
 
-    # each table's first entry from its class bracket, the others about a finished neighbour
-    by_neighbours({arc.name: axes(arc) for arc in cell.arcs},
-                  lambda name, point, guess: new_entry(cell, arcs[name], (name, *point),
-                                                       None if guess is None else guess / NS),
-                  search)
-
-    # refine each table until its interval midpoints hold res + 5 ps
     def measure_points(requests: list[refine.Request]) -> list[refine.Value]:
         return measure_requests(runner, cell, arcs, requests, searched, search_stats, search)
 
-    grids = {}
-    for arc in cell.arcs:
-        values = {key[1:]: refine.Value(e.value / NS, e.edge_limited) for key, e in searched.items() if key[0] == arc.name}
-        grids[arc.name] = refine.Grid(axes(arc), values, floor_ns(arc))
     bound = {arc.name: (cell.resolution_ps[_class_of(arc)] + MARGIN_PS) * PS / NS for arc in cell.arcs}
     resolution = {arc.name: cell.resolution_ps[_class_of(arc)] * PS / NS for arc in cell.arcs}
-    try:
-        refine.refine(grids, measure_points, cell.refine_passes, bound, resolution)
-    except ValueError as exc:
-        raise CharError(f"{cell.name} at {corner.name}: {exc}") from exc
+    grids = {}
+
+    # the low widths that other tables wait for come first
+    for phase in phases(cell):
+        # each table's first entry from its class bracket, the others about a finished neighbour
+        starts = {arc.name: start_axes(arc, {name: grid.axes[0] for name, grid in grids.items()}) for arc in phase}
+        by_neighbours(starts,
+                      lambda name, point, guess: new_entry(cell, arcs[name], (name, *point),
+                                                           None if guess is None else guess / NS),
+                      search)
+
+        # refine each table until its interval midpoints hold res + 5 ps
+        now = {}
+        for arc in phase:
+            values = {key[1:]: refine.Value(e.value / NS, e.edge_limited) for key, e in searched.items()
+                      if key[0] == arc.name}
+            now[arc.name] = refine.Grid(starts[arc.name], values, floor_ns(arc))
+        try:
+            refine.refine(now, measure_points, cell.refine_passes, bound, resolution)
+        except ValueError as exc:
+            raise CharError(f"{cell.name} at {corner.name}: {exc}") from exc
+        grids |= now
+
+        # hand each settled low width to the tables after it
+        for arc in phase:
+            if arc.settles:
+                if now[arc.name].status != "met":
+                    raise CharError(f"{cell.name} at {corner.name}: {arc.name} is {now[arc.name].status}, and "
+                                    f"{', '.join(a.name for a in cell.arcs if a.after_low == arc.name)} wait for it")
+                runner.low_widths[arc.name] = now[arc.name].table().at
+    grids = {arc.name: grids[arc.name] for arc in cell.arcs}
     runner.stats.rounds = search_stats.rounds
     runner.stats.entries = sum(len(g.points()) for g in grids.values())
 

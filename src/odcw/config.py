@@ -41,6 +41,8 @@ class Arc:
     bracket_ns: tuple[float, float] | None = None    # first bracket of the table, in place of its class's
     related_edge: str = "rise"               # setup, hold: the related pin's edge, "rise" or "fall"
     latch: bool = False                      # an arc of a latch cell, named by its sdf_cond
+    settles: bool = False                    # enable low pulse: the storage node is also back at its rail by its end
+    after_low: str | None = None             # the `settles` table whose low width comes before each write
 
     @property
     def timing_type(self) -> str:
@@ -259,9 +261,20 @@ def _arc(row: dict, where: str, pins: set[str], latch: bool = False, data: str |
     bracket = row.get("bracket_ns")
     if bracket is not None:
         bracket = _bracket(bracket, f"{where}: `bracket_ns`")
+
+    # a settling low width, and the writes that follow it
+    settles = row.get("settles", False)
+    if settles not in (True, False) or (settles and not (latch and cls == "enable_pulse" and sense == "low")):
+        raise ConfigError(f"{where}: `settles: true` is for a latch enable's low pulse")
+    after_low = row.get("after_low")
+    if after_low is not None:
+        mode_pin = cls in ("setup", "hold") and pin != data
+        if not isinstance(after_low, str) or not latch or not ((cls == "enable_pulse" and sense == "high") or mode_pin):
+            raise ConfigError(f"{where}: `after_low` names a table, and is for a latch enable's high pulse "
+                              "or a mode pin's setup or hold")
     return Arc(cls=cls, pin=pin, related=related, slews=_grid(row, "slews", where),
                constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense, bracket_ns=bracket,
-               related_edge=related_edge, latch=latch)
+               related_edge=related_edge, latch=latch, settles=settles, after_low=after_low)
 
 
 def _condition(row: dict, where: str, pins: set[str]) -> tuple[str | None, str | None]:
@@ -394,6 +407,23 @@ def _left_out(rows, where: str, names: set[str]) -> dict[str, tuple[str, ...]]:
     return out
 
 
+def _check_after_low(arcs: tuple[Arc, ...], where: str, enable: str) -> None:
+    """Each `after_low` must name a `settles` table of the cell's enable, whose `when` holds at the
+    side levels of the arc's own `when`."""
+    settling = {arc.name: arc for arc in arcs if arc.settles}
+    for arc in arcs:
+        if arc.after_low is None:
+            continue
+        low = settling.get(arc.after_low)
+        if low is None or low.pin != enable:
+            raise ConfigError(f"{where}: {arc.name}: `after_low` {arc.after_low!r} is no `settles: true` table of {enable}")
+        if arc.related != enable and arc.pin != enable:
+            raise ConfigError(f"{where}: {arc.name}: `after_low` needs an arc of {enable}")
+        levels = logic.literals(arc.when)
+        if any(levels.get(pin, level) != level for pin, level in logic.literals(low.when).items()):
+            raise ConfigError(f"{where}: {arc.name}: its `when` {arc.when} contradicts {low.name}'s {low.when}")
+
+
 def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
     path = Path(path)
     root = Path(root) if root else path.parent
@@ -457,6 +487,7 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             raise ConfigError(f"{where}: {', '.join(released)} need the set and reset roles, which the cell has not")
         delays = _delays(_get(row, "delays", dict, where), f"{where}.delays", set(inputs)) if "delays" in row else None
         left_out = _left_out(row.get("left_out", {}), f"{where}.left_out", {arc.name for arc in arcs})
+        _check_after_low(arcs, f"{where}.arcs", role.get("enable") or role["clock"])
         max_step = row.get("max_step")
         if max_step is not None and (not isinstance(max_step, str) or not re.fullmatch(r"\d+(\.\d+)?[pf]", max_step)):
             raise ConfigError(f"{where}: `max_step` must be a time in ps or fs such as 2p, got {max_step!r}")

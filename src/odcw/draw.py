@@ -126,6 +126,8 @@ def run(cells: dict[str, Cell], corner: Corner, build: Path, jobs: int, cache: C
         # run V + (res + 5 ps) and V - (res + 5 ps) of each
         runner = Runner(cell, corner, build / "run" / corner.name / f"{name}.draw-{seed}", jobs, cache,
                         max_step=cell.max_step)
+        runner.low_widths = {arc.name: tables[arc.name].at for arc in cell.arcs
+                             if arc.settles and tables[arc.name] is not None}
         run_rows(runner, arcs, rows)
         drawn += [Drawn(name, row) for row in rows]
     return drawn, left_out

@@ -18,6 +18,7 @@ INIT_SETTLE = 0.5e-9          # wait before the first event's ramp
 SIDE_TIME = 0.4e-9            # 50% time of a latch's side-pin and D edges after its initial write
 LATCH_SETTLE = 4e-9           # a latch's wait before the first event's ramp
 OPEN_START = 0.5e-9           # start of the first ramp of a latch held open from the operating point
+EDGE_GAP = 7e-12              # time between one pin's ramp and the next pin's in a write after a close
 CLOCK_STORE_HIGH = 1.0e-9     # CLK high time of the pulse that stores a level in a flop without set and reset
 CLOCK_STORE_DATA = 1.5e-9     # 50% time of D's move after that pulse, to the event's first level
 CLOCK_STORE_SETTLE = 2.5e-9   # wait after INIT_RELEASE before the first event's ramp of such a flop
@@ -61,6 +62,8 @@ class Check:
     band: float = STAND_BAND
     since: float | None = None     # start of the standing window (s), else the point's t_watch
     deadline: float | None = None  # past 50% towards the level by this time (s)
+    two_sided: bool = False        # standing: also never further than `band` beyond the rail, from
+                                   # the value at the window's start on
 
 
 @dataclass
@@ -211,17 +214,24 @@ def async_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
     return points
 
 
-def enable_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
+def enable_pulse(cell: Cell, arc: Arc, slew: float, width: float, refs: dict | None = None) -> list[Point]:
     """Points of a latch enable high (low) pulse of 50% width `width` at the side levels of the arc's
     `when`.
 
     High: the pulse writes the other level, writing 0 and writing 1, and the outputs and the stored
-    node end at the written level. Low: the enable is high before and after the pulse, with D at the
-    stored level, and the outputs never cross half the swing and end at their rails.
+    node end at the written level. With `after_low`, the pulse follows the close of the write before
+    it by the low width in `refs`. Low: the enable is high before and after the pulse, with D at the
+    stored level, and the outputs never cross half the swing and end at their rails. With `settles`,
+    two more points close the latch over each level and hold it closed: the stored node must stay
+    within 10% of its rail, on either side, from the end of the pulse.
     """
     r = ramp(slew)
     levels = logic.literals(arc.when)
-    points = []
+    if arc.sense == "high" and arc.after_low:
+        return [_write_after_close(cell, arc, level, (cell.clock, slew), (cell.clock, slew), width, _low(refs))
+                for level in (0, 1)]
+    points = [] if arc.sense == "high" or not arc.settles else [_settling(cell, arc, level, slew, width)
+                                                               for level in (0, 1)]
     for level in (0, 1):
         t_open = _start(cell) + r / 2
         if arc.sense == "high":
@@ -240,6 +250,83 @@ def enable_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]
         checks = [c for c in _outputs(cell, level, standing=True) if c.standing]
         points.append(Point(f"hold {level}", waves, t_end, t_close - r / 2, checks))
     return points
+
+
+def _low(refs: dict | None) -> float:
+    """The low width (s) that comes before the write of an `after_low` point."""
+    if not refs or "after close" not in refs:
+        raise ValueError("an `after_low` point needs the low width of its `settles` table")
+    return refs["after close"]["low"]
+
+
+def _held_open(cell: Cell, arc: Arc, stored: int, high: tuple[str, ...]) -> dict[str, Wave]:
+    """Waves of a latch open from the operating point over `stored`, with the pins of `high` high and
+    the other side pins at the levels of the arc's `when` (else the open levels)."""
+    levels = {**cell.open_levels, **logic.literals(arc.when), **{pin: 1 for pin in high}}
+    if not opens(cell, levels):
+        raise ValueError(f"{cell.name} {arc.name}: the levels {levels} do not open the latch")
+    waves = {pin: Wave(level) for pin, level in levels.items() if pin != cell.data}
+    waves[cell.data] = Wave(stored)
+    return waves
+
+
+def _settling(cell: Cell, arc: Arc, level: int, slew: float, width: float) -> Point:
+    """The latch open over `level` from the operating point, closed by the enable and held closed:
+    the stored node stays within 10% of its rail, on either side, from `width` after the close."""
+    r = ramp(slew)
+    waves = _held_open(cell, arc, level, (cell.clock,))
+    t_close = OPEN_START + r / 2
+    waves[cell.clock].edges.append(Edge(t_close, r, 0))
+    t_end = t_close + width + r / 2 + cell.settle_ns * 1e-9
+    state = Check(f"xdut.{cell.state_node}", 1 - level, standing=True, band=END_BAND, since=t_close + width,
+                  two_sided=True)
+    return Point(f"settle {level}", waves, t_end, t_close - r / 2, [state])
+
+
+def _write_after_close(cell: Cell, arc: Arc, level: int, opener: tuple[str, float], closer: tuple[str, float],
+                       t: float, low: float) -> Point:
+    """A write of `level` that `opener` starts and `closer` ends t later, after a write of the other
+    level that the enable closed `low` earlier.
+
+    The latch is open from the operating point and the enable falls at OPEN_START. D reaches its new
+    level just before the first ramp of the write starts, so the stored node has none of D's help
+    while it relaxes from the close. Where a mode pin opens, it falls while the enable is low and
+    rises once the enable is high again, and the enable's low time stretches to hold the mode pin's
+    fall. Ramps of different pins that follow each other stand EDGE_GAP apart, because a corner on
+    a time point of the tran step (two ramps adding up to a round time) stops ngspice with
+    "Timestep too small" at every retry step.
+    """
+    enable = cell.clock
+    (first, first_slew), (second, second_slew) = opener, closer
+    r_enable = ramp(opener[1] if first == enable else closer[1])
+    r_open, r_close = ramp(first_slew), ramp(second_slew)
+    if low < r_enable - 1e-18:
+        raise ValueError(f"{cell.name} {arc.name}: a low width of {low:.4g} s is below {enable}'s full-swing "
+                         f"floor {r_enable:.4g} s")
+    waves = _held_open(cell, arc, 1 - level, (first, second))
+    t_low = OPEN_START + r_enable / 2
+    waves[enable].edges.append(Edge(t_low, r_enable, 0))
+    if first == enable:
+        # the enable reopens, the mode pin closes
+        t_open = t_low + low + max(-t, 0.0)
+        waves[enable].edges.append(Edge(t_open, r_open, 1))
+        if second != enable:
+            waves[second].edges.append(Edge(t_open + t, r_close, 0))
+        else:
+            waves[enable].edges.append(Edge(t_open + t, r_close, 0))
+    else:
+        # the mode pin falls and rises while the enable is low, then high
+        t_pin_low = t_low + (r_enable + r_open) / 2 + EDGE_GAP
+        t_high = max(t_low + low, t_pin_low + (r_open + r_enable) / 2 + EDGE_GAP)
+        t_open = max(t_high + (r_enable + r_open) / 2 + EDGE_GAP, t_high + r_enable + EDGE_GAP - t)
+        waves[first].edges += [Edge(t_pin_low, r_open, 0), Edge(t_open, r_open, 1)]
+        waves[enable].edges += [Edge(t_high, r_enable, 1), Edge(t_open + t, r_close, 0)]
+    t_close = t_open + t
+    r_data = ramp(INIT_SLEW)
+    first_ramp = min(t_open - r_open / 2, t_close - r_close / 2)
+    waves[cell.data].edges.append(Edge(first_ramp - EDGE_GAP - r_data / 2, r_data, level))
+    t_end = max(t_open + r_open / 2, t_close + r_close / 2) + cell.settle_ns * 1e-9
+    return Point(f"write {level}", waves, t_end, min(t_open, t_close), _outputs(cell, level))
 
 
 def _release(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, offset: float) -> tuple[dict, float, float]:
@@ -386,18 +473,28 @@ def _closed_before(cell: Cell, arc: Arc, waves: dict[str, Wave], t: float) -> No
                          f"and close the latch under `when` {arc.when}")
 
 
-def mode_setup(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: float) -> list[Point]:
+def mode_setup(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: float,
+               refs: dict | None = None) -> list[Point]:
     """Points of a mode pin rising `t` before the enable falls, the latch closed by the mode pin
     until then, one writing 0 and one writing 1: the short enable they make writes D cleanly, and
-    the outputs and the stored node end within 10% of the new rails."""
-    return _short_enable(cell, arc, (arc.pin, pin_slew), (arc.related, enable_slew), t)
+    the outputs and the stored node end within 10% of the new rails. With `after_low`, the write
+    before them was closed by the enable, the low width in `refs` before the enable rose again."""
+    opener, closer = (arc.pin, pin_slew), (arc.related, enable_slew)
+    if arc.after_low:
+        return [_write_after_close(cell, arc, level, opener, closer, t, _low(refs)) for level in (0, 1)]
+    return _short_enable(cell, arc, opener, closer, t)
 
 
-def mode_hold(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: float) -> list[Point]:
+def mode_hold(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: float,
+              refs: dict | None = None) -> list[Point]:
     """Points of a mode pin falling `t` after the enable rises, the latch closed by the enable until
     then, one writing 0 and one writing 1: the short enable they make writes D cleanly, and the
-    outputs and the stored node end within 10% of the new rails."""
-    return _short_enable(cell, arc, (arc.related, enable_slew), (arc.pin, pin_slew), t)
+    outputs and the stored node end within 10% of the new rails. With `after_low`, the enable rises
+    the low width in `refs` after it closed the write before."""
+    opener, closer = (arc.related, enable_slew), (arc.pin, pin_slew)
+    if arc.after_low:
+        return [_write_after_close(cell, arc, level, opener, closer, t, _low(refs)) for level in (0, 1)]
+    return _short_enable(cell, arc, opener, closer, t)
 
 
 def _short_enable(cell: Cell, arc: Arc, opener: tuple[str, float], closer: tuple[str, float],
@@ -489,13 +586,13 @@ def points_for(cell: Cell, arc: Arc, index: tuple[float, ...], value: float, ref
     if arc.cls == "async_pulse":
         return async_pulse(cell, arc, index[0], value)
     if arc.cls == "enable_pulse":
-        return enable_pulse(cell, arc, index[0], value)
+        return enable_pulse(cell, arc, index[0], value, refs)
     if arc.cls == "recovery":
         return recovery(cell, arc, index[0], index[1], value, refs)
     if arc.cls == "removal":
         return removal(cell, arc, index[0], index[1], value)
     if is_mode_pin(cell, arc):
-        return (mode_setup if arc.cls == "setup" else mode_hold)(cell, arc, index[0], index[1], value)
+        return (mode_setup if arc.cls == "setup" else mode_hold)(cell, arc, index[0], index[1], value, refs)
     if cell.storage == "latch" and arc.cls == "setup":
         return latch_setup(cell, arc, index[0], index[1], value, refs)
     if cell.storage == "latch" and arc.cls == "hold":
@@ -522,10 +619,17 @@ def measures(i: int, point: Point) -> list[str]:
         lines.append(f"meas tran {name} find v({check.node}) at={point.t_end:.6e}")
         lines.append(f'echo "ODCW {i} {name} $&{name}"')
         if check.standing:
-            kind = "max" if check.level == 0 else "min"
+            kind, other = ("max", "min") if check.level == 0 else ("min", "max")
             since = point.t_watch if check.since is None else check.since
             lines.append(f"meas tran x{j} {kind} v({check.node}) from={since:.6e} to={point.t_end:.6e}")
             lines.append(f'echo "ODCW {i} x{j} $&x{j}"')
+            if check.two_sided:
+                # max and min take the time points inside the window only, and ngspice's step may be
+                # long where the node moves slowly, so the value at the start is read as well
+                lines.append(f"meas tran y{j} {other} v({check.node}) from={since:.6e} to={point.t_end:.6e}")
+                lines.append(f'echo "ODCW {i} y{j} $&y{j}"')
+                lines.append(f"meas tran z{j} find v({check.node}) at={since:.6e}")
+                lines.append(f'echo "ODCW {i} z{j} $&z{j}"')
         if check.deadline is not None:
             lines.append(f"meas tran d{j} find v({check.node}) at={check.deadline:.6e}")
             lines.append(f'echo "ODCW {i} d{j} $&d{j}"')
@@ -541,9 +645,21 @@ def expected_names(point: Point) -> list[str]:
         names.append(f"e{j}")
         if check.standing:
             names.append(f"x{j}")
+        if check.standing and check.two_sided:
+            names += [f"y{j}", f"z{j}"]
         if check.deadline is not None:
             names.append(f"d{j}")
     return names + [name for name, _ in point.extra]
+
+
+def _extreme(check: Check, values: dict[str, float], j: int, inner: bool) -> float:
+    """A standing check's furthest value towards the other rail (`inner`) or beyond its own rail;
+    a two-sided check counts the value at the window's start as well."""
+    if not check.two_sided:
+        return values[f"x{j}"]
+    got = values[f"x{j}"] if inner else values[f"y{j}"]
+    towards_one = (check.level == 1) != inner
+    return max(got, values[f"z{j}"]) if towards_one else min(got, values[f"z{j}"])
 
 
 def margin(point: Point, values: dict[str, float], vdd: float) -> float | None:
@@ -561,7 +677,9 @@ def margin(point: Point, values: dict[str, float], vdd: float) -> float | None:
             return None
         sign = 1 if check.level == 1 else -1
         if check.standing:
-            out.append(sign * (values[f"x{j}"] - vdd * (0.5 + sign * (0.5 - check.band))))
+            out.append(sign * (_extreme(check, values, j, inner=True) - vdd * (0.5 + sign * (0.5 - check.band))))
+        if check.standing and check.two_sided:
+            out.append(sign * (vdd * (0.5 + sign * (0.5 + check.band)) - _extreme(check, values, j, inner=False)))
         if check.deadline is not None:
             out.append(sign * (values[f"d{j}"] - 0.5 * vdd))
     return min(out, default=None)
@@ -579,10 +697,16 @@ def passes(point: Point, values: dict[str, float], vdd: float) -> bool:
         if check.level == 0 and end > low:
             return False
         if check.standing:
-            extreme = values[f"x{j}"]
+            extreme = _extreme(check, values, j, inner=True)
             if check.level == 1 and extreme < round((1 - check.band) * vdd, 9):
                 return False
             if check.level == 0 and extreme > round(check.band * vdd, 9):
+                return False
+        if check.standing and check.two_sided:
+            beyond = _extreme(check, values, j, inner=False)
+            if check.level == 1 and beyond > round((1 + check.band) * vdd, 9):
+                return False
+            if check.level == 0 and beyond < round(-check.band * vdd, 9):
                 return False
         if check.deadline is not None:
             at = values[f"d{j}"]

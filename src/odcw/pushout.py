@@ -95,13 +95,15 @@ def launching_edge(arc: Arc, point: Point) -> Edge:
     return edge
 
 
-def runs_for(cell: Cell, arc: Arc, slew: float, written: float, vdd: float) -> list[Run]:
+def runs_for(cell: Cell, arc: Arc, slew: float, written: float, vdd: float, low: float | None = None) -> list[Run]:
     """Every point of the table's stimulus at the written width, then after the long pulse, each with
-    Q's 50% crossing searched from the start of the launching ramp."""
+    Q's 50% crossing searched from the start of the launching ramp. An `after_low` table's points
+    follow a close by `low` (s), its written low width."""
     q = measure._q(cell)
+    refs = None if low is None else {"after close": {"low": low}}
     out = []
     for long, width in ((False, written), (True, written + LONG_EXTRA)):
-        for point in measure.points_for(cell, arc, (slew,), width):
+        for point in measure.points_for(cell, arc, (slew,), width, refs):
             launch = launching_edge(arc, point)
             level = next(c.level for c in point.checks if c.node == q)
             edge = "rise" if level == 1 else "fall"
@@ -225,10 +227,35 @@ def _launched_by(cell: Cell, arc: Arc, label: str, q_edge: str) -> str:
     return f"{edge}, {label}, {q} {q_edge}"
 
 
+def written_lows(lib_path: Path, cell: Cell, tables: list[tuple[Arc, float, float]]) -> dict[str, float]:
+    """The written low width (s) that each `after_low` table of (arc, slew s, width s) waits for, at
+    that slew."""
+    from .liberty import read
+
+    out = {}
+    settling = {arc.name: arc for arc in cell.arcs}
+    for arc, slew, _ in tables:
+        if not arc.after_low:
+            continue
+        low = settling[arc.after_low]
+        try:
+            library = read.load(lib_path)
+            pin = read.pin(read.cell(library, cell.name), low.pin)
+            groups = [g for g in read.timing_groups(pin, library, related_pin=low.related,
+                                                    timing_type=low.timing_type) if g.when == low.when]
+            table = groups[0].tables[f"{low.edge}_constraint"].lookup()
+        except (read.LibertyReadError, KeyError, IndexError, OSError) as exc:
+            raise CharError(f"{lib_path}: {cell.name} {arc.name}: no written {low.name}: {exc}") from exc
+        out[arc.name] = table.at(slew / NS) * NS
+    return out
+
+
 def table_rows(cell: Cell, corner: Corner, tables: list[tuple[Arc, float, float]], folder: Path, jobs: int,
-               cache, max_step: str | None = None) -> list[Row]:
-    """One row a table of (arc, slew s, written width s), all decks in one batch."""
-    batches = [runs_for(cell, arc, slew, written, corner.vdd) for arc, slew, written in tables]
+               cache, max_step: str | None = None, lows: dict[str, float] | None = None) -> list[Row]:
+    """One row a table of (arc, slew s, written width s), all decks in one batch; `lows` holds the
+    low width (s) of each `after_low` table."""
+    lows = lows or {}
+    batches = [runs_for(cell, arc, slew, written, corner.vdd, lows.get(arc.name)) for arc, slew, written in tables]
     got = iter(run(cell, corner, [r for batch in batches for r in batch], folder, jobs, cache, max_step))
 
     # keep the slower point of each table
@@ -247,7 +274,8 @@ def cell_rows(cell: Cell, corner: Corner, lib_path: Path, names, folder: Path, j
               max_step: str | None = None) -> list[Row]:
     """The rows of every covered table of `names` that the cell's library writes."""
     tables = written_widths(lib_path, cell, names)
-    return table_rows(cell, corner, tables, folder, jobs, cache, max_step) if tables else []
+    lows = written_lows(lib_path, cell, tables)
+    return table_rows(cell, corner, tables, folder, jobs, cache, max_step, lows) if tables else []
 
 
 def section(rows: list[Row]) -> str:

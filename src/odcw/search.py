@@ -95,8 +95,11 @@ def bisect(entries: list[Entry], evaluate: Evaluate, max_rounds: int, widenings:
         if e.floor is not None and e.floor > e.lo:
             width = e.hi - e.lo
             e.lo = e.floor
-            if e.hi <= e.lo:
-                e.hi = e.lo + width      # keep the width above a high floor
+
+            # A floor that cuts away most of a bracket set about a guess would leave widenings that
+            # start from a sliver, so such a bracket keeps its width above the floor.
+            if e.hi - e.lo < width / 2:
+                e.hi = e.lo + width
         if not e.hi > e.lo:
             raise SearchError(f"entry {e.key}: bracket [{e.lo:.4g}, {e.hi:.4g}] is empty")
 

@@ -229,6 +229,7 @@ def verify_cell(cell: Cell, corner: Corner, build: Path, jobs: int, cache: Cache
 
     folder = build / "run" / corner.name / (f"{cell.name}.verify" + (f"-step-{max_step}" if max_step else ""))
     runner = Runner(cell, corner, folder, jobs, cache, max_step=finer_cap(max_step, cell.max_step))
+    runner.low_widths = {name: table.at for name, (_, table) in tables.items() if arcs[name].settles}
     run_rows(runner, arcs, rows)
     return rows, runner.stats.as_dict(), record["tables"]
 

@@ -19,6 +19,7 @@ CORNERS = ("tt_025C_1v80", "hot_low_supply", "cold_high_supply")
 SLEWS = ("10p", "1.5n")
 MODEL_BLOCK = re.compile(r"^\* sky130A .*?models_fet\.spice\"\n", re.MULTILINE | re.DOTALL)
 RESULT = "strbcap_write_probe: "
+RESULT_LINES = 3 * len(SLEWS) + 3    # a low width and two high widths per slew, hold, two delays
 RESOLUTION = 2e-12     # s, a width this close to the floor is the floor
 
 
@@ -73,7 +74,7 @@ def main() -> int:
         status = process.wait()
         table[name] = results((args.work / name / "ngspice.out").read_text())
         print(f"finished {name} (exit {status})", flush=True)
-    failed = [name for name in CORNERS if runs[name].returncode != 0 or len(table[name]) != 7]
+    failed = [name for name in CORNERS if runs[name].returncode != 0 or len(table[name]) != RESULT_LINES]
     for name in failed:
         print(f"ngspice failed at {name}, see {args.work / name / 'ngspice.out'}")
     if failed:
@@ -81,14 +82,15 @@ def main() -> int:
 
     # print widths in ns
     print()
-    print("| corner | STROBE slew (ns) | read width (ns) | program width (ns) | program/read |")
-    print("|---|---|---|---|---|")
+    print("| corner | STROBE slew (ns) | program low (ns) | read width (ns) | program width (ns) | program/read |")
+    print("|---|---|---|---|---|---|")
     for name in CORNERS:
         for slew in SLEWS:
+            low = table[name][f"low program {slew}"]
             read = table[name][f"width read {slew}"]
             program = table[name][f"width program {slew}"]
-            print(f"| {name} | {float(slew[:-1]) * (1e-3 if slew[-1] == 'p' else 1):g} | {width(read)} "
-                  f"| {width(program)} | {program[0] / read[0]:.1f} |")
+            print(f"| {name} | {float(slew[:-1]) * (1e-3 if slew[-1] == 'p' else 1):g} | {width(low)} "
+                  f"| {width(read)} | {width(program)} | {program[0] / read[0]:.1f} |")
 
     # print hold and program-mode delays in ns
     print()

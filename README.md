@@ -85,7 +85,9 @@ inverter, and one of two write paths drives x from there:
 | program | !RDEN&PGMEN (strobe_pgm) | a transmission gate of L 4.5 um and W 0.42 um |
 
 The keeper of x is a clocked inverter that is cut while either path is open, so the long gate never
-fights it and the program width is set by the long gate alone. x also carries a storage capacitance
+fights it and the program width is set by the long gate alone. Its y-driven devices sit next to x and
+its enable devices next to the rails, so its inner nodes rest at a rail while the latch is closed and
+give x no stale charge at the next write. x also carries a storage capacitance
 (an nfet and a pfet gate of 1 x 1 um), so that the channel charge that the long gate draws from x when
 it opens stays far from the inverter threshold. Without it, a STROBE pulse in program mode over
 unchanged data flipped Q at tt_025C_1v80 (doc/design_review.rst, F45). The drawn netlist is
@@ -93,16 +95,16 @@ cells/schematic/odcw_strbcap_1.spice (32 devices), and `make netlists` writes ce
 cells/odcw_strbcap_1.v is its Verilog model. Each sdf_cond is a wire equal to its `when`, with a
 `$width` on each mode and edge and a conditional IOPATH for each delay arc.
 
-At tt_025C_1v80 and a 10 ps STROBE slew the program-mode high width is 4022.5 ps and the read-mode
-one 179.0 ps, a ratio of 22.5. The program width lies between 2 and 10 ns and the read width below
+At tt_025C_1v80 and a 10 ps STROBE slew the program-mode high width is 4012.7 ps and the read-mode
+one 179.0 ps, a ratio of 22.4. The program width lies between 2 and 10 ns and the read width below
 300 ps there, as the specification asks. Figures of every corner are in the Figures section.
 tests/cases/strbcap_write_probe.sp is a second route to these widths: it bisects both widths in
 ngspice's own control language on four instances of the cell, and `python3
 tests/cases/strbcap_write_probe.py` runs it at the three corners, with a 20 ns STROBE pulse at RDEN
 and PGMEN low (the latch must hold) and the program-mode delays. At tt_025C_1v80 its widths agree with
-the library within 2.5 ps. tests/test_built_figures.py::test_strobe_widths_second_route runs it at
-the first built corner, hot_low_supply in both runs of the flow, where the program width differed by
-4.3 ps on 2026-12-20, within its bound of 6 ps.
+the library within 1.7 ps. tests/test_built_figures.py::test_strobe_widths_second_route runs it at
+the first built corner, hot_low_supply in both runs of the flow, where the probe's program width of
+2026-12-21 differs from the library by 1.7 ps, within the test's bound of 6 ps.
 
 The Liberty writes `latch ("IQ","IQ_N")` with enable "STROBE&(RDEN|PGMEN)" and data_in D, the STROBE
 widths as two timing groups (one a mode, rise_constraint for the high and fall_constraint for the low
@@ -139,15 +141,17 @@ of the two edges store the same level. tests/test_mode_pin_directions.py runs bo
 ps apart, writing 0 and 1 in each mode, and every run stores D. signoff's arcs check would fail a
 table in that direction, because by the function the other edge of STROBE is the one that stores.
 
-A STROBE low pulse disturbs nothing, so its table is the edge-limited floor (slew/0.6) at every entry
-and the pin-level groups state constraint_high only. A program-mode delay moves about five times from
+A STROBE low pulse in read mode disturbs nothing, so its table is the edge-limited floor (slew/0.6) at
+every entry and its pin-level group states constraint_high only. The program-mode low width is the
+time the storage node takes to settle after the close, and its pin-level group states both
+constraints. A program-mode delay moves about five times from
 cold_high_supply to hot_low_supply, so no single Verilog specify value lies in every corner's table,
 and those paths carry min:typ:max in the model (F47).
 
 signoff/odcw.toml runs the cell at every corner with `legal = "!(RDEN & PGMEN)"` and `step_ns = 40`.
 Its logic check holds each input vector that long, which is above the slowest program write plus
-STROBE->Q of any corner: at hot_low_supply the program width is at most 8.16 ns and STROBE->Q at most
-13.99 ns (1.5 ns slew, 0.17 pF), 22.15 ns together.
+STROBE->Q of any corner: at hot_low_supply the program width is at most 7.93 ns and STROBE->Q at most
+13.85 ns (1.5 ns slew, 0.17 pF), 21.78 ns together.
 
 ### The pulse latch
 
@@ -282,6 +286,17 @@ last:
 | odcw_plat_1 | hot_low_supply | 3859.9 | 3904.5 | 0.99 |
 | odcw_plat_1 | tt_025C_1v80 | 4767.0 | 4631.9 | 1.03 |
 | odcw_plat_1 | cold_high_supply | 3836.7 | 3786.4 | 1.01 |
+
+The strobe cell was characterised again on its present netlist by `time make all JOBS=8` on
+2026-12-21 (8 cores), called the strobe rebuild below. odcw_dfsr_1 and odcw_plat_1 came whole from
+the cache, so its 62 min 9 s is not the time of a cold build. Its char and verify targets ran 3726 s
+from the first start to the last end with 23870 CPU-s, 6.41 busy workers on average (`make bench`),
+all of it the strobe cell's: 9235.7 CPU-s at tt_025C_1v80, 8110.2 at hot_low_supply and 6524.2 at
+cold_high_supply. One setup table at tt_025C_1v80 missed its bound after the 4 passes of the
+refinement that every cell had then, and the strobe cell now has 6. Two more runs of `make all JOBS=8`
+followed, with every earlier deck from the cache: the first ran the added passes of that table
+(2380.9 CPU-s), and the second wrote the read-mode setup table of F61 again, whose gate points all
+passed. The sign-off below followed it, on the sources of commit COMMIT.
 
 CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 53c1ac5 on
 2026-12-21 (2 cores, a cold cache), passed in 35 min 38 s. `make ci` ended `SIGNOFF OPEN sample`
@@ -443,17 +458,32 @@ already holds it. STROBE (RDEN, PGMEN for the arcs they open) falls at 0.2 ns wi
 side pins and D move to the point's levels at 0.4 ns, and the first event's ramp starts at about
 4.2 ns. The 4 ns wait lets the storage node relax from the charge that the closing write gate kicks
 onto it; with 0.5 ns, as the flip-flop's points have, a program-mode delay came out 5% to 7% long
-(doc/design_review.rst, F46).
+(doc/design_review.rst, F46). The program-mode high width and the setup and hold of PGMEN against
+STROBE follow the program low width instead, as described below the table.
 
 | constraint | points of one probe | a point passes when |
 |---|---|---|
 | STROBE high width, `when` RDEN&!PGMEN or !RDEN&PGMEN | D = L after the latch stored !L, then STROBE rises and falls after the width at the side levels of the `when`. One point writes L = 0 and one writes L = 1. | Q = L and the storage node ends at !L |
 | STROBE low width, same groups | STROBE rises over the stored level with D at that level, stays high 0.5 ns past its ramp, then falls and rises after the width. One point for each level. | Q and Q_N never cross half the swing and end at their rails |
+| STROBE low width, `when` !RDEN&PGMEN, two more points | The latch is open over L from 0, and STROBE falls at 0.5 ns and stays low. One point for each level. | the storage node stays within 10% of its rail, on either side, from the width after STROBE's fall to the end |
 
-Nothing in the cell disturbs the stored level during a STROBE low pulse with D unchanged, so every low
-width is the edge-limited floor, and the pin-level group carries no constraint_low. The low pulse
-still earns its runs: each one opens the program path again over unchanged data, which is the case
-that flipped the first drawn netlist (F45).
+Nothing in the cell disturbs the stored level during a STROBE low pulse with D unchanged, so every
+read-mode low width is the edge-limited floor, and its pin-level group carries no constraint_low. The
+low pulse still earns its runs: each one opens the program path again over unchanged data, which is
+the case that flipped the first drawn netlist (F45).
+
+The close of the long program gate kicks x past its rail, and a program write that opens before x
+has come back needs a longer pulse (F69). So the program low width is the time x takes to settle
+within 10% of its rail, and the program-mode high width and the setup and hold of PGMEN are measured
+after exactly that low width. In those points the latch is open over !L from 0 and STROBE falls at
+0.5 ns. The opening edge comes the written low width at STROBE's transition later, either STROBE
+rising or PGMEN rising once STROBE is high again after PGMEN fell, and D reaches L 7 ps before the
+first ramp of the write. A longer low time needs no longer pulse, because x only settles further
+(tests/test_strobe_after_close.py). The STROBE index of those tables holds every point of the low
+width's index, because the low width's kink, where the settling time meets the edge floor, is a kink
+of theirs too. PGMEN has no low width of its own, so a program write that PGMEN
+closes and opens again before x has settled is not covered (signoff/pending,
+case:strobe-after-close/pgmen-short-close).
 
 The clock widths, D setup and D hold carry `when` "SET_B&RESET_B". The recovery and removal arcs of RESET_B carry `when`
 "SET_B&D" and those of SET_B carry "RESET_B&!D", which are the side-pin levels that the decks hold
@@ -463,7 +493,9 @@ The clock widths, D setup and D hold carry `when` "SET_B&RESET_B". The recovery 
 
 Every point ends with Q, Q_N and the inner node of the slave latch within 10% of their rails, 2 ns
 after the last event, read with `meas tran ... find v(node) at=t`. A width point needs nothing more.
-The strobe cell reads its outputs and its storage node 3 ns after the last event.
+The strobe cell reads its outputs and its storage node 10 ns after the last event, because after a
+marginal program write the keeper pulls x to its rail over several ns at hot_low_supply. The program
+width read 10 ns and 20 ns after the close agrees within 1 ps there (tests/test_strobe_read_time.py).
 
 Recovery, removal, setup and hold bound the delay that a timed path sees downstream, so a value in
 the library is never a release or data time at which CLK->Q is pushed out without limit. Each table
@@ -538,10 +570,10 @@ The limits of the search are set in cellset.yaml for each cell:
 | `resolution_ps` | 1 | search resolution of each class (ps) |
 | `widenings` | 4 | moves of a bracket before the entry is an error |
 | `max_rounds` | 24 | rounds of one search, bracket rounds included |
-| `refine.passes` | 4 | times a table's index may gain points before the table is a miss |
+| `refine.passes` | 4 (odcw_strbcap_1 6) | times a table's index may gain points before the table is a miss |
 | `refine.bracket_ps` | 32 | bracket of a new point, about its guess or beyond a window that failed (ps) |
-| `run_limit` | 7000 (odcw_dfsr_1 8500, odcw_strbcap_1 23000) | transient runs of a cell-corner, references, refinement, verification and retries included |
-| `settle_ns` | 2 | settle window after the last event (ns) |
+| `run_limit` | 7000 (odcw_dfsr_1 8500, odcw_strbcap_1 25000) | transient runs of a cell-corner, references, refinement, verification and retries included |
+| `settle_ns` | 2 (odcw_strbcap_1 10) | settle window after the last event (ns) |
 | `load_pf` | 0.002 | load on every output (pF) |
 
 ### Refinement of the grids
@@ -570,7 +602,7 @@ otherwise from a bracket of 32 ps about a guess (the floor for a kink, the mean 
 neighbours in 2-D). A point checked in an earlier pass counts again only while its window lies
 inside the current one, so a point whose interpolation a new index point has moved is checked again.
 
-This repeats until a pass adds no point, at most `refine.passes` (4) times. A table that still misses
+This repeats until a pass adds no point, at most `refine.passes` times (4, and 6 for the strobe cell). A table that still misses
 after the last pass is left out of the written library, and `odcw verify` fails unless
 signoff/pending holds the row `grid:<cell>:<corner>/<arc>` with its measured error. Each table
 keeps its own index, which may differ between corners and between the CLK high and low widths of one
@@ -858,7 +890,7 @@ latch odcw_strbcap_1 (u_cap), and tests/cases/strobe_top.sdc drives STROBE with 
 design in five runs of OpenSTA and writes reports/incident-opensta.md.
 
 Run: `python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report
-reports/incident-opensta.md` on 2026-12-20, OpenSTA 3.1.0. Required STROBE high width in ns:
+reports/incident-opensta.md` on 2026-12-21, OpenSTA 3.1.0. Required STROBE high width in ns:
 
 | run | strobe_incident_pin | strobe_incident_arc | strobe_incident_setup |
 |---|---|---|---|
@@ -894,17 +926,19 @@ strobe cell at hot_low_supply, from its own per-cell library:
     odcw sdf --lib tests/cases/strobe_incident.lib build/lib/hot_low_supply \
       --verilog tests/cases/strobe_top.v --out build/sdf/hot/strobe_top.sdf
 
-writes for u_cap, at OpenSTA's STROBE slew of 0.05 ns:
+writes for u_cap, at OpenSTA's STROBE slew of 0.05 ns (the `make sdf` step of the strobe rebuild of
+2026-12-21, which runs the same command with `--out build/sdf/strobe_top.sdf`):
 
-    (WIDTH (COND strobe_rd (posedge STROBE)) (0.2980::0.2980))
+    (WIDTH (COND strobe_rd (posedge STROBE)) (0.2970::0.2970))
     (WIDTH (COND strobe_rd (negedge STROBE)) (0.0833::0.0833))
-    (WIDTH (COND strobe_pgm (posedge STROBE)) (8.1478::8.1478))
-    (WIDTH (COND strobe_pgm (negedge STROBE)) (0.0833::0.0833))
+    (WIDTH (COND strobe_pgm (posedge STROBE)) (7.9164::7.9164))
+    (WIDTH (COND strobe_pgm (negedge STROBE)) (0.8005::0.8005))
 
-while OpenSTA's own file holds `(WIDTH (posedge STROBE) (0.0000::0.0000))` and the same for negedge.
-`odcw audit-sdf` with the same libraries, netlist and slews finds nothing in the 24 lines of the own
-file (24 equal to the Liberty) and 18 findings in OpenSTA's, 6 of them on u_cap (conditions dropped on
-both edges, and the four COND lines missing). Run on 2026-12-20.
+while OpenSTA's own file holds `(WIDTH (posedge STROBE) (7.9164::7.9164))` and `(WIDTH (negedge
+STROBE) (0.8005::0.8005))`, the program-mode values without COND. `odcw audit-sdf` with the same
+libraries, netlist and slews finds nothing in the 44 lines of the own file (44 equal to the Liberty)
+and 18 findings in OpenSTA's, 6 of them on u_cap (conditions dropped on both edges, and the four COND
+lines missing).
 
 ## Consumers
 
@@ -999,59 +1033,64 @@ CLK->Q over a long stretch of the clock ramp.
 
 ### The strobe-capture cell
 
-STROBE widths of odcw_strbcap_1 in ps, same run, read from the tables at each STROBE slew. A read-mode
-high width of 833.3 or 2500 ps and every low width are edge-limited (slew/0.6):
+STROBE widths of odcw_strbcap_1 in ps, from the strobe rebuild of 2026-12-21 (Run times), read from
+the tables at each STROBE slew. A read-mode high width of 166.7, 833.3 or 2500 ps, every read-mode
+low width and a program-mode low width of 833.3 or 2500 ps are edge-limited (slew/0.6):
 
-| corner | STROBE slew (ns) | read high (ps) | program high (ps) | program / read | low, both modes (ps) |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.01 | 179.0 | 4022.5 | 22.5 | 16.7, 16.7 |
-| tt_025C_1v80 | 0.1 | 180.8 | 4013.0 | 22.2 | 166.7, 166.7 |
-| tt_025C_1v80 | 0.5 | 833.3 | 3912.5 | 4.7 | 833.3, 833.3 |
-| tt_025C_1v80 | 1.5 | 2500.0 | 3643.5 | 1.5 | 2500.0, 2500.0 |
-| hot_low_supply | 0.01 | 297.1 | 8158.2 | 27.5 | 16.7, 16.7 |
-| hot_low_supply | 0.1 | 299.1 | 8134.7 | 27.2 | 166.7, 166.7 |
-| hot_low_supply | 0.5 | 833.3 | 8017.7 | 9.6 | 833.3, 833.3 |
-| hot_low_supply | 1.5 | 2500.0 | 7680.2 | 3.1 | 2500.0, 2500.0 |
-| cold_high_supply | 0.01 | 115.6 | 2136.7 | 18.5 | 16.7, 16.7 |
-| cold_high_supply | 0.1 | 166.7 | 2125.7 | 12.8 | 166.7, 166.7 |
-| cold_high_supply | 0.5 | 833.3 | 2006.7 | 2.4 | 833.3, 833.3 |
-| cold_high_supply | 1.5 | 2500.0 | 2500.0 | 1.0 | 2500.0, 2500.0 |
+| corner | STROBE slew (ns) | read high (ps) | program high (ps) | program / read | read low (ps) | program low (ps) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.01 | 179.0 | 4012.7 | 22.4 | 16.7 | 529.9 |
+| tt_025C_1v80 | 0.1 | 180.8 | 3989.7 | 22.1 | 166.7 | 569.6 |
+| tt_025C_1v80 | 0.5 | 833.3 | 3861.7 | 4.6 | 833.3 | 833.3 |
+| tt_025C_1v80 | 1.5 | 2500.0 | 3596.7 | 1.4 | 2500.0 | 2500.0 |
+| hot_low_supply | 0.01 | 296.1 | 7930.7 | 26.8 | 16.7 | 782.0 |
+| hot_low_supply | 0.1 | 298.1 | 7898.7 | 26.5 | 166.7 | 823.6 |
+| hot_low_supply | 0.5 | 833.3 | 7786.7 | 9.3 | 833.3 | 1008.0 |
+| hot_low_supply | 1.5 | 2500.0 | 7444.7 | 3.0 | 2500.0 | 2500.0 |
+| cold_high_supply | 0.01 | 112.7 | 2134.8 | 18.9 | 16.7 | 407.4 |
+| cold_high_supply | 0.1 | 166.7 | 2118.8 | 12.7 | 166.7 | 442.9 |
+| cold_high_supply | 0.5 | 833.3 | 1992.8 | 2.4 | 833.3 | 833.3 |
+| cold_high_supply | 1.5 | 2500.0 | 2500.0 | 1.0 | 2500.0 | 2500.0 |
 
-At cold_high_supply and 1.5 ns the program width is edge-limited too.
+At cold_high_supply and 1.5 ns the program width is edge-limited too. The program low width, the
+time the storage node takes to settle after the close, lies above the edge floor up to a STROBE slew
+of 0.32 ns at cold_high_supply, 0.43 ns at tt_025C_1v80 and 0.64 ns at hot_low_supply, where the
+refinement placed the kink of each table.
 
-Second route, `python3 tests/cases/strbcap_write_probe.py` on 2026-12-20 (its own deck, bisection in
-ngspice's control language, 2 fF loads). Its widths lie within 4.2 ps of the tables above, and its
-program-mode delays within 8 ps of the tables below:
+Second route, `python3 tests/cases/strbcap_write_probe.py` on 2026-12-21 on the present netlist (its
+own deck, bisection in ngspice's control language, 2 fF loads). It does not read the library. Its
+widths lie within 1.7 ps of the tables above, and its program-mode delays within 9 ps of the tables
+below:
 
-| corner | read width at 10 ps (ns) | program width at 10 ps, 1.5 ns (ns) | RDEN = PGMEN = 0, 20 ns STROBE pulse | largest move of x (V) | program STROBE->Q rise, fall (ns) |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.179 | 4.020, 3.643 | holds | 0.012 | 2.680, 3.963 |
-| hot_low_supply | 0.297 | 8.154, 7.678 | holds | 0.012 | 4.687, 7.463 |
-| cold_high_supply | 0.115 | 2.135, 2.500 (floor) | holds | 0.009 | 1.621, 2.165 |
+| corner | program low width at 10 ps, 1.5 ns (ns) | read width at 10 ps (ns) | program width at 10 ps, 1.5 ns (ns) | RDEN = PGMEN = 0, 20 ns STROBE pulse | largest move of x (V) | program STROBE->Q rise, fall (ns) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.530, 2.500 (floor) | 0.178 | 4.011, 3.597 | holds | 0.001 | 2.675, 4.015 |
+| hot_low_supply | 0.782, 2.500 (floor) | 0.296 | 7.929, 7.444 | holds | 0.002 | 4.692, 7.512 |
+| cold_high_supply | 0.408, 2.500 (floor) | 0.112 | 2.134, 2.500 (floor) | holds | 0.002 | 1.616, 2.206 |
 
 Delays in ps at 10 ps input
 transition and 2 fF (read from the tables), the slower of the two side states where D is free:
 
 | corner | arc | when | Q rise | Q fall | Q_N rise | Q_N fall |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | STROBE->Q (rising_edge) | RDEN&!PGMEN | 229 | 253 | 358 | 319 |
-| tt_025C_1v80 | STROBE->Q (rising_edge) | !RDEN&PGMEN | 2678 | 3960 | 4744 | 2970 |
-| tt_025C_1v80 | RDEN->Q (rising_edge) | STROBE&!PGMEN | 233 | 256 | 361 | 322 |
-| tt_025C_1v80 | PGMEN->Q (rising_edge) | STROBE&!RDEN | 2682 | 3962 | 4746 | 2973 |
-| tt_025C_1v80 | D->Q (combinational) | STROBE&RDEN&!PGMEN | 133 | 187 | 293 | 222 |
-| tt_025C_1v80 | D->Q (combinational) | STROBE&!RDEN&PGMEN | 2869 | 4429 | 5212 | 3157 |
-| hot_low_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 365 | 401 | 568 | 506 |
-| hot_low_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 4694 | 7458 | 9204 | 5193 |
-| hot_low_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 371 | 407 | 575 | 512 |
-| hot_low_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 4700 | 7462 | 9208 | 5199 |
-| hot_low_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 208 | 283 | 451 | 349 |
-| hot_low_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 5075 | 8376 | 10133 | 5569 |
-| cold_high_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 161 | 172 | 251 | 218 |
-| cold_high_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 1620 | 2165 | 2554 | 1776 |
-| cold_high_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 163 | 175 | 253 | 220 |
-| cold_high_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 1622 | 2166 | 2555 | 1778 |
-| cold_high_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 94 | 134 | 214 | 151 |
-| cold_high_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 1714 | 2408 | 2797 | 1867 |
+| tt_025C_1v80 | STROBE->Q (rising_edge) | RDEN&!PGMEN | 235 | 262 | 368 | 323 |
+| tt_025C_1v80 | STROBE->Q (rising_edge) | !RDEN&PGMEN | 2672 | 4010 | 4747 | 2936 |
+| tt_025C_1v80 | RDEN->Q (rising_edge) | STROBE&!PGMEN | 238 | 266 | 371 | 327 |
+| tt_025C_1v80 | PGMEN->Q (rising_edge) | STROBE&!RDEN | 2676 | 4013 | 4750 | 2940 |
+| tt_025C_1v80 | D->Q (combinational) | STROBE&RDEN&!PGMEN | 136 | 196 | 301 | 225 |
+| tt_025C_1v80 | D->Q (combinational) | STROBE&!RDEN&PGMEN | 2838 | 4463 | 5218 | 3104 |
+| hot_low_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 374 | 415 | 583 | 514 |
+| hot_low_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 4696 | 7503 | 9152 | 5152 |
+| hot_low_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 380 | 421 | 589 | 521 |
+| hot_low_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 4702 | 7510 | 9159 | 5158 |
+| hot_low_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 213 | 295 | 463 | 355 |
+| hot_low_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 5028 | 8387 | 10068 | 5489 |
+| cold_high_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 164 | 180 | 258 | 221 |
+| cold_high_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 1615 | 2205 | 2564 | 1754 |
+| cold_high_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 167 | 182 | 260 | 223 |
+| cold_high_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 1617 | 2207 | 2566 | 1757 |
+| cold_high_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 96 | 141 | 220 | 154 |
+| cold_high_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 1695 | 2440 | 2811 | 1836 |
 
 Input capacitance (the larger of rise and fall):
 
@@ -1066,57 +1105,54 @@ program mode, with STROBE already high, is 5% to 12% slower than STROBE->Q.
 
 ### Setup and hold of the strobe-capture cell
 
-Run: `odcw char` of odcw_strbcap_1 on 2026-12-20 at the three corners (hot_low_supply alone on 6
-workers, then tt_025C_1v80 and cold_high_supply side by side under `make -j7`), then `make all`, whose
-char targets were cache hits. Values in ps at 10 ps transitions of both pins, read from the tables. A
-negative setup means that D may still move after the closing edge, and a negative hold that it may
-move before it:
+Run: the strobe rebuild of 2026-12-21 (Run times), at the three corners. Values in ps at 10 ps
+transitions of both pins, read from the tables. A negative setup means that D may still move after
+the closing edge, and a negative hold that it may move before it:
 
 | constraint (ps) | D edge | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|---|
-| D setup, STROBE fall, read | rise | -38.4 | -41.3 | -32.1 |
-| D setup, STROBE fall, read | fall | left out | 177.5 | 78.6 |
-| D hold, STROBE fall, read | rise | 65.2 | 85.3 | 50.2 |
-| D hold, STROBE fall, read | fall | -28.4 | -98.5 | -18.1 |
-| D setup, STROBE fall, program | rise | 2304.7 | 4090.8 | 1354.5 |
-| D setup, STROBE fall, program | fall | 4486.3 | 8965.8 | 2380.9 |
-| D hold, STROBE fall, program | rise | -1952.8 | -3489.1 | -1141.6 |
-| D hold, STROBE fall, program | fall | -2927.8 | -5737.5 | -1511.1 |
-| D setup, RDEN fall | rise | -48.3 | -55.5 | -38.6 |
-| D setup, RDEN fall | fall | 109.4 | 170.2 | 72.0 |
-| D hold, RDEN fall | rise | 77.2 | 102.9 | 58.5 |
-| D hold, RDEN fall | fall | -15.7 | -85.5 | -10.3 |
-| D setup, PGMEN fall | rise | 2289.1 | 4068.4 | 1343.8 |
-| D setup, PGMEN fall | fall | 4464.8 | 8932.6 | 2367.2 |
-| D hold, PGMEN fall | rise | -1937.1 | -3466.8 | -1130.4 |
-| D hold, PGMEN fall | fall | -2913.2 | -5714.8 | -1502.9 |
+| D setup, STROBE fall, read | rise | -35.6 | -36.7 | -29.0 |
+| D setup, STROBE fall, read | fall | 115.2 | 179.7 | 76.4 |
+| D hold, STROBE fall, read | rise | 62.4 | 79.1 | 47.8 |
+| D hold, STROBE fall, read | fall | -37.3 | -107.9 | -23.7 |
+| D setup, STROBE fall, program | rise | 2173.8 | 3884.4 | 1276.4 |
+| D setup, STROBE fall, program | fall | 4413.1 | 8645.5 | 2358.4 |
+| D hold, STROBE fall, program | rise | -1922.3 | -3461.0 | -1120.3 |
+| D hold, STROBE fall, program | fall | -2931.2 | -5730.9 | -1515.9 |
+| D setup, RDEN fall | rise | -45.3 | -51.4 | -36.3 |
+| D setup, RDEN fall | fall | 110.1 | 177.0 | 69.1 |
+| D hold, RDEN fall | rise | 74.1 | 97.2 | 56.3 |
+| D hold, RDEN fall | fall | -24.6 | -95.6 | -15.4 |
+| D setup, PGMEN fall | rise | 2158.2 | 3862.3 | 1265.8 |
+| D setup, PGMEN fall | fall | 4394.5 | 8616.2 | 2346.7 |
+| D hold, PGMEN fall | rise | -1906.9 | -3439.3 | -1109.8 |
+| D hold, PGMEN fall | fall | -2916.9 | -5709.0 | -1508.3 |
 
 The mode pins, from their hold_rising fall_constraint and setup_falling rise_constraint tables:
 
 | constraint (ps) | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
-| RDEN hold after STROBE rise (RDEN falls) | 173.1 | 290.3 | 110.1 |
-| RDEN setup before STROBE fall (RDEN rises) | 182.6 | 303.5 | 118.2 |
-| PGMEN hold after STROBE rise (PGMEN falls) | 4000.9 | 8140.9 | 2122.8 |
-| PGMEN setup before STROBE fall (PGMEN rises) | 4024.0 | 8162.2 | 2137.5 |
+| RDEN hold after STROBE rise (RDEN falls) | 172.4 | 288.8 | 106.4 |
+| RDEN setup before STROBE fall (RDEN rises) | 181.9 | 302.0 | 114.5 |
+| PGMEN hold after STROBE rise (PGMEN falls) | 3993.5 | 7900.4 | 2122.8 |
+| PGMEN setup before STROBE fall (PGMEN rises) | 3986.8 | 7868.7 | 2126.5 |
 
-Each mode pin needs about the STROBE high width of its mode (179.0 and 4022.5 ps at tt_025C_1v80),
-as the short enable it makes must write the storage node. The cold `make all` of 2026-12-21 (Run
-times) wrote the same values. In it every table met the bound between its points, after one to three
-passes of the refinement. The setup of a falling D against STROBE in read mode is left out of the
-tt_025C_1v80 library, because one point of its unseen-point gate missed (F61 in
-doc/design_review.rst), and it stands in signoff/pending:
+Each mode pin needs about the STROBE high width of its mode (179.0 and 4012.7 ps at tt_025C_1v80),
+as the short enable it makes must write the storage node. Every table met the bound between its
+points, after one to three passes of the refinement, except the setup tables of a falling D against
+STROBE in read mode and against RDEN at tt_025C_1v80, which took five:
 
 | corner | tables met | entries | index sizes |
 |---|---|---|---|
-| tt_025C_1v80 | 20 of 20 | 849 | 30 to 72 |
-| hot_low_supply | 20 of 20 | 720 | 20 to 70 |
-| cold_high_supply | 20 of 20 | 604 | 20 to 42 |
+| tt_025C_1v80 | 20 of 20 | 901 | 30 to 99 |
+| hot_low_supply | 20 of 20 | 695 | 20 to 60 |
+| cold_high_supply | 20 of 20 | 622 | 20 to 54 |
 
 tests/test_latch_setup_second.py bisects the setup of a rising D against each closing edge in its own
-deck and agrees with these tables within 1 ps at hot_low_supply. In read mode the setup of a rising D
+deck and agrees with these tables within 1.3 ps at hot_low_supply (`python3 -m pytest
+tests/test_latch_setup_second.py` on 2026-12-21). In read mode the setup of a rising D
 is negative, because the input inverter and the read gate carry a rising D to x faster than the gate
-closes. A falling D, and a rising D in program mode, are set by the storage node's end state 3 ns
+closes. A falling D, and a rising D in program mode, are set by the storage node's end state 10 ns
 after the close, where the keeper pulls a weak level to the rail slowly, rather than by Q's deadline.
 
 ### The pulse latch
@@ -1322,16 +1358,14 @@ Unseen-point gate of the cold `make all` of 2026-12-21 (Run times), `odcw verify
 --report reports/verify-C-X.md`, one make target a cell-corner: for odcw_dfsr_1 523 of 523 points met
 at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at hot_low_supply (342 and 276) and
 526 of 526 at cold_high_supply (290 and 236; the table left out is not gated). The gate of
-odcw_strbcap_1 met 1276 of 1276 points at hot_low_supply (741 grid entries, 535 between them) and 1073
-of 1073 at cold_high_supply (628 and 445). At tt_025C_1v80 it met 1515 of 1516. The one miss (F61)
-leaves its table out of that corner's library, and the 1403 points of the tables written all met.
-Every written library equals its record. The reports list each table and its refinement, and every
+odcw_strbcap_1 in the strobe rebuild of 2026-12-21 (Run times) met 1243 of 1243 points at
+hot_low_supply (721 grid entries, 522 between them), 1126 of 1126 at cold_high_supply (653 and 473)
+and 1635 of 1635 at tt_025C_1v80 (930 and 705). Every written library equals its record. The reports list each table and its refinement, and every
 miss in full.
 
 The same gate with ngspice's step capped at 3 ps, `odcw verify --corner tt_025C_1v80 -j 8 --max-step 3p
 --report reports/verify-step-tt_025C_1v80.md` on the libraries of odcw_dfsr_1, met 523 of 523 points,
-so no written value rests on the 10 ps step. It has not been run on the strobe cell, whose one gate
-miss at tt_025C_1v80 does rest on the 10 ps step (F61).
+so no written value rests on the 10 ps step. It has not been run on the strobe cell.
 
 A second route checks the recovery tables between their entries. tests/test_built_figures.py runs
 its own deck, with d_ref taken at the point's own transitions, at an off-grid point of the last
@@ -1373,22 +1407,26 @@ count holds 32 points of the strobe cell's four width tables.
 Bench of the cold `make all` of 2026-12-21 (Run times), `make bench`, char and verify together (the
 delay decks are in the Delays section). A reference run measures the d_ref of one entry, check or
 gate point, a check run belongs to a refinement point that stayed a check, and a gate run to `odcw
-verify`. Simulated ns is the transient time of every run, cached runs included:
+verify`. Simulated ns is the transient time of every run, cached runs included. The rows of
+odcw_strbcap_1 come from `make bench` after the strobe rebuild of 2026-12-21 (Run times), in which
+2040 to 2265 of the cell's char runs a corner, and 436 of its gate runs at hot_low_supply, came from
+the cache, so its CPU-s leave those runs out. At tt_025C_1v80 they hold the 2380.9 CPU-s of the added
+refinement passes as well:
 
 | cell | corner | entries | transient runs | runs an entry | simulated ns | references | check runs | gate runs | CPU-s | CPU-s an entry |
 |---|---|---|---|---|---|---|---|---|---|---|
 | odcw_dfsr_1 | tt_025C_1v80 | 293 | 6053 | 20.7 | 28457 | 704 | 1448 | 1488 | 1505.5 | 5.14 |
 | odcw_dfsr_1 | hot_low_supply | 342 | 7035 | 20.6 | 33562 | 778 | 1731 | 1736 | 1778.8 | 5.20 |
 | odcw_dfsr_1 | cold_high_supply | 371 | 7647 | 20.6 | 35372 | 960 | 2360 | 1470 | 1867.0 | 5.03 |
-| odcw_strbcap_1 | tt_025C_1v80 | 871 | 19727 | 22.6 | 181491 | 1294 | 4664 | 4331 | 7202.9 | 8.27 |
-| odcw_strbcap_1 | hot_low_supply | 741 | 16840 | 22.7 | 172687 | 1150 | 3970 | 3621 | 6819.4 | 9.20 |
-| odcw_strbcap_1 | cold_high_supply | 628 | 14835 | 23.6 | 127771 | 742 | 3218 | 3125 | 5080.2 | 8.09 |
+| odcw_strbcap_1 | tt_025C_1v80 | 930 | 21965 | 23.6 | 341999 | 1480 | 5266 | 4814 | 11268.6 | 12.12 |
+| odcw_strbcap_1 | hot_low_supply | 721 | 17334 | 24.0 | 306179 | 864 | 3900 | 3700 | 8110.2 | 11.25 |
+| odcw_strbcap_1 | cold_high_supply | 653 | 16172 | 24.8 | 243525 | 716 | 3450 | 3408 | 6524.2 | 9.99 |
 | odcw_plat_1 | tt_025C_1v80 | 263 | 5244 | 19.9 | 36274 | 874 | 1522 | 940 | 4663.3 | 17.73 |
 | odcw_plat_1 | hot_low_supply | 180 | 4028 | 22.4 | 28625 | 562 | 1005 | 957 | 3739.7 | 20.78 |
 | odcw_plat_1 | cold_high_supply | 203 | 4289 | 21.1 | 29487 | 650 | 1208 | 966 | 3723.8 | 18.34 |
 
 The search of the entries themselves (runs less references, check runs, gate runs and retries) took
-7.6 to 8.1 runs an entry for odcw_dfsr_1, 10.8 to 12.3 for odcw_strbcap_1 and 7.0 to 8.2 for
+7.6 to 8.1 runs an entry for odcw_dfsr_1, 11.2 to 13.2 for odcw_strbcap_1 and 7.0 to 8.2 for
 odcw_plat_1. The first entry of each table searches a class bracket of 1.5 ns in about 13 probes (the
 program-mode high width a bracket of 8 ns), and the others start from a neighbour. The pairs about an
 interpolated limit cut the runs of the search at tt_025C_1v80 by 10.5% against bisection alone, on the
@@ -1398,12 +1436,14 @@ strobe cell's searches are bisections.
 The references, the checks of the refinement and the unseen-point gate take 11.3 to 14.0 runs an
 entry by themselves, so the target of 8 runs and 1.8 CPU-s an entry, verification included, cannot
 be met while each of them stands. It stays in signoff/pending (plan:search/cost-per-entry). A
-program-mode point of the strobe cell spans up to about 20 ns, and a program-mode reference, whose
-close stands 32 ns after the D edge, about 36 ns, so its cost is bounded by simulated ns as well as
+program-mode point of the strobe cell spans up to about 28 ns, and a program-mode reference, whose
+close stands 32 ns after the D edge, about 43 ns, so its cost is bounded by simulated ns as well as
 by runs. Each cell-corner stays within its limits: 8500 runs and
-40000 ns for odcw_dfsr_1, 23000 runs and 205000 ns for odcw_strbcap_1, and 7000 runs and 40000 ns for
-odcw_plat_1 (doc/design_review.rst, F38 and F68). 18 to 26 points a cell-corner of odcw_dfsr_1, 10 to
-24 of odcw_strbcap_1 and 32 to 47 of odcw_plat_1 needed a retry after "Timestep too small".
+40000 ns for odcw_dfsr_1, 25000 runs and 390000 ns for odcw_strbcap_1, and 7000 runs and 40000 ns for
+odcw_plat_1 (doc/design_review.rst, F38, F68 and F70). The strobe cell's 10 ns end-state read makes
+its runs longer, which the raised limit of simulated ns holds. 18 to 26 points a cell-corner of odcw_dfsr_1 and
+32 to 47 of odcw_plat_1 needed a retry after "Timestep too small", and no point of odcw_strbcap_1 did
+in the strobe rebuild.
 
 Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19 (bare netlist): one
 deck of 1 point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s
@@ -1411,10 +1451,10 @@ after one model load.
 
 ### Sign-off
 
-Sign-off of the full build, `signoff run signoff/odcw.toml` at the end of the cold `make all` of
-2026-12-21 (Run times), with the merged libraries copied to lib/ before it started, ended `SIGNOFF
-PASS odcw` in about 8 min. The checks lock (2 of 2), rebuilt (3 of 3), liberty (42 of 42), arcs (553
-of 553), logic (30 of 30) and faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and the
+Sign-off of the full build, `make signoff` (`signoff run signoff/odcw.toml`) after the strobe
+rebuild of 2026-12-21 (Run times), with the merged libraries copied to lib/ before it started, ended
+`SIGNOFF PASS odcw` in 9 min 29 s. The checks lock (2 of 2), rebuilt (3 of 3), liberty (42 of 42),
+arcs (554 of 554), logic (30 of 30) and faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and the
 liberty check notes the hold tables that the libraries leave out: a rising D of odcw_dfsr_1 at
 cold_high_supply, and of odcw_plat_1 a rising D at tt_025C_1v80 and cold_high_supply and a falling D
 at tt_025C_1v80. The arcs check simulated every setup and hold group of the strobe cell and the
@@ -1431,7 +1471,7 @@ The planted faults, each a patch on a copy of the project:
 |---|---|---|
 | tests/faults/recovery_removal_swap.patch | recovery and removal swapped in the written Liberty | arcs (removal of RESET_B at tt_025C_1v80, CLK 1 ns and RESET_B 132.5 ps: the cell still fails at -304 ps where the table gives -329.2 ps) |
 | tests/faults/sdf_merge.patch | `odcw sdf` writes the bounding pair on every WIDTH line of a pin and edge | `make sdf`, which exits 2 and prints the merge fingerprint |
-| tests/faults/strobe_high_low_swap.patch | the STROBE high and low widths of odcw_strbcap_1 swapped, in the timing groups and so in the pin-level groups | arcs (program-mode high width at tt_025C_1v80: 16.67 ps in the table, the cell still fails at 171.8 ps), and `make verify`, whose written-library check stops with "the written Liberty differs from the record" |
+| tests/faults/strobe_high_low_swap.patch | the STROBE high and low widths of odcw_strbcap_1 swapped, in the timing groups and so in the pin-level groups | arcs (program-mode high width at tt_025C_1v80: 529.9 ps in the table, the cell still fails at 685.2 ps), and `make verify`, whose written-library check stops with "the written Liberty differs from the record" |
 | tests/faults/sdf_cond_swap.patch | the sdf_cond of the strobe cell's two modes swapped | `make lint`, "differs from its when" |
 
 signoff/sample.toml plants the same faults in CI's sample, each build and command with `RUN=sample`.

@@ -13,12 +13,12 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-526 points, 526 met, 0 missed. Runs: 1470 transient runs, 0 from cache, 103 decks, 363.6 CPU-s.
+526 points, 526 met, 0 missed. Runs: 0 transient runs, 1470 from cache, 103 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
 | clock_pulse_high/CLK | 6 | met after 1 pass, 2 points added | 2/4, -28.0 | 5/5 | 6/6 | 10/10 |
-| clock_pulse_low/CLK | 9 | met after 1 pass, 5 points added | 3/4, -9.8 | 8/8 | 9/9 | 16/16 |
+| clock_pulse_low/CLK | 9 | met after 1 pass, 5 points added | 3/4, -9.6 | 8/8 | 9/9 | 16/16 |
 | async_pulse/SET_B | 9 | met after 1 pass, 5 points added | 3/4, -19.1 | 8/8 | 9/9 | 16/16 |
 | async_pulse/RESET_B | 8 | met after 1 pass, 4 points added | 2/4, -96.0 | 7/7 | 8/8 | 14/14 |
 | recovery/RESET_B | 7 x 7 | met after 3 passes, 8 points added | 13/16, -37.4 | 120/120 | 49/49 | 36/36 |

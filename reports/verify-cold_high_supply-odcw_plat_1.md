@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_plat_1
 
-324 points, 324 met, 0 missed. Runs: 965 transient runs, 1 from cache, 69 decks, 850.8 CPU-s.
+324 points, 324 met, 0 missed. Runs: 0 transient runs, 966 from cache, 69 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|

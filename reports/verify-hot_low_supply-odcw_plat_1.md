@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_plat_1
 
-321 points, 321 met, 0 missed. Runs: 955 transient runs, 2 from cache, 65 decks, 871.4 CPU-s.
+321 points, 321 met, 0 missed. Runs: 0 transient runs, 957 from cache, 65 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|

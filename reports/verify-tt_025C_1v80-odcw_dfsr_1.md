@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_dfsr_1
 
-523 points, 523 met, 0 missed. Runs: 1488 transient runs, 0 from cache, 105 decks, 372.9 CPU-s.
+523 points, 523 met, 0 missed. Runs: 0 transient runs, 1488 from cache, 105 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|

@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_plat_1
 
-315 points, 313 met, 2 missed. Runs: 940 transient runs, 0 from cache, 67 decks, 835.0 CPU-s.
+315 points, 313 met, 2 missed. Runs: 0 transient runs, 940 from cache, 67 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
