@@ -296,7 +296,7 @@ cold_high_supply. One setup table at tt_025C_1v80 missed its bound after the 4 p
 refinement that every cell had then, and the strobe cell now has 6. Two more runs of `make all JOBS=8`
 followed, with every earlier deck from the cache: the first ran the added passes of that table
 (2380.9 CPU-s), and the second wrote the read-mode setup table of F61 again, whose gate points all
-passed. The sign-off below followed it, on the sources of commit COMMIT.
+passed. The sign-off below followed it, on the sources of commit 9209567.
 
 CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 53c1ac5 on
 2026-12-21 (2 cores, a cold cache), passed in 35 min 38 s. `make ci` ended `SIGNOFF OPEN sample`
