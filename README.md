@@ -991,8 +991,10 @@ table a library lacks is not timed there, and the report says so.
 
 Run: the cold `make all` of 2026-12-21 (Run times), 8 cores, ngspice 45, at the three corners, on
 the netlists with junctions and wiring, then `make bench` and `make samples`. Values in ps at the
-smallest index transitions (10 ps). The full tables stand in lib/odcw__tt_025C_1v80.lib,
-lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the committed samples of that run.
+smallest index transitions (10 ps). The strobe cell's figures come from the strobe rebuild of
+2026-12-21 (Run times), which wrote the libraries again with the other two cells unchanged from the
+cache. The full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
+lib/odcw__cold_high_supply.lib, the committed samples of that rebuild.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
