@@ -6,7 +6,7 @@
 #   make lint       odcw lint-lib on each merged library and on tests/cases/strobe_incident.lib
 #   make verify     the unseen-point gate, one target a cell-corner, reports/verify-<corner>-<cell>.md
 #   make sdf        odcw sdf on tests/cases/strobe_top.v at SDF_CORNER, then odcw audit-sdf on both SDF files
-#   make timed-path OpenSTA's arrivals through odcw_dfsr_1 and odcw_plat_1 against ngspice, within 10% (a CI gate)
+#   make timed-path OpenSTA's arrivals through odcw_dfsr_1, odcw_plat_1 and odcw_strbcap_1 against ngspice, within 10% (a CI gate)
 #   make signoff    signoff run $(SIGNOFF) (only a last line SIGNOFF PASS is signed off)
 #   make bench      counts, CPU and wall seconds of the last char and verify runs
 #   make corners    odcw corners on the kit, written to reports/corners-sky130A.txt
@@ -115,7 +115,7 @@ sdf: $(foreach cell,$(CELLS),build/lib/$(SDF_CORNER)/$(cell).lib)
 	  status=$$?; cat build/sdf/strobe_top.opensta.audit.txt; \
 	  if [ $$status -gt 1 ]; then echo "make sdf: the audit of OpenSTA's SDF did not run"; exit 1; fi
 
-# OpenSTA's arrivals through odcw_dfsr_1 and odcw_plat_1 against one ngspice run, reports/timed-path-<corner>.md;
+# OpenSTA's arrivals through odcw_dfsr_1, odcw_plat_1 and odcw_strbcap_1 against one ngspice run, reports/timed-path-<corner>.md;
 # its ngspice run waits for the gate's
 $(TIMED_TARGETS): timed-path/%: build/lib/odcw__%.lib | $(VERIFY_TARGETS)
 	$(PYTHON) -m odcw.timedpath --corner $* --lib $< --report reports/timed-path-$*.md

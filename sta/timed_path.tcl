@@ -74,8 +74,9 @@ foreach port [all_outputs] {
 }
 
 # Name each arrival by the cell input it came through. This is the last instance input pin of the path
-# before the pin, or, where the path has none, CLK from a register clock pin and `input` from a port.
-proc path_name {end pin start_kind} {
+# before the pin, or, where the path has none, the name of the register clock pin it starts at (CLK,
+# STROBE) and `input` from a port.
+proc path_name {end pin start start_kind} {
   set through ""
   foreach point [get_property $end points] {
     set at [get_property $point pin]
@@ -89,7 +90,10 @@ proc path_name {end pin start_kind} {
   if {$through ne ""} {
     return $through
   }
-  return [expr {$start_kind eq "clock" ? "CLK" : "input"}]
+  if {$start_kind eq "clock"} {
+    return [get_property $start lib_pin_name]
+  }
+  return "input"
 }
 
 proc arrival_at {end pin} {
@@ -124,7 +128,7 @@ foreach instance [lsort $instances] {
                     -group_path_count 1000 -endpoint_path_count 1000]
         set arrivals {}
         foreach end $ends {
-          lappend arrivals [list [path_name $end $pin $start_kind] [ns [arrival_at $end $pin]]]
+          lappend arrivals [list [path_name $end $pin $start $start_kind] [ns [arrival_at $end $pin]]]
         }
 
         # Paths to several endpoints share the arrival at the pin, so only one line is printed.

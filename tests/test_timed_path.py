@@ -44,16 +44,27 @@ def with_arrival(text: str, pin: str, edge: str, path: str, ns: float | None) ->
     return pattern.sub(lambda match: f"{match.group(1)}{ns:.6f}", text)
 
 
+def sta_at_spice(scaled: tuple[str, str, str] | None = None, factor: float = 1.0) -> str:
+    """The recorded OpenSTA output with every arrival set to ngspice's, one of them scaled by `factor`."""
+    text = recorded("sta_tables")
+    for key, value in timedpath.slowest(spice_arrivals()).items():
+        text = with_arrival(text, *key, value * (factor if key == scaled else 1.0))
+    return text
+
+
 # OpenSTA output
 
 def test_recorded_opensta_output_parses():
     report = sta_report()
     print(f"{len(report.arrivals)} arrivals read")
-    assert report.clocks == {name: timedpath.Clock(name, 10.0, 0.0, 5.0, 0.1, 0.1, True) for name in ("clk", "clkp")}
+    clocks = {name: timedpath.Clock(name, 10.0, 0.0, 5.0, 0.1, 0.1, True) for name in ("clk", "clkp")}
+    clocks["strobe"] = timedpath.Clock("strobe", 40.0, 0.0, 20.0, 0.1, 0.1, True)
+    assert report.clocks == clocks
     assert report.inputs["d"] == timedpath.Input(0.2, 0.2, 0.5, 0.5)
     assert report.inputs["sb"].delay("fall") == 0.4 and report.inputs["rb"].delay("fall") == 0.3
-    assert report.loads == {"q": 0.01, "qp": 0.01}
-    assert len(report.arrivals) == 20 and not report.none
+    assert report.inputs["ds"] == timedpath.Input(0.2, 0.2, 20.6, 20.6)
+    assert report.loads == {"q": 0.01, "qp": 0.01, "qs": 0.01, "qsp": 0.01}
+    assert len(report.arrivals) == 36 and not report.none
     assert report.arrivals[("ff2/Q", "rise", "SET_B")] == timedpath.Arrival("ff2/Q", "rise", "SET_B", "sb", 0.884739)
     assert report.arrivals[("ff3/Q", "fall", "RESET_B")].start == "rb"
     assert report.arrivals[("ff3/D", "fall", "CLK")].start == "ff2/CLK"
@@ -65,14 +76,33 @@ def test_recorded_opensta_output_parses():
     assert report.arrivals[("pl1/Q", "fall", "CLK")].start == "pl1/CLK"
 
 
+def test_strobe_paths_are_named_by_their_last_cell_input():
+    report = sta_report()
+    strobe = {key: arrival for key, arrival in report.arrivals.items() if key[0][:2] in ("sr", "tr", "sp", "tp")}
+    for key, arrival in sorted(strobe.items()):
+        print(f"{' '.join(key)} from {arrival.start}: {arrival.ns} ns")
+    assert len(strobe) == 16
+    assert {key[2] for key in strobe} == {"STROBE", "D", "input"}
+
+    # the strobe cell's own clock pin names its launch, and tr/Q comes through tr/D
+    assert report.arrivals[("sr/Q", "rise", "STROBE")] == timedpath.Arrival("sr/Q", "rise", "STROBE", "sr/STROBE",
+                                                                            0.285748)
+    assert report.arrivals[("tr/D", "fall", "STROBE")].start == "sr/STROBE"
+    assert report.arrivals[("tr/Q", "fall", "D")] == timedpath.Arrival("tr/Q", "fall", "D", "sr/STROBE", 0.934183)
+    assert report.arrivals[("tp/Q", "rise", "D")].start == "sp/STROBE"
+    assert report.arrivals[("sr/D", "rise", "input")].start == "ds"
+    assert report.values()[("sp/D", "fall", "input")] == 20.6
+
+
 def test_library_without_delay_tables_leaves_pins_without_arrival():
     report = sta_report("sta_no_tables")
-    assert sorted(report.arrivals) == [("ff1/D", "fall", "input"), ("ff1/D", "rise", "input")]
-    assert len(report.none) == 14 and ("pl1/Q", "rise") in report.none
+    inputs = [(pin, edge, "input") for pin in ("ff1/D", "sp/D", "sr/D") for edge in ("fall", "rise")]
+    assert sorted(report.arrivals) == inputs
+    assert len(report.none) == 26 and ("pl1/Q", "rise") in report.none and ("tr/Q", "fall") in report.none
 
 
 def test_garbled_opensta_line_fails():
-    with pytest.raises(TimedPathError, match=r"timed_path_sta_garbled.txt:24: garbled timed_path line"):
+    with pytest.raises(TimedPathError, match=r"timed_path_sta_garbled.txt:28: garbled timed_path line"):
         sta_report("sta_garbled")
 
 
@@ -84,6 +114,7 @@ def test_garbled_opensta_line_fails():
     (lambda text: text.replace("clock clkp", "clock clk"), "clock clk given twice"),
     (lambda text: re.sub(r"^timed_path: clock .*\n", "", text, flags=re.M), "no 'timed_path: clock' line"),
     (lambda text: text.replace("ff1/D rise input d 0.500000", "ff1/D rise input d 0.5x"), "garbled timed_path line"),
+    (lambda text: text.replace("tr/Q rise D sr/STROBE", "tr/Q rise RDEN sr/STROBE"), "garbled timed_path line"),
     (lambda text: text.replace("timed_path: end", "timed_path: none ff3/Q fall\ntimed_path: end"),
      "ff3/Q fall has a second line"),
 ])
@@ -97,13 +128,16 @@ def test_unusable_opensta_output_fails(change, message):
 def test_recorded_ngspice_output_parses():
     arrivals = spice_arrivals()
     print(f"{len(arrivals)} crossings read")
-    assert len(arrivals) == 24
+    assert len(arrivals) == 40
     slowest = timedpath.slowest(arrivals)
-    assert len(slowest) == 20
+    assert len(slowest) == 36
     assert slowest[("ff1/D", "rise", "input")] == pytest.approx(0.5, abs=1e-9)
     assert slowest[("ff3/Q", "fall", "RESET_B")] == pytest.approx(0.3 + 0.8966, abs=1e-6)
     assert slowest[("pl1/D", "fall", "RESET_B")] == slowest[("ff3/Q", "fall", "RESET_B")]
     assert slowest[("pl1/Q", "rise", "CLK")] == pytest.approx(0.3915, abs=1e-6)
+    assert slowest[("sr/D", "rise", "input")] == pytest.approx(20.6, abs=1e-9)
+    assert slowest[("sp/Q", "fall", "STROBE")] == pytest.approx(4.1528, abs=1e-6)
+    assert slowest[("tr/Q", "fall", "D")] == pytest.approx(0.5849, abs=1e-6)
 
 
 def test_missing_crossing_fails_naming_pin_and_event():
@@ -134,23 +168,36 @@ def test_slowest_takes_the_greater_arrival_in_either_order(low, high):
 
 # gate
 
-def test_recorded_numbers_pass():
+# The committed library gives sr/Q the transition of the program-mode STROBE->Q arcs, which RDEN at 1
+# and PGMEN at 0 disable, so OpenSTA's D->Q of tr is too slow. The recorded numbers keep that fault
+# until the cell is changed and the outputs are recorded again.
+def test_recorded_numbers_fail_on_the_read_mode_path_only():
     rows = timedpath.compare(sta_report().values(), timedpath.slowest(spice_arrivals()), required())
     for row in rows:
-        print(f"{row.pin} {row.edge} {row.path}: {row.verdict}")
-    assert len(rows) == 20 and timedpath.gate_passes(rows)
-    assert [row.pin for row in rows[-5:]] == ["pl1/D"] * 3 + ["pl1/Q"] * 2
+        error = "-" if row.error is None else f"{row.error * 100:+.1f}%"
+        print(f"{row.pin} {row.edge} {row.path}: {error} {row.verdict}")
+    assert len(rows) == 36 and not timedpath.gate_passes(rows)
+    assert [(row.pin, row.edge, row.path) for row in rows if not row.passed] == [("tr/Q", "rise", "D"),
+                                                                                 ("tr/Q", "fall", "D")]
+    assert [row.pin for row in rows[15:20]] == ["pl1/D"] * 3 + ["pl1/Q"] * 2
+
+    # check that both tr/Q rows are late and the program-mode path into tp is met
+    late = {row.edge: row.error for row in rows if row.pin == "tr/Q"}
+    assert late["rise"] == pytest.approx(0.148, abs=0.001) and late["fall"] == pytest.approx(0.597, abs=0.001)
+    assert all(row.passed for row in rows if row.pin in ("sp/Q", "tp/D", "tp/Q"))
 
 
-@pytest.mark.parametrize("key", [("ff3/Q", "fall", "CLK"), ("pl1/Q", "rise", "CLK")])
+def test_arrivals_equal_to_ngspice_pass():
+    rows = timedpath.compare(timedpath.parse_sta(sta_at_spice(), "spice.txt").values(),
+                             timedpath.slowest(spice_arrivals()), required())
+    assert len(rows) == 36 and timedpath.gate_passes(rows)
+
+
+@pytest.mark.parametrize("key", [("ff3/Q", "fall", "CLK"), ("pl1/Q", "rise", "CLK"), ("tr/Q", "fall", "D")])
 @pytest.mark.parametrize("factor, passes", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
 def test_limit_is_ten_percent_of_ngspice_both_ways(key, factor, passes):
     spice = timedpath.slowest(spice_arrivals())
-    text = recorded("sta_tables")
-    for (pin, edge, path), value in spice.items():
-        scale = factor if (pin, edge, path) == key else 1.0
-        text = with_arrival(text, pin, edge, path, value * scale)
-    rows = timedpath.compare(timedpath.parse_sta(text, "scaled.txt").values(), spice, required())
+    rows = timedpath.compare(timedpath.parse_sta(sta_at_spice(key, factor), "scaled.txt").values(), spice, required())
     row = next(row for row in rows if (row.pin, row.edge, row.path) == key)
     print(f"{' '.join(key)}: OpenSTA at {factor} x ngspice: {row.verdict}")
     assert row.passed is passes and timedpath.gate_passes(rows) is passes
@@ -188,7 +235,7 @@ def test_pin_missing_from_both_sides_fails():
 
 def test_library_without_delay_tables_fails_the_gate():
     rows = timedpath.compare(sta_report("sta_no_tables").values(), timedpath.slowest(spice_arrivals()), required())
-    assert sum(not row.passed for row in rows) == 18 and not timedpath.gate_passes(rows)
+    assert sum(not row.passed for row in rows) == 30 and not timedpath.gate_passes(rows)
 
 
 def test_no_rows_never_pass():
@@ -214,7 +261,7 @@ def test_missing_cells_tables_and_capacitances_are_listed(tmp_path):
     missing = timedpath.missing_delay_data(path)
     print(f"missing: {', '.join(missing)}")
     assert missing == ["cell odcw_dfsr_1", "odcw_plat_1 CLK->Q cell_rise", "odcw_plat_1 CLK->Q cell_fall",
-                       "odcw_plat_1 capacitance of D"]
+                       "odcw_plat_1 capacitance of D", "cell odcw_strbcap_1"]
     path.write_text("library (nokit) {\n  cell (")
     with pytest.raises(TimedPathError, match="plat.lib"):
         timedpath.missing_delay_data(path)
@@ -224,17 +271,22 @@ def test_missing_cells_tables_and_capacitances_are_listed(tmp_path):
 
 def test_netlist_is_read_with_constants_on_the_rails():
     netlist = timedpath.read_netlist(timedpath.VERILOG)
-    assert netlist.inputs == ("clk", "clkp", "d", "sb", "rb") and netlist.outputs == ("q", "qp")
+    assert netlist.inputs == ("clk", "clkp", "d", "sb", "rb", "strobe", "ds")
+    assert netlist.outputs == ("q", "qp", "qs", "qsp")
     assert netlist.instances["ff2"] == {"CLK": "clk", "D": "q1", "RESET_B": "vpwr", "SET_B": "sb", "Q": "q2",
                                         "Q_N": "q2_n"}
     assert netlist.instances["pl1"] == {"CLK": "clkp", "D": "q", "Q": "qp"}
-    assert netlist.census() == "3 odcw_dfsr_1, 1 odcw_plat_1"
-    assert netlist.driver("q2") == "ff2/Q" and netlist.driver("qp") == "pl1/Q"
+    assert netlist.instances["tr"] == {"STROBE": "vpwr", "D": "sq1", "RDEN": "vpwr", "PGMEN": "vgnd", "Q": "qs",
+                                       "Q_N": "qs_n"}
+    assert netlist.instances["sp"]["RDEN"] == "vgnd" and netlist.instances["sp"]["PGMEN"] == "vpwr"
+    assert netlist.census() == "3 odcw_dfsr_1, 1 odcw_plat_1, 4 odcw_strbcap_1"
+    assert netlist.driver("q2") == "ff2/Q" and netlist.driver("qp") == "pl1/Q" and netlist.driver("sq2") == "sp/Q"
 
 
 @pytest.mark.parametrize("statement, message", [
     ("odcw_dfsr_1 ff4 (clk, d, rb, sb, q, q_n);", "garbled connection"),
-    ("nokit_buf u1 (.A(d), .X(q));", "is not a declaration or an instance of odcw_dfsr_1 or odcw_plat_1"),
+    ("nokit_buf u1 (.A(d), .X(q));",
+     "is not a declaration or an instance of odcw_dfsr_1 or odcw_plat_1 or odcw_strbcap_1"),
     ("odcw_plat_1 pl2 (.CLK(clkp), .D(q), .Q(q1), .Q_N(q_n));", "every pin of odcw_plat_1 expected"),
     ("odcw_plat_1 pl2 (.CLK(clkp), .D(q));", "every pin of odcw_plat_1 expected"),
     ("assign q1 = d;", "is not a declaration"),
@@ -257,6 +309,48 @@ def test_stimulus_must_start_each_probe_at_its_port():
         timedpath.plan(netlist, sta_report(), (("clk", "rise", (("pl1/Q", "rise", "CLK"),)),))
 
 
+def test_probe_launched_through_another_instance_must_be_reached_from_its_port():
+    netlist = timedpath.read_netlist(timedpath.VERILOG)
+
+    # tr/Q starts its last stage at tr/D on sq1, which sr drives from its STROBE
+    plan = timedpath.plan(netlist, sta_report(), (("strobe", "rise", (("tr/Q", "rise", "D"), ("tp/Q", "rise", "D"))),))
+    print(", ".join(f"{probe.pin} at node {probe.node}" for probe in plan.probes))
+    assert [(probe.pin, probe.node, probe.event) for probe in plan.probes] == [("tr/Q", "qs", 0), ("tp/Q", "qsp", 0)]
+
+    # refuse a port with no delay arc into sq1, and a launch pin on a rail or on another port
+    with pytest.raises(TimedPathError, match="tr/Q rise through D starts at tr/D on net sq1, driven by sr/Q, which "
+                                             "port clk does not reach through any delay arc"):
+        timedpath.plan(netlist, sta_report(), (("clk", "rise", (("tr/Q", "rise", "D"),)),))
+    with pytest.raises(TimedPathError, match="tr/Q rise through STROBE starts at tr/STROBE on net vpwr, not at port "
+                                             "strobe"):
+        timedpath.plan(netlist, sta_report(), (("strobe", "rise", (("tr/Q", "rise", "STROBE"),)),))
+    with pytest.raises(TimedPathError, match="tp/D rise through STROBE starts at sp/STROBE on net strobe, not at port "
+                                             "clkp"):
+        timedpath.plan(netlist, sta_report(), (("clkp", "rise", (("tp/D", "rise", "STROBE"),)),))
+
+
+def test_event_holds_its_count_of_slots():
+    plan = timeline()
+    strobe = [(index, event.port, event.edge, round(event.t * 1e9, 6)) for index, event in enumerate(plan.events)
+              if index >= 42]
+    print(", ".join(f"{port} {edge} at {t:g} ns" for _, port, edge, t in strobe))
+    assert strobe == [(42, "strobe", "rise", 212.0), (43, "strobe", "fall", 232.0), (44, "ds", "rise", 237.0),
+                      (45, "strobe", "rise", 242.0), (46, "strobe", "fall", 262.0), (47, "ds", "fall", 267.0),
+                      (48, "strobe", "rise", 272.0), (49, "strobe", "fall", 292.0)]
+    assert plan.stop == pytest.approx(297e-9, abs=1e-15)
+
+    # a probe's window runs to the next event, so a held strobe rise gives the program write 20 ns
+    probe = next(probe for probe in plan.probes if probe.key == ("sp/Q", "fall", "STROBE"))
+    low, high = plan.window(probe)
+    assert (probe.event, high - low) == (48, pytest.approx(20e-9, abs=1e-15))
+
+    # refuse a hold that is not a whole number of slots from 1 up
+    netlist = timedpath.read_netlist(timedpath.VERILOG)
+    for hold in ((0,), (2.5,), (2, 2)):
+        with pytest.raises(TimedPathError, match="event 0 of the stimulus: clk rise holds"):
+            timedpath.plan(netlist, sta_report(), (("clk", "rise", (), *hold),))
+
+
 def test_reset_of_the_plat_driver_is_probed_at_each_level_of_its_clock():
     probes = [probe for probe in timeline().probes if probe.path == "RESET_B"]
     print(", ".join(f"{probe.pin} {probe.state}" for probe in probes))
@@ -269,15 +363,19 @@ def test_deck_ramps_and_load():
     plan = timeline()
     text = timedpath.deck_text(netlist, sta_report(), plan, TT, "* models\n")
     assert "PULSE" not in text.upper()
-    for line in (".option seed=1", ".temp 25", ".param vdd=1.8", "Cq q 0 0.01p", "Cqp qp 0 0.01p",
-                 "Xff2 clk q1 vpwr sb vgnd vgnd vpwr vpwr q2 q2_n odcw_dfsr_1",
+    for line in (".option seed=1", ".temp 25", ".param vdd=1.8", "Cq q 0 0.01p", "Cqp qp 0 0.01p", "Cqs qs 0 0.01p",
+                 "Cqsp qsp 0 0.01p", "Xff2 clk q1 vpwr sb vgnd vgnd vpwr vpwr q2 q2_n odcw_dfsr_1",
                  "Xpl1 clkp q vgnd vgnd vpwr vpwr qp odcw_plat_1",
+                 "Xsp strobe ds vgnd vpwr vgnd vgnd vpwr vpwr sq2 sq2_n odcw_strbcap_1",
+                 "Xtr vpwr sq1 vpwr vgnd vgnd vgnd vpwr vpwr qs qs_n odcw_strbcap_1",
                  f'.include "{ROOT / "cells" / "odcw_dfsr_1.spice"}"',
-                 f'.include "{ROOT / "cells" / "odcw_plat_1.spice"}"'):
+                 f'.include "{ROOT / "cells" / "odcw_plat_1.spice"}"',
+                 f'.include "{ROOT / "cells" / "odcw_strbcap_1.spice"}"'):
         assert line in text.split("\n")
 
     # read the ramps back from the PWL sources
-    for port, slew in (("d", 0.2), ("sb", 0.2), ("rb", 0.2), ("clk", 0.1), ("clkp", 0.1)):
+    slews = {"d": 0.2, "sb": 0.2, "rb": 0.2, "ds": 0.2, "clk": 0.1, "clkp": 0.1, "strobe": 0.1}
+    for port, slew in slews.items():
         source = next(line for line in text.split("\n") if line.startswith(f"V{port} {port} 0 PWL("))
         words = source[source.index("(") + 1:-1].split()
         times = [float(word) for word in words[2::2]]
@@ -293,7 +391,7 @@ def test_deck_ramps_and_load():
 
 def test_deck_fails_on_a_cell_netlist_with_other_ports(tmp_path):
     netlist = timedpath.read_netlist(timedpath.VERILOG)
-    for cell in ("odcw_dfsr_1", "odcw_plat_1"):
+    for cell in ("odcw_dfsr_1", "odcw_plat_1", "odcw_strbcap_1"):
         (tmp_path / f"{cell}.spice").write_text((ROOT / "cells" / f"{cell}.spice").read_text())
     plat = tmp_path / "odcw_plat_1.spice"
     plat.write_text(plat.read_text().replace(".subckt odcw_plat_1 CLK D VGND VNB VPB VPWR Q",
@@ -308,7 +406,7 @@ def test_deck_fails_on_a_cell_netlist_with_other_ports(tmp_path):
 # runs
 
 def test_opensta_runs_on_the_committed_library(tmp_path):
-    # check first that the library holds both cells, which it does once `make samples` has copied it
+    # check first that the library holds every cell, which it does once `make samples` has copied it
     absent = [item for item in timedpath.missing_delay_data(COMMITTED) if item.startswith("cell ")]
     assert not absent, f"{COMMITTED} lacks {', '.join(absent)}: run `make all` and `make samples` first"
     report = timedpath.run_sta(COMMITTED, tmp_path)
@@ -318,6 +416,7 @@ def test_opensta_runs_on_the_committed_library(tmp_path):
         assert bool(paths) != ((pin, edge) in report.none), f"{pin} {edge}"
     assert report.values()[("ff1/D", "rise", "input")] == 0.5
     assert report.values()[("ff1/D", "fall", "input")] == 0.5
+    assert report.values()[("sr/D", "rise", "input")] == 20.6
 
 
 def test_main_exit_codes(tmp_path, monkeypatch, capsys):
@@ -325,12 +424,17 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
         rows = timedpath.compare(sta.values(), timedpath.slowest(spice_arrivals()), required())
         return Result(TT, sta, spice_arrivals(), rows)
 
-    # report a passing and a failing gate
-    for name, code in (("sta_tables", 0), ("sta_no_tables", 1)):
-        monkeypatch.setattr(timedpath, "run_gate", lambda *args, name=name: result(sta_report(name)))
+    # report a passing gate and two failing ones
+    runs = (("spice", timedpath.parse_sta(sta_at_spice(), "spice.txt"), 0), ("sta_tables", sta_report(), 1),
+            ("sta_no_tables", sta_report("sta_no_tables"), 1))
+    for name, sta, code in runs:
+        monkeypatch.setattr(timedpath, "run_gate", lambda *args, sta=sta: result(sta))
         report = tmp_path / f"{name}.md"
         assert timedpath.main(["--corner", "tt_025C_1v80", "--lib", str(COMMITTED), "--report", str(report)]) == code
-        assert "| ff3/Q | fall | RESET_B |" in report.read_text() and "| pl1/Q | rise | CLK |" in report.read_text()
+        text = report.read_text()
+        print(f"{name}: exit {code}, {next(line for line in text.splitlines() if line.startswith('The gate '))}")
+        for row in ("| ff3/Q | fall | RESET_B |", "| pl1/Q | rise | CLK |", "| tr/Q | fall | D |"):
+            assert row in text
     monkeypatch.undo()
 
     # stop on a missing OpenSTA and a missing library
@@ -343,7 +447,7 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     assert code == 2 and "library not found" in capsys.readouterr().err and not report.exists()
 
 
-# The deck of three flops is long, so the gate runs here at the first built corner only. make
+# The deck of path_top is long, so the gate runs here at the first built corner only. make
 # timed-path runs it at every corner of the build.
 @pytest.mark.spice
 @pytest.mark.parametrize("corner", first_built_corner())

@@ -35,7 +35,7 @@ NS = 1e-9
 SLOT = 5e-9          # time from one event to the next, so every node settles in between
 FIRST_EVENT = 2e-9
 EDGES = ("rise", "fall")
-PATHS = ("CLK", "SET_B", "RESET_B", "input")
+PATHS = ("CLK", "STROBE", "SET_B", "RESET_B", "D", "input")
 
 
 @dataclass(frozen=True)
@@ -55,10 +55,14 @@ CELLS = {
                         (("CLK", "rising_edge", ("cell_rise", "cell_fall")), ("SET_B", "preset", ("cell_rise",)),
                          ("RESET_B", "clear", ("cell_fall",)))),
     "odcw_plat_1": Cell(("CLK", "D", "Q"), ("Q",), (("CLK", "rising_edge", ("cell_rise", "cell_fall")),)),
+    "odcw_strbcap_1": Cell(("STROBE", "D", "RDEN", "PGMEN", "Q", "Q_N"), ("Q", "Q_N"),
+                           (("STROBE", "rising_edge", ("cell_rise", "cell_fall")),
+                            ("D", "combinational", ("cell_rise", "cell_fall")))),
 }
 
-# Each event is a port, its edge and the arrivals it launches as (pin, edge, path). Three clock
-# cycles with d low flush the flops, then d toggles through the chain.
+# Each event is a port, its edge and the arrivals it launches as (pin, edge, path), and optionally the
+# number of slots it holds before the next event. Three clock cycles with d low flush the flops, then
+# d toggles through the chain.
 # Pulse sb and rb once with CLK low and once with CLK high, because the library's preset and clear
 # tables hold the slower CLK level and OpenSTA's arrival is compared with the slower of the two.
 # Clock pl1 on its own port clkp, 10 ns after the clk edge that moves q, because pl1's hold exceeds
@@ -100,6 +104,19 @@ SEQUENCE = (
     ("clkp", "rise", (("pl1/Q", "rise", "CLK"),)), ("clkp", "fall", ()),
     ("clk", "rise", ()), ("clk", "fall", ()),
     ("clkp", "rise", (("pl1/Q", "fall", "CLK"),)), ("clkp", "fall", ()),
+
+    # Write sr and sp with ds low, because their first state is unknown, then take a high and a low
+    # ds through both into tr and tp. Hold each strobe pulse for 4 slots (20 ns), because at
+    # hot_low_supply a program write needs 7.9 ns of STROBE high and tp/Q follows up to 8.8 ns late.
+    ("strobe", "rise", (), 4), ("strobe", "fall", ()),
+    ("ds", "rise", (("sr/D", "rise", "input"), ("sp/D", "rise", "input"))),
+    ("strobe", "rise", (("sr/Q", "rise", "STROBE"), ("tr/D", "rise", "STROBE"), ("tr/Q", "rise", "D"),
+                        ("sp/Q", "rise", "STROBE"), ("tp/D", "rise", "STROBE"), ("tp/Q", "rise", "D")), 4),
+    ("strobe", "fall", ()),
+    ("ds", "fall", (("sr/D", "fall", "input"), ("sp/D", "fall", "input"))),
+    ("strobe", "rise", (("sr/Q", "fall", "STROBE"), ("tr/D", "fall", "STROBE"), ("tr/Q", "fall", "D"),
+                        ("sp/Q", "fall", "STROBE"), ("tp/D", "fall", "STROBE"), ("tp/Q", "fall", "D")), 4),
+    ("strobe", "fall", ()),
 )
 
 PREFIX = "timed_path: "
@@ -430,6 +447,22 @@ def _launch_pin(netlist: Netlist, pin: str, path: str) -> str:
     return f"{instance}/{path}"
 
 
+def _reaches(netlist: Netlist, port: str, net: str) -> bool:
+    """Whether input port `port` reaches `net` through the delay arcs of the cells that drive it."""
+    pending, seen = [net], set()
+    while pending:
+        net = pending.pop()
+        if net == port:
+            return True
+        if net in seen or net in netlist.inputs or net in SUPPLIES.values():
+            continue
+        seen.add(net)
+        instance = netlist.driver(net).split("/")[0]
+        pins = netlist.instances[instance]
+        pending += [pins[related] for related, _, _ in CELLS[netlist.cells[instance]].arcs]
+    return False
+
+
 def plan(netlist: Netlist, report: StaReport, sequence: tuple = SEQUENCE) -> Plan:
     """Times of every event of the stimulus and the probe of every arrival it launches."""
     events, probes, delays = [], [], {}
@@ -438,10 +471,15 @@ def plan(netlist: Netlist, report: StaReport, sequence: tuple = SEQUENCE) -> Pla
 
     # start each port at the level before its first edge, as its PWL source does
     levels: dict[str, str] = {}
-    for port, edge, _ in sequence:
+    for port, edge, *_ in sequence:
         levels.setdefault(port, "low" if edge == "rise" else "high")
 
-    for index, (port, edge, launched) in enumerate(sequence):
+    for index, (port, edge, launched, *hold) in enumerate(sequence):
+        slots = hold[0] if hold else 1
+        if len(hold) > 1 or not isinstance(slots, int) or slots < 1:
+            raise TimedPathError(f"event {index} of the stimulus: {port} {edge} holds "
+                                 f"{', '.join(str(value) for value in hold)} slots, one whole number from 1 up "
+                                 f"expected")
         if last.get(port) == edge:
             raise TimedPathError(f"event {index} of the stimulus: port {port} has two {edge} edges in a row")
         last[port] = edge
@@ -459,13 +497,17 @@ def plan(netlist: Netlist, report: StaReport, sequence: tuple = SEQUENCE) -> Pla
                                  f"{SLOT / 2 * 0.6 / NS:g} ns that the stimulus allows")
         events.append(Event(port, edge, t, ramp(slew * NS)))
 
-        # check that each probe starts at this event's port
+        # check that each probe starts at this event's port, or at a net that the port reaches
         for pin, pin_edge, path in launched:
             launch = _launch_pin(netlist, pin, path)
             source = launch if launch in netlist.inputs else netlist.net(launch)
-            if source != port:
+            if source != port and (source in netlist.inputs or source in SUPPLIES.values()):
                 raise TimedPathError(f"{pin} {pin_edge} through {path} starts at {launch} on net {source}, "
                                      f"not at port {port}")
+            if source != port and not _reaches(netlist, port, source):
+                raise TimedPathError(f"{pin} {pin_edge} through {path} starts at {launch} on net {source}, "
+                                     f"driven by {netlist.driver(source)}, which port {port} does not reach "
+                                     f"through any delay arc")
             state = ""
             if path in ("SET_B", "RESET_B"):
                 clock_net = netlist.net(f"{launch.split('/')[0]}/CLK")
@@ -474,7 +516,7 @@ def plan(netlist: Netlist, report: StaReport, sequence: tuple = SEQUENCE) -> Pla
                                          f"has no event in the stimulus")
                 state = f"CLK {levels[clock_net]}"
             probes.append(Probe(pin, pin_edge, path, index, netlist.net(pin).lower(), state))
-        t += SLOT
+        t += SLOT * slots
     return Plan(tuple(events), tuple(probes), t, delays)
 
 
@@ -750,31 +792,45 @@ def render(result: Result, command: str, date: str, versions: tuple[str, str], l
         "SET_B of ff2 and port rb the RESET_B of ff3. The other SET_B and RESET_B pins are tied to constant",
         "1, which the ngspice deck connects to VPWR. The pulse latch pl1 (odcw_plat_1) takes q as D and",
         "drives port qp. It is clocked from its own port clkp, which the SDC defines as a second clock with",
-        "the period and waveform of clk. tests/cases/path_top.sdc sets the bench, and the table below is",
-        "what OpenSTA reports back from it:",
+        "the period and waveform of clk.",
+        "",
+        "Four odcw_strbcap_1 carry read-mode and program-mode paths into a following cell. sr (RDEN at 1,",
+        "PGMEN at 0) and sp (RDEN at 0, PGMEN at 1) capture port ds on clock strobe. tr and tp are held",
+        "open in read mode (STROBE and RDEN at 1, PGMEN at 0) and take the Q of sr and sp to ports qs and",
+        "qsp. The D->Q delay of tr and tp depends on the transition at their D, so the tr/Q and tp/Q rows",
+        "check the transition that OpenSTA gives the Q of sr and sp in each mode. ds is launched from the",
+        "strobe fall, which is why its input delay below includes the 20 ns of strobe high, and it arrives",
+        "while sr and sp are closed. OpenSTA then times no D->Q path from ds through them.",
+        "tests/cases/path_top.sdc sets the bench, and the table below is what OpenSTA reports back from it:",
         "",
         "| setting | value |",
         "|---|---|",
         *settings,
         "",
         f"sta/timed_path.tcl reads {lib} and prints the arrival that OpenSTA computes at every D and Q",
-        "pin, rise and fall, for each path that reaches the pin: CLK, SET_B or RESET_B, or `input` where",
-        "a port drives the pin. Paths through preset and clear arcs are enabled for this.",
+        "pin, rise and fall, for each path that reaches the pin. A path is named by the cell input it came",
+        "through last (CLK, STROBE, SET_B, RESET_B or D), or `input` where a port drives the pin. Paths",
+        "through preset and clear arcs are enabled for this.",
         "",
-        "One ngspice run of the same netlist, built from cells/odcw_dfsr_1.spice and",
-        "cells/odcw_plat_1.spice, drives every port with PWL ramps whose 20-80% time is the transition",
-        "above, 5 ns apart. d toggles through the chain on clk edges. sb and rb are each pulsed low once",
-        "with CLK low and once with CLK high, and the slower of the two is compared, as OpenSTA's arrival",
-        "is the worst over the CLK level. After that, one clkp pulse loads pl1 with a low q, and two",
-        "more take a high q and a low q, each 10 ns after the clk edge that moved q. pl1 has its own",
-        "clock port because it holds its D open past the CLK edge by its hold requirement, which exceeds",
-        "the CLK->Q of ff3 at some corners. On a shared clk edge, pl1 could then take the new q in the",
-        "same cycle, and its CLK->Q arrival would not be defined. Each arrival is the 50% crossing of the pin, taken from the",
-        "50% time of the clock edge that launched it, or from the edge of d, sb or rb less its input",
-        "delay. Note that port d drives ff1/D directly, so both sides give ff1/D exactly the input delay",
-        "of d, and that pl1/D is the net q, so its rows repeat those of ff3/Q. A row passes when",
-        f"|OpenSTA - ngspice| <= {LIMIT:.0%} of ngspice. The gate passes when every row passes and no pin",
-        "or edge is missing from either side.",
+        "One ngspice run of the same netlist, built from cells/odcw_dfsr_1.spice, cells/odcw_plat_1.spice",
+        "and cells/odcw_strbcap_1.spice, drives every port with PWL ramps whose 20-80% time is the",
+        "transition above, 5 ns apart. d toggles through the chain on clk edges. sb and rb are each",
+        "pulsed low once with CLK low and once with CLK high, and the slower of the two is compared, as",
+        "OpenSTA's arrival is the worst over the CLK level. After that, one clkp pulse loads pl1 with a low",
+        "q, and two more take a high q and a low q, each 10 ns after the clk edge that moved q. pl1 has its",
+        "own clock port because it holds its D open past the CLK edge by its hold requirement, which",
+        "exceeds the CLK->Q of ff3 at some corners. On a shared clk edge, pl1 could then take the new q in",
+        "the same cycle, and its CLK->Q arrival would not be defined. Last, a strobe pulse with ds low",
+        "writes sr and sp, whose state is unknown until then, and two more take a high and a low ds",
+        "through both into tr and tp. Each strobe pulse is 20 ns long, because a program write needs",
+        "STROBE high for its program width and the program-mode arrivals take several ns at a slow corner.",
+        "",
+        "Each arrival is the 50% crossing of the pin, taken from the 50% time of the clock edge that",
+        "launched it, or from the edge of d, sb, rb or ds less its input delay. Note that ports d and ds",
+        "drive ff1/D, sr/D and sp/D directly, so both sides give these pins exactly the input delay of",
+        "the port, and that pl1/D, tr/D and tp/D are the nets q, sq1 and sq2, so their rows repeat those",
+        f"of ff3/Q, sr/Q and sp/Q. A row passes when |OpenSTA - ngspice| <= {LIMIT:.0%} of ngspice. The",
+        "gate passes when every row passes and no pin or edge is missing from either side.",
         "",
         "## Running the gate",
         "",

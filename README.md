@@ -949,16 +949,29 @@ ff2 on port sb and the RESET_B of ff3 on port rb, and a pulse latch pl1 (odcw_pl
 and drives port qp. pl1 has its own clock port clkp, with the same period and transition. pl1's
 hold requirement exceeds ff3's CLK->Q at tt_025C_1v80 and cold_high_supply (522.8 against 500.4 ps
 and 363.8 against 351.5 ps), so on a shared edge it could take the new Q in the same cycle, and the
-bench pulses clkp 10 ns after the clk edge that moved Q instead. tests/cases/path_top.sdc gives
-it a 0.1 ns clock transition, 0.2 ns input transitions, input delays and a 0.01 pF load on q and qp,
-none of them an index point. sta/timed_path.tcl prints every rise and fall arrival that OpenSTA computes at each D and Q pin,
-with the arc it came through. It sets `sta_preset_clear_arcs_enabled`, without which OpenSTA leaves the
-SET_B and RESET_B arcs out of every arrival. One ngspice run of the same netlist, built from
-cells/odcw_dfsr_1.spice and cells/odcw_plat_1.spice with the same ramps, measures each arrival as a
-50% crossing. A SET_B or
-RESET_B pulse is run at CLK low and at CLK high, and the slower one is compared, because the table
-holds the slowest side state. Every arrival must lie within 10% of ngspice, and a pin or edge missing
-from either side fails the gate. `make all` runs it at every corner, so a miss fails CI.
+bench pulses clkp 10 ns after the clk edge that moved Q instead.
+
+Four odcw_strbcap_1 carry a read-mode and a program-mode path into a following cell. sr (RDEN at 1,
+PGMEN at 0) and sp (RDEN at 0, PGMEN at 1) capture port ds on clock strobe, and tr and tp, held open
+in read mode, take the Q of sr and sp to ports qs and qsp. The D->Q delay of tr and tp depends on the
+transition at their D, so their Q rows check the transition that the library gives the Q of sr and
+sp in each mode. strobe has a 40 ns period and is high for 20 ns. ds is launched 0.6 ns after the
+strobe fall and arrives while sr and sp are closed, so OpenSTA times no D->Q path from ds through
+them.
+
+tests/cases/path_top.sdc gives the design a 0.1 ns clock transition, 0.2 ns input transitions, input
+delays and a 0.01 pF load on q, qp, qs and qsp, none of them an index point. sta/timed_path.tcl prints
+every rise and fall arrival that OpenSTA computes at each D and Q pin, named by the cell input it came
+through last, or by the clock pin it starts at (CLK, STROBE). It sets `sta_preset_clear_arcs_enabled`,
+without which OpenSTA leaves the SET_B and RESET_B arcs out of every arrival. One ngspice run of the
+same netlist, built from cells/odcw_dfsr_1.spice, cells/odcw_plat_1.spice and
+cells/odcw_strbcap_1.spice with the same ramps, measures each arrival as a 50% crossing. Events are
+5 ns apart. A SET_B or RESET_B pulse is run at CLK low and at CLK high, and the slower one is
+compared, because the table holds the slowest side state. A strobe pulse is held for 20 ns, because a
+program write needs STROBE high for up to 7.9 ns and the program-mode arrival at tp/Q comes up to
+8.8 ns after the strobe rise (both at hot_low_supply). The first strobe pulse writes a low ds into sr and sp, whose state is unknown until then. Every
+arrival must lie within 10% of ngspice, and a pin or edge missing from either side fails the gate.
+`make all` runs it at every corner, so a miss fails CI.
 
 ### Yosys
 
@@ -1320,7 +1333,19 @@ The timed-path gate met every one of its 20 arrivals at each corner in the `make
 the five at pl1 (odcw_plat_1) included: three at its D, which is ff3's Q, and its CLK->Q rise and
 fall. The largest errors were +1.5% at tt_025C_1v80, +1.3% at
 hot_low_supply and +1.1% at cold_high_supply, all on the CLK->Q fall of ff1, where OpenSTA is the
-later. reports/timed-path-<corner>.md lists every arrival.
+later. With the 16 arrivals through odcw_strbcap_1 added, a run against the libraries of lib/ meets
+the same 20 with the same errors and fails on the read-mode path into tr. OpenSTA gives sr/Q the transition of the
+program-mode STROBE->Q arcs, which RDEN at 1 and PGMEN at 0 disable, and so takes the D->Q of tr
+from a much slower input transition than ngspice sees:
+
+| corner | tr/Q rise (OpenSTA, ngspice) | tr/Q fall (OpenSTA, ngspice) | other strobe rows |
+|---|---|---|---|
+| tt_025C_1v80 | 585.7, 510.0 ps, +14.8%, fail | 934.2, 584.9 ps, +59.7%, fail | within 1.9% |
+| hot_low_supply | 942.0, 778.2 ps, +21.1%, fail | 1468.0, 885.6 ps, +65.8%, fail | within 1.8% |
+| cold_high_supply | 410.3, 375.1 ps, +9.4%, pass | 643.7, 419.1 ps, +53.6%, fail | within 1.9% |
+
+The program-mode path into tp is met at every corner, because there the transition that OpenSTA
+takes is the one the path has. reports/timed-path-<corner>.md lists every arrival.
 
 The delay and capacitance decks of odcw_dfsr_1 took 498 transient runs (3675 simulated ns) and
 124.0, 129.6 and 124.6 CPU-s at the three corners, within their limits of 600 runs and 4500 ns. With
