@@ -34,8 +34,9 @@ XPT2 x en_pgm_b db VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4.5 ad=0.076986 as=0
 XCN VGND x VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=1 ad=0.1833 as=0.1833 pd=1.3666 ps=1.3666
 XCP VPWR x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=1 ad=0.1833 as=0.1833 pd=1.3666 ps=1.3666
 * forward inverter: y = !x
-XFI1 y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.076986 pd=1.36 ps=0.7866
-XFI2 y x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1664 as=0.117312 pd=1.8 ps=1.0066
+* It takes the gate area that an output inverter on x would have, so x is loaded as before.
+XFI1 y x VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.26 as=0.1833 pd=2.52 ps=1.3666
+XFI2 y x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.39 as=0.27495 pd=3.52 ps=1.8666
 * keeper, on while en_rd and en_pgm are both low: x = !y
 * It is cut during every write, because a keeper that fights the long program gate makes the
 * write time climb steeply with its length and fail outright at slow corners.
@@ -48,12 +49,19 @@ XKN3 kn2 en_rd_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06405 as=0.
 XKP1 x y kp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.076986 as=0.06405 pd=0.7866 ps=0.725
 XKP2 kp1 en_pgm kp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.06405 as=0.06405 pd=0.725 ps=0.725
 XKP3 kp2 en_rd VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.06405 as=0.076986 pd=0.725 ps=0.7866
-* outputs: Q = !x, Q_N = !y
-XQ1 Q x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.119145 pd=1.82 ps=1.0166
-XQ2 Q x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.26 as=0.1833 pd=2.52 ps=1.3666
-XQN1 Q_N y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.119145 pd=1.82 ps=1.0166
-XQN2 Q_N y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.26 as=0.1833 pd=2.52 ps=1.3666
-* wiring estimate of the 13 internal nets, lumped to VGND
+* output buffers: z = !y, w = !z, Q = !z, Q_N = !w
+* Q and Q_N are three and four stages from x. A program write moves x over nanoseconds, and an
+* output one stage from x would take that ramp as its own transition, which OpenSTA then gives Q in
+* read mode as well.
+XZ1 z y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.119145 pd=1.82 ps=1.0166
+XZ2 z y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.26 as=0.1833 pd=2.52 ps=1.3666
+XW1 w z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1092 as=0.076986 pd=1.36 ps=0.7866
+XW2 w z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1664 as=0.117312 pd=1.8 ps=1.0066
+XQ1 Q z VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.119145 pd=1.82 ps=1.0166
+XQ2 Q z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.26 as=0.1833 pd=2.52 ps=1.3666
+XQN1 Q_N w VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.119145 pd=1.82 ps=1.0166
+XQN2 Q_N w VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.26 as=0.1833 pd=2.52 ps=1.3666
+* wiring estimate of the 15 internal nets, lumped to VGND
 Cwire_db db VGND 0.51f
 Cwire_en_rd_b en_rd_b VGND 2.155f
 Cwire_rn1 rn1 VGND 0.011f
@@ -61,10 +69,12 @@ Cwire_en_rd en_rd VGND 1.12f
 Cwire_en_pgm_b en_pgm_b VGND 2.155f
 Cwire_pn1 pn1 VGND 0.011f
 Cwire_en_pgm en_pgm VGND 1.12f
-Cwire_x x VGND 3.36f
+Cwire_x x VGND 2.41f
 Cwire_y y VGND 2.07f
 Cwire_kn1 kn1 VGND 0.011f
 Cwire_kn2 kn2 VGND 0.011f
 Cwire_kp1 kp1 VGND 0.011f
 Cwire_kp2 kp2 VGND 0.011f
+Cwire_z z VGND 2.07f
+Cwire_w w VGND 1.12f
 .ends odcw_strbcap_1

@@ -52,16 +52,16 @@ module odcw_strbcap_1 (STROBE, D, RDEN, PGMEN, Q, Q_N);
     // keeps inside every corner's table is min:typ:max (cold_high_supply, tt_025C_1v80, hot_low_supply)
     $setuphold(negedge STROBE &&& strobe_rd, posedge D &&& strobe_rd, -0.186, 0.217, notifier);
     $setuphold(negedge STROBE &&& strobe_rd, negedge D &&& strobe_rd, 0.284, -0.052, notifier);
-    $setuphold(negedge STROBE &&& strobe_pgm, posedge D &&& strobe_pgm, 1.114:2.057:3.872, -0.893:-1.697:-3.265, notifier);
-    $setuphold(negedge STROBE &&& strobe_pgm, negedge D &&& strobe_pgm, 2.311:4.343:8.745, -1.49:-2.862:-5.642, notifier);
+    $setuphold(negedge STROBE &&& strobe_pgm, posedge D &&& strobe_pgm, 1.182:1.995:3.586, -1.181:-1.994:-3.584, notifier);
+    $setuphold(negedge STROBE &&& strobe_pgm, negedge D &&& strobe_pgm, 2.075:3.798:7.191, -2.067:-3.797:-7.19, notifier);
     $setuphold(negedge RDEN &&& rden_open, posedge D &&& rden_open, -0.204, 0.236, notifier);
     $setuphold(negedge RDEN &&& rden_open, negedge D &&& rden_open, 0.251, -0.031, notifier);
-    $setuphold(negedge PGMEN &&& pgmen_open, posedge D &&& pgmen_open, 1.092:2.028:3.837, -0.871:-1.669:-3.231, notifier);
-    $setuphold(negedge PGMEN &&& pgmen_open, negedge D &&& pgmen_open, 2.295:4.319:8.714, -1.477:-2.844:-5.618, notifier);
+    $setuphold(negedge PGMEN &&& pgmen_open, posedge D &&& pgmen_open, 1.171:1.979:3.564, -1.17:-1.978:-3.562, notifier);
+    $setuphold(negedge PGMEN &&& pgmen_open, negedge D &&& pgmen_open, 2.066:3.78:7.164, -2.055:-3.779:-7.163, notifier);
     $hold(posedge STROBE &&& pgmen_low, negedge RDEN &&& pgmen_low, 0.138:0.259:0.461, notifier);
     $setup(posedge RDEN &&& pgmen_low, negedge STROBE &&& pgmen_low, 0.14:0.283:0.501, notifier);
-    $hold(posedge STROBE &&& rden_low, negedge PGMEN &&& rden_low, 1.941:3.809:7.898, notifier);
-    $setup(posedge PGMEN &&& rden_low, negedge STROBE &&& rden_low, 1.952:3.823:7.904, notifier);
+    $hold(posedge STROBE &&& rden_low, negedge PGMEN &&& rden_low, 1.829:3.356:6.406, notifier);
+    $setup(posedge PGMEN &&& rden_low, negedge STROBE &&& rden_low, 1.833:3.354:6.384, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -1034,3 +1034,15 @@ design, add its rows here.
      - high
      - End states read 10 ns after the last event. Run limits raised for the longer runs.
      - ``tests/test_strobe_read_time.py``
+   * - F71
+     - Read-mode path strobe -> odcw_strbcap_1 -> held-open latch, tt_025C_1v80: OpenSTA gives Q the
+       program arcs' transition, tr/Q fall +59.7% against ngspice.
+     - high
+     - Q and Q_N buffered three and four stages from x.
+     - ``tests/test_timed_path.py::test_program_transition_on_the_read_path_fails``; ``make timed-path``
+   * - F72
+     - odcw_strbcap_1, tt_025C_1v80, 0.5 fF: Q_N fall transition 19.1 ps written, 16.8 ps in
+       signoff's run (10 ps step).
+     - medium
+     - Delay decks of the strobe cell cap the step at 2 ps.
+     - ``tests/test_delay_step_cap.py``; signoff's arcs check

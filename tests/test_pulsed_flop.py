@@ -217,6 +217,7 @@ def test_char_and_verify_runners_take_the_cell_cap():
     for name in ("char.py", "verify.py", "draw.py"):
         text = (ROOT / "src" / "odcw" / name).read_text()
         calls = text.count("Runner(cell, corner,")
-        capped = text.count("max_step=cell.max_step") + text.count("max_step=finer_cap(max_step, cell.max_step)")
+        capped = (text.count("max_step=cell.max_step") + text.count("max_step=finer_cap(max_step, cell.max_step)")
+                  + text.count("max_step=deck.finer_cap(cell.delays.max_step, cell.max_step)"))
         print(f"{name}: {calls} Runner calls, {capped} with the cell's cap")
         assert calls and calls == capped

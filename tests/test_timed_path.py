@@ -86,9 +86,9 @@ def test_strobe_paths_are_named_by_their_last_cell_input():
 
     # the strobe cell's own clock pin names its launch, and tr/Q comes through tr/D
     assert report.arrivals[("sr/Q", "rise", "STROBE")] == timedpath.Arrival("sr/Q", "rise", "STROBE", "sr/STROBE",
-                                                                            0.285748)
+                                                                            0.37938)
     assert report.arrivals[("tr/D", "fall", "STROBE")].start == "sr/STROBE"
-    assert report.arrivals[("tr/Q", "fall", "D")] == timedpath.Arrival("tr/Q", "fall", "D", "sr/STROBE", 0.934183)
+    assert report.arrivals[("tr/Q", "fall", "D")] == timedpath.Arrival("tr/Q", "fall", "D", "sr/STROBE", 0.776857)
     assert report.arrivals[("tp/Q", "rise", "D")].start == "sp/STROBE"
     assert report.arrivals[("sr/D", "rise", "input")].start == "ds"
     assert report.values()[("sp/D", "fall", "input")] == 20.6
@@ -136,8 +136,8 @@ def test_recorded_ngspice_output_parses():
     assert slowest[("pl1/D", "fall", "RESET_B")] == slowest[("ff3/Q", "fall", "RESET_B")]
     assert slowest[("pl1/Q", "rise", "CLK")] == pytest.approx(0.3915, abs=1e-6)
     assert slowest[("sr/D", "rise", "input")] == pytest.approx(20.6, abs=1e-9)
-    assert slowest[("sp/Q", "fall", "STROBE")] == pytest.approx(4.1528, abs=1e-6)
-    assert slowest[("tr/Q", "fall", "D")] == pytest.approx(0.5849, abs=1e-6)
+    assert slowest[("sp/Q", "fall", "STROBE")] == pytest.approx(4.2843, abs=1e-6)
+    assert slowest[("tr/Q", "fall", "D")] == pytest.approx(0.7674, abs=1e-6)
 
 
 def test_missing_crossing_fails_naming_pin_and_event():
@@ -171,15 +171,23 @@ def test_slowest_takes_the_greater_arrival_in_either_order(low, high):
 # The committed library gives sr/Q the transition of the program-mode STROBE->Q arcs, which RDEN at 1
 # and PGMEN at 0 disable, so OpenSTA's D->Q of tr is too slow. The recorded numbers keep that fault
 # until the cell is changed and the outputs are recorded again.
-def test_recorded_numbers_fail_on_the_read_mode_path_only():
+def test_recorded_numbers_pass():
     rows = timedpath.compare(sta_report().values(), timedpath.slowest(spice_arrivals()), required())
     for row in rows:
         error = "-" if row.error is None else f"{row.error * 100:+.1f}%"
         print(f"{row.pin} {row.edge} {row.path}: {error} {row.verdict}")
-    assert len(rows) == 36 and not timedpath.gate_passes(rows)
-    assert [(row.pin, row.edge, row.path) for row in rows if not row.passed] == [("tr/Q", "rise", "D"),
-                                                                                 ("tr/Q", "fall", "D")]
+    assert len(rows) == 36 and timedpath.gate_passes(rows)
     assert [row.pin for row in rows[15:20]] == ["pl1/D"] * 3 + ["pl1/Q"] * 2
+
+
+# The F71 pair was recorded at tt_025C_1v80 before Q of odcw_strbcap_1 was buffered from x. OpenSTA
+# then gave sr/Q the transition of the disabled program-mode arcs.
+def test_program_transition_on_the_read_path_fails():
+    sta = sta_report("sta_f71")
+    rows = timedpath.compare(sta.values(), timedpath.slowest(spice_arrivals("spice_f71")), required())
+    failed = [(row.pin, row.edge, row.path) for row in rows if not row.passed]
+    print(f"failed: {failed}")
+    assert failed == [("tr/Q", "rise", "D"), ("tr/Q", "fall", "D")]
 
     # check that both tr/Q rows are late and the program-mode path into tp is met
     late = {row.edge: row.error for row in rows if row.pin == "tr/Q"}
@@ -420,15 +428,17 @@ def test_opensta_runs_on_the_committed_library(tmp_path):
 
 
 def test_main_exit_codes(tmp_path, monkeypatch, capsys):
-    def result(sta):
-        rows = timedpath.compare(sta.values(), timedpath.slowest(spice_arrivals()), required())
-        return Result(TT, sta, spice_arrivals(), rows)
+    def result(sta, spice):
+        arrivals = spice_arrivals(spice)
+        rows = timedpath.compare(sta.values(), timedpath.slowest(arrivals), required())
+        return Result(TT, sta, arrivals, rows)
 
-    # report a passing gate and two failing ones
-    runs = (("spice", timedpath.parse_sta(sta_at_spice(), "spice.txt"), 0), ("sta_tables", sta_report(), 1),
-            ("sta_no_tables", sta_report("sta_no_tables"), 1))
-    for name, sta, code in runs:
-        monkeypatch.setattr(timedpath, "run_gate", lambda *args, sta=sta: result(sta))
+    # report two passing gates and two failing ones
+    runs = (("spice", timedpath.parse_sta(sta_at_spice(), "spice.txt"), "spice_tt", 0),
+            ("sta_tables", sta_report(), "spice_tt", 0), ("sta_f71", sta_report("sta_f71"), "spice_f71", 1),
+            ("sta_no_tables", sta_report("sta_no_tables"), "spice_tt", 1))
+    for name, sta, spice, code in runs:
+        monkeypatch.setattr(timedpath, "run_gate", lambda *args, sta=sta, spice=spice: result(sta, spice))
         report = tmp_path / f"{name}.md"
         assert timedpath.main(["--corner", "tt_025C_1v80", "--lib", str(COMMITTED), "--report", str(report)]) == code
         text = report.read_text()

@@ -33,8 +33,9 @@ XPT2 x en_pgm_b db VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4.5
 XCN VGND x VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=1
 XCP VPWR x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=1
 * forward inverter: y = !x
-XFI1 y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XFI2 y x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* It takes the gate area that an output inverter on x would have, so x is loaded as before.
+XFI1 y x VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XFI2 y x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15
 * keeper, on while en_rd and en_pgm are both low: x = !y
 * It is cut during every write, because a keeper that fights the long program gate makes the
 * write time climb steeply with its length and fail outright at slow corners.
@@ -47,9 +48,16 @@ XKN3 kn2 en_rd_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XKP1 x y kp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XKP2 kp1 en_pgm kp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XKP3 kp2 en_rd VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* outputs: Q = !x, Q_N = !y
-XQ1 Q x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XQ2 Q x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XQN1 Q_N y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XQN2 Q_N y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* output buffers: z = !y, w = !z, Q = !z, Q_N = !w
+* Q and Q_N are three and four stages from x. A program write moves x over nanoseconds, and an
+* output one stage from x would take that ramp as its own transition, which OpenSTA then gives Q in
+* read mode as well.
+XZ1 z y VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XZ2 z y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XW1 w z VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XW2 w z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XQ1 Q z VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XQ2 Q z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XQN1 Q_N w VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XQN2 Q_N w VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends odcw_strbcap_1

@@ -31,7 +31,9 @@ def _opening(cell: Cell, corner: Corner) -> list[str]:
         "Models: the FET files of the corner's section of sky130A libs.tech/combined/sky130.lib.spice.",
         "Stimuli: PWL ramps rail to rail in slew/0.6 (slew = 20-80%), edge times at 50% of vdd.",
         f"Outputs loaded with {cell.load_pf:g} pF; end state read {cell.settle_ns:g} ns after the last event.",
-    ] + ([f"ngspice's own time step is capped at {cell.max_step} in every deck of the cell."] if cell.max_step else [])
+    ] + ([f"ngspice's own time step is capped at {cell.max_step} in every deck of the cell."] if cell.max_step else []) + (
+        [f"ngspice's own time step is capped at {cell.delays.max_step} in the delay and capacitance decks."]
+        if cell.delays and cell.delays.max_step else [])
 
 
 def latch_header(cell: Cell, corner: Corner) -> str:
@@ -734,7 +736,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     delays = capacitances = delay_stats = None
     if cell.delays:
         delay_runner = Runner(cell, corner, run_dir / corner.name / cell.name / "delay", jobs, cache,
-                              max_step=cell.max_step)
+                              max_step=deck.finer_cap(cell.delays.max_step, cell.max_step))
         delays, capacitances = delay_tables(delay_runner, cell, corner)
         delay_stats = delay_runner.stats.as_dict() | {
             "entries": sum(len(g["index_1"]) * len(g["index_2"]) * sum(k.startswith("cell_") for k in g) for g in delays),

@@ -95,6 +95,7 @@ class Delays:
     capacitance_slew_ns: float               # input ramp of the pin capacitance runs
     run_limit: int                           # transient runs of the delay and capacitance decks, retries included
     simulated_ns_limit: int = 0              # transient time (ns) of those runs
+    max_step: str | None = None              # cap of ngspice's own time step in these decks alone, e.g. "2p"
 
 
 @dataclass(frozen=True)
@@ -322,7 +323,15 @@ def _delays(row: dict, where: str, pins: set[str]) -> Delays:
         raise ConfigError(f"{where}: `settle_ns` and `capacitance_slew_ns` must be above 0 ns")
     return Delays(slews=_grid(row, "slews", where), loads_pf=_grid(row, "loads_pf", where), arcs=tuple(arcs),
                   settle_ns=settle, capacitance_slew_ns=slew, run_limit=_get(row, "run_limit", int, where),
-                  simulated_ns_limit=_get(row, "simulated_ns_limit", int, where))
+                  simulated_ns_limit=_get(row, "simulated_ns_limit", int, where),
+                  max_step=_max_step(row, where))
+
+
+def _max_step(row: dict, where: str) -> str | None:
+    max_step = row.get("max_step")
+    if max_step is not None and (not isinstance(max_step, str) or not re.fullmatch(r"\d+(\.\d+)?[pf]", max_step)):
+        raise ConfigError(f"{where}: `max_step` must be a time in ps or fs such as 2p, got {max_step!r}")
+    return max_step
 
 
 def subckt_ports(text: str, name: str) -> tuple[str, ...] | None:
@@ -488,9 +497,7 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
         delays = _delays(_get(row, "delays", dict, where), f"{where}.delays", set(inputs)) if "delays" in row else None
         left_out = _left_out(row.get("left_out", {}), f"{where}.left_out", {arc.name for arc in arcs})
         _check_after_low(arcs, f"{where}.arcs", role.get("enable") or role["clock"])
-        max_step = row.get("max_step")
-        if max_step is not None and (not isinstance(max_step, str) or not re.fullmatch(r"\d+(\.\d+)?[pf]", max_step)):
-            raise ConfigError(f"{where}: `max_step` must be a time in ps or fs such as 2p, got {max_step!r}")
+        max_step = _max_step(row, where)
         cells[name] = Cell(
             name=name, netlist=netlist, verilog=root / _get(row, "verilog", str, where), ports=ports,
             inputs=inputs, outputs=dict(outputs), clock=role.get("clock", role.get("enable")), data=role["data"],

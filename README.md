@@ -90,21 +90,25 @@ its enable devices next to the rails, so its inner nodes rest at a rail while th
 give x no stale charge at the next write. x also carries a storage capacitance
 (an nfet and a pfet gate of 1 x 1 um), so that the channel charge that the long gate draws from x when
 it opens stays far from the inverter threshold. Without it, a STROBE pulse in program mode over
-unchanged data flipped Q at tt_025C_1v80 (doc/design_review.rst, F45). The drawn netlist is
-cells/schematic/odcw_strbcap_1.spice (32 devices), and `make netlists` writes cells/odcw_strbcap_1.spice.
+unchanged data flipped Q at tt_025C_1v80 (doc/design_review.rst, F45). Q and Q_N are buffered three
+and four inverter stages from x. A program write moves x over nanoseconds, and an output inverter on
+x would give Q that ramp as its transition. OpenSTA gives an output pin the transition of every arc
+into it, including the arcs that RDEN and PGMEN disable, so a read-mode path would then be timed
+with the program-mode transition (F71). The drawn netlist is cells/schematic/odcw_strbcap_1.spice
+(36 devices), and `make netlists` writes cells/odcw_strbcap_1.spice.
 cells/odcw_strbcap_1.v is its Verilog model. Each sdf_cond is a wire equal to its `when`, with a
 `$width` on each mode and edge and a conditional IOPATH for each delay arc.
 
-At tt_025C_1v80 and a 10 ps STROBE slew the program-mode high width is 4012.7 ps and the read-mode
-one 179.0 ps, a ratio of 22.4. The program width lies between 2 and 10 ns and the read width below
+At tt_025C_1v80 and a 10 ps STROBE slew the program-mode high width is 3375.0 ps and the read-mode
+one 150.1 ps, a ratio of 22.5. The program width lies between 2 and 10 ns and the read width below
 300 ps there, as the specification asks. Figures of every corner are in the Figures section.
 tests/cases/strbcap_write_probe.sp is a second route to these widths: it bisects both widths in
 ngspice's own control language on four instances of the cell, and `python3
 tests/cases/strbcap_write_probe.py` runs it at the three corners, with a 20 ns STROBE pulse at RDEN
 and PGMEN low (the latch must hold) and the program-mode delays. At tt_025C_1v80 its widths agree with
-the library within 1.7 ps. tests/test_built_figures.py::test_strobe_widths_second_route runs it at
+the library within 1.2 ps. tests/test_built_figures.py::test_strobe_widths_second_route runs it at
 the first built corner, hot_low_supply in both runs of the flow, where the probe's program width of
-2026-12-21 differs from the library by 1.7 ps, within the test's bound of 6 ps.
+2026-12-22 differs from the library by 0.5 ps, within the test's bound of 6 ps.
 
 The Liberty writes `latch ("IQ","IQ_N")` with enable "STROBE&(RDEN|PGMEN)" and data_in D, the STROBE
 widths as two timing groups (one a mode, rise_constraint for the high and fall_constraint for the low
@@ -150,8 +154,8 @@ and those paths carry min:typ:max in the model (F47).
 
 signoff/odcw.toml runs the cell at every corner with `legal = "!(RDEN & PGMEN)"` and `step_ns = 40`.
 Its logic check holds each input vector that long, which is above the slowest program write plus
-STROBE->Q of any corner: at hot_low_supply the program width is at most 7.93 ns and STROBE->Q at most
-13.85 ns (1.5 ns slew, 0.17 pF), 21.78 ns together.
+STROBE->Q of any corner: at hot_low_supply the program width is at most 6.44 ns and STROBE->Q at most
+9.13 ns (1.5 ns slew, 0.17 pF), 15.6 ns together.
 
 ### The pulse latch
 
@@ -287,7 +291,7 @@ last:
 | odcw_plat_1 | tt_025C_1v80 | 4767.0 | 4631.9 | 1.03 |
 | odcw_plat_1 | cold_high_supply | 3836.7 | 3786.4 | 1.01 |
 
-The strobe cell was characterised again on its present netlist by `time make all JOBS=8` on
+The strobe cell was characterised again on its netlist of commit 9209567 by `time make all JOBS=8` on
 2026-12-21 (8 cores), called the strobe rebuild below. odcw_dfsr_1 and odcw_plat_1 came whole from
 the cache, so its 62 min 9 s is not the time of a cold build. Its char and verify targets ran 3726 s
 from the first start to the last end with 23870 CPU-s, 6.41 busy workers on average (`make bench`),
@@ -296,7 +300,16 @@ cold_high_supply. One setup table at tt_025C_1v80 missed its bound after the 4 p
 refinement that every cell had then, and the strobe cell now has 6. Two more runs of `make all JOBS=8`
 followed, with every earlier deck from the cache: the first ran the added passes of that table
 (2380.9 CPU-s), and the second wrote the read-mode setup table of F61 again, whose gate points all
-passed. The sign-off below followed it, on the sources of commit 9209567.
+passed. Its sign-off ended `SIGNOFF PASS odcw`, on the sources of commit 9209567.
+
+The cell with its buffered outputs was characterised again on 2026-12-21 and 22, called the
+output-buffer rebuild below. `make all` ran on 8 cores, first in a worktree that held the same
+sources except the step cap of the delay decks, where it simulated the strobe cell's constraint
+decks and unseen-point gate at the three corners. `make all` in the tree then took those runs from
+the cache and simulated only the cell's delay and capacitance decks, in 5318.8 CPU-s at the three
+corners. The sign-off below followed it, with the merged libraries copied to lib/ and the program-mode
+specify values of cells/odcw_strbcap_1.v set to each corner's table value at 10 ps, because four of
+the old ones lay outside the new tables.
 
 CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 53c1ac5 on
 2026-12-21 (2 cores, a cold cache), passed in 35 min 38 s. `make ci` ended `SIGNOFF OPEN sample`
@@ -926,16 +939,16 @@ strobe cell at hot_low_supply, from its own per-cell library:
     odcw sdf --lib tests/cases/strobe_incident.lib build/lib/hot_low_supply \
       --verilog tests/cases/strobe_top.v --out build/sdf/hot/strobe_top.sdf
 
-writes for u_cap, at OpenSTA's STROBE slew of 0.05 ns (the `make sdf` step of the strobe rebuild of
-2026-12-21, which runs the same command with `--out build/sdf/strobe_top.sdf`):
+writes for u_cap, at OpenSTA's STROBE slew of 0.05 ns (the `make sdf` step of the output-buffer
+rebuild of 2026-12-22, which runs the same command with `--out build/sdf/strobe_top.sdf`):
 
-    (WIDTH (COND strobe_rd (posedge STROBE)) (0.2970::0.2970))
+    (WIDTH (COND strobe_rd (posedge STROBE)) (0.2604::0.2604))
     (WIDTH (COND strobe_rd (negedge STROBE)) (0.0833::0.0833))
-    (WIDTH (COND strobe_pgm (posedge STROBE)) (7.9164::7.9164))
-    (WIDTH (COND strobe_pgm (negedge STROBE)) (0.8005::0.8005))
+    (WIDTH (COND strobe_pgm (posedge STROBE)) (6.4227::6.4227))
+    (WIDTH (COND strobe_pgm (negedge STROBE)) (0.8258::0.8258))
 
-while OpenSTA's own file holds `(WIDTH (posedge STROBE) (7.9164::7.9164))` and `(WIDTH (negedge
-STROBE) (0.8005::0.8005))`, the program-mode values without COND. `odcw audit-sdf` with the same
+while OpenSTA's own file holds `(WIDTH (posedge STROBE) (6.4227::6.4227))` and `(WIDTH (negedge
+STROBE) (0.8258::0.8258))`, the program-mode values without COND. `odcw audit-sdf` with the same
 libraries, netlist and slews finds nothing in the 44 lines of the own file (44 equal to the Liberty)
 and 18 findings in OpenSTA's, 6 of them on u_cap (conditions dropped on both edges, and the four COND
 lines missing).
@@ -968,8 +981,8 @@ same netlist, built from cells/odcw_dfsr_1.spice, cells/odcw_plat_1.spice and
 cells/odcw_strbcap_1.spice with the same ramps, measures each arrival as a 50% crossing. Events are
 5 ns apart. A SET_B or RESET_B pulse is run at CLK low and at CLK high, and the slower one is
 compared, because the table holds the slowest side state. A strobe pulse is held for 20 ns, because a
-program write needs STROBE high for up to 7.9 ns and the program-mode arrival at tp/Q comes up to
-8.8 ns after the strobe rise (both at hot_low_supply). The first strobe pulse writes a low ds into sr and sp, whose state is unknown until then. Every
+program write needs STROBE high for up to 6.4 ns and the program-mode arrival at tp/Q comes up to
+8.4 ns after the strobe rise (both at hot_low_supply). The first strobe pulse writes a low ds into sr and sp, whose state is unknown until then. Every
 arrival must lie within 10% of ngspice, and a pin or edge missing from either side fails the gate.
 `make all` runs it at every corner, so a miss fails CI.
 
@@ -1004,9 +1017,9 @@ table a library lacks is not timed there, and the report says so.
 
 Run: the cold `make all` of 2026-12-21 (Run times), 8 cores, ngspice 45, at the three corners, on
 the netlists with junctions and wiring, then `make bench` and `make samples`. Values in ps at the
-smallest index transitions (10 ps). The strobe cell's figures come from the strobe rebuild of
-2026-12-21 (Run times), which wrote the libraries again with the other two cells unchanged from the
-cache. The full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
+smallest index transitions (10 ps). The strobe cell's figures come from the output-buffer rebuild
+of 2026-12-22 (Run times), which wrote the libraries again with the other two cells unchanged from
+the cache. The full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
 lib/odcw__cold_high_supply.lib, the committed samples of that rebuild.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
@@ -1048,120 +1061,122 @@ CLK->Q over a long stretch of the clock ramp.
 
 ### The strobe-capture cell
 
-STROBE widths of odcw_strbcap_1 in ps, from the strobe rebuild of 2026-12-21 (Run times), read from
-the tables at each STROBE slew. A read-mode high width of 166.7, 833.3 or 2500 ps, every read-mode
-low width and a program-mode low width of 833.3 or 2500 ps are edge-limited (slew/0.6):
+STROBE widths of odcw_strbcap_1 in ps, from the output-buffer rebuild of 2026-12-22 (Run times),
+read from the tables at each STROBE slew. A read-mode high width of 166.7, 833.3 or 2500 ps, every
+read-mode low width and a program-mode low width of 833.3 or 2500 ps are edge-limited (slew/0.6):
 
 | corner | STROBE slew (ns) | read high (ps) | program high (ps) | program / read | read low (ps) | program low (ps) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.01 | 179.0 | 4012.7 | 22.4 | 16.7 | 529.9 |
-| tt_025C_1v80 | 0.1 | 180.8 | 3989.7 | 22.1 | 166.7 | 569.6 |
-| tt_025C_1v80 | 0.5 | 833.3 | 3861.7 | 4.6 | 833.3 | 833.3 |
-| tt_025C_1v80 | 1.5 | 2500.0 | 3596.7 | 1.4 | 2500.0 | 2500.0 |
-| hot_low_supply | 0.01 | 296.1 | 7930.7 | 26.8 | 16.7 | 782.0 |
-| hot_low_supply | 0.1 | 298.1 | 7898.7 | 26.5 | 166.7 | 823.6 |
-| hot_low_supply | 0.5 | 833.3 | 7786.7 | 9.3 | 833.3 | 1008.0 |
-| hot_low_supply | 1.5 | 2500.0 | 7444.7 | 3.0 | 2500.0 | 2500.0 |
-| cold_high_supply | 0.01 | 112.7 | 2134.8 | 18.9 | 16.7 | 407.4 |
-| cold_high_supply | 0.1 | 166.7 | 2118.8 | 12.7 | 166.7 | 442.9 |
-| cold_high_supply | 0.5 | 833.3 | 1992.8 | 2.4 | 833.3 | 833.3 |
+| tt_025C_1v80 | 0.01 | 150.1 | 3375.0 | 22.5 | 16.7 | 548.5 |
+| tt_025C_1v80 | 0.1 | 166.7 | 3354.0 | 20.1 | 166.7 | 588.7 |
+| tt_025C_1v80 | 0.5 | 833.3 | 3244.5 | 3.9 | 833.3 | 833.3 |
+| tt_025C_1v80 | 1.5 | 2500.0 | 3028.5 | 1.2 | 2500.0 | 2500.0 |
+| hot_low_supply | 0.01 | 257.7 | 6435.5 | 25.0 | 16.7 | 807.5 |
+| hot_low_supply | 0.1 | 263.7 | 6406.5 | 24.3 | 166.7 | 848.7 |
+| hot_low_supply | 0.5 | 833.3 | 6304.5 | 7.6 | 833.3 | 1034.3 |
+| hot_low_supply | 1.5 | 2500.0 | 6024.5 | 2.4 | 2500.0 | 2500.0 |
+| cold_high_supply | 0.01 | 92.5 | 1838.9 | 19.9 | 16.7 | 422.7 |
+| cold_high_supply | 0.1 | 166.7 | 1824.4 | 10.9 | 166.7 | 458.5 |
+| cold_high_supply | 0.5 | 833.3 | 1722.4 | 2.1 | 833.3 | 833.3 |
 | cold_high_supply | 1.5 | 2500.0 | 2500.0 | 1.0 | 2500.0 | 2500.0 |
 
 At cold_high_supply and 1.5 ns the program width is edge-limited too. The program low width, the
 time the storage node takes to settle after the close, lies above the edge floor up to a STROBE slew
-of 0.32 ns at cold_high_supply, 0.43 ns at tt_025C_1v80 and 0.64 ns at hot_low_supply, where the
+of 0.33 ns at cold_high_supply, 0.45 ns at tt_025C_1v80 and 0.67 ns at hot_low_supply, where the
 refinement placed the kink of each table.
 
-Second route, `python3 tests/cases/strbcap_write_probe.py` on 2026-12-21 on the present netlist (its
+Second route, `python3 tests/cases/strbcap_write_probe.py` on 2026-12-22 on the present netlist (its
 own deck, bisection in ngspice's control language, 2 fF loads). It does not read the library. Its
-widths lie within 1.7 ps of the tables above, and its program-mode delays within 9 ps of the tables
+widths lie within 1.2 ps of the tables above, and its program-mode delays within 8 ps of the tables
 below:
 
 | corner | program low width at 10 ps, 1.5 ns (ns) | read width at 10 ps (ns) | program width at 10 ps, 1.5 ns (ns) | RDEN = PGMEN = 0, 20 ns STROBE pulse | largest move of x (V) | program STROBE->Q rise, fall (ns) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.530, 2.500 (floor) | 0.178 | 4.011, 3.597 | holds | 0.001 | 2.675, 4.015 |
-| hot_low_supply | 0.782, 2.500 (floor) | 0.296 | 7.929, 7.444 | holds | 0.002 | 4.692, 7.512 |
-| cold_high_supply | 0.408, 2.500 (floor) | 0.112 | 2.134, 2.500 (floor) | holds | 0.002 | 1.616, 2.206 |
+| tt_025C_1v80 | 0.549, 2.500 (floor) | 0.149 | 3.374, 3.028 | holds | 0.002 | 2.787, 4.243 |
+| hot_low_supply | 0.808, 2.500 (floor) | 0.258 | 6.435, 6.025 | holds | 0.002 | 4.876, 7.833 |
+| cold_high_supply | 0.423, 2.500 (floor) | 0.092 | 1.839, 2.500 (floor) | holds | 0.002 | 1.696, 2.350 |
 
-Delays in ps at 10 ps input
-transition and 2 fF (read from the tables), the slower of the two side states where D is free:
+The cell's delay and capacitance decks cap ngspice's step at 2 ps (`max_step` in cellset.yaml),
+because its buffered outputs switch in about 17 ps at the smallest load, which the 10 ps step
+resolves poorly (F72). Delays in ps at 10 ps input transition and 2 fF (read from the tables), the
+slower of the two side states where D is free:
 
 | corner | arc | when | Q rise | Q fall | Q_N rise | Q_N fall |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | STROBE->Q (rising_edge) | RDEN&!PGMEN | 235 | 262 | 368 | 323 |
-| tt_025C_1v80 | STROBE->Q (rising_edge) | !RDEN&PGMEN | 2672 | 4010 | 4747 | 2936 |
-| tt_025C_1v80 | RDEN->Q (rising_edge) | STROBE&!PGMEN | 238 | 266 | 371 | 327 |
-| tt_025C_1v80 | PGMEN->Q (rising_edge) | STROBE&!RDEN | 2676 | 4013 | 4750 | 2940 |
-| tt_025C_1v80 | D->Q (combinational) | STROBE&RDEN&!PGMEN | 136 | 196 | 301 | 225 |
-| tt_025C_1v80 | D->Q (combinational) | STROBE&!RDEN&PGMEN | 2838 | 4463 | 5218 | 3104 |
-| hot_low_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 374 | 415 | 583 | 514 |
-| hot_low_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 4696 | 7503 | 9152 | 5152 |
-| hot_low_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 380 | 421 | 589 | 521 |
-| hot_low_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 4702 | 7510 | 9159 | 5158 |
-| hot_low_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 213 | 295 | 463 | 355 |
-| hot_low_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 5028 | 8387 | 10068 | 5489 |
-| cold_high_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 164 | 180 | 258 | 221 |
-| cold_high_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 1615 | 2205 | 2564 | 1754 |
-| cold_high_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 167 | 182 | 260 | 223 |
-| cold_high_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 1617 | 2207 | 2566 | 1757 |
-| cold_high_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 96 | 141 | 220 | 154 |
-| cold_high_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 1695 | 2440 | 2811 | 1836 |
+| tt_025C_1v80 | STROBE->Q (rising_edge) | RDEN&!PGMEN | 331 | 373 | 433 | 387 |
+| tt_025C_1v80 | STROBE->Q (rising_edge) | !RDEN&PGMEN | 2787 | 4242 | 4316 | 2844 |
+| tt_025C_1v80 | RDEN->Q (rising_edge) | STROBE&!PGMEN | 335 | 376 | 437 | 391 |
+| tt_025C_1v80 | PGMEN->Q (rising_edge) | STROBE&!RDEN | 2791 | 4246 | 4320 | 2848 |
+| tt_025C_1v80 | D->Q (combinational) | STROBE&RDEN&!PGMEN | 233 | 307 | 367 | 288 |
+| tt_025C_1v80 | D->Q (combinational) | STROBE&!RDEN&PGMEN | 2954 | 4720 | 4795 | 3011 |
+| hot_low_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 520 | 577 | 673 | 609 |
+| hot_low_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 4884 | 7831 | 7952 | 4974 |
+| hot_low_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 526 | 583 | 679 | 615 |
+| hot_low_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 4890 | 7837 | 7958 | 4980 |
+| hot_low_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 360 | 458 | 555 | 448 |
+| hot_low_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 5221 | 8755 | 8877 | 5311 |
+| cold_high_supply | STROBE->Q (rising_edge) | RDEN&!PGMEN | 236 | 266 | 311 | 270 |
+| cold_high_supply | STROBE->Q (rising_edge) | !RDEN&PGMEN | 1696 | 2350 | 2405 | 1731 |
+| cold_high_supply | RDEN->Q (rising_edge) | STROBE&!PGMEN | 238 | 268 | 314 | 273 |
+| cold_high_supply | PGMEN->Q (rising_edge) | STROBE&!RDEN | 1698 | 2352 | 2407 | 1733 |
+| cold_high_supply | D->Q (combinational) | STROBE&RDEN&!PGMEN | 168 | 228 | 274 | 203 |
+| cold_high_supply | D->Q (combinational) | STROBE&!RDEN&PGMEN | 1777 | 2602 | 2658 | 1812 |
 
 Input capacitance (the larger of rise and fall):
 
 | corner | STROBE (fF) | D (fF) | RDEN (fF) | PGMEN (fF) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2.24 | 4.09 | 1.44 | 1.54 |
-| hot_low_supply | 2.22 | 4.05 | 1.41 | 1.52 |
-| cold_high_supply | 2.28 | 4.19 | 1.48 | 1.59 |
+| tt_025C_1v80 | 2.24 | 4.10 | 1.44 | 1.54 |
+| hot_low_supply | 2.22 | 4.04 | 1.41 | 1.52 |
+| cold_high_supply | 2.28 | 4.20 | 1.48 | 1.58 |
 
 The long gate sets every program-mode delay, so PGMEN->Q equals STROBE->Q within a few ps. D->Q in
 program mode, with STROBE already high, is 5% to 12% slower than STROBE->Q.
 
 ### Setup and hold of the strobe-capture cell
 
-Run: the strobe rebuild of 2026-12-21 (Run times), at the three corners. Values in ps at 10 ps
+Run: the output-buffer rebuild of 2026-12-22 (Run times), at the three corners. Values in ps at 10 ps
 transitions of both pins, read from the tables. A negative setup means that D may still move after
 the closing edge, and a negative hold that it may move before it:
 
 | constraint (ps) | D edge | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|---|
-| D setup, STROBE fall, read | rise | -35.6 | -36.7 | -29.0 |
-| D setup, STROBE fall, read | fall | 115.2 | 179.7 | 76.4 |
-| D hold, STROBE fall, read | rise | 62.4 | 79.1 | 47.8 |
-| D hold, STROBE fall, read | fall | -37.3 | -107.9 | -23.7 |
-| D setup, STROBE fall, program | rise | 2173.8 | 3884.4 | 1276.4 |
-| D setup, STROBE fall, program | fall | 4413.1 | 8645.5 | 2358.4 |
-| D hold, STROBE fall, program | rise | -1922.3 | -3461.0 | -1120.3 |
-| D hold, STROBE fall, program | fall | -2931.2 | -5730.9 | -1515.9 |
-| D setup, RDEN fall | rise | -45.3 | -51.4 | -36.3 |
-| D setup, RDEN fall | fall | 110.1 | 177.0 | 69.1 |
-| D hold, RDEN fall | rise | 74.1 | 97.2 | 56.3 |
-| D hold, RDEN fall | fall | -24.6 | -95.6 | -15.4 |
-| D setup, PGMEN fall | rise | 2158.2 | 3862.3 | 1265.8 |
-| D setup, PGMEN fall | fall | 4394.5 | 8616.2 | 2346.7 |
-| D hold, PGMEN fall | rise | -1906.9 | -3439.3 | -1109.8 |
-| D hold, PGMEN fall | fall | -2916.9 | -5709.0 | -1508.3 |
+| D setup, STROBE fall, read | rise | -37.3 | -38.9 | -30.6 |
+| D setup, STROBE fall, read | fall | 123.2 | 188.3 | 71.8 |
+| D hold, STROBE fall, read | rise | 59.6 | 75.7 | 45.7 |
+| D hold, STROBE fall, read | fall | -84.7 | -141.1 | -48.1 |
+| D setup, STROBE fall, program | rise | 1995.1 | 3585.9 | 1181.6 |
+| D setup, STROBE fall, program | fall | 3797.9 | 7191.4 | 2075.2 |
+| D hold, STROBE fall, program | rise | -1993.5 | -3584.1 | -1180.5 |
+| D hold, STROBE fall, program | fall | -3796.5 | -7190.1 | -2066.6 |
+| D setup, RDEN fall | rise | -47.9 | -54.6 | -38.3 |
+| D setup, RDEN fall | fall | 120.6 | 183.8 | 64.7 |
+| D hold, RDEN fall | rise | 71.3 | 93.3 | 53.7 |
+| D hold, RDEN fall | fall | -76.7 | -133.8 | -40.0 |
+| D setup, PGMEN fall | rise | 1979.5 | 3564.4 | 1170.9 |
+| D setup, PGMEN fall | fall | 3780.3 | 7164.1 | 2066.4 |
+| D hold, PGMEN fall | rise | -1978.3 | -3561.5 | -1169.6 |
+| D hold, PGMEN fall | fall | -3779.4 | -7162.6 | -2055.3 |
 
 The mode pins, from their hold_rising fall_constraint and setup_falling rise_constraint tables:
 
 | constraint (ps) | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
-| RDEN hold after STROBE rise (RDEN falls) | 172.4 | 288.8 | 106.4 |
-| RDEN setup before STROBE fall (RDEN rises) | 181.9 | 302.0 | 114.5 |
-| PGMEN hold after STROBE rise (PGMEN falls) | 3993.5 | 7900.4 | 2122.8 |
-| PGMEN setup before STROBE fall (PGMEN rises) | 3986.8 | 7868.7 | 2126.5 |
+| RDEN hold after STROBE rise (RDEN falls) | 143.8 | 250.0 | 88.1 |
+| RDEN setup before STROBE fall (RDEN rises) | 153.3 | 263.9 | 94.7 |
+| PGMEN hold after STROBE rise (PGMEN falls) | 3355.7 | 6406.2 | 1829.2 |
+| PGMEN setup before STROBE fall (PGMEN rises) | 3354.5 | 6383.7 | 1833.5 |
 
-Each mode pin needs about the STROBE high width of its mode (179.0 and 4012.7 ps at tt_025C_1v80),
+Each mode pin needs about the STROBE high width of its mode (150.1 and 3375.0 ps at tt_025C_1v80),
 as the short enable it makes must write the storage node. Every table met the bound between its
-points, after one to three passes of the refinement, except the setup tables of a falling D against
-STROBE in read mode and against RDEN at tt_025C_1v80, which took five:
+points, after one to three passes of the refinement, except the setup table of RDEN against the
+STROBE fall at cold_high_supply, which took four:
 
 | corner | tables met | entries | index sizes |
 |---|---|---|---|
-| tt_025C_1v80 | 20 of 20 | 901 | 30 to 99 |
-| hot_low_supply | 20 of 20 | 695 | 20 to 60 |
-| cold_high_supply | 20 of 20 | 622 | 20 to 54 |
+| tt_025C_1v80 | 20 of 20 | 698 | 25 to 55 |
+| hot_low_supply | 20 of 20 | 648 | 20 to 64 |
+| cold_high_supply | 20 of 20 | 642 | 24 to 54 |
 
 tests/test_latch_setup_second.py bisects the setup of a rising D against each closing edge in its own
 deck and agrees with these tables within 1.3 ps at hot_low_supply (`python3 -m pytest
@@ -1329,30 +1344,30 @@ bare netlist, found every delay within 2.3% of bilinear interpolation, and every
 3.3% except SET_B->Q rise_transition (3 centres, up to 11.5%, 3.5 ps, where the slowest side state
 changes between the grid points). It has not been run again on the netlist with junctions.
 
-The timed-path gate met every one of its 20 arrivals at each corner in the `make all` of 2026-12-21,
-the five at pl1 (odcw_plat_1) included: three at its D, which is ff3's Q, and its CLK->Q rise and
-fall. The largest errors were +1.5% at tt_025C_1v80, +1.3% at
-hot_low_supply and +1.1% at cold_high_supply, all on the CLK->Q fall of ff1, where OpenSTA is the
-later. With the 16 arrivals through odcw_strbcap_1 added, a run against the libraries of lib/ meets
-the same 20 with the same errors and fails on the read-mode path into tr. OpenSTA gives sr/Q the transition of the
-program-mode STROBE->Q arcs, which RDEN at 1 and PGMEN at 0 disable, and so takes the D->Q of tr
-from a much slower input transition than ngspice sees:
+The timed-path gate met every one of its 36 arrivals at each corner in the output-buffer
+rebuild of 2026-12-22 (Run times). The largest errors were +1.5% at tt_025C_1v80, +1.3% at
+hot_low_supply and +1.1% at cold_high_supply, on the CLK->Q fall of ff1, where OpenSTA is the
+later (tr/Q fall is also +1.1% at cold_high_supply). The 16 arrivals through odcw_strbcap_1, in ps:
 
-| corner | tr/Q rise (OpenSTA, ngspice) | tr/Q fall (OpenSTA, ngspice) | other strobe rows |
-|---|---|---|---|
-| tt_025C_1v80 | 585.7, 510.0 ps, +14.8%, fail | 934.2, 584.9 ps, +59.7%, fail | within 1.9% |
-| hot_low_supply | 942.0, 778.2 ps, +21.1%, fail | 1468.0, 885.6 ps, +65.8%, fail | within 1.8% |
-| cold_high_supply | 410.3, 375.1 ps, +9.4%, pass | 643.7, 419.1 ps, +53.6%, fail | within 1.9% |
+| corner | sr/Q rise, fall (read) | tr/Q rise, fall (read, into tr) | sp/Q rise, fall (program) | tp/Q rise, fall (program, into tp) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 379.4, 415.2 (+0.4%, +0.9%) | 690.5, 776.9 (-0.4%, +1.2%) | 2836.1, 4289.5 (+0.1%, +0.1%) | 3147.2, 4651.2 (-0.1%, +0.1%) |
+| hot_low_supply | 575.9, 626.6 (+0.5%, +0.9%) | 1045.8, 1169.9 (-0.3%, +1.2%) | 4940.1, 7889.6 (+0.2%, +0.1%) | 5410.0, 8432.9 (+0.1%, +0.1%) |
+| cold_high_supply | 276.5, 300.2 (-0.1%, +0.6%) | 510.5, 567.7 (-0.7%, +1.1%) | 1738.0, 2388.3 (+0.0%, +0.2%) | 1972.1, 2655.8 (-0.1%, +0.1%) |
 
-The program-mode path into tp is met at every corner, because there the transition that OpenSTA
-takes is the one the path has. reports/timed-path-<corner>.md lists every arrival.
+Each figure is OpenSTA's arrival with its error against ngspice. Against the libraries of the cell
+with Q one inverter from x (commit 54b78a1), the same gate missed tr/Q by +59.7%, +65.8% and +53.6%
+on the fall and by +14.8% and +21.1% on the rise at tt_025C_1v80 and hot_low_supply, because OpenSTA
+took sr/Q's transition from the program-mode arcs. tests/cases/timed_path_sta_f71.txt and
+timed_path_spice_f71.txt keep that tt_025C_1v80 run, and a test checks that the gate fails it.
+reports/timed-path-<corner>.md lists every arrival.
 
 The delay and capacitance decks of odcw_dfsr_1 took 498 transient runs (3675 simulated ns) and
 124.0, 129.6 and 124.6 CPU-s at the three corners, within their limits of 600 runs and 4500 ns. With
 the constraints and the unseen-point gate, a cell-corner took 1072.5, 1296.1 and 1052.0 CPU-s. Those
 of odcw_strbcap_1 took 596 runs (12071 ns, as a program-mode point runs 25 ns past its edge) and
-344.2, 344.6 and 321.1 CPU-s, within 700 runs and 14000 ns, and 494.7, 541.1 and 484.0 CPU-s a
-cell-corner with the rest.
+1736.3, 1883.3 and 1699.2 CPU-s in the output-buffer rebuild, within 700 runs and 14000 ns. At
+ngspice's own step the same decks took 435.4, 506.0 and 410.2 CPU-s in its worktree.
 
 ### Grids before and after the refinement
 
@@ -1385,9 +1400,9 @@ Unseen-point gate of the cold `make all` of 2026-12-21 (Run times), `odcw verify
 --report reports/verify-C-X.md`, one make target a cell-corner: for odcw_dfsr_1 523 of 523 points met
 at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at hot_low_supply (342 and 276) and
 526 of 526 at cold_high_supply (290 and 236; the table left out is not gated). The gate of
-odcw_strbcap_1 in the strobe rebuild of 2026-12-21 (Run times) met 1243 of 1243 points at
-hot_low_supply (721 grid entries, 522 between them), 1126 of 1126 at cold_high_supply (653 and 473)
-and 1635 of 1635 at tt_025C_1v80 (930 and 705). Every written library equals its record. The reports list each table and its refinement, and every
+odcw_strbcap_1 in the output-buffer rebuild of 2026-12-22 (Run times) met 1159 of 1159 points at
+hot_low_supply (674 grid entries, 485 between them), 1162 of 1162 at cold_high_supply (673 and 489)
+and 1260 of 1260 at tt_025C_1v80 (728 and 532). Every written library equals its record. The reports list each table and its refinement, and every
 miss in full.
 
 The same gate with ngspice's step capped at 3 ps, `odcw verify --corner tt_025C_1v80 -j 8 --max-step 3p
@@ -1435,32 +1450,30 @@ Bench of the cold `make all` of 2026-12-21 (Run times), `make bench`, char and v
 delay decks are in the Delays section). A reference run measures the d_ref of one entry, check or
 gate point, a check run belongs to a refinement point that stayed a check, and a gate run to `odcw
 verify`. Simulated ns is the transient time of every run, cached runs included. The rows of
-odcw_strbcap_1 come from `make bench` after the strobe rebuild of 2026-12-21 (Run times), in which
-2040 to 2265 of the cell's char runs a corner, and 436 of its gate runs at hot_low_supply, came from
-the cache, so its CPU-s leave those runs out. At tt_025C_1v80 they hold the 2380.9 CPU-s of the added
-refinement passes as well:
+odcw_strbcap_1 come from `odcw bench` at the three corners in the worktree of the output-buffer
+rebuild of 2026-12-22 (Run times), in which none of the cell's runs came from the cache:
 
 | cell | corner | entries | transient runs | runs an entry | simulated ns | references | check runs | gate runs | CPU-s | CPU-s an entry |
 |---|---|---|---|---|---|---|---|---|---|---|
 | odcw_dfsr_1 | tt_025C_1v80 | 293 | 6053 | 20.7 | 28457 | 704 | 1448 | 1488 | 1505.5 | 5.14 |
 | odcw_dfsr_1 | hot_low_supply | 342 | 7035 | 20.6 | 33562 | 778 | 1731 | 1736 | 1778.8 | 5.20 |
 | odcw_dfsr_1 | cold_high_supply | 371 | 7647 | 20.6 | 35372 | 960 | 2360 | 1470 | 1867.0 | 5.03 |
-| odcw_strbcap_1 | tt_025C_1v80 | 930 | 21965 | 23.6 | 341999 | 1480 | 5266 | 4814 | 11268.6 | 12.12 |
-| odcw_strbcap_1 | hot_low_supply | 721 | 17334 | 24.0 | 306179 | 864 | 3900 | 3700 | 8110.2 | 11.25 |
-| odcw_strbcap_1 | cold_high_supply | 653 | 16172 | 24.8 | 243525 | 716 | 3450 | 3408 | 6524.2 | 9.99 |
+| odcw_strbcap_1 | tt_025C_1v80 | 728 | 17821 | 24.5 | 285192 | 822 | 3991 | 3691 | 10551.9 | 14.49 |
+| odcw_strbcap_1 | hot_low_supply | 674 | 17196 | 25.5 | 304089 | 724 | 3751 | 3496 | 11410.0 | 16.93 |
+| odcw_strbcap_1 | cold_high_supply | 673 | 16781 | 24.9 | 250992 | 712 | 3599 | 3468 | 9442.2 | 14.03 |
 | odcw_plat_1 | tt_025C_1v80 | 263 | 5244 | 19.9 | 36274 | 874 | 1522 | 940 | 4663.3 | 17.73 |
 | odcw_plat_1 | hot_low_supply | 180 | 4028 | 22.4 | 28625 | 562 | 1005 | 957 | 3739.7 | 20.78 |
 | odcw_plat_1 | cold_high_supply | 203 | 4289 | 21.1 | 29487 | 650 | 1208 | 966 | 3723.8 | 18.34 |
 
 The search of the entries themselves (runs less references, check runs, gate runs and retries) took
-7.6 to 8.1 runs an entry for odcw_dfsr_1, 11.2 to 13.2 for odcw_strbcap_1 and 7.0 to 8.2 for
+7.6 to 8.1 runs an entry for odcw_dfsr_1, 12.8 to 13.7 for odcw_strbcap_1 and 7.0 to 8.2 for
 odcw_plat_1. The first entry of each table searches a class bracket of 1.5 ns in about 13 probes (the
 program-mode high width a bracket of 8 ns), and the others start from a neighbour. The pairs about an
 interpolated limit cut the runs of the search at tt_025C_1v80 by 10.5% against bisection alone, on the
 bare netlist (5147 to 4607 runs of `odcw char`, F40). A high-width probe measures no margin, so the
 strobe cell's searches are bisections.
 
-The references, the checks of the refinement and the unseen-point gate take 11.3 to 14.0 runs an
+The references, the checks of the refinement and the unseen-point gate take 11.6 to 14.0 runs an
 entry by themselves, so the target of 8 runs and 1.8 CPU-s an entry, verification included, cannot
 be met while each of them stands. It stays in signoff/pending (plan:search/cost-per-entry). A
 program-mode point of the strobe cell spans up to about 28 ns, and a program-mode reference, whose
@@ -1469,8 +1482,8 @@ by runs. Each cell-corner stays within its limits: 8500 runs and
 40000 ns for odcw_dfsr_1, 25000 runs and 390000 ns for odcw_strbcap_1, and 7000 runs and 40000 ns for
 odcw_plat_1 (doc/design_review.rst, F38, F68 and F70). The strobe cell's 10 ns end-state read makes
 its runs longer, which the raised limit of simulated ns holds. 18 to 26 points a cell-corner of odcw_dfsr_1 and
-32 to 47 of odcw_plat_1 needed a retry after "Timestep too small", and no point of odcw_strbcap_1 did
-in the strobe rebuild.
+32 to 47 of odcw_plat_1 needed a retry after "Timestep too small", and 4 points of odcw_strbcap_1 at
+tt_025C_1v80 and at cold_high_supply and none at hot_low_supply did in the output-buffer rebuild.
 
 Cost of a point, `odcw bench --corner tt_025C_1v80 --points-timing`, on 2026-12-19 (bare netlist): one
 deck of 1 point took 0.52 CPU-s and one deck of 20 points 4.26 CPU-s, so a point costs 0.20 CPU-s
@@ -1478,9 +1491,9 @@ after one model load.
 
 ### Sign-off
 
-Sign-off of the full build, `make signoff` (`signoff run signoff/odcw.toml`) after the strobe
-rebuild of 2026-12-21 (Run times), with the merged libraries copied to lib/ before it started, ended
-`SIGNOFF PASS odcw` in 9 min 29 s. The checks lock (2 of 2), rebuilt (3 of 3), liberty (42 of 42),
+Sign-off of the full build, `make signoff` (`signoff run signoff/odcw.toml`) after the
+output-buffer rebuild of 2026-12-22 (Run times), with the merged libraries copied to lib/ before it
+started, ended `SIGNOFF PASS odcw` in 10 min 8 s, while the tests ran beside it. The checks lock (2 of 2), rebuilt (3 of 3), liberty (42 of 42),
 arcs (554 of 554), logic (30 of 30) and faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and the
 liberty check notes the hold tables that the libraries leave out: a rising D of odcw_dfsr_1 at
 cold_high_supply, and of odcw_plat_1 a rising D at tt_025C_1v80 and cold_high_supply and a falling D
@@ -1498,7 +1511,7 @@ The planted faults, each a patch on a copy of the project:
 |---|---|---|
 | tests/faults/recovery_removal_swap.patch | recovery and removal swapped in the written Liberty | arcs (removal of RESET_B at tt_025C_1v80, CLK 1 ns and RESET_B 132.5 ps: the cell still fails at -304 ps where the table gives -329.2 ps) |
 | tests/faults/sdf_merge.patch | `odcw sdf` writes the bounding pair on every WIDTH line of a pin and edge | `make sdf`, which exits 2 and prints the merge fingerprint |
-| tests/faults/strobe_high_low_swap.patch | the STROBE high and low widths of odcw_strbcap_1 swapped, in the timing groups and so in the pin-level groups | arcs (program-mode high width at tt_025C_1v80: 529.9 ps in the table, the cell still fails at 685.2 ps), and `make verify`, whose written-library check stops with "the written Liberty differs from the record" |
+| tests/faults/strobe_high_low_swap.patch | the STROBE high and low widths of odcw_strbcap_1 swapped, in the timing groups and so in the pin-level groups | arcs (program-mode high width at tt_025C_1v80: 548.5 ps in the table, the cell still fails at 692 ps), and `make verify`, whose written-library check stops with "the written Liberty differs from the record" |
 | tests/faults/sdf_cond_swap.patch | the sdf_cond of the strobe cell's two modes swapped | `make lint`, "differs from its when" |
 
 signoff/sample.toml plants the same faults in CI's sample, each build and command with `RUN=sample`.

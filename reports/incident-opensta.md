@@ -1,6 +1,6 @@
 # The STROBE incident case in OpenSTA
 
-Made by `python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md` on 2026-12-21 with OpenSTA 3.1.0.
+Made by `python3 -m odcw.incident --lib build/lib/odcw__tt_025C_1v80.lib --report reports/incident-opensta.md` on 2026-12-22 with OpenSTA 3.1.0.
 
 The case models the STROBE input of an eFuse macro. STROBE has two min_pulse_width limits on its
 high pulse, with mutually exclusive conditions on the mode pins:

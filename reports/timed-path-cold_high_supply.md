@@ -1,6 +1,6 @@
 # Timed path: cold_high_supply
 
-Made by `python3 -m odcw.timedpath --corner cold_high_supply --lib lib/odcw__cold_high_supply.lib --report reports/timed-path-cold_high_supply.md --work /tmp/tp38/cold_high_supply` on 2026-12-21 with OpenSTA 3.1.0 and ngspice-45 (ff, 1.98 V, -40 C).
+Made by `python3 -m odcw.timedpath --corner cold_high_supply --lib build/lib/odcw__cold_high_supply.lib --report reports/timed-path-cold_high_supply.md` on 2026-12-22 with OpenSTA 3.1.0 and ngspice-45 (ff, 1.98 V, -40 C).
 
 The design is tests/cases/path_top.v. Three odcw_dfsr_1 form a chain on clock clk: ff1 takes
 port d, ff2 takes the Q of ff1, and ff3 takes the Q of ff2 and drives port q. Port sb drives the
@@ -32,7 +32,7 @@ tests/cases/path_top.sdc sets the bench, and the table below is what OpenSTA rep
 | output qs | load 0.01 pF |
 | output qsp | load 0.01 pF |
 
-sta/timed_path.tcl reads lib/odcw__cold_high_supply.lib and prints the arrival that OpenSTA computes at every D and Q
+sta/timed_path.tcl reads build/lib/odcw__cold_high_supply.lib and prints the arrival that OpenSTA computes at every D and Q
 pin, rise and fall, for each path that reaches the pin. A path is named by the cell input it came
 through last (CLK, STROBE, SET_B, RESET_B or D), or `input` where a port drives the pin. Paths
 through preset and clear arcs are enabled for this.
@@ -94,22 +94,22 @@ be used. OpenSTA's output and the ngspice deck and log are kept in build/run/tim
 | pl1/Q | fall | CLK | 259.9 | 261.6 | -0.7 | pass |
 | sp/D | rise | input | 20600.0 | 20600.0 | +0.0 | pass |
 | sp/D | fall | input | 20600.0 | 20600.0 | +0.0 | pass |
-| sp/Q | rise | STROBE | 1695.5 | 1700.1 | -0.3 | pass |
-| sp/Q | fall | STROBE | 2303.5 | 2286.7 | +0.7 | pass |
+| sp/Q | rise | STROBE | 1738.0 | 1737.3 | +0.0 | pass |
+| sp/Q | fall | STROBE | 2388.3 | 2384.6 | +0.2 | pass |
 | sr/D | rise | input | 20600.0 | 20600.0 | +0.0 | pass |
 | sr/D | fall | input | 20600.0 | 20600.0 | +0.0 | pass |
-| sr/Q | rise | STROBE | 206.6 | 206.5 | +0.1 | pass |
-| sr/Q | fall | STROBE | 220.4 | 216.3 | +1.9 | pass |
-| tp/D | rise | STROBE | 1695.5 | 1700.1 | -0.3 | pass |
-| tp/D | fall | STROBE | 2303.5 | 2286.7 | +0.7 | pass |
-| tp/Q | rise | D | 1899.2 | 1904.4 | -0.3 | pass |
-| tp/Q | fall | D | 2726.7 | 2722.4 | +0.2 | pass |
-| tr/D | rise | STROBE | 206.6 | 206.5 | +0.1 | pass |
-| tr/D | fall | STROBE | 220.4 | 216.3 | +1.9 | pass |
-| tr/Q | rise | D | 410.3 | 375.1 | +9.4 | pass |
-| tr/Q | fall | D | 643.7 | 419.1 | +53.6 | fail |
+| sr/Q | rise | STROBE | 276.5 | 276.8 | -0.1 | pass |
+| sr/Q | fall | STROBE | 300.2 | 298.3 | +0.6 | pass |
+| tp/D | rise | STROBE | 1738.0 | 1737.3 | +0.0 | pass |
+| tp/D | fall | STROBE | 2388.3 | 2384.6 | +0.2 | pass |
+| tp/Q | rise | D | 1972.1 | 1974.6 | -0.1 | pass |
+| tp/Q | fall | D | 2655.8 | 2652.7 | +0.1 | pass |
+| tr/D | rise | STROBE | 276.5 | 276.8 | -0.1 | pass |
+| tr/D | fall | STROBE | 300.2 | 298.3 | +0.6 | pass |
+| tr/Q | rise | D | 510.5 | 514.1 | -0.7 | pass |
+| tr/Q | fall | D | 567.7 | 561.7 | +1.1 | pass |
 
-The gate fails: 1 of 36 rows fail.
+The gate passes.
 
 ## SET_B and RESET_B at each CLK level
 

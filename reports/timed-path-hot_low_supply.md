@@ -1,6 +1,6 @@
 # Timed path: hot_low_supply
 
-Made by `python3 -m odcw.timedpath --corner hot_low_supply --lib lib/odcw__hot_low_supply.lib --report reports/timed-path-hot_low_supply.md --work /tmp/tp38/hot_low_supply` on 2026-12-21 with OpenSTA 3.1.0 and ngspice-45 (ss, 1.6 V, 125 C).
+Made by `python3 -m odcw.timedpath --corner hot_low_supply --lib build/lib/odcw__hot_low_supply.lib --report reports/timed-path-hot_low_supply.md` on 2026-12-22 with OpenSTA 3.1.0 and ngspice-45 (ss, 1.6 V, 125 C).
 
 The design is tests/cases/path_top.v. Three odcw_dfsr_1 form a chain on clock clk: ff1 takes
 port d, ff2 takes the Q of ff1, and ff3 takes the Q of ff2 and drives port q. Port sb drives the
@@ -32,7 +32,7 @@ tests/cases/path_top.sdc sets the bench, and the table below is what OpenSTA rep
 | output qs | load 0.01 pF |
 | output qsp | load 0.01 pF |
 
-sta/timed_path.tcl reads lib/odcw__hot_low_supply.lib and prints the arrival that OpenSTA computes at every D and Q
+sta/timed_path.tcl reads build/lib/odcw__hot_low_supply.lib and prints the arrival that OpenSTA computes at every D and Q
 pin, rise and fall, for each path that reaches the pin. A path is named by the cell input it came
 through last (CLK, STROBE, SET_B, RESET_B or D), or `input` where a port drives the pin. Paths
 through preset and clear arcs are enabled for this.
@@ -94,22 +94,22 @@ be used. OpenSTA's output and the ngspice deck and log are kept in build/run/tim
 | pl1/Q | fall | CLK | 554.5 | 555.0 | -0.1 | pass |
 | sp/D | rise | input | 20600.0 | 20600.0 | +0.0 | pass |
 | sp/D | fall | input | 20600.0 | 20600.0 | +0.0 | pass |
-| sp/Q | rise | STROBE | 4895.2 | 4876.0 | +0.4 | pass |
-| sp/Q | fall | STROBE | 7807.1 | 7736.0 | +0.9 | pass |
+| sp/Q | rise | STROBE | 4940.1 | 4928.4 | +0.2 | pass |
+| sp/Q | fall | STROBE | 7889.6 | 7882.3 | +0.1 | pass |
 | sr/D | rise | input | 20600.0 | 20600.0 | +0.0 | pass |
 | sr/D | fall | input | 20600.0 | 20600.0 | +0.0 | pass |
-| sr/Q | rise | STROBE | 435.5 | 431.8 | +0.9 | pass |
-| sr/Q | fall | STROBE | 476.2 | 467.8 | +1.8 | pass |
-| tp/D | rise | STROBE | 4895.2 | 4876.0 | +0.4 | pass |
-| tp/D | fall | STROBE | 7807.1 | 7736.0 | +0.9 | pass |
-| tp/Q | rise | D | 5401.7 | 5378.5 | +0.4 | pass |
-| tp/Q | fall | D | 8798.9 | 8735.0 | +0.7 | pass |
-| tr/D | rise | STROBE | 435.5 | 431.8 | +0.9 | pass |
-| tr/D | fall | STROBE | 476.2 | 467.8 | +1.8 | pass |
-| tr/Q | rise | D | 942.0 | 778.2 | +21.1 | fail |
-| tr/Q | fall | D | 1468.0 | 885.6 | +65.8 | fail |
+| sr/Q | rise | STROBE | 575.9 | 572.8 | +0.5 | pass |
+| sr/Q | fall | STROBE | 626.6 | 621.2 | +0.9 | pass |
+| tp/D | rise | STROBE | 4940.1 | 4928.4 | +0.2 | pass |
+| tp/D | fall | STROBE | 7889.6 | 7882.3 | +0.1 | pass |
+| tp/Q | rise | D | 5410.0 | 5405.3 | +0.1 | pass |
+| tp/Q | fall | D | 8432.9 | 8427.7 | +0.1 | pass |
+| tr/D | rise | STROBE | 575.9 | 572.8 | +0.5 | pass |
+| tr/D | fall | STROBE | 626.6 | 621.2 | +0.9 | pass |
+| tr/Q | rise | D | 1045.8 | 1048.8 | -0.3 | pass |
+| tr/Q | fall | D | 1169.9 | 1156.6 | +1.2 | pass |
 
-The gate fails: 2 of 36 rows fail.
+The gate passes.
 
 ## SET_B and RESET_B at each CLK level
 

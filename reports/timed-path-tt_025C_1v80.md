@@ -1,6 +1,6 @@
 # Timed path: tt_025C_1v80
 
-Made by `python3 -m odcw.timedpath --corner tt_025C_1v80 --lib lib/odcw__tt_025C_1v80.lib --report reports/timed-path-tt_025C_1v80.md --work /tmp/tp38/tt_025C_1v80` on 2026-12-21 with OpenSTA 3.1.0 and ngspice-45 (tt, 1.8 V, 25 C).
+Made by `python3 -m odcw.timedpath --corner tt_025C_1v80 --lib build/lib/odcw__tt_025C_1v80.lib --report reports/timed-path-tt_025C_1v80.md` on 2026-12-22 with OpenSTA 3.1.0 and ngspice-45 (tt, 1.8 V, 25 C).
 
 The design is tests/cases/path_top.v. Three odcw_dfsr_1 form a chain on clock clk: ff1 takes
 port d, ff2 takes the Q of ff1, and ff3 takes the Q of ff2 and drives port q. Port sb drives the
@@ -32,7 +32,7 @@ tests/cases/path_top.sdc sets the bench, and the table below is what OpenSTA rep
 | output qs | load 0.01 pF |
 | output qsp | load 0.01 pF |
 
-sta/timed_path.tcl reads lib/odcw__tt_025C_1v80.lib and prints the arrival that OpenSTA computes at every D and Q
+sta/timed_path.tcl reads build/lib/odcw__tt_025C_1v80.lib and prints the arrival that OpenSTA computes at every D and Q
 pin, rise and fall, for each path that reaches the pin. A path is named by the cell input it came
 through last (CLK, STROBE, SET_B, RESET_B or D), or `input` where a port drives the pin. Paths
 through preset and clear arcs are enabled for this.
@@ -94,22 +94,22 @@ be used. OpenSTA's output and the ngspice deck and log are kept in build/run/tim
 | pl1/Q | fall | CLK | 363.6 | 365.0 | -0.4 | pass |
 | sp/D | rise | input | 20600.0 | 20600.0 | +0.0 | pass |
 | sp/D | fall | input | 20600.0 | 20600.0 | +0.0 | pass |
-| sp/Q | rise | STROBE | 2800.1 | 2800.5 | -0.0 | pass |
-| sp/Q | fall | STROBE | 4193.8 | 4152.8 | +1.0 | pass |
+| sp/Q | rise | STROBE | 2836.1 | 2833.8 | +0.1 | pass |
+| sp/Q | fall | STROBE | 4289.5 | 4284.3 | +0.1 | pass |
 | sr/D | rise | input | 20600.0 | 20600.0 | +0.0 | pass |
 | sr/D | fall | input | 20600.0 | 20600.0 | +0.0 | pass |
-| sr/Q | rise | STROBE | 285.7 | 284.0 | +0.6 | pass |
-| sr/Q | fall | STROBE | 313.2 | 307.3 | +1.9 | pass |
-| tp/D | rise | STROBE | 2800.1 | 2800.5 | -0.0 | pass |
-| tp/D | fall | STROBE | 4193.8 | 4152.8 | +1.0 | pass |
-| tp/Q | rise | D | 3100.1 | 3102.1 | -0.1 | pass |
-| tp/Q | fall | D | 4814.7 | 4796.3 | +0.4 | pass |
-| tr/D | rise | STROBE | 285.7 | 284.0 | +0.6 | pass |
-| tr/D | fall | STROBE | 313.2 | 307.3 | +1.9 | pass |
-| tr/Q | rise | D | 585.7 | 510.0 | +14.8 | fail |
-| tr/Q | fall | D | 934.2 | 584.9 | +59.7 | fail |
+| sr/Q | rise | STROBE | 379.4 | 377.9 | +0.4 | pass |
+| sr/Q | fall | STROBE | 415.2 | 411.5 | +0.9 | pass |
+| tp/D | rise | STROBE | 2836.1 | 2833.8 | +0.1 | pass |
+| tp/D | fall | STROBE | 4289.5 | 4284.3 | +0.1 | pass |
+| tp/Q | rise | D | 3147.2 | 3149.6 | -0.1 | pass |
+| tp/Q | fall | D | 4651.2 | 4646.8 | +0.1 | pass |
+| tr/D | rise | STROBE | 379.4 | 377.9 | +0.4 | pass |
+| tr/D | fall | STROBE | 415.2 | 411.5 | +0.9 | pass |
+| tr/Q | rise | D | 690.5 | 693.2 | -0.4 | pass |
+| tr/Q | fall | D | 776.9 | 767.4 | +1.2 | pass |
 
-The gate fails: 2 of 36 rows fail.
+The gate passes.
 
 ## SET_B and RESET_B at each CLK level
 

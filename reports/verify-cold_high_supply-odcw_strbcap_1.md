@@ -1,6 +1,6 @@
 # verify: cold_high_supply
 
-Made by `odcw verify --corner cold_high_supply --cell odcw_strbcap_1 -j 8 --report reports/verify-cold_high_supply-odcw_strbcap_1.md` on 2026-12-21 (ff, 1.98 V, -40 C).
+Made by `odcw verify --corner cold_high_supply --cell odcw_strbcap_1 -j 8 --report reports/verify-cold_high_supply-odcw_strbcap_1.md` on 2026-12-22 (ff, 1.98 V, -40 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,34 +13,34 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-1126 points, 1126 met, 0 missed. Runs: 0 transient runs, 3408 from cache, 214 decks, 0.0 CPU-s.
+1162 points, 1162 met, 0 missed. Runs: 0 transient runs, 3468 from cache, 220 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
-| enable_pulse_high/STROBE/strobe_rd | 7 | met after 1 pass, 3 points added | 2/4, -34.6 | 6/6 | 7/7 | 12/12 |
+| enable_pulse_high/STROBE/strobe_rd | 8 | met after 1 pass, 4 points added | 2/4, -33.5 | 7/7 | 8/8 | 14/14 |
 | enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
-| enable_pulse_high/STROBE/strobe_pgm | 12 | met after 1 pass, 4 points added | 2/8, -425.0 | 11/11 | 12/12 | 22/22 |
-| enable_pulse_low/STROBE/strobe_pgm | 8 | met after 1 pass, 4 points added | 2/4, -122.0 | 7/7 | 8/8 | 14/14 |
-| setup_rise/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 12/16, -12.9 | 69/69 | 30/30 | 20/20 |
-| setup_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 12/16, -13.0 | 56/56 | 25/25 | 16/16 |
-| hold_rise/D/strobe_rd | 5 x 6 | met after 2 passes, 5 points added | 12/16, -13.2 | 69/69 | 30/30 | 20/20 |
-| hold_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 12/16, +13.4 | 56/56 | 25/25 | 16/16 |
-| setup_rise/D/strobe_pgm | 5 x 5 | met after 2 passes, 4 points added | 10/16, +13.0 | 56/56 | 25/25 | 16/16 |
-| setup_fall/D/strobe_pgm | 6 x 5 | met after 2 passes, 5 points added | 9/16, -19.0 | 69/69 | 30/30 | 20/20 |
-| hold_rise/D/strobe_pgm | 5 x 6 | met after 3 passes, 5 points added | 11/16, -12.6 | 69/69 | 30/30 | 20/20 |
-| hold_fall/D/strobe_pgm | 5 x 5 | met after 2 passes, 4 points added | 9/16, +12.1 | 56/56 | 25/25 | 16/16 |
-| setup_rise/D/rden_open | 6 x 5 | met after 2 passes, 5 points added | 12/16, -12.5 | 69/69 | 30/30 | 20/20 |
-| setup_fall/D/rden_open | 5 x 5 | met after 1 pass, 4 points added | 12/16, -13.0 | 56/56 | 25/25 | 16/16 |
-| hold_rise/D/rden_open | 5 x 6 | met after 2 passes, 5 points added | 12/16, -13.2 | 69/69 | 30/30 | 20/20 |
-| hold_fall/D/rden_open | 5 x 5 | met after 1 pass, 4 points added | 12/16, +12.8 | 56/56 | 25/25 | 16/16 |
+| enable_pulse_high/STROBE/strobe_pgm | 11 | met after 1 pass, 3 points added | 2/8, -444.5 | 10/10 | 11/11 | 20/20 |
+| enable_pulse_low/STROBE/strobe_pgm | 8 | met after 1 pass, 4 points added | 2/4, -120.1 | 7/7 | 8/8 | 14/14 |
+| setup_rise/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 12/16, +14.1 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 12/16, -13.8 | 56/56 | 25/25 | 16/16 |
+| hold_rise/D/strobe_rd | 5 x 6 | met after 2 passes, 5 points added | 12/16, -13.0 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 11/16, +13.0 | 56/56 | 25/25 | 16/16 |
+| setup_rise/D/strobe_pgm | 6 x 5 | met after 2 passes, 5 points added | 10/16, +13.0 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/strobe_pgm | 6 x 4 | met after 2 passes, 4 points added | 10/16, -14.5 | 53/53 | 24/24 | 15/15 |
+| hold_rise/D/strobe_pgm | 5 x 5 | met after 2 passes, 4 points added | 10/16, -13.0 | 56/56 | 25/25 | 16/16 |
+| hold_fall/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 9/16, +19.2 | 85/85 | 36/36 | 25/25 |
+| setup_rise/D/rden_open | 6 x 5 | met after 2 passes, 5 points added | 12/16, -13.3 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/rden_open | 5 x 5 | met after 1 pass, 4 points added | 13/16, -13.6 | 56/56 | 25/25 | 16/16 |
+| hold_rise/D/rden_open | 5 x 6 | met after 2 passes, 5 points added | 12/16, +13.0 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D/rden_open | 5 x 6 | met after 2 passes, 5 points added | 12/16, +13.0 | 69/69 | 30/30 | 20/20 |
 | setup_rise/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 10/16, -13.0 | 69/69 | 30/30 | 20/20 |
-| setup_fall/D/pgmen_open | 6 x 4 | met after 2 passes, 4 points added | 9/16, -19.0 | 53/53 | 24/24 | 15/15 |
-| hold_rise/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 8/16, +13.2 | 69/69 | 30/30 | 20/20 |
-| hold_fall/D/pgmen_open | 4 x 5 | met after 2 passes, 3 points added | 7/16, +12.4 | 43/43 | 20/20 | 12/12 |
-| hold_fall/RDEN/pgmen_low | 6 x 7 | met after 3 passes, 7 points added | 11/16, +19.0 | 101/101 | 42/42 | 30/30 |
-| setup_rise/RDEN/pgmen_low | 7 x 6 | met after 3 passes, 7 points added | 12/16, -19.0 | 101/101 | 42/42 | 30/30 |
-| hold_fall/PGMEN/rden_low | 9 x 6 | met after 2 passes, 4 points added | 19/51, -21.0 | 133/133 | 54/54 | 40/40 |
-| setup_rise/PGMEN/rden_low | 10 x 5 | met after 2 passes, 4 points added | 32/51, -19.0 | 121/121 | 50/50 | 36/36 |
+| setup_fall/D/pgmen_open | 6 x 4 | met after 2 passes, 4 points added | 9/16, -15.0 | 53/53 | 24/24 | 15/15 |
+| hold_rise/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 11/16, +13.0 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 9/16, +19.2 | 69/69 | 30/30 | 20/20 |
+| hold_fall/RDEN/pgmen_low | 6 x 7 | met after 3 passes, 7 points added | 9/16, +18.0 | 101/101 | 42/42 | 30/30 |
+| setup_rise/RDEN/pgmen_low | 7 x 6 | met after 4 passes, 7 points added | 12/16, -15.0 | 101/101 | 42/42 | 30/30 |
+| hold_fall/PGMEN/rden_low | 9 x 6 | met after 2 passes, 4 points added | 24/51, -16.0 | 133/133 | 54/54 | 40/40 |
+| setup_rise/PGMEN/rden_low | 10 x 5 | met after 2 passes, 4 points added | 31/51, -15.0 | 121/121 | 50/50 | 36/36 |
 
 ### CLK->Q at the written width
 
@@ -54,6 +54,6 @@ The figure is reported and gates nothing.
 
 | table | slew (ns) | written width (ps) | delay at the written width (ps) | delay after the long pulse (ps) | push-out ratio | launched by |
 |---|---|---|---|---|---|---|
-| enable_pulse_high/STROBE/strobe_rd | 0.01 | 112.7 | 183.9 | 180.1 | 1.021 | STROBE rise starting the pulse, write 0, Q fall |
-| enable_pulse_high/STROBE/strobe_pgm | 0.01 | 2134.8 | 2192.0 | 2228.6 | 0.984 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/STROBE/strobe_rd | 0.01 | 92.5 | 416.0 | 266.2 | 1.563 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/STROBE/strobe_pgm | 0.01 | 1838.9 | 2223.4 | 2366.5 | 0.940 | STROBE rise starting the pulse, write 0, Q fall |
 

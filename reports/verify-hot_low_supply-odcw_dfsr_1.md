@@ -1,6 +1,6 @@
 # verify: hot_low_supply
 
-Made by `odcw verify --corner hot_low_supply --cell odcw_dfsr_1 -j 8 --report reports/verify-hot_low_supply-odcw_dfsr_1.md` on 2026-12-21 (ss, 1.6 V, 125 C).
+Made by `odcw verify --corner hot_low_supply --cell odcw_dfsr_1 -j 8 --report reports/verify-hot_low_supply-odcw_dfsr_1.md` on 2026-12-22 (ss, 1.6 V, 125 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),

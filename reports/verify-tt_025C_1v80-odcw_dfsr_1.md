@@ -1,6 +1,6 @@
 # verify: tt_025C_1v80
 
-Made by `odcw verify --corner tt_025C_1v80 --cell odcw_dfsr_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_dfsr_1.md` on 2026-12-21 (tt, 1.8 V, 25 C).
+Made by `odcw verify --corner tt_025C_1v80 --cell odcw_dfsr_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_dfsr_1.md` on 2026-12-22 (tt, 1.8 V, 25 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),

@@ -1,6 +1,6 @@
 # verify: tt_025C_1v80
 
-Made by `odcw verify --corner tt_025C_1v80 --cell odcw_strbcap_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_strbcap_1.md` on 2026-12-21 (tt, 1.8 V, 25 C).
+Made by `odcw verify --corner tt_025C_1v80 --cell odcw_strbcap_1 -j 8 --report reports/verify-tt_025C_1v80-odcw_strbcap_1.md` on 2026-12-22 (tt, 1.8 V, 25 C).
 
 Gate at grid entries: at every entry V, fresh runs at V + (res + 5 ps) pass and at V - (res + 5 ps)
 fail, every point of the probe (both stored levels; both CLK levels for SET_B and RESET_B widths),
@@ -13,34 +13,34 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-1635 points, 1635 met, 0 missed. Runs: 0 transient runs, 4814 from cache, 302 decks, 0.0 CPU-s.
+1260 points, 1260 met, 0 missed. Runs: 0 transient runs, 3691 from cache, 233 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
-| enable_pulse_high/STROBE/strobe_rd | 6 | met after 1 pass, 2 points added | 2/4, -12.8 | 5/5 | 6/6 | 10/10 |
+| enable_pulse_high/STROBE/strobe_rd | 8 | met after 1 pass, 4 points added | 2/4, -7.0 | 7/7 | 8/8 | 14/14 |
 | enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
-| enable_pulse_high/STROBE/strobe_pgm | 11 | met after 3 passes, 3 points added | 1/7, -24.0 | 10/10 | 11/11 | 20/20 |
-| enable_pulse_low/STROBE/strobe_pgm | 8 | met after 1 pass, 4 points added | 2/4, -66.6 | 7/7 | 8/8 | 14/14 |
-| setup_rise/D/strobe_rd | 7 x 6 | met after 2 passes, 7 points added | 14/16, -17.5 | 101/101 | 42/42 | 30/30 |
-| setup_fall/D/strobe_rd | 11 x 9 | met after 5 passes, 14 points added | 12/16, +15.0 | 258/258 | 99/99 | 80/80 |
-| hold_rise/D/strobe_rd | 6 x 7 | met after 2 passes, 7 points added | 11/16, +17.6 | 101/101 | 42/42 | 30/30 |
-| hold_fall/D/strobe_rd | 5 x 6 | met after 2 passes, 5 points added | 13/16, -14.6 | 69/69 | 30/30 | 20/20 |
-| setup_rise/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 8/16, -16.0 | 85/85 | 36/36 | 25/25 |
-| setup_fall/D/strobe_pgm | 7 x 6 | met after 2 passes, 7 points added | 10/16, -30.5 | 101/101 | 42/42 | 30/30 |
-| hold_rise/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 12/16, +16.6 | 85/85 | 36/36 | 25/25 |
-| hold_fall/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 12/16, +21.4 | 85/85 | 36/36 | 25/25 |
-| setup_rise/D/rden_open | 7 x 6 | met after 2 passes, 7 points added | 15/16, -18.0 | 101/101 | 42/42 | 30/30 |
-| setup_fall/D/rden_open | 11 x 9 | met after 5 passes, 14 points added | 13/16, +16.0 | 258/258 | 99/99 | 80/80 |
-| hold_rise/D/rden_open | 6 x 6 | met after 2 passes, 6 points added | 13/16, +18.0 | 85/85 | 36/36 | 25/25 |
-| hold_fall/D/rden_open | 5 x 6 | met after 2 passes, 5 points added | 13/16, +14.4 | 69/69 | 30/30 | 20/20 |
-| setup_rise/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 8/16, -17.0 | 69/69 | 30/30 | 20/20 |
-| setup_fall/D/pgmen_open | 7 x 5 | met after 2 passes, 6 points added | 10/16, -31.0 | 82/82 | 35/35 | 24/24 |
-| hold_rise/D/pgmen_open | 7 x 6 | met after 2 passes, 7 points added | 12/16, +17.7 | 101/101 | 42/42 | 30/30 |
-| hold_fall/D/pgmen_open | 6 x 6 | met after 2 passes, 6 points added | 12/16, +21.8 | 85/85 | 36/36 | 25/25 |
-| hold_fall/RDEN/pgmen_low | 5 x 7 | met after 3 passes, 6 points added | 12/16, -26.0 | 82/82 | 35/35 | 24/24 |
-| setup_rise/RDEN/pgmen_low | 8 x 5 | met after 3 passes, 7 points added | 16/16, -29.0 | 95/95 | 40/40 | 28/28 |
-| hold_fall/PGMEN/rden_low | 9 x 7 | met after 2 passes, 5 points added | 19/51, -31.0 | 158/158 | 63/63 | 48/48 |
-| setup_rise/PGMEN/rden_low | 10 x 5 | met after 2 passes, 4 points added | 27/51, -31.0 | 121/121 | 50/50 | 36/36 |
+| enable_pulse_high/STROBE/strobe_pgm | 10 | met after 2 passes, 2 points added | 1/7, -21.0 | 9/9 | 10/10 | 18/18 |
+| enable_pulse_low/STROBE/strobe_pgm | 8 | met after 1 pass, 4 points added | 2/4, -53.6 | 7/7 | 8/8 | 14/14 |
+| setup_rise/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 13/16, -18.1 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 10/16, +16.1 | 56/56 | 25/25 | 16/16 |
+| hold_rise/D/strobe_rd | 5 x 7 | met after 2 passes, 6 points added | 12/16, +18.0 | 82/82 | 35/35 | 24/24 |
+| hold_fall/D/strobe_rd | 5 x 6 | met after 2 passes, 5 points added | 12/16, -15.0 | 69/69 | 30/30 | 20/20 |
+| setup_rise/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 8/16, -16.3 | 85/85 | 36/36 | 25/25 |
+| setup_fall/D/strobe_pgm | 6 x 6 | met after 3 passes, 6 points added | 10/16, -28.0 | 85/85 | 36/36 | 25/25 |
+| hold_rise/D/strobe_pgm | 5 x 6 | met after 2 passes, 5 points added | 11/16, +16.0 | 69/69 | 30/30 | 20/20 |
+| hold_fall/D/strobe_pgm | 6 x 6 | met after 2 passes, 6 points added | 13/16, +24.9 | 85/85 | 36/36 | 25/25 |
+| setup_rise/D/rden_open | 6 x 5 | met after 2 passes, 5 points added | 12/16, -18.2 | 69/69 | 30/30 | 20/20 |
+| setup_fall/D/rden_open | 5 x 5 | met after 1 pass, 4 points added | 10/16, +16.1 | 56/56 | 25/25 | 16/16 |
+| hold_rise/D/rden_open | 6 x 7 | met after 2 passes, 7 points added | 13/16, +18.0 | 101/101 | 42/42 | 30/30 |
+| hold_fall/D/rden_open | 5 x 6 | met after 2 passes, 5 points added | 13/16, -15.0 | 69/69 | 30/30 | 20/20 |
+| setup_rise/D/pgmen_open | 6 x 6 | met after 2 passes, 6 points added | 8/16, -17.0 | 85/85 | 36/36 | 25/25 |
+| setup_fall/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 9/16, -28.0 | 69/69 | 30/30 | 20/20 |
+| hold_rise/D/pgmen_open | 6 x 6 | met after 2 passes, 6 points added | 10/16, +17.0 | 85/85 | 36/36 | 25/25 |
+| hold_fall/D/pgmen_open | 6 x 6 | met after 2 passes, 6 points added | 13/16, +24.3 | 85/85 | 36/36 | 25/25 |
+| hold_fall/RDEN/pgmen_low | 5 x 7 | met after 3 passes, 6 points added | 11/16, -20.0 | 82/82 | 35/35 | 24/24 |
+| setup_rise/RDEN/pgmen_low | 8 x 5 | met after 3 passes, 7 points added | 15/16, -23.0 | 95/95 | 40/40 | 28/28 |
+| hold_fall/PGMEN/rden_low | 9 x 5 | met after 2 passes, 3 points added | 19/51, -29.0 | 108/108 | 45/45 | 32/32 |
+| setup_rise/PGMEN/rden_low | 11 x 5 | met after 2 passes, 5 points added | 28/51, -30.0 | 134/134 | 55/55 | 40/40 |
 
 ### CLK->Q at the written width
 
@@ -54,6 +54,6 @@ The figure is reported and gates nothing.
 
 | table | slew (ns) | written width (ps) | delay at the written width (ps) | delay after the long pulse (ps) | push-out ratio | launched by |
 |---|---|---|---|---|---|---|
-| enable_pulse_high/STROBE/strobe_rd | 0.01 | 179.0 | 279.4 | 263.4 | 1.060 | STROBE rise starting the pulse, write 0, Q fall |
-| enable_pulse_high/STROBE/strobe_pgm | 0.01 | 4012.7 | 4067.8 | 4079.4 | 0.997 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/STROBE/strobe_rd | 0.01 | 150.1 | 737.2 | 372.9 | 1.977 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/STROBE/strobe_pgm | 0.01 | 3375.0 | 4347.5 | 4292.5 | 1.013 | STROBE rise starting the pulse, write 0, Q fall |
 
