@@ -302,8 +302,8 @@ followed, with every earlier deck from the cache: the first ran the added passes
 (2380.9 CPU-s), and the second wrote the read-mode setup table of F61 again, whose gate points all
 passed. Its sign-off ended `SIGNOFF PASS odcw`, on the sources of commit 9209567.
 
-The cell with its buffered outputs was characterised again on 2026-12-21 and 22, called the
-output-buffer rebuild below. `make all` ran on 8 cores, first in a worktree that held the same
+The cell with its buffered outputs was characterised again on 2026-12-21 and 22, on the sources
+of commit 8e7542d, called the output-buffer rebuild below. `make all` ran on 8 cores, first in a worktree that held the same
 sources except the step cap of the delay decks, where it simulated the strobe cell's constraint
 decks and unseen-point gate at the three corners. `make all` in the tree then took those runs from
 the cache and simulated only the cell's delay and capacitance decks, in 5318.8 CPU-s at the three
