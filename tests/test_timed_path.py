@@ -168,9 +168,6 @@ def test_slowest_takes_the_greater_arrival_in_either_order(low, high):
 
 # gate
 
-# The committed library gives sr/Q the transition of the program-mode STROBE->Q arcs, which RDEN at 1
-# and PGMEN at 0 disable, so OpenSTA's D->Q of tr is too slow. The recorded numbers keep that fault
-# until the cell is changed and the outputs are recorded again.
 def test_recorded_numbers_pass():
     rows = timedpath.compare(sta_report().values(), timedpath.slowest(spice_arrivals()), required())
     for row in rows:
