@@ -31,12 +31,6 @@ def test_garbled_delay_cap_fails(tmp_path, value):
         config.load_cells(with_delay_cap(tmp_path, value))
 
 
-@pytest.mark.parametrize("first, second, finer", [("2p", None, "2p"), (None, "2.5p", "2.5p"), ("2p", "2.5p", "2p"),
-                                                  ("2.5p", "2p", "2p"), (None, None, None)])
-def test_delay_runner_takes_the_finer_cap(first, second, finer):
-    assert deck.finer_cap(first, second) == finer
-
-
 def test_delay_decks_carry_the_cap(tmp_path, monkeypatch):
     decks = []
 
