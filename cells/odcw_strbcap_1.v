@@ -14,8 +14,8 @@ module odcw_strbcap_1 (STROBE, D, RDEN, PGMEN, Q, Q_N);
   // named conditions: sdf_cond of the Liberty groups
   wire strobe_rd = RDEN & !PGMEN;           // STROBE width, STROBE->Q and D against STROBE, when "RDEN&!PGMEN"
   wire strobe_pgm = !RDEN & PGMEN;          // STROBE width, STROBE->Q and D against STROBE, when "!RDEN&PGMEN"
-  wire rden_open = STROBE & !PGMEN;         // RDEN->Q and D against RDEN, when "STROBE&!PGMEN"
-  wire pgmen_open = STROBE & !RDEN;         // PGMEN->Q and D against PGMEN, when "STROBE&!RDEN"
+  wire rden_open = STROBE & !PGMEN;         // RDEN width, RDEN->Q and D against RDEN, when "STROBE&!PGMEN"
+  wire pgmen_open = STROBE & !RDEN;         // PGMEN width, PGMEN->Q and D against PGMEN, when "STROBE&!RDEN"
   wire d_rd = STROBE & RDEN & !PGMEN;       // D->Q, when "STROBE&RDEN&!PGMEN"
   wire d_pgm = STROBE & !RDEN & PGMEN;      // D->Q, when "STROBE&!RDEN&PGMEN"
   wire pgmen_low = !PGMEN;                  // RDEN against STROBE, when "!PGMEN"
@@ -47,6 +47,10 @@ module odcw_strbcap_1 (STROBE, D, RDEN, PGMEN, Q, Q_N);
     $width(negedge STROBE &&& strobe_rd, 0, 0, notifier);
     $width(posedge STROBE &&& strobe_pgm, 0, 0, notifier);
     $width(negedge STROBE &&& strobe_pgm, 0, 0, notifier);
+    $width(posedge RDEN &&& rden_open, 0, 0, notifier);
+    $width(negedge RDEN &&& rden_open, 0, 0, notifier);
+    $width(posedge PGMEN &&& pgmen_open, 0, 0, notifier);
+    $width(negedge PGMEN &&& pgmen_open, 0, 0, notifier);
 
     // D against each closing edge, and each mode pin against STROBE; a limit that no one value
     // keeps inside every corner's table is min:typ:max (cold_high_supply, tt_025C_1v80, hot_low_supply)
@@ -61,7 +65,7 @@ module odcw_strbcap_1 (STROBE, D, RDEN, PGMEN, Q, Q_N);
     $hold(posedge STROBE &&& pgmen_low, negedge RDEN &&& pgmen_low, 0.138:0.259:0.461, notifier);
     $setup(posedge RDEN &&& pgmen_low, negedge STROBE &&& pgmen_low, 0.14:0.283:0.501, notifier);
     $hold(posedge STROBE &&& rden_low, negedge PGMEN &&& rden_low, 1.829:3.356:6.406, notifier);
-    $setup(posedge PGMEN &&& rden_low, negedge STROBE &&& rden_low, 1.833:3.354:6.384, notifier);
+    $setup(posedge PGMEN &&& rden_low, negedge STROBE &&& rden_low, 1.84:3.376:6.439, notifier);
   endspecify
 endmodule
 `endcelldefine

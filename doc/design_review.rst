@@ -1046,3 +1046,9 @@ design, add its rows here.
      - medium
      - Delay decks of the strobe cell cap the step at 2 ps.
      - ``tests/test_delay_step_cap.py``; signoff's arcs check
+   * - F73
+     - odcw_strbcap_1, tt_025C_1v80, STROBE high: a 50 ps RDEN or 1 ns PGMEN pulse meets
+       every table and writes nothing.
+     - high
+     - RDEN and PGMEN get widths. PGMEN's setup and hold follow both program low widths. Run limits raised.
+     - ``tests/test_mode_pin_widths.py``

@@ -24,12 +24,19 @@ CLOSING = {"strobe_rd": "STROBE", "strobe_pgm": "STROBE", "rden_open": "RDEN", "
 MODES = {"RDEN": "pgmen_low", "PGMEN": "rden_low"}
 OFFSETS = (0.3 * NS, -0.2 * NS)
 REFS = {"write 0": {"half": 0.25 * NS, "rail": 0.4 * NS}, "write 1": {"half": 0.2 * NS, "rail": 0.3 * NS}}
-AFTER = {"after close": {"low": 0.6 * NS}}
+AFTER = {"after close": {"STROBE": 0.6 * NS, "PGMEN": 0.9 * NS}}
 
 
 def after(arc) -> dict | None:
-    """The low width of an `after_low` arc's points."""
+    """The low widths of an `after_low` arc's points."""
     return AFTER if arc.after_low else None
+
+
+# PGMEN's tables follow the close by STROBE and the close by PGMEN, so each gives four points
+LABELS = {"RDEN": ["write 0", "write 1"],
+          "PGMEN": [f"write {level} after {pin} closes" for pin in ("STROBE", "PGMEN") for level in (0, 1)]}
+
+
 D_SETUP = {"class": "setup", "pin": "D", "related": "STROBE", "edge": "fall", "sense": "rise",
            "when": "RDEN&!PGMEN", "sdf_cond": "strobe_rd", "slews": [0.01, 0.5], "constrained_slews": [0.01, 0.5]}
 PULSE = {"class": "enable_pulse", "pin": "STROBE", "sense": "high", "when": "RDEN&!PGMEN", "sdf_cond": "strobe_rd",
@@ -258,8 +265,9 @@ def check_mode_point(p: measure.Point, arc, level: int, t: float) -> None:
 def test_mode_pin_edge_is_t_from_strobe(pin, t, kind, builder, opens_first):
     arc = ARCS[f"{kind}/{pin}/{MODES[pin]}"]
     points = builder(LATCH, arc, 0.1 * NS, 0.5 * NS, t, after(arc))
-    assert [p.label for p in points] == ["write 0", "write 1"]
-    for level, p in enumerate(points):
+    assert [p.label for p in points] == LABELS[pin]
+    for p in points:
+        level = int(p.label[6])
         mode, strobe = p.waves[pin].edges[-1], p.waves["STROBE"].edges[-1]
         first, second = (strobe, mode) if opens_first == "STROBE" else (mode, strobe)
         print(f"{arc.name} {p.label} at {t / NS:g} ns: STROBE {strobe.t / NS:.3f} ns, {pin} {mode.t / NS:.3f} ns")

@@ -73,6 +73,14 @@ def test_latch_cell_reads(tmp_path):
                 "sdf_cond": "strobe_rd", "slews": [0.01]}]}, "NOPIN, not inputs"),
     ({"arcs": [{"class": "enable_pulse", "pin": "STROBE", "sense": "high", "when": READ,
                 "sdf_cond": "strobe_rd", "slews": [0.01], "bracket_ns": [2.0, 1.0]}]}, "lo < hi"),
+    ({"arcs": [{"class": "enable_pulse", "pin": "D", "sense": "high", "when": "STROBE&RDEN&!PGMEN",
+                "sdf_cond": "d_rd", "slews": [0.01]}]}, "D does not open and close the latch enable"),
+    ({"arcs": [{"class": "enable_pulse", "pin": "PGMEN", "sense": "low", "when": "STROBE&RDEN",
+                "sdf_cond": "c", "slews": [0.01]}]}, "PGMEN does not open and close the latch enable"),
+    ({"arcs": [{"class": "enable_pulse", "pin": "PGMEN", "sense": "high", "when": "!STROBE&!RDEN",
+                "sdf_cond": "c", "slews": [0.01]}]}, "PGMEN does not open and close the latch enable"),
+    ({"arcs": [{"class": "enable_pulse", "pin": "D", "sense": "high", "when": "RDEN&!PGMEN",
+                "sdf_cond": "c", "slews": [0.01]}]}, "`when` RDEN&!PGMEN"),
 ])
 def test_bad_latch_config_fails(tmp_path, change, message):
     with pytest.raises(ConfigError, match=message):
@@ -124,6 +132,34 @@ def test_low_pulse_holds_with_data_at_the_stored_level(tmp_path):
         assert p.waves["D"].v0 == level and p.waves["D"].edges == []
         assert {(c.node, c.level, c.standing) for c in p.checks} == {("q", level, True), ("q_n", 1 - level, True)}
         strobe.check("STROBE")
+
+
+@pytest.mark.parametrize("pin, when, sides", [("RDEN", "STROBE&!PGMEN", {"STROBE": 1, "PGMEN": 0}),
+                                              ("PGMEN", "STROBE&!RDEN", {"STROBE": 1, "RDEN": 0})])
+def test_mode_pin_pulses_with_strobe_high(tmp_path, pin, when, sides):
+    cell = latch(tmp_path)
+    width = 1e-9
+    pulse = Arc("enable_pulse", pin, pin, (0.01,), when=when, sdf_cond="c", sense="high")
+    points = [p for sense in ("high", "low")
+              for p in measure.enable_pulse(cell, replace(pulse, sense=sense), 0.1e-9, width)]
+    assert [p.label for p in points] == ["write 0", "write 1", "hold 0", "hold 1"]
+    for p in points:
+        edges = p.waves[pin].edges
+        print(f"{pin} {p.label}: {[(e.level, round(e.t * 1e9, 3)) for e in edges]}")
+
+        # the first write goes through the pulsed pin, which then closes the latch
+        assert {**sides, pin: 1}.items() <= levels_at(p, 0.0).items() and measure.opens(cell, levels_at(p, 0.0))
+        assert edges[0] == measure.Edge(measure.INIT_RELEASE, measure.ramp(measure.INIT_SLEW), 0)
+        assert [e.level for e in edges] == ([0, 1, 0] if p.label.startswith("write") else [0, 1, 0, 1])
+        assert edges[-1].t - edges[-2].t == pytest.approx(width)
+
+        # the side pins never move, and D is still before the event
+        assert all(p.waves[side].v0 == level and p.waves[side].edges == [] for side, level in sides.items())
+        assert all(e.t + e.ramp / 2 < edges[1].t - edges[1].ramp / 2 for e in p.waves["D"].edges)
+        assert not measure.opens(cell, levels_at(p, edges[1].t - 1e-12))
+        assert measure.opens(cell, levels_at(p, edges[1].t + 1e-12))
+        for name, wave in p.waves.items():
+            wave.check(name)
 
 
 def test_floor_of_enable_pulse():

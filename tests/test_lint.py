@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = config.leave_out(config.load_cells(ROOT / "cellset.yaml")["odcw_strbcap_1"], ["setup", "hold"])
 CORNER = config.corner(ROOT / "corners.yaml", "tt_025C_1v80")
 READ, PROGRAM = "RDEN&!PGMEN", "!RDEN&PGMEN"
+RDEN_OPEN, PGMEN_OPEN = "STROBE&!PGMEN", "STROBE&!RDEN"
+MODE_WIRES = "  wire rden_open = STROBE & !PGMEN;\n  wire pgmen_open = STROBE & !RDEN;"
 
 
 def result() -> dict:
@@ -82,13 +84,20 @@ def test_sdf_cond_against_the_wires(tmp_path):
     assert found(lib, verilog=[ROOT / "cells"]) == []
 
     # a wire one row of the truth table off (RDEN=0 PGMEN=0), and a missing wire
-    model = models(tmp_path, "  wire strobe_rd = RDEN & !PGMEN;\n  wire strobe_pgm = ~RDEN;")
+    model = models(tmp_path, f"  wire strobe_rd = RDEN & !PGMEN;\n  wire strobe_pgm = ~RDEN;\n{MODE_WIRES}")
     findings = found(lib, verilog=[model])
     assert len(findings) == 2 and all("wire strobe_pgm = !RDEN differs from its when !RDEN&PGMEN at RDEN=0 PGMEN=0"
                                       in f for f in findings)
-    model = models(tmp_path, "  wire strobe_rd = RDEN && !PGMEN;")
+    model = models(tmp_path, f"  wire strobe_rd = RDEN && !PGMEN;\n{MODE_WIRES}")
     findings = found(lib, verilog=[model])
     assert len(findings) == 2 and all("sdf_cond strobe_pgm names no wire" in f for f in findings)
+
+    # the mode pin widths against their own wires, one of them a row off (STROBE=1 RDEN=1)
+    model = models(tmp_path, "  wire strobe_rd = RDEN & !PGMEN;\n  wire strobe_pgm = !RDEN & PGMEN;\n"
+                             "  wire rden_open = STROBE & !PGMEN;\n  wire pgmen_open = STROBE;")
+    findings = found(lib, verilog=[model])
+    assert len(findings) == 2 and all("PGMEN" in f and "wire pgmen_open = STROBE differs from its when STROBE&!RDEN"
+                                      in f for f in findings)
 
 
 def test_swapped_sdf_cond_is_found(tmp_path):
@@ -114,7 +123,9 @@ def test_pin_level_one_step_below_the_table(tmp_path, step_ps, reported):
 
 def test_deck_levels(tmp_path):
     lib = write(tmp_path, result())
-    levels = {READ: {"RDEN": 1, "PGMEN": 0, "D": 0}, PROGRAM: {"RDEN": 0, "PGMEN": 1, "D": 1}}
+    # a width's deck levels leave out its own pin
+    levels = {READ: {"RDEN": 1, "PGMEN": 0, "D": 0}, PROGRAM: {"RDEN": 0, "PGMEN": 1, "D": 1},
+              RDEN_OPEN: {"STROBE": 1, "PGMEN": 0, "D": 0}, PGMEN_OPEN: {"STROBE": 1, "RDEN": 0, "D": 1}}
     rows = [{"pin": a.pin, "related_pin": a.related, "timing_type": a.timing_type, "when": a.when,
              "levels": [levels[a.when]]} for a in CELL.arcs]
     folder = tmp_path / "records"
@@ -129,6 +140,13 @@ def test_deck_levels(tmp_path):
     (folder / "odcw_strbcap_1.json").write_text(json.dumps({"deck_levels": {"constraints": rows, "delays": []}}))
     findings = found(lib, records=[folder])
     assert len(findings) == 2 and all("false at the levels the deck held (D=0 PGMEN=0 RDEN=1)" in f for f in findings)
+
+    # the PGMEN widths' decks held RDEN's levels, which leave RDEN out
+    for row in rows:
+        row["levels"] = [levels[RDEN_OPEN] if row["when"] == PGMEN_OPEN else levels[row["when"]]]
+    (folder / "odcw_strbcap_1.json").write_text(json.dumps({"deck_levels": {"constraints": rows, "delays": []}}))
+    findings = found(lib, records=[folder])
+    assert len(findings) == 2 and all("PGMEN" in f and "(D=0 PGMEN=0 STROBE=1)" in f for f in findings)
 
     # no record is an error, not a pass
     with pytest.raises(lint.LintError, match="no record odcw_strbcap_1.json"):

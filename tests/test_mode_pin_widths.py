@@ -59,20 +59,11 @@ def check(corner, checks):
     assert not broken, f"{corner}: the stimulus breaks {', '.join(broken)}"
 
 
-# listed misses (signoff/pending, case:mode-pin-widths/pulse and case:mode-pin-widths/reopen)
-NO_WIDTH = pytest.mark.xfail(strict=True, reason=(
-    "listed miss (case:mode-pin-widths/pulse in signoff/pending): the library states no width of RDEN or "
-    "PGMEN, so a pulse at the edge floor meets every table and does not write"))
-NO_LOW_WIDTH = pytest.mark.xfail(strict=True, reason=(
-    "listed miss (case:mode-pin-widths/reopen in signoff/pending): the library states no PGMEN low width, "
-    "and PGMEN reopens a program write before x has relaxed from its close"))
-WRITES_BY_SETUP = {("tt_025C_1v80", "PGMEN", 0, "least"), ("cold_high_supply", "PGMEN", 0, "least")}
-PULSES = [pytest.param(corner, pin, level, low, marks=() if (corner, pin, level, low) in WRITES_BY_SETUP else NO_WIDTH)
-          for corner in CORNERS for pin in ("PGMEN", "RDEN") for level in (0, 1) for low in ("long", "least")]
-
-
 @pytest.mark.spice
-@pytest.mark.parametrize("corner, pin, level, low", PULSES)
+@pytest.mark.parametrize("low", ["long", "least"])
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("pin", ["PGMEN", "RDEN"])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_mode_pin_pulse(corner, pin, level, low, tmp_path):
     conditions = corner_conditions(corner)
     high_width, low_width = least_widths(corner, pin)
@@ -115,12 +106,9 @@ REOPENS = [("tt_025C_1v80", 0.15), ("tt_025C_1v80", 0.3), ("hot_low_supply", 0.3
            ("tt_025C_1v80", 0.6), ("cold_high_supply", 0.6), ("hot_low_supply", 1.2)]
 
 
-REOPEN_POINTS = [pytest.param(corner, low_ns, level, marks=NO_LOW_WIDTH if level == 0 and low_ns < 0.6 else ())
-                 for corner, low_ns in REOPENS for level in (0, 1)]
-
-
 @pytest.mark.spice
-@pytest.mark.parametrize("corner, low_ns, level", REOPEN_POINTS)
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("corner, low_ns", REOPENS)
 def test_pgmen_reopens_after_its_close(corner, low_ns, level, tmp_path):
     conditions = corner_conditions(corner)
     low_width = least_widths(corner, "PGMEN")[1]
@@ -162,3 +150,86 @@ def test_pgmen_reopens_after_its_close(corner, low_ns, level, tmp_path):
     assert stored(got, "end", conditions.vdd) == level, (
         f"{corner}: PGMEN reopened {low_eff:.4f} ns after its close with STROBE falling {setup:.4f} ns "
         f"later does not write {level}")
+
+
+LOW_WHEN = {"STROBE": "!RDEN&PGMEN", "PGMEN": "STROBE&!RDEN"}
+CLOSE_NS = 0.5
+RUN_NS = 12.5
+BAND = 0.1
+TOLERANCE_NS = 0.006   # the pulse resolution of 1 ps plus the library's 5 ps
+
+
+@cache
+def low_width_tables(corner):
+    """The program low widths (fall_constraint) of STROBE and PGMEN in the committed library, at SLEW_NS."""
+    library = read.load(committed_library(corner), only_cells=[CELL])
+    cell = read.cell(library, CELL)
+    widths = {}
+    for pin, when in LOW_WHEN.items():
+        for group in read.timing_groups(read.pin(cell, pin), library, timing_type="min_pulse_width"):
+            if (group.when or "").replace(" ", "") == when and "fall_constraint" in group.tables:
+                widths[pin] = group.tables["fall_constraint"].lookup().at(SLEW_NS)
+    return widths
+
+
+def last_crossings(conditions, pin, level, folder):
+    """The last time (ns) the storage node crosses each edge of its band once `pin` has closed the
+    latch over Q = `level` at CLOSE_NS (None for an edge it never crosses), with the end readings."""
+    vdd = conditions.vdd
+    rail = (1 - level) * vdd
+
+    # hold the side pins at the `when`, close once and stay closed
+    sides = {name.lstrip("!").lower(): int(not name.startswith("!")) for name in LOW_WHEN[pin].split("&")}
+    drives = {**{node: (start, []) for node, start in sides.items()}, "d": (level, []),
+              pin.lower(): (1, [(CLOSE_NS, 0)])}
+    text = deck(conditions, drives, {"end": RUN_NS}, f"{pin} closes over Q = {level} and stays low, {CELL}")
+
+    # ngspice fails a `when` measure that finds no crossing, and spice.run takes its "failed!" line
+    # for an error. Measure each edge only where the run's extreme passes it.
+    lines = [f"meas tran lowest min v(x1.x) from=0 to={RUN_NS:g}n",
+             f"meas tran highest max v(x1.x) from=0 to={RUN_NS:g}n"]
+    edges = {"below": (rail - BAND * vdd, "lowest", "<"), "above": (rail + BAND * vdd, "highest", ">")}
+    for name, (edge, extreme, sense) in edges.items():
+        lines += [f"if {extreme} {sense} {edge:g}", f"meas tran {name} when v(x1.x)={edge:g} cross=LAST",
+                  f'echo "ODCW 0 {name} $&{name}"', "end"]
+    lines += [f'echo "ODCW 0 {name} $&{name}"' for name in ("lowest", "highest")]
+    text = text.replace('echo "ODCW END"', "\n".join(lines + ['echo "ODCW END"']))
+
+    # run and convert the crossings to ns
+    got = spice.run(text, folder)[0]
+    crossings = {name: got[name] * 1e9 if name in got else None for name in edges}
+    return crossings, got
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("pin", ["STROBE", "PGMEN"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_program_low_width_by_last_crossing(corner, pin, tmp_path):
+    conditions = corner_conditions(corner)
+    vdd = conditions.vdd
+    written = low_width_tables(corner).get(pin)
+    assert written is not None, f"{corner}: no fall_constraint of {pin} min_pulse_width when {LOW_WHEN[pin]}"
+
+    # find each level's last crossing
+    widths = {}
+    for level in (0, 1):
+        crossings, got = last_crossings(conditions, pin, level, tmp_path / f"q{level}")
+        shown = ", ".join(f"{name} {'none' if time is None else f'{time:.4f} ns'}" for name, time in crossings.items())
+        print(f"{corner}: {pin} closes over Q = {level}, x from {got['lowest']:.3f} V to {got['highest']:.3f} V, "
+              f"last crossing {shown}")
+        print(f"  end: {voltages(got, 'end')}")
+
+        # check the close held, with x inside its band on either side
+        rail = (1 - level) * vdd
+        assert stored(got, "end", vdd) == level, f"{corner}: the {pin} close did not hold {level}"
+        assert abs(got["xend"] - rail) <= BAND * vdd, f"{corner}: x ends at {got['xend']:.3f} V, outside its band"
+        last = max((time for time in crossings.values() if time is not None), default=None)
+        widths[level] = RAMP_NS if last is None else max(last - CLOSE_NS, RAMP_NS)
+
+    # compare the wider level with the table
+    width = max(widths.values())
+    binding = max(widths, key=widths.get)
+    print(f"{corner}: {pin} low width {width:.4f} ns (Q = {binding} binds), table {written:.4f} ns, "
+          f"difference {(width - written) * 1e3:+.1f} ps")
+    assert abs(width - written) <= TOLERANCE_NS, (
+        f"{corner}: {pin} low width by the last crossing {width:.4f} ns against the table's {written:.4f} ns")

@@ -64,6 +64,22 @@ def test_clock_high_launches_from_the_rise_that_starts_the_pulse(cell):
         assert crossing_of(r) == f"when v(q)=0.8 {edge}=1 td={r.launch.t - r.launch.ramp / 2:.6e}"
 
 
+@pytest.mark.parametrize("name, pin, lows", [
+    ("enable_pulse_high/RDEN/rden_open", "RDEN", None),
+    ("enable_pulse_high/PGMEN/pgmen_open", "PGMEN", {"PGMEN": 1.2 * NS}),
+])
+def test_mode_pin_width_launches_from_its_own_rise(name, pin, lows):
+    # STROBE stays high, so the pulsed mode pin opens the latch
+    written = 0.3 * NS
+    built = pushout.runs_for(CELLS["odcw_strbcap_1"], arc("odcw_strbcap_1", name), SLEW, written, HOT.vdd, lows)
+    check_pair(built, ["write 0", "write 1"], written)
+    for r in built:
+        edges = r.point.waves[pin].edges
+        assert r.launch is edges[-2] and r.launch.level == 1 and r.launch.t == r.point.t_watch
+        assert edges[-1].level == 0 and edges[-1].t - r.launch.t == pytest.approx(r.width, abs=1e-18)
+        assert r.point.waves["STROBE"].edges == []
+
+
 def test_clock_low_launches_from_the_rise_that_ends_the_pulse():
     written = 0.35 * NS
     built = runs("odcw_dfsr_1", "clock_pulse_low/CLK", written)
@@ -109,7 +125,8 @@ def test_tables_whose_pulse_moves_q_are_covered():
     assert covered["odcw_dfsr_1"] == ["clock_pulse_high/CLK", "clock_pulse_low/CLK", "async_pulse/SET_B",
                                       "async_pulse/RESET_B"]
     assert covered["odcw_plat_1"] == ["clock_pulse_high/CLK", "clock_pulse_low/CLK"]
-    assert covered["odcw_strbcap_1"] == ["enable_pulse_high/STROBE/strobe_rd", "enable_pulse_high/STROBE/strobe_pgm"]
+    assert covered["odcw_strbcap_1"] == ["enable_pulse_high/STROBE/strobe_rd", "enable_pulse_high/STROBE/strobe_pgm",
+                                         "enable_pulse_high/RDEN/rden_open", "enable_pulse_high/PGMEN/pgmen_open"]
 
 
 def test_points_at_the_written_width_are_those_of_the_search():

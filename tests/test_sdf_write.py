@@ -41,29 +41,34 @@ def test_incident_audits_clean(incident):
     slews = {name: entry.pins for name, entry in load_slews(incident["slews"]).items()}
     result = audit.audit(read.load(incident["sdf"]), library, instances(CASES / "strobe_top.v"), slews)
     assert result.clean, audit.render(result)
-    # 20 lines of the incident variants and odcw_dfsr_1, 4 STROBE widths of odcw_strbcap_1, and its 16
-    # SETUP and HOLD lines of D and 4 of the mode pins
-    assert result.exact == result.lines == 44
+    # 20 lines of the incident variants and odcw_dfsr_1, 4 STROBE widths of odcw_strbcap_1, 4 widths of
+    # its mode pins, and its 16 SETUP and HOLD lines of D and 4 of the mode pins
+    assert result.exact == result.lines == 48
 
 
 def test_strobe_cell_widths_keep_their_modes(incident):
-    """odcw sdf writes one COND WIDTH a mode and edge of the own strobe latch, at its Liberty values;
-    OpenSTA writes one WIDTH an edge, without COND."""
+    """odcw sdf writes one COND WIDTH a mode, pin and edge of the own strobe latch, at its Liberty
+    values and each pin's slew; OpenSTA writes one WIDTH a pin and edge, without COND."""
     from odcw.liberty import read as lib_read
 
     library = lib_read.load(INCIDENT_LIBS[1])
-    pin = lib_read.pin(lib_read.cell(library, "odcw_strbcap_1"), "STROBE")
-    high = {g.sdf_cond: g.tables["rise_constraint"].lookup().at(0.05)
-            for g in lib_read.timing_groups(pin, library, timing_type="min_pulse_width")}
+    cell = lib_read.cell(library, "odcw_strbcap_1")
+    pins = {"strobe_rd": "STROBE", "strobe_pgm": "STROBE", "rden_open": "RDEN", "pgmen_open": "PGMEN"}
+    slews = {pin: slew.rise for pin, slew in load_slews(incident["slews"])["u_cap"].pins.items()}
+    high = {g.sdf_cond: g.tables["rise_constraint"].lookup().at(slews[name])
+            for name in ("STROBE", "RDEN", "PGMEN")
+            for g in lib_read.timing_groups(lib_read.pin(cell, name), library, timing_type="min_pulse_width")}
     ours = {k: v for k, v in checks_of(incident["sdf"], "u_cap").items() if k[0] == "WIDTH"}
-    assert set(ours) == {("WIDTH", edge, "STROBE", cond) for edge in ("posedge", "negedge")
-                         for cond in ("strobe_rd", "strobe_pgm")}
+    assert set(high) == set(pins)
+    assert set(ours) == {("WIDTH", edge, pin, cond) for edge in ("posedge", "negedge") for cond, pin in pins.items()}
     for cond, value in high.items():
-        print(f"u_cap STROBE high width {cond}: Liberty {value:.4f} ns at 0.05 ns, SDF {ours[('WIDTH', 'posedge', 'STROBE', cond)]}")
-        assert ours[("WIDTH", "posedge", "STROBE", cond)] == f"({value:.4f}::{value:.4f})"
-    assert high["strobe_pgm"] > 10 * high["strobe_rd"]
+        line = ours[("WIDTH", "posedge", pins[cond], cond)]
+        print(f"u_cap {pins[cond]} high width {cond}: Liberty {value:.4f} ns at {slews[pins[cond]]:g} ns, SDF {line}")
+        assert line == f"({value:.4f}::{value:.4f})"
+    assert high["strobe_pgm"] > 10 * high["strobe_rd"] and high["pgmen_open"] > 10 * high["rden_open"]
     theirs = [k for k in checks_of(incident["opensta"], "u_cap") if k[0] == "WIDTH"]
-    assert sorted(theirs) == [("WIDTH", "negedge", "STROBE", None), ("WIDTH", "posedge", "STROBE", None)]
+    assert sorted(theirs) == sorted(("WIDTH", edge, pin, None) for edge in ("posedge", "negedge")
+                                    for pin in ("STROBE", "RDEN", "PGMEN"))
 
 
 def test_delay_kept(incident):

@@ -159,13 +159,26 @@ def test_pgmen_setup_after_a_long_close(level, tmp_path):
     assert pgmen_reopens(level, 12.0, 0.173, 0.029, 0.4, tmp_path), f"PGMEN after a 12 ns close does not write {level}"
 
 
-# listed miss (signoff/pending, case:strobe-after-close/pgmen-short-close)
-SHORT_CLOSE = pytest.mark.xfail(strict=True, reason=(
-    "listed miss (case:strobe-after-close/pgmen-short-close in signoff/pending): the library states no "
-    "PGMEN low width, and PGMEN can reopen a program write before x has relaxed from its close"))
+def pgmen_low_width(corner):
+    """The program low width table of PGMEN (fall_constraint, `when` STROBE&!RDEN)."""
+    library = read.load(committed_library(corner), only_cells=[CELL])
+    pin = read.pin(read.cell(library, CELL), "PGMEN")
+    (group,) = [g for g in read.timing_groups(pin, library, timing_type="min_pulse_width")
+                if g.sdf_cond == "pgmen_open"]
+    return group.tables["fall_constraint"].lookup()
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("level", [pytest.param(0, marks=SHORT_CLOSE), 1])
-def test_pgmen_setup_after_a_short_close(level, tmp_path):
-    assert pgmen_reopens(level, 0.3, 0.01, 0.01, 0.3, tmp_path), f"PGMEN after a 0.3 ns close does not write {level}"
+def test_pgmen_setup_after_a_short_close_writes_one(tmp_path):
+    assert pgmen_reopens(1, 0.3, 0.01, 0.01, 0.3, tmp_path), "PGMEN after a 0.3 ns close does not write 1"
+
+
+# The reopen 0.3 ns after the close, with D moving 0.2 ns before PGMEN rises, does not write 0. The
+# library rules it out by PGMEN's program low width, and tests/test_mode_pin_widths.py runs the
+# legal reopen.
+@pytest.mark.spice
+def test_pgmen_short_close_is_ruled_out(tmp_path):
+    low = pgmen_low_width("tt_025C_1v80").at(SLEW_NS)
+    print(f"tt_025C_1v80: PGMEN program low width at {SLEW_NS} ns: {low:.4f} ns")
+    assert low > 0.3, f"the library allows PGMEN to reopen 0.3 ns after its close ({low:.4f} ns)"
+    assert not pgmen_reopens(0, 0.3, 0.01, 0.01, 0.3, tmp_path), "PGMEN after a 0.3 ns close writes 0"

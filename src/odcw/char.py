@@ -39,33 +39,39 @@ def _opening(cell: Cell, corner: Corner) -> list[str]:
 def latch_header(cell: Cell, corner: Corner) -> str:
     """The Liberty header comment of a latch cell."""
     enable, data = cell.clock, cell.data
+    pulsed = ", ".join(dict.fromkeys(arc.pin for arc in cell.arcs if arc.cls == "enable_pulse"))
     lines = _opening(cell, corner) + [
         "Each point stores a level through the open latch from t = 0 (the operating point), closes it",
-        f"with {enable} at 0.2 ns, sets the side pins that the arc's `when` names and waits",
-        f"{measure.LATCH_SETTLE * 1e9:g} ns for the storage node to settle before the first event.",
+        f"at 0.2 ns with {enable} (with the pulsed pin in a width of another pin of the enable), sets the",
+        f"side pins that the arc's `when` names and waits {measure.LATCH_SETTLE * 1e9:g} ns for the storage node",
+        "to settle before the first event.",
         "Pass: Q, Q_N and the storage node end within 10% of their rails. Each value is the least",
         "passing one found by bisection (res below).",
-        f"min_pulse_width of {enable}, one group a `when`: high (rise_constraint) writes the other level",
-        "through the path the mode selects, writing 0 and writing 1 must both pass. Low (fall_constraint):",
-        f"{enable} high before and after the pulse, {data} at the stored level, and Q and Q_N never cross",
-        "half the swing. Nothing in the cell disturbs the stored level there, so a low width with no",
-        "further check below is the edge-limited floor, and its pin-level group states no constraint_low.",
+        f"min_pulse_width of {pulsed}, one group a pin and `when`, the other pins at the levels of the",
+        "`when`: high (rise_constraint) writes the other level through the path the mode selects, writing",
+        "0 and writing 1 must both pass. Low (fall_constraint): the pin high before and after the pulse,",
+        f"{data} at the stored level, and Q and Q_N never cross half the swing. Nothing in the cell disturbs",
+        "the stored level there, so a low width with no further check below is the edge-limited floor,",
+        "and its pin-level group states no constraint_low.",
         "A width equal to slew/0.6 is the narrowest full-swing pulse (edge-limited), not a cell limit.",
     ]
     for low in (arc for arc in cell.arcs if arc.settles):
+        pin = low.pin
         lines += [
-            f"The low width when {low.when} also closes the latch over each level and holds it closed. The",
-            "close kicks the storage node past its rail, and the node must stay within 10% of the rail, on",
-            "either side, from the end of the pulse. In place of the wait above, these tables follow that",
+            f"The low width of {pin} when {low.when} also closes the latch over each level and holds it closed.",
+            "The close kicks the storage node past its rail, and the node must stay within 10% of the rail,",
+            "on either side, from the end of the pulse. In place of the wait above, these tables follow that",
             "low width:",
-            *(f"  {arc.name}" for arc in cell.arcs if arc.after_low == low.name),
-            f"In their points the latch is open over the other level from t = 0 and {enable} closes it. The",
-            f"opening edge comes the written low width at {enable}'s transition later, either {enable} rising",
-            f"or the mode pin rising once {enable} is high again after the mode pin fell. {data} reaches its",
-            f"new level {measure.EDGE_GAP * 1e12:g} ps before the first ramp of the write starts, and ramps of",
-            f"different pins that follow each other stand {measure.EDGE_GAP * 1e12:g} ps apart. The {enable} index of",
-            "these tables also holds every point of the low width's index, whose kinks they share.",
+            *(f"  {arc.name}" for arc in cell.arcs if low.name in arc.after_low),
+            f"In their points the latch is open over the other level from t = 0 and {pin} closes it. The",
+            f"opening edge comes the written low width at {pin}'s transition later, either {pin} rising or",
+            f"the other pin rising once {pin} is high again after the other pin fell. {data} reaches its new",
+            f"level {measure.EDGE_GAP * 1e12:g} ps before the first ramp of the write starts, and ramps of different",
+            f"pins that follow each other stand {measure.EDGE_GAP * 1e12:g} ps apart. The {pin} index of these tables",
+            "also holds every point of the low width's index, whose kinks they share.",
         ]
+    if any(len(arc.after_low) > 1 for arc in cell.arcs):
+        lines.append("A table that follows two low widths holds the points after each close, and all must pass.")
     if any(arc.cls in ("setup", "hold") for arc in cell.arcs):
         lines += [
             f"setup_falling and hold_falling of {data}, one group a closing pin and `when`: the latch is open",
@@ -219,26 +225,28 @@ def axes(arc: Arc) -> list[list[float]]:
 def phases(cell: Cell) -> list[list[Arc]]:
     """The cell's arcs in the order they are measured: the low widths that `after_low` tables name,
     then the rest."""
-    first = {arc.after_low for arc in cell.arcs if arc.after_low}
+    first = {name for arc in cell.arcs for name in arc.after_low}
     out = [[arc for arc in cell.arcs if arc.name in first], [arc for arc in cell.arcs if arc.name not in first]]
     return [phase for phase in out if phase]
 
 
-def start_axes(arc: Arc, low_axes: dict[str, list[float]]) -> list[list[float]]:
-    """The starting index of an arc's table; an `after_low` table's first axis also holds every
-    point of its low width's index within its range (`low_axes`: table name -> first axis, ns).
+def start_axes(cell: Cell, arc: Arc, low_axes: dict[str, list[float]]) -> list[list[float]]:
+    """The starting index of an arc's table; each axis that holds the transition of an `after_low`
+    table's pin also holds every point of that low width's index within its range (`low_axes`:
+    table name -> first axis, ns).
 
     Such a table follows the low width, which is interpolated between its own points, so a kink of
     the low width, where the settling time meets the edge floor, is a kink of the table too.
     """
     start = axes(arc)
-    if not arc.after_low:
-        return start
-    if arc.after_low not in low_axes:
-        raise CharError(f"{arc.name}: no index of {arc.after_low} yet")
-    first = start[0]
-    shared = {refine.key(x) for x in low_axes[arc.after_low] if first[0] <= x <= first[-1]}
-    return [sorted(set(first) | shared), *start[1:]]
+    for name in arc.after_low:
+        if name not in low_axes:
+            raise CharError(f"{arc.name}: no index of {name} yet")
+        axis = low_axis(arc, next(a for a in cell.arcs if a.name == name))
+        own = start[axis]
+        shared = {refine.key(x) for x in low_axes[name] if own[0] <= x <= own[-1]}
+        start[axis] = sorted(set(own) | shared)
+    return start
 
 
 def floor_ns(arc: Arc):
@@ -361,6 +369,23 @@ def reference_index(ref: tuple, arc: Arc) -> tuple[float, float]:
     return ref[1] * NS, ref[2] * NS
 
 
+def low_axis(arc: Arc, low: Arc) -> int:
+    """The axis of an `after_low` table's index that holds the transition of its low width's pin."""
+    return 0 if low.pin == arc.related else 1
+
+
+def after_close(cell: Cell, arc: Arc, index: tuple[float, ...], widths: dict) -> dict:
+    """The refs of an `after_low` entry at `index` (ns): each closing pin's low width (s), from
+    `widths` (table name -> low width in ns at a transition in ns)."""
+    lows = {}
+    for name in arc.after_low:
+        if name not in widths:
+            raise CharError(f"{cell.name} {arc.name}: no low width of {name} yet")
+        low = next(a for a in cell.arcs if a.name == name)
+        lows[low.pin] = widths[name](index[low_axis(arc, low)]) * NS
+    return {"after close": lows}
+
+
 def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
     """Measure d_ref for every entry key that needs one and has none yet, in one batch a template.
 
@@ -372,11 +397,9 @@ def references(runner: Runner, arcs: dict[str, Arc], keys) -> None:
     for ref in dict.fromkeys(reference_key(key, arcs[key[0]]) for key in keys):
         arc = arcs[ref[0]]
 
-        # an `after_low` entry takes its low width from the written table at the enable's transition
+        # an `after_low` entry takes each low width from its written table at the closing pin's transition
         if arc.after_low and ref not in runner.refs:
-            if arc.after_low not in runner.low_widths:
-                raise CharError(f"{runner.cell.name} {arc.name}: no low width of {arc.after_low} yet")
-            runner.refs[ref] = {"after close": {"low": runner.low_widths[arc.after_low](ref[1]) * NS}}
+            runner.refs[ref] = after_close(runner.cell, arc, ref[1:], runner.low_widths)
         if ref in runner.refs or not arc.two_axes:
             continue
         index = reference_index(ref, arc)
@@ -697,7 +720,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
     # the low widths that other tables wait for come first
     for phase in phases(cell):
         # each table's first entry from its class bracket, the others about a finished neighbour
-        starts = {arc.name: start_axes(arc, {name: grid.axes[0] for name, grid in grids.items()}) for arc in phase}
+        starts = {arc.name: start_axes(cell, arc, {name: grid.axes[0] for name, grid in grids.items()}) for arc in phase}
         by_neighbours(starts,
                       lambda name, point, guess: new_entry(cell, arcs[name], (name, *point),
                                                            None if guess is None else guess / NS),
@@ -720,7 +743,7 @@ def characterise(cell: Cell, corner: Corner, out_dir: Path, run_dir: Path, jobs:
             if arc.settles:
                 if now[arc.name].status != "met":
                     raise CharError(f"{cell.name} at {corner.name}: {arc.name} is {now[arc.name].status}, and "
-                                    f"{', '.join(a.name for a in cell.arcs if a.after_low == arc.name)} wait for it")
+                                    f"{', '.join(a.name for a in cell.arcs if arc.name in a.after_low)} wait for it")
                 runner.low_widths[arc.name] = now[arc.name].table().at
     grids = {arc.name: grids[arc.name] for arc in cell.arcs}
     runner.stats.rounds = search_stats.rounds

@@ -14,6 +14,7 @@ from .errors import ConfigError
 ARC_CLASSES = ("clock_pulse", "async_pulse", "enable_pulse", "recovery", "removal", "setup", "hold")
 SEARCH_CLASSES = ("pulse", "recovery", "removal", "setup", "hold")   # keys of resolution_ps and bracket_ns
 DELAY_TYPES = ("rising_edge", "preset", "clear", "combinational")
+MAX_STEP = r"\d+(\.\d+)?[pf]"   # a cap of ngspice's own step, in ps or fs
 
 
 @dataclass(frozen=True)
@@ -42,7 +43,7 @@ class Arc:
     related_edge: str = "rise"               # setup, hold: the related pin's edge, "rise" or "fall"
     latch: bool = False                      # an arc of a latch cell, named by its sdf_cond
     settles: bool = False                    # enable low pulse: the storage node is also back at its rail by its end
-    after_low: str | None = None             # the `settles` table whose low width comes before each write
+    after_low: tuple[str, ...] = ()          # the `settles` tables whose low width comes before each write
 
     @property
     def timing_type(self) -> str:
@@ -268,14 +269,18 @@ def _arc(row: dict, where: str, pins: set[str], latch: bool = False, data: str |
     if settles not in (True, False) or (settles and not (latch and cls == "enable_pulse" and sense == "low")):
         raise ConfigError(f"{where}: `settles: true` is for a latch enable's low pulse")
     after_low = row.get("after_low")
+    if isinstance(after_low, str):
+        after_low = [after_low]
     if after_low is not None:
         mode_pin = cls in ("setup", "hold") and pin != data
-        if not isinstance(after_low, str) or not latch or not ((cls == "enable_pulse" and sense == "high") or mode_pin):
-            raise ConfigError(f"{where}: `after_low` names a table, and is for a latch enable's high pulse "
-                              "or a mode pin's setup or hold")
+        if (not isinstance(after_low, list) or not after_low or not all(isinstance(name, str) for name in after_low)
+                or len(set(after_low)) != len(after_low) or not latch
+                or not ((cls == "enable_pulse" and sense == "high") or mode_pin)):
+            raise ConfigError(f"{where}: `after_low` names one table or a list of them, and is for a latch "
+                              "enable's high pulse or a mode pin's setup or hold")
     return Arc(cls=cls, pin=pin, related=related, slews=_grid(row, "slews", where),
                constrained_slews=constrained, when=when, sdf_cond=sdf_cond, sense=sense, bracket_ns=bracket,
-               related_edge=related_edge, latch=latch, settles=settles, after_low=after_low)
+               related_edge=related_edge, latch=latch, settles=settles, after_low=tuple(after_low or ()))
 
 
 def _condition(row: dict, where: str, pins: set[str]) -> tuple[str | None, str | None]:
@@ -329,7 +334,7 @@ def _delays(row: dict, where: str, pins: set[str]) -> Delays:
 
 def _max_step(row: dict, where: str) -> str | None:
     max_step = row.get("max_step")
-    if max_step is not None and (not isinstance(max_step, str) or not re.fullmatch(r"\d+(\.\d+)?[pf]", max_step)):
+    if max_step is not None and (not isinstance(max_step, str) or not re.fullmatch(MAX_STEP, max_step)):
         raise ConfigError(f"{where}: `max_step` must be a time in ps or fs such as 2p, got {max_step!r}")
     return max_step
 
@@ -416,21 +421,42 @@ def _left_out(rows, where: str, names: set[str]) -> dict[str, tuple[str, ...]]:
     return out
 
 
-def _check_after_low(arcs: tuple[Arc, ...], where: str, enable: str) -> None:
-    """Each `after_low` must name a `settles` table of the cell's enable, whose `when` holds at the
-    side levels of the arc's own `when`."""
+def _check_after_low(arcs: tuple[Arc, ...], where: str) -> None:
+    """Each `after_low` must name a `settles` table of the arc's own pin or its related pin, whose
+    `when` holds at the side levels of the arc's own `when`."""
     settling = {arc.name: arc for arc in arcs if arc.settles}
     for arc in arcs:
-        if arc.after_low is None:
+        closing = set()
+        for name in arc.after_low:
+            low = settling.get(name)
+            if low is None or low.pin not in (arc.pin, arc.related):
+                raise ConfigError(f"{where}: {arc.name}: `after_low` {name!r} is no `settles: true` table of "
+                                  f"{' or '.join(dict.fromkeys((arc.pin, arc.related)))}")
+
+            # each closing pin waits for one low width
+            if low.pin in closing:
+                raise ConfigError(f"{where}: {arc.name}: `after_low` names two tables of {low.pin}")
+            closing.add(low.pin)
+            levels = logic.literals(arc.when)
+            if any(levels.get(pin, level) != level for pin, level in logic.literals(low.when).items()):
+                raise ConfigError(f"{where}: {arc.name}: its `when` {arc.when} contradicts {low.name}'s {low.when}")
+
+
+def _check_enable_pulses(arcs: tuple[Arc, ...], where: str, latch: dict, open_levels: dict) -> None:
+    """A latch's pulse width is of a pin of its enable: high, at the side levels of the `when`, the
+    pin must open the latch, and low it must close it."""
+    for arc in arcs:
+        if arc.cls != "enable_pulse":
             continue
-        low = settling.get(arc.after_low)
-        if low is None or low.pin != enable:
-            raise ConfigError(f"{where}: {arc.name}: `after_low` {arc.after_low!r} is no `settles: true` table of {enable}")
-        if arc.related != enable and arc.pin != enable:
-            raise ConfigError(f"{where}: {arc.name}: `after_low` needs an arc of {enable}")
-        levels = logic.literals(arc.when)
-        if any(levels.get(pin, level) != level for pin, level in logic.literals(low.when).items()):
-            raise ConfigError(f"{where}: {arc.name}: its `when` {arc.when} contradicts {low.name}'s {low.when}")
+        try:
+            levels = {**open_levels, **logic.literals(arc.when)}
+            opens = logic.value(latch["enable"], {**levels, arc.pin: 1})
+            closes = not logic.value(latch["enable"], {**levels, arc.pin: 0})
+        except logic.ExpressionError as exc:
+            raise ConfigError(f"{where}: {arc.name}: `when` {arc.when}: {exc}") from exc
+        if not (opens and closes):
+            raise ConfigError(f"{where}: {arc.name}: at the levels of `when` {arc.when}, {arc.pin} does not "
+                              f"open and close the latch enable {latch['enable']}")
 
 
 def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
@@ -496,7 +522,9 @@ def load_cells(path: Path, root: Path | None = None) -> dict[str, Cell]:
             raise ConfigError(f"{where}: {', '.join(released)} need the set and reset roles, which the cell has not")
         delays = _delays(_get(row, "delays", dict, where), f"{where}.delays", set(inputs)) if "delays" in row else None
         left_out = _left_out(row.get("left_out", {}), f"{where}.left_out", {arc.name for arc in arcs})
-        _check_after_low(arcs, f"{where}.arcs", role.get("enable") or role["clock"])
+        _check_after_low(arcs, f"{where}.arcs")
+        if latch is not None:
+            _check_enable_pulses(arcs, f"{where}.arcs", latch, open_levels)
         max_step = _max_step(row, where)
         cells[name] = Cell(
             name=name, netlist=netlist, verilog=root / _get(row, "verilog", str, where), ports=ports,

@@ -5,13 +5,12 @@ import re
 from importlib import resources
 from pathlib import Path
 
-from .config import Cell, Corner
+from .config import MAX_STEP, Cell, Corner
 from .measure import Edge, Point, Wave, measures, node
 
 TRAN_STEP = "10p"
 RETRY_STEPS = ("5p", "2p")   # steps of the retries after "Timestep too small"
 RETRY_CAP_SHARES = (0.96, 0.88)   # a capped deck's retries also shrink the cap by these shares
-MAX_STEP = r"\d+(\.\d+)?[pf]"   # a cap of ngspice's own step, in ps or fs
 PAD_RAMP = 10e-12
 FLAT_TOP = 1e-15       # least time between two ramps of one PWL (s)
 DIGITS = ".9e"         # times to 1e-18 s near 1 ns, so no rounding reverses two breakpoints

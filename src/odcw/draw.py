@@ -46,7 +46,7 @@ def written_tables(cell: Cell, lib: Path) -> dict[str, Table | None]:
         pins = {arc.pin: read.pin(group, arc.pin) for arc in cell.arcs}
         timing = {arc.name: read.timing_groups(pins[arc.pin], library, related_pin=arc.related,
                                                timing_type=arc.timing_type) for arc in cell.arcs}
-    except ValueError as exc:
+    except (ValueError, KeyError) as exc:
         raise CharError(f"{lib}: {exc}") from exc
     out = {}
     for arc in cell.arcs:

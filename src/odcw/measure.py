@@ -215,48 +215,55 @@ def async_pulse(cell: Cell, arc: Arc, slew: float, width: float) -> list[Point]:
 
 
 def enable_pulse(cell: Cell, arc: Arc, slew: float, width: float, refs: dict | None = None) -> list[Point]:
-    """Points of a latch enable high (low) pulse of 50% width `width` at the side levels of the arc's
-    `when`.
+    """Points of a high (low) pulse of 50% width `width` on a pin of a latch's enable, at the side
+    levels of the arc's `when`.
 
     High: the pulse writes the other level, writing 0 and writing 1, and the outputs and the stored
     node end at the written level. With `after_low`, the pulse follows the close of the write before
-    it by the low width in `refs`. Low: the enable is high before and after the pulse, with D at the
+    it by the low width in `refs`. Low: the pin is high before and after the pulse, with D at the
     stored level, and the outputs never cross half the swing and end at their rails. With `settles`,
     two more points close the latch over each level and hold it closed: the stored node must stay
     within 10% of its rail, on either side, from the end of the pulse.
     """
     r = ramp(slew)
+    pin = arc.pin
     levels = logic.literals(arc.when)
     if arc.sense == "high" and arc.after_low:
-        return [_write_after_close(cell, arc, level, (cell.clock, slew), (cell.clock, slew), width, _low(refs))
-                for level in (0, 1)]
+        return [_write_after_close(cell, arc, level, (pin, slew), (pin, slew), width, low, gate, label)
+                for gate, low, label in _lows(cell, arc, refs) for level in (0, 1)]
     points = [] if arc.sense == "high" or not arc.settles else [_settling(cell, arc, level, slew, width)
                                                                for level in (0, 1)]
     for level in (0, 1):
         t_open = _start(cell) + r / 2
         if arc.sense == "high":
-            waves = latch_waves(cell, 1 - level, levels, level)
-            waves[cell.clock].edges += [Edge(t_open, r, 1), Edge(t_open + width, r, 0)]
+            waves = latch_waves(cell, 1 - level, levels, level, gate=pin)
+            waves[pin].edges += [Edge(t_open, r, 1), Edge(t_open + width, r, 0)]
             t_end = t_open + width + r / 2 + cell.settle_ns * 1e-9
             points.append(Point(f"write {level}", waves, t_end, t_open, _outputs(cell, level)))
             continue
 
         # open, then the low pulse; the latch ends open, so its storage node follows D through the
         # mode's write path and only the outputs are judged
-        waves = latch_waves(cell, level, levels, level)
+        waves = latch_waves(cell, level, levels, level, gate=pin)
         t_close = t_open + r + INIT_SETTLE
-        waves[cell.clock].edges += [Edge(t_open, r, 1), Edge(t_close, r, 0), Edge(t_close + width, r, 1)]
+        waves[pin].edges += [Edge(t_open, r, 1), Edge(t_close, r, 0), Edge(t_close + width, r, 1)]
         t_end = t_close + width + r / 2 + cell.settle_ns * 1e-9
         checks = [c for c in _outputs(cell, level, standing=True) if c.standing]
         points.append(Point(f"hold {level}", waves, t_end, t_close - r / 2, checks))
     return points
 
 
-def _low(refs: dict | None) -> float:
-    """The low width (s) that comes before the write of an `after_low` point."""
-    if not refs or "after close" not in refs:
-        raise ValueError("an `after_low` point needs the low width of its `settles` table")
-    return refs["after close"]["low"]
+def _lows(cell: Cell, arc: Arc, refs: dict | None) -> list[tuple[str, float, str]]:
+    """The closing pin, the low width (s) that comes before the write and the label suffix of each
+    `after_low` table of the arc, in its order. One table leaves the labels as they are."""
+    lows = (refs or {}).get("after close", {})
+    pins = {a.name: a.pin for a in cell.arcs}
+    missing = [name for name in arc.after_low if pins.get(name) not in lows]
+    if missing:
+        raise ValueError(f"{arc.name}: an `after_low` point needs the low width of {', '.join(missing)}")
+    several = len(arc.after_low) > 1
+    return [(pins[name], lows[pins[name]], f" after {pins[name]} closes" if several else "")
+            for name in arc.after_low]
 
 
 def _held_open(cell: Cell, arc: Arc, stored: int, high: tuple[str, ...]) -> dict[str, Wave]:
@@ -271,12 +278,12 @@ def _held_open(cell: Cell, arc: Arc, stored: int, high: tuple[str, ...]) -> dict
 
 
 def _settling(cell: Cell, arc: Arc, level: int, slew: float, width: float) -> Point:
-    """The latch open over `level` from the operating point, closed by the enable and held closed:
+    """The latch open over `level` from the operating point, closed by the arc's pin and held closed:
     the stored node stays within 10% of its rail, on either side, from `width` after the close."""
     r = ramp(slew)
-    waves = _held_open(cell, arc, level, (cell.clock,))
+    waves = _held_open(cell, arc, level, (arc.pin,))
     t_close = OPEN_START + r / 2
-    waves[cell.clock].edges.append(Edge(t_close, r, 0))
+    waves[arc.pin].edges.append(Edge(t_close, r, 0))
     t_end = t_close + width + r / 2 + cell.settle_ns * 1e-9
     state = Check(f"xdut.{cell.state_node}", 1 - level, standing=True, band=END_BAND, since=t_close + width,
                   two_sided=True)
@@ -284,49 +291,48 @@ def _settling(cell: Cell, arc: Arc, level: int, slew: float, width: float) -> Po
 
 
 def _write_after_close(cell: Cell, arc: Arc, level: int, opener: tuple[str, float], closer: tuple[str, float],
-                       t: float, low: float) -> Point:
+                       t: float, low: float, gate: str, suffix: str = "") -> Point:
     """A write of `level` that `opener` starts and `closer` ends t later, after a write of the other
-    level that the enable closed `low` earlier.
+    level that `gate` closed `low` earlier.
 
-    The latch is open from the operating point and the enable falls at OPEN_START. D reaches its new
+    The latch is open from the operating point and `gate` falls at OPEN_START. D reaches its new
     level just before the first ramp of the write starts, so the stored node has none of D's help
-    while it relaxes from the close. Where a mode pin opens, it falls while the enable is low and
-    rises once the enable is high again, and the enable's low time stretches to hold the mode pin's
+    while it relaxes from the close. Where the other pin opens, it falls while `gate` is low and
+    rises once `gate` is high again, and the low time of `gate` stretches to hold the other pin's
     fall. Ramps of different pins that follow each other stand EDGE_GAP apart, because a corner on
     a time point of the tran step (two ramps adding up to a round time) stops ngspice with
     "Timestep too small" at every retry step.
     """
-    enable = cell.clock
     (first, first_slew), (second, second_slew) = opener, closer
-    r_enable = ramp(opener[1] if first == enable else closer[1])
+    r_gate = ramp(opener[1] if first == gate else closer[1])
     r_open, r_close = ramp(first_slew), ramp(second_slew)
-    if low < r_enable - 1e-18:
-        raise ValueError(f"{cell.name} {arc.name}: a low width of {low:.4g} s is below {enable}'s full-swing "
-                         f"floor {r_enable:.4g} s")
+    if low < r_gate - 1e-18:
+        raise ValueError(f"{cell.name} {arc.name}: a low width of {low:.4g} s is below {gate}'s full-swing "
+                         f"floor {r_gate:.4g} s")
     waves = _held_open(cell, arc, 1 - level, (first, second))
-    t_low = OPEN_START + r_enable / 2
-    waves[enable].edges.append(Edge(t_low, r_enable, 0))
-    if first == enable:
-        # the enable reopens, the mode pin closes
+    t_low = OPEN_START + r_gate / 2
+    waves[gate].edges.append(Edge(t_low, r_gate, 0))
+    if first == gate:
+        # reopen with the gate, close with it or the other pin
         t_open = t_low + low + max(-t, 0.0)
-        waves[enable].edges.append(Edge(t_open, r_open, 1))
-        if second != enable:
+        waves[gate].edges.append(Edge(t_open, r_open, 1))
+        if second != gate:
             waves[second].edges.append(Edge(t_open + t, r_close, 0))
         else:
-            waves[enable].edges.append(Edge(t_open + t, r_close, 0))
+            waves[gate].edges.append(Edge(t_open + t, r_close, 0))
     else:
-        # the mode pin falls and rises while the enable is low, then high
-        t_pin_low = t_low + (r_enable + r_open) / 2 + EDGE_GAP
-        t_high = max(t_low + low, t_pin_low + (r_open + r_enable) / 2 + EDGE_GAP)
-        t_open = max(t_high + (r_enable + r_open) / 2 + EDGE_GAP, t_high + r_enable + EDGE_GAP - t)
+        # drop and raise the other pin while the gate is low, then high
+        t_pin_low = t_low + (r_gate + r_open) / 2 + EDGE_GAP
+        t_high = max(t_low + low, t_pin_low + (r_open + r_gate) / 2 + EDGE_GAP)
+        t_open = max(t_high + (r_gate + r_open) / 2 + EDGE_GAP, t_high + r_gate + EDGE_GAP - t)
         waves[first].edges += [Edge(t_pin_low, r_open, 0), Edge(t_open, r_open, 1)]
-        waves[enable].edges += [Edge(t_high, r_enable, 1), Edge(t_open + t, r_close, 0)]
+        waves[gate].edges += [Edge(t_high, r_gate, 1), Edge(t_open + t, r_close, 0)]
     t_close = t_open + t
     r_data = ramp(INIT_SLEW)
     first_ramp = min(t_open - r_open / 2, t_close - r_close / 2)
     waves[cell.data].edges.append(Edge(first_ramp - EDGE_GAP - r_data / 2, r_data, level))
     t_end = max(t_open + r_open / 2, t_close + r_close / 2) + cell.settle_ns * 1e-9
-    return Point(f"write {level}", waves, t_end, min(t_open, t_close), _outputs(cell, level))
+    return Point(f"write {level}{suffix}", waves, t_end, min(t_open, t_close), _outputs(cell, level))
 
 
 def _release(cell: Cell, arc: Arc, clock_slew: float, pin_slew: float, offset: float) -> tuple[dict, float, float]:
@@ -478,10 +484,12 @@ def mode_setup(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: flo
     """Points of a mode pin rising `t` before the enable falls, the latch closed by the mode pin
     until then, one writing 0 and one writing 1: the short enable they make writes D cleanly, and
     the outputs and the stored node end within 10% of the new rails. With `after_low`, the write
-    before them was closed by the enable, the low width in `refs` before the enable rose again."""
+    before them was closed by the pin of each of its tables, that low width in `refs` before the pin
+    rose again."""
     opener, closer = (arc.pin, pin_slew), (arc.related, enable_slew)
     if arc.after_low:
-        return [_write_after_close(cell, arc, level, opener, closer, t, _low(refs)) for level in (0, 1)]
+        return [_write_after_close(cell, arc, level, opener, closer, t, low, gate, label)
+                for gate, low, label in _lows(cell, arc, refs) for level in (0, 1)]
     return _short_enable(cell, arc, opener, closer, t)
 
 
@@ -489,11 +497,13 @@ def mode_hold(cell: Cell, arc: Arc, enable_slew: float, pin_slew: float, t: floa
               refs: dict | None = None) -> list[Point]:
     """Points of a mode pin falling `t` after the enable rises, the latch closed by the enable until
     then, one writing 0 and one writing 1: the short enable they make writes D cleanly, and the
-    outputs and the stored node end within 10% of the new rails. With `after_low`, the enable rises
-    the low width in `refs` after it closed the write before."""
+    outputs and the stored node end within 10% of the new rails. With `after_low`, the write before
+    them was closed by the pin of each of its tables, that low width in `refs` before the pin rose
+    again."""
     opener, closer = (arc.related, enable_slew), (arc.pin, pin_slew)
     if arc.after_low:
-        return [_write_after_close(cell, arc, level, opener, closer, t, _low(refs)) for level in (0, 1)]
+        return [_write_after_close(cell, arc, level, opener, closer, t, low, gate, label)
+                for gate, low, label in _lows(cell, arc, refs) for level in (0, 1)]
     return _short_enable(cell, arc, opener, closer, t)
 
 

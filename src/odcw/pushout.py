@@ -95,12 +95,12 @@ def launching_edge(arc: Arc, point: Point) -> Edge:
     return edge
 
 
-def runs_for(cell: Cell, arc: Arc, slew: float, written: float, vdd: float, low: float | None = None) -> list[Run]:
+def runs_for(cell: Cell, arc: Arc, slew: float, written: float, vdd: float, lows: dict | None = None) -> list[Run]:
     """Every point of the table's stimulus at the written width, then after the long pulse, each with
     Q's 50% crossing searched from the start of the launching ramp. An `after_low` table's points
-    follow a close by `low` (s), its written low width."""
+    follow a close by each pin of `lows` by its written low width (s)."""
     q = measure._q(cell)
-    refs = None if low is None else {"after close": {"low": low}}
+    refs = None if lows is None else {"after close": lows}
     out = []
     for long, width in ((False, written), (True, written + LONG_EXTRA)):
         for point in measure.points_for(cell, arc, (slew,), width, refs):
@@ -227,33 +227,31 @@ def _launched_by(cell: Cell, arc: Arc, label: str, q_edge: str) -> str:
     return f"{edge}, {label}, {q} {q_edge}"
 
 
-def written_lows(lib_path: Path, cell: Cell, tables: list[tuple[Arc, float, float]]) -> dict[str, float]:
-    """The written low width (s) that each `after_low` table of (arc, slew s, width s) waits for, at
-    that slew."""
-    from .liberty import read
+def written_lows(lib_path: Path, cell: Cell, tables: list[tuple[Arc, float, float]]) -> dict[str, dict[str, float]]:
+    """The written low widths (s) that each `after_low` table of (arc, slew s, width s) waits for, at
+    that slew, by the pin that closes the write before."""
+    from .draw import written_tables
 
+    wanted = [(arc, slew) for arc, slew, _ in tables if arc.after_low]
+    try:
+        written = written_tables(cell, lib_path) if wanted else {}
+    except CharError as exc:
+        names = ", ".join(dict.fromkeys(name for arc, _ in wanted for name in arc.after_low))
+        raise CharError(f"{lib_path}: {cell.name}: no written {names}: {exc}") from exc
+    pins = {arc.name: arc.pin for arc in cell.arcs}
     out = {}
-    settling = {arc.name: arc for arc in cell.arcs}
-    for arc, slew, _ in tables:
-        if not arc.after_low:
-            continue
-        low = settling[arc.after_low]
-        try:
-            library = read.load(lib_path)
-            pin = read.pin(read.cell(library, cell.name), low.pin)
-            groups = [g for g in read.timing_groups(pin, library, related_pin=low.related,
-                                                    timing_type=low.timing_type) if g.when == low.when]
-            table = groups[0].tables[f"{low.edge}_constraint"].lookup()
-        except (read.LibertyReadError, KeyError, IndexError, OSError) as exc:
-            raise CharError(f"{lib_path}: {cell.name} {arc.name}: no written {low.name}: {exc}") from exc
-        out[arc.name] = table.at(slew / NS) * NS
+    for arc, slew in wanted:
+        missing = [name for name in arc.after_low if written.get(name) is None]
+        if missing:
+            raise CharError(f"{lib_path}: {cell.name} {arc.name}: no written {', '.join(missing)}")
+        out[arc.name] = {pins[name]: written[name].at(slew / NS) * NS for name in arc.after_low}
     return out
 
 
 def table_rows(cell: Cell, corner: Corner, tables: list[tuple[Arc, float, float]], folder: Path, jobs: int,
                cache, max_step: str | None = None, lows: dict[str, float] | None = None) -> list[Row]:
     """One row a table of (arc, slew s, written width s), all decks in one batch; `lows` holds the
-    low width (s) of each `after_low` table."""
+    low widths (s) of each `after_low` table, by closing pin."""
     lows = lows or {}
     batches = [runs_for(cell, arc, slew, written, corner.vdd, lows.get(arc.name)) for arc, slew, written in tables]
     got = iter(run(cell, corner, [r for batch in batches for r in batch], folder, jobs, cache, max_step))

@@ -110,10 +110,21 @@ the library within 1.2 ps. tests/test_built_figures.py::test_strobe_widths_secon
 the first built corner, hot_low_supply in both runs of the flow, where the probe's program width of
 2026-12-22 differs from the library by 0.5 ps, within the test's bound of 6 ps.
 
-The Liberty writes `latch ("IQ","IQ_N")` with enable "STROBE&(RDEN|PGMEN)" and data_in D, the STROBE
-widths as two timing groups (one a mode, rise_constraint for the high and fall_constraint for the low
-width) and as two pin-level `min_pulse_width` groups with the same `when` and sdf_cond, delay and
-transition tables for every mode, pin capacitances and pg_pin groups:
+The Liberty writes `latch ("IQ","IQ_N")` with enable "STROBE&(RDEN|PGMEN)" and data_in D, the widths
+of each pin that opens and closes the latch, delay and transition tables for every mode, pin
+capacitances and pg_pin groups. Each pin of the enable can open and close the latch while the other
+two hold it open, so each has its own widths, one timing group for each `when` (rise_constraint for the
+high and fall_constraint for the low width) and a pin-level `min_pulse_width` group with the same
+`when` and sdf_cond:
+
+| pin | `when` (sdf_cond) | high width | low width |
+|---|---|---|---|
+| STROBE | RDEN&!PGMEN (strobe_rd) | a write through the read gate | edge-limited floor |
+| STROBE | !RDEN&PGMEN (strobe_pgm) | a program write after the program low width | x settles after STROBE's close |
+| RDEN | STROBE&!PGMEN (rden_open) | a write through the read gate | edge-limited floor |
+| PGMEN | STROBE&!RDEN (pgmen_open) | a program write after PGMEN's low width | x settles after PGMEN's close |
+
+The delay groups are:
 
 | related pin | timing_type | `when` | sdf_cond |
 |---|---|---|---|
@@ -122,8 +133,9 @@ transition tables for every mode, pin capacitances and pg_pin groups:
 | PGMEN | rising_edge | STROBE&!RDEN | pgmen_open |
 | D | combinational | STROBE&RDEN&!PGMEN, STROBE&!RDEN&PGMEN | d_rd, d_pgm |
 
-Each of the three pins can close the latch, so D has a setup and a hold against each closing edge,
-and each mode pin is timed against STROBE so that no short enable can pass unseen. Every group has a
+Each of the three pins can close the latch, so D has a setup and a hold against each closing edge.
+Each mode pin has widths of its own and is timed against STROBE, so that no short enable can pass
+unseen. Every group has a
 3 x 3 starting grid over the related and the constrained pin's transition (0.01, 0.5 and 1.5 ns), to
 which the refinement adds points:
 
@@ -145,10 +157,10 @@ of the two edges store the same level. tests/test_mode_pin_directions.py runs bo
 ps apart, writing 0 and 1 in each mode, and every run stores D. signoff's arcs check would fail a
 table in that direction, because by the function the other edge of STROBE is the one that stores.
 
-A STROBE low pulse in read mode disturbs nothing, so its table is the edge-limited floor (slew/0.6) at
-every entry and its pin-level group states constraint_high only. The program-mode low width is the
-time the storage node takes to settle after the close, and its pin-level group states both
-constraints. A program-mode delay moves about five times from
+A low pulse of STROBE or RDEN in read mode disturbs nothing, so its table is the edge-limited floor
+(slew/0.6) at every entry and its pin-level group states constraint_high only. The program-mode low
+width of STROBE and that of PGMEN are the time the storage node takes to settle after the close, and
+their pin-level groups state both constraints. A program-mode delay moves about five times from
 cold_high_supply to hot_low_supply, so no single Verilog specify value lies in every corner's table,
 and those paths carry min:typ:max in the model (F47).
 
@@ -467,36 +479,36 @@ a 480 ps RESET_B pulse resets the flip-flop (with junctions and wiring) with CLK
 A latch has no set or reset, so a point of odcw_strbcap_1 stores its first level through the open
 latch. From 0 the side pins hold the levels of the point's `when`, or RDEN high where those levels do
 not open the latch with STROBE high, and D holds the level to store, so the operating point at t = 0
-already holds it. STROBE (RDEN, PGMEN for the arcs they open) falls at 0.2 ns with a 10 ps slew, the
+already holds it. STROBE (RDEN, PGMEN for the arcs they open or pulse) falls at 0.2 ns with a 10 ps slew, the
 side pins and D move to the point's levels at 0.4 ns, and the first event's ramp starts at about
 4.2 ns. The 4 ns wait lets the storage node relax from the charge that the closing write gate kicks
 onto it; with 0.5 ns, as the flip-flop's points have, a program-mode delay came out 5% to 7% long
-(doc/design_review.rst, F46). The program-mode high width and the setup and hold of PGMEN against
-STROBE follow the program low width instead, as described below the table.
+(doc/design_review.rst, F46). The program-mode high widths and the setup and hold of PGMEN against
+STROBE follow a program low width instead, as described below the table.
 
 | constraint | points of one probe | a point passes when |
 |---|---|---|
-| STROBE high width, `when` RDEN&!PGMEN or !RDEN&PGMEN | D = L after the latch stored !L, then STROBE rises and falls after the width at the side levels of the `when`. One point writes L = 0 and one writes L = 1. | Q = L and the storage node ends at !L |
-| STROBE low width, same groups | STROBE rises over the stored level with D at that level, stays high 0.5 ns past its ramp, then falls and rises after the width. One point for each level. | Q and Q_N never cross half the swing and end at their rails |
-| STROBE low width, `when` !RDEN&PGMEN, two more points | The latch is open over L from 0, and STROBE falls at 0.5 ns and stays low. One point for each level. | the storage node stays within 10% of its rail, on either side, from the width after STROBE's fall to the end |
+| high width of STROBE, RDEN or PGMEN | D = L after the latch stored !L, then the pin rises and falls after the width, the other pins at the levels of its `when`. One point writes L = 0 and one writes L = 1. | Q = L and the storage node ends at !L |
+| low width, same groups | The pin rises over the stored level with D at that level, stays high 0.5 ns past its ramp, then falls and rises after the width. One point for each level. | Q and Q_N never cross half the swing and end at their rails |
+| program low width of STROBE or PGMEN, two more points | The latch is open over L from 0, and the pin falls at 0.5 ns and stays low. One point for each level. | the storage node stays within 10% of its rail, on either side, from the width after the pin's fall to the end |
 
-Nothing in the cell disturbs the stored level during a STROBE low pulse with D unchanged, so every
-read-mode low width is the edge-limited floor, and its pin-level group carries no constraint_low. The
+Nothing in the cell disturbs the stored level during a read-mode low pulse of STROBE or RDEN with D
+unchanged, so every read-mode low width is the edge-limited floor, and its pin-level group carries no constraint_low. The
 low pulse still earns its runs: each one opens the program path again over unchanged data, which is
 the case that flipped the first drawn netlist (F45).
 
 The close of the long program gate kicks x past its rail, and a program write that opens before x
-has come back needs a longer pulse (F69). So the program low width is the time x takes to settle
-within 10% of its rail, and the program-mode high width and the setup and hold of PGMEN are measured
-after exactly that low width. In those points the latch is open over !L from 0 and STROBE falls at
-0.5 ns. The opening edge comes the written low width at STROBE's transition later, either STROBE
-rising or PGMEN rising once STROBE is high again after PGMEN fell, and D reaches L 7 ps before the
-first ramp of the write. A longer low time needs no longer pulse, because x only settles further
-(tests/test_strobe_after_close.py). The STROBE index of those tables holds every point of the low
-width's index, because the low width's kink, where the settling time meets the edge floor, is a kink
-of theirs too. PGMEN has no low width of its own, so a program write that PGMEN
-closes and opens again before x has settled is not covered (signoff/pending,
-case:strobe-after-close/pgmen-short-close).
+has come back needs a longer pulse (F69). Either STROBE or PGMEN can close a program write, so each
+has a program low width, the time x takes to settle within 10% of its rail after that pin's close.
+The program-mode high width of a pin is measured after exactly its own low width, and the setup and
+hold of PGMEN against STROBE after each of the two, so each probe of those tables holds four points.
+In those points the latch is open over !L from 0 and the closing pin falls at 0.5 ns. The opening
+edge comes the written low width at the closing pin's transition later, either that pin rising or
+the other pin rising once the closing pin is high again after the other pin fell, and D reaches L
+7 ps before the first ramp of the write. A longer low time needs no longer pulse, because x only
+settles further (tests/test_strobe_after_close.py). The index of those tables on the closing pin's
+transition holds every point of the low width's index, because the low width's kink, where the
+settling time meets the edge floor, is a kink of theirs too.
 
 The clock widths, D setup and D hold carry `when` "SET_B&RESET_B". The recovery and removal arcs of RESET_B carry `when`
 "SET_B&D" and those of SET_B carry "RESET_B&!D", which are the side-pin levels that the decks hold
@@ -585,7 +597,7 @@ The limits of the search are set in cellset.yaml for each cell:
 | `max_rounds` | 24 | rounds of one search, bracket rounds included |
 | `refine.passes` | 4 (odcw_strbcap_1 6) | times a table's index may gain points before the table is a miss |
 | `refine.bracket_ps` | 32 | bracket of a new point, about its guess or beyond a window that failed (ps) |
-| `run_limit` | 7000 (odcw_dfsr_1 8500, odcw_strbcap_1 25000) | transient runs of a cell-corner, references, refinement, verification and retries included |
+| `run_limit` | 7000 (odcw_dfsr_1 8500, odcw_strbcap_1 32000) | transient runs of a cell-corner, references, refinement, verification and retries included |
 | `settle_ns` | 2 (odcw_strbcap_1 10) | settle window after the last event (ns) |
 | `load_pf` | 0.002 | load on every output (pF) |
 
@@ -671,6 +683,7 @@ states how its constraints were measured.
 |---|---|---|---|---|---|
 | CLK high width | CLK | CLK | `min_pulse_width` | `rise_constraint` | related pin transition |
 | CLK low width | CLK | CLK | `min_pulse_width` | `fall_constraint` | related pin transition |
+| latch enable pin high and low width | STROBE, RDEN, PGMEN | the pin itself | `min_pulse_width` | `rise_constraint`, `fall_constraint` | related pin transition |
 | SET_B, RESET_B low width | SET_B, RESET_B | the pin itself | `min_pulse_width` | `fall_constraint` | related pin transition |
 | SET_B, RESET_B recovery | SET_B, RESET_B | CLK | `recovery_rising` | `rise_constraint` | related and constrained pin transition |
 | SET_B, RESET_B removal | SET_B, RESET_B | CLK | `removal_rising` | `rise_constraint` | related and constrained pin transition |
@@ -939,19 +952,24 @@ strobe cell at hot_low_supply, from its own per-cell library:
     odcw sdf --lib tests/cases/strobe_incident.lib build/lib/hot_low_supply \
       --verilog tests/cases/strobe_top.v --out build/sdf/hot/strobe_top.sdf
 
-writes for u_cap, at OpenSTA's STROBE slew of 0.05 ns (the `make sdf` step of the output-buffer
-rebuild of 2026-12-22, which runs the same command with `--out build/sdf/strobe_top.sdf`):
+writes for u_cap, at OpenSTA's slews of 0.05 ns on STROBE and 0.1 ns on RDEN and PGMEN (the `make
+sdf` step of the mode-pin width build of 2026-12-22, which runs the same command with `--out
+build/sdf/strobe_top.sdf`):
 
     (WIDTH (COND strobe_rd (posedge STROBE)) (0.2604::0.2604))
     (WIDTH (COND strobe_rd (negedge STROBE)) (0.0833::0.0833))
     (WIDTH (COND strobe_pgm (posedge STROBE)) (6.4227::6.4227))
     (WIDTH (COND strobe_pgm (negedge STROBE)) (0.8258::0.8258))
+    (WIDTH (COND rden_open (posedge RDEN)) (0.2618::0.2618))
+    (WIDTH (COND rden_open (negedge RDEN)) (0.1667::0.1667))
+    (WIDTH (COND pgmen_open (posedge PGMEN)) (6.3802::6.3802))
+    (WIDTH (COND pgmen_open (negedge PGMEN)) (0.8703::0.8703))
 
-while OpenSTA's own file holds `(WIDTH (posedge STROBE) (6.4227::6.4227))` and `(WIDTH (negedge
-STROBE) (0.8258::0.8258))`, the program-mode values without COND. `odcw audit-sdf` with the same
-libraries, netlist and slews finds nothing in the 44 lines of the own file (44 equal to the Liberty)
-and 18 findings in OpenSTA's, 6 of them on u_cap (conditions dropped on both edges, and the four COND
-lines missing).
+while OpenSTA's own file holds one WIDTH a pin and edge without COND, such as `(WIDTH (posedge
+STROBE) (6.4227::6.4227))` and `(WIDTH (negedge STROBE) (0.8258::0.8258))`, the program-mode
+values. `odcw audit-sdf` with the same libraries, netlist and slews finds nothing in the 48 lines of
+the own file (48 equal to the Liberty) and 26 findings in OpenSTA's, 14 of them on u_cap (conditions
+dropped on both edges of the three pins, and the eight COND lines missing).
 
 ## Consumers
 
@@ -1019,8 +1037,10 @@ Run: the cold `make all` of 2026-12-21 (Run times), 8 cores, ngspice 45, at the 
 the netlists with junctions and wiring, then `make bench` and `make samples`. Values in ps at the
 smallest index transitions (10 ps). The strobe cell's figures come from the output-buffer rebuild
 of 2026-12-22 (Run times), which wrote the libraries again with the other two cells unchanged from
-the cache. The full tables stand in lib/odcw__tt_025C_1v80.lib, lib/odcw__hot_low_supply.lib and
-lib/odcw__cold_high_supply.lib, the committed samples of that rebuild.
+the cache. Its RDEN and PGMEN widths, the setup and hold of PGMEN against STROBE and its unseen-point
+gate come from the mode-pin width build of 2026-12-22 (Run times), which took every other table of
+the three cells unchanged from the cache. The full tables stand in lib/odcw__tt_025C_1v80.lib,
+lib/odcw__hot_low_supply.lib and lib/odcw__cold_high_supply.lib, the committed samples of that build.
 
 | constraint of odcw_dfsr_1 | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|
@@ -1085,9 +1105,34 @@ time the storage node takes to settle after the close, lies above the edge floor
 of 0.33 ns at cold_high_supply, 0.45 ns at tt_025C_1v80 and 0.67 ns at hot_low_supply, where the
 refinement placed the kink of each table.
 
+RDEN and PGMEN widths of odcw_strbcap_1 in ps, from the mode-pin width build of 2026-12-22 (Run
+times), read from the tables at each slew of the pin. Every RDEN low width is the edge-limited floor
+(slew/0.6), and so are an RDEN high width of 166.7, 833.3 or 2500 ps and a PGMEN width of 833.3 or
+2500 ps:
+
+| corner | pin slew (ns) | RDEN high (ps) | PGMEN high (ps) | PGMEN low (ps) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.01 | 147.3 | 3357.4 | 562.3 |
+| tt_025C_1v80 | 0.1 | 166.7 | 3334.4 | 603.9 |
+| tt_025C_1v80 | 0.5 | 833.3 | 3216.4 | 833.3 |
+| tt_025C_1v80 | 1.5 | 2500.0 | 2982.4 | 2500.0 |
+| hot_low_supply | 0.01 | 255.8 | 6410.2 | 828.2 |
+| hot_low_supply | 0.1 | 261.8 | 6380.2 | 870.3 |
+| hot_low_supply | 0.5 | 833.3 | 6264.7 | 1057.9 |
+| hot_low_supply | 1.5 | 2500.0 | 5958.2 | 2500.0 |
+| cold_high_supply | 0.01 | 90.6 | 1831.1 | 432.4 |
+| cold_high_supply | 0.1 | 166.7 | 1812.6 | 469.3 |
+| cold_high_supply | 0.5 | 833.3 | 1703.6 | 833.3 |
+| cold_high_supply | 1.5 | 2500.0 | 2500.0 | 2500.0 |
+
+Where neither is edge-limited, the RDEN high width lies 2 to 3 ps below the read-mode high width of
+STROBE. The PGMEN high width lies 0.4% to 1.5% below the program-mode high width of STROBE, and the
+PGMEN low width 2.3% to 2.6% above the program-mode low width of STROBE (562.3 against 548.5 ps at
+tt_025C_1v80 and 10 ps).
+
 Second route, `python3 tests/cases/strbcap_write_probe.py` on 2026-12-22 on the present netlist (its
 own deck, bisection in ngspice's control language, 2 fF loads). It does not read the library. Its
-widths lie within 1.2 ps of the tables above, and its program-mode delays within 8 ps of the tables
+widths lie within 1.2 ps of the STROBE tables above, and its program-mode delays within 8 ps of the tables
 below:
 
 | corner | program low width at 10 ps, 1.5 ns (ns) | read width at 10 ps (ns) | program width at 10 ps, 1.5 ns (ns) | RDEN = PGMEN = 0, 20 ns STROBE pulse | largest move of x (V) | program STROBE->Q rise, fall (ns) |
@@ -1135,9 +1180,10 @@ program mode, with STROBE already high, is 5% to 12% slower than STROBE->Q.
 
 ### Setup and hold of the strobe-capture cell
 
-Run: the output-buffer rebuild of 2026-12-22 (Run times), at the three corners. Values in ps at 10 ps
-transitions of both pins, read from the tables. A negative setup means that D may still move after
-the closing edge, and a negative hold that it may move before it:
+Run: the output-buffer rebuild of 2026-12-22 (Run times), at the three corners, except the tables of
+PGMEN against STROBE, which come from the mode-pin width build of 2026-12-22 (Run times). Values in
+ps at 10 ps transitions of both pins, read from the tables. A negative setup means that D may still
+move after the closing edge, and a negative hold that it may move before it:
 
 | constraint (ps) | D edge | tt_025C_1v80 | hot_low_supply | cold_high_supply |
 |---|---|---|---|---|
@@ -1165,18 +1211,18 @@ The mode pins, from their hold_rising fall_constraint and setup_falling rise_con
 | RDEN hold after STROBE rise (RDEN falls) | 143.8 | 250.0 | 88.1 |
 | RDEN setup before STROBE fall (RDEN rises) | 153.3 | 263.9 | 94.7 |
 | PGMEN hold after STROBE rise (PGMEN falls) | 3355.7 | 6406.2 | 1829.2 |
-| PGMEN setup before STROBE fall (PGMEN rises) | 3354.5 | 6383.7 | 1833.5 |
+| PGMEN setup before STROBE fall (PGMEN rises) | 3375.9 | 6439.2 | 1840.2 |
 
 Each mode pin needs about the STROBE high width of its mode (150.1 and 3375.0 ps at tt_025C_1v80),
 as the short enable it makes must write the storage node. Every table met the bound between its
-points, after one to three passes of the refinement, except the setup table of RDEN against the
-STROBE fall at cold_high_supply, which took four:
+points, after one to three passes of the refinement, except the setup tables against the STROBE fall
+of RDEN at cold_high_supply and of PGMEN at tt_025C_1v80, which took four:
 
 | corner | tables met | entries | index sizes |
 |---|---|---|---|
-| tt_025C_1v80 | 20 of 20 | 698 | 25 to 55 |
-| hot_low_supply | 20 of 20 | 648 | 20 to 64 |
-| cold_high_supply | 20 of 20 | 642 | 24 to 54 |
+| tt_025C_1v80 | 20 of 20 | 776 | 25 to 90 |
+| hot_low_supply | 20 of 20 | 688 | 20 to 72 |
+| cold_high_supply | 20 of 20 | 718 | 24 to 90 |
 
 tests/test_latch_setup_second.py bisects the setup of a rising D against each closing edge in its own
 deck and agrees with these tables within 1.3 ps at hot_low_supply (`python3 -m pytest
@@ -1400,9 +1446,9 @@ Unseen-point gate of the cold `make all` of 2026-12-21 (Run times), `odcw verify
 --report reports/verify-C-X.md`, one make target a cell-corner: for odcw_dfsr_1 523 of 523 points met
 at tt_025C_1v80 (293 grid entries, 230 between them), 618 of 618 at hot_low_supply (342 and 276) and
 526 of 526 at cold_high_supply (290 and 236; the table left out is not gated). The gate of
-odcw_strbcap_1 in the output-buffer rebuild of 2026-12-22 (Run times) met 1159 of 1159 points at
-hot_low_supply (674 grid entries, 485 between them), 1162 of 1162 at cold_high_supply (673 and 489)
-and 1260 of 1260 at tt_025C_1v80 (728 and 532). Every written library equals its record. The reports list each table and its refinement, and every
+odcw_strbcap_1 in the mode-pin width build of 2026-12-22 (Run times) met 1304 of 1304 points at
+hot_low_supply (740 grid entries, 564 between them), 1388 of 1388 at cold_high_supply (779 and 609)
+and 1484 of 1484 at tt_025C_1v80 (834 and 650). Every written library equals its record. The reports list each table and its refinement, and every
 miss in full.
 
 The same gate with ngspice's step capped at 3 ps, `odcw verify --corner tt_025C_1v80 -j 8 --max-step 3p
@@ -1438,11 +1484,12 @@ built and was never used to tune it. A width point beyond the kink runs its must
 its V - (res + 5 ps) is narrower than the floor.
 
 These draws ran on the libraries of 2026-12-19, before the bounded-delay criterion, the setup and
-hold tables and the junctions. On the present libraries (the run of the Figures, 2026-12-20, on the
-netlist with junctions and wiring), `odcw draw --seed 4242
+hold tables and the junctions. On the libraries of 2026-12-20 (on the netlist with junctions and
+wiring), `odcw draw --seed 4242
 --per-arc 8 -j 8 --report reports/draw-C.md` found 0 survivors of 128 points at tt_025C_1v80, 0 of
 128 at hot_low_supply and 0 of 120 at cold_high_supply, whose left-out hold table is not drawn. Each
-count holds 32 points of the strobe cell's four width tables.
+count held 32 points of the strobe cell's four width tables of then. The draw has not been run on
+the present libraries, whose strobe cell has eight width tables.
 
 ### Cost
 
@@ -1479,8 +1526,8 @@ be met while each of them stands. It stays in signoff/pending (plan:search/cost-
 program-mode point of the strobe cell spans up to about 28 ns, and a program-mode reference, whose
 close stands 32 ns after the D edge, about 43 ns, so its cost is bounded by simulated ns as well as
 by runs. Each cell-corner stays within its limits: 8500 runs and
-40000 ns for odcw_dfsr_1, 25000 runs and 390000 ns for odcw_strbcap_1, and 7000 runs and 40000 ns for
-odcw_plat_1 (doc/design_review.rst, F38, F68 and F70). The strobe cell's 10 ns end-state read makes
+40000 ns for odcw_dfsr_1, 32000 runs and 520000 ns for odcw_strbcap_1, and 7000 runs and 40000 ns for
+odcw_plat_1 (doc/design_review.rst, F38, F68, F70 and F73). The strobe cell's 10 ns end-state read makes
 its runs longer, which the raised limit of simulated ns holds. 18 to 26 points a cell-corner of odcw_dfsr_1 and
 32 to 47 of odcw_plat_1 needed a retry after "Timestep too small", and 4 points of odcw_strbcap_1 at
 tt_025C_1v80 and at cold_high_supply and none at hot_low_supply did in the output-buffer rebuild.

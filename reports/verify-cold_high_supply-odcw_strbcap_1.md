@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-1162 points, 1162 met, 0 missed. Runs: 0 transient runs, 3468 from cache, 220 decks, 0.0 CPU-s.
+1388 points, 1388 met, 0 missed. Runs: 0 transient runs, 5638 from cache, 356 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -21,6 +21,10 @@ must-pass side only, as no narrower full-swing pulse exists.
 | enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 | enable_pulse_high/STROBE/strobe_pgm | 11 | met after 1 pass, 3 points added | 2/8, -444.5 | 10/10 | 11/11 | 20/20 |
 | enable_pulse_low/STROBE/strobe_pgm | 8 | met after 1 pass, 4 points added | 2/4, -120.1 | 7/7 | 8/8 | 14/14 |
+| enable_pulse_high/RDEN/rden_open | 7 | met after 1 pass, 3 points added | 2/4, -35.0 | 6/6 | 7/7 | 12/12 |
+| enable_pulse_low/RDEN/rden_open | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
+| enable_pulse_high/PGMEN/pgmen_open | 11 | met after 1 pass, 3 points added | 2/8, -445.3 | 10/10 | 11/11 | 20/20 |
+| enable_pulse_low/PGMEN/pgmen_open | 8 | met after 1 pass, 4 points added | 2/4, -118.6 | 7/7 | 8/8 | 14/14 |
 | setup_rise/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 12/16, +14.1 | 69/69 | 30/30 | 20/20 |
 | setup_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 12/16, -13.8 | 56/56 | 25/25 | 16/16 |
 | hold_rise/D/strobe_rd | 5 x 6 | met after 2 passes, 5 points added | 12/16, -13.0 | 69/69 | 30/30 | 20/20 |
@@ -39,8 +43,8 @@ must-pass side only, as no narrower full-swing pulse exists.
 | hold_fall/D/pgmen_open | 6 x 5 | met after 2 passes, 5 points added | 9/16, +19.2 | 69/69 | 30/30 | 20/20 |
 | hold_fall/RDEN/pgmen_low | 6 x 7 | met after 3 passes, 7 points added | 9/16, +18.0 | 101/101 | 42/42 | 30/30 |
 | setup_rise/RDEN/pgmen_low | 7 x 6 | met after 4 passes, 7 points added | 12/16, -15.0 | 101/101 | 42/42 | 30/30 |
-| hold_fall/PGMEN/rden_low | 9 x 6 | met after 2 passes, 4 points added | 24/51, -16.0 | 133/133 | 54/54 | 40/40 |
-| setup_rise/PGMEN/rden_low | 10 x 5 | met after 2 passes, 4 points added | 31/51, -15.0 | 121/121 | 50/50 | 36/36 |
+| hold_fall/PGMEN/rden_low | 9 x 10 | met after 2 passes, 3 points added | 29/161, -16.0 | 233/233 | 90/90 | 72/72 |
+| setup_rise/PGMEN/rden_low | 10 x 9 | met after 2 passes, 3 points added | 29/161, -16.0 | 233/233 | 90/90 | 72/72 |
 
 ### CLK->Q at the written width
 
@@ -56,4 +60,6 @@ The figure is reported and gates nothing.
 |---|---|---|---|---|---|---|
 | enable_pulse_high/STROBE/strobe_rd | 0.01 | 92.5 | 416.0 | 266.2 | 1.563 | STROBE rise starting the pulse, write 0, Q fall |
 | enable_pulse_high/STROBE/strobe_pgm | 0.01 | 1838.9 | 2223.4 | 2366.5 | 0.940 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/RDEN/rden_open | 0.01 | 90.6 | 412.0 | 268.5 | 1.534 | RDEN rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/PGMEN/pgmen_open | 0.01 | 1831.1 | 2205.0 | 2368.3 | 0.931 | PGMEN rise starting the pulse, write 0, Q fall |
 

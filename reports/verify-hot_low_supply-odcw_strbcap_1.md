@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-1159 points, 1159 met, 0 missed. Runs: 0 transient runs, 3496 from cache, 220 decks, 0.0 CPU-s.
+1304 points, 1304 met, 0 missed. Runs: 0 transient runs, 5094 from cache, 320 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -21,6 +21,10 @@ must-pass side only, as no narrower full-swing pulse exists.
 | enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 | enable_pulse_high/STROBE/strobe_pgm | 9 | met after 1 pass, 2 points added | 2/6, -14.5 | 8/8 | 9/9 | 16/16 |
 | enable_pulse_low/STROBE/strobe_pgm | 6 | met after 1 pass, 2 points added | 2/4, -167.3 | 5/5 | 6/6 | 10/10 |
+| enable_pulse_high/RDEN/rden_open | 7 | met after 1 pass, 3 points added | 2/4, -71.4 | 6/6 | 7/7 | 12/12 |
+| enable_pulse_low/RDEN/rden_open | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
+| enable_pulse_high/PGMEN/pgmen_open | 9 | met after 1 pass, 2 points added | 2/6, -12.5 | 8/8 | 9/9 | 16/16 |
+| enable_pulse_low/PGMEN/pgmen_open | 6 | met after 1 pass, 2 points added | 2/4, -182.5 | 5/5 | 6/6 | 10/10 |
 | setup_rise/D/strobe_rd | 5 x 5 | met after 2 passes, 4 points added | 10/16, -21.4 | 56/56 | 25/25 | 16/16 |
 | setup_fall/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 12/16, +18.2 | 69/69 | 30/30 | 20/20 |
 | hold_rise/D/strobe_rd | 6 x 6 | met after 2 passes, 6 points added | 13/16, +21.0 | 85/85 | 36/36 | 25/25 |
@@ -39,8 +43,8 @@ must-pass side only, as no narrower full-swing pulse exists.
 | hold_fall/D/pgmen_open | 5 x 6 | met after 2 passes, 5 points added | 13/16, +27.5 | 69/69 | 30/30 | 20/20 |
 | hold_fall/RDEN/pgmen_low | 6 x 7 | met after 3 passes, 7 points added | 13/16, -37.0 | 101/101 | 42/42 | 30/30 |
 | setup_rise/RDEN/pgmen_low | 10 x 5 | met after 3 passes, 9 points added | 16/16, -42.0 | 121/121 | 50/50 | 36/36 |
-| hold_fall/PGMEN/rden_low | 8 x 8 | met after 3 passes, 7 points added | 15/37, -37.0 | 161/161 | 64/64 | 49/49 |
-| setup_rise/PGMEN/rden_low | 8 x 5 | met after 1 pass, 4 points added | 15/37, +14.0 | 95/95 | 40/40 | 28/28 |
+| hold_fall/PGMEN/rden_low | 8 x 9 | met after 2 passes, 5 points added | 22/85, -17.0 | 183/183 | 72/72 | 56/56 |
+| setup_rise/PGMEN/rden_low | 8 x 9 | met after 2 passes, 5 points added | 22/85, -17.0 | 183/183 | 72/72 | 56/56 |
 
 ### CLK->Q at the written width
 
@@ -56,4 +60,6 @@ The figure is reported and gates nothing.
 |---|---|---|---|---|---|---|
 | enable_pulse_high/STROBE/strobe_rd | 0.01 | 257.7 | 1668.1 | 576.9 | 2.892 | STROBE rise starting the pulse, write 0, Q fall |
 | enable_pulse_high/STROBE/strobe_pgm | 0.01 | 6435.5 | 8484.5 | 7984.9 | 1.063 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/RDEN/rden_open | 0.01 | 255.8 | 1929.2 | 582.9 | 3.310 | RDEN rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/PGMEN/pgmen_open | 0.01 | 6410.2 | 8315.4 | 7988.3 | 1.041 | PGMEN rise starting the pulse, write 0, Q fall |
 

@@ -13,7 +13,7 @@ must-pass side only, as no narrower full-swing pulse exists.
 
 ## odcw_strbcap_1
 
-1260 points, 1260 met, 0 missed. Runs: 0 transient runs, 3691 from cache, 233 decks, 0.0 CPU-s.
+1484 points, 1484 met, 0 missed. Runs: 0 transient runs, 5857 from cache, 369 decks, 0.0 CPU-s.
 
 | arc | index (related x constrained) | refinement | cellset grid: checks off by more than res + 5 ps, worst (ps) | last pass: checks within | grid entries met | between entries met |
 |---|---|---|---|---|---|---|
@@ -21,6 +21,10 @@ must-pass side only, as no narrower full-swing pulse exists.
 | enable_pulse_low/STROBE/strobe_rd | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
 | enable_pulse_high/STROBE/strobe_pgm | 10 | met after 2 passes, 2 points added | 1/7, -21.0 | 9/9 | 10/10 | 18/18 |
 | enable_pulse_low/STROBE/strobe_pgm | 8 | met after 1 pass, 4 points added | 2/4, -53.6 | 7/7 | 8/8 | 14/14 |
+| enable_pulse_high/RDEN/rden_open | 8 | met after 1 pass, 4 points added | 2/4, -9.9 | 7/7 | 8/8 | 14/14 |
+| enable_pulse_low/RDEN/rden_open | 4 | met after 0 passes, 0 points added | 0/3 | 3/3 | 4/4 | 6/6 |
+| enable_pulse_high/PGMEN/pgmen_open | 9 | met after 2 passes, 2 points added | 1/6, -23.5 | 8/8 | 9/9 | 16/16 |
+| enable_pulse_low/PGMEN/pgmen_open | 7 | met after 1 pass, 3 points added | 2/4, -40.6 | 6/6 | 7/7 | 12/12 |
 | setup_rise/D/strobe_rd | 6 x 5 | met after 2 passes, 5 points added | 13/16, -18.1 | 69/69 | 30/30 | 20/20 |
 | setup_fall/D/strobe_rd | 5 x 5 | met after 1 pass, 4 points added | 10/16, +16.1 | 56/56 | 25/25 | 16/16 |
 | hold_rise/D/strobe_rd | 5 x 7 | met after 2 passes, 6 points added | 12/16, +18.0 | 82/82 | 35/35 | 24/24 |
@@ -39,8 +43,8 @@ must-pass side only, as no narrower full-swing pulse exists.
 | hold_fall/D/pgmen_open | 6 x 6 | met after 2 passes, 6 points added | 13/16, +24.3 | 85/85 | 36/36 | 25/25 |
 | hold_fall/RDEN/pgmen_low | 5 x 7 | met after 3 passes, 6 points added | 11/16, -20.0 | 82/82 | 35/35 | 24/24 |
 | setup_rise/RDEN/pgmen_low | 8 x 5 | met after 3 passes, 7 points added | 15/16, -23.0 | 95/95 | 40/40 | 28/28 |
-| hold_fall/PGMEN/rden_low | 9 x 5 | met after 2 passes, 3 points added | 19/51, -29.0 | 108/108 | 45/45 | 32/32 |
-| setup_rise/PGMEN/rden_low | 11 x 5 | met after 2 passes, 5 points added | 28/51, -30.0 | 134/134 | 55/55 | 40/40 |
+| hold_fall/PGMEN/rden_low | 9 x 10 | met after 2 passes, 4 points added | 27/139, -29.0 | 233/233 | 90/90 | 72/72 |
+| setup_rise/PGMEN/rden_low | 11 x 8 | met after 4 passes, 4 points added | 13/139, -29.0 | 227/227 | 88/88 | 70/70 |
 
 ### CLK->Q at the written width
 
@@ -56,4 +60,6 @@ The figure is reported and gates nothing.
 |---|---|---|---|---|---|---|
 | enable_pulse_high/STROBE/strobe_rd | 0.01 | 150.1 | 737.2 | 372.9 | 1.977 | STROBE rise starting the pulse, write 0, Q fall |
 | enable_pulse_high/STROBE/strobe_pgm | 0.01 | 3375.0 | 4347.5 | 4292.5 | 1.013 | STROBE rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/RDEN/rden_open | 0.01 | 147.3 | 835.8 | 376.4 | 2.220 | RDEN rise starting the pulse, write 0, Q fall |
+| enable_pulse_high/PGMEN/pgmen_open | 0.01 | 3357.4 | 4455.6 | 4293.8 | 1.038 | PGMEN rise starting the pulse, write 0, Q fall |
 
