@@ -59,6 +59,16 @@ def check(corner, checks):
     assert not broken, f"{corner}: the stimulus breaks {', '.join(broken)}"
 
 
+def writes(conditions, drives, reads, title, level, folder):
+    """Run the deck: the closed latch must hold the other level before the write, and the result is
+    whether the write of `level` took."""
+    got = spice.run(deck(conditions, drives, reads, title), folder)[0]
+    print(f"  before the write: {voltages(got, 'before')}")
+    print(f"  end: {voltages(got, 'end')}")
+    assert stored(got, "before", conditions.vdd) == 1 - level, f"the closed latch did not hold {1 - level}"
+    return stored(got, "end", conditions.vdd) == level
+
+
 @pytest.mark.spice
 @pytest.mark.parametrize("low", ["long", "least"])
 @pytest.mark.parametrize("level", [0, 1])
@@ -92,13 +102,7 @@ def test_mode_pin_pulse(corner, pin, level, low, tmp_path):
     }
     reads = {"before": rise - RAMP_NS / 2, "end": second_fall + SETTLE_NS}
     title = f"{pin} pulse of {width:.4f} ns after {low_time:.4f} ns low, {CELL} at {corner}"
-    got = spice.run(deck(conditions, drives, reads, title), tmp_path)[0]
-    print(f"  before the pulse: {voltages(got, 'before')}")
-    print(f"  end: {voltages(got, 'end')}")
-
-    # check the close held, then the write
-    assert stored(got, "before", conditions.vdd) == 1 - level, f"the closed latch did not hold {1 - level}"
-    assert stored(got, "end", conditions.vdd) == level, (
+    assert writes(conditions, drives, reads, title, level, tmp_path), (
         f"{corner}: a {width:.4f} ns {pin} pulse {low_time:.4f} ns after a close does not write {level}")
 
 
@@ -141,13 +145,7 @@ def test_pgmen_reopens_after_its_close(corner, low_ns, level, tmp_path):
     }
     reads = {"before": pgmen_rise - RAMP_NS / 2, "end": strobe_fall + SETTLE_NS}
     title = f"PGMEN reopens after {low_eff:.4f} ns, {CELL} at {corner}"
-    got = spice.run(deck(conditions, drives, reads, title), tmp_path)[0]
-    print(f"  before PGMEN rises: {voltages(got, 'before')}")
-    print(f"  end: {voltages(got, 'end')}")
-
-    # check the close held, then the write
-    assert stored(got, "before", conditions.vdd) == 1 - level, f"the closed latch did not hold {1 - level}"
-    assert stored(got, "end", conditions.vdd) == level, (
+    assert writes(conditions, drives, reads, title, level, tmp_path), (
         f"{corner}: PGMEN reopened {low_eff:.4f} ns after its close with STROBE falling {setup:.4f} ns "
         f"later does not write {level}")
 

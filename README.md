@@ -323,23 +323,35 @@ corners. The sign-off below followed it, with the merged libraries copied to lib
 specify values of cells/odcw_strbcap_1.v set to each corner's table value at 10 ps, because four of
 the old ones lay outside the new tables.
 
-CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 53c1ac5 on
-2026-12-21 (2 cores, a cold cache), passed in 35 min 38 s. `make ci` ended `SIGNOFF OPEN sample`
-with only the two specify rows open (see Sign-off), its rebuilt check equal to
-lib/sample/odcw__hot_low_supply.lib, and the tests gave 1207 passed.
+The widths of RDEN and PGMEN and the new setup and hold tables of PGMEN were built on 2026-12-22,
+called the mode-pin width build below. `make all JOBS=8` ran on 8 cores in a fresh checkout, whose
+cache held only the decks of a run of the earlier sources stopped after about 6 minutes, so every
+table was simulated again. Every table that the change does not touch came out equal to the
+committed one. The build took 1 h 37 min 37 s and ended `SIGNOFF PASS odcw`. Its char and verify
+targets ran 5568 s from the first start to the last end with 36946 CPU-s, 6.64 busy workers on
+average (`make bench`). The strobe cell took 10492.9 CPU-s at tt_025C_1v80, 10421.8 at
+hot_low_supply and 9223.9 at cold_high_supply, char, delays and gate together. `make bench` then
+found the cell over its run limits (28193 runs and 463432 ns needed), which were raised to 32000 runs
+and 520000 ns. A second `make all JOBS=8` on the sources of commit b661c5a took every deck from the
+cache in 5 min 38 s, wrote the same libraries and ended `SIGNOFF PASS odcw`, the sign-off below.
+
+CI, `env -u HOME CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit b661c5a on
+2026-12-22 (2 cores, a cold cache), passed in 30 min 40 s, while other work ran on the remaining
+cores. `make ci` ended `SIGNOFF OPEN sample` with only the two specify rows open (see Sign-off), its
+rebuilt check equal to lib/sample/odcw__hot_low_supply.lib, and the tests gave 1359 passed.
 
 | step | s |
 |---|---|
-| install | 11 |
-| pending list | 1 |
+| install | 5 |
+| pending list | 0 |
 | lib/SOURCES | 0 |
-| `make ci` (char and verify 1528, then lint, SDF, timed path and signoff/sample.toml) | 1785 |
-| `make bench RUN=sample` | 1 |
-| `make test` | 341 |
+| `make ci` (char and verify, then lint, SDF, timed path and signoff/sample.toml) | 1567 |
+| `make bench RUN=sample` | 0 |
+| `make test` | 268 |
 
-Its char and verify took 2844 CPU-s, 1.86 busy workers on average. odcw_dfsr_1 at hot_low_supply
-bounded the flow with 1862 CPU-s, and its 778 references, one for each entry, check and gate point,
-are 11% of its 7035 transient runs.
+Its char and verify took 2468 CPU-s over 1419 s, 1.74 busy workers on average. The strobe cell
+bounded the flow with 1410.9 CPU-s, 918.1 of them in its delay and capacitance decks at the 2 ps
+step cap, and odcw_dfsr_1 took 897.6 CPU-s.
 
 
 ## Tools the project needs
@@ -1538,18 +1550,21 @@ after one model load.
 
 ### Sign-off
 
-Sign-off of the full build, `make signoff` (`signoff run signoff/odcw.toml`) after the
-output-buffer rebuild of 2026-12-22 (Run times), with the merged libraries copied to lib/ before it
-started, ended `SIGNOFF PASS odcw` in 10 min 8 s, while the tests ran beside it. The checks lock (2 of 2), rebuilt (3 of 3), liberty (42 of 42),
-arcs (554 of 554), logic (30 of 30) and faults (5 of 5) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and the
+Sign-off of the full build, the last step of the second `make all` of the mode-pin width build of
+2026-12-22 (Run times), ended `SIGNOFF PASS odcw`. The checks lock (2 of 2), rebuilt (3 of 3),
+liberty (42 of 42), arcs (560 of 560), logic (30 of 30) and faults (5 of 5, 206 s) passed. The logic check ran odcw_strbcap_1 with its `legal` and `step_ns`, and the
 liberty check notes the hold tables that the libraries leave out: a rising D of odcw_dfsr_1 at
 cold_high_supply, and of odcw_plat_1 a rising D at tt_025C_1v80 and cold_high_supply and a falling D
 at tt_025C_1v80. The arcs check simulated every setup and hold group of the strobe cell and the
 pulse latch at every corner, working at its value and disturbed 30% short of it. The arcs items
 include the delay, transition and capacitance tables, the setup, hold, recovery and removal tables
-and the timing-group widths ("works at its value, disturbed 30% short") at every corner. Its note
-"entry types that are not simulated: min_pulse_width" names the pin-level groups, which the
-unseen-point gate and the project's tests check. reference is N/A because the kit ships no Liberty
+and the timing-group high widths ("works at its value, disturbed 30% short") at every corner. Its
+note "entry types that are not simulated: min_pulse_width" names the pin-level groups, which the
+unseen-point gate and the project's tests check. It does not simulate the low widths of the strobe
+cell ("no allowed input sequence shows them"). The gate runs them, and
+tests/test_mode_pin_widths.py::test_program_low_width_by_last_crossing reads each program low width
+of STROBE and PGMEN from the last band crossing of x in one run of its own deck, within 0.5 ps of
+the tables at the three corners. reference is N/A because the kit ships no Liberty
 of the own cells at any of the three corners.
 
 The planted faults, each a patch on a copy of the project:
